@@ -1,0 +1,39 @@
+# brimdll build, benches and tests
+
+CELLS := refbuf injmux csinv biasgen selpd cpump tspc23 retime outbuf
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON ?= python3
+CORNER ?= tt
+LOCK_RUN := build/signoff/brimdll.sim.lock/spec/lock/$(CORNER)
+
+.PHONY: all netlist lock tuning divider test pytest signoff clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem wants a ~/.xschem folder, and parallel runs need the undo buffer in memory
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/asap7/*.sym)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o $(@D) $<
+	@test -s $@
+
+# one bench at one corner while designing
+lock: netlist
+	signoff sim signoff/brimdll.toml lock --corner $(CORNER)
+	$(PYTHON) benches/plot_lock.py $(LOCK_RUN) doc/lock_$(CORNER).png
+
+tuning divider: netlist
+	signoff sim signoff/brimdll.toml $@ --corner $(CORNER)
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+test: pytest signoff
+
+clean:
+	rm -rf build

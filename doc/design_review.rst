@@ -1,0 +1,101 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it. They worked concrete
+cases through it (headroom, range, stability and start-up at the worst corner, the logic's
+sequences, the CPU time of the longest run) and reported only faults they could show. A second
+reading of the plan against the specification added the cases R1 to R4. The table keeps each
+finding with its failing case, its severity, the fix and the test or run that covers it. A run
+that is not built yet is marked *to come*; it stands on the pending list of the sign-off
+configuration until it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - DR1
+     - A retiming flop alone holds SEL for whole ring periods, but SEL may switch only while FB and
+       REF agree. At 4.0 GHz a SEL that rises 10 ps after FB falls also falls 10 ps after FB falls
+       again and stretches the next cycle by 10 ps (about -28 dBc).
+     - breaks the spur row
+     - The flop only picks the cycle. SEL is its output ANDed with the ring node N2 through a NOR
+       starved like the ring, so the window is about T/2 wide around the injected edge and tracks
+       the ring.
+     - The lock bench prints the four SEL margins against FB and REF and the stretch of the cycle
+       after injection over the held cycles (tt). The deck over 3.2, 4.0 and 4.8 GHz at every
+       corner is *to come*.
+   * - DR2
+     - After band search the reference edge lies anywhere in the period. A detector armed only by
+       SEL then sees FB alone and pumps one way whatever the sign, so VCTRL walks to a rail.
+     - breaks lock from reset
+     - UP starts at REF's edge, or at SEL's rise if REF is already high. DN starts at FB's edge.
+       Both clear a reset delay after both have started, or when SEL falls.
+     - The lock bench starts with the reference 100 ps outside the window. The model and logic
+       bench releasing injection at 16 phases with a frequency error are *to come*.
+   * - DR3
+     - ERR defined as "the later pulse still stands a window after the later edge" is true at zero
+       error, because both pulses last a reset delay. LOCK never rises.
+     - breaks lock detection
+     - ERR is the earlier pulse delayed by W and sampled on the later pulse's rise, so the reset
+       delay cancels. It is held to the next window and sampled on the falling REFCLK edge.
+     - A selpd deck at e = 0, +-W/2, +-2W and +-20 ps (development deck, tt, ss, ff). The logic
+       bench's lock case is *to come*.
+   * - DR4
+     - With a fine range of 1.4 band steps, a count error of one over M = 64 leaves the kept band
+       out of reach (N = 16 at 300 MHz keeps band 12, whose top is 4.745 GHz), and FAIL never
+       rises.
+     - breaks lock and lock time
+     - Fine range of at least two band steps at every corner. The last search step compares b and
+       b + 1. FAIL when the kept band's count is further from M than half its reach.
+     - The tuning bench prints the fine range in band steps. The model sweep of the reference
+       across two bands is *to come*.
+   * - DR5
+     - A reference lost while low holds the mux and stops the ring inside its window. The
+       watchdog's LOL reaches the sequencer through a synchroniser on the stopped REFCLK, so
+       INJEN and CPEN stay high and the outputs stay dead.
+     - breaks relock
+     - The watchdog clears INJEN and CPEN and sets PRESET asynchronously. Their release is
+       synchronised to REFCLK.
+     - Logic bench with REFCLK stopped high and low, and the firmware relock case: *to come*.
+   * - DR6
+     - Speeds were set at typical. ASAP7's slow corner is 1.3 to 1.4 times slower, so a divider
+       cell of 8 GHz at tt makes about 6 GHz at ss and a ring top of 6 GHz reaches only 4.4 GHz.
+     - breaks the divider and f_high rows
+     - First divider cell and retime sized for 7.2 GHz at ss in divide-by-3. Band 15 at least
+       5.3 GHz at ss, also cold. Band 0 at most 2.9 GHz at ff.
+     - The divider bench at ss prints the highest input that still counts. The tuning bench at ss
+       and ff.
+   * - DR7
+     - LOL as "ERR in 4 of 16 cycles" fires during acquisition. With 100 ps of starting error and
+       G = 0.1 the error stays outside the window for about 18 cycles, so LOL drops INJEN and CPEN
+       and the loop never settles.
+     - breaks lock from reset
+     - ERR counts toward LOL only while LOCK is high.
+     - Logic bench case with a 200 ps starting error: *to come*.
+   * - DR8
+     - G up to 0.25 gives 13.8 MHz at a 300 MHz reference by the exact discrete response, over the
+       10 MHz bound. A MOS C1 loses two thirds of its value below threshold and leaks.
+     - breaks the integral-bandwidth row
+     - G at most 0.15 everywhere. C1 is the ideal capacitor times cspread.
+     - The model bench's bandwidth over bands, N and reference at every corner: *to come*. C1 is
+       ideal in the top level now.
+   * - DR9
+     - Nine whole-transistor runs of 0.3 to 1 us at 2 to 4 ms a step take 30 to 65 CPU-minutes a
+       corner, against a CI that aims at 30 minutes.
+     - wastes CI time
+     - Lock and compare at most 10 minutes a corner. Start near lock from the bench's own tuning
+       run. Split the run in two where a corner would pass 30 minutes.
+     - Ten reference cycles of the top at tt were timed first and extrapolated. The README records
+       each bench's run time per corner.
+   * - DR10
+     - Every kit device is 20 nm long, so a twice-minimum gate length is no kit device. The spur
+       budget's terms and the mux skew were stated twice with different values.
+     - minor
+     - Long channels as two gates in series. Spur budget 1.8 ps worst sum, mux skew 0.5 ps.
+     - The starved stages' stacked gates are in the schematics. The flicker share in the noise
+       budget by source is *to come*.

@@ -1,0 +1,141 @@
+import numpy as np
+import pytest
+
+from brimdll.lockmeas import detector_errors, period_stretch, residual, settle_time
+from conftest import N, TOUT, TREF
+
+PS = 1e-12
+
+
+def ring_rises(offsets):
+    """FB rises at the output rate, with the edge nearest REF edge k moved by offsets[k]."""
+    edges = np.arange(len(offsets) * N + N // 2) * TOUT + 0.3e-9
+    for k, offset in enumerate(offsets):
+        edges[k * N] += offset
+    return edges
+
+
+REF = np.arange(10) * TREF + 0.3e-9
+
+
+# detector errors
+
+@pytest.mark.parametrize("error", [3 * PS, -3 * PS])
+def test_errors_keep_their_sign(error):
+    errors = detector_errors(REF, ring_rises([error] * 10), 20 * PS)
+    np.testing.assert_allclose(errors, error, atol=1e-18)
+
+
+def test_errors_follow_each_edge():
+    pattern = np.array([3, -2, 1, 0, -7, 5, 2, -1, 4, -3]) * PS
+    errors = detector_errors(REF, ring_rises(pattern), 20 * PS)
+    np.testing.assert_allclose(errors, pattern, atol=1e-18)
+
+
+def test_errors_pick_the_nearest_edge():
+    fb = np.sort(np.concatenate((REF - 100 * PS, REF + 3 * PS)))
+    np.testing.assert_allclose(detector_errors(REF, fb, 120 * PS), 3 * PS, atol=1e-18)
+
+
+def test_missing_fb_edge_raises():
+    fb = ring_rises([0.0] * 10)
+    fb = np.delete(fb, 4 * N)
+    with pytest.raises(ValueError, match="REF rise 4 .* no FB rise"):
+        detector_errors(REF, fb, 20 * PS)
+    with pytest.raises(ValueError, match="no FB rise"):
+        detector_errors(REF, ring_rises([30 * PS] * 10), 20 * PS)
+    with pytest.raises(ValueError, match="no FB rises"):
+        detector_errors(REF, [], 20 * PS)
+
+
+# residual
+
+@pytest.mark.parametrize("tail, worst", [([3, -5], 5), ([-5, 3], 5), ([5, -3], 5), ([-3, 5], 5)])
+def test_residual_takes_the_largest_size(tail, worst):
+    errors = [400.0] * 8 + [1.0] * 30 + tail
+    assert residual(np.array(errors) * PS) == pytest.approx(worst * PS)
+
+
+def test_residual_looks_at_the_last_entries_only():
+    errors = np.array([9.0] + [1.0] * 31 + [2.0]) * PS
+    assert residual(errors) == pytest.approx(2 * PS)
+    assert residual(errors, last=33) == pytest.approx(9 * PS)
+
+
+def test_residual_needs_enough_entries():
+    with pytest.raises(ValueError, match="31 errors given"):
+        residual(np.ones(31) * PS)
+    with pytest.raises(ValueError, match="last"):
+        residual(np.ones(40) * PS, last=0)
+
+
+# settling
+
+def decaying(sign=1.0, count=80):
+    k = np.arange(count)
+    return k * TREF, sign * 100 * PS * 0.8**k
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_settle_time_of_a_decay(sign):
+    # 100 ps * 0.8**k is first within 1 ps at k = 21
+    times, errors = decaying(sign)
+    assert settle_time(times, errors, 1 * PS) == pytest.approx(21 * TREF)
+
+
+def test_settle_time_after_a_late_excursion():
+    times, errors = decaying()
+    errors[30] = -1.5 * PS
+    assert settle_time(times, errors, 1 * PS) == pytest.approx(31 * TREF)
+
+
+def test_settle_time_of_a_settled_record_is_its_start():
+    times = np.arange(40) * TREF + 5e-9
+    assert settle_time(times, np.zeros(40), 1 * PS) == pytest.approx(5e-9)
+
+
+def test_never_settles():
+    times, errors = decaying()
+    errors[-1] = 2 * PS
+    with pytest.raises(ValueError, match="never settles"):
+        settle_time(times, errors, 1 * PS)
+    times, errors = decaying(count=50)
+    with pytest.raises(ValueError, match="never settles"):
+        settle_time(times, errors, 1 * PS)
+    with pytest.raises(ValueError, match="errors"):
+        settle_time(times, errors[:-1], 1 * PS)
+
+
+# period stretch
+
+def stretched_edges(stretches):
+    periods = np.full(len(stretches) * N + 8, TOUT)
+    for k, stretch in enumerate(stretches):
+        periods[k * N + 3] += stretch
+    edges = np.concatenate(([0.0], np.cumsum(periods)))
+    marks = edges[np.arange(len(stretches)) * N + 3]
+    return edges, marks
+
+
+@pytest.mark.parametrize(
+    "stretches, worst", [([3, -5], -5), ([-5, 3], -5), ([5, -3], 5), ([-3, 5], 5)]
+)
+def test_period_stretch_takes_the_largest_size(stretches, worst):
+    edges, marks = stretched_edges(np.array(stretches + [0, 1]) * PS)
+    assert period_stretch(edges, marks) == pytest.approx(worst * PS, abs=1e-18)
+
+
+def test_marks_near_their_edge():
+    # a mark from the REF edge 10 ps ahead still picks the injected edge
+    edges, marks = stretched_edges(np.array([2, 4, -1]) * PS)
+    assert period_stretch(edges, marks - 10 * PS) == pytest.approx(4 * PS, abs=1e-18)
+
+
+def test_marks_without_a_following_period():
+    edges, marks = stretched_edges(np.array([2, 4]) * PS)
+    with pytest.raises(ValueError, match="last edge"):
+        period_stretch(edges, [edges[-1]])
+    with pytest.raises(ValueError, match="not near any edge"):
+        period_stretch(edges, [edges[-1] + TOUT])
+    with pytest.raises(ValueError, match="no mark"):
+        period_stretch(edges, [])
