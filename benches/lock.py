@@ -56,7 +56,7 @@ def deck(env, body, title):
     return "\n".join(lines) + "\n"
 
 
-def controls(band, injen_at, cpen, preset, trim=(1, 0), nsel=(0, 0)):
+def controls(band, injen_at, cpen, preset, trim=(1, 1), nsel=(0, 0)):
     """Control pins through 1 kohm, as the logic would drive them."""
     levels = {
         "nsel0": nsel[0], "nsel1": nsel[1],
@@ -106,8 +106,8 @@ def ring_start(vctrl, vdd):
     ]
 
 
-def run(env, name, text, measures):
-    """Run one deck, check that it reached its end, and return its measures."""
+def run(env, name, text, results=()):
+    """Run one deck, check that it reached its end, and return its results."""
     path = env["dir"] / f"{name}.sp"
     log = env["dir"] / f"{name}.log"
     path.write_text(text)
@@ -122,33 +122,43 @@ def run(env, name, text, measures):
         if re.search(rf"^.*{bad}.*$", output, re.MULTILINE):
             raise BenchError(f"{name}: ngspice reported '{bad}' (see {log})")
     values = {}
-    for measure in measures:
-        match = re.search(rf"^\s*{measure}\s*=\s*([-+0-9.eE]+)", output, re.MULTILINE)
+    for item in results:
+        match = re.search(rf"^RESULT {item} ([-+0-9.eE]+)\s*$", output, re.MULTILINE)
         if not match:
-            raise BenchError(f"{name}: measure {measure} is missing (see {log})")
-        values[measure] = float(match.group(1))
+            raise BenchError(f"{name}: result {item} is missing (see {log})")
+        values[item] = float(match.group(1))
     return values
 
 
-def control_block(save, wrdata=None, tstep="1p", tstop=None, tmax="1p"):
+def control_block(save, wrdata, tstop, measures=(), tstep="1p", tmax="2p"):
+    """Transient with a waveform file; measures are (name, meas text) pairs printed as RESULT lines."""
     lines = [".control", "option numdgt=15", f"save {' '.join(save)}",
-             f"tran {tstep} {tstop:.5e} 0 {tmax}"]
-    if wrdata:
-        lines.append(f"wrdata {wrdata[0]} {' '.join(wrdata[1])}")
+             f"tran {tstep} {tstop:.5e} 0 {tmax} uic"]
+    voltages = [vector for vector in save if vector.startswith("v(")]
+    lines.append(f"wrdata {wrdata} {' '.join(voltages)}")
+    for name, text in measures:
+        lines += [f"meas tran {name} {text}", f'echo "RESULT {name} $&{name}"']
     lines += ["echo BENCH_DONE", ".endc"]
     return lines
+
+
+def edges(env, wrdata, names, name, edge="rise"):
+    waves = waveform.load_wrdata(env["dir"] / wrdata, names)
+    time, value = waves[name]
+    return waveform.crossings(time, value, env["vdd"] / 2, edge)
 
 
 def frequency(env, band, vctrl, tag):
     """Free-running frequency of the whole top with injection and pump off."""
     body = controls(band, None, cpen=0, preset=0) + reference(None) + top_instance()
     body += ring_start(vctrl, env["vdd"])
-    body += [".meas tran t1 when v(xtop.fb)='vdd/2' rise=6",
-             ".meas tran t2 when v(xtop.fb)='vdd/2' rise=14",
-             ".meas tran fghz param='8/(t2-t1)/1e9'"]
-    body += control_block(["v(xtop.fb)"], tstop=5e-9)
-    values = run(env, f"tune_{tag}", deck(env, body, f"brimdll tuning point {tag}"), ["fghz"])
-    return values["fghz"]
+    body += control_block(["v(xtop.fb)"], f"tune_{tag}.txt", 5e-9)
+    run(env, f"tune_{tag}", deck(env, body, f"brimdll tuning point {tag}"))
+    rises = edges(env, f"tune_{tag}.txt", ["fb"], "fb")
+    rises = rises[rises > 2.5e-9]
+    if len(rises) < 4:
+        raise BenchError(f"tuning point {tag}: the ring gave {len(rises)} edges after 2.5 ns")
+    return (len(rises) - 1) / (rises[-1] - rises[0]) / 1e9
 
 
 def tune(env):
@@ -194,22 +204,27 @@ def first_window(env, band, vctrl):
     """Opening time of the first window after injection is enabled, with the reference held off."""
     body = controls(band, ENABLE_AT, cpen=1, preset=0) + reference(None) + top_instance()
     body += ring_start(vctrl, env["vdd"])
-    body += [f".meas tran topen when v(xtop.sel)='vdd/2' rise=1 td={ENABLE_AT:.4e}",
-             ".meas tran tref when v(xtop.ref)='vdd/2' rise=1"]
-    body += control_block(["v(xtop.sel)", "v(xtop.ref)"], tstop=ENABLE_AT + 6e-9)
-    values = run(env, "window", deck(env, body, "brimdll first window"), ["topen"])
-    return values["topen"]
+    body += control_block(["v(xtop.sel)"], "window.txt", ENABLE_AT + 6e-9)
+    run(env, "window", deck(env, body, "brimdll first window"))
+    opens = edges(env, "window.txt", ["sel"], "sel")
+    opens = opens[opens > ENABLE_AT]
+    if not len(opens):
+        raise BenchError("no select window opened after injection was enabled")
+    return opens[0]
 
 
 def refbuf_delay(env):
     """REFIN to REF delay of the reference buffer with its top-level loads."""
     body = controls(0, None, cpen=0, preset=0) + reference(1e-9) + top_instance()
     body += ring_start(0.35, env["vdd"])
-    body += [".meas tran tin when v(refin)='vdd/2' rise=1",
-             ".meas tran tout when v(xtop.ref)='vdd/2' rise=1",
-             ".meas tran delay param='tout-tin'"]
-    body += control_block(["v(refin)", "v(xtop.ref)"], tstop=1.6e-9)
-    return run(env, "refbuf", deck(env, body, "brimdll reference delay"), ["delay"])["delay"]
+    body += control_block(["v(refin)", "v(xtop.ref)"], "refbuf.txt", 1.6e-9)
+    run(env, "refbuf", deck(env, body, "brimdll reference delay"))
+    before = edges(env, "refbuf.txt", ["refin", "ref"], "refin")
+    after = edges(env, "refbuf.txt", ["refin", "ref"], "ref")
+    after = after[after > before[0]]
+    if not len(after):
+        raise BenchError("the reference buffer passed no edge")
+    return after[0] - before[0]
 
 
 def main():
@@ -244,9 +259,9 @@ def main():
 
     body = controls(band, ENABLE_AT, cpen=1, preset=0) + reference(ref_edge - delay) + top_instance()
     body += ring_start(vctrl_start, env["vdd"])
-    body += [f".meas tran ivdd avg i(vdd) from={hold_from:.5e} to={tstop:.5e}"]
     probes = ["v(xtop.ref)", "v(xtop.fb)", "v(xtop.sel)", "v(xtop.vctrl)", "v(clkout)"]
-    body += control_block(probes, wrdata=("lock.txt", probes), tstop=tstop)
+    power = [("ivdd", f"avg i(vdd) from={hold_from:.5e} to={tstop:.5e}")]
+    body += control_block(probes + ["i(vdd)"], "lock.txt", tstop, power)
     values = run(env, "lock", deck(env, body, "brimdll lock run"), ["ivdd"])
 
     names = ["ref", "fb", "sel", "vctrl", "clkout"]

@@ -11,9 +11,10 @@ BANDS = 16
 VCTRL_LOW = 0.20
 VCTRL_HIGH = 0.50
 TARGET_GHZ = 4.0
+EDGE_GHZ = (3.2, 4.8)
 KVCO_SPAN = 0.03
-SETTLE_NS = 1.0
-STOP_NS = 5.5
+SETTLE_NS = 0.8
+STOP_NS = 3.6
 PERIODS = 3
 
 DECK = """\
@@ -65,6 +66,8 @@ c1 OUT VSS '0.15f*wscale*cspread'
 .meas tran tfall3 when v(fb)='vdd/2' fall=3 td={settle}n
 .meas tran ivdd avg i(vdd) from={settle}n to={stop}n
 .meas tran vend find v(fb) at={end}n
+.meas tran vbn avg v(vbn) from={settle}n to={stop}n
+.meas tran vbp avg v(vbp) from={settle}n to={stop}n
 .end
 """
 
@@ -73,7 +76,7 @@ v{name} {name}src 0 {level}
 r{name} {name}src {name}in 1k
 x{name} vddl 0 {name}in {name} loadinv"""
 
-MEASURES = ("tper", "trise", "tfall", "tfall3", "ivdd", "vend")
+MEASURES = ("tper", "trise", "tfall", "tfall3", "ivdd", "vend", "vbn", "vbp")
 
 
 class BenchError(Exception):
@@ -138,6 +141,8 @@ def simulate(workdir, paths, band, vctrl, vdd):
         "period_ps": period * 1e12,
         "duty_pct": 100 * high / period,
         "power_mw": -values["ivdd"] * vdd * 1e3,
+        "vbn": values["vbn"],
+        "vbp": values["vbp"],
     }
 
 
@@ -180,6 +185,21 @@ def nearest_band(low, high, target):
     if best is None:
         raise BenchError(f"no band reaches {target} GHz")
     return best[0]
+
+
+def local_gain(workdir, paths, vdd, low, high, target):
+    """Band nearest the target and the gain around the VCTRL that reaches it."""
+    band = nearest_band(low, high, target)
+    slope = (high[band] - low[band]) / (VCTRL_HIGH - VCTRL_LOW)
+    vctrl = VCTRL_LOW + (target - low[band]) / slope
+    vctrl = min(max(vctrl, VCTRL_LOW + KVCO_SPAN), VCTRL_HIGH - KVCO_SPAN)
+    below = simulate(workdir, paths, band, vctrl - KVCO_SPAN, vdd)
+    above = simulate(workdir, paths, band, vctrl + KVCO_SPAN, vdd)
+    kvco = (above["f_ghz"] - below["f_ghz"]) / (2 * KVCO_SPAN)
+    if kvco <= 0:
+        raise BenchError(f"band {band} does not rise with VCTRL near {target} GHz")
+    vctrl += (target - (above["f_ghz"] + below["f_ghz"]) / 2) / kvco
+    return band, vctrl, kvco, (below, above)
 
 
 def self_test():
@@ -247,28 +267,27 @@ def main():
             print(f"# band {band:2d}: {low[-1]:.3f} to {high[-1]:.3f} GHz", file=sys.stderr)
         overlap, fine_steps = band_figures(low, high)
 
-        # local gain around the VCTRL that gives 4.0 GHz in the band nearest to it
-        band = nearest_band(low, high, TARGET_GHZ)
-        slope = (high[band] - low[band]) / (VCTRL_HIGH - VCTRL_LOW)
-        vctrl = VCTRL_LOW + (TARGET_GHZ - low[band]) / slope
-        vctrl = min(max(vctrl, VCTRL_LOW + KVCO_SPAN), VCTRL_HIGH - KVCO_SPAN)
-        below = simulate(workdir, paths, band, vctrl - KVCO_SPAN, vdd)
-        above = simulate(workdir, paths, band, vctrl + KVCO_SPAN, vdd)
-        kvco = (above["f_ghz"] - below["f_ghz"]) / (2 * KVCO_SPAN)
-        vctrl += (TARGET_GHZ - (above["f_ghz"] + below["f_ghz"]) / 2) / kvco
+        band, vctrl, kvco, _ = local_gain(workdir, paths, vdd, low, high, TARGET_GHZ)
         point = simulate(workdir, paths, band, vctrl, vdd)
+        edges = [local_gain(workdir, paths, vdd, low, high, target) for target in EDGE_GHZ]
     except BenchError as error:
         print(f"tuning: {error}", file=sys.stderr)
         return 1
 
     print(f"# 4.0 GHz point: band {band}, vctrl {vctrl:.3f} V, f {point['f_ghz']:.3f} GHz,"
           f" stage delay {point['period_ps'] / 10:.2f} ps, FB duty {point['duty_pct']:.1f} %,"
+          f" VBN {point['vbn']:.3f} V, VBP {point['vbp']:.3f} V,"
           f" ring and band DAC {point['power_mw']:.3f} mW", file=sys.stderr)
+    for target, (edge_band, edge_vctrl, edge_kvco, _) in zip(EDGE_GHZ, edges):
+        print(f"# {target:.1f} GHz: band {edge_band}, vctrl {edge_vctrl:.3f} V,"
+              f" kvco {edge_kvco:.3f} GHz/V", file=sys.stderr)
     print(f"f_low_ghz = {low[0]:.4f}")
     print(f"f_high_ghz = {high[-1]:.4f}")
     print(f"overlap_pct = {overlap:.2f}")
     print(f"fine_steps = {fine_steps:.3f}")
     print(f"kvco_ghz_per_v = {kvco:.3f}")
+    print(f"kvco_low_ghz_per_v = {edges[0][2]:.3f}")
+    print(f"kvco_high_ghz_per_v = {edges[1][2]:.3f}")
     return 0
 
 

@@ -11,18 +11,18 @@ C {ipin.sym} -200 100 0 0 {name=p3 lab=IN}
 C {opin.sym} -200 130 0 0 {name=p4 lab=OUT}
 C {ipin.sym} -200 160 0 0 {name=p5 lab=VBN}
 C {ipin.sym} -200 190 0 0 {name=p6 lab=VBP}
-C {asap7/pfet.sym} 100 100 0 0 {name=Nps1 model=pmos_lvt l=20n nfin=32 spiceprefix=""}
-T {32 fins, two in series: long starve gate for flicker, 6 GHz at ss band 15} 60 145 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 360 100 0 0 {name=Nps2 model=pmos_lvt l=20n nfin=32 spiceprefix=""}
-T {32 fins, two in series: long starve gate for flicker, 6 GHz at ss band 15} 320 145 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 620 100 0 0 {name=Npw model=pmos_lvt l=20n nfin=16 spiceprefix=""}
-T {16 fins: switch, half the starve so the starve sets the delay} 580 145 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 880 100 0 0 {name=Nnw model=nmos_lvt l=20n nfin=16 spiceprefix=""}
-T {16 fins: same as the pfet for balanced edges} 840 145 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1140 100 0 0 {name=Nns2 model=nmos_lvt l=20n nfin=32 spiceprefix=""}
-T {32 fins, two in series: matches the pfet starve for 50 % duty} 1100 145 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1400 100 0 0 {name=Nns1 model=nmos_lvt l=20n nfin=32 spiceprefix=""}
-T {32 fins, two in series: matches the pfet starve for 50 % duty} 1360 145 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 100 100 0 0 {name=Nps1 model=pmos_lvt l=20n nfin=240 spiceprefix=""}
+T {240 fins, two in series: long starve gate for flicker, 1:30 copy of the bias replica} 60 145 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 360 100 0 0 {name=Nps2 model=pmos_lvt l=20n nfin=240 spiceprefix=""}
+T {240 fins, two in series: long starve gate for flicker, 1:30 copy of the bias replica} 320 145 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 620 100 0 0 {name=Npw model=pmos_lvt l=20n nfin=160 spiceprefix=""}
+T {160 fins: sets the load so the ring draws about 0.4 mW at 4 GHz; starve only lightly below it} 580 145 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 880 100 0 0 {name=Nnw model=nmos_lvt l=20n nfin=160 spiceprefix=""}
+T {160 fins: same as the pfet for balanced edges} 840 145 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 1140 100 0 0 {name=Nns2 model=nmos_lvt l=20n nfin=240 spiceprefix=""}
+T {240 fins, two in series: long starve gate for flicker, 1:30 copy of the bias replica} 1100 145 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 1400 100 0 0 {name=Nns1 model=nmos_lvt l=20n nfin=240 spiceprefix=""}
+T {240 fins, two in series: long starve gate for flicker, 1:30 copy of the bias replica} 1360 145 0 0 0.15 0.15 {}
 C {capa.sym} 100 360 0 0 {name=C1 m=1 value='0.15f*wscale*cspread'}
 C {capa.sym} 220 360 0 0 {name=C2 m=1 value='0.15f*wscale*cspread'}
 C {capa.sym} 340 360 0 0 {name=C3 m=1 value='0.15f*wscale*cspread'}

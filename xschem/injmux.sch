@@ -14,30 +14,30 @@ C {ipin.sym} -200 190 0 0 {name=p6 lab=SELB}
 C {ipin.sym} -200 220 0 0 {name=p7 lab=VBN}
 C {ipin.sym} -200 250 0 0 {name=p8 lab=VBP}
 C {opin.sym} -200 280 0 0 {name=p9 lab=OUT}
-C {asap7/pfet.sym} 100 100 0 0 {name=Nps1 model=pmos_lvt l=20n nfin=32 spiceprefix=""}
-T {32 fins, two in series: same starve as the inverter stages} 60 145 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 360 100 0 0 {name=Nps2 model=pmos_lvt l=20n nfin=32 spiceprefix=""}
-T {32 fins, two in series: same starve as the inverter stages} 320 145 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 100 100 0 0 {name=Nps1 model=pmos_lvt l=20n nfin=240 spiceprefix=""}
+T {240 fins, two in series: same starve as the inverter stages} 60 145 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 360 100 0 0 {name=Nps2 model=pmos_lvt l=20n nfin=240 spiceprefix=""}
+T {240 fins, two in series: same starve as the inverter stages} 320 145 0 0 0.15 0.15 {}
 C {asap7/pfet.sym} 620 100 0 0 {name=Npsa model=pmos_lvt l=20n nfin=16 spiceprefix=""}
-T {16 fins: branch select, next to the shared starve} 580 145 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 880 100 0 0 {name=Npfb model=pmos_lvt l=20n nfin=16 spiceprefix=""}
-T {16 fins: data next to OUT, same in both branches for equal REF and FB delay} 840 145 0 0 0.15 0.15 {}
+T {16 fins: branch select, the most SEL and SELB may drive} 580 145 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 880 100 0 0 {name=Npfb model=pmos_lvt l=20n nfin=120 spiceprefix=""}
+T {120 fins: data next to OUT, same in both branches for equal REF and FB delay} 840 145 0 0 0.15 0.15 {}
 C {asap7/pfet.sym} 1140 100 0 0 {name=Npsb model=pmos_lvt l=20n nfin=16 spiceprefix=""}
-T {16 fins: branch select, next to the shared starve} 1100 145 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 1400 100 0 0 {name=Npref model=pmos_lvt l=20n nfin=16 spiceprefix=""}
-T {16 fins: data next to OUT, same in both branches for equal REF and FB delay} 1360 145 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 100 300 0 0 {name=Nnfb model=nmos_lvt l=20n nfin=16 spiceprefix=""}
-T {16 fins: data next to OUT, same in both branches for equal REF and FB delay} 60 345 0 0 0.15 0.15 {}
+T {16 fins: branch select, the most SEL and SELB may drive} 1100 145 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 1400 100 0 0 {name=Npref model=pmos_lvt l=20n nfin=120 spiceprefix=""}
+T {120 fins: data next to OUT, same in both branches for equal REF and FB delay} 1360 145 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 100 300 0 0 {name=Nnfb model=nmos_lvt l=20n nfin=120 spiceprefix=""}
+T {120 fins: data next to OUT, same in both branches for equal REF and FB delay} 60 345 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 360 300 0 0 {name=Nnsa model=nmos_lvt l=20n nfin=16 spiceprefix=""}
-T {16 fins: branch select, next to the shared starve} 320 345 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 620 300 0 0 {name=Nnref model=nmos_lvt l=20n nfin=16 spiceprefix=""}
-T {16 fins: data next to OUT, same in both branches for equal REF and FB delay} 580 345 0 0 0.15 0.15 {}
+T {16 fins: branch select, the most SEL and SELB may drive} 320 345 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 620 300 0 0 {name=Nnref model=nmos_lvt l=20n nfin=120 spiceprefix=""}
+T {120 fins: data next to OUT, same in both branches for equal REF and FB delay} 580 345 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 880 300 0 0 {name=Nnsb model=nmos_lvt l=20n nfin=16 spiceprefix=""}
-T {16 fins: branch select, next to the shared starve} 840 345 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1140 300 0 0 {name=Nns2 model=nmos_lvt l=20n nfin=32 spiceprefix=""}
-T {32 fins, two in series: same starve as the inverter stages} 1100 345 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1400 300 0 0 {name=Nns1 model=nmos_lvt l=20n nfin=32 spiceprefix=""}
-T {32 fins, two in series: same starve as the inverter stages} 1360 345 0 0 0.15 0.15 {}
+T {16 fins: branch select, the most SEL and SELB may drive} 840 345 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 1140 300 0 0 {name=Nns2 model=nmos_lvt l=20n nfin=240 spiceprefix=""}
+T {240 fins, two in series: same starve as the inverter stages} 1100 345 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 1400 300 0 0 {name=Nns1 model=nmos_lvt l=20n nfin=240 spiceprefix=""}
+T {240 fins, two in series: same starve as the inverter stages} 1360 345 0 0 0.15 0.15 {}
 C {capa.sym} 100 560 0 0 {name=C1 m=1 value='0.15f*wscale*cspread'}
 C {capa.sym} 220 560 0 0 {name=C2 m=1 value='0.15f*wscale*cspread'}
 C {capa.sym} 340 560 0 0 {name=C3 m=1 value='0.15f*wscale*cspread'}
