@@ -100,10 +100,29 @@ def reference(first_edge):
     ]
 
 
-def ring_start(vctrl, vdd):
-    return [
-        f".ic v(xtop.vctrl)={vctrl:.5f} v(xtop.n1)=0 v(xtop.n2)={vdd} v(xtop.n3)=0 v(xtop.n4)={vdd} v(xtop.fb)=0",
-    ]
+def bias_point(env, band, vctrl):
+    """Operating point of the bias generator alone, as .ic lines for the top.
+
+    The top's own operating point does not converge, and from zero the bias takes nanoseconds to
+    settle under the starve gates, so every transient starts the bias at its DC value."""
+    body = controls(band, None, cpen=0, preset=0)
+    body += [f"vvctrl vctrl 0 {vctrl:.5f}", "xbias vdd 0 vctrl b0 b1 b2 b3 vbn vbp biasgen"]
+    body += [".control", "op", "print all", "echo BENCH_DONE", ".endc"]
+    name = f"bias_b{band}_{vctrl * 1e3:.0f}mv"
+    run(env, name, deck(env, body, "brimdll bias point"))
+    lines = []
+    for node, value in re.findall(r"^(xbias\.\S+|vbn|vbp)\s*=\s*([-+0-9.eE]+)",
+                                   (env["dir"] / f"{name}.log").read_text(), re.MULTILINE):
+        lines.append(f".ic v(xtop.{node})={float(value):.6f}")
+    if len(lines) < 3:
+        raise BenchError(f"{name}: the bias point printed no node voltages")
+    return lines
+
+
+def ring_start(env, band, vctrl):
+    vdd = env["vdd"]
+    lines = [f".ic v(xtop.vctrl)={vctrl:.5f} v(xtop.n1)=0 v(xtop.n2)={vdd} v(xtop.n3)=0 v(xtop.n4)={vdd} v(xtop.fb)=0"]
+    return lines + bias_point(env, band, vctrl)
 
 
 def run(env, name, text, results=()):
@@ -151,13 +170,13 @@ def edges(env, wrdata, names, name, edge="rise"):
 def frequency(env, band, vctrl, tag):
     """Free-running frequency of the whole top with injection and pump off."""
     body = controls(band, None, cpen=0, preset=0) + reference(None) + top_instance()
-    body += ring_start(vctrl, env["vdd"])
-    body += control_block(["v(xtop.fb)"], f"tune_{tag}.txt", 5e-9)
+    body += ring_start(env, band, vctrl)
+    body += control_block(["v(xtop.fb)"], f"tune_{tag}.txt", 4e-9)
     run(env, f"tune_{tag}", deck(env, body, f"brimdll tuning point {tag}"))
     rises = edges(env, f"tune_{tag}.txt", ["fb"], "fb")
-    rises = rises[rises > 2.5e-9]
+    rises = rises[rises > 1.5e-9]
     if len(rises) < 4:
-        raise BenchError(f"tuning point {tag}: the ring gave {len(rises)} edges after 2.5 ns")
+        raise BenchError(f"tuning point {tag}: the ring gave {len(rises)} edges after 1.5 ns")
     return (len(rises) - 1) / (rises[-1] - rises[0]) / 1e9
 
 
@@ -203,7 +222,7 @@ def tune(env):
 def first_window(env, band, vctrl):
     """Opening time of the first window after injection is enabled, with the reference held off."""
     body = controls(band, ENABLE_AT, cpen=1, preset=0) + reference(None) + top_instance()
-    body += ring_start(vctrl, env["vdd"])
+    body += ring_start(env, band, vctrl)
     body += control_block(["v(xtop.sel)"], "window.txt", ENABLE_AT + 6e-9)
     run(env, "window", deck(env, body, "brimdll first window"))
     opens = edges(env, "window.txt", ["sel"], "sel")
@@ -216,7 +235,7 @@ def first_window(env, band, vctrl):
 def refbuf_delay(env):
     """REFIN to REF delay of the reference buffer with its top-level loads."""
     body = controls(0, None, cpen=0, preset=0) + reference(1e-9) + top_instance()
-    body += ring_start(0.35, env["vdd"])
+    body += ring_start(env, 0, 0.35)
     body += control_block(["v(refin)", "v(xtop.ref)"], "refbuf.txt", 1.6e-9)
     run(env, "refbuf", deck(env, body, "brimdll reference delay"))
     before = edges(env, "refbuf.txt", ["refin", "ref"], "refin")
@@ -247,6 +266,8 @@ def main():
     print(f"f_band_low_ghz = {f_low:.4f}")
     print(f"f_band_high_ghz = {f_high:.4f}")
 
+    f_start = frequency(env, band, vctrl_start, f"b{band}_start")
+    print(f"f_start_ghz = {f_start:.4f}")
     t_open = first_window(env, band, vctrl_start)
     delay = refbuf_delay(env)
     period = 1 / (f_tuned * 1e9)
@@ -258,7 +279,7 @@ def main():
     hold_from = tstop - HOLD_CYCLES * TREF
 
     body = controls(band, ENABLE_AT, cpen=1, preset=0) + reference(ref_edge - delay) + top_instance()
-    body += ring_start(vctrl_start, env["vdd"])
+    body += ring_start(env, band, vctrl_start)
     probes = ["v(xtop.ref)", "v(xtop.fb)", "v(xtop.sel)", "v(xtop.vctrl)", "v(clkout)"]
     power = [("ivdd", f"avg i(vdd) from={hold_from:.5e} to={tstop:.5e}")]
     body += control_block(probes + ["i(vdd)"], "lock.txt", tstop, power)

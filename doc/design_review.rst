@@ -99,3 +99,41 @@ configuration until it is built.
      - Long channels as two gates in series. Spur budget 1.8 ps worst sum, mux skew 0.5 ps.
      - The starved stages' stacked gates are in the schematics. The flicker share in the noise
        budget by source is *to come*.
+   * - R1
+     - The lock window W of 4 ps that the plan allowed is narrow against the budgeted 1.9 ps rms
+       at the detector. ERR is then 1 in a few percent of cycles, four in sixteen comes often
+       enough to set LOL in tens of microseconds, and at 4 ps rms 32 clean cycles in a row almost
+       never come. Noiseless transients would pass all the same.
+     - breaks lock detection
+     - W is at least five sigma of the detector's budgeted error plus its static offset, 12 to
+       25 ps at every corner. It is made with a resistor into a gate load against a matched path,
+       so it spreads far less than a gate delay.
+     - The selpd development deck measures W at tt, ss and ff. Random jitter in the model when
+       LOCK and LOL are tested is *to come* with the model.
+   * - R2
+     - A window that opens just after REF falls keeps SEL high up to 2 ns, because the mux holds
+       the ring until REF rises. An unbounded DN then pulls VCTRL down by far more than the
+       saturated UP pulses of the cycles before, and the loop walks to the bottom rail.
+     - breaks lock from reset
+     - DN is bounded to about a quarter period after it starts, and once the bound has passed UP
+       is cut too, so a late reference gives at most a bounded DN of the right sign.
+     - The selpd deck with REF 1 ns late and the sweep of net charge against phase error. A model
+       run of the halted ring is *to come* with the model.
+   * - R3
+     - With REF already high when SEL rises, the mux moves the ring's edge to SEL's rise, and the
+       window, which follows the ring, could close just as FB rises, so a runt pulse enters the
+       ring. DN never starts, nothing samples ERR, and a stale ERR of 0 can set LOCK.
+     - breaks lock detection, risks a runt
+     - SEL is made from N2 through a NOR starved like the ring, so after an early edge it falls a
+       NOR delay after FB rises. ERR is set at every window's opening and cleared only when both
+       edges come within W.
+     - The lock bench runs from either side (REF early with a slow ring, REF late with a fast
+       ring) and prints the SEL margins. ERR at REF 1 ns late in the selpd deck.
+   * - R4
+     - After the reference is lost, LOCK belongs to the stopped REFCLK domain and stays 1, so
+       firmware that writes start and polls at once reads LOCK = 1 and BUSY = 0 with no
+       reference.
+     - breaks the relock report
+     - The watchdog clears LOCK asynchronously together with INJEN. A start write clears LOCK and
+       sets BUSY in the register clock domain until the sequencer answers.
+     - Logic bench and firmware relock case: *to come* with the logic.
