@@ -20,7 +20,7 @@ FOUT = NDIV * FREF
 VCTRL_LOW = 0.20
 VCTRL_HIGH = 0.50
 START_OUTSIDE = 100e-12
-ENABLE_AT = 2e-9
+ENABLE_AT = 4e-9
 HOLD_CYCLES = 32
 
 
@@ -48,7 +48,9 @@ def deck(env, body, title):
     lines = [f"* {title}"]
     lines += [f".include {path}" for path in includes]
     lines += [
-        ".options method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5",
+        # The top's operating point converges only with a shunt on every node; 1 Gohm leaks
+        # 0.35 nA from VCTRL, a static error of 0.04 ps at 33 uA.
+        ".options method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 rshunt=1e9 itl1=500 gminsteps=50",
         "vdd vdd 0 {vdd}",
         "vaux aux 0 {vdd}",
     ]
@@ -100,29 +102,8 @@ def reference(first_edge):
     ]
 
 
-def bias_point(env, band, vctrl):
-    """Operating point of the bias generator alone, as .ic lines for the top.
-
-    The top's own operating point does not converge, and from zero the bias takes nanoseconds to
-    settle under the starve gates, so every transient starts the bias at its DC value."""
-    body = controls(band, None, cpen=0, preset=0)
-    body += [f"vvctrl vctrl 0 {vctrl:.5f}", "xbias vdd 0 vctrl b0 b1 b2 b3 vbn vbp biasgen"]
-    body += [".control", "op", "print all", "echo BENCH_DONE", ".endc"]
-    name = f"bias_b{band}_{vctrl * 1e3:.0f}mv"
-    run(env, name, deck(env, body, "brimdll bias point"))
-    lines = []
-    for node, value in re.findall(r"^(xbias\.\S+|vbn|vbp)\s*=\s*([-+0-9.eE]+)",
-                                   (env["dir"] / f"{name}.log").read_text(), re.MULTILINE):
-        lines.append(f".ic v(xtop.{node})={float(value):.6f}")
-    if len(lines) < 3:
-        raise BenchError(f"{name}: the bias point printed no node voltages")
-    return lines
-
-
-def ring_start(env, band, vctrl):
-    vdd = env["vdd"]
-    lines = [f".ic v(xtop.vctrl)={vctrl:.5f} v(xtop.n1)=0 v(xtop.n2)={vdd} v(xtop.n3)=0 v(xtop.n4)={vdd} v(xtop.fb)=0"]
-    return lines + bias_point(env, band, vctrl)
+def ring_start(vctrl, vdd):
+    return [f".ic v(xtop.vctrl)={vctrl:.5f} v(xtop.n1)=0 v(xtop.n2)={vdd} v(xtop.n3)=0 v(xtop.n4)={vdd} v(xtop.fb)=0"]
 
 
 def run(env, name, text, results=()):
@@ -152,7 +133,7 @@ def run(env, name, text, results=()):
 def control_block(save, wrdata, tstop, measures=(), tstep="1p", tmax="2p"):
     """Transient with a waveform file; measures are (name, meas text) pairs printed as RESULT lines."""
     lines = [".control", "option numdgt=15", f"save {' '.join(save)}",
-             f"tran {tstep} {tstop:.5e} 0 {tmax} uic"]
+             f"tran {tstep} {tstop:.5e} 0 {tmax}"]
     voltages = [vector for vector in save if vector.startswith("v(")]
     lines.append(f"wrdata {wrdata} {' '.join(voltages)}")
     for name, text in measures:
@@ -170,13 +151,14 @@ def edges(env, wrdata, names, name, edge="rise"):
 def frequency(env, band, vctrl, tag):
     """Free-running frequency of the whole top with injection and pump off."""
     body = controls(band, None, cpen=0, preset=0) + reference(None) + top_instance()
-    body += ring_start(env, band, vctrl)
-    body += control_block(["v(xtop.fb)"], f"tune_{tag}.txt", 4e-9)
+    body += ring_start(vctrl, env["vdd"])
+    # VBP settles for about 3 ns under the starve gates after the forced start
+    body += control_block(["v(xtop.fb)"], f"tune_{tag}.txt", 6e-9)
     run(env, f"tune_{tag}", deck(env, body, f"brimdll tuning point {tag}"))
     rises = edges(env, f"tune_{tag}.txt", ["fb"], "fb")
-    rises = rises[rises > 1.5e-9]
+    rises = rises[rises > 3.5e-9]
     if len(rises) < 4:
-        raise BenchError(f"tuning point {tag}: the ring gave {len(rises)} edges after 1.5 ns")
+        raise BenchError(f"tuning point {tag}: the ring gave {len(rises)} edges after 3.5 ns")
     return (len(rises) - 1) / (rises[-1] - rises[0]) / 1e9
 
 
@@ -222,7 +204,7 @@ def tune(env):
 def first_window(env, band, vctrl):
     """Opening time of the first window after injection is enabled, with the reference held off."""
     body = controls(band, ENABLE_AT, cpen=1, preset=0) + reference(None) + top_instance()
-    body += ring_start(env, band, vctrl)
+    body += ring_start(vctrl, env["vdd"])
     body += control_block(["v(xtop.sel)"], "window.txt", ENABLE_AT + 6e-9)
     run(env, "window", deck(env, body, "brimdll first window"))
     opens = edges(env, "window.txt", ["sel"], "sel")
@@ -235,7 +217,7 @@ def first_window(env, band, vctrl):
 def refbuf_delay(env):
     """REFIN to REF delay of the reference buffer with its top-level loads."""
     body = controls(0, None, cpen=0, preset=0) + reference(1e-9) + top_instance()
-    body += ring_start(env, 0, 0.35)
+    body += ring_start(0.35, env["vdd"])
     body += control_block(["v(refin)", "v(xtop.ref)"], "refbuf.txt", 1.6e-9)
     run(env, "refbuf", deck(env, body, "brimdll reference delay"))
     before = edges(env, "refbuf.txt", ["refin", "ref"], "refin")
@@ -251,7 +233,7 @@ def main():
     env["dir"].mkdir(parents=True, exist_ok=True)
     (env["dir"] / ".spiceinit").write_text(
         f"set num_threads=1\nosdi {env['pdk']}/asap7/models/osdi/bsimcmg.osdi\n")
-    cycles = int(os.environ.get("LOCK_CYCLES", "80"))
+    cycles = int(os.environ.get("LOCK_CYCLES", "90"))
     side = os.environ.get("LOCK_SIDE", "early")
 
     band, vctrl_lock, f_tuned, f_low, f_high = tune(env)
@@ -279,7 +261,7 @@ def main():
     hold_from = tstop - HOLD_CYCLES * TREF
 
     body = controls(band, ENABLE_AT, cpen=1, preset=0) + reference(ref_edge - delay) + top_instance()
-    body += ring_start(env, band, vctrl_start)
+    body += ring_start(vctrl_start, env["vdd"])
     probes = ["v(xtop.ref)", "v(xtop.fb)", "v(xtop.sel)", "v(xtop.vctrl)", "v(clkout)"]
     power = [("ivdd", f"avg i(vdd) from={hold_from:.5e} to={tstop:.5e}")]
     body += control_block(probes + ["i(vdd)"], "lock.txt", tstop, power)
@@ -298,10 +280,11 @@ def main():
     sel_rises = waveform.crossings(t_sel, v_sel, level, "rise")
     sel_falls = waveform.crossings(t_sel, v_sel, level, "fall")
 
-    errors = lockmeas.detector_errors(ref_rises, fb_rises, period / 2)
+    complete = sel_rises[(sel_rises > ENABLE_AT) & (sel_rises < tstop - 1e-9)]
+    ref_times, errors = lockmeas.window_errors(complete, ref_rises, fb_rises, TREF)
     residual = lockmeas.residual(errors, HOLD_CYCLES)
     try:
-        settle = lockmeas.settle_time(ref_rises, errors, 3e-12, HOLD_CYCLES) - ref_rises[0]
+        settle = lockmeas.settle_time(ref_times, errors, 3e-12, HOLD_CYCLES) - ref_times[0]
     except ValueError:
         settle = float("nan")
 
@@ -339,14 +322,18 @@ def main():
 
     with open(env["dir"] / "errors.csv", "w") as table:
         table.write("time_ns,error_ps\n")
-        for time, error in zip(ref_rises, errors):
+        for time, error in zip(ref_times, errors):
             table.write(f"{time * 1e9:.4f},{error * 1e12:.4f}\n")
 
     print(f"start_error_ps = {errors[0] * 1e12:.2f}")
     print(f"residual_ps = {residual * 1e12:.3f}")
     print(f"spur_dbc = {spur_dbc:.2f}")
     print(f"power_mw = {power_mw:.3f}")
-    print(f"settle_ns = {settle * 1e9:.1f}")
+    if math.isnan(settle):
+        print("the error never stayed inside 3 ps for the held cycles; settle_ns is not printed",
+              file=sys.stderr)
+    else:
+        print(f"settle_ns = {settle * 1e9:.1f}")
     for name, values_ps in margins.items():
         print(f"{name} = {min(values_ps) * 1e12:.2f}")
     print(f"stretch_ps = {stretch * 1e12:.3f}")

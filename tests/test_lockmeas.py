@@ -1,7 +1,13 @@
 import numpy as np
 import pytest
 
-from brimdll.lockmeas import detector_errors, period_stretch, residual, settle_time
+from brimdll.lockmeas import (
+    detector_errors,
+    period_stretch,
+    residual,
+    settle_time,
+    window_errors,
+)
 from conftest import N, TOUT, TREF
 
 PS = 1e-12
@@ -139,3 +145,58 @@ def test_marks_without_a_following_period():
         period_stretch(edges, [edges[-1] + TOUT])
     with pytest.raises(ValueError, match="no mark"):
         period_stretch(edges, [])
+
+
+# window errors
+
+def windows(errors, opening=60 * PS):
+    """SEL rises a fixed time before each REF edge, FB rises at REF plus the error."""
+    sel = REF - opening
+    fb = np.sort(np.concatenate([REF + np.asarray(errors), REF + TREF / 2]))
+    return sel, fb
+
+
+@pytest.mark.parametrize("error", [3 * PS, -3 * PS])
+def test_window_errors_keep_their_sign(error):
+    sel, fb = windows([error] * 10)
+    times, errors = window_errors(sel, REF, fb, TREF)
+    np.testing.assert_allclose(errors, error, atol=1e-18)
+    np.testing.assert_allclose(times, REF)
+
+
+def test_window_errors_see_a_held_ring():
+    # a late reference: FB rose 300 ps before REF, inside the held window
+    sel = REF - 400 * PS
+    fb = np.sort(np.concatenate([REF - 300 * PS, REF + 1e-9]))
+    _, errors = window_errors(sel, REF, fb, TREF)
+    np.testing.assert_allclose(errors, -300 * PS, atol=1e-18)
+
+
+def test_window_errors_see_an_early_reference():
+    # REF rose 100 ps before the window opened; FB rises 60 ps after the opening
+    sel = REF + 100 * PS
+    fb = np.sort(np.concatenate([sel + 60 * PS, REF + 2e-9]))
+    _, errors = window_errors(sel, REF, fb, TREF)
+    np.testing.assert_allclose(errors, 160 * PS, atol=1e-18)
+
+
+def test_window_errors_follow_each_window():
+    pattern = np.array([3, -2, 1, 0, -7, 5, 2, -1, 4, -3]) * PS
+    sel, fb = windows(pattern)
+    _, errors = window_errors(sel, REF, fb, TREF)
+    np.testing.assert_allclose(errors, pattern, atol=1e-18)
+
+
+def test_window_without_reference_fails():
+    with pytest.raises(ValueError, match="no REF rise"):
+        window_errors(REF + TREF / 2 + 10 * PS, REF[:1], REF + 10 * PS, TREF)
+
+
+def test_window_without_following_fb_fails():
+    with pytest.raises(ValueError, match="no FB rise after"):
+        window_errors(REF, REF, REF[:3] + 10 * PS, TREF)
+
+
+def test_window_errors_need_edges():
+    with pytest.raises(ValueError):
+        window_errors([], REF, REF, TREF)

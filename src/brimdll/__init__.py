@@ -1,7 +1,13 @@
 """Measurements on brimdll simulation waveforms, shared by the testbenches."""
 
 from brimdll.duty import duty_extremes, duty_pct
-from brimdll.lockmeas import detector_errors, period_stretch, residual, settle_time
+from brimdll.lockmeas import (
+    detector_errors,
+    period_stretch,
+    residual,
+    settle_time,
+    window_errors,
+)
 from brimdll.spur import spur_dbc, spur_from_edges
 from brimdll.waveform import crossings, load_wrdata
 
@@ -16,4 +22,5 @@ __all__ = [
     "settle_time",
     "spur_dbc",
     "spur_from_edges",
+    "window_errors",
 ]

@@ -37,6 +37,39 @@ def detector_errors(ref_rises, fb_rises, window):
     return errors
 
 
+def window_errors(sel_rises, ref_rises, fb_rises, tref):
+    """Detector error of each select window: first FB rise after the window opens minus the
+    REF rise nearest to the opening (within half a reference period).
+
+    A late reference holds the ring inside its window, and an early one has risen before the
+    window opens, so the nearest-edge pairing of ``detector_errors`` cannot see either; the
+    window fixes which two edges the detector compares. Returns (REF times, errors).
+    """
+    sel = check_times(sel_rises, "SEL rises")
+    ref = check_times(ref_rises, "REF rises")
+    fb = check_times(fb_rises, "FB rises")
+    tref = float(tref)
+    if not (np.isfinite(tref) and tref > 0):
+        raise ValueError(f"tref must be positive and finite, not {tref}")
+    for name, values in (("SEL", sel), ("REF", ref), ("FB", fb)):
+        if len(values) == 0:
+            raise ValueError(f"no {name} rises given")
+
+    after = np.clip(np.searchsorted(ref, sel), 0, len(ref) - 1)
+    before = np.clip(after - 1, 0, len(ref) - 1)
+    nearest = np.where(np.abs(ref[before] - sel) < np.abs(ref[after] - sel), before, after)
+    paired = ref[nearest]
+    far = np.flatnonzero(np.abs(paired - sel) > tref / 2)
+    if len(far):
+        k = far[0]
+        raise ValueError(f"window {k} at {sel[k]:.6g} s has no REF rise within half a period")
+    following = np.searchsorted(fb, sel, side="right")
+    if np.any(following >= len(fb)):
+        k = int(np.argmax(following >= len(fb)))
+        raise ValueError(f"window {k} at {sel[k]:.6g} s has no FB rise after it")
+    return paired, fb[following] - paired
+
+
 def residual(errors, last=32):
     """Largest absolute error over the last ``last`` entries."""
     errors = np.asarray(errors, dtype=float)
