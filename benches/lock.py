@@ -288,33 +288,6 @@ def main():
     except ValueError:
         settle = float("nan")
 
-    # select window margins over the held cycles (DR1)
-    margins = {"sel_rise_after_fb_fall_ps": [], "sel_rise_before_edge_ps": [],
-               "sel_fall_after_edge_ps": [], "sel_fall_before_fb_fall_ps": []}
-    window_edges = []
-    for rise in sel_rises[sel_rises > hold_from]:
-        later = sel_falls[sel_falls > rise]
-        if not len(later):
-            break
-        fall = later[0]
-        edges = [edge for edge in (fb_rises, ref_rises) if len(edge[(edge > rise) & (edge < fall)])]
-        if len(edges) < 2:
-            raise BenchError(f"the window at {rise * 1e9:.3f} ns holds no FB or REF edge")
-        fb_edge = fb_rises[(fb_rises > rise) & (fb_rises < fall)][0]
-        ref_edge_w = ref_rises[(ref_rises > rise) & (ref_rises < fall)][0]
-        before = fb_falls[fb_falls < rise]
-        after = fb_falls[fb_falls > fall]
-        if not len(before) or not len(after):
-            continue
-        margins["sel_rise_after_fb_fall_ps"].append(rise - before[-1])
-        margins["sel_rise_before_edge_ps"].append(min(fb_edge, ref_edge_w) - rise)
-        margins["sel_fall_after_edge_ps"].append(fall - max(fb_edge, ref_edge_w))
-        margins["sel_fall_before_fb_fall_ps"].append(after[0] - fall)
-        window_edges.append(fb_edge)
-    if not window_edges:
-        raise BenchError("no complete select window in the held cycles")
-    stretch = lockmeas.period_stretch(fb_rises[fb_rises > hold_from - TREF], window_edges)
-
     t_out, v_out = waves["clkout"]
     keep = t_out >= hold_from
     spur_dbc = spur.spur_dbc(t_out[keep], v_out[keep], FREF, FOUT)
@@ -334,6 +307,34 @@ def main():
               file=sys.stderr)
     else:
         print(f"settle_ns = {settle * 1e9:.1f}")
+
+    # select window margins over the held cycles (DR1)
+    margins = {"sel_rise_after_fb_fall_ps": [], "sel_rise_before_edge_ps": [],
+               "sel_fall_after_edge_ps": [], "sel_fall_before_fb_fall_ps": []}
+    window_edges = []
+    for rise in sel_rises[sel_rises > hold_from]:
+        later = sel_falls[sel_falls > rise]
+        if not len(later):
+            break
+        fall = later[0]
+        inside_fb = fb_rises[(fb_rises > rise) & (fb_rises < fall)]
+        inside_ref = ref_rises[(ref_rises > rise) & (ref_rises < fall)]
+        if not len(inside_fb) or not len(inside_ref):
+            print(f"the window at {rise * 1e9:.3f} ns holds no FB or no REF edge, so the loop is "
+                  "not in lock; the window margins are not printed", file=sys.stderr)
+            return 0
+        before = fb_falls[fb_falls < rise]
+        after = fb_falls[fb_falls > fall]
+        if not len(before) or not len(after):
+            continue
+        margins["sel_rise_after_fb_fall_ps"].append(rise - before[-1])
+        margins["sel_rise_before_edge_ps"].append(min(inside_fb[0], inside_ref[0]) - rise)
+        margins["sel_fall_after_edge_ps"].append(fall - max(inside_fb[0], inside_ref[0]))
+        margins["sel_fall_before_fb_fall_ps"].append(after[0] - fall)
+        window_edges.append(inside_fb[0])
+    if not window_edges:
+        raise BenchError("no complete select window in the held cycles")
+    stretch = lockmeas.period_stretch(fb_rises[fb_rises > hold_from - TREF], window_edges)
     for name, values_ps in margins.items():
         print(f"{name} = {min(values_ps) * 1e12:.2f}")
     print(f"stretch_ps = {stretch * 1e12:.3f}")

@@ -47,7 +47,45 @@ PRESET`.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (ASAP7 transistors, ideal passives, estimated wire
+loads), simulated in ngspice 45, and names the bench that made it. Limits are the
+specification's. Rows that are not met yet, and every bench, cell and fault not built yet, are
+listed with their reasons in `signoff/pending`.
+
+| row (specification's limit) | tt | ss | ff | bench |
+|---|---|---|---|---|
+| lowest frequency, band 0 at VCTRL 0.20 V (at most 3.2 GHz) | 2.09 GHz | 1.91 GHz | 2.33 GHz | tuning |
+| highest frequency, band 15 at VCTRL 0.50 V (at least 4.8 GHz) | 7.00 GHz | 5.79 GHz | 8.21 GHz | tuning |
+| least overlap of adjacent bands (at least 20 %) | 58.2 % | 60.7 % | 55.4 % | tuning |
+| ratios 16 to 19 miscounted at 6 GHz (none) | 0 | 0 | 0 | divider |
+| highest input that still counts (7.2 GHz planned at ss) | 12 GHz | 8 GHz | 12 GHz | divider |
+| lock residual over the last 32 reference cycles (at most 3 ps) | 1.58 ps | not in lock | run stops | lock |
+| reference spur after settling (at most -35 dBc) | -28.0 dBc | not in lock | run stops | lock |
+| power in lock at 4.0 GHz, 100 fF load included (at most 6 mW, stretch 4 mW) | 0.69 mW | | | lock |
+| settling into 3 ps from the preset start (stretch) | 192 ns | | | lock |
+
+The lock bench at tt started from band 5 with VCTRL 30 mV (a tenth of the 0.20 to 0.50 V fine
+range) below the 0.318 V that its own tuning run found for 4.0 GHz, and with the reference 100 ps
+ahead of the first window, an error of 123 ps at the first window. Over the held cycles the select
+window opened 30.5 ps before the edges and 92.3 ps after FB fell, and closed 97.3 ps after the
+edges and 29.9 ps before FB fell again (each at least 15 ps). The ring period that follows each
+injected edge is 7.1 ps off the others, which is what sets the spur for now.
+`doc/lock_tt.png` shows the transient.
+
+![lock transient at tt](doc/lock_tt.png)
+
+The figures were made by `signoff run signoff/brimdll.toml` on the schematic. Rows of the
+model, compare, duty, offset, ripple, logic, firmware and flow benches are not built yet and
+stand on the pending list.
+
+Run time of the closed loop (DR9): ten reference cycles of the whole top take about 165 s of CPU
+at tt with the 2 ps largest step (8 ns of the top took 33 s, 436 devices). The lock bench at tt
+(tuning points, first-window run and 90 reference cycles) takes about 30 minutes alone and took
+37 minutes in the whole sign-off run, where nine bench runs share eight cores. That is three
+times the plan's 10 minutes and at the 30-minute bound above which the plan splits the run in two
+(settling on a behavioural ring and divider, then ten cycles on transistors); the split needs the
+fitted model and comes with it. The tuning bench takes about 4 minutes a corner and the divider
+bench about 5.5.
 
 ## Using the project
 
