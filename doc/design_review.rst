@@ -90,8 +90,9 @@ configuration until it is built.
      - wastes CI time
      - Lock and compare at most 10 minutes a corner. Start near lock from the bench's own tuning
        run. Split the run in two where a corner would pass 30 minutes.
-     - Ten reference cycles of the top at tt were timed first and extrapolated. The README records
-       each bench's run time per corner.
+     - Ten reference cycles of the top at tt take about 165 s (8 ns timed, 2 ps step). The lock
+       bench takes about 30 minutes at tt, three times the budget; the split comes with the model
+       and the run time stands on the pending list. The README records each bench's run time.
    * - DR10
      - Every kit device is 20 nm long, so a twice-minimum gate length is no kit device. The spur
        budget's terms and the mux skew were stated twice with different values.
