@@ -128,8 +128,10 @@ configuration until it is built.
      - SEL is made from N2 through a NOR starved like the ring, so after an early edge it falls a
        NOR delay after FB rises. ERR is set at every window's opening and cleared only when both
        edges come within W.
-     - The lock bench runs from either side (REF early with a slow ring, REF late with a fast
-       ring) and prints the SEL margins. ERR at REF 1 ns late in the selpd deck.
+     - In the lock bench at tt, 29 windows opened with REF already high (20 to 239 ps ahead);
+       SEL fell 46 to 54 ps after FB rose in each. The bench also starts from the other side
+       (REF late with a fast ring, ``LOCK_SIDE=late``). ERR with REF 1 ns late in the selpd
+       development deck.
    * - R4
      - After the reference is lost, LOCK belongs to the stopped REFCLK domain and stays 1, so
        firmware that writes start and polls at once reads LOCK = 1 and BUSY = 0 with no

@@ -95,8 +95,9 @@ sign-off run, `SIGNOFF PASS`, is signed off. `SIGNOFF OPEN` means that everythin
 on the pending list, `signoff/pending`, which says why for each row.
 
 ```
-make lock     # the lock bench at the typical corner, and doc/lock_tt.png
-make test     # pytest, then signoff run on every configuration in signoff/
+python3 -m pip install -e '.[test,plot]'   # numpy, pytest and matplotlib
+make lock     # the lock bench at the typical corner (about 30 minutes), and doc/lock_tt.png
+make test     # pytest, then signoff run on every configuration in signoff/ (about 40 minutes)
 ```
 
 `make tuning` and `make divider` run those benches at one corner (`CORNER=ss` picks another).
