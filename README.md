@@ -68,8 +68,9 @@ The lock bench at tt started from band 5 with VCTRL 30 mV (a tenth of the 0.20 t
 range) below the 0.318 V that its own tuning run found for 4.0 GHz, and with the reference 100 ps
 ahead of the first window, an error of 123 ps at the first window. Over the held cycles the select
 window opened 30.5 ps before the edges and 92.3 ps after FB fell, and closed 97.3 ps after the
-edges and 29.9 ps before FB fell again (each at least 15 ps). The ring period that follows each
-injected edge is 7.1 ps off the others, which is what sets the spur for now.
+edges and 29.9 ps before FB fell again (each at least 15 ps). Two ring periods set the spur for now: the one
+after each injected edge is 7.3 ps long and the one that ends where REF falls 8.8 ps short
+(`doc/notes/spur-period-pattern.rst`).
 `doc/lock_tt.png` shows the transient.
 
 ![lock transient at tt](doc/lock_tt.png)
