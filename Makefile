@@ -20,9 +20,10 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/asap7/*.sym
 	@test -s $@
 
 # one bench at one corner while designing
+# signoff sim exits 1 while a row is missed; the plot is still made, then that status returned
 lock: netlist
-	signoff sim signoff/brimdll.toml lock --corner $(CORNER)
-	$(PYTHON) benches/plot_lock.py $(LOCK_RUN) doc/lock_$(CORNER).png
+	status=0; signoff sim signoff/brimdll.toml lock --corner $(CORNER) || status=$$?; \
+	$(PYTHON) benches/plot_lock.py $(LOCK_RUN) doc/lock_$(CORNER).png && exit $$status
 
 tuning divider: netlist
 	signoff sim signoff/brimdll.toml $@ --corner $(CORNER)

@@ -129,8 +129,8 @@ configuration until it is built.
        NOR delay after FB rises. ERR is set at every window's opening and cleared only when both
        edges come within W.
      - In the lock bench at tt, 29 windows opened with REF already high (20 to 239 ps ahead);
-       SEL fell 46 to 54 ps after FB rose in each. The bench also starts from the other side
-       (REF late with a fast ring, ``LOCK_SIDE=late``). ERR with REF 1 ns late in the selpd
+       SEL fell 46 to 54 ps after FB rose in each. From the other side (REF late with a fast
+       ring, ``LOCK_SIDE=late``) the loop settled at tt in 120 ns to 1.35 ps. ERR with REF 1 ns late in the selpd
        development deck.
    * - R4
      - After the reference is lost, LOCK belongs to the stopped REFCLK domain and stays 1, so

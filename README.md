@@ -102,3 +102,7 @@ make test     # pytest, then signoff run on every configuration in signoff/ (abo
 ```
 
 `make tuning` and `make divider` run those benches at one corner (`CORNER=ss` picks another).
+`make lock` exits with an error while a row of the lock bench is missed (the spur, for now), and
+writes the plot all the same. `LOCK_SIDE=late make lock` starts from the other side, with the
+ring fast and the reference 100 ps after the window; at tt it settled in 120 ns to a residual of
+1.35 ps (spur -27.95 dBc).
