@@ -118,8 +118,9 @@ configuration until it is built.
      - breaks lock from reset
      - DN is bounded to about a quarter period after it starts, and once the bound has passed UP
        is cut too, so a late reference gives at most a bounded DN of the right sign.
-     - The selpd deck with REF 1 ns late and the sweep of net charge against phase error. A model
-       run of the halted ring is *to come* with the model.
+     - The selpd deck with REF 1 ns late and the sweep of net charge against phase error. A
+       closed-loop run whose first window opens just after REF falls, and a model run of the
+       halted ring, are *to come*.
    * - R3
      - With REF already high when SEL rises, the mux moves the ring's edge to SEL's rise, and the
        window, which follows the ring, could close just as FB rises, so a runt pulse enters the
