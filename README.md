@@ -59,8 +59,8 @@ listed with their reasons in `signoff/pending`.
 | least overlap of adjacent bands (at least 20 %) | 58.2 % | 60.7 % | 55.4 % | tuning |
 | ratios 16 to 19 miscounted at 6 GHz (none) | 0 | 0 | 0 | divider |
 | highest input that still counts (7.2 GHz planned at ss) | 12 GHz | 8 GHz | 12 GHz | divider |
-| lock residual over the last 32 reference cycles (at most 3 ps) | 1.58 ps | not in lock | run stops | lock |
-| reference spur after settling (at most -35 dBc) | -28.0 dBc | not in lock | run stops | lock |
+| lock residual over the last 32 reference cycles (at most 3 ps) | 1.58 ps | not settled | run stops | lock |
+| reference spur after settling (at most -35 dBc) | -28.0 dBc | not settled | run stops | lock |
 | power in lock at 4.0 GHz, 100 fF load included (at most 6 mW, stretch 4 mW) | 0.69 mW | | | lock |
 | settling into 3 ps from the preset start (stretch) | 192 ns | | | lock |
 
@@ -70,8 +70,10 @@ ahead of the first window, an error of 123 ps at the first window. Over the held
 window opened 30.5 ps before the edges and 92.3 ps after FB fell, and closed 97.3 ps after the
 edges and 29.9 ps before FB fell again (each at least 15 ps). Two ring periods set the spur for now: the one
 after each injected edge is 7.3 ps long and the one that ends where REF falls 8.8 ps short
-(`doc/notes/spur-period-pattern.rst`).
-`doc/lock_tt.png` shows the transient.
+(`doc/notes/spur-period-pattern.rst`). At ss the loop pulls in more slowly (loop gain near 0.04)
+and reaches 3 ps only in the last 5 of the 90 reference cycles. At ff the tuning points stop
+with a time step too small (`doc/notes/lock-bench-step.rst`). `doc/lock_tt.png` shows the
+transient at tt.
 
 ![lock transient at tt](doc/lock_tt.png)
 
