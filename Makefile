@@ -6,12 +6,18 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 CORNER ?= tt
 LOCK_RUN := build/signoff/brimdll.sim.lock/spec/lock/$(CORNER)
+PYTHON_READY := build/python.stamp
 
 .PHONY: all netlist lock tuning divider test pytest signoff clean
 
 all: netlist
 
 netlist: $(NETLISTS)
+
+# Python packages the benches and tests import, installed on first use
+$(PYTHON_READY): pyproject.toml
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test,plot]'
+	@mkdir -p $(@D) && touch $@
 
 # xschem wants a ~/.xschem folder, and parallel runs need the undo buffer in memory
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/asap7/*.sym)
@@ -21,17 +27,17 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/asap7/*.sym
 
 # one bench at one corner while designing
 # signoff sim exits 1 while a row is missed; the plot is still made, then that status returned
-lock: netlist
+lock: netlist $(PYTHON_READY)
 	status=0; signoff sim signoff/brimdll.toml lock --corner $(CORNER) || status=$$?; \
 	$(PYTHON) benches/plot_lock.py $(LOCK_RUN) doc/lock_$(CORNER).png && exit $$status
 
-tuning divider: netlist
+tuning divider: netlist $(PYTHON_READY)
 	signoff sim signoff/brimdll.toml $@ --corner $(CORNER)
 
-pytest:
+pytest: $(PYTHON_READY)
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist $(PYTHON_READY)
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: pytest signoff
