@@ -10,8 +10,15 @@
     automatic logic after_value = (VALUE); \
     begin #(after_delay) TARGET = after_value; end \
   join_none
+`define BRIM_AFTER_INT(DELAY, TARGET, VALUE) \
+  fork \
+    automatic real after_delay = (DELAY); \
+    automatic int after_value = (VALUE); \
+    begin #(after_delay) TARGET = after_value; end \
+  join_none
 `else
 `define BRIM_AFTER(DELAY, TARGET, VALUE) TARGET <= #(DELAY) (VALUE);
+`define BRIM_AFTER_INT(DELAY, TARGET, VALUE) TARGET <= #(DELAY) (VALUE);
 `endif
 `endif
 

@@ -10,17 +10,25 @@
     automatic logic after_value = (VALUE); \
     begin #(after_delay) TARGET = after_value; end \
   join_none
+`define BRIM_AFTER_INT(DELAY, TARGET, VALUE) \
+  fork \
+    automatic real after_delay = (DELAY); \
+    automatic int after_value = (VALUE); \
+    begin #(after_delay) TARGET = after_value; end \
+  join_none
 `else
 `define BRIM_AFTER(DELAY, TARGET, VALUE) TARGET <= #(DELAY) (VALUE);
+`define BRIM_AFTER_INT(DELAY, TARGET, VALUE) TARGET <= #(DELAY) (VALUE);
 `endif
 `endif
 
 // Injection counter and select window. The counter takes one edge per ring period, N = 16 + NSEL
 // to a cycle, and DIVCLK follows it by the chain's delay. In the counter's last period SEL opens
 // a fixed share of a period before the ring's own edge is due, timed from the falling edge at the
-// mux, and closes a fixed share after the injected edge, whichever input made that edge.
+// mux, and closes a fixed share after the injected edge, whichever input made that edge. The edges
+// arrive from the line once they have passed its pulse filter, so that delay is taken off.
 module brimdll_divider (
-  input  logic       selected,
+  input  logic       passed,
   input  logic       fb,
   input  logic [1:0] nsel,
   input  logic       injen,
@@ -49,8 +57,10 @@ module brimdll_divider (
   end
 
   // count ring periods on the rising edges, N legal
-  always @(selected) begin
-    if (selected === 1'b1) begin
+  always @(passed) begin : count_periods
+    real swallow_ps;
+    swallow_ps = PULSE_MIN_PERIODS * 1000.0 / freq_ghz;
+    if (passed === 1'b1) begin
       if ($isunknown(nsel)) begin
         ratio_failures = ratio_failures + 1;
         $error("brimdll_divider: NSEL is unknown while the ring runs");
@@ -63,15 +73,15 @@ module brimdll_divider (
       // every injected edge closes the window, open or not
       if (count == 0) begin
         `BRIM_AFTER(DIV_DELAY_PS, divclk, 1'b1)
-        `BRIM_AFTER(SEL_LAG_PERIODS * 1000.0 / freq_ghz, window_edge, 1'b0)
+        `BRIM_AFTER(SEL_LAG_PERIODS * 1000.0 / freq_ghz - swallow_ps, window_edge, 1'b0)
       end
       if (count == ratio / 2) begin
         `BRIM_AFTER(DIV_DELAY_PS, divclk, 1'b0)
       end
 
     // the window of the counter's last period opens from the falling edge before it
-    end else if (selected === 1'b0 && injen === 1'b1 && count == ratio - 1) begin
-      `BRIM_AFTER((0.5 - SEL_LEAD_PERIODS) * 1000.0 / freq_ghz, window_edge, 1'b1)
+    end else if (passed === 1'b0 && injen === 1'b1 && count == ratio - 1) begin
+      `BRIM_AFTER((0.5 - SEL_LEAD_PERIODS) * 1000.0 / freq_ghz - swallow_ps, window_edge, 1'b1)
     end
   end
 

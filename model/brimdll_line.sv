@@ -10,15 +10,23 @@
     automatic logic after_value = (VALUE); \
     begin #(after_delay) TARGET = after_value; end \
   join_none
+`define BRIM_AFTER_INT(DELAY, TARGET, VALUE) \
+  fork \
+    automatic real after_delay = (DELAY); \
+    automatic int after_value = (VALUE); \
+    begin #(after_delay) TARGET = after_value; end \
+  join_none
 `else
 `define BRIM_AFTER(DELAY, TARGET, VALUE) TARGET <= #(DELAY) (VALUE);
+`define BRIM_AFTER_INT(DELAY, TARGET, VALUE) TARGET <= #(DELAY) (VALUE);
 `endif
 `endif
 
 // Ring, injection mux and band DAC. Every edge at the mux's selected input reaches FB, inverted,
-// half a ring period later at the present ring frequency. That frequency follows the band table
-// at the present VCTRL through the bias network's first-order lag. While SEL is high the mux
-// selects REF, so a REF that is low while SEL is high holds the ring until REF rises.
+// half a ring period later at the present ring frequency, unless the input moves back within
+// PULSE_MIN_PERIODS, which the first stages swallow. The frequency follows the band table at the
+// present VCTRL through the bias network's first-order lag. While SEL is high the mux selects
+// REF, so a REF that is low while SEL is high holds the ring until REF rises.
 module brimdll_line (
   input  logic       ref_mux,
   input  logic       sel,
@@ -27,7 +35,7 @@ module brimdll_line (
   input  logic       injen,
   input  logic       cpen,
   output logic       fb,
-  output logic       selected,
+  output logic       passed,
   output real        freq_ghz,
   output int         assertion_failures
 );
@@ -40,6 +48,10 @@ module brimdll_line (
   real        last_update_ps;
   real        vctrl_start;
   logic       range_reported = 1'b0;
+  logic       selected;
+  logic       from_ref = 1'b0;
+  int         change_count = 0;
+  int         change_checked = 0;
 
   // band table at one VCTRL, straight lines between points and beyond the ends
   function automatic real table_ghz(input logic [3:0] code, input real volts);
@@ -93,6 +105,7 @@ module brimdll_line (
     last_update_ps = 0.0;
     assertion_failures = 0;
     fb = 1'b0;
+    passed = 1'b0;
     #(1.0) fb = 1'b1;
   end
 
@@ -110,17 +123,29 @@ module brimdll_line (
 
   always @(vctrl) update_frequency();
 
-  // Half a period of travel, plus the mux's skew for an edge that REF made. Verilator wakes
-  // this process at time 0 as well, before the ring has started.
+  // A change at the mux passes once it has stood for the swallow time. Verilator wakes this
+  // process at time 0 as well, before the ring has started.
   always @(selected) begin
     if ($realtime > 0.0) begin
       update_frequency();
-      `BRIM_AFTER(500.0 / freq_ghz + (sel ? MUX_SKEW_PS : 0.0), fb, !selected)
+      from_ref = sel;
+      change_count = change_count + 1;
+      `BRIM_AFTER_INT(PULSE_MIN_PERIODS * 1000.0 / freq_ghz, change_checked, change_count)
+    end
+  end
+
+  // the rest of half a period of travel, plus the mux's skew for an edge that REF made
+  always @(change_checked) begin
+    if ($realtime > 0.0 && change_checked == change_count && selected !== passed) begin
+      passed = selected;
+      update_frequency();
+      `BRIM_AFTER((0.5 - PULSE_MIN_PERIODS) * 1000.0 / freq_ghz + (from_ref ? MUX_SKEW_PS : 0.0),
+                  fb, !passed)
     end
   end
 
   // period inside the fitted range while the loop is closed
-  always @(posedge selected) begin
+  always @(posedge passed) begin
     if (injen && cpen) begin
       if (freq_ghz < band_low_ghz(band_applied) * (1.0 - RANGE_MARGIN)
           || freq_ghz > band_high_ghz(band_applied) * (1.0 + RANGE_MARGIN)) begin

@@ -10,8 +10,15 @@
     automatic logic after_value = (VALUE); \
     begin #(after_delay) TARGET = after_value; end \
   join_none
+`define BRIM_AFTER_INT(DELAY, TARGET, VALUE) \
+  fork \
+    automatic real after_delay = (DELAY); \
+    automatic int after_value = (VALUE); \
+    begin #(after_delay) TARGET = after_value; end \
+  join_none
 `else
 `define BRIM_AFTER(DELAY, TARGET, VALUE) TARGET <= #(DELAY) (VALUE);
+`define BRIM_AFTER_INT(DELAY, TARGET, VALUE) TARGET <= #(DELAY) (VALUE);
 `endif
 `endif
 
@@ -35,7 +42,7 @@ module brimdll_model (
 
   logic ref_mux = 1'b0;
   logic fb;
-  logic selected;
+  logic passed;
   logic sel;
   logic up;
   logic dn;
@@ -56,11 +63,11 @@ module brimdll_model (
 
   brimdll_line line (
     .ref_mux, .sel, .band, .vctrl, .injen, .cpen,
-    .fb, .selected, .freq_ghz, .assertion_failures(line_failures)
+    .fb, .passed, .freq_ghz, .assertion_failures(line_failures)
   );
 
   brimdll_divider divider (
-    .selected, .fb, .nsel, .injen, .freq_ghz,
+    .passed, .fb, .nsel, .injen, .freq_ghz,
     .sel, .divclk, .assertion_failures(divider_failures)
   );
 

@@ -51,3 +51,4 @@ localparam real   DET_JITTER_PS = 2.3000;
 localparam real   DIV_DELAY_PS = 50.0000;
 localparam real   SEL_LEAD_PERIODS = 0.1220;
 localparam real   SEL_LAG_PERIODS = 0.3890;
+localparam real   PULSE_MIN_PERIODS = 0.2000;
