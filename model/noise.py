@@ -394,42 +394,43 @@ def pooled_sensitivity(phases, values, nodes, pooled, rounds=3):
     return table
 
 
-def kick_plan(counts, crossings, window=(-0.14, 0.06)):
+def kick_plan(counts, crossings, pooled=(), window=(-0.14, 0.06)):
     """Node and phase of every kick, interleaved in time.
 
     ``crossings`` gives each node's rise and fall as phases of its own cycle (rise at 0).
-    About two fifths of a node's kicks land near each crossing, where the sensitivity is
-    large and changes fast, and the rest are spread over the cycle. Kicks on pooled nodes
-    are staggered so that together they sample the shared shape finely.
+    Two fifths of a node's kicks land near each crossing, where the sensitivity is large
+    and changes fast, and the rest are spread over the cycle. Kicks on ``pooled`` nodes
+    are staggered so that together they sample their shared shape finely.
     """
     plan = {}
-    order = sorted(counts, key=lambda node: -counts[node])
-    for rank, node in enumerate(order):
-        count = counts[node]
+    for node, count in counts.items():
         near = max(1, round(0.4 * count))
         spread = count - 2 * near
         if spread < 0:
             raise NoiseError(f"too few kicks for node {node}")
-        stagger = (rank % 4) / 4
+        share = (pooled.index(node) + 0.5) / len(pooled) if node in pooled else 0.5
+        rise, fall = crossings[node]
+        fall = rise + (fall - rise) % 1.0
         phases = []
-        for crossing in crossings[node]:
+        for crossing in (rise, fall):
             for i in range(near):
-                step = (i + 0.5 + stagger / 2) / near
-                phases.append(crossing + window[0] + step * (window[1] - window[0]))
+                phases.append(crossing + window[0] + (i + share) / near * (window[1] - window[0]))
+        gaps = [(rise + window[1], fall + window[0]), (fall + window[1], rise + 1 + window[0])]
+        length = sum(high - low for low, high in gaps)
+        if length <= 0:
+            raise NoiseError(f"node {node}: rise and fall are too close to place kicks")
         for i in range(spread):
-            phases.append(crossings[node][0] + window[1] + (i + 0.5 + stagger) / (spread + 1)
-                          * (crossings[node][1] - crossings[node][0] - window[1] + window[0]))
+            position = (i + share) / spread * length
+            for low, high in gaps:
+                if position <= high - low:
+                    phases.append(low + position)
+                    break
+                position -= high - low
         plan[node] = [phase % 1.0 for phase in phases]
 
-    sequence = []
-    total = sum(counts.values())
-    cursor = {node: 0 for node in counts}
-    for k in range(total):
-        # each node in proportion to its count
-        node = max(order, key=lambda n: (counts[n] * (k + 1) / total - cursor[n], counts[n]))
-        sequence.append((node, plan[node][cursor[node]]))
-        cursor[node] += 1
-    return sequence
+    # each node's kicks spread evenly over the run
+    keys = [((i + 0.5) / count, node, i) for node, count in counts.items() for i in range(count)]
+    return [(node, plan[node][i]) for _, node, i in sorted(keys)]
 
 
 # device noise to timing noise
@@ -560,7 +561,7 @@ def white(variance):
 
 
 def pink(gain_squared, floor=1e-9):
-    """Two-sided PSD of a sampled 1/f process whose one-sided density is gain^2 * fs / f."""
+    """Two-sided PSD of a sampled 1/f process whose one-sided density is gain^2 / f."""
     return lambda nu: gain_squared / (2 * max(nu, floor))
 
 
