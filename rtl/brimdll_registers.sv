@@ -84,7 +84,8 @@ module brimdll_registers (
   // LOCK falls with the watchdog or a start at once, both in this domain
   assign lock = lock_sync && !pending && !ref_lost;
 
-  assign lol = lol_sticky;
+  // the watchdog sets LOL as it drops the controls, a cycle before the sticky bit follows
+  assign lol = lol_sticky || ref_lost;
 
   // a loss reported by the sequencer stands until it takes the next start
   assign seq_loss = lol_sync && !pending;
@@ -101,7 +102,7 @@ module brimdll_registers (
       auto_relock <= 1'b0;
       n_code      <= 2'd0;
       band_code   <= 4'd0;
-      trim_code   <= 2'd3;
+      trim_code   <= 2'd1;
       bad_write   <= 1'b0;
     end else if (reg_we) begin
       case (reg_addr)
@@ -131,7 +132,7 @@ module brimdll_registers (
     if (!rst_n) begin
       req          <= 1'b0;
       cfg_nsel     <= 2'd0;
-      cfg_trim     <= 2'd3;
+      cfg_trim     <= 2'd1;
       cfg_override <= 1'b0;
       cfg_band     <= 4'd0;
       queued       <= 1'b0;
@@ -189,7 +190,7 @@ module brimdll_registers (
         ADDR_CTRL:   reg_rdata = {5'd0, auto_relock, override, 1'b0};
         ADDR_N:      reg_rdata = {6'b000100, n_code};
         ADDR_BAND:   reg_rdata = {2'd0, trim_code, override ? band_code : band_now};
-        ADDR_STATUS: reg_rdata = {3'd0, bad_write, busy, fail_sync && !pending, lol_sticky, lock};
+        ADDR_STATUS: reg_rdata = {3'd0, bad_write, busy, fail_sync && !pending, lol, lock};
         default:     reg_rdata = 8'd0;
       endcase
     end

@@ -324,7 +324,7 @@ module brimdll_sequencer (
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       nsel        <= 2'd0;
-      trim        <= 2'd3;
+      trim        <= 2'd1;
       band        <= FIRST_TRIAL;
       ack         <= 1'b0;
       band_held   <= FIRST_TRIAL;
