@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from brimdll.duty import duty_extremes, duty_pct
+from brimdll.duty import (duty_drift, duty_extremes, duty_pct, duty_statistics,
+                          farthest_from_half, period_duties)
 from conftest import TOUT, trapezoid, uneven_grid
 
 
@@ -50,3 +51,62 @@ def test_extremes_in_any_order(values):
 def test_extremes_refuse_bad_values(values, message):
     with pytest.raises(ValueError, match=message):
         duty_extremes(values)
+
+
+def test_period_duties_in_time_order():
+    # each period's share set on its own: 45 % for ten periods, then 55 %
+    rises = np.arange(21) * TOUT
+    t1, v1 = trapezoid(rises, high=0.45)
+    t2, v2 = trapezoid(rises + 20 * TOUT, high=0.55)
+    t = np.concatenate((t1, t2))
+    v = np.concatenate((v1, v2))
+    duties = period_duties(t, v, 0.35)
+    assert len(duties) == 39
+    assert duties[:19] == pytest.approx(np.full(19, 45.0), abs=0.01)
+    assert duties[-19:] == pytest.approx(np.full(19, 55.0), abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(0.45, 0.55), (0.55, 0.45)])
+def test_drift_has_the_sign_of_the_change(first, second):
+    rises = np.arange(21) * TOUT
+    t1, v1 = trapezoid(rises, high=first)
+    t2, v2 = trapezoid(rises + 20 * TOUT, high=second)
+    t = np.concatenate((t1, t2))
+    v = np.concatenate((v1, v2))
+    assert duty_drift(t, v, 0.35) == pytest.approx(100 * (second - first), abs=0.01)
+
+
+def test_settled_clock_has_no_drift():
+    t, v = trapezoid(np.arange(30) * TOUT, high=0.47)
+    assert duty_drift(t, v, 0.35) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_drift_needs_two_periods():
+    t, v = trapezoid(np.arange(3) * TOUT, high=0.47)
+    with pytest.raises(ValueError, match="drift needs 2"):
+        duty_drift(t, v, 0.35)
+
+
+def test_statistics_known_answer():
+    low, high, mean, sigma = duty_statistics([48.0, 50.0, 52.0])
+    assert (low, high, mean) == (48.0, 52.0, pytest.approx(50.0))
+    assert sigma == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("values, message", [([50.0], "two"), ([], "no duty"),
+                                             ([50, math.inf], "NaN")])
+def test_statistics_refuse_bad_values(values, message):
+    with pytest.raises(ValueError, match=message):
+        duty_statistics(values)
+
+
+@pytest.mark.parametrize(
+    "values, index", [([47.0, 52.5, 49.0], 0), ([52.5, 49.0, 47.0], 2), ([49.0, 53.5, 47.0], 1)]
+)
+def test_farthest_from_half_in_any_order(values, index):
+    assert farthest_from_half(values) == index
+
+
+def test_farthest_from_half_refuses_bad_values():
+    with pytest.raises(ValueError):
+        farthest_from_half([])
