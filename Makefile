@@ -34,6 +34,11 @@ lock: netlist $(PYTHON_READY)
 tuning divider: netlist $(PYTHON_READY)
 	signoff sim signoff/brimdll.toml $@ --corner $(CORNER)
 
+# the logic bench runs every parameter set in Icarus and Verilator, so no corner is given
+.PHONY: logic
+logic:
+	signoff sim signoff/brimdll.toml logic
+
 pytest: $(PYTHON_READY)
 	$(PYTHON) -m pytest -q tests
 

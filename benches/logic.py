@@ -158,6 +158,9 @@ def corner_cases(params):
         name = f"search_n{n}_{fref:.0f}mhz" + (f"_held{held}" if held else "")
         lines.append(case_line("search", name, n, fref, low, held, high))
 
+    low, high = search_bands(params, 19, 250.0)
+    lines.append(case_line("restart", "second_start_queued", 19, 250.0, low, 0.0, high))
+
     band = release_band(params)
     exact = preset_ghz(params, band) * 1000.0 / RELEASE_N
     lines.append(case_line("override", "band_override", RELEASE_N, exact, band))

@@ -393,6 +393,25 @@ module logic_tb;
     end
   endtask
 
+  // a second start while the first is still in flight waits for it and then takes over
+  task automatic case_restart(input int n, input real fref_mhz, input int band_low, input int band_high);
+    real started_ps;
+    bit locked;
+    reset_logic(fref_mhz);
+    set_n(16);
+    lock_rise_ps = -1.0;
+    lol_rise_ps = -1.0;
+    start(1'b0, 1'b0, started_ps);
+    set_n(n);
+    start(1'b0, 1'b0, started_ps);
+    wait_lock(WAIT_LIMIT_PS, locked);
+    check(locked, "no lock after a start queued behind another");
+    if (!locked) return;
+    check(int'(band) >= band_low && int'(band) <= band_high,
+          $sformatf("band %0d kept after the second start, expected %0d to %0d", band, band_low, band_high));
+    expect_locked(n, "after the second start");
+  endtask
+
   // band override: no search, the band pin is the written band; learns the release delay
   task automatic case_override(input int n, input real fref_mhz, input int band_code);
     real started_ps;
@@ -507,13 +526,17 @@ module logic_tb;
     wait_ps(limit_ps + 4.0 * ref_period_ps);
     check(refclk_rise_ps == last_rise_ps, "REFCLK still running after the stop");
     off_ps = (injen_fall_ps > cpen_fall_ps) ? injen_fall_ps : cpen_fall_ps;
-    check(injen === 1'b0 && cpen === 1'b0 && injen_fall_ps > 0.0 && cpen_fall_ps > 0.0
-          && off_ps - last_rise_ps <= limit_ps,
-          $sformatf("INJEN and CPEN off %0.2f register cycles after the last REFCLK edge, at most %0d",
-                    (off_ps - last_rise_ps) / reg_period_ps, WATCHDOG_CYCLES));
-    check(lock_fall_ps > 0.0 && lock_fall_ps <= off_ps + 1.0,
-          $sformatf("LOCK fell at %0.1f ns, INJEN and CPEN at %0.1f ns",
-                    lock_fall_ps / 1000.0, off_ps / 1000.0));
+    if (injen !== 1'b0 || cpen !== 1'b0 || injen_fall_ps < 0.0 || cpen_fall_ps < 0.0) begin
+      check(1'b0, $sformatf("INJEN %b and CPEN %b %0.1f register cycles after the last REFCLK edge",
+                            injen, cpen, ($realtime - last_rise_ps) / reg_period_ps));
+    end else begin
+      check(off_ps - last_rise_ps <= limit_ps,
+            $sformatf("INJEN and CPEN off %0.2f register cycles after the last REFCLK edge, at most %0d",
+                      (off_ps - last_rise_ps) / reg_period_ps, WATCHDOG_CYCLES));
+      check(lock_fall_ps > 0.0 && lock_fall_ps <= off_ps + 1.0,
+            $sformatf("LOCK fell at %0.1f ns, INJEN and CPEN at %0.1f ns",
+                      lock_fall_ps / 1000.0, off_ps / 1000.0));
+    end
     expect_dropped("reference stopped");
     read_reg(2'd3, status);
     check(status[4:0] === 5'b00010, $sformatf("STATUS %02h with the reference stopped, expected 02", status));
@@ -635,6 +658,7 @@ module logic_tb;
       if (kind == "regs") case_regs();
       else if (kind == "refused") case_refused();
       else if (kind == "search") case_search(n, fref_mhz, band_code, band_high, int'(value));
+      else if (kind == "restart") case_restart(n, fref_mhz, band_code, band_high);
       else if (kind == "override") case_override(n, fref_mhz, band_code);
       else if (kind == "release") case_release(n, fref_mhz, band_code, value);
       else if (kind == "persist") case_persist(n, fref_mhz, band_code);

@@ -1,0 +1,251 @@
+Logic
+=====
+
+The logic starts the loop, finds its band, turns injection and the pump on, and watches for lock
+and its loss. It is written in SystemVerilog under ``rtl/`` with one module a file, and its top is
+``brimdll_logic``. It runs on three clocks: the host's register clock (reg_clk, 50 to 200 MHz),
+REFCLK from the reference buffer (ref_clk, 200 to 300 MHz) and DIVCLK from the injection counter
+(div_clk, up to about 500 MHz during band search). Every flip-flop has an asynchronous active-low
+reset, there are no latches and no initial blocks, and each always block runs on one clock.
+
+======================  ========  ==========================================================
+module                  clock     contents
+======================  ========  ==========================================================
+brimdll_logic           all       top, resets of each domain, no logic of its own
+brimdll_registers       reg_clk   registers, status, start requests, automatic relock
+brimdll_watchdog        reg_clk   reference watchdog
+brimdll_ref_marker      ref_clk   REFCLK divided by 16 for the watchdog
+brimdll_sequencer       ref_clk   start-up sequence, band search, release of injection
+brimdll_lock_detect     ref_clk   ERR sampling, lock and loss-of-lock judgement
+brimdll_window_counter  div_clk   DIVCLK cycles counted while the sequencer's gate is open
+brimdll_sync            any       two-flop synchroniser
+brimdll_reset_sync      any       reset asserted at once, released on the second edge
+======================  ========  ==========================================================
+
+Ports
+-----
+
+==========  =====  ======  ===============================================================
+port        dir    clock   meaning
+==========  =====  ======  ===============================================================
+reg_clk     in             register clock
+reg_rst_n   in     async   reset of the whole block, active low
+reg_we      in     reg     write strobe, one cycle per write
+reg_addr    in     reg     register address (2 bits)
+reg_wdata   in     reg     write data (8 bits)
+reg_rdata   out    reg     read data of reg_addr, combinational, 0 while in reset
+ref_clk     in             REFCLK
+div_clk     in             DIVCLK
+err         in     ref     ERR from the detector, sampled on the falling edge of REFCLK
+lock        out    reg     LOCK, as in STATUS
+lol         out    reg     LOL, as in STATUS
+nsel        out    ref     N - 16 (2 bits)
+band        out    ref     band code of the DAC (4 bits)
+trim        out    ref     pump trim (2 bits)
+injen       out    ref     injection on; cleared at once by the watchdog
+cpen        out    ref     pump on; cleared at once by the watchdog
+preset      out    ref     VCTRL held at its preset voltage; set at once by the watchdog
+==========  =====  ======  ===============================================================
+
+Registers
+---------
+
+A write takes one reg_clk cycle with reg_we high. Reads are combinational from reg_addr. N, BAND
+and TRIM are taken by the sequencer at the next start, so writing them during a run changes
+nothing until then.
+
+=======  ======  ====  =====  ==============================================================
+address  name    bits  reset  meaning
+=======  ======  ====  =====  ==============================================================
+0        CTRL    0     0      start: writing 1 starts the sequence (reads 0)
+0        CTRL    1     0      band override enable: skip the search and use BAND
+0        CTRL    2     0      automatic relock after a loss of lock
+1        N       7:0   16     N, 16 to 19; any other value is refused, N keeps its old value
+                              and BADWR is set
+2        BAND    3:0   8      band override code; reads the current band while bit 1 of CTRL
+                              is 0
+2        TRIM    5:4   1      pump trim (0 to 3, the pump's current in steps of 25 %, 1 is
+                              nominal)
+3        STATUS  0     0      LOCK
+3        STATUS  1     0      LOL, sticky until a start is written; also set while the
+                              reference is missing
+3        STATUS  2     0      FAIL: no band covers the reference, or no lock within 4096
+                              reference cycles of the release
+3        STATUS  3     0      BUSY: a start is in flight or the sequence runs
+3        STATUS  4     0      BADWR: the last write to N was refused; cleared by an accepted
+                              write to N
+=======  ======  ====  =====  ==============================================================
+
+Unused bits read 0 and writes to STATUS are ignored. After a start, firmware polls STATUS until
+BUSY is 0 and then reads LOCK and FAIL. BUSY is set in the same cycle as the start is written and
+LOCK is cleared with it, so a poll straight after the write never sees the state of the previous
+run (this also holds while the reference is missing, R4 of the design review).
+
+Sequence
+--------
+
+A start (written, or automatic) copies N, TRIM, the override enable and the override band into
+held registers and toggles a request bit towards the sequencer. The sequencer then goes through
+these steps, counted in REFCLK cycles:
+
+1. INJEN and CPEN fall and PRESET rises, which holds VCTRL at its preset voltage. One cycle later
+   NSEL, TRIM and the first band are applied, so these analog controls only ever move with
+   injection and pump off.
+2. The band is searched by counting DIVCLK cycles over M reference cycles. With the ring at
+   exactly N times the reference the count is M. Each count is preceded by a 16-cycle wait for
+   the bias network. Four binary steps from band 8 keep a bit when the count is at most M (the
+   ring is slow or on target), with M = 32 in the first three steps and M = 64 in the fourth.
+   This leaves band b, the highest band that counted no more than M. A fifth count at M = 64
+   covers the other band of the pair b and b + 1 (14 and 15 when b is 15), and the band whose
+   count is nearer M is kept.
+3. FAIL is set if the kept band's count lies further from M than one band step, which is the
+   difference between the two counts of the pair. One step stands for half a band's reach, since
+   the fine range of a band spans at least two band steps at every corner (the architecture,
+   section 6). Only a reference beyond band 0 or band 15 can fail. After FAIL the loop stays off
+   with PRESET on.
+4. After a last 16-cycle wait, PRESET falls and INJEN and CPEN rise together.
+5. LOCK rises after 32 reference cycles in a row with ERR at 0. ERR is not judged for loss of
+   lock before that, because the error of a release can stay above the lock window for tens of
+   cycles while the loop pulls in (DR7).
+6. While locked, the last 16 ERR samples are kept, and LOL is set when four of them are 1. The
+   sequencer then turns injection and pump off, sets PRESET and waits for a start.
+
+With the band override the search is skipped and the written band is used. Both the count and the
+fail test use the counts alone, so the same logic serves every corner without a table.
+
+As an example, at the typical corner with N = 16 and a 250 MHz reference the search counts bands
+8, 4, 6 and 5, which leaves b = 4, then counts band 4 as the other of the pair and keeps band 5
+(4.08 GHz at the preset voltage against the 4.0 GHz target). LOCK comes about 1.6 us after the
+start. Without override the whole sequence takes 224 counted cycles, six
+waits of 16 cycles, a few cycles of handshake per count and the acquisition, which is about
+1.5 us at 250 MHz before the loop settles.
+
+Reference watchdog and relock
+-----------------------------
+
+REFCLK divided by 16 toggles a marker bit, which the watchdog brings into the register clock
+domain through a synchroniser. When the marker has not moved for 16 reg_clk cycles the watchdog
+raises ref_lost. This drives the asynchronous reset of the sequencer's hold synchroniser, so
+INJEN and CPEN fall and PRESET rises at once, without any REFCLK edge (DR5). LOCK and LOL follow in
+the same cycle. A reference that stops low holds the mux and would stop the ring inside its
+window, so the controls must not wait for a REFCLK that no longer comes. The watchdog raises ref_lost on
+the 18th reg_clk edge after the marker's last change: the synchroniser and the edge detection take
+up to three edges, and the 15 after them complete 16 samples without a change. From the last
+REFCLK edge to INJEN and CPEN low therefore takes at most 18 reg_clk cycles.
+
+The analog settings (NSEL, BAND, TRIM) are not touched by the hold. Once the marker moves again
+ref_lost falls, and the hold is released on the second REFCLK edge. The sequencer is then idle. A
+start written while the reference was missing waits, with BUSY set, and runs as soon as the
+reference is back. With automatic relock set, the register block issues the start by itself after
+the reference returns, or after a loss of lock reported by the sequencer. LOL stays set until
+firmware writes a start.
+
+Clock domains and crossings
+---------------------------
+
+=============================  =============  ========  ==========================================
+signal                         from           to        crossing
+=============================  =============  ========  ==========================================
+start request                  reg_clk        ref_clk   toggle through a synchroniser
+N, TRIM, override, band        reg_clk        ref_clk   held data, stable from the toggle until the
+                                                        answer comes back
+answer (ack)                   ref_clk        reg_clk   toggle through a synchroniser, sent after
+                                                        the first bias wait
+busy, lock, fail, lol          ref_clk        reg_clk   a synchroniser each
+chosen band                    ref_clk        reg_clk   held data with a toggle, sent when the band
+                                                        is final
+REFCLK/16 marker               ref_clk        reg_clk   synchroniser in the watchdog
+ref_lost                       reg_clk        ref_clk   asynchronous assertion of the hold, release
+                                                        through a reset synchroniser
+count gate                     ref_clk        div_clk   synchroniser, returned as gate_back
+count                          div_clk        ref_clk   held data, read once gate_back is seen low
+ERR                            analog         ref_clk   sampled on the falling edge, retimed on the
+                                                        rising edge
+reg_rst_n                      pin            all       reset synchroniser in each domain
+=============================  =============  ========  ==========================================
+
+Two crossings need care beyond the synchronisers. The sequencer keeps busy high for eight
+reference cycles after it sets lock or fail, so that with unequal synchroniser delays BUSY never
+falls before LOCK or FAIL rise. A new request is judged against ack while the sequencer is idle,
+because a hold may have cut a start short before it was answered.
+
+A count window opens when the sequencer raises the gate for M reference cycles. The counter in
+the DIVCLK domain counts while its synchronised copy of the gate is high and sends that copy
+back. The sequencer waits for the returned gate to fall before it reads the count, and takes the
+count as zero if DIVCLK never answered within 32 reference cycles. The synchroniser delays are
+equal at both ends of the window, so the count is off by at most one.
+
+Size
+----
+
+Yosys maps the logic onto 924 ASAP7 cells (RVT, typical Liberty), 185 of them flip-flops with
+asynchronous set or reset, 126.5 um2 of cell area before placement. The sequencer with its lock
+detector takes 698 cells, the register block 172 and the watchdog 25. These figures come from a
+plain synth, dfflibmap and abc run, not from the OpenROAD flow.
+
+Verification
+------------
+
+``benches/logic.py`` (``make logic``) builds the testbench ``benches/logic/logic_tb.sv`` around
+``brimdll_logic`` and the real-number model ``brimdll_model`` in Icarus and in Verilator, and runs
+one list of cases at each parameter set: the committed tt, ss and ff sets and two sets that it
+derives from them. The slow end is the ss set with its band table scaled so that 4.8 GHz lies half
+a band step above band 15 at the preset voltage, and the fast end is the ff set scaled so that
+3.2 GHz lies half a step below band 0. The register clock runs at 100 MHz at tt and the slow end,
+50 MHz at ss and 200 MHz at ff and the fast end. The detector's random jitter of the noise budget
+is on throughout (seed 1). The testbench checks the analog controls against INJEN and CPEN on
+every change. The bench prints failures (failed checks in both simulators), cases (cases that
+finished in both) and reset_unknowns.
+
+==================================  ========================================================
+case                                what it checks
+==================================  ========================================================
+registers                           reset values of pins and registers, N, BAND, TRIM and
+                                    CTRL written and read back
+n_refused                           15, 20, 0 and 255 refused with N kept and BADWR set;
+                                    BADWR cleared by 17
+search_n16_250mhz_held2000          search and lock within 3 us, band, pins and STATUS, then
+                                    2000 locked cycles with no LOL (R1)
+search at 200, 300 MHz, N = 19      search and lock at the plan's points within 3 us
+second_start_queued                 a start written while another is in flight runs after it
+band_override                       no search, the written band, lock
+release (96 a set)                  release at 16 starting errors over one reference period,
+                                    the first with the window opening 20 ps after REF falls,
+                                    with the ring 1, 2.5 and 5 % slow and fast: lock, and no
+                                    LOL before LOCK (DR2, R2)
+start_error_200ps late and early    200 ps starting error with the ring on frequency: lock and
+                                    no LOL before LOCK (DR7)
+persistent_error_lol                reference periods alternating by 2.5 W once locked: LOL
+                                    within 22 cycles, loop off, relock by a start
+reference_stopped_high and _low     INJEN and CPEN low within 18 reg_clk cycles of the last
+                                    REFCLK edge, LOCK low no later, BUSY and no LOCK for a
+                                    start written meanwhile, relock when the reference returns
+                                    (DR5, R4)
+reference_stopped_auto_relock       as above with automatic relock and no start written
+auto_relock_after_lol               relock without firmware after a persistent error ends
+uncovered_high and _low             reference two band steps beyond band 15 or below band 0:
+                                    FAIL within 600 reference cycles, loop left off
+==================================  ========================================================
+
+The starting error of a release is placed by stretching one reference period while the ring runs
+free on its band, and measured again at the release from the last free DIVCLK edge. A fast ring
+cannot give a first window whose error lies within its frequency error of half a ring period
+before REF, so those placements land on the nearest error it can give, and the bench checks the
+measured error against the planned one. The end sets run the search at their plan end and both
+uncovered references.
+
+The reset test (``benches/logic/reset_tb.sv``, Icarus) holds reg_rst_n low with every other input,
+clocks included, at x, then runs the clocks, and then releases the reset with DIVCLK, ERR and the
+write data still at x while it reads every address. It counts the output bits that were ever x or
+z.
+
+Results of ``signoff sim signoff/brimdll.toml logic --out build/signoff/dev-logic`` (model, the
+hand-entered parameter sets of the model):
+
+================  =====
+figure            value
+================  =====
+failures          0
+cases             345
+reset_unknowns    0
+================  =====
