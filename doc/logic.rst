@@ -239,8 +239,10 @@ clocks included, at x, then runs the clocks, and then releases the reset with DI
 write data still at x while it reads every address. It counts the output bits that were ever x or
 z.
 
-Results of ``signoff sim signoff/brimdll.toml logic --out build/signoff/dev-logic`` (model, the
-hand-entered parameter sets of the model):
+Results of ``signoff sim signoff/brimdll.toml logic --out build/signoff/dev-logic`` (run
+dev-logic, model with the hand-entered parameter sets). Each case ran in Icarus and in Verilator
+and passed in both, 3996 checks in all. The run took 3 minutes 18 seconds, of which the five
+Verilator builds took about 100 seconds and the Icarus runs about 90.
 
 ================  =====
 figure            value
@@ -249,3 +251,20 @@ failures          0
 cases             345
 reset_unknowns    0
 ================  =====
+
+Time from the start write to LOCK and the band kept (Icarus, run dev-logic; Verilator agrees
+within 0.18 us, since the two simulators order simultaneous events differently and so draw the
+detector jitter at other times):
+
+==========  ===================  ================  ==================  ================
+set         N = 16, 200 MHz      N = 16, 250 MHz   N = 16, 300 MHz     N = 19, 220 MHz
+==========  ===================  ================  ==================  ================
+tt          2.01 us, band 2      1.62 us, band 5   1.53 us, band 7     2.10 us, band 5
+ss          1.97 us, band 4      1.73 us, band 7   1.33 us, band 11    1.89 us, band 8
+ff          1.95 us, band 1      1.68 us, band 3   1.43 us, band 5     1.91 us, band 4
+slow end                                           1.64 us, band 15
+fast end    2.06 us, band 0
+==========  ===================  ================  ==================  ================
+
+Over the 98 releases of each committed set the longest time from release to LOCK was 0.61 us at
+tt, 0.85 us at ss and 0.47 us at ff (Icarus), and every release locked without LOL.
