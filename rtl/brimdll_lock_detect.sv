@@ -1,7 +1,7 @@
-// Lock and loss-of-lock judgement on ERR, in the REFCLK domain.
-// ERR changes at the window near REFCLK's rising edge, so we sample it on the falling edge and
-// retime it on the next rising one. While acquiring, 32 clean samples in a row give clean; while
-// locked, a sliding record of the last 16 samples gives lost once four of them are set.
+// Lock and loss-of-lock judgement on ERR, in the REFCLK domain. ERR changes at the window near
+// REFCLK's rising edge, so we sample it on the falling edge and retime it on the next rising one.
+// While acquiring, 32 clean samples in a row give clean. While locked, a sliding record of the last
+// 16 samples gives lost once four of them are set.
 module brimdll_lock_detect (
   input  logic ref_clk,
   input  logic rst_n,

@@ -1,9 +1,8 @@
-// Register block, status and start requests in the register clock domain.
-// A start (written, queued behind one still in flight, or automatic after a loss of lock) copies
-// N, TRIM and the band override into held registers and toggles req. The sequencer answers by
-// returning the toggle as ack once it has taken them, and until then BUSY is set and LOCK cleared
-// here, without waiting on the REFCLK domain. Sequencer status arrives bit by bit through
-// synchronisers and the band it chose through a handshake on held data.
+// Register block, status and start requests in the register clock domain. A start (written,
+// queued behind one still in flight, or automatic after a loss of lock) copies N, TRIM and the band
+// override into held registers and toggles req, and the sequencer returns the toggle as ack once it
+// has taken them. Until then BUSY is set and LOCK cleared here, without waiting on the REFCLK
+// domain. Status comes back bit by bit through synchronisers, the chosen band as held data.
 module brimdll_registers (
   input  logic       reg_clk,
   input  logic       rst_n,

@@ -1,10 +1,9 @@
-// Start-up sequencer in the REFCLK domain: band search, release of injection and lock watch.
-// A start request from the register block arrives as a toggle with its settings held beside it.
-// With injection and pump off and PRESET on, we apply N and TRIM, then search the band by counting
-// DIVCLK cycles over M reference cycles: four binary steps and a fifth count that compares bands
-// b and b + 1. We then release PRESET, turn injection and pump on, and watch ERR for lock and loss
-// of lock. An asynchronous hold from the watchdog (run_n) drops the controls at once when the
-// reference stops; the analog settings keep their last value, since they sit on rst_n alone.
+// Start-up sequencer in the REFCLK domain. On a start request we turn injection and pump off,
+// hold VCTRL with PRESET, apply N and TRIM, and search the band by counting DIVCLK cycles over M
+// reference cycles in four binary steps and a fifth count that compares bands b and b + 1. We then
+// release PRESET, turn injection and pump on, and watch ERR for lock and loss of lock. The
+// watchdog's hold (run_n) drops the controls at once, while the analog settings sit on rst_n alone
+// and keep their value.
 module brimdll_sequencer (
   input  logic       ref_clk,
   input  logic       rst_n,

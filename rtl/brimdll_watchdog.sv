@@ -1,7 +1,6 @@
-// Reference watchdog in the register clock domain.
-// We bring the REFCLK/16 marker over with a two-flop synchroniser and count register clock
-// cycles since its last change. After 16 quiet cycles ref_lost rises; it falls again as soon as
-// the marker moves.
+// Reference watchdog in the register clock domain. We bring the REFCLK/16 marker over with a
+// two-flop synchroniser and count register clock cycles since its last change. After 16 quiet
+// cycles ref_lost rises, and it falls again as soon as the marker moves.
 module brimdll_watchdog (
   input  logic reg_clk,
   input  logic rst_n,

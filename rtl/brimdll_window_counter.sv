@@ -1,6 +1,6 @@
-// DIVCLK cycles counted while the sequencer's gate is open.
-// The gate arrives through a two-flop synchroniser and its synchronised copy goes back as
-// gate_back, so once the sequencer sees gate_back low again the count is frozen and can be read.
+// DIVCLK cycles counted while the sequencer's gate is open. The gate arrives through a two-flop
+// synchroniser and its synchronised copy goes back as gate_back, so once the sequencer sees
+// gate_back low again the count is frozen and can be read.
 module brimdll_window_counter (
   input  logic       div_clk,
   input  logic       rst_n,

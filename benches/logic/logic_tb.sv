@@ -93,7 +93,7 @@ module logic_tb;
   always #(reg_period_ps / 2.0) reg_clk = ~reg_clk;
 
   // Reference: a held level stops it at the next matching edge. A stretch lengthens one low
-  // phase; a wobble makes periods alternately longer and shorter.
+  // phase, and a wobble makes periods alternately longer and shorter.
   initial begin : reference
     int period_index;
     period_index = 0;
@@ -145,7 +145,7 @@ module logic_tb;
     band_change_rise = refclk_rises;
   end
 
-  // analog controls move only while injection and pump are off; a reset may move them at once
+  // analog controls move only while injection and pump are off, or at a reset
   always @(nsel or band or trim) begin
     if (reg_rst_n === 1'b1 && (injen !== 1'b0 || cpen !== 1'b0)) begin
       control_moves = control_moves + 1;
@@ -365,7 +365,7 @@ module logic_tb;
     expect_reg(2'd3, 8'h10, 8'h00, "BADWR after an accepted write");
   endtask
 
-  // search from a start write; with hold_cycles the lock is watched that long
+  // search from a start write, then watch the lock for hold_cycles
   task automatic case_search(input int n, input real fref_mhz, input int band_low, input int band_high,
                              input int hold_cycles);
     real started_ps;
@@ -412,7 +412,7 @@ module logic_tb;
     expect_locked(n, "after the second start");
   endtask
 
-  // band override: no search, the band pin is the written band; learns the release delay
+  // band override without search, which also gives the release delay after a band change
   task automatic case_override(input int n, input real fref_mhz, input int band_code);
     real started_ps;
     bit locked;
@@ -554,7 +554,7 @@ module logic_tb;
       wait_ps(100.0 * reg_period_ps);
     end
 
-    // the reference returns; the waiting start or the automatic relock locks again
+    // the reference returns, and the waiting start or the automatic relock locks again
     lock_rise_ps = -1.0;
     lol_rise_ps = -1.0;
     ref_hold_high = 1'b0;
