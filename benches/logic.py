@@ -346,7 +346,7 @@ def main():
             print(f"# {simulator} {set_name}: {len(done)} cases, {counted} checks, {len(failed)} failed,"
                   f" build {built - started:.0f} s, run {time.monotonic() - built:.0f} s", file=sys.stderr)
             for line in output.splitlines():
-                if line.startswith(("release ", "lock_time ")):
+                if line.startswith(("release ", "lock_time ", "watchdog ")):
                     print(f"# {simulator} {line}", file=sys.stderr)
 
     both = finished["icarus"] & finished["verilator"]

@@ -533,6 +533,8 @@ module logic_tb;
       check(off_ps - last_rise_ps <= limit_ps,
             $sformatf("INJEN and CPEN off %0.2f register cycles after the last REFCLK edge, at most %0d",
                       (off_ps - last_rise_ps) / reg_period_ps, WATCHDOG_CYCLES));
+      $display("watchdog %s %s %0.2f register cycles", set_name, case_name,
+               (off_ps - last_rise_ps) / reg_period_ps);
       check(lock_fall_ps > 0.0 && lock_fall_ps <= off_ps + 1.0,
             $sformatf("LOCK fell at %0.1f ns, INJEN and CPEN at %0.1f ns",
                       lock_fall_ps / 1000.0, off_ps / 1000.0));
