@@ -49,3 +49,9 @@ test: pytest signoff
 
 clean:
 	rm -rf build
+
+# phase noise by source at the typical corner (about 2 minutes), an estimate from the
+# schematic's simulated sensitivities and device noise
+.PHONY: phase-noise
+phase-noise: netlist $(PYTHON_READY)
+	$(PYTHON) model/noise.py --corner tt --plot doc/phase_noise_tt.png
