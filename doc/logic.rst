@@ -42,9 +42,9 @@ lol         out    reg     LOL, as in STATUS
 nsel        out    ref     N - 16 (2 bits)
 band        out    ref     band code of the DAC (4 bits)
 trim        out    ref     pump trim (2 bits)
-injen       out    ref     injection on; cleared at once by the watchdog
-cpen        out    ref     pump on; cleared at once by the watchdog
-preset      out    ref     VCTRL held at its preset voltage; set at once by the watchdog
+injen       out    ref     injection on, cleared at once by the watchdog
+cpen        out    ref     pump on, cleared at once by the watchdog
+preset      out    ref     VCTRL held at its preset voltage, set at once by the watchdog
 ==========  =====  ======  ===============================================================
 
 Registers
@@ -60,20 +60,20 @@ address  name    bits  reset  meaning
 0        CTRL    0     0      start: writing 1 starts the sequence (reads 0)
 0        CTRL    1     0      band override enable: skip the search and use BAND
 0        CTRL    2     0      automatic relock after a loss of lock
-1        N       7:0   16     N, 16 to 19; any other value is refused, N keeps its old value
-                              and BADWR is set
-2        BAND    3:0   8      band override code; reads the current band while bit 1 of CTRL
-                              is 0
+1        N       7:0   16     N from 16 to 19 (another value is refused, N keeps its old
+                              value and BADWR is set)
+2        BAND    3:0   8      band override code, read back as the current band while bit 1
+                              of CTRL is 0
 2        TRIM    5:4   1      pump trim (0 to 3, the pump's current in steps of 25 %, 1 is
                               nominal)
 3        STATUS  0     0      LOCK
-3        STATUS  1     0      LOL, sticky until a start is written; also set while the
+3        STATUS  1     0      LOL, sticky until a start is written, and set as long as the
                               reference is missing
 3        STATUS  2     0      FAIL: no band covers the reference, or no lock within 4096
                               reference cycles of the release
 3        STATUS  3     0      BUSY: a start is in flight or the sequence runs
-3        STATUS  4     0      BADWR: the last write to N was refused; cleared by an accepted
-                              write to N
+3        STATUS  4     0      BADWR: the last write to N was refused (cleared by an accepted
+                              write to N)
 =======  ======  ====  =====  ==============================================================
 
 Unused bits read 0 and writes to STATUS are ignored. After a start, firmware polls STATUS until
@@ -116,9 +116,8 @@ fail test use the counts alone, so the same logic serves every corner without a 
 As an example, at the typical corner with N = 16 and a 250 MHz reference the search counts bands
 8, 4, 6 and 5, which leaves b = 4, then counts band 4 as the other of the pair and keeps band 5
 (4.08 GHz at the preset voltage against the 4.0 GHz target). LOCK comes about 1.6 us after the
-start. Without override the whole sequence takes 224 counted cycles, six
-waits of 16 cycles, a few cycles of handshake per count and the acquisition, which is about
-1.5 us at 250 MHz before the loop settles.
+start. Without override the sequence takes 224 counted cycles, six waits of 16 cycles and a few
+cycles of handshake per count, about 1.5 us at 250 MHz, before the acquisition.
 
 Reference watchdog and relock
 -----------------------------
@@ -128,9 +127,9 @@ domain through a synchroniser. When the marker has not moved for 16 reg_clk cycl
 raises ref_lost. This drives the asynchronous reset of the sequencer's hold synchroniser, so
 INJEN and CPEN fall and PRESET rises at once, without any REFCLK edge (DR5). LOCK and LOL follow in
 the same cycle. A reference that stops low holds the mux and would stop the ring inside its
-window, so the controls must not wait for a REFCLK that no longer comes. The watchdog raises ref_lost on
-the 18th reg_clk edge after the marker's last change: the synchroniser and the edge detection take
-up to three edges, and the 15 after them complete 16 samples without a change. From the last
+window, so the controls must not wait for a REFCLK that no longer comes. The watchdog raises
+ref_lost on the 18th reg_clk edge after the marker's last change. The synchroniser and the edge
+detection take up to three edges, and the 15 after them complete 16 samples without a change. From the last
 REFCLK edge to INJEN and CPEN low therefore takes at most 18 reg_clk cycles.
 
 The analog settings (NSEL, BAND, TRIM) are not touched by the hold. Once the marker moves again
@@ -202,8 +201,8 @@ case                                what it checks
 ==================================  ========================================================
 registers                           reset values of pins and registers, N, BAND, TRIM and
                                     CTRL written and read back
-n_refused                           15, 20, 0 and 255 refused with N kept and BADWR set;
-                                    BADWR cleared by 17
+n_refused                           15, 20, 0 and 255 refused with N kept and BADWR set,
+                                    then BADWR cleared by 17
 search_n16_250mhz_held2000          search and lock within 3 us, band, pins and STATUS, then
                                     2000 locked cycles with no LOL (R1)
 search at 200, 300 MHz, N = 19      search and lock at the plan's points within 3 us
@@ -241,7 +240,7 @@ z.
 
 Results of ``signoff sim signoff/brimdll.toml logic --out build/signoff/dev-logic`` (run
 dev-logic, model with the hand-entered parameter sets). Each case ran in Icarus and in Verilator
-and passed in both, 3996 checks in all. The run took 3 minutes 18 seconds, of which the five
+and passed in both, 3996 checks in all. The run took 3 minutes 20 seconds, of which the five
 Verilator builds took about 100 seconds and the Icarus runs about 90.
 
 ================  =====
@@ -252,9 +251,9 @@ cases             345
 reset_unknowns    0
 ================  =====
 
-Time from the start write to LOCK and the band kept (Icarus, run dev-logic; Verilator agrees
-within 0.18 us, since the two simulators order simultaneous events differently and so draw the
-detector jitter at other times):
+Time from the start write to LOCK and the band kept (Icarus, run dev-logic). Verilator agrees
+within 0.18 us. The two simulators order events of the same instant differently, so their runs of
+one case are not identical.
 
 ==========  ===================  ================  ==================  ================
 set         N = 16, 200 MHz      N = 16, 250 MHz   N = 16, 300 MHz     N = 19, 220 MHz
@@ -267,4 +266,6 @@ fast end    2.06 us, band 0
 ==========  ===================  ================  ==================  ================
 
 Over the 98 releases of each committed set the longest time from release to LOCK was 0.61 us at
-tt, 0.85 us at ss and 0.47 us at ff (Icarus), and every release locked without LOL.
+tt, 0.85 us at ss and 0.47 us at ff (Icarus), and every release locked without LOL. With the
+reference stopped, INJEN and CPEN fell 17.1 to 17.9 register cycles after the last REFCLK edge,
+against the bound of 18, because each case stops the reference just after the marker moved.
