@@ -9,30 +9,30 @@ C {iopin.sym} -300 -200 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -160 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -300 -120 0 0 {name=p3 lab=IN}
 C {opin.sym} -300 -80 0 0 {name=p4 lab=OUT}
-C {asap7/pfet.sym} 0 -100 0 0 {name=N1 model=pmos_lvt l=20n nfin=2 spiceprefix=""}
+C {asap7/pfet.sym} 0 -100 0 0 {name=N1 model=pmos_lvt l=20n nfin=6 spiceprefix=""}
 C {lab_pin.sym} -20 -100 0 0 {name=l1 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 20 -100 2 0 {name=l2 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 -70 2 0 {name=l3 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 20 -130 2 0 {name=l4 sig_type=std_logic lab=VDD}
-C {asap7/nfet.sym} 0 100 0 0 {name=N2 model=nmos_lvt l=20n nfin=2 spiceprefix=""}
+C {asap7/nfet.sym} 0 100 0 0 {name=N2 model=nmos_lvt l=20n nfin=6 spiceprefix=""}
 C {lab_pin.sym} -20 100 0 0 {name=l5 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 20 100 2 0 {name=l6 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 70 2 0 {name=l7 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 20 130 2 0 {name=l8 sig_type=std_logic lab=VSS}
-T {2 fins, the ring node's load limit} -60 -170 0 0 0.15 0.15 {}
-T {2 fins, trip point 6-18 mV low, cancelled by stage 2} -60 150 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 300 -100 0 0 {name=N3 model=pmos_lvt l=20n nfin=8 spiceprefix=""}
+T {6 fins, trip-point mismatch inside the duty budget} -60 -170 0 0 0.15 0.15 {}
+T {6 fins, adds 3 % to the load on FB} -60 150 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 300 -100 0 0 {name=N3 model=pmos_lvt l=20n nfin=16 spiceprefix=""}
 C {lab_pin.sym} 280 -100 0 0 {name=l9 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 320 -100 2 0 {name=l10 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 320 -70 2 0 {name=l11 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 320 -130 2 0 {name=l12 sig_type=std_logic lab=VDD}
-C {asap7/nfet.sym} 300 100 0 0 {name=N4 model=nmos_lvt l=20n nfin=10 spiceprefix=""}
+C {asap7/nfet.sym} 300 100 0 0 {name=N4 model=nmos_lvt l=20n nfin=20 spiceprefix=""}
 C {lab_pin.sym} 280 100 0 0 {name=l13 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 320 100 2 0 {name=l14 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 70 2 0 {name=l15 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 320 130 2 0 {name=l16 sig_type=std_logic lab=VSS}
-T {8 fins, weaker than the n on purpose} 240 -170 0 0 0.15 0.15 {}
-T {10 fins, cancels stage 1 skew on slow FB edges} 240 150 0 0 0.15 0.15 {}
+T {16 fins, weaker than the n on purpose} 240 -170 0 0 0.15 0.15 {}
+T {20 fins, cancels the input stage's skew at tt} 240 150 0 0 0.15 0.15 {}
 C {asap7/pfet.sym} 600 -100 0 0 {name=N5 model=pmos_lvt l=20n nfin=32 spiceprefix=""}
 C {lab_pin.sym} 580 -100 0 0 {name=l17 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 620 -100 2 0 {name=l18 sig_type=std_logic lab=VDD}

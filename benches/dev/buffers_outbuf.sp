@@ -2,8 +2,8 @@
 .include ../../build/dev/header_tt.spice
 .include ../../build/xschem/outbuf.spice
 
-* ring node FB with slow edges behind a source resistance
-.param freq=4.8g per={1/freq} edge=50p
+* ring node FB behind a source resistance, about 18 ps from 20 to 80 % as in the duty bench
+.param freq=4.8g per={1/freq} edge=30p
 Vdd vdd 0 {vdd}
 Vring vring 0 {vdd}
 Vfb src 0 pulse(0 {vdd} 100p {edge} {edge} {per/2-edge} {per})

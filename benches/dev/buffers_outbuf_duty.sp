@@ -3,7 +3,7 @@
 .include ../../build/xschem/outbuf.spice
 
 * one buffer per seed, each behind its own copy of the ring node
-.param per={1/4.8g} edge=50p
+.param per={1/4.8g} edge=30p
 Rsigma nsigma 0 {sigvt1}
 Vdd vdd 0 {vdd}
 Vfb1 src1 0 pulse(0 {vdd} 100p {edge} {edge} {per/2-edge} {per})
