@@ -80,11 +80,7 @@ def simulate(bench, name, cells, band, vctrl, settle, stop):
 
 
 def frequency_ghz(waves, level):
-    t, v = waves["fb"]
-    rises = waveform.crossings(t, v, level, "rise")
-    if len(rises) < 2:
-        raise BenchError(f"the ring gave {len(rises)} rising edges, too few for a frequency")
-    return (len(rises) - 1) / (rises[-1] - rises[0]) / 1e9
+    return duty.frequency(*waves["fb"], level) / 1e9
 
 
 def probe(bench, name, cells, band, vctrl=VCTRL_MIDDLE):

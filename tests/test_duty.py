@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from brimdll.duty import (duty_drift, duty_extremes, duty_pct, duty_statistics,
-                          farthest_from_half, period_duties)
-from conftest import TOUT, trapezoid, uneven_grid
+                          farthest_from_half, frequency, period_duties)
+from conftest import FOUT, TOUT, trapezoid, uneven_grid
 
 
 @pytest.mark.parametrize("high", [0.45, 0.55])
@@ -110,3 +110,16 @@ def test_farthest_from_half_in_any_order(values, index):
 def test_farthest_from_half_refuses_bad_values():
     with pytest.raises(ValueError):
         farthest_from_half([])
+
+
+def test_frequency_known_answer():
+    # 4.8 GHz trapezoid; a sine at 4.0 GHz read off its midline
+    t, v = trapezoid(np.arange(30) / 4.8e9, high=0.47)
+    assert frequency(t, v, 0.35) == pytest.approx(4.8e9, rel=1e-9)
+    t = uneven_grid(20 * TOUT, 0.5e-12)
+    assert frequency(t, np.sin(2 * np.pi * t / TOUT), 0.0) == pytest.approx(FOUT, rel=1e-4)
+
+
+def test_frequency_needs_a_whole_period():
+    with pytest.raises(ValueError, match="whole period"):
+        frequency([0, 1e-12, 2e-12], [0.0, 0.7, 0.7], 0.35)

@@ -30,6 +30,14 @@ def duty_pct(t, v, level):
     return 100.0 * float(high / (rises[-1] - rises[0]))
 
 
+def frequency(t, v, level):
+    """Mean frequency in Hz over the whole periods between the first and last rising crossing."""
+    rises = crossings(t, v, level, "rise")
+    if len(rises) < 2:
+        raise ValueError(f"{len(rises)} rising crossings of {level}, a whole period needs 2")
+    return (len(rises) - 1) / float(rises[-1] - rises[0])
+
+
 def period_duties(t, v, level):
     """Duty cycle in percent of each whole period, in time order."""
     rises, falls = whole_periods(t, v, level)
