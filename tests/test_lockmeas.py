@@ -2,11 +2,15 @@ import numpy as np
 import pytest
 
 from brimdll.lockmeas import (
+    MARGINS,
     detector_errors,
+    loop_gain,
+    period_deviations,
     period_stretch,
     residual,
     settle_time,
     window_errors,
+    window_margins,
 )
 from conftest import N, TOUT, TREF
 
@@ -200,3 +204,105 @@ def test_window_without_following_fb_fails():
 def test_window_errors_need_edges():
     with pytest.raises(ValueError):
         window_errors([], REF, REF, TREF)
+
+
+# period pattern
+
+def patterned_edges(pattern, cycles=6):
+    """Output edges whose N periods after each mark follow ``pattern``, repeated each cycle."""
+    periods = np.tile(TOUT + np.asarray(pattern), cycles)
+    edges = np.concatenate(([0.0], np.cumsum(periods)))
+    marks = edges[np.arange(cycles - 1) * N]
+    return edges, marks
+
+
+def test_period_deviations_return_the_pattern():
+    pattern = np.zeros(N)
+    pattern[0], pattern[8] = 7 * PS, -9 * PS
+    edges, marks = patterned_edges(pattern)
+    expected = pattern - pattern.mean()
+    np.testing.assert_allclose(period_deviations(edges, marks, N), expected, atol=1e-18)
+
+
+def test_period_deviations_start_at_the_marked_edge():
+    # marks taken 5 ps after the edges still select them, and the order is kept
+    pattern = np.arange(N) * 0.25 * PS
+    edges, marks = patterned_edges(pattern)
+    deviations = period_deviations(edges, marks + 5 * PS, N)
+    assert deviations[-1] > deviations[0]
+    np.testing.assert_allclose(np.diff(deviations), 0.25 * PS, atol=1e-18)
+
+
+def test_period_deviations_need_whole_patterns():
+    edges, marks = patterned_edges(np.zeros(N), cycles=3)
+    with pytest.raises(ValueError, match="not followed by 16 periods"):
+        period_deviations(edges, np.append(marks, edges[-5]), N)
+    with pytest.raises(ValueError, match="not near any edge"):
+        period_deviations(edges, [edges[0] - TOUT], N)
+    with pytest.raises(ValueError, match="no mark"):
+        period_deviations(edges, [], N)
+
+
+# loop gain
+
+@pytest.mark.parametrize("gain, final", [(0.1, 0.0), (0.06, 1.5 * PS), (0.18, -2 * PS)])
+def test_loop_gain_of_a_first_order_decay(gain, final):
+    k = np.arange(80)
+    errors = final + 60 * PS * (1 - gain) ** k
+    assert loop_gain(errors, final, 1 * PS, 40 * PS) == pytest.approx(gain, rel=1e-9)
+
+
+def test_loop_gain_leaves_out_the_saturated_start():
+    k = np.arange(60)
+    errors = 30 * PS * 0.9**k
+    errors = np.concatenate((np.full(5, 150 * PS), errors))
+    assert loop_gain(errors, 0.0, 1 * PS, 40 * PS) == pytest.approx(0.1, rel=1e-9)
+
+
+def test_loop_gain_needs_a_settling_record():
+    with pytest.raises(ValueError, match="only 0 steps"):
+        loop_gain(np.zeros(40), 0.0, 1 * PS, 40 * PS)
+    with pytest.raises(ValueError, match="NaN"):
+        loop_gain([10 * PS, np.nan, 5 * PS], 0.0, 1 * PS, 40 * PS)
+    with pytest.raises(ValueError, match="low < high"):
+        loop_gain(np.ones(10) * PS, 0.0, 40 * PS, 1 * PS)
+
+
+# select window margins
+
+def window_edges(rise_offsets, fall_offsets, ref_offset=0.0, cycles=4):
+    """FB rises at the REF edges; each window opens and closes at the given offsets."""
+    fb_rises = np.sort(np.concatenate([REF[:cycles] + k * TOUT for k in range(-2, 3)]))
+    fb_falls = fb_rises + TOUT / 2
+    sel_rises = REF[:cycles] + np.asarray(rise_offsets)
+    sel_falls = REF[:cycles] + np.asarray(fall_offsets)
+    return sel_rises, sel_falls, fb_rises, fb_falls, REF[:cycles] + ref_offset
+
+
+def test_window_margins_of_a_centred_window():
+    margins = window_margins(*window_edges([-60 * PS] * 4, [60 * PS] * 4))
+    assert margins["sel_rise_after_fb_fall"] == pytest.approx(65 * PS)
+    assert margins["sel_rise_before_edge"] == pytest.approx(60 * PS)
+    assert margins["sel_fall_after_edge"] == pytest.approx(60 * PS)
+    assert margins["sel_fall_before_fb_fall"] == pytest.approx(65 * PS)
+    assert set(margins) == set(MARGINS)
+
+
+@pytest.mark.parametrize("late", [0, 3])
+def test_window_margins_take_the_worst_window(late):
+    rises = [-60 * PS] * 4
+    falls = [60 * PS] * 4
+    rises[late] = -100 * PS
+    falls[3 - late] = 20 * PS
+    margins = window_margins(*window_edges(rises, falls, ref_offset=5 * PS))
+    assert margins["sel_rise_after_fb_fall"] == pytest.approx(25 * PS)
+    assert margins["sel_rise_before_edge"] == pytest.approx(60 * PS)
+    assert margins["sel_fall_after_edge"] == pytest.approx(15 * PS)
+    assert margins["sel_fall_before_fb_fall"] == pytest.approx(65 * PS)
+
+
+def test_window_without_an_edge_fails():
+    edges = list(window_edges([-60 * PS] * 4, [60 * PS] * 4))
+    edges[4] = edges[4][:2]
+    with pytest.raises(ValueError, match="0 REF rises"):
+        window_margins(*edges)

@@ -144,3 +144,114 @@ def period_stretch(edge_times, mark_times):
 
     deviations = periods[nearest] - median
     return float(deviations[np.argmax(np.abs(deviations))])
+
+
+def period_deviations(edge_times, mark_times, count):
+    """Each of the ``count`` periods after a mark, averaged over the marks, less their mean.
+
+    Each mark selects the edge nearest to it, which must lie within half a median period and
+    be followed by ``count`` more edges. Entry 0 is the period that starts at the marked edge.
+    """
+    edges = check_times(edge_times)
+    marks = check_times(mark_times, "mark times")
+    if int(count) != count or count < 2:
+        raise ValueError(f"count must be a whole number of 2 or more, not {count}")
+    count = int(count)
+    if len(edges) < count + 1:
+        raise ValueError(f"{len(edges)} edges given, at least {count + 1} are needed")
+    if len(marks) == 0:
+        raise ValueError("no mark times given")
+
+    median = float(np.median(np.diff(edges)))
+    after = np.clip(np.searchsorted(edges, marks), 0, len(edges) - 1)
+    before = np.clip(after - 1, 0, len(edges) - 1)
+    nearest = np.where(
+        np.abs(edges[before] - marks) < np.abs(edges[after] - marks), before, after
+    )
+    distance = np.abs(edges[nearest] - marks)
+    if np.any(distance > median / 2):
+        k = int(np.argmax(distance > median / 2))
+        raise ValueError(f"mark {k} at {marks[k]:.6g} s is not near any edge")
+    if np.any(nearest + count >= len(edges)):
+        k = int(np.argmax(nearest + count >= len(edges)))
+        raise ValueError(f"mark {k} at {marks[k]:.6g} s is not followed by {count} periods")
+
+    periods = np.diff(edges)
+    table = periods[nearest[:, None] + np.arange(count)]
+    average = table.mean(axis=0)
+    return average - average.mean()
+
+
+def loop_gain(errors, final, low, high, least=3):
+    """Loop gain G of a settling record, by least squares on x[k+1] = (1 - G) x[k].
+
+    x is the error less ``final``, the value it settles to. Only steps whose x[k] lies
+    between ``low`` and ``high`` in size are used, which leaves out the saturated start and
+    the floor of the residual; at least ``least`` of them are needed.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1:
+        raise ValueError("errors must be a one-dimensional array")
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("errors contain NaN or infinite entries")
+    low, high, final = float(low), float(high), float(final)
+    if not (np.isfinite(final) and 0 <= low < high and np.isfinite(high)):
+        raise ValueError(f"need a finite final value and 0 <= low < high (low={low}, high={high})")
+
+    x = errors - final
+    now, after = x[:-1], x[1:]
+    used = (np.abs(now) >= low) & (np.abs(now) <= high)
+    if np.count_nonzero(used) < least:
+        raise ValueError(
+            f"only {np.count_nonzero(used)} steps start between {low:.3g} and {high:.3g} "
+            f"from the final value, {least} are needed"
+        )
+    ratio = float(np.sum(after[used] * now[used]) / np.sum(now[used] ** 2))
+    return 1.0 - ratio
+
+
+MARGINS = (
+    "sel_rise_after_fb_fall",
+    "sel_rise_before_edge",
+    "sel_fall_after_edge",
+    "sel_fall_before_fb_fall",
+)
+
+
+def window_margins(sel_rises, sel_falls, fb_rises, fb_falls, ref_rises):
+    """Smallest margin of each select-window edge against FB and REF over the windows.
+
+    A window runs from a SEL rise to the next SEL fall and must hold one FB rise and one REF
+    rise; its rise must follow an FB fall and its fall precede the next. Returns a dict with
+    the keys of ``MARGINS``: the rise after FB's fall, the rise before the earlier of the two
+    edges, the fall after the later one and the fall before FB's next fall.
+    """
+    rises = check_times(sel_rises, "SEL rises")
+    falls = check_times(sel_falls, "SEL falls")
+    fb_up = check_times(fb_rises, "FB rises")
+    fb_down = check_times(fb_falls, "FB falls")
+    ref = check_times(ref_rises, "REF rises")
+    margins = {name: [] for name in MARGINS}
+    for rise in rises:
+        later = falls[falls > rise]
+        if not len(later):
+            break
+        fall = later[0]
+        fb_in = fb_up[(fb_up > rise) & (fb_up < fall)]
+        ref_in = ref[(ref > rise) & (ref < fall)]
+        if len(fb_in) != 1 or len(ref_in) != 1:
+            raise ValueError(
+                f"the window at {rise:.6g} s holds {len(fb_in)} FB and {len(ref_in)} REF rises, "
+                "not one of each"
+            )
+        before = fb_down[fb_down < rise]
+        after = fb_down[fb_down > fall]
+        if not len(before) or not len(after):
+            continue
+        margins["sel_rise_after_fb_fall"].append(rise - before[-1])
+        margins["sel_rise_before_edge"].append(min(fb_in[0], ref_in[0]) - rise)
+        margins["sel_fall_after_edge"].append(fall - max(fb_in[0], ref_in[0]))
+        margins["sel_fall_before_fb_fall"].append(after[0] - fall)
+    if not margins[MARGINS[0]]:
+        raise ValueError("no complete select window between two FB falls")
+    return {name: float(min(values)) for name, values in margins.items()}
