@@ -26,7 +26,9 @@ cwvbp vbp 0 '1f*wscale*cspread'
 * output: the ring's frequency through its sensitivities to VBN and VBP (Hz per volt)
 efreq freq 0 vol='fvbn*v(vbn)+fvbp*v(vbp)'
 
-.options gminsteps=50 itl1=500
+* the self-biased reference of the band DAC finds no operating point at ff without a 1 Gohm
+* shunt on every node; the shunt moves the noise by under 0.1 % at tt
+.options gminsteps=50 itl1=500 rshunt=1e9
 
 .control
 op

@@ -32,7 +32,8 @@ Nn OUT IN VSS VSS nmos_lvt l=20n nfin=2
 c1 OUT VSS '0.15f*wscale*cspread'
 .ends
 
-.options method=trap reltol=1e-4 gminsteps=50 itl1=500
+* stacks that are off at the start leave nodes without a DC path at ff: shunt them
+.options method=trap reltol=1e-4 rshunt=1e9 gminsteps=50 itl1=500
 
 .control
 option numdgt=15

@@ -982,8 +982,7 @@ def bias_noise(runs, band, vctrl, fvbn, fvbp):
     device's share of the density at 1 MHz.
     """
     params = {"vctrl": vctrl, "fvbn": fvbn, "fvbp": fvbp, **band_params(band)}
-    instances = {"xbias": "biasgen", "x1": "injmux", "x2": "csinv", "x3": "csinv", "x4": "csinv",
-                 "x5": "csinv"}
+    instances = {"x1": "injmux", "x2": "csinv", "x3": "csinv", "x4": "csinv", "x5": "csinv"}
     runs.run("bias", "noise_bias.sp", params, lines=nodesets(runs.netlist, instances, runs.bench.vdd))
     log = runs.log("bias")
     levels = log_values(log, "bias", 2)[0]
@@ -1058,6 +1057,17 @@ def phase_noise(density):
 
 
 
+def impulse_sensitivity(table, charge, period, points=200):
+    """Gamma(x) of each ring node, normalised by the charge of its own rise (positive
+    Gamma advances the edges)."""
+    phase = (np.arange(points) + 0.5) / points
+    result = {"phase": phase}
+    for k, node in enumerate(RING_NODES):
+        sensitivity = periodic_interpolate(*table[node], phase)
+        result[node] = -2 * math.pi / period * charge[k] * sensitivity
+    return result
+
+
 def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -1129,12 +1139,18 @@ def budget(bench, band=None, vctrl=None, loop_gain=None):
     reaching = {"ring": combined(*(source.get("ring") for source in sources.values())),
                 "ref": sources["refbuf"]["ref"], "pump": sources["pump"]["pump"]}
     detector = detector_jitter(loop_gain, **reaching)
+    ring_only = combined(*(sources[name]["ring"] for name in sources if name.startswith("ring")))
+    at_detector = {"ring": detector_jitter(loop_gain, ring=ring_only),
+                   "bias": detector_jitter(loop_gain, ring=sources["bias"]["ring"]),
+                   "refbuf": detector_jitter(loop_gain, ref=sources["refbuf"]["ref"]),
+                   "pump": detector_jitter(loop_gain, pump=sources["pump"]["pump"])}
 
     ring = math.hypot(jitter["ring_thermal"], jitter["ring_starve_flicker"], jitter["ring_switch_flicker"])
     flicker = math.hypot(jitter["ring_starve_flicker"], jitter["ring_switch_flicker"])
     result = {
         "jitter_ps": math.sqrt(integrate(frequency, total, *BAND)) * 1e12,
         "detector_jitter_ps": detector * 1e12,
+        **{f"detector_{name}_ps": value * 1e12 for name, value in at_detector.items()},
         "jitter_ring_ps": ring * 1e12,
         "jitter_ring_thermal_ps": jitter["ring_thermal"] * 1e12,
         "jitter_ring_flicker_ps": flicker * 1e12,
@@ -1154,6 +1170,12 @@ def budget(bench, band=None, vctrl=None, loop_gain=None):
         "vctrl_v": vctrl,
         "noise_cpu_s": cpu_seconds() - started,
     }
+    result["isf"] = impulse_sensitivity(isf["table"], stage["charge"], period)
+    with open(runs.folder / "gamma.csv", "w") as out:
+        grid = result["isf"]["phase"]
+        out.write("phase," + ",".join(RING_NODES) + "\n")
+        for j, phase in enumerate(grid):
+            out.write(f"{phase:.4f}," + ",".join(f"{result['isf'][node][j]:.5f}" for node in RING_NODES) + "\n")
     result["spectra"] = {"frequency": frequency, **densities}
     result["details"] = {"isf": isf, "stage": stage, "bias": bias, "pump": pump, "refbuf": refbuf,
                          "outbuf": outbuf, "capacitor": capacitor, "cycle": cycle, "points": points}
@@ -1162,7 +1184,8 @@ def budget(bench, band=None, vctrl=None, loop_gain=None):
 
 # script
 
-FIGURES = ("jitter_ps", "detector_jitter_ps", "jitter_ring_ps", "jitter_ring_thermal_ps",
+FIGURES = ("jitter_ps", "detector_jitter_ps", "detector_ring_ps", "detector_bias_ps",
+           "detector_refbuf_ps", "detector_pump_ps", "jitter_ring_ps", "jitter_ring_thermal_ps",
            "jitter_ring_flicker_ps", "jitter_ring_starve_flicker_ps", "jitter_refbuf_ps",
            "jitter_bias_ps", "jitter_pump_ps", "jitter_pump_bias_ps", "jitter_outbuf_ps",
            "period_jitter_fs", "ring_free_1mhz_dbc", "phase_noise_1mhz_dbc", "loop_gain",
@@ -1256,6 +1279,11 @@ def main(argv=None):
           f"fit residual {details['isf']['residual'] * 1e15:.1f} fs", file=sys.stderr)
     print(f"# pump: {details['pump']['current'] * 1e6:.1f} uA, pulses {details['pump']['width'] * 1e12:.1f} ps; "
           f"C1 {details['capacitor'] * 1e12:.3f} pF", file=sys.stderr)
+    for node in RING_NODES:
+        gamma = result["isf"][node]
+        print(f"# {node}: Gamma rms {np.sqrt(np.mean(gamma ** 2)):.3f}, Gamma dc {np.mean(gamma):+.3f}, "
+              f"charge per rise {details['stage']['charge'][RING_NODES.index(node)] * 1e15:.1f} fC",
+              file=sys.stderr)
     for name in FIGURES:
         print(f"{name} = {result[name]:.4g}")
     if arguments.plot:

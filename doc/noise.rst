@@ -1,0 +1,217 @@
+Noise budget
+============
+
+The random jitter of the forwarded clock is estimated, not simulated. ngspice has no periodic
+noise analysis and its devices make no noise in a transient, so we combine two things that it
+does simulate: how far a small charge moves the ring's edges (the impulse sensitivity function,
+ISF), and how much noise every device makes at the bias points of the cycle (``.noise``). A
+noiseless transient shows only the deterministic period pattern and is never quoted as random
+jitter. Every figure on this page is an estimate from the schematic's simulated sensitivities and
+device noise.
+
+``model/noise.py`` makes the whole budget at one corner in about two minutes of CPU. The model
+bench calls its ``budget(bench)``, and ``make phase-noise`` draws ``doc/phase_noise_tt.png``
+with it.
+
+How the estimate is made
+------------------------
+
+Ring sensitivity
+~~~~~~~~~~~~~~~~
+
+The ring runs free with its band DAC at the band and VCTRL that give 4.0 GHz. A short tuning of
+its own finds them (two bands at mid VCTRL give the band step, then a secant on VCTRL), unless
+the caller gives them. Its loads are those of the top level: the output buffer into 100 fF, the
+first divider cell on N3, the retiming flop and its window gate on N4 and N2 with injection off
+(so the real SEL and SELB hold the mux on FB), and a 2-fin gate for the detector's FB input. The
+deck is ``benches/noise_ring.sp``.
+
+One transient carries 50 charge kicks of 0.3 fC, each a 2 ps triangle of current into one ring
+node: 18 on N1 (the mux output) and 8 on each of N2, N3, N4 and FB. A kick is 1 % of the 24 to
+31 fC that a node takes in one rise, and moves the edges by at most 1.6 ps. In a development
+run at tt with 24 kicks on N3, kicks of 0.4 fC gave 1.92 to 2.07 times the steps of 0.2 fC at
+the peaks of the sensitivity, so 0.3 fC lies inside the linear range. The kicks come 2.2 periods apart on average and alternate in sign. Two fifths of a
+node's kicks land near each of its crossings, where the sensitivity is large and changes fast.
+
+The phase step of each kick is read from FB's later rises and falls by one least-squares fit:
+every edge is an offset for its direction, a whole number of periods, a slow cubic drift and the
+sum of the steps of the kicks before it. Edges within 0.6 periods after a kick are left out while
+the ring recovers its amplitude (in that development run, leaving out 0.5 to 1.5 periods moved
+the steps by under 0.03 ps). The fit leaves 28 to 54 fs rms against steps of up to 1.6 ps. VBN and VBP start
+at their running levels, taken from the tuning runs. From the operating point of the stopped
+ring they take several nanoseconds to settle and drift the period by about 1 ps, which first
+left 190 fs of residual (``doc/notes/noise-isf-settling.rst``).
+
+A kick's step over its charge is the node's sensitivity h (s/C) at the kick's phase, counted from
+the node's own rise. N2, N3, N4 and FB are outputs of identical stages, so their kicks are fitted
+together as one shape, scaled for each node by a least-squares factor. N1 keeps its own kicks.
+``Gamma(x)`` of each node is h normalised by the charge of the node's rise (positive Gamma
+advances the edges), and is written to ``gamma.csv`` in the run folder.
+
+Device noise over the cycle
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At 64 points of one unkicked cycle, the five stages are held at that instant's node voltages and
+VBN and VBP (``benches/noise_stage.sp``). Each node's source takes the noise current into the
+node, and the output of ``.noise`` is the sum of those currents weighted by each node's h at that
+instant, a rate of timing error. ``.noise`` then gives, for every device, its contribution to that
+rate. A device's thermal part is its density at 1 GHz less its 1/f part there, and its flicker
+strength is the 1/f part's density at 1 MHz times 1 MHz. KLU is not used (it breaks ``.noise``).
+
+Thermal noise is white, so its timing variance per period is the sum over the points of half the
+one-sided density times the point spacing. One device's flicker noise is slow against the cycle,
+so its samples add in amplitude to a gain k (s per unit of a 1/f process). The sign is lost in
+``.noise``, but a device carries current in one crossing of its node only, so its samples share
+one sign. A starve device is one whose gate is VBN or VBP, and the budget keeps their flicker
+apart from the switches'.
+
+As a check of the thermal path, a development transient at tt put white current noise of
+4.4e-21 A²/Hz into N3 as a seeded piecewise-linear source with 2 ps steps. Over 219 periods FB's
+period jitter was 987 fs (about ±5 % from the count of periods), against 909 fs from N3's ISF.
+
+Band DAC and VCTRL path
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The same held points give the period's sensitivity to VBN and to VBP (one ac run, with VBP's
+small signal in quadrature). Through the band DAC's slopes of VBN and VBP against VCTRL, these
+predict the ring's gain. The prediction lies within 7 % of the gain measured by two tuning
+points 15 mV either side of the working VCTRL (``kvco_isf_ratio`` 0.94 to 1.06), which also
+checks the DC part of the ISF that sets the flicker upconversion. ``benches/noise_bias.sp`` runs
+``.noise`` on the band DAC with the five stages' starve gates as its load, into an output that is
+the ring's frequency (the two sensitivities in Hz/V times VBN and VBP, so their correlation
+counts). The spectrum is scaled by the measured over the predicted gain.
+
+Charge pump
+~~~~~~~~~~~
+
+``benches/noise_pump.sp`` gives the detector's REF and FB edges at the same instant inside a
+select window and reads the UP and DN pulses (30 to 50 ps). A second pump with both switches held
+on and its output held at VCTRL gives the current noise into C1 and, with one switch on at a
+time, the pump current. The charge of the noise over one pulse, into C1, corrects the ring's
+period through the measured gain. The loop gain G = N Kvco Icp / (C1 fout²) comes from the same
+figures, with C1 read from ``spice/brimdll.spice``.
+
+Reference and output buffers
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The reference buffer (REF's rise, driven through 50 ohm with 25 ps edges, loaded by the selected
+mux, the detector and the logic) and the output buffer (CLKOUT's rise into 100 fF, driven by a
+ring stage) are flattened into their decks so that kicks reach their inner nets. Every net that
+can move the target edge gets ten kicks, one kick an edge, with every fourth edge left unkicked
+for the baseline. At 40 points of the edge every net is held (``benches/noise_buffer.sp``) and
+the same weighted ``.noise`` gives the edge's thermal variance and flicker gains. The reference's
+own jitter and its 50 ohm source are outside the IP and are not counted.
+
+The MDLL's transfer
+~~~~~~~~~~~~~~~~~~~
+
+Injection replaces the ring's edge once every N = 16 periods. Within a reference cycle k, output
+edge n (0 at the injected edge) is late by
+
+    y[k, n] = x[k] + sum over j < n of (d[kN + j] + c[k])
+
+where x is REF's error, d the ring's period errors and c the correction of the period that the
+pump has built on C1. The detector sees e[k] = y[k, N] - x[k + 1], and the integral path sets
+c[k + 1] = c[k] - (G/N) e[k] + p[k], p being the pump's own noise. We write the 16 edges of a
+cycle as one vector, so the loop becomes a linear system at the reference rate, and take the
+time-averaged spectrum of the output edges from the polyphase spectra of the inputs. This keeps
+everything that the reset does: the ring's own error grows over at most 16 periods and its fast
+parts alias to low offsets, REF's error reaches every edge, and slow period errors (flicker, the
+band DAC, the pump) are taken out below about G fref / 2 pi. The output buffer's error adds to
+every edge. The tests check the limits: edge n carries n periods of white ring noise (a mean of
+7.5 over the 16 edges), REF's error reaches every edge, the pump's through the known geometric
+sum, the detector sees 16 periods and two REF edges, and a slow period error is high-passed as
+(f / corner)².
+
+The jitter of each source is the rms over 100 kHz to 125 MHz at 4.0 GHz, the total their root
+sum of squares. ``detector_jitter_ps`` is the rms of e, the ring's edge against REF at the
+detector, from 100 kHz to half the reference frequency, for the model's lock and loss-of-lock
+tests. For white ring noise alone it is sqrt(16 / 7.5) = 1.46 times the ring's output figure
+over all offsets.
+
+Results
+-------
+
+The figures below are estimates from the schematic's simulated sensitivities and device noise, at
+4.0 GHz with N = 16. Each column is one run of ``python3 model/noise.py --corner CORNER`` on the
+committed cells, outside signoff with the corner's models and parameters from
+``signoff/brimdll.limits.toml`` (the model bench that calls ``budget()`` under signoff is not
+built yet). The run folders are ``build/noise/CORNER/noise``.
+
+=====================================================  =========  =========  =========
+figure                                                 tt         ss         ff
+=====================================================  =========  =========  =========
+band, VCTRL                                            4, 0.400   7, 0.289   3, 0.348
+free-running frequency at the kicks (GHz)              3.989      3.983      3.993
+ring period jitter, thermal (fs rms)                   265        296        268
+free ring's phase noise at 1 MHz (dBc/Hz)              -83.3      -82.2      -83.3
+gain Kvco (GHz/V), ISF prediction over measured        2.66, 0.94 1.88, 1.06 3.09, 1.03
+pump current (uA), UP and DN pulses (ps)               57.3, 40   36.8, 50   77.6, 30
+loop gain G                                            0.127      0.048      0.250
+ring, thermal (ps rms)                                 0.553      0.611      0.571
+ring, flicker of all devices (ps rms)                  0.018      0.029      0.011
+ring, flicker of the starve devices (ps rms)           0.010      0.012      0.010
+band DAC and VCTRL path (ps rms)                       7.20       7.58       7.05
+charge pump (ps rms)                                   0.042      0.039      0.048
+reference buffer (ps rms)                              0.075      0.114      0.055
+output buffer (ps rms)                                 0.013      0.029      0.006
+**total, 100 kHz to 125 MHz (ps rms)**                 **7.22**   **7.61**   **7.07**
+phase noise at 1 MHz (dBc/Hz)                          -107.0     -102.5     -107.5
+error at the detector (ps rms)                         14.9       15.6       14.8
+CPU time of ``budget()`` (s)                           119        107        118
+=====================================================  =========  =========  =========
+
+The specification asks for at most 4 ps rms at the worst corner, and the estimate misses it at
+every corner, by a factor of about 1.8. The architecture's budget (ring 1.5, reference buffer 0.8,
+pump and bias 0.8 ps) holds for the ring and the reference buffer with a wide margin. The band
+DAC and its mirrors alone give 7 ps (``doc/notes/noise-bias-mirror.rst``).
+
+.. image:: phase_noise_tt.png
+
+What the figures mean
+---------------------
+
+The ring's own devices give about 0.55 ps, almost all of it thermal. The ring's flicker is small
+(DR10): the starve devices' share is 0.010 to 0.012 ps and the switches' a little more, because
+the loop takes out slow period errors below about 5 MHz at tt and the reset limits how far they
+grow. With G near 0.05 at ss the corner sits lower and more flicker comes through.
+
+The band DAC dominates. Its noise current is copied into every starve device of all five stages
+at once, so it does not average over the stages or the 16 periods, and the reset cannot remove
+it: the error it leaves grows over 16 periods like a wrong frequency. Its density is flat from
+1 MHz to about 100 MHz (1.5 kHz/sqrt(Hz) of ring frequency at tt), because VBN and VBP have
+nothing but the starve gates to filter them. To meet 4 ps with the rest of the budget as it is,
+this part has to come down by about 14 dB, to 1.5 ps.
+
+The detector sees about 15 ps rms, nearly all of it the band DAC's error after 16 periods,
+against the lock window of 12 to 25 ps (L9, R1) that was sized for 2.3 ps. With the band DAC
+mended to the budget's share, the ring and the reference buffer alone give about 1.2 ps at the
+detector.
+
+Limits of the estimate
+----------------------
+
+- Each bias point is quasi-static: the stages are held, and the inner nets of the stacks find
+  their DC levels. Noise stored on an inner net while its switch is off, and released at the next
+  crossing, is not counted (about kT/C of a few femtofarads, some femtoseconds an edge).
+- A device's flicker samples are added with one sign, which holds because it conducts in one
+  crossing of its node only.
+- The divider and retiming loads of the ring are the first divider cell and the retiming flop
+  themselves, the detector's FB and REF inputs a 2-fin gate each.
+- The detector's own timing noise, the reference source and its 50 ohm are not counted. Supply
+  and substrate noise are outside this budget.
+- Above about 100 MHz of offset the band DAC's spectrum is used as if VBN and VBP moved the ring
+  quasi-statically.
+
+Running it
+----------
+
+``make phase-noise`` runs the budget at tt and writes ``doc/phase_noise_tt.png``.
+``python3 model/noise.py --corner ss`` runs another corner outside signoff, and
+``--band 4 --vctrl 0.40`` skips the tuning. Under signoff's environment (``SIGNOFF_DIR`` and the
+rest set) the script takes the corner from it. It prints ``jitter_ps``, ``detector_jitter_ps``,
+the jitter of each source as ``jitter_SOURCE_ps`` and the figures of the table, and exits
+non-zero when a run fails or a figure can't be made.
+
+``budget(bench, band=None, vctrl=None, loop_gain=None)`` returns the same figures in a dict
+(times in ps), with ``spectra`` and ``details`` for plots and checks.
