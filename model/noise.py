@@ -61,34 +61,69 @@ def _logical_lines(text):
     return lines
 
 
-def subcircuit(text, cell):
-    """Ports and devices of one .subckt: (ports, [(name, nets, rest)]).
-
-    Transistor nets are drain, gate, source and bulk; two-terminal elements give their two
-    nets. A missing cell or a device line that can't be read raises NoiseError.
-    """
-    ports = None
-    devices = []
+def _library(text):
+    """Every .subckt of a netlist: {name: (ports, lines)}."""
+    cells = {}
+    current = None
     for line in _logical_lines(text):
         words = line.split()
         if not words:
             continue
         head = words[0].lower()
-        if ports is None:
-            if head == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
-                ports = [word.upper() for word in words[2:]]
+        if head == ".subckt" and len(words) > 1:
+            current = words[1].lower()
+            cells[current] = ([word.upper() for word in words[2:]], [])
+        elif head.startswith(".ends"):
+            current = None
+        elif current is not None and not head.startswith("*") and not head.startswith("."):
+            cells[current][1].append(words)
+    return cells
+
+
+def subcircuit(text, cell, _library_cache=None, _depth=0):
+    """Ports and devices of one .subckt, instances inside it expanded: (ports, [(name, nets, rest)]).
+
+    Transistor nets are drain, gate, source and bulk; two-terminal elements give their two
+    nets. A device inside an instance is named by its path (``x1.Nps1``) and its inner nets
+    by the instance (``X1.P1``). A missing cell or a device line that can't be read raises
+    NoiseError.
+    """
+    library = _library(text) if _library_cache is None else _library_cache
+    if cell.lower() not in library or _depth > 8:
+        raise NoiseError(f"no complete .subckt {cell} in the netlist")
+    ports, lines = library[cell.lower()]
+    devices = []
+    for words in lines:
+        kind = words[0][0].lower()
+        if kind == "x":
+            plain = [word for word in words[1:] if "=" not in word]
+            if len(plain) < 2:
+                raise NoiseError(f"{cell}: instance line not understood: {' '.join(words)}")
+            inner_ports, inner = subcircuit(text, plain[-1], library, _depth + 1)
+            if len(inner_ports) != len(plain) - 1:
+                raise NoiseError(f"{cell}: {words[0]} joins {len(plain) - 1} nets to {len(inner_ports)} ports")
+            joined = dict(zip(inner_ports, (net.upper() for net in plain[:-1])))
+            for name, nets, rest in inner:
+                mapped = [joined.get(net, f"{words[0].upper()}.{net}") for net in nets]
+                devices.append((f"{words[0]}.{name}", mapped, rest))
             continue
-        if head.startswith(".ends"):
-            return ports, devices
-        if head.startswith("*") or head.startswith("."):
-            continue
-        kind = head[0]
         count = {"n": 4, "m": 4, "r": 2, "c": 2}.get(kind)
         if count is None or len(words) < count + 2:
-            raise NoiseError(f"{cell}: device line not understood: {line}")
+            raise NoiseError(f"{cell}: device line not understood: {' '.join(words)}")
         nets = [word.upper() for word in words[1:count + 1]]
         devices.append((words[0], nets, " ".join(words[count + 1:])))
-    raise NoiseError(f"no complete .subckt {cell} in the netlist")
+    return ports, devices
+
+
+def noise_name(instance, device):
+    """ngspice's name of a device inside an instance, as in its .noise vectors."""
+    last = device.split(".")[-1]
+    return f"{last[0]}.{instance}.{device}".lower()
+
+
+def flat_name(prefix, device):
+    last = device.split(".")[-1]
+    return f"{last[0]}{prefix}_{device.replace('.', '_')}"
 
 
 def wrapper(text, cell, name, ports):
@@ -144,9 +179,9 @@ def flatten(text, cell, nets, prefix):
         joined = []
         for net in device_nets:
             if net not in mapping:
-                mapping[net] = f"{prefix}_{net.lower()}"
+                mapping[net] = f"{prefix}_{net.lower().replace('.', '_')}"
             joined.append(mapping[net])
-        lines.append(f"{name[0]}{prefix}_{name} {' '.join(joined)} {rest}")
+        lines.append(f"{flat_name(prefix, name)} {' '.join(joined)} {rest}")
     held = [(net, deck) for net, deck in mapping.items() if net not in RAILS + BIAS]
     return lines, held
 
@@ -824,8 +859,8 @@ def stage_noise(runs, points, period):
     for k, cell in enumerate(cells, start=1):
         _, members = subcircuit(runs.netlist, cell)
         for name, nets, _ in members:
-            if name[0].lower() in "nm":
-                devices[f"n.x{k}.{name.lower()}"] = (k, name, nets[1] in BIAS)
+            if len(nets) == 4:
+                devices[noise_name(f"x{k}", name)] = (k, name, nets[1] in BIAS)
 
     thermal = {device: [] for device in devices}
     flicker = {device: [] for device in devices}
@@ -961,7 +996,7 @@ def buffer_jitter(runs, cell, template, nets, target, inputs, bias, cycle=500e-1
     include = runs.generated(f"{cell}_held.spice", held_include(lines, held))
     runs.run(f"{cell}_held", "noise_buffer.sp", csparams={"nets": len(held)}, includes=(include,))
 
-    names = [f"{name[0]}{cell[:3]}_{name}".lower() for name, nets_, _ in devices if len(nets_) == 4]
+    names = [flat_name(cell[:3], name).lower() for name, device_nets, _ in devices if len(device_nets) == 4]
     result = {name: {"thermal": [], "flicker": []} for name in names}
     for j in range(samples):
         densities, strengths = device_noise(read_raw(runs.folder / f"point{j}"), names)
@@ -1215,8 +1250,9 @@ def local_environment(corner):
     cells = []
     for cell in CELLS:
         path = ROOT / "build" / "xschem" / f"{cell}.spice"
-        if not path.exists():
-            raise NoiseError(f"{path} is missing: run make netlist")
+        schematic = ROOT / "xschem" / f"{cell}.sch"
+        if not path.exists() or path.stat().st_mtime < schematic.stat().st_mtime:
+            raise NoiseError(f"{path} is missing or older than its schematic: run make netlist")
         cells.append(path.read_text())
     (folder / "cells.spice").write_text("\n".join(cells))
     environ = {"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(folder / "header.spice"),
@@ -1279,6 +1315,9 @@ def main(argv=None):
           f"fit residual {details['isf']['residual'] * 1e15:.1f} fs", file=sys.stderr)
     print(f"# pump: {details['pump']['current'] * 1e6:.1f} uA, pulses {details['pump']['width'] * 1e12:.1f} ps; "
           f"C1 {details['capacitor'] * 1e12:.3f} pF", file=sys.stderr)
+    shares = sorted(details["bias"]["shares"].items(), key=lambda item: -item[1])[:6]
+    print("# band DAC shares at 1 MHz: " + ", ".join(f"{name} {100 * share:.0f} %" for name, share in shares),
+          file=sys.stderr)
     for node in RING_NODES:
         gamma = result["isf"][node]
         print(f"# {node}: Gamma rms {np.sqrt(np.mean(gamma ** 2)):.3f}, Gamma dc {np.mean(gamma):+.3f}, "

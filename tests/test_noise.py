@@ -254,6 +254,15 @@ def test_subcircuit_reads_ports_and_continued_lines():
     assert devices[4][1] == ["OUT", "MID", "VSS", "VSS"]
 
 
+def test_instances_inside_a_cell_are_expanded():
+    text = CHAIN + ".subckt outer VDD VSS A Y VB\nxin VDD VSS A mid Y VB chain\n.ends outer\n"
+    ports, devices = noise.subcircuit(text, "outer")
+    assert ports == ["VDD", "VSS", "A", "Y", "VB"]
+    assert devices[1] == ("xin.Nn1", ["MID", "A", "XIN.S1", "VSS"], "nmos_lvt l=20n nfin=2")
+    assert noise.noise_name("x3", devices[1][0]) == "n.x3.xin.nn1"
+    assert noise.flat_name("out", devices[1][0]) == "Nout_xin_Nn1"
+
+
 def test_fan_in_follows_gates_and_stacks():
     _, devices = noise.subcircuit(CHAIN, "chain")
     assert noise.fan_in(devices, "OUT", stop=("IN", "VBN")) == ["OUT", "MID", "S1"]

@@ -23,7 +23,8 @@ by about 19 dB to fit the architecture's 0.8 ps share for the pump and bias. Way
 each to be checked against the range and the loop's bandwidth:
 
 - a low-pass between the reference and DAC and the VCTRL summing node, since the band code is
-  static while the loop runs (an RC corner near 10 kHz takes their share out of the band),
+  static while the loop runs. Band search changes the code every few hundred nanoseconds, so the
+  filter must settle faster than that or be bypassed during the search,
 - larger reference and mirror devices with a smaller final ratio, which costs bias current,
-- the planned capacitors on VBN and VBP, which filter only above their pole, so they help the
-  part of the band above about 40 MHz.
+- the planned capacitors on VBN and VBP. Their pole stays at least four times above the loop's
+  bandwidth, some tens of megahertz, so they take out only the top of the band.
