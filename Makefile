@@ -55,3 +55,19 @@ clean:
 .PHONY: phase-noise
 phase-noise: netlist $(PYTHON_READY)
 	$(PYTHON) model/noise.py --corner tt --plot doc/phase_noise_tt.png
+
+# the model bench and the compare bench at one corner, each in its own folder
+.PHONY: model compare
+model compare: netlist $(PYTHON_READY)
+	signoff sim signoff/brimdll.toml $@ --corner $(CORNER) --out build/signoff/$@-$(CORNER)
+
+# The committed parameter sets are the model bench's fresh fits at tt, ss and ff, one corner
+# after another (about 8 minutes each). A missed row still leaves its fit, so only a run that
+# wrote no parameter set stops make.
+FIT_CORNERS := tt ss ff
+.PHONY: fit
+fit: netlist $(PYTHON_READY)
+	@for corner in $(FIT_CORNERS); do \
+	  signoff sim signoff/brimdll.toml model --corner $$corner --out build/signoff/fit-$$corner; \
+	  cp build/signoff/fit-$$corner/spec/model/$$corner/params.svh model/params/$$corner.svh || exit 1; \
+	done

@@ -41,6 +41,31 @@ module step_tb;
     trim = 2'(trim_code);
   end
 
+  // detector error of the ring's own edge against REF, printed as each window closes
+  real ref_rise, fb_rise;
+  logic ref_seen = 1'b0, fb_seen = 1'b0;
+  int window = 0;
+
+  always @(posedge dut.sel) begin
+    ref_seen = dut.ref_mux;
+    fb_seen = 1'b0;
+    if (dut.ref_mux) ref_rise = $realtime;
+  end
+  always @(posedge dut.ref_mux) begin
+    ref_rise = $realtime;
+    ref_seen = 1'b1;
+  end
+  always @(posedge dut.fb) begin
+    if (dut.sel && !fb_seen) begin
+      fb_rise = $realtime;
+      fb_seen = 1'b1;
+    end
+  end
+  always @(negedge dut.sel) begin
+    if (ref_seen && fb_seen) $display("window_error %0d %.4f", window - lead, fb_rise - ref_rise);
+    window = window + 1;
+  end
+
   // The ring starts with a rising FB edge, and the counter's first window holds its N-th edge,
   // so the first REF edge is placed where that edge is due.
   initial begin : reference

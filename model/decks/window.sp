@@ -1,0 +1,77 @@
+* brimdll model fit: ring, injection counter and reference buffer with injection on and VCTRL held
+
+* blocks on their own supply, bench drivers and loads on another
+vdd vdd 0 {vdd}
+vload vddl 0 {vdd}
+
+* band code, N = 16 and INJEN through the logic's drivers
+vb0 sb0 0 {vdd*(band-2*floor(band/2))}
+vb1 sb1 0 {vdd*(floor(band/2)-2*floor(band/4))}
+vb2 sb2 0 {vdd*(floor(band/4)-2*floor(band/8))}
+vb3 sb3 0 {vdd*floor(band/8)}
+rb0 sb0 b0 1k
+rb1 sb1 b1 1k
+rb2 sb2 b2 1k
+rb3 sb3 b3 1k
+vnsel0 snsel0 0 0
+vnsel1 snsel1 0 0
+rnsel0 snsel0 nsel0 1k
+rnsel1 snsel1 nsel1 1k
+vinjen sinjen 0 pwl(0 0 {enable} 0 {enable+25p} {vdd})
+rinjen sinjen injen 1k
+
+* VCTRL held through the loop filter's source resistance, at the lock point
+vctrl sctrl 0 {vtune}
+rctrl sctrl vctrl 10k
+
+* reference through 50 ohm with 25 ps edges
+vrefin srefin 0 pulse(0 {vdd} {ref_first} 25p 25p {tref/2-25p} {tref})
+rrefin srefin refin 50
+
+xband vdd 0 vctrl b0 b1 b2 b3 vbn vbp biasgen
+xring vdd 0 ref sel selb vbn vbp n1 n2 n3 n4 fb ring
+xdiv vdd 0 n3 n4 n2 injen vbn vbp nsel0 nsel1 sel selb divclk divider
+
+* next stages: detector and buffer on FB and REF, the logic on REFCLK and DIVCLK
+xload1 vddl 0 fb lfb1 loadinv
+xload2 vddl 0 fb lfb2 loadinv
+xload3 vddl 0 ref lref loadinv
+xload4 vddl 0 refclk lrefclk loadinv
+xload5 vddl 0 divclk ldivclk loadinv
+
+.subckt loadinv VDD VSS IN OUT
+Np OUT IN VDD VDD pmos_lvt l=20n nfin=2
+Nn OUT IN VSS VSS nmos_lvt l=20n nfin=2
+c1 OUT VSS '0.15f*wscale*cspread'
+.ends
+
+* wires between blocks
+cwref ref 0 '1f*wscale*cspread'
+cwrefclk refclk 0 '1f*wscale*cspread'
+cwrefin refin 0 '1f*wscale*cspread'
+cwsel sel 0 '1f*wscale*cspread'
+cwselb selb 0 '1f*wscale*cspread'
+cwvbn vbn 0 '1f*wscale*cspread'
+cwvbp vbp 0 '1f*wscale*cspread'
+cwvctrl vctrl 0 '1f*wscale*cspread'
+cwdivclk divclk 0 '1f*wscale*cspread'
+cwinjen injen 0 '1f*wscale*cspread'
+cwnsel0 nsel0 0 '1f*wscale*cspread'
+cwnsel1 nsel1 0 '1f*wscale*cspread'
+cwb0 b0 0 '1f*wscale*cspread'
+cwb1 b1 0 '1f*wscale*cspread'
+cwb2 b2 0 '1f*wscale*cspread'
+cwb3 b3 0 '1f*wscale*cspread'
+
+* kick the ring out of its balanced operating point
+.ic v(n1)=0 v(n2)={vdd} v(n3)=0 v(n4)={vdd} v(fb)=0
+
+.options method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 rshunt=1e9 itl1=500 gminsteps=50
+
+.control
+option numdgt=15
+tran 1p $&stop 0 $&tmax
+wrdata window.txt v(refin) v(ref) v(refclk) v(fb) v(sel) v(divclk) v(n1)
+echo RUN_DONE
+.endc
+.end
