@@ -45,6 +45,7 @@ module brimdll_divider (
   int   window_failures = 0;
   logic window_edge = 1'b0;
   logic window_edge_seen = 1'b0;
+  logic short_window = 1'b0;
   int   fb_rises = 0;
   int   fb_rises_at_window = 0;
   logic counting = 1'b0;
@@ -80,24 +81,24 @@ module brimdll_divider (
       end
 
     // the window of the counter's last period opens from the falling edge before it
-    end else if (passed === 1'b0 && injen === 1'b1 && count == ratio - 1) begin
+    end else if (passed === 1'b0 && count == ratio - 1) begin
       `BRIM_AFTER((0.5 - SEL_LEAD_PERIODS) * 1000.0 / freq_ghz - swallow_ps, window_edge, 1'b1)
     end
   end
 
-  // Only an arriving window edge moves SEL, so INJEN can force it low at once and a window
-  // that it cut short stays shut when INJEN returns.
+  // The window runs whether injection is on or not, and INJEN gates it, so INJEN that rises
+  // inside a window opens a short one at once.
   always @(window_edge or injen) begin
-    if (injen !== 1'b1) sel = 1'b0;
-    else if (window_edge != window_edge_seen) sel = window_edge;
+    if (window_edge && injen === 1'b1 && !sel) short_window = (window_edge === window_edge_seen);
     window_edge_seen = window_edge;
+    sel = window_edge && (injen === 1'b1);
   end
 
   // one window per N ring periods while injection stays on
   always @(posedge fb) fb_rises = fb_rises + 1;
 
   always @(posedge sel or negedge injen) begin
-    if (!injen) begin
+    if (!injen || short_window) begin
       counting = 1'b0;
     end else begin
       if (counting && fb_rises - fb_rises_at_window != ratio) begin
