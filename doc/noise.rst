@@ -27,26 +27,29 @@ first divider cell on N3, the retiming flop and its window gate on N4 and N2 wit
 deck is ``benches/noise_ring.sp``.
 
 One transient carries 50 charge kicks of 0.3 fC, each a 2 ps triangle of current into one ring
-node: 18 on N1 (the mux output) and 8 on each of N2, N3, N4 and FB. A kick is 1 % of the 24 to
-31 fC that a node takes in one rise, and moves the edges by at most 1.6 ps. In a development
-run at tt with 24 kicks on N3, kicks of 0.4 fC gave 1.92 to 2.07 times the steps of 0.2 fC at
-the peaks of the sensitivity, so 0.3 fC lies inside the linear range. The kicks come 2.2 periods apart on average and alternate in sign. Two fifths of a
-node's kicks land near each of its crossings, where the sensitivity is large and changes fast.
+node: 18 on N1 (the mux output) and 8 on each of N2, N3, N4 and FB. A kick is about 1 % of the
+17 to 31 fC that a node takes in one rise, and moves the edges by at most 1.6 ps. In a
+development run at tt with 24 kicks on N3, kicks of 0.4 fC gave 1.92 to 2.07 times the steps of
+0.2 fC at the peaks of the sensitivity, so 0.3 fC lies inside the linear range. The kicks come
+2.2 periods apart on average and alternate in sign. Two fifths of a node's kicks land within
+0.12 of a cycle of each of its crossings, where the sensitivity is large and changes fast.
 
 The phase step of each kick is read from FB's later rises and falls by one least-squares fit:
 every edge is an offset for its direction, a whole number of periods, a slow cubic drift and the
 sum of the steps of the kicks before it. Edges within 0.6 periods after a kick are left out while
 the ring recovers its amplitude (in that development run, leaving out 0.5 to 1.5 periods moved
-the steps by under 0.03 ps). The fit leaves 28 to 54 fs rms against steps of up to 1.6 ps. VBN and VBP start
-at their running levels, taken from the tuning runs. From the operating point of the stopped
-ring they take several nanoseconds to settle and drift the period by about 1 ps, which first
-left 190 fs of residual (``doc/notes/noise-isf-settling.rst``).
+the steps by under 0.03 ps). VBN and VBP start at their running levels, taken from the tuning
+runs. From the operating point of the stopped ring they take several nanoseconds to settle and
+drift the period by about 1 ps, which first left 190 fs of residual in the fit
+(``doc/notes/noise-isf-settling.rst``).
 
 A kick's step over its charge is the node's sensitivity h (s/C) at the kick's phase, counted from
-the node's own rise. N2, N3, N4 and FB are outputs of identical stages, so their kicks are fitted
-together as one shape, scaled for each node by a least-squares factor. N1 keeps its own kicks.
-``Gamma(x)`` of each node is h normalised by the charge of the node's rise (positive Gamma
-advances the edges), and is written to ``gamma.csv`` in the run folder.
+the node's own rise, and h is interpolated linearly between the kicks. N2, N3, N4 and FB are
+outputs of identical stages, so their 32 kicks make one shared shape. N1, the mux output, keeps
+its own 18. ``Gamma(x)`` of each node is h normalised by the charge of the node's rise (positive
+Gamma advances the edges), and is written to ``gamma.csv`` in the run folder. A first version
+scaled the shared shape for each node by a least-squares factor, but with eight kicks a node the
+factors scattered from 0.55 to 1.0 at ss, so the shape is now shared as it is.
 
 Device noise over the cycle
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -65,17 +68,18 @@ so its samples add in amplitude to a gain k (s per unit of a 1/f process). The s
 one sign. A starve device is one whose gate is VBN or VBP, and the budget keeps their flicker
 apart from the switches'.
 
-As a check of the thermal path, a development transient at tt put white current noise of
-4.4e-21 A²/Hz into N3 as a seeded piecewise-linear source with 2 ps steps. Over 219 periods FB's
-period jitter was 987 fs (about ±5 % from the count of periods), against 909 fs from N3's ISF.
+As a check of the thermal path, a development transient at tt (band 4, VCTRL 0.400 V) put white
+current noise of 4.4e-21 A²/Hz into N3 as a seeded piecewise-linear source with 2 ps steps.
+Over 219 periods FB's period jitter was 987 fs (about ±5 % from the count of periods). The shared
+ISF of the tt run in the table below predicts 1025 fs for it.
 
 Band DAC and VCTRL path
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The same held points give the period's sensitivity to VBN and to VBP (one ac run, with VBP's
 small signal in quadrature). Through the band DAC's slopes of VBN and VBP against VCTRL, these
-predict the ring's gain. The prediction lies within 7 % of the gain measured by two tuning
-points 15 mV either side of the working VCTRL (``kvco_isf_ratio`` 0.94 to 1.06), which also
+predict the ring's gain. The prediction lies within 20 % of the gain measured by two tuning
+points 15 mV either side of the working VCTRL (``kvco_isf_ratio`` 1.02 to 1.20), which also
 checks the DC part of the ISF that sets the flicker upconversion. ``benches/noise_bias.sp`` runs
 ``.noise`` on the band DAC with the five stages' starve gates as its load, into an output that is
 the ring's frequency (the two sensitivities in Hz/V times VBN and VBP, so their correlation
@@ -106,7 +110,7 @@ The MDLL's transfer
 ~~~~~~~~~~~~~~~~~~~
 
 Injection replaces the ring's edge once every N = 16 periods. Within a reference cycle k, output
-edge n (0 at the injected edge) is late by
+edge n (0 at the injected edge) is late by::
 
     y[k, n] = x[k] + sum over j < n of (d[kN + j] + c[k])
 
@@ -133,60 +137,63 @@ Results
 -------
 
 The figures below are estimates from the schematic's simulated sensitivities and device noise, at
-4.0 GHz with N = 16. Each column is one run of ``python3 model/noise.py --corner CORNER`` on the
-committed cells, outside signoff with the corner's models and parameters from
-``signoff/brimdll.limits.toml`` (the model bench that calls ``budget()`` under signoff is not
-built yet). The run folders are ``build/noise/CORNER/noise``.
+4.0 GHz with N = 16. Each column is one run on the committed cells as of commit b21e44c, outside signoff
+with the corner's models and parameters from ``signoff/brimdll.limits.toml``: ``make phase-noise`` at tt
+(which also drew the plot below) and ``python3 model/noise.py --corner ss`` and ``--corner ff``.
+The run folders are ``build/noise/CORNER/noise``.
 
-=====================================================  =========  =========  =========
-figure                                                 tt         ss         ff
-=====================================================  =========  =========  =========
-band, VCTRL                                            4, 0.400   7, 0.289   3, 0.348
-free-running frequency at the kicks (GHz)              3.989      3.983      3.993
-ring period jitter, thermal (fs rms)                   265        296        268
-free ring's phase noise at 1 MHz (dBc/Hz)              -83.3      -82.2      -83.3
-gain Kvco (GHz/V), ISF prediction over measured        2.66, 0.94 1.88, 1.06 3.09, 1.03
-pump current (uA), UP and DN pulses (ps)               57.3, 40   36.8, 50   77.6, 30
-loop gain G                                            0.127      0.048      0.250
-ring, thermal (ps rms)                                 0.553      0.611      0.571
-ring, flicker of all devices (ps rms)                  0.018      0.029      0.011
-ring, flicker of the starve devices (ps rms)           0.010      0.012      0.010
-band DAC and VCTRL path (ps rms)                       7.20       7.58       7.05
-charge pump (ps rms)                                   0.042      0.039      0.048
-reference buffer (ps rms)                              0.075      0.114      0.055
-output buffer (ps rms)                                 0.013      0.029      0.006
-**total, 100 kHz to 125 MHz (ps rms)**                 **7.22**   **7.61**   **7.07**
-phase noise at 1 MHz (dBc/Hz)                          -107.0     -102.5     -107.5
-error at the detector (ps rms)                         14.9       15.6       14.8
-CPU time of ``budget()`` (s)                           119        107        118
-=====================================================  =========  =========  =========
+=====================================================  ==========  ==========  ==========
+figure                                                 tt          ss          ff
+=====================================================  ==========  ==========  ==========
+band, VCTRL (V)                                        4, 0.400    7, 0.289    3, 0.348
+free-running frequency at the kicks (GHz)              3.989       3.983       3.993
+ring period jitter, thermal (fs rms)                   290         326         266
+free ring's phase noise at 1 MHz (dBc/Hz)              -82.6       -81.5       -83.4
+gain Kvco (GHz/V)                                      2.66        1.88        3.09
+ISF's prediction of Kvco over the measured one         1.05        1.20        1.02
+pump current (uA), UP and DN pulses (ps)               57.3, 40    36.8, 50    77.6, 30
+loop gain G                                            0.127       0.048       0.250
+ring, thermal (ps rms)                                 0.605       0.672       0.567
+ring, flicker of all devices (ps rms)                  0.018       0.029       0.012
+ring, flicker of the starve devices (ps rms)           0.011       0.014       0.009
+band DAC and VCTRL path (ps rms)                       7.20        7.61        7.05
+charge pump (ps rms)                                   0.042       0.039       0.048
+reference buffer (ps rms)                              0.075       0.114       0.055
+output buffer (ps rms)                                 0.013       0.029       0.006
+**total, 100 kHz to 125 MHz (ps rms)**                 **7.22**    **7.64**    **7.08**
+phase noise at 1 MHz (dBc/Hz)                          -106.8      -102.4      -107.6
+error at the detector (ps rms)                         14.9        15.7        14.8
+error at the detector from the ring alone (ps rms)     1.20        1.32        1.14
+CPU time of ``budget()`` with its own tuning (s)       127         114         145
+=====================================================  ==========  ==========  ==========
 
 The specification asks for at most 4 ps rms at the worst corner, and the estimate misses it at
-every corner, by a factor of about 1.8. The architecture's budget (ring 1.5, reference buffer 0.8,
-pump and bias 0.8 ps) holds for the ring and the reference buffer with a wide margin. The band
-DAC and its mirrors alone give 7 ps (``doc/notes/noise-bias-mirror.rst``).
+every corner, by a factor of about 1.9 at ss. The architecture's budget (ring 1.5, reference
+buffer 0.8, pump and bias 0.8 ps) holds for the ring and the reference buffer with a wide
+margin. The band DAC and its mirrors alone give 7 ps (``doc/notes/noise-bias-mirror.rst``).
 
 .. image:: phase_noise_tt.png
 
 What the figures mean
 ---------------------
 
-The ring's own devices give about 0.55 ps, almost all of it thermal. The ring's flicker is small
-(DR10): the starve devices' share is 0.010 to 0.012 ps and the switches' a little more, because
-the loop takes out slow period errors below about 5 MHz at tt and the reset limits how far they
-grow. With G near 0.05 at ss the corner sits lower and more flicker comes through.
+The ring's own devices give 0.57 to 0.67 ps, almost all of it thermal. The ring's flicker is
+small (DR10): the starve devices' share is 0.009 to 0.014 ps and the switches' a little more,
+because the loop takes out slow period errors below about 5 MHz at tt and the reset limits how
+far they grow. With G near 0.05 at ss the corner sits lower and more flicker comes through. The
+ISF's DC part, which sets this share, predicts the ring's gain within 20 % at every corner.
 
 The band DAC dominates. Its noise current is copied into every starve device of all five stages
 at once, so it does not average over the stages or the 16 periods, and the reset cannot remove
 it: the error it leaves grows over 16 periods like a wrong frequency. Its density is flat from
 1 MHz to about 100 MHz (1.5 kHz/sqrt(Hz) of ring frequency at tt), because VBN and VBP have
 nothing but the starve gates to filter them. To meet 4 ps with the rest of the budget as it is,
-this part has to come down by about 14 dB, to 1.5 ps.
+this part has to come down by about 6 dB at ss, and by about 20 dB to fit the architecture's
+0.8 ps share for the pump and bias.
 
 The detector sees about 15 ps rms, nearly all of it the band DAC's error after 16 periods,
-against the lock window of 12 to 25 ps (L9, R1) that was sized for 2.3 ps. With the band DAC
-mended to the budget's share, the ring and the reference buffer alone give about 1.2 ps at the
-detector.
+against the lock window of 12 to 25 ps (L9, R1) that was sized for 2.3 ps. The ring alone gives
+1.1 to 1.3 ps there, and the reference buffer and the pump about 0.1 ps each.
 
 Limits of the estimate
 ----------------------

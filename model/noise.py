@@ -385,13 +385,11 @@ def periodic_interpolate(x, y, query):
     return np.interp(np.asarray(query, dtype=float) % 1.0, x, y)
 
 
-def pooled_sensitivity(phases, values, nodes, pooled, rounds=3):
-    """Sensitivity of each node as a function of its own phase.
+def pooled_sensitivity(phases, values, nodes, pooled):
+    """Sensitivity of each node as a function of its own phase: {node: (phases, values)}.
 
-    Nodes in ``pooled`` are outputs of identical stages, so they share one shape, fitted to
-    all their kicks together, scaled for each node by a least-squares factor against the
-    shape of the other nodes. Every other node keeps its own kicks. Returns
-    {node: (phases, values)} ready for periodic_interpolate.
+    Nodes in ``pooled`` are outputs of identical stages and share one shape, fitted to all
+    their kicks together. Every other node keeps its own kicks.
     """
     phases = np.asarray(phases, dtype=float)
     values = np.asarray(values, dtype=float)
@@ -400,36 +398,14 @@ def pooled_sensitivity(phases, values, nodes, pooled, rounds=3):
     for node in sorted(set(nodes.tolist()) - set(pooled)):
         chosen = nodes == node
         table[node] = (phases[chosen], values[chosen])
-
-    members = [node for node in pooled if np.any(nodes == node)]
-    if not members:
-        return table
-    scale = {node: 1.0 for node in members}
-    for _ in range(rounds):
-        for node in members:
-            mine = nodes == node
-            others = np.isin(nodes, [other for other in members if other != node])
-            if np.count_nonzero(others) < 2:
-                continue
-            shape = periodic_interpolate(
-                phases[others], values[others] / np.array([scale[n] for n in nodes[others]]),
-                phases[mine])
-            denominator = float(np.sum(shape ** 2))
-            if denominator > 0:
-                scale[node] = float(np.sum(shape * values[mine]) / denominator)
-        mean = np.mean(list(scale.values()))
-        if not mean > 0:
-            raise NoiseError("pooled sensitivities have no common shape")
-        scale = {node: value / mean for node, value in scale.items()}
-    chosen = np.isin(nodes, members)
-    shape_x = phases[chosen]
-    shape_y = values[chosen] / np.array([scale[n] for n in nodes[chosen]])
-    for node in members:
-        table[node] = (shape_x, shape_y * scale[node])
+    shared = np.isin(nodes, list(pooled))
+    for node in pooled:
+        if np.any(nodes == node):
+            table[node] = (phases[shared], values[shared])
     return table
 
 
-def kick_plan(counts, crossings, pooled=(), window=(-0.14, 0.06)):
+def kick_plan(counts, crossings, pooled=(), window=(-0.12, 0.12)):
     """Node and phase of every kick, interleaved in time.
 
     ``crossings`` gives each node's rise and fall as phases of its own cycle (rise at 0).

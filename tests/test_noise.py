@@ -84,17 +84,14 @@ def test_interpolation_wraps_around_the_cycle():
     np.testing.assert_allclose(values, [2.0, 2.0, 2.5])
 
 
-@pytest.mark.parametrize("scales", [(1.0, 2.0), (2.0, 1.0)])
-def test_pooled_nodes_keep_their_own_scale(scales):
-    def shape(x):
-        return np.sin(2 * np.pi * x) + 0.3 * np.cos(4 * np.pi * x)
-
-    phases = np.arange(40) / 40
-    nodes = np.array(["a", "b"] * 20)
-    values = shape(phases) * np.where(nodes == "a", scales[0], scales[1])
+def test_pooled_nodes_share_one_shape():
+    phases = np.arange(12) / 12
+    nodes = np.array(["a", "b", "c"] * 4)
+    values = np.arange(12.0)
     table = noise.pooled_sensitivity(phases, values, nodes, ["a", "b"])
-    ratio = (np.max(np.abs(table["b"][1])) / np.max(np.abs(table["a"][1])))
-    assert ratio == pytest.approx(scales[1] / scales[0], rel=0.05)
+    np.testing.assert_array_equal(table["a"][1], table["b"][1])
+    assert len(table["a"][1]) == 8
+    np.testing.assert_array_equal(table["c"][1], [2.0, 5.0, 8.0, 11.0])
 
 
 def test_kick_plan_places_every_kick_once():

@@ -4,7 +4,7 @@ Band DAC noise sets the random jitter
 The first noise budget on the committed cells gave 7.2 ps rms at tt, 7.6 ps at ss and 7.1 ps at
 ff from 100 kHz to 125 MHz, against the specification's 4 ps (``model/noise.py``, estimate from
 the schematic's simulated sensitivities and device noise). Of that, 7.2, 7.6 and 7.1 ps come from
-the band DAC and its mirrors. The ring's own devices give 0.55 to 0.61 ps and the reference
+the band DAC and its mirrors. The ring's own devices give 0.57 to 0.67 ps and the reference
 buffer 0.06 to 0.11 ps, well inside their shares. The detector sees about 15 ps rms, against a
 lock window of 12 to 25 ps that was sized for 2.3 ps.
 
@@ -19,7 +19,7 @@ largest shares are the reference's Npr2 (19 %), the DAC diode Nna (17 %), the re
 (14 %) and the mirrors Npd, Npm and Nnd1 (10, 10 and 7 %).
 
 This is not mended yet. The band DAC's noise must come down by about 6 dB to meet 4 ps at ss, and
-by about 19 dB to fit the architecture's 0.8 ps share for the pump and bias. Ways to get there,
+by about 20 dB to fit the architecture's 0.8 ps share for the pump and bias. Ways to get there,
 each to be checked against the range and the loop's bandwidth:
 
 - a low-pass between the reference and DAC and the VCTRL summing node, since the band code is

@@ -10,4 +10,4 @@ together with the kicks.
 
 The kick run and the unkicked run that places the kicks now start VBN and VBP at their running
 levels, the mean of the two tuning runs around the working VCTRL, with ``.ic``. The fit's
-residual fell to 28 to 54 fs at the three corners and the sensitivities became smooth in phase.
+residual fell to 27 to 53 fs at the three corners and the sensitivities became smooth in phase.
