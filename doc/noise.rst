@@ -172,14 +172,19 @@ every corner, by a factor of about 1.9 at ss. The architecture's budget (ring 1.
 buffer 0.8, pump and bias 0.8 ps) holds for the ring and the reference buffer with a wide
 margin. The band DAC and its mirrors alone give 7 ps (``doc/notes/noise-bias-mirror.rst``).
 
+The model bench calls ``budget()`` under signoff at its own lock point and loop gain. At tt
+(``signoff sim signoff/brimdll.toml model --corner tt``, run folder
+``build/signoff/dev-noise-model-tt``) it chose band 5 and printed ``jitter_ps = 6.93`` and
+``detector_jitter_ps = 14.2``, with 97 s for the budget.
+
 .. image:: phase_noise_tt.png
 
 What the figures mean
 ---------------------
 
 The ring's own devices give 0.57 to 0.67 ps, almost all of it thermal. The ring's flicker is
-small (DR10): the starve devices' share is 0.009 to 0.014 ps and the switches' a little more,
-because the loop takes out slow period errors below about 5 MHz at tt and the reset limits how
+small (DR10): the starve devices' share is 0.009 to 0.014 ps and the switches' 0.007 to
+0.025 ps, because the loop takes out slow period errors below about 5 MHz at tt and the reset limits how
 far they grow. With G near 0.05 at ss the corner sits lower and more flicker comes through. The
 ISF's DC part, which sets this share, predicts the ring's gain within 20 % at every corner.
 
@@ -221,4 +226,4 @@ the jitter of each source as ``jitter_SOURCE_ps`` and the figures of the table, 
 non-zero when a run fails or a figure can't be made.
 
 ``budget(bench, band=None, vctrl=None, loop_gain=None)`` returns the same figures in a dict
-(times in ps), with ``spectra`` and ``details`` for plots and checks.
+(jitter in ps), with ``spectra`` and ``details`` for plots and checks.

@@ -868,7 +868,7 @@ def stage_noise(runs, points, period):
     }
 
 
-def held_include(lines, held, weights_chain=True):
+def held_include(lines, held):
     """Flattened devices plus a source on every net and the weighted sum of their currents."""
     text = list(lines)
     previous = "0"
