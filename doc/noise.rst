@@ -91,7 +91,7 @@ Charge pump
 ``benches/noise_pump.sp`` gives the detector's REF and FB edges at the same instant inside a
 select window and reads the UP and DN pulses (30 to 50 ps). A second pump with both switches held
 on and its output held at VCTRL gives the current noise into C1 and, with one switch on at a
-time, the pump current. The charge of the noise over one pulse, into C1, corrects the ring's
+time, the pump current. TRIM is 11, as in the lock bench. The charge of the noise over one pulse, into C1, corrects the ring's
 period through the measured gain. The loop gain G = N Kvco Icp / (C1 fout²) comes from the same
 figures, with C1 read from ``spice/brimdll.spice``.
 
