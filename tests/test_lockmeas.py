@@ -259,9 +259,17 @@ def test_loop_gain_leaves_out_the_saturated_start():
     assert loop_gain(errors, 0.0, 1 * PS, 40 * PS) == pytest.approx(0.1, rel=1e-9)
 
 
+def test_loop_gain_leaves_out_the_capture():
+    # the first window after capture reads low, then the error rises before the decay
+    errors = np.concatenate(([150 * PS, 80 * PS, 12 * PS], 18 * PS * 0.85 ** np.arange(40)))
+    assert loop_gain(errors, 0.0, 1 * PS, 20 * PS) == pytest.approx(0.15, rel=1e-9)
+
+
 def test_loop_gain_needs_a_settling_record():
     with pytest.raises(ValueError, match="only 0 steps"):
         loop_gain(np.zeros(40), 0.0, 1 * PS, 40 * PS)
+    with pytest.raises(ValueError, match="only 2 steps"):
+        loop_gain([60 * PS, 10 * PS, 5 * PS, 0.5 * PS], 0.0, 1 * PS, 40 * PS)
     with pytest.raises(ValueError, match="NaN"):
         loop_gain([10 * PS, np.nan, 5 * PS], 0.0, 1 * PS, 40 * PS)
     with pytest.raises(ValueError, match="low < high"):

@@ -185,9 +185,11 @@ def period_deviations(edge_times, mark_times, count):
 def loop_gain(errors, final, low, high, least=3):
     """Loop gain G of a settling record, by least squares on x[k+1] = (1 - G) x[k].
 
-    x is the error less ``final``, the value it settles to. Only steps whose x[k] lies
-    between ``low`` and ``high`` in size are used, which leaves out the saturated start and
-    the floor of the residual; at least ``least`` of them are needed.
+    x is the error less ``final``, the value it settles to. The fit covers the final
+    approach: it starts at the largest x after the last one beyond ``high`` in size (so the
+    saturated pull-in and the first windows after capture are left out) and uses the steps
+    whose x[k] is at least ``low`` in size (so the floor of the residual is left out). At
+    least ``least`` steps are needed.
     """
     errors = np.asarray(errors, dtype=float)
     if errors.ndim != 1:
@@ -199,12 +201,16 @@ def loop_gain(errors, final, low, high, least=3):
         raise ValueError(f"need a finite final value and 0 <= low < high (low={low}, high={high})")
 
     x = errors - final
-    now, after = x[:-1], x[1:]
-    used = (np.abs(now) >= low) & (np.abs(now) <= high)
+    beyond = np.flatnonzero(np.abs(x) > high)
+    start = beyond[-1] + 1 if len(beyond) else 0
+    if start < len(x):
+        start += int(np.argmax(np.abs(x[start:])))
+    now, after = x[start:-1], x[start + 1:]
+    used = np.abs(now) >= low
     if np.count_nonzero(used) < least:
         raise ValueError(
-            f"only {np.count_nonzero(used)} steps start between {low:.3g} and {high:.3g} "
-            f"from the final value, {least} are needed"
+            f"only {np.count_nonzero(used)} steps of the final approach start at least "
+            f"{low:.3g} from the final value, {least} are needed"
         )
     ratio = float(np.sum(after[used] * now[used]) / np.sum(now[used] ** 2))
     return 1.0 - ratio
