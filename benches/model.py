@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "src"))
 sys.path.insert(0, str(ROOT / "model"))
 
 import fit  # noqa: E402
-from brimdll import loopgain, runner  # noqa: E402
+from brimdll import lockmeas, loopgain, runner, waveform  # noqa: E402
 
 N_VALUES = (16, 17, 18, 19)
 FREF_MHZ = (200.0, 300.0)
@@ -112,8 +112,13 @@ def summarise(results, label):
 def model_bench(bench):
     started = time.monotonic()
     params, checks = fit.fit(bench)
+    # A failed noise budget still leaves the model's other rows, so it ends the bench last.
     noise_started = time.monotonic()
-    noise_figures = fit.noise_budget(bench, params)
+    try:
+        noise_figures = fit.noise_budget(bench, params)
+    except Exception as problem:  # noqa: BLE001
+        print(f"model bench: the noise budget failed: {problem}", file=sys.stderr)
+        noise_figures = None
     noise_s = time.monotonic() - noise_started
     params = fit.with_jitter(params, noise_figures)
     params_path = bench.folder / "params.svh"
@@ -162,8 +167,177 @@ def model_bench(bench):
     return 0
 
 
+LOCK_GHZ = 4.0
+COMPARE_FREF = 250e6
+LEAD_CYCLES = 2
+STEP = 20e-12
+AFTER_CYCLES = 32
+ENABLE_AT = 4e-9
+LATE_REF = 4.5e-9
+TOP_STEP = 2e-12
+MATCH_TOLERANCE_PS = 0.05
+
+
+def lock_row(bench, committed):
+    """The band that holds 4.0 GHz nearest its middle, and its fresh table row."""
+    table = np.array(committed["LINE_FREQ_GHZ"], dtype=float).reshape(fit.BANDS, -1)
+    band, _ = fit.lock_point(table, LOCK_GHZ)
+    tried = set()
+    while band not in tried:
+        tried.add(band)
+        row = np.array(fit.line_band(bench, band)[0])
+        if row[0] <= LOCK_GHZ <= row[-1]:
+            return band, row
+        band = min(max(band + (1 if LOCK_GHZ > row[-1] else -1), 0), fit.BANDS - 1)
+    raise BenchError(f"no band near the committed one reaches {LOCK_GHZ} GHz")
+
+
+def top_run(bench, name, band, vstart, enable, first, stop, switch):
+    deck = runner.fill(
+        ROOT / "benches" / "compare.sp", bench.includes("ring.spice", "divider.spice", "brimdll.spice"),
+        params={"band": band, "trim": fit.DEFAULT_TRIM, "enable": enable, "vstart": vstart,
+                "tref": 1 / COMPARE_FREF, "first": first, "step": STEP, "switch": switch},
+        csparams={"stop": stop, "tmax": TOP_STEP})
+    runner.run(bench.folder, name, deck)
+    names = ["refin", "ref", "fb", "sel", "vctrl"]
+    waves = waveform.load_wrdata(bench.folder / "compare.txt", names)
+    (bench.folder / f"{name}.txt").write_bytes((bench.folder / "compare.txt").read_bytes())
+    level = bench.vdd / 2
+    return {name: {kind: waveform.crossings(*waves[name], level, kind) for kind in ("rise", "fall")}
+            for name in ("refin", "ref", "fb", "sel")}, waves["vctrl"]
+
+
+def step_build(bench, params_path):
+    binary = bench.folder / "step.vvp"
+    sources = sorted(str(path) for path in (ROOT / "model").glob("brimdll_*.sv"))
+    command = ["iverilog", "-g2012", f"-DBRIM_PARAMS=\"{params_path}\"", "-o", str(binary),
+               *sources, str(ROOT / "model" / "step_tb.sv")]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"model/step_tb.sv does not build: {result.stderr.strip()}")
+    return binary
+
+
+def step_run(binary, band, vstart, phase_ps=0.0):
+    arguments = ["vvp", "-n", str(binary), f"+band={band}", f"+vctrl_start={vstart:.7f}",
+                 f"+phase_ps={phase_ps:.4f}",
+                 "+n=16", f"+fref_mhz={COMPARE_FREF / 1e6}", f"+trim={fit.DEFAULT_TRIM}",
+                 f"+lead={LEAD_CYCLES}", f"+step_ps={STEP * 1e12}", f"+cycles={AFTER_CYCLES}",
+                 "+det_jitter=0"]
+    result = subprocess.run(arguments, capture_output=True, text=True)
+    output = result.stdout
+    if "RUN_DONE" not in output:
+        raise BenchError(f"model/step_tb.sv did not finish: {result.stderr.strip()}")
+    errors = {int(k): float(e) for k, e in re.findall(r"^window_error (-?\d+) (\S+)$", output, re.M)}
+    samples = {int(k): float(v) for k, _, v in
+               re.findall(r"^vctrl_sample (-?\d+) (\S+) (\S+)$", output, re.M)}
+    assertions = re.search(r"^assertions = (\d+)$", output, re.M)
+    if assertions is None or int(assertions.group(1)):
+        raise BenchError("the model's assertions failed in the phase-step run")
+    return errors, samples
+
+
 def compare_bench(bench):
-    raise BenchError("the compare bench is not built yet")
+    """The model against the transistor top on a 20 ps reference phase step at 4.0 GHz."""
+    started = time.monotonic()
+    committed = fit.read_svh(ROOT / "model" / "params" / f"{bench.corner}.svh")
+    band, row = lock_row(bench, committed)
+    vstart = float(np.interp(LOCK_GHZ, row, fit.LINE_VCTRL_V))
+    tref = 1 / COMPARE_FREF
+
+    # what the model needs, one run at a time beside the top's runs
+    with ThreadPoolExecutor(1) as background:
+        fitting = background.submit(fit.fit_for_step, bench, committed, band, row)
+
+        # First window, with one late REF edge for the buffer's delay. INJEN that rises inside
+        # a window opens a short one, which holds the ring with REF low, so INJEN then comes
+        # a few periods later.
+        top_started = time.monotonic()
+        period = 1e-9 / LOCK_GHZ
+        enable = ENABLE_AT
+        for attempt in range(3):
+            edges, _ = top_run(bench, "top_window", band, vstart, enable, enable + LATE_REF,
+                               enable + LATE_REF + 0.5e-9, 1.0)
+            opening = edges["sel"]["rise"][edges["sel"]["rise"] > enable]
+            if not len(opening):
+                raise BenchError("no select window opened after injection was enabled")
+            own = edges["fb"]["rise"][edges["fb"]["rise"] > opening[0]][0]
+            if opening[0] - enable > period / 2 and own - opening[0] < period / 2:
+                break
+            enable += 2.5 * period
+        else:
+            raise BenchError("every INJEN edge tried fell inside a select window")
+        refin_rise = edges["refin"]["rise"][0]
+        delay = edges["ref"]["rise"][edges["ref"]["rise"] > refin_rise][0] - refin_rise
+
+        # REF on the ring's own edge in the first window, the step after the lead-in
+        first = own - delay - 12.5e-12
+        stop = first + (LEAD_CYCLES + AFTER_CYCLES + 0.6) * tref
+        switch = first + (LEAD_CYCLES - 0.25) * tref
+        edges, (times, vctrl) = top_run(bench, "top_step", band, vstart, enable, first, stop,
+                                        switch)
+        top_s = time.monotonic() - top_started
+        params = fitting.result()
+
+    refin = edges["refin"]["rise"]
+    windows = edges["sel"]["rise"][(edges["sel"]["rise"] > enable)
+                                   & (edges["sel"]["rise"] < stop - tref / 2)]
+    _, top_errors = lockmeas.window_errors(windows, edges["ref"]["rise"], edges["fb"]["rise"], tref)
+    samples = np.interp(refin[:LEAD_CYCLES + AFTER_CYCLES] + tref / 2, times, vctrl)
+    top_deviation = samples[LEAD_CYCLES:] - samples[LEAD_CYCLES - 1]
+    if len(top_deviation) != AFTER_CYCLES or len(top_errors) < 2:
+        raise BenchError("the top's run is shorter than the lead-in and the cycles after the step")
+
+    # The model starts with the top's first-window error, from where REF is placed, and from
+    # the VCTRL whose second window has the top's error, so both start with the same frequency
+    # error.
+    params_path = bench.folder / "params_step.svh"
+    params_path.write_text(fit.svh_text(params, bench.folder))
+    binary = step_build(bench, params_path)
+    errors, _ = step_run(binary, band, vstart)
+    phase_ps = errors[-LEAD_CYCLES] - top_errors[0] * 1e12
+    target = top_errors[1] * 1e12
+    points = []
+    start = vstart
+    for attempt in range(8):
+        errors, model_samples = step_run(binary, band, start, phase_ps)
+        points.append((start, errors[1 - LEAD_CYCLES] - target))
+        if abs(points[-1][1]) < MATCH_TOLERANCE_PS:
+            break
+        if len(points) == 1:
+            start = vstart + 1e-3
+            continue
+        (v1, m1), (v2, m2) = points[-2], points[-1]
+        if m2 == m1:
+            raise BenchError("the model's second window does not move with its start VCTRL")
+        start = v2 - m2 * (v2 - v1) / (m2 - m1)
+    else:
+        raise BenchError(f"the model's start could not be matched to the top's second window "
+                         f"({points[-1][1]:.3f} ps off)")
+    model_deviation = np.array([model_samples[k] - model_samples[-1] for k in range(AFTER_CYCLES)])
+
+    peak = float(np.max(np.abs(top_deviation)))
+    if peak <= 0:
+        raise BenchError("VCTRL did not move after the step")
+    agree = 100 * float(np.max(np.abs(model_deviation - top_deviation))) / peak
+    with open(bench.folder / "compare.csv", "w") as table:
+        table.write("cycle,top_mv,model_mv\n")
+        for k in range(AFTER_CYCLES):
+            table.write(f"{k},{top_deviation[k] * 1e3:.5f},{model_deviation[k] * 1e3:.5f}\n")
+
+    print("# the model runs with the detector's random jitter off (+det_jitter=0)", file=sys.stderr)
+    print(f"step_agree_pct = {agree:.2f}")
+    print(f"top_peak_mv = {peak * 1e3:.4f}")
+    print(f"model_peak_mv = {float(np.max(np.abs(model_deviation))) * 1e3:.4f}")
+    print(f"top_start_error_ps = {top_errors[0] * 1e12:.3f}")
+    print(f"top_second_error_ps = {target:.3f}")
+    print(f"model_start_error_ps = {errors[-LEAD_CYCLES]:.3f}")
+    print(f"model_vctrl_start_v = {start:.5f}")
+    print(f"top_vctrl_start_v = {vstart:.5f}")
+    print(f"band = {band}")
+    print(f"top_s = {top_s:.1f}")
+    print(f"run_s = {time.monotonic() - started:.1f}")
+    return 0
 
 
 def main():

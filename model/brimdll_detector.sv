@@ -23,9 +23,10 @@
 `endif
 
 // Select-gated detector. Within a window UP starts at REF's edge and DN at FB's, or at SEL's rise
-// for an input that is already high; both clear a reset delay after both have started, or when
-// SEL falls. DN is bounded a fixed share of a period after it starts, and UP is cut once the bound
-// has passed. ERR tells whether the two starts lay more than the lock window apart.
+// for an input that is already high; both clear a reset delay after both have started, the
+// earlier one later by the detector's extra gain near lock, or all when SEL falls. DN is bounded
+// a fixed share of a period after it starts, and UP is cut once the bound has passed. ERR tells
+// whether the two starts lay more than the lock window apart.
 module brimdll_detector (
   input  logic ref_mux,
   input  logic fb,
@@ -39,7 +40,7 @@ module brimdll_detector (
 
   // The static offset goes in as a delay of UP's start, less the part that the pump's mismatch
   // makes over the reset overlap, so that the loop settles at DET_OFFSET_PS in all.
-  localparam real SKEW_PS = DET_OFFSET_PS + PUMP_MISMATCH * DET_RESET_PS;
+  localparam real SKEW_PS = DET_OFFSET_PS + PUMP_MISMATCH * DET_RESET_PS / DET_GAIN;
 
   int        jitter_on = 1;
   int        seed = 1;
@@ -56,11 +57,13 @@ module brimdll_detector (
   logic up_go = 1'b0;
   logic dn_go = 1'b0;
   logic reset_go = 1'b0;
+  logic reset_early_go = 1'b0;
   logic bound_go = 1'b0;
   logic closed = 1'b0;
   logic up_go_seen = 1'b0;
   logic dn_go_seen = 1'b0;
   logic reset_go_seen = 1'b0;
+  logic reset_early_go_seen = 1'b0;
   logic bound_go_seen = 1'b0;
   logic closed_seen = 1'b0;
 
@@ -69,6 +72,12 @@ module brimdll_detector (
   logic bound_passed = 1'b0;
   real  up_time;
   real  dn_time;
+  logic up_first = 1'b0;
+
+  // extra width of the earlier pulse for a start difference in ps
+  function automatic real extra_ps(input real difference);
+    extra_ps = (DET_GAIN - 1.0) * ((difference < DET_GAIN_SPAN_PS) ? difference : DET_GAIN_SPAN_PS);
+  endfunction
 
   initial begin
     if ($value$plusargs("det_jitter=%d", jitter_on)) begin end
@@ -122,7 +131,7 @@ module brimdll_detector (
   end
 
   // outputs and ERR
-  always @(up_go or dn_go or reset_go or bound_go or closed) begin : outputs
+  always @(up_go or dn_go or reset_go or reset_early_go or bound_go or closed) begin : outputs
     if (closed != closed_seen) begin
       if (up_started != dn_started) err = 1'b1;
       up = 1'b0;
@@ -138,7 +147,9 @@ module brimdll_detector (
       if (!bound_passed) up = 1'b1;
       if (dn_started) begin
         err = (up_time - dn_time) > DET_WINDOW_PS;
+        up_first = 1'b0;
         `BRIM_AFTER(DET_RESET_PS, reset_go, !reset_go)
+        `BRIM_AFTER(DET_RESET_PS + extra_ps(up_time - dn_time), reset_early_go, !reset_early_go)
       end
     end
 
@@ -149,11 +160,18 @@ module brimdll_detector (
       `BRIM_AFTER(DET_BOUND_PERIODS * 1000.0 / freq_ghz, bound_go, !bound_go)
       if (up_started) begin
         err = (dn_time - up_time) > DET_WINDOW_PS;
+        up_first = 1'b1;
         `BRIM_AFTER(DET_RESET_PS, reset_go, !reset_go)
+        `BRIM_AFTER(DET_RESET_PS + extra_ps(dn_time - up_time), reset_early_go, !reset_early_go)
       end
     end
 
+    // the later pulse clears first, then the earlier one
     if (reset_go != reset_go_seen && up_started && dn_started) begin
+      if (up_first) dn = 1'b0;
+      else up = 1'b0;
+    end
+    if (reset_early_go != reset_early_go_seen && up_started && dn_started) begin
       up = 1'b0;
       dn = 1'b0;
     end
@@ -168,6 +186,7 @@ module brimdll_detector (
     up_go_seen = up_go;
     dn_go_seen = dn_go;
     reset_go_seen = reset_go;
+    reset_early_go_seen = reset_early_go;
     bound_go_seen = bound_go;
   end
 

@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import OptimizeWarning, curve_fit
+from scipy.optimize import OptimizeWarning, brentq, curve_fit, least_squares
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
@@ -182,10 +182,9 @@ PUMP_NETS = {"vdd": "vdd", "vss": "0", "up": "up", "upb": "upb", "dn": "dn", "dn
              "vbn": "vbn", "vbp": "vbp", "vctrl": "vctrl"}
 
 PUMP_TAGS = {"low": 1, "mid": 2, "high": 3, "ramp": 4}
-PUMP_CYCLE = 3.75e-9
-PUMP_BOTH_AT = 0.75e-9
-PUMP_UP_AT = 1.5e-9
-PUMP_DN_AT = 2.25e-9
+PUMP_CYCLE = 2.25e-9
+PUMP_UP_AT = 0.75e-9
+PUMP_DN_AT = 1.5e-9
 PUMP_PULSE = 0.3e-9
 PUMP_CYCLES = 3
 RAMP_START = 6e-9
@@ -207,11 +206,11 @@ def lock_point(table, target_ghz):
 
 
 def slot_currents(path, first_cycle):
-    """Mean UP-alone, DN-alone and both-on currents in A over the pulses from a cycle on."""
+    """Mean UP-alone and DN-alone currents in A over the pulses from a cycle on."""
     data = np.loadtxt(path, ndmin=2)
     times, current = data[:, 0], data[:, 1]
     means = []
-    for offset in (PUMP_UP_AT, PUMP_DN_AT, PUMP_BOTH_AT):
+    for offset in (PUMP_UP_AT, PUMP_DN_AT):
         values = []
         for cycle in range(first_cycle, PUMP_CYCLES):
             start = cycle * PUMP_CYCLE + offset
@@ -231,8 +230,8 @@ def pump_point(bench, tag, band, vtune, vlock, trim, first_trim=0, last_trim=3,
     deck = runner.fill(
         DECKS / "pump.sp", bench.includes(),
         params={"band": band, "vtune": vtune, "vlock": vlock, "trim": trim,
-                "cycle": PUMP_CYCLE, "both_at": PUMP_BOTH_AT, "up_at": PUMP_UP_AT,
-                "dn_at": PUMP_DN_AT, "pulse": PUMP_PULSE, "stop": stop,
+                "cycle": PUMP_CYCLE, "up_at": PUMP_UP_AT, "dn_at": PUMP_DN_AT,
+                "pulse": PUMP_PULSE, "stop": stop,
                 "ramp_start": RAMP_START, "ramp_from": ramp_from, "ramp_to": ramp_to},
         csparams={"first_trim": first_trim, "last_trim": last_trim, "stop": stop,
                   "tmax": STEP_PS * 1e-12, "preset_run": int(preset), "tag": PUMP_TAGS[tag]},
@@ -242,7 +241,7 @@ def pump_point(bench, tag, band, vtune, vlock, trim, first_trim=0, last_trim=3,
 
 
 def pump_fit(bench, pool, table, trim):
-    """Pump current per GHz at each trim, mismatch, leakage, compliance and preset."""
+    """Pump current per GHz at each trim, leakage, compliance and preset."""
     points = {}
     for tag, target in (("low", 3.2), ("mid", 4.0), ("high", 4.8)):
         band, vtune = lock_point(table, target)
@@ -260,14 +259,11 @@ def pump_fit(bench, pool, table, trim):
     for code in range(4):
         ratios = []
         for tag, (target, _, _) in points.items():
-            up, down, _ = slot_currents(bench.folder / f"pump_{PUMP_TAGS[tag]}_t{code}.txt",
-                                         PUMP_CYCLES - 2)
+            up, down = slot_currents(bench.folder / f"pump_{PUMP_TAGS[tag]}_t{code}.txt",
+                                      PUMP_CYCLES - 2)
             ratios.append((up - down) / 2 * 1e6 / target)
         per_ghz.append(float(np.mean(ratios)))
         spread = max(spread, (max(ratios) - min(ratios)) / np.mean(ratios))
-    up, down, both = slot_currents(bench.folder / f"pump_{PUMP_TAGS['mid']}_t{trim}.txt",
-                                    PUMP_CYCLES - 2)
-    mismatch = both / ((up - down) / 2)
 
     # compliance: where each current falls below half its value at the lock point
     data = np.loadtxt(bench.folder / f"pump_{PUMP_TAGS['ramp']}_t{trim}.txt", ndmin=2)
@@ -296,7 +292,6 @@ def pump_fit(bench, pool, table, trim):
                      bench.params.get("cspread", 1.0), bench.params.get("wscale", 1.0))
     return {
         "PUMP_UA_PER_GHZ": per_ghz,
-        "PUMP_MISMATCH": mismatch,
         "PUMP_LEAK_NA": mid["idle_a"] * 1e9,
         "VCTRL_MIN_V": vmin,
         "VCTRL_MAX_V": vmax,
@@ -364,6 +359,43 @@ def pulse_width(waves, name, start, stop, level):
     return float(np.trapezoid((values[keep] > level).astype(float), times[keep]))
 
 
+def charge_model(error, base, current, mismatch, gain, span):
+    """Net charge of one window against its error (FB after REF positive).
+
+    The earlier pulse outlasts the later one by the error and, near lock, by a further
+    (gain - 1) times the error up to ``span``; UP carries the current times 1 + mismatch / 2,
+    DN times 1 - mismatch / 2.
+    """
+    error = np.asarray(error, dtype=float)
+    width = error + (gain - 1) * np.clip(error, -span, span)
+    return base + current * (1 + np.sign(error) * mismatch / 2) * width
+
+
+def charge_curve(error, charge):
+    """Fit of charge_model to measured (error, charge) pairs: base, current, mismatch, gain and
+    span. Needs errors on both sides of zero and beyond the span."""
+    error = np.asarray(error, dtype=float)
+    charge = np.asarray(charge, dtype=float)
+    if np.count_nonzero(error > 0) < 4 or np.count_nonzero(error < 0) < 4:
+        raise FitError("the charge curve needs four errors on each side of zero")
+    slope = np.polyfit(error, charge, 1)[0]
+    if not slope > 0:
+        raise FitError("the charge does not rise with the error")
+    scale = float(np.max(np.abs(charge)))
+
+    def misfit(p):
+        return (charge_model(error, p[0] * scale, p[1] * slope, p[2], p[3], p[4] * 1e-12)
+                - charge) / scale
+
+    reach = float(np.max(np.abs(error))) * 1e12
+    result = least_squares(misfit, x0=(0.0, 1.0, 0.0, 1.2, min(8.0, reach / 2)),
+                           bounds=([-1, 0.2, -1, 0.5, 0.5], [1, 5, 1, 4, reach]))
+    if not result.success:
+        raise FitError(f"the charge curve has no fit: {result.message}")
+    base, current, mismatch, gain, span = result.x
+    return base * scale, current * slope, mismatch, gain, span * 1e-12
+
+
 def detector_fit(bench, pool, table, frequency_ghz, trim):
     """Offset, loop-gain check, lock window, reset delay and DN bound of detector and pump."""
     band, vtune = lock_point(table, frequency_ghz)
@@ -419,13 +451,6 @@ def detector_fit(bench, pool, table, frequency_ghz, trim):
         beyond = magnitude[magnitude > clear[-1]]
         windows_ps.append((clear[-1] + beyond[0]) / 2 * 1e12)
 
-    # charge against error inside the lock window: the loop's gain in lock and the static offset
-    near = np.abs(error) < min(windows_ps) * 1e-12
-    if np.count_nonzero(near) < 4:
-        raise FitError("too few detector windows inside the lock window")
-    slope, intercept = np.polyfit(error[near], charge[near], 1)
-    offset = -intercept / slope
-
     # reset delay: both pulses at the smallest error
     nearest = np.argsort(np.abs(error))[:3]
     reset = float(np.mean(np.concatenate([up[nearest], down[nearest]])))
@@ -435,13 +460,22 @@ def detector_fit(bench, pool, table, frequency_ghz, trim):
                               level)
     up_cut = pulse_width(bound, "up", DETECTOR_FIRST - DETECTOR_LEAD, DETECTOR_FIRST + 2e-9, level)
 
+    # charge against error, short of the errors where the DN bound takes over
+    keep = error > -(bound_width - reset) + 2e-12
+    curve = charge_curve(error[keep], charge[keep])
+    offset = brentq(lambda e: charge_model(e, *curve), -20e-12, 20e-12)
+
+    base, current, mismatch, gain, span = curve
     return {
         "DET_OFFSET_PS": offset * 1e12,
         "DET_WINDOW_PS": float(np.mean(windows_ps)),
         "DET_RESET_PS": reset * 1e12,
         "DET_BOUND_PERIODS": bound_width / period,
+        "DET_GAIN": gain,
+        "DET_GAIN_SPAN_PS": span * 1e12,
+        "PUMP_MISMATCH": mismatch,
     }, {
-        "detector_gain_ua": slope * 1e6,
+        "detector_current_ua": current * 1e6,
         "window_ref_early_ps": windows_ps[0],
         "window_ref_late_ps": windows_ps[1],
         "bound_up_ps": up_cut * 1e12,
@@ -551,8 +585,8 @@ def noise_budget(bench, params):
     band, vctrl = lock_point(table, lock_ghz)
     gain = loopgain.loop_gain(
         N_WINDOW, loopgain.kvco_ghz_per_v(params["LINE_VCTRL_V"], table[band], lock_ghz) * 1e9,
-        params["PUMP_UA_PER_GHZ"][DEFAULT_TRIM] * lock_ghz * 1e-6, params["C1_PF"] * 1e-12,
-        lock_ghz * 1e9)
+        params["PUMP_UA_PER_GHZ"][DEFAULT_TRIM] * params["DET_GAIN"] * lock_ghz * 1e-6,
+        params["C1_PF"] * 1e-12, lock_ghz * 1e9)
     return budget(bench, band=band, vctrl=vctrl, loop_gain=gain)
 
 
@@ -583,11 +617,11 @@ def fit(bench):
         window, window_checks = window_job.result()
         tau = tau_job.result()
 
-    # The detector's pulses widen by more than the error near lock, so the pump's currents are
-    # scaled to give the charge per picosecond that detector and pump give together there.
+    # The pump's currents are scaled to the current that detector and pump give together away
+    # from lock; near lock the detector's extra gain (DET_GAIN) adds to it.
     lock_ghz = N_WINDOW * FREF / 1e9
     pump_alone_ua = pump["PUMP_UA_PER_GHZ"][DEFAULT_TRIM] * lock_ghz
-    scale = detector_checks["detector_gain_ua"] / pump_alone_ua
+    scale = detector_checks["detector_current_ua"] / pump_alone_ua
     per_ghz = [value * scale for value in pump["PUMP_UA_PER_GHZ"]]
 
     params = {
@@ -600,7 +634,7 @@ def fit(bench):
         "REFCLK_DELAY_PS": window["REFCLK_DELAY_PS"],
         "MUX_SKEW_PS": window["MUX_SKEW_PS"],
         "PUMP_UA_PER_GHZ": per_ghz,
-        "PUMP_MISMATCH": pump["PUMP_MISMATCH"],
+        "PUMP_MISMATCH": detector["PUMP_MISMATCH"],
         "PUMP_LEAK_NA": pump["PUMP_LEAK_NA"],
         "C1_PF": pump["C1_PF"],
         "VCTRL_MIN_V": pump["VCTRL_MIN_V"],
@@ -611,6 +645,8 @@ def fit(bench):
         "DET_WINDOW_PS": detector["DET_WINDOW_PS"],
         "DET_RESET_PS": detector["DET_RESET_PS"],
         "DET_BOUND_PERIODS": detector["DET_BOUND_PERIODS"],
+        "DET_GAIN": detector["DET_GAIN"],
+        "DET_GAIN_SPAN_PS": detector["DET_GAIN_SPAN_PS"],
         "DIV_DELAY_PS": window["DIV_DELAY_PS"],
         "SEL_LEAD_PERIODS": window["SEL_LEAD_PERIODS"],
         "SEL_LAG_PERIODS": window["SEL_LAG_PERIODS"],
@@ -628,11 +664,41 @@ def fit(bench):
     return params, checks
 
 
+def fit_for_step(bench, committed, band, row):
+    """What the phase-step run needs, fitted at the bench's corner, one run at a time.
+
+    The lock band's row is the fresh ``row``; the other bands, the pump at the other trims,
+    its compliance and PRESET are not used by the step and keep the committed set's values.
+    """
+    params = dict(committed)
+    table = np.array(committed["LINE_FREQ_GHZ"], dtype=float).reshape(BANDS, -1)
+    table[band] = row
+    params["LINE_FREQ_GHZ"] = table.tolist()
+    with ThreadPoolExecutor(1) as pool:
+        params["BIAS_TAU_NS"] = bias_tau(bench, band, float(np.interp(4.0, row, LINE_VCTRL_V)))
+        window, _ = window_fit(bench, table)
+        params.update(window)
+        lock_ghz = N_WINDOW * FREF / 1e9
+        vlock = float(np.interp(lock_ghz, row, LINE_VCTRL_V))
+        idle = pump_point(bench, "mid", band, vlock, vlock, DEFAULT_TRIM, DEFAULT_TRIM,
+                          DEFAULT_TRIM)
+        detector, checks = detector_fit(bench, pool, table, lock_ghz, DEFAULT_TRIM)
+    params.update(detector)
+    scale = checks["detector_current_ua"] / (lock_ghz * committed["PUMP_UA_PER_GHZ"][DEFAULT_TRIM])
+    params["PUMP_UA_PER_GHZ"] = [value * scale for value in committed["PUMP_UA_PER_GHZ"]]
+    params["PUMP_LEAK_NA"] = idle["idle_a"] * 1e9
+    params["C1_PF"] = c1_value((ROOT / "spice" / "brimdll.spice").read_text(),
+                               bench.params.get("cspread", 1.0), bench.params.get("wscale", 1.0))
+    params["DET_JITTER_PS"] = committed["DET_JITTER_PS"]
+    return params
+
+
 # parameter order and layout of the .svh file
 ORDER = ["CORNER_NAME", "LINE_POINTS", "LINE_VCTRL_V", "LINE_FREQ_GHZ", "BIAS_TAU_NS",
          "REF_DELAY_PS", "REFCLK_DELAY_PS", "MUX_SKEW_PS", "PUMP_UA_PER_GHZ", "PUMP_MISMATCH",
          "PUMP_LEAK_NA", "C1_PF", "VCTRL_MIN_V", "VCTRL_MAX_V", "PRESET_V", "PRESET_TAU_NS",
-         "DET_OFFSET_PS", "DET_WINDOW_PS", "DET_RESET_PS", "DET_BOUND_PERIODS", "DET_JITTER_PS",
+         "DET_OFFSET_PS", "DET_WINDOW_PS", "DET_RESET_PS", "DET_BOUND_PERIODS", "DET_GAIN",
+         "DET_GAIN_SPAN_PS", "DET_JITTER_PS",
          "DIV_DELAY_PS", "SEL_LEAD_PERIODS", "SEL_LAG_PERIODS", "PULSE_MIN_PERIODS"]
 
 TABLE_MACRO = """\
@@ -660,7 +726,7 @@ def svh_text(params, source):
         if name == "CORNER_NAME":
             lines.append(f'localparam string CORNER_NAME = "{value}";')
         elif name == "LINE_POINTS":
-            lines.append(f"localparam int    LINE_POINTS = {value};")
+            lines.append(f"localparam int    LINE_POINTS = {int(value)};")
         elif name == "LINE_VCTRL_V":
             lines.append("`BRIM_TABLE       LINE_VCTRL_V [LINE_POINTS] = '{"
                          + ", ".join(f"{v:.4f}" for v in value) + "};")
@@ -696,6 +762,7 @@ def read_svh(path):
 
 # loop-setting parameters, with the size below which a difference counts against that size
 DRIFT = {"LINE_FREQ_GHZ": 0.0, "PUMP_UA_PER_GHZ": 0.0, "C1_PF": 0.0, "DET_WINDOW_PS": 0.0,
+         "DET_GAIN": 0.0,
          "DET_OFFSET_PS": 5.0, "DET_RESET_PS": 0.0, "DET_BOUND_PERIODS": 0.0,
          "REF_DELAY_PS": 5.0, "REFCLK_DELAY_PS": 5.0, "MUX_SKEW_PS": 5.0, "DIV_DELAY_PS": 5.0,
          "SEL_LEAD_PERIODS": 0.0, "SEL_LAG_PERIODS": 0.0}

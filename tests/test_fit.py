@@ -162,3 +162,44 @@ def test_loop_capacitor_with_its_wire_at_a_corner(cases):
 def test_loop_capacitor_missing_fails():
     with pytest.raises(fit.FitError):
         fit.c1_value("* nothing here\nc2 A VSS 1p\n")
+
+
+CURVE = (0.02e-15, 21e-6, -0.08, 1.6, 9e-12)
+
+
+def test_charge_curve_recovers_a_known_detector():
+    error = np.arange(-17e-12, 26.5e-12, 2e-12)
+    base, current, mismatch, gain, span = fit.charge_curve(error, fit.charge_model(error, *CURVE))
+    assert current == pytest.approx(21e-6, rel=1e-3)
+    assert mismatch == pytest.approx(-0.08, abs=1e-3)
+    assert gain == pytest.approx(1.6, rel=1e-3)
+    assert span == pytest.approx(9e-12, rel=1e-2)
+    assert base == pytest.approx(0.02e-15, abs=1e-19)
+
+
+def test_charge_curve_mismatch_has_the_sign_of_up_over_down():
+    error = np.arange(-17e-12, 26.5e-12, 2e-12)
+    flipped = (CURVE[0], CURVE[1], 0.08, CURVE[3], CURVE[4])
+    assert fit.charge_curve(error, fit.charge_model(error, *flipped))[2] == pytest.approx(0.08,
+                                                                                      abs=1e-3)
+
+
+def test_charge_model_near_lock_has_the_extra_gain():
+    slope = (fit.charge_model(1e-12, 0, 20e-6, 0, 1.5, 5e-12)
+             - fit.charge_model(-1e-12, 0, 20e-6, 0, 1.5, 5e-12)) / 2e-12
+    far = (fit.charge_model(20e-12, 0, 20e-6, 0, 1.5, 5e-12)
+           - fit.charge_model(10e-12, 0, 20e-6, 0, 1.5, 5e-12)) / 10e-12
+    assert slope == pytest.approx(30e-6)
+    assert far == pytest.approx(20e-6)
+
+
+def test_charge_curve_needs_both_sides_of_zero():
+    error = np.arange(1e-12, 26e-12, 2e-12)
+    with pytest.raises(fit.FitError):
+        fit.charge_curve(error, fit.charge_model(error, *CURVE))
+
+
+def test_charge_curve_refuses_a_charge_that_falls_with_the_error():
+    error = np.arange(-17e-12, 26.5e-12, 2e-12)
+    with pytest.raises(fit.FitError):
+        fit.charge_curve(error, -fit.charge_model(error, *CURVE))

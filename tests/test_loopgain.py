@@ -94,3 +94,11 @@ def test_plan_gains_refuse_a_garbled_table():
     garbled["LINE_FREQ_GHZ"] = [[3.7, 3.9, 4.1]]
     with pytest.raises(ValueError):
         loopgain.plan_gains(garbled, 1, [16], (250.0, 250.0), (3.2, 4.8))
+
+
+def test_plan_gains_take_the_detector_gain_near_lock():
+    plain = loopgain.plan_gains(params([SLOW]), 1, [16], (250.0, 250.0), (3.2, 4.8))
+    boosted = params([SLOW])
+    boosted["DET_GAIN"] = 1.5
+    assert loopgain.plan_gains(boosted, 1, [16], (250.0, 250.0), (3.2, 4.8))[0][0] == \
+        pytest.approx(1.5 * plain[0][0])

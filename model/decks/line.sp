@@ -30,15 +30,19 @@ rctrl sstep vctrl 10k
 xband vdd 0 vctrl b0 b1 b2 b3 vbn vbp biasgen
 xring vdd 0 ref sel selb vbn vbp n1 n2 n3 n4 fb ring
 
-* the select window's own drivers hold SEL low and SELB high
+* the injection counter's first cell on N3 and the retiming gate, which holds SEL low and SELB
+* high with INJEN low
+xcell0 vdd 0 n3 mod1 0 ck1 mod0 tspc23
+vmod1 mod1 0 0
 xretime vdd 0 n4 mod0 n2 injen vbn vbp sel selb retime
-vmod0 mod0 0 0
 
-* next stages: detector and buffer on FB and REF, divider on N3, the logic on REFCLK
+* next stages: output buffer into the line load and detector on FB, detector on REF, the
+* counter's second cell on CK1, the logic on REFCLK
+xout vdd 0 fb clkout outbuf
+cload clkout 0 100f
 xload1 vddl 0 fb lfb1 loadinv
-xload2 vddl 0 fb lfb2 loadinv
 xload3 vddl 0 ref lref loadinv
-xload4 vddl 0 n3 ln3 loadinv
+xload4 vddl 0 ck1 lck1 loadinv
 xload5 vddl 0 refclk lrefclk loadinv
 
 .subckt loadinv VDD VSS IN OUT
@@ -54,7 +58,11 @@ cwvbp vbp 0 '1f*wscale*cspread'
 cwref ref 0 '1f*wscale*cspread'
 cwrefin refin 0 '1f*wscale*cspread'
 cwrefclk refclk 0 '1f*wscale*cspread'
+cwclkout clkout 0 '1f*wscale*cspread'
 cwinjen injen 0 '1f*wscale*cspread'
+cwck1 ck1 0 '1f*wscale*cspread'
+cwmod0 mod0 0 '1f*wscale*cspread'
+cwmod1 mod1 0 '1f*wscale*cspread'
 cwsel sel 0 '1f*wscale*cspread'
 cwselb selb 0 '1f*wscale*cspread'
 cwb0 b0 0 '1f*wscale*cspread'

@@ -19,16 +19,11 @@ rtrim1 strim1 trim1 1k
 rcpen scpen cpen 1k
 rpreset spreset preset 1k
 
-* Switch drive through 100 ohm: both together, UP alone, DN alone, then idle until the next
-* cycle. Two sources in series make the OR of the pulses.
-vupa supa 0 pulse(0 {vdd} {up_at} 15p 15p {pulse} {cycle})
-vupc sup supa pulse(0 {vdd} {both_at} 15p 15p {pulse} {cycle})
-vupba supba 0 pulse({vdd} 0 {up_at} 15p 15p {pulse} {cycle})
-vupbc supb supba pulse(0 {-vdd} {both_at} 15p 15p {pulse} {cycle})
-vdna sdna 0 pulse(0 {vdd} {dn_at} 15p 15p {pulse} {cycle})
-vdnc sdn sdna pulse(0 {vdd} {both_at} 15p 15p {pulse} {cycle})
-vdnba sdnba 0 pulse({vdd} 0 {dn_at} 15p 15p {pulse} {cycle})
-vdnbc sdnb sdnba pulse(0 {-vdd} {both_at} 15p 15p {pulse} {cycle})
+* switch drive through 100 ohm: UP alone, then DN alone, then idle until the next cycle
+vup sup 0 pulse(0 {vdd} {up_at} 15p 15p {pulse} {cycle})
+vupb supb 0 pulse({vdd} 0 {up_at} 15p 15p {pulse} {cycle})
+vdn sdn 0 pulse(0 {vdd} {dn_at} 15p 15p {pulse} {cycle})
+vdnb sdnb 0 pulse({vdd} 0 {dn_at} 15p 15p {pulse} {cycle})
 rup sup up 100
 rupb supb upb 100
 rdn sdn dn 100

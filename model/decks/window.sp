@@ -32,9 +32,11 @@ xband vdd 0 vctrl b0 b1 b2 b3 vbn vbp biasgen
 xring vdd 0 ref sel selb vbn vbp n1 n2 n3 n4 fb ring
 xdiv vdd 0 n3 n4 n2 injen vbn vbp nsel0 nsel1 sel selb divclk divider
 
-* next stages: detector and buffer on FB and REF, the logic on REFCLK and DIVCLK
+* next stages: output buffer into the line load and detector on FB, detector on REF, the
+* logic on REFCLK and DIVCLK
+xout vdd 0 fb clkout outbuf
+cload clkout 0 100f
 xload1 vddl 0 fb lfb1 loadinv
-xload2 vddl 0 fb lfb2 loadinv
 xload3 vddl 0 ref lref loadinv
 xload4 vddl 0 refclk lrefclk loadinv
 xload5 vddl 0 divclk ldivclk loadinv
@@ -48,6 +50,7 @@ c1 OUT VSS '0.15f*wscale*cspread'
 * wires between blocks
 cwref ref 0 '1f*wscale*cspread'
 cwrefclk refclk 0 '1f*wscale*cspread'
+cwclkout clkout 0 '1f*wscale*cspread'
 cwrefin refin 0 '1f*wscale*cspread'
 cwsel sel 0 '1f*wscale*cspread'
 cwselb selb 0 '1f*wscale*cspread'

@@ -55,13 +55,14 @@ def kvco_ghz_per_v(vctrl_v, frequency_ghz, target_ghz):
 def plan_gains(params, trim, n_values, fref_mhz, fout_ghz, step_mhz=1.0):
     """Loop gain at every band that reaches each point of the frequency plan.
 
-    ``params`` holds LINE_VCTRL_V, LINE_FREQ_GHZ (a row per band), PUMP_UA_PER_GHZ (by trim)
-    and C1_PF. The reference runs over ``fref_mhz`` in ``step_mhz`` steps with both ends kept,
+    ``params`` holds LINE_VCTRL_V, LINE_FREQ_GHZ (a row per band), PUMP_UA_PER_GHZ (by trim),
+    C1_PF and optionally DET_GAIN, the detector's gain near lock (1 if absent), which
+    multiplies the pump current. The reference runs over ``fref_mhz`` in ``step_mhz`` steps with both ends kept,
     wherever N times it lies within ``fout_ghz``. Returns (G, reference in MHz) pairs.
     """
     vctrl = np.asarray(params["LINE_VCTRL_V"], dtype=float)
     table = np.asarray(params["LINE_FREQ_GHZ"], dtype=float).reshape(-1, len(vctrl))
-    icp_per_ghz = float(params["PUMP_UA_PER_GHZ"][trim]) * 1e-6
+    icp_per_ghz = float(params["PUMP_UA_PER_GHZ"][trim]) * float(params.get("DET_GAIN", 1.0)) * 1e-6
     c1_f = float(params["C1_PF"]) * 1e-12
     gains = []
     for n in n_values:
