@@ -6,9 +6,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 CORNER ?= tt
 LOCK_RUN := build/signoff/brimdll.sim.lock/spec/lock/$(CORNER)
+LATE_OUT := build/signoff/lock-late-$(CORNER)
 PYTHON_READY := build/python.stamp
 
-.PHONY: all netlist lock tuning divider test pytest signoff clean
+.PHONY: all netlist lock lock-late tuning divider test pytest signoff clean
 
 all: netlist
 
@@ -30,6 +31,13 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/asap7/*.sym
 lock: netlist $(PYTHON_READY)
 	status=0; signoff sim signoff/brimdll.toml lock --corner $(CORNER) || status=$$?; \
 	$(PYTHON) benches/plot_lock.py $(LOCK_RUN) doc/lock_$(CORNER).png && exit $$status
+
+# the lock bench from the other side: ring fast, reference late
+lock-late: netlist $(PYTHON_READY)
+	status=0; LOCK_SIDE=late signoff sim signoff/brimdll.toml lock --corner $(CORNER) \
+	  --out $(LATE_OUT) || status=$$?; \
+	$(PYTHON) benches/plot_lock.py $(LATE_OUT)/spec/lock/$(CORNER) build/lock_late_$(CORNER).png \
+	  && exit $$status
 
 tuning divider: netlist $(PYTHON_READY)
 	signoff sim signoff/brimdll.toml $@ --corner $(CORNER)

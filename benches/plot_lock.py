@@ -21,7 +21,8 @@ def main(run_folder, picture):
     errors = np.loadtxt(run_folder / "errors.csv", delimiter=",", skiprows=1, ndmin=2)
     if errors.shape[0] < 2:
         raise SystemExit(f"{run_folder}/errors.csv holds no lock transient")
-    waves = waveform.load_wrdata(run_folder / "lock.txt", ["ref", "fb", "sel", "vctrl", "clkout"])
+    waves = waveform.load_wrdata(run_folder / "run" / "lock.txt",
+                                 ["refin", "ref", "fb", "sel", "vctrl", "clkout", "err"])
     time, vctrl = waves["vctrl"]
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8), dpi=100)

@@ -5,6 +5,7 @@ from brimdll.lockmeas import (
     MARGINS,
     detector_errors,
     loop_gain,
+    pump_slope,
     period_deviations,
     period_stretch,
     residual,
@@ -274,6 +275,24 @@ def test_loop_gain_needs_a_settling_record():
         loop_gain([10 * PS, np.nan, 5 * PS], 0.0, 1 * PS, 40 * PS)
     with pytest.raises(ValueError, match="low < high"):
         loop_gain(np.ones(10) * PS, 0.0, 40 * PS, 1 * PS)
+
+
+# pump slope
+
+@pytest.mark.parametrize("slope", [0.044e9, -0.03e9])
+def test_pump_slope_of_a_settling(slope):
+    errors = 1.5 * PS + 20 * PS * 0.9 ** np.arange(50)
+    levels = 0.3 + np.concatenate(([0.0], np.cumsum(slope * (errors - 1.5 * PS))))
+    levels[1:] += 2e-6 * (errors > 19 * PS)
+    assert pump_slope(errors, levels, 1.5 * PS, 1 * PS, 10 * PS) == pytest.approx(slope, rel=1e-9)
+
+
+def test_pump_slope_needs_a_level_either_side():
+    errors = 20 * PS * 0.9 ** np.arange(50)
+    with pytest.raises(ValueError, match="need 51 levels"):
+        pump_slope(errors, np.zeros(50), 0.0, 1 * PS, 40 * PS)
+    with pytest.raises(ValueError, match="NaN"):
+        pump_slope(errors, np.full(51, np.nan), 0.0, 1 * PS, 40 * PS)
 
 
 # select window margins

@@ -182,14 +182,13 @@ def period_deviations(edge_times, mark_times, count):
     return average - average.mean()
 
 
-def loop_gain(errors, final, low, high, least=3):
-    """Loop gain G of a settling record, by least squares on x[k+1] = (1 - G) x[k].
+def _final_approach(errors, final, low, high, least):
+    """Indices k of the steps that the settling fits use, and x = errors - final.
 
-    x is the error less ``final``, the value it settles to. The fit covers the final
-    approach: it starts at the largest x after the last one beyond ``high`` in size (so the
-    saturated pull-in and the first windows after capture are left out) and uses the steps
-    whose x[k] is at least ``low`` in size (so the floor of the residual is left out). At
-    least ``least`` steps are needed.
+    The steps cover the final approach: they start at the largest x after the last one beyond
+    ``high`` in size (so the saturated pull-in and the first windows after capture are left
+    out), end one before the last entry, and keep only x[k] at least ``low`` in size (so the
+    floor of the residual is left out). At least ``least`` of them are needed.
     """
     errors = np.asarray(errors, dtype=float)
     if errors.ndim != 1:
@@ -205,15 +204,43 @@ def loop_gain(errors, final, low, high, least=3):
     start = beyond[-1] + 1 if len(beyond) else 0
     if start < len(x):
         start += int(np.argmax(np.abs(x[start:])))
-    now, after = x[start:-1], x[start + 1:]
-    used = np.abs(now) >= low
-    if np.count_nonzero(used) < least:
+    steps = np.arange(start, len(x) - 1)
+    steps = steps[np.abs(x[steps]) >= low]
+    if len(steps) < least:
         raise ValueError(
-            f"only {np.count_nonzero(used)} steps of the final approach start at least "
+            f"only {len(steps)} steps of the final approach start at least "
             f"{low:.3g} from the final value, {least} are needed"
         )
-    ratio = float(np.sum(after[used] * now[used]) / np.sum(now[used] ** 2))
+    return steps, x
+
+
+def loop_gain(errors, final, low, high, least=3):
+    """Loop gain G of a settling record, by least squares on x[k+1] = (1 - G) x[k].
+
+    x is the error less ``final``, the value it settles to; the steps are those of
+    ``_final_approach``.
+    """
+    steps, x = _final_approach(errors, final, low, high, least)
+    ratio = float(np.sum(x[steps + 1] * x[steps]) / np.sum(x[steps] ** 2))
     return 1.0 - ratio
+
+
+def pump_slope(errors, levels, final, low, high, least=3):
+    """Change of the control voltage per unit error over the final approach.
+
+    ``levels`` holds the control voltage once a reference cycle, away from the pump's pulses:
+    entry k before window k and entry k + 1 after it, so it has one entry more than
+    ``errors``. The slope is fitted through zero on x = errors - final, over the steps of
+    ``_final_approach``.
+    """
+    levels = np.asarray(levels, dtype=float)
+    if levels.ndim != 1 or len(levels) != len(errors) + 1:
+        raise ValueError(f"{len(errors)} errors need {len(errors) + 1} levels, not {levels.size}")
+    if not np.all(np.isfinite(levels)):
+        raise ValueError("levels contain NaN or infinite entries")
+    steps, x = _final_approach(errors, final, low, high, least)
+    change = np.diff(levels)
+    return float(np.sum(change[steps] * x[steps]) / np.sum(x[steps] ** 2))
 
 
 MARGINS = (
