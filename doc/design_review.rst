@@ -35,16 +35,19 @@ configuration until it is built.
      - breaks lock from reset
      - UP starts at REF's edge, or at SEL's rise if REF is already high. DN starts at FB's edge.
        Both clear a reset delay after both have started, or when SEL falls.
-     - The lock bench starts with the reference 100 ps outside the window. The model and logic
-       bench releasing injection at 16 phases with a frequency error are *to come*.
+     - The lock bench starts with the reference 100 ps outside the window. The logic bench
+       (``make logic``) releases injection around the model at 16 starting errors over one
+       reference period with the ring 1, 2.5 and 5 % slow and fast, at every committed parameter
+       set and the plan's two ends, and every release must lock with no LOL before LOCK.
    * - DR3
      - ERR defined as "the later pulse still stands a window after the later edge" is true at zero
        error, because both pulses last a reset delay. LOCK never rises.
      - breaks lock detection
      - ERR is the earlier pulse delayed by W and sampled on the later pulse's rise, so the reset
        delay cancels. It is held to the next window and sampled on the falling REFCLK edge.
-     - A selpd deck at e = 0, +-W/2, +-2W and +-20 ps (development deck, tt, ss, ff). The logic
-       bench's lock case is *to come*.
+     - A selpd deck at e = 0, +-10, +-40 and +-80 ps and in 1 ps steps near the window's edges
+       (``benches/dev/selpd_sweep.sp``, tt, ss, ff): ERR is 0 at 0 and +-10 ps and 1 from
+       +-40 ps. The logic bench's search and lock cases at every parameter set.
    * - DR4
      - With a fine range of 1.4 band steps, a count error of one over M = 64 leaves the kept band
        out of reach (N = 16 at 300 MHz keeps band 12, whose top is 4.745 GHz), and FAIL never
@@ -61,7 +64,11 @@ configuration until it is built.
      - breaks relock
      - The watchdog clears INJEN and CPEN and sets PRESET asynchronously. Their release is
        synchronised to REFCLK.
-     - Logic bench with REFCLK stopped high and low, and the firmware relock case: *to come*.
+     - The logic bench stops REFCLK high and low: INJEN and CPEN low within 18 reg_clk cycles of
+       the last REFCLK edge, then relock by a start and by automatic relock when the reference
+       returns. A planted slip that synchronises the watchdog's hold to REFCLK
+       (``tests/faults/logic-watchdog-sync.patch``) makes the logic bench fail. The firmware
+       relock case is *to come* with the firmware.
    * - DR6
      - Speeds were set at typical. ASAP7's slow corner is 1.3 to 1.4 times slower, so a divider
        cell of 8 GHz at tt makes about 6 GHz at ss and a ring top of 6 GHz reaches only 4.4 GHz.
@@ -76,7 +83,8 @@ configuration until it is built.
        and the loop never settles.
      - breaks lock from reset
      - ERR counts toward LOL only while LOCK is high.
-     - Logic bench case with a 200 ps starting error: *to come*.
+     - The logic bench's cases with a 200 ps starting error, REF early and late, with the ring on
+       frequency: lock, and LOL stays 0 until LOCK.
    * - DR8
      - G up to 0.25 gives 13.8 MHz at a 300 MHz reference by the exact discrete response, over the
        10 MHz bound. A MOS C1 loses two thirds of its value below threshold and leaks.
@@ -109,8 +117,10 @@ configuration until it is built.
      - W is at least five sigma of the detector's budgeted error plus its static offset, 12 to
        25 ps at every corner. It is made with a resistor into a gate load against a matched path,
        so it spreads far less than a gate delay.
-     - The selpd development deck measures W at tt, ss and ff. Random jitter in the model when
-       LOCK and LOL are tested is *to come* with the model.
+     - The selpd development deck measures W at tt, ss and ff (16 to 20, 19 to 24 and 13 to
+       16 ps, level detector). The logic bench runs the detector model with the noise budget's
+       random jitter on throughout, and holds 2000 locked cycles with no LOL at each parameter
+       set.
    * - R2
      - A window that opens just after REF falls keeps SEL high up to 2 ns, because the mux holds
        the ring until REF rises. An unbounded DN then pulls VCTRL down by far more than the
@@ -140,4 +150,6 @@ configuration until it is built.
      - breaks the relock report
      - The watchdog clears LOCK asynchronously together with INJEN. A start write clears LOCK and
        sets BUSY in the register clock domain until the sequencer answers.
-     - Logic bench and firmware relock case: *to come* with the logic.
+     - The logic bench's reference-stopped cases write a start while the reference is missing
+       and check that LOCK is low and BUSY high until the sequence runs. The firmware relock case
+       is *to come* with the firmware.

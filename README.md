@@ -45,6 +45,38 @@ hand-written SPICE in `spice/`: `ring.spice`, `divider.spice` and the top `brimd
 ports are `VDD VSS REFIN CLKOUT REFCLK DIVCLK ERR NSEL0 NSEL1 B0 B1 B2 B3 TRIM0 TRIM1 INJEN CPEN
 PRESET`.
 
+## Logic
+
+The logic (`rtl/`, SystemVerilog, top `brimdll_logic`) runs the start-up sequence with band
+search, releases injection and the pump, and reports lock and loss of lock. It has three clock
+domains: the host's register clock, REFCLK and DIVCLK. `doc/logic.rst` describes its sequence,
+watchdog and crossings.
+
+| port | direction | clock | meaning |
+|---|---|---|---|
+| reg_clk, reg_rst_n | in | | register clock (50 to 200 MHz), reset of the block (active low) |
+| reg_we, reg_addr[1:0], reg_wdata[7:0] | in | reg_clk | register write |
+| reg_rdata[7:0] | out | reg_clk | read data of reg_addr |
+| ref_clk, div_clk | in | | REFCLK and DIVCLK of the analog top |
+| err | in | ref_clk | ERR of the detector, sampled on REFCLK's falling edge |
+| lock, lol | out | reg_clk | LOCK and LOL, as in STATUS |
+| nsel[1:0], band[3:0], trim[1:0] | out | ref_clk | NSEL, band code and pump trim of the analog top |
+| injen, cpen, preset | out | ref_clk | INJEN, CPEN and PRESET; the watchdog clears INJEN and CPEN and sets PRESET at once |
+
+| address | register | bits | reset | meaning |
+|---|---|---|---|---|
+| 0 | CTRL | 0 | 0 | start (reads 0) |
+| 0 | CTRL | 1 | 0 | band override enable |
+| 0 | CTRL | 2 | 0 | automatic relock |
+| 1 | N | 7:0 | 16 | N, 16 to 19; any other value is refused, N kept and BADWR set |
+| 2 | BAND | 3:0 | 8 | band override code; reads the current band without override |
+| 2 | TRIM | 5:4 | 1 | pump trim, 25 % steps of the pump current, 1 nominal |
+| 3 | STATUS | 0 | 0 | LOCK |
+| 3 | STATUS | 1 | 0 | LOL, sticky until a start is written |
+| 3 | STATUS | 2 | 0 | FAIL: no band covers the reference, or no lock |
+| 3 | STATUS | 3 | 0 | BUSY |
+| 3 | STATUS | 4 | 0 | BADWR |
+
 ## Results
 
 Every figure below comes from the schematic (ASAP7 transistors, ideal passives, estimated wire
@@ -92,19 +124,21 @@ bench about 5.5.
 
 ## Using the project
 
-The project needs the machine's ngspice 45, xschem, the ASAP7 kit under `PDK_ROOT`, Python 3.11
-with numpy (matplotlib for plots), and `signoff`, the sign-off command. Only the last line of a
-sign-off run, `SIGNOFF PASS`, is signed off. `SIGNOFF OPEN` means that everything that failed is
-on the pending list, `signoff/pending`, which says why for each row.
+The project needs the machine's ngspice 45, xschem, Icarus Verilog, Verilator, the ASAP7 kit
+under `PDK_ROOT`, Python 3.11, and `signoff`, the sign-off command, which the project uses as a
+tool and does not contain. Only the last line of a sign-off run, `SIGNOFF PASS`, is signed off.
+`SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`,
+which says why for each row.
 
 ```
-python3 -m pip install -e '.[test,plot]'   # numpy, pytest and matplotlib
-make lock     # the lock bench at the typical corner (about 30 minutes), and doc/lock_tt.png
-make test     # pytest, then signoff run on every configuration in signoff/ (about 40 minutes)
+make lock     # the lock bench at the typical corner, and doc/lock_tt.png
+make test     # pytest, then signoff run on every configuration in signoff/
 ```
 
-`make tuning` and `make divider` run those benches at one corner (`CORNER=ss` picks another).
-`make lock` exits with an error while a row of the lock bench is missed (the spur, for now), and
-writes the plot all the same. `LOCK_SIDE=late make lock` starts from the other side, with the
-ring fast and the reference 100 ps after the window; at tt it settled in 120 ns to a residual of
-1.35 ps (spur -27.95 dBc).
+Both targets install the Python packages that the benches and tests import (numpy, scipy,
+pytest, matplotlib) on first use, so they are the whole set-up on a fresh machine. `make tuning`,
+`make divider`, `make model` and `make compare` run one bench at one corner (`CORNER=ss` picks
+another), `make logic` runs the logic bench, `make fit` refits the committed model parameter
+sets, and `make phase-noise` draws the noise budget at tt. `make lock` exits with an error while
+a row of the lock bench is missed, and writes the plot all the same. `make lock-late` starts the
+lock bench from the other side, with the ring fast and the reference after the window.
