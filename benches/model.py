@@ -68,9 +68,9 @@ def verilator_build(bench, params_path):
 FIELDS = ("lock_time_us", "band", "fail", "residual_ps", "assertions")
 
 
-def plan_run(binary, n, fref_mhz, phase_ps, seed):
+def plan_run(binary, n, fref_mhz, phase_ps, seed, jitter=True):
     arguments = [str(binary), f"+n={n}", f"+fref_mhz={fref_mhz}", f"+phase_ps={phase_ps:.3f}",
-                 f"+seed={seed}", "+verilator+error+limit+100000"]
+                 f"+seed={seed}", f"+det_jitter={int(jitter)}", "+verilator+error+limit+100000"]
     result = subprocess.run(arguments, capture_output=True, text=True)
     output = result.stdout + result.stderr
     if "RUN_DONE" not in output:
@@ -84,14 +84,15 @@ def plan_run(binary, n, fref_mhz, phase_ps, seed):
     return values
 
 
-def run_plan(binary, points, phases):
+def run_plan(binary, points, phases, jitter=True):
     jobs = []
     with ThreadPoolExecutor(PROCESSES) as pool:
         for index, (n, fref) in enumerate(points):
             tref_ps = 1e6 / fref
             for phase in range(phases):
                 jobs.append(((n, fref, phase), pool.submit(plan_run, binary, n, fref,
-                                                           phase * tref_ps / phases, index + 1)))
+                                                           phase * tref_ps / phases, index + 1,
+                                                           jitter)))
         return [(key, job.result()) for key, job in jobs]
 
 
@@ -131,9 +132,11 @@ def model_bench(bench):
     binary = verilator_build(bench, params_path)
     plan = run_plan(binary, plan_points(), PLAN_PHASES)
     sweep = run_plan(binary, sweep_points(), SWEEP_PHASES)
+    quiet = run_plan(binary, plan_points(), PLAN_PHASES, jitter=False)
     plan_s = time.monotonic() - plan_started
     plan_worst, plan_problems = summarise(plan, "plan")
     sweep_worst, sweep_problems = summarise(sweep, "sweep")
+    quiet_worst, _ = summarise(quiet, "plan without jitter")
 
     gains = loopgain.plan_gains(params, fit.DEFAULT_TRIM, N_VALUES, FREF_MHZ, FOUT_GHZ)
     bandwidth = max(loopgain.bandwidth_hz(g, fref * 1e6) for g, fref in gains) / 1e6
@@ -148,6 +151,8 @@ def model_bench(bench):
     print(f"lock_time_us = {lock_time:.4f}" if math.isfinite(lock_time) else "lock_time_us = inf")
     print(f"lock_time_sweep_us = {sweep_worst:.4f}" if math.isfinite(sweep_worst)
           else "lock_time_sweep_us = inf")
+    print(f"lock_time_no_jitter_us = {quiet_worst:.4f}" if math.isfinite(quiet_worst)
+          else "lock_time_no_jitter_us = inf")
     print(f"int_bw_mhz = {bandwidth:.3f}")
     print(f"g_min = {min(g_values):.4f}")
     print(f"g_max = {max(g_values):.4f}")

@@ -85,7 +85,7 @@ def line_band(bench, band):
     deck = runner.fill(DECKS / "line.sp", bench.includes("ring.spice"),
                        params={"band": band, "tstep": 1e-9, "dstep": 0.0,
                                "ref_rise": LINE_STOP_NS * 1e-9},
-                       csparams={"band": band, "points": len(LINE_VCTRL_V),
+                       csparams={"band": band, "points": len(LINE_VCTRL_V), "run": 0,
                                  "vfirst": LINE_VCTRL_V[0], "vstep": step,
                                  "stop": stop, "tmax": STEP_PS * 1e-12},
                        lines=[instance(bench, "refbuf", "refbuf", REFBUF_NETS)])
@@ -94,7 +94,8 @@ def line_band(bench, band):
     correction = 0.0
     shift = 0.0
     for point in range(len(LINE_VCTRL_V)):
-        rises = rising_edges(bench.folder / f"line_b{band}_p{point}.txt", "fb", bench.vdd / 2)
+        path = bench.folder / f"line_r0_b{band}_p{point}.txt"
+        rises = rising_edges(path, "fb", bench.vdd / 2)
         low = rises[rises < LINE_STOP_NS * 1e-9]
         high = rises[rises > (LINE_STOP_NS + 0.2) * 1e-9]
         if len(high) < 2:
@@ -124,13 +125,11 @@ def bias_tau(bench, band, vctrl, step_v=0.04):
     deck = runner.fill(DECKS / "line.sp", bench.includes("ring.spice"),
                        params={"band": band, "tstep": step_at, "dstep": step_v,
                                "ref_rise": 2 * stop},
-                       csparams={"band": band, "points": 1, "vfirst": vctrl, "vstep": 0.0,
-                                 "stop": stop, "tmax": STEP_PS * 1e-12},
+                       csparams={"band": band, "points": 1, "run": 1, "vfirst": vctrl,
+                                 "vstep": 0.0, "stop": stop, "tmax": STEP_PS * 1e-12},
                        lines=[instance(bench, "refbuf", "refbuf", REFBUF_NETS)])
     runner.run(bench.folder, "bias_step", deck)
-    path = bench.folder / f"line_b{band}_p0.txt"
-    (bench.folder / "bias_step.txt").write_bytes(path.read_bytes())
-    rises = rising_edges(path, "fb", bench.vdd / 2)
+    rises = rising_edges(bench.folder / f"line_r1_b{band}_p0.txt", "fb", bench.vdd / 2)
     frequencies = 1 / np.diff(rises)
     middles = (rises[1:] + rises[:-1]) / 2
     before = frequencies[(middles > step_at - 1e-9) & (middles < step_at)]
@@ -342,7 +341,7 @@ def detector_run(bench, tag, band, vtune, trim, offset, step, windows, window, s
         DECKS / "detector.sp", bench.includes(),
         params={"band": band, "vtune": vtune, "vlock": vtune, "trim": trim,
                 "first": DETECTOR_FIRST, "offset": offset, "step": step, "window": window,
-                "half": 0.45 * window / 2, "ref_high": 0.3e-9, "lead": DETECTOR_LEAD,
+                "half": sel_high, "ref_high": 0.3e-9, "lead": DETECTOR_LEAD,
                 "sel_high": sel_high},
         csparams={"stop": stop, "tmax": STEP_PS * 1e-12, "tag": DETECTOR_TAGS[tag]},
         lines=[instance(bench, "pd", "selpd", DETECTOR_NETS),
@@ -401,9 +400,11 @@ def detector_fit(bench, pool, table, frequency_ghz, trim):
     band, vtune = lock_point(table, frequency_ghz)
     period = 1e-9 / frequency_ghz
     windows = int(round((DETECTOR_TO_PS - DETECTOR_FROM_PS) / DETECTOR_STEP_PS)) + 1
+    # SEL stays open until the latest REF edge has started UP and the reset has passed
+    sel_high = DETECTOR_LEAD + 0.4 * period - DETECTOR_FROM_PS * 1e-12
     sweep_job = pool.submit(detector_run, bench, "sweep", band, vtune, trim,
                             DETECTOR_FROM_PS * 1e-12, DETECTOR_STEP_PS * 1e-12, windows,
-                            DETECTOR_WINDOW, DETECTOR_LEAD + 0.4 * period)
+                            DETECTOR_WINDOW, sel_high)
     bound_job = pool.submit(detector_run, bench, "bound", band, vtune, trim,
                             -BOUND_LATE, 0.0, 1, 4e-9, DETECTOR_LEAD + BOUND_LATE + 0.5e-9)
     sweep = sweep_job.result()
@@ -460,8 +461,9 @@ def detector_fit(bench, pool, table, frequency_ghz, trim):
                               level)
     up_cut = pulse_width(bound, "up", DETECTOR_FIRST - DETECTOR_LEAD, DETECTOR_FIRST + 2e-9, level)
 
-    # charge against error, short of the errors where the DN bound takes over
-    keep = error > -(bound_width - reset) + 2e-12
+    # Charge against error, from the lock window's early side on: beyond it the DN bound and, at
+    # ss, a DN current that falls off in long pulses take over.
+    keep = error > -min(windows_ps) * 1e-12
     curve = charge_curve(error[keep], charge[keep])
     offset = brentq(lambda e: charge_model(e, *curve), -20e-12, 20e-12)
 
@@ -486,7 +488,8 @@ def detector_fit(bench, pool, table, frequency_ghz, trim):
 REFBUF_NETS = {"vdd": "vdd", "vss": "0", "in": "refin", "vbn": "vbn", "vbp": "vbp",
                "ref": "ref", "refclk": "refclk"}
 WINDOW_ENABLE = 2e-9
-WINDOW_CYCLES = 5
+WINDOW_REF_AFTER = 4.3e-9
+WINDOW_CYCLES = 4
 FREF = 250e6
 N_WINDOW = 16
 
@@ -495,12 +498,14 @@ def window_fit(bench, table):
     """Select window, mux skew, divider and reference buffer delays, in lock at N = 16."""
     frequency_ghz = N_WINDOW * FREF / 1e9
     band, vtune = lock_point(table, frequency_ghz)
+    # The first window opens within N periods of INJEN and holds the ring until REF's first edge,
+    # which therefore comes later than that and aligns the ring at once.
     tref = 1 / FREF
-    stop = WINDOW_ENABLE + WINDOW_CYCLES * tref
+    stop = WINDOW_ENABLE + WINDOW_REF_AFTER + WINDOW_CYCLES * tref
     deck = runner.fill(
         DECKS / "window.sp", bench.includes("ring.spice", "divider.spice"),
         params={"band": band, "vtune": vtune, "enable": WINDOW_ENABLE, "tref": tref,
-                "ref_first": 1e-9},
+                "ref_first": WINDOW_ENABLE + WINDOW_REF_AFTER},
         csparams={"stop": stop, "tmax": STEP_PS * 1e-12},
         lines=[instance(bench, "refbuf", "refbuf", REFBUF_NETS)])
     runner.run(bench.folder, "window", deck)
@@ -521,12 +526,13 @@ def window_fit(bench, table):
     sel_falls = edges("sel", "fall")
     div_rises = edges("divclk", "rise")
 
-    # the last two windows, by then in lock
-    held = sel_rises[sel_rises > stop - 2.2 * tref]
-    if len(held) < 2:
-        raise FitError(f"{len(held)} select windows in the last two reference cycles")
+    # the last two windows that closed before the run's end, by then in lock
+    closed = sel_rises[(sel_rises > WINDOW_ENABLE + WINDOW_REF_AFTER + tref / 2)
+                       & (sel_rises < sel_falls[-1])] if len(sel_falls) else sel_rises[:0]
+    if len(closed) < 2:
+        raise FitError(f"{len(closed)} select windows after the ring was aligned, 2 are needed")
     rows = []
-    for opening in held[-2:]:
+    for opening in closed[-2:]:
         closing = sel_falls[sel_falls > opening][0]
         own = fb_rises[(fb_rises > opening) & (fb_rises < closing)]
         ref = ref_rises[(ref_rises > opening - tref / 4) & (ref_rises < closing)]

@@ -9,7 +9,8 @@ vb2 b2 0 {vdd*(floor(band/4)-2*floor(band/8))}
 vb3 b3 0 {vdd*floor(band/8)}
 xband vdd 0 tune b0 b1 b2 b3 vbn vbp biasgen
 
-* REF and FB from ring stages, so their edges are ring edges; SEL through two inverters.
+* REF and FB from ring stages, so their edges are ring edges; SEL and SELB from inverters like
+* the retiming gate's drivers.
 * FB rises every window; REF runs {step} faster, so FB - REF grows by that much a window.
 vfb sfb 0 pulse({vdd} 0 {first} 15p 15p {half} {window})
 vref sref 0 pulse({vdd} 0 {first-offset} 15p 15p {ref_high} {window-step})
@@ -22,12 +23,12 @@ xref vdd 0 refin ref vbn vbp csinv
 Nps1 selm selr vdd vdd pmos_lvt l=20n nfin=3
 Nns1 selm selr 0 0 nmos_lvt l=20n nfin=2
 Nps2 sel selm vdd vdd pmos_lvt l=20n nfin=6
-Nns2 sel selm 0 0 nmos_lvt l=20n nfin=4
+Nns2 sel selm 0 0 nmos_lvt l=20n nfin=6
+Nps3 selb sel vdd vdd pmos_lvt l=20n nfin=6
+Nns3 selb sel 0 0 nmos_lvt l=20n nfin=6
 
 * the mux's inputs on REF and FB, the logic's input on ERR
 xmuxload vdd 0 fb ref sel selb vbn vbp muxout injmux
-vselb sselb 0 0
-rselb sselb selb 1k
 Nlp lerr err vdd vdd pmos_lvt l=20n nfin=1
 Nln lerr err 0 0 nmos_lvt l=20n nfin=1
 
@@ -47,6 +48,7 @@ rpreset spreset preset 1k
 cwref ref 0 '1f*wscale*cspread'
 cwfb fb 0 '1f*wscale*cspread'
 cwsel sel 0 '1f*wscale*cspread'
+cwselb selb 0 '1f*wscale*cspread'
 cwup up 0 '1f*wscale*cspread'
 cwupb upb 0 '1f*wscale*cspread'
 cwdn dn 0 '1f*wscale*cspread'
@@ -57,7 +59,7 @@ cwvbp vbp 0 '1f*wscale*cspread'
 cwvctrl vctrl 0 '1f*wscale*cspread'
 cm1 selm 0 '0.15f*wscale*cspread'
 
-.options method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 rshunt=1e11 itl1=500 gminsteps=50
+.options method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 rshunt=1e9 itl1=500 gminsteps=50
 
 .control
 option numdgt=15

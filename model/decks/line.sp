@@ -83,7 +83,7 @@ while k < $&points
   alter vctrl dc = $&level
   tran 1p $&stop 0 $&tmax
   set point = "$&k"
-  wrdata line_b{$&band}_p{$point}.txt v(fb)
+  wrdata line_r{$&run}_b{$&band}_p{$point}.txt v(fb)
   let k = k + 1
 end
 echo RUN_DONE

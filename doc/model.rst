@@ -1,0 +1,227 @@
+The real-number model
+=====================
+
+The model stands in for the analog blocks of brimdll wherever a transistor run would be too long:
+lock from reset over the whole frequency plan, the logic's self-checking bench, and the firmware's
+runs. It is a set of SystemVerilog modules with real-valued time and voltage, and every number in
+it comes from short block runs at one corner (``model/fit.py``). It runs in Verilator 5
+(``--timing``) and in Icarus 13 (``-g2012``), and both give the same waveforms.
+
+The top module ``brimdll_model`` has the ports of the analog macro as the logic sees it:
+
+=============  =========  ================================================================
+port           direction  meaning
+=============  =========  ================================================================
+refin          in         the reference as a logic clock, before the reference buffer
+nsel[1:0]      in         N - 16
+band[3:0]      in         band DAC code
+trim[1:0]      in         pump trim
+injen          in         injection enable
+cpen           in         pump enable
+preset         in         VCTRL preset
+clkout         out        the ring's FB, the forwarded clock
+refclk         out        REFCLK to the logic
+divclk         out        DIVCLK to the logic
+err            out        ERR from the detector
+vctrl          out (real) control voltage in volts
+=============  =========  ================================================================
+
+
+How it works
+------------
+
+The model has four parts, one module a file, wired as in the transistor top.
+
+**Line** (``brimdll_line``). The ring is a delay loop. Every edge at the mux's selected input
+(FB while SEL is low, REF while SEL is high) reaches FB, inverted, half a ring period later at
+the present frequency, so the ring runs at that frequency on its own and an injected REF edge
+replaces its phase. An edge that REF made comes MUX_SKEW_PS later than one that FB made. With
+SEL high and REF low the selected input stands still, so the ring is held until REF rises, as on
+transistors. A change at the mux that moves back within PULSE_MIN_PERIODS of a period is
+swallowed by the first stages. The frequency comes from the band's table at the present VCTRL,
+with straight lines between the table's points, and follows that target through a first-order
+lag of BIAS_TAU_NS (a band change goes through the same lag).
+
+**Divider** (``brimdll_divider``). The counter takes one ring edge per period and wraps at
+N = 16 + NSEL. DIVCLK rises DIV_DELAY_PS after the counter wraps and falls half a cycle later.
+In the counter's last period the select window opens SEL_LEAD_PERIODS of a period before the
+ring's own edge is due (timed from the falling edge before it) and closes SEL_LAG_PERIODS after
+the injected edge, whichever input made it. The window runs whether injection is on or not and
+INJEN gates it, so INJEN rising inside a window gives a short window, as the retiming gate does.
+
+**Detector** (``brimdll_detector``). Within a window UP starts at REF's rising edge and DN at
+FB's, or at SEL's rise for an input that is already high. The later pulse clears DET_RESET_PS
+after it starts; the earlier one clears (DET_GAIN - 1) times their distance later again, up to
+DET_GAIN_SPAN_PS, because the transistor detector widens the earlier pulse by more than the
+error near lock. SEL's fall clears both. DN is also cleared DET_BOUND_PERIODS after it starts,
+and UP is cut once that bound has passed. ERR is 1 when the two starts lie more than DET_WINDOW_PS apart,
+sampled when the later one starts and held to the next window; a window that closes with only
+one start sets ERR. The static offset enters as a delay of UP's start, less the part that the
+pump's mismatch adds over the reset overlap, so the loop settles at DET_OFFSET_PS (FB after REF)
+in all. Random error of DET_JITTER_PS rms is added to FB's edge as the detector sees it, one draw
+a window from a seeded generator that gives the same sequence in both simulators.
+
+**Pump** (``brimdll_pump``). VCTRL integrates the pump current on C1_PF. The current is
+PUMP_UA_PER_GHZ[TRIM] times the present ring frequency, UP higher and DN lower by half of
+PUMP_MISMATCH. PUMP_LEAK_NA charges VCTRL at all times except under PRESET. CPEN = 0 holds
+VCTRL, PRESET pulls it to PRESET_V with PRESET_TAU_NS, and the pump cannot drive it past
+VCTRL_MIN_V or VCTRL_MAX_V.
+
+Unknown control inputs (the logic's outputs before its reset) count as off.
+
+
+Assertions
+----------
+
+Each assertion calls ``$error`` and adds to ``brimdll_model.assertion_failures``, which the
+testbenches print. Verilator stops at the first ``$error`` unless it is run with
+``+verilator+error+limit+N``, which our benches pass.
+
+=====================================  =======================================================
+assertion                              fires when
+=====================================  =======================================================
+VCTRL inside the pump's compliance     VCTRL reaches VCTRL_MIN_V or VCTRL_MAX_V while CPEN is 1
+period inside the fitted range         with INJEN and CPEN high, the ring frequency leaves the
+                                       band's table by more than 2 %
+one select window per N periods        two full windows are not N FB periods apart
+N legal                                NSEL is unknown while the ring runs
+controls steady                        NSEL, BAND or TRIM change while INJEN or CPEN is high
+=====================================  =======================================================
+
+
+Parameters
+----------
+
+A parameter set is one file, ``model/params/CORNER.svh``, included inside every module through
+the macro ``BRIM_PARAMS`` (``+define+BRIM_PARAMS=\"model/params/tt.svh\"`` for Verilator,
+``-DBRIM_PARAMS=\"model/params/tt.svh\"`` for Icarus). The committed sets are written by
+``make fit`` and name their generator on their first line. Icarus has no unpacked array
+parameters, so the files declare the three tables as initialised variables under Icarus
+(``__ICARUS__``) and as localparams elsewhere, through the macro ``BRIM_TABLE``.
+
+=====================  =========================================================  ============
+parameter              meaning                                                    fitted from
+=====================  =========================================================  ============
+LINE_VCTRL_V           VCTRL points of the band tables, 0.20 to 0.50 V            fixed
+LINE_FREQ_GHZ          ring frequency by band and VCTRL point                     line
+BIAS_TAU_NS            lag from VCTRL to ring frequency                           line step
+REF_DELAY_PS           REFIN to REF at the mux                                    window
+REFCLK_DELAY_PS        REFIN to REFCLK                                            window
+MUX_SKEW_PS            extra delay of an edge that REF made at the mux            window
+PUMP_UA_PER_GHZ        pump current per GHz of ring frequency, by TRIM            pump, detector
+PUMP_MISMATCH          (UP - DN) / mean, from the charge on each side of lock        detector
+PUMP_LEAK_NA           current onto VCTRL with the pump idle, positive charges    pump
+C1_PF                  loop capacitor with its wire                               top netlist
+VCTRL_MIN_V, _MAX_V    where the pump's current falls to half its lock value      pump ramp
+PRESET_V               VCTRL held by PRESET with the pump off                     pump
+PRESET_TAU_NS          PRESET's pull near PRESET_V with C1                        pump
+DET_OFFSET_PS          static error of detector and pump in lock, FB after REF    detector
+DET_WINDOW_PS          lock window W of ERR, mean of both sides                   detector
+DET_RESET_PS           width of UP and DN at zero error                           detector
+DET_BOUND_PERIODS      DN width with REF a nanosecond late, in ring periods       detector
+DET_GAIN               the detector's gain near lock, pulse-width difference      detector
+                       over error
+DET_GAIN_SPAN_PS       error up to which that extra gain grows                    detector
+DET_JITTER_PS          rms random error at the detector                           noise budget
+DIV_DELAY_PS           injected edge to DIVCLK's next rise                        window
+SEL_LEAD_PERIODS       window opening before the ring's own edge                  window
+SEL_LAG_PERIODS        window closing after the injected edge                     window
+PULSE_MIN_PERIODS      narrowest pulse the ring passes                            fixed, 0.2
+=====================  =========================================================  ============
+
+
+The fit
+-------
+
+``model/fit.py`` runs plain decks from ``model/decks/`` through the project's runner, with the
+corner's header and cell netlists, two ngspice processes at a time. Cells whose ports may still
+change (reference buffer, detector, pump) are wired by their port names from the netlist.
+
+**line.sp** runs the ring with its band DAC, the retiming gate that drives SEL and SELB, the
+injection counter's first cell on N3, the output buffer into its 100 fF on FB and the reference
+buffer, free-running, once per band with VCTRL at each table point in turn. The ring's speed
+depends on all of these by tenths of a percent (``doc/notes/model-line-loads.rst``). The ring and its bias settle for several nanoseconds after the start, so we
+fit P + A exp(-t/tau) to the periods after 1 ns of a 5 ns run and take P; the run then raises REF
+for the last 1.2 ns, because a deselected REF still moves the ring a little, and the table holds
+the mean of the two. The same deck with a 40 mV VCTRL step at 4 ns gives BIAS_TAU_NS.
+
+**window.sp** runs the ring, the injection counter and the reference buffer with injection on,
+N = 16, VCTRL held at the table's value for 4.0 GHz and the reference at 250 MHz, and measures
+the select window, the mux skew, DIVCLK and the buffer delays over the last two windows.
+
+**pump.sp** runs the pump into a held VCTRL, with the ring's bias at the 3.2, 4.0 and 4.8 GHz
+lock points, giving UP alone and DN alone at each trim; their ratio over trims and their spread
+over frequency (``pump_spread_pct``) come from here. Its slow VCTRL ramp gives the compliance,
+and operating points with the pump off give the leakage and PRESET.
+
+**detector.sp** runs the detector into the pump, REF and FB each from a ring stage, in windows
+every 0.5 ns where REF moves 2 ps a window from 26 ps late to 26 ps early. We fit the net charge
+per window against the error as Q0 + I (1 +- m/2) (e + (g - 1) clip(e, -s, s)), short of the
+errors where the DN bound takes over. Its zero is DET_OFFSET_PS, m is PUMP_MISMATCH, g is
+DET_GAIN, s is DET_GAIN_SPAN_PS, and the pump's currents at every trim are scaled so that the
+default trim gives I at 4.0 GHz (``pump_alone_ua`` and ``detector_current_ua`` print both). ERR
+gives W on each side, and a second run holds SEL with REF a nanosecond late for the DN bound.
+
+
+Benches
+-------
+
+**Model bench** (``benches/model.py``, ``make model``). It fits at its corner, writes the set to
+``$SIGNOFF_DIR/params.svh``, runs the noise budget (``model/noise.py``) at the fitted 4.0 GHz
+lock point and loop gain and takes DET_JITTER_PS from it, builds ``model/plan_tb.sv`` with the
+logic in Verilator, and runs lock from reset over the frequency plan: N from 16 to 19 and the
+reference from 200 to 300 MHz in 10 MHz steps with both ends of each N's range, wherever
+N times the reference lies within 3.2 to 4.8 GHz, at four reference phases. A second sweep steps
+the reference by 5 MHz from 200 to 300 MHz at N = 16, which crosses two bands at 3.2, 4.0 and
+4.8 GHz (finding DR4). A run counts as locked only with LOCK set, FAIL clear and no assertion.
+
+=================  ==============================================================================
+figure             meaning
+=================  ==============================================================================
+lock_time_us       worst time from reset to LOCK over both sweeps; inf when a run did not lock
+int_bw_mhz         largest integral bandwidth over bands, N and reference at the default trim
+g_min, g_max       range of the loop gain G = N Kvco Icp / (C1 fout^2) over the same points
+jitter_ps          integrated random jitter, 100 kHz to 125 MHz, from the noise budget
+fit_drift_pct      largest relative difference of the loop-setting parameters against the
+                   committed set of the corner (offsets and delays against at least 5 ps)
+=================  ==============================================================================
+
+Kvco is the slope of the band's table at the segment holding the output frequency, and Icp the
+pump current at that frequency times DET_GAIN, the gain that a small error sees in lock. The bandwidth is fref / 2pi arccos(1 - G^2 / (2 (1 - G))).
+
+**Compare bench** (``benches/model.py --compare``, ``make compare``). It judges the model
+against the whole transistor top on a 20 ps reference phase step at 4.0 GHz. The band and VCTRL
+come from the bench's own line run at the committed lock band. A first top run finds the first
+select window after INJEN; REF is then placed on the ring's own edge in that window, and after
+two reference cycles of lead-in every REF edge moves 20 ps later. VCTRL is sampled half a
+reference cycle after each REF edge, and its deviation from the sample before the step is taken
+over the 32 cycles after it. Beside the top's run the bench fits what the step needs (the lock
+band's row, the bias lag, the window, the pump at the default trim and the detector; the other
+parameters stay as committed). The model (``model/step_tb.sv``, Icarus) starts with REF placed
+to give the top's first-window error and from the VCTRL whose second window shows the top's
+second-window error, so both start with the same phase and frequency error; the table's 0.1 %
+against the top would otherwise settle VCTRL by more than the step moves it. The model runs with
+the detector's random jitter off (``+det_jitter=0``), since the top's transient is noiseless
+(finding L10). INJEN that rises inside a select window opens a short one, which holds the ring
+with REF low, so the bench moves INJEN by two and a half ring periods until the first window is
+a full one.
+
+step_agree_pct is the largest difference between the two deviations over the 32 cycles, as a
+share of the top's peak deviation.
+
+
+Testbenches
+-----------
+
+``model/plan_tb.sv`` closes the logic around the model and drives the register port: reset, N,
+start, then polls STATUS. Plusargs are ``+n``, ``+fref_mhz``, ``+phase_ps`` (reference start),
+``+seed`` and ``+det_jitter``. It prints ``band``, ``lock_time_us`` (from the reset's release),
+``fail``, ``residual_ps`` (largest detector error over the 32 windows after LOCK), ``vctrl_v``,
+``assertions`` and ``RUN_DONE``. The register block leaves reset two register clocks after
+``reg_rst_n`` rises, so the bench writes only after that.
+
+``model/step_tb.sv`` runs the model alone with injection and pump on. Plusargs are ``+band``,
+``+vctrl_start`` (also read by the model), ``+n``, ``+fref_mhz``, ``+trim``, ``+lead``,
+``+step_ps``, ``+cycles``, ``+phase_ps``, ``+det_jitter`` and ``+seed``. The first REF edge
+reaches the mux when the ring's own edge is due in the first window. It prints one
+``vctrl_sample`` per reference cycle at REFIN's fall and one ``window_error`` per window.
