@@ -4,8 +4,9 @@ vdd vdd 0 {vdd}
 vaux aux 0 {vdd}
 vvbn vbn 0 {vbn}
 vvbp vbp 0 {vbp}
+* pump trim code 1, as in the lock bench
 vtrim0 trim0 0 {vdd}
-vtrim1 trim1 0 {vdd}
+vtrim1 trim1 0 0
 vcpen cpen 0 {vdd}
 vpreset preset 0 0
 vdummy dummy 0 dc 0 ac 1

@@ -39,6 +39,9 @@ RING_SETTLE = 4e-9
 POINTS = 64
 MAXSTEP = 2e-12
 
+# crossings of one node closer than this are a kick bending an edge, not two edges
+GLITCH = 20e-12
+
 # frequencies read from .noise: flicker at the lower, thermal at the upper
 FLICKER_AT = 1e6
 WHITE_AT = 1e9
@@ -706,10 +709,29 @@ def kick_lines(kicks, charge):
     return lines
 
 
-def node_crossings(waves, node, level, after):
+def node_crossings(waves, node, level, after, glitch=GLITCH):
     rises = crossings(waves, node, level, "rise")
     falls = crossings(waves, node, level, "fall")
+    rises, falls = without_glitches(rises, falls, glitch)
     return rises[rises > after], falls[falls > after]
+
+
+def without_glitches(rises, falls, gap):
+    """Crossings with every pair of opposite crossings closer than ``gap`` left out.
+
+    A kick that lands on a node's own crossing can bend it back over the threshold for a
+    picosecond, which adds a rise and a fall. We keep the last crossing of such a group, where
+    the edge leaves the threshold for good.
+    """
+    edges = sorted([(time, 1) for time in rises] + [(time, -1) for time in falls])
+    kept = []
+    for time, direction in edges:
+        if kept and kept[-1][1] != direction and time - kept[-1][0] < gap:
+            kept.pop()
+            continue
+        kept.append((time, direction))
+    return (np.array([time for time, direction in kept if direction > 0]),
+            np.array([time for time, direction in kept if direction < 0]))
 
 
 def ring_isf(runs, band, vctrl, levels):

@@ -79,6 +79,16 @@ def test_kick_phase_is_taken_from_the_nodes_own_rise():
         noise.kick_phases([rises[0] - 1 * PS], rises, T)
 
 
+def test_a_kick_bending_an_edge_back_counts_once():
+    rises = np.array([100, 350, 352.5, 600]) * PS
+    falls = np.array([225, 351, 475]) * PS
+    kept_rises, kept_falls = noise.without_glitches(rises, falls, 20 * PS)
+    assert np.allclose(kept_rises, np.array([100, 352.5, 600]) * PS)
+    assert np.allclose(kept_falls, np.array([225, 475]) * PS)
+    same_rises, same_falls = noise.without_glitches(falls[[0, 2]] - 125 * PS, falls[[0, 2]], 20 * PS)
+    assert len(same_rises) == 2 and len(same_falls) == 2
+
+
 def test_interpolation_wraps_around_the_cycle():
     values = noise.periodic_interpolate([0.1, 0.9], [1.0, 3.0], [0.0, 0.5, 0.95])
     np.testing.assert_allclose(values, [2.0, 2.0, 2.5])
