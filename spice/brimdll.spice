@@ -4,7 +4,7 @@
 + TRIM0 TRIM1 INJEN CPEN PRESET
 
 * reference in
-xrefbuf VDD VSS REFIN REF REFCLK refbuf
+xrefbuf VDD VSS REFIN VBN VBP REF REFCLK refbuf
 
 * ring: injection mux and four starved stages
 xring VDD VSS REF SEL SELB VBN VBP N1 N2 N3 N4 FB ring
