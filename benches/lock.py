@@ -31,11 +31,14 @@ ENABLE_AT = 4e-9
 HOLD_CYCLES = 32
 SETTLE_BOUND = 3e-12
 CYCLES = {"tt": 60, "ss": 75, "ff": 55}
-PARALLEL = 3
+PARALLEL = int(os.environ.get("LOCK_PARALLEL", 3))
 
-# Largest time step: 2 ps moves no edge by more than 0.2 ps against a 1 ps run over ten locked
-# cycles. At ff a run can stop with "Timestep too small" at 2 ps, so ff runs take 1.5 ps.
-TMAX = {"tt": 2e-12, "ss": 2e-12, "ff": 1.5e-12}
+# At 2 ps the tt edges move by 0.6 ps against a 1 ps run, and at ff the run stops with
+# "Timestep too small" on a divider control input, so every corner takes 1.5 ps.
+TMAX = {"tt": 1.5e-12, "ss": 1.5e-12, "ff": 1.5e-12}
+
+# drive of the static control inputs
+CONTROL_OHMS = 1e3
 
 # free-running points: VBP settles for about 3 ns after the forced start
 TUNE_STOP = 6e-9
@@ -52,17 +55,18 @@ class BenchError(Exception):
 
 
 def simulate(bench, name, band, vctrl, tstop, hold_from=None, refamp=0.0, refdelay=0.0,
-             injen_at=NEVER, tref=TREF, tmax=None):
+             injen_at=NEVER, tref=TREF, tmax=None, rcontrol=None, options=()):
     """One run of the top deck in its own folder; returns its waves and supply current."""
     folder = bench.folder / name
     runner.prepare(folder, bench.pdk)
     params = {"band": band, "trim": TRIM, "vctrl0": vctrl, "refamp": refamp * bench.vdd,
-              "refdelay": refdelay, "injen_at": injen_at, "tref": tref}
+              "refdelay": refdelay, "injen_at": injen_at, "tref": tref,
+              "rcontrol": CONTROL_OHMS if rcontrol is None else rcontrol}
     if tmax is None:
         tmax = TMAX.get(bench.corner, min(TMAX.values()))
     csparams = {"tstop": tstop, "tmax": tmax,
                 "hold_from": tstop - TREF / 4 if hold_from is None else hold_from}
-    text = runner.fill(DECK, bench.includes(*LEVELS), params, csparams)
+    text = runner.fill(DECK, bench.includes(*LEVELS), params, csparams, options)
     began = time.monotonic()
     try:
         values = runner.run(folder, name, text, ["ivdd"])

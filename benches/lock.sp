@@ -1,6 +1,6 @@
 * brimdll whole transistor top at 4.0 GHz
 * The lock bench fills in the corner's header and netlists and the parameters band, trim,
-* vctrl0, refamp, refdelay, injen_at, tstop, tmax, hold_from.
+* vctrl0, refamp, refdelay, injen_at, tref, rcontrol, tstop, tmax, hold_from.
 * The operating point of the top converges only with a shunt on every node; 10 Gohm leaks
 * 0.05 nA from VCTRL, a static error of 0.01 ps.
 .options method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 rshunt=1e10 itl1=500 gminsteps=50
@@ -8,7 +8,7 @@
 vdd vdd 0 {vdd}
 vaux aux 0 {vdd}
 
-* controls through 1 kohm, as the logic drives them
+* controls through rcontrol
 vnsel0 snsel0 0 0
 vnsel1 snsel1 0 0
 vb0 sb0 0 '(band-2*floor(band/2))*vdd'
@@ -20,17 +20,17 @@ vtrim1 strim1 0 'floor(trim/2)*vdd'
 vcpen scpen 0 {vdd}
 vpreset spreset 0 0
 vinjen sinjen 0 pwl(0 0 {injen_at} 0 {injen_at+25p} {vdd})
-rnsel0 snsel0 nsel0 1k
-rnsel1 snsel1 nsel1 1k
-rb0 sb0 b0 1k
-rb1 sb1 b1 1k
-rb2 sb2 b2 1k
-rb3 sb3 b3 1k
-rtrim0 strim0 trim0 1k
-rtrim1 strim1 trim1 1k
-rcpen scpen cpen 1k
-rpreset spreset preset 1k
-rinjen sinjen injen 1k
+rnsel0 snsel0 nsel0 {rcontrol}
+rnsel1 snsel1 nsel1 {rcontrol}
+rb0 sb0 b0 {rcontrol}
+rb1 sb1 b1 {rcontrol}
+rb2 sb2 b2 {rcontrol}
+rb3 sb3 b3 {rcontrol}
+rtrim0 strim0 trim0 {rcontrol}
+rtrim1 strim1 trim1 {rcontrol}
+rcpen scpen cpen {rcontrol}
+rpreset spreset preset {rcontrol}
+rinjen sinjen injen {rcontrol}
 
 * 250 MHz reference through 50 ohm with 25 ps edges; refamp = 0 holds it low
 vref srefin 0 pulse(0 {refamp} {refdelay} 25p 25p {tref/2-25p} {tref})
