@@ -61,8 +61,9 @@ cln4 ln4 0 '0.15f*wscale*cspread'
 * kick the ring out of its balanced operating point
 .ic v(n1)=0 v(n2)={vdd} v(n3)=0 v(n4)={vdd} v(fb)=0
 
-* a 1 Gohm shunt on every node lets the operating point converge for every seed
-.options method=trap rshunt=1e9
+* a 1 Gohm shunt on every node lets the operating point converge for every seed, and at ff
+* seed 24 in band 5 also needs the longer gmin stepping
+.options method=trap rshunt=1e9 gminsteps=50 itl1=500
 
 .control
 option numdgt=15

@@ -38,7 +38,10 @@ The phase step of each kick is read from FB's later rises and falls by one least
 every edge is an offset for its direction, a whole number of periods, a slow cubic drift and the
 sum of the steps of the kicks before it. Edges within 0.6 periods after a kick are left out while
 the ring recovers its amplitude (in that development run, leaving out 0.5 to 1.5 periods moved
-the steps by under 0.03 ps). VBN and VBP start at their running levels, taken from the tuning
+the steps by under 0.03 ps). A kick that lands on FB's own crossing can bend the edge back over
+the threshold for a picosecond, which adds a rise and a fall, so crossings of one node less than
+20 ps apart are merged into the last of them. Without this, one such kick at ss gave sensitivities
+ten times too large and a period jitter of 2.1 ps. VBN and VBP start at their running levels, taken from the tuning
 runs. From the operating point of the stopped ring they take several nanoseconds to settle and
 drift the period by about 1 ps, which first left 190 fs of residual in the fit
 (``doc/notes/noise-isf-settling.rst``).
@@ -71,7 +74,7 @@ apart from the switches'.
 As a check of the thermal path, a development transient at tt (band 4, VCTRL 0.400 V) put white
 current noise of 4.4e-21 A²/Hz into N3 as a seeded piecewise-linear source with 2 ps steps.
 Over 219 periods FB's period jitter was 987 fs (about ±5 % from the count of periods). The shared
-ISF of the tt run in the table below predicts 1025 fs for it.
+ISF of the first tt run, on the cells of commit b21e44c, predicted 1025 fs for it.
 
 Band DAC and VCTRL path
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -79,7 +82,7 @@ Band DAC and VCTRL path
 The same held points give the period's sensitivity to VBN and to VBP (one ac run, with VBP's
 small signal in quadrature). Through the band DAC's slopes of VBN and VBP against VCTRL, these
 predict the ring's gain. The prediction lies within 20 % of the gain measured by two tuning
-points 15 mV either side of the working VCTRL (``kvco_isf_ratio`` 1.02 to 1.20), which also
+points 15 mV either side of the working VCTRL (``kvco_isf_ratio`` 1.04 to 1.14), which also
 checks the DC part of the ISF that sets the flicker upconversion. ``benches/noise_bias.sp`` runs
 ``.noise`` on the band DAC with the five stages' starve gates as its load, into an output that is
 the ring's frequency (the two sensitivities in Hz/V times VBN and VBP, so their correlation
@@ -91,8 +94,8 @@ Charge pump
 ``benches/noise_pump.sp`` gives the detector's REF and FB edges at the same instant inside a
 select window and reads the UP and DN pulses (30 to 50 ps). A second pump with both switches held
 on and its output held at VCTRL gives the current noise into C1 and, with one switch on at a
-time, the pump current. TRIM is 11, as in the lock bench. The charge of the noise over one pulse, into C1, corrects the ring's
-period through the measured gain. The loop gain G = N Kvco Icp / (C1 fout²) comes from the same
+time, the pump current. TRIM is code 1 (TRIM0 high), as in the lock bench. The charge of the
+noise over one pulse, into C1, corrects the ring's period through the measured gain. The loop gain G = N Kvco Icp / (C1 fout²) comes from the same
 figures, with C1 read from ``spice/brimdll.spice``.
 
 Reference and output buffers
@@ -137,68 +140,74 @@ Results
 -------
 
 The figures below are estimates from the schematic's simulated sensitivities and device noise, at
-4.0 GHz with N = 16. Each column is one run on the committed cells as of commit b21e44c, outside signoff
-with the corner's models and parameters from ``signoff/brimdll.limits.toml``: ``make phase-noise`` at tt
-(which also drew the plot below) and ``python3 model/noise.py --corner ss`` and ``--corner ff``.
-The run folders are ``build/noise/CORNER/noise``.
+4.0 GHz with N = 16. Each column is one run on the committed cells as of commit aa35637 (the
+rebuilt band DAC, ``doc/notes/biasgen-noise-matching.rst``, and the injection mux and reference
+buffer of the spur repair), outside signoff with the corner's models and parameters from
+``signoff/brimdll.limits.toml``: ``make phase-noise`` at tt (which also drew the plot below) and
+``python3 model/noise.py --corner ss`` and ``--corner ff``. The run folders are
+``build/noise/CORNER/noise``.
 
 =====================================================  ==========  ==========  ==========
 figure                                                 tt          ss          ff
 =====================================================  ==========  ==========  ==========
-band, VCTRL (V)                                        4, 0.400    7, 0.289    3, 0.348
-free-running frequency at the kicks (GHz)              3.989       3.983       3.993
-ring period jitter, thermal (fs rms)                   290         326         266
-free ring's phase noise at 1 MHz (dBc/Hz)              -82.6       -81.5       -83.4
-gain Kvco (GHz/V)                                      2.66        1.88        3.09
-ISF's prediction of Kvco over the measured one         1.05        1.20        1.02
-pump current (uA), UP and DN pulses (ps)               57.3, 40    36.8, 50    77.6, 30
-loop gain G                                            0.127       0.048       0.250
-ring, thermal (ps rms)                                 0.605       0.672       0.567
-ring, flicker of all devices (ps rms)                  0.018       0.029       0.012
-ring, flicker of the starve devices (ps rms)           0.011       0.014       0.009
-band DAC and VCTRL path (ps rms)                       7.20        7.61        7.05
-charge pump (ps rms)                                   0.042       0.039       0.048
-reference buffer (ps rms)                              0.075       0.114       0.055
-output buffer (ps rms)                                 0.013       0.029       0.006
-**total, 100 kHz to 125 MHz (ps rms)**                 **7.22**    **7.64**    **7.08**
-phase noise at 1 MHz (dBc/Hz)                          -106.8      -102.4      -107.6
-error at the detector (ps rms)                         14.9        15.7        14.8
-error at the detector from the ring alone (ps rms)     1.20        1.32        1.14
-CPU time of ``budget()`` with its own tuning (s)       127         114         145
+band, VCTRL (V)                                        4, 0.369    6, 0.393    3, 0.351
+free-running frequency at the kicks (GHz)              4.002       3.997       3.997
+ring period jitter, thermal (fs rms)                   273         312         264
+free ring's phase noise at 1 MHz (dBc/Hz)              -83.1       -81.9       -83.4
+gain Kvco (GHz/V)                                      2.66        2.06        3.15
+ISF's prediction of Kvco over the measured one         1.05        1.14        1.04
+pump current (uA), UP and DN pulses (ps)               73.7, 42    54.8, 50    98.1, 31
+loop gain G                                            0.327       0.156       0.645
+ring, thermal (ps rms)                                 0.591       0.654       0.611
+ring, flicker of all devices (ps rms)                  0.011       0.021       0.009
+ring, flicker of the starve devices (ps rms)           0.010       0.012       0.008
+band DAC and VCTRL path (ps rms)                       1.72        1.49        1.88
+charge pump (ps rms)                                   0.084       0.075       0.088
+reference buffer (ps rms)                              0.135       0.150       0.134
+output buffer (ps rms)                                 0.012       0.029       0.006
+**total, 100 kHz to 125 MHz (ps rms)**                 **1.83**    **1.63**    **1.98**
+phase noise at 1 MHz (dBc/Hz)                          -119.7      -117.0      -119.2
+error at the detector (ps rms)                         3.91        3.43        4.39
+error at the detector from the ring alone (ps rms)     1.20        1.30        1.29
+CPU time of ``budget()`` with its own tuning (s)       197         180         208
 =====================================================  ==========  ==========  ==========
 
-The specification asks for at most 4 ps rms at the worst corner, and the estimate misses it at
-every corner, by a factor of about 1.9 at ss. The architecture's budget (ring 1.5, reference
-buffer 0.8, pump and bias 0.8 ps) holds for the ring and the reference buffer with a wide
-margin. The band DAC and its mirrors alone give 7 ps (``doc/notes/noise-bias-mirror.rst``).
+The specification asks for at most 4 ps rms at the worst corner. The estimate is 1.98 ps at ff,
+the worst of the three, which leaves about half of the limit. The first band DAC gave 7.2, 7.6
+and 7.1 ps (``doc/notes/noise-bias-mirror.rst``). The architecture's budget (ring 1.5, reference
+buffer 0.8, pump and bias 0.8 ps) holds for the ring and the reference buffer, and the band DAC
+path is still about twice the 0.8 ps share of the pump and bias.
 
-The model bench calls ``budget()`` under signoff at its own lock point and loop gain. At tt
-(``signoff sim signoff/brimdll.toml model --corner tt``, run folder
-``build/signoff/dev-noise-model-tt``) it chose band 5 and printed ``jitter_ps = 6.93`` and
-``detector_jitter_ps = 14.2``, with 97 s for the budget.
+G here is the budget's own, from the measured gain, the pump current at trim code 1 and C1. It is
+well above the plan's 0.10 at tt and 0.195 at most, which is a matter for the pump and C1. The
+band DAC path depends little on it, because most of its error lies above the loop's bandwidth: in
+development runs at tt, G of 0.06, 0.12 and 0.24 gave 1.74, 1.70 and 1.66 ps for that path. The
+model bench calls ``budget()`` under signoff at its own lock point and with its fitted loop gain.
 
 .. image:: phase_noise_tt.png
 
 What the figures mean
 ---------------------
 
-The ring's own devices give 0.57 to 0.67 ps, almost all of it thermal. The ring's flicker is
-small (DR10): the starve devices' share is 0.009 to 0.014 ps and the switches' 0.007 to
-0.025 ps, because the loop takes out slow period errors below about 5 MHz at tt and the reset limits how
-far they grow. With G near 0.05 at ss the corner sits lower and more flicker comes through. The
-ISF's DC part, which sets this share, predicts the ring's gain within 20 % at every corner.
+The ring's own devices give 0.59 to 0.65 ps, almost all of it thermal. The ring's flicker is
+small (DR10): the starve devices' share is 0.008 to 0.012 ps and all flicker together 0.009 to
+0.021 ps, because the loop takes out slow period errors and the reset limits how far they grow.
+The ISF's DC part, which sets this share, predicts the ring's gain within 15 % at every corner.
 
-The band DAC dominates. Its noise current is copied into every starve device of all five stages
-at once, so it does not average over the stages or the 16 periods, and the reset cannot remove
-it: the error it leaves grows over 16 periods like a wrong frequency. Its density is flat from
-1 MHz to about 100 MHz (1.5 kHz/sqrt(Hz) of ring frequency at tt), because VBN and VBP have
-nothing but the starve gates to filter them. To meet 4 ps with the rest of the budget as it is,
-this part has to come down by about 6 dB at ss, and by about 20 dB to fit the architecture's
-0.8 ps share for the pump and bias.
+The band DAC still gives most of the jitter. Its noise current reaches every starve device of all
+five stages at once, so it does not average over the stages or the 16 periods, and the reset
+cannot remove it: the error it leaves grows over 16 periods like a wrong frequency. The rebuilt
+band DAC runs its replica at four times the current of the first one, filters its reference with
+a 25 ns low-pass and holds VBN and VBP with 0.6 pF each. Its density of ring frequency is about
+400 Hz/sqrt(Hz) above the loop's bandwidth at tt, against 1.5 kHz/sqrt(Hz) before, and falls
+above about 100 MHz. At 1 MHz the filter's resistor gives about 55 % of the density, but the loop
+takes out that part of the spectrum, and above the loop's bandwidth the replica diodes, the
+degeneration resistors and the fine-path mirror share it.
 
-The detector sees about 15 ps rms, nearly all of it the band DAC's error after 16 periods,
-against the lock window of 12 to 25 ps (L9, R1) that was sized for 2.3 ps. The ring alone gives
-1.1 to 1.3 ps there, and the reference buffer and the pump about 0.1 ps each.
+The detector sees 3.4 to 4.4 ps rms, most of it the band DAC's error after 16 periods, against
+the lock window of 12 to 25 ps (L9, R1) that was sized for 2.3 ps. Five times 4.39 ps is 22 ps,
+above the window's 13 to 16 ps at ff. The ring alone gives 1.2 to 1.3 ps there, and the
+reference buffer and the pump about 0.2 ps each.
 
 Limits of the estimate
 ----------------------

@@ -63,9 +63,11 @@ biasgen power, band 4 at 0.35 V (uW)                       95          71       
 The ring with its band DAC draws 0.401 mW at 4.0 GHz at tt (tuning bench), against about
 0.34 mW before.
 
-Under the specification's mismatch on the band DAC's devices alone (30 seeds, tt, ``match``),
-the nfet starve current moves by 5.2 to 7.2 % rms over the four points of the deck and the
-mean of the nfet and pfet currents by 4.9 to 6.9 % rms, largest at band 0. One sigma on one
+Under the specification's mismatch on the band DAC's devices alone (30 seeds, ``match``), the
+nfet starve current moves by 5.2 to 7.2 % rms over the four points of the deck at tt, 5.1 to
+6.3 % at ss and 5.4 to 7.9 % at ff, largest at band 0, where the replica diodes run at their
+lowest current. The mean of the nfet and pfet currents moves by 4.7 to 7.8 % rms. All 30 seeds
+of the duty bench are placed at 4.8 GHz at every corner (``duty-band-reach.rst``). One sigma on one
 device at a time (``sensitivity``, band 10 at 0.35 V, tt) gives 5.6 % on the nfet current. The
 largest parts are the VBN diode (Nnd2 -3.2 %, Nnd1 -2.0 %), the reference mirror Npr2
 (-2.5 %) and Nr1's threshold in the Vgs / R loop (-2.5 %). The VBN-to-VBP copy (Nnm2 +3.2 %,
@@ -73,11 +75,11 @@ Nnm1 +2.0 %) and the VBP diode (Npd2 -2.5 %, Npd1 -1.5 %) move the pfet current 
 same kind of run on the first band DAC (band 8 at 0.316 V) gave 40 % on each current.
 
 The noise budget (``model/noise.py``, an estimate from simulated sensitivities and device
-noise) gives the band DAC path 1.66 ps rms at tt, 1.42 ps at ss and 1.90 ps at ff in
-development runs on this netlist, and the totals 1.77, 1.55 and 2.00 ps. The corner figures on
-the committed cells are in ``doc/noise.rst``. Above the loop's bandwidth the density of ring
-frequency is about 400 Hz/sqrt(Hz) at tt against 1.5 kHz/sqrt(Hz) before, and the hold
-capacitors roll it off above about 100 MHz.
+noise) gives the band DAC path 1.72 ps rms at tt, 1.49 ps at ss and 1.88 ps at ff, and the
+totals 1.83, 1.63 and 1.98 ps, on the cells of commit aa35637 (``doc/noise.rst``). Above the
+loop's bandwidth the density of ring frequency is about 400 Hz/sqrt(Hz) at tt against
+1.5 kHz/sqrt(Hz) before, and the hold capacitors roll it off above about 100 MHz. The error at
+the detector is 3.4 to 4.4 ps rms, against about 15 ps before.
 
 The VCTRL path's pole stays above 40 MHz at every corner down to band 0 at 0.20 V, which is
 four times the 10 MHz bound on the loop's bandwidth. The band step is monotonic at every carry

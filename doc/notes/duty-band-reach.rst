@@ -46,8 +46,7 @@ Together they give about 37 % rms, against a fine range of about 2.4 band steps.
 showed the VBP branch (Nnm2, Nnm1, Npd2, Npd1) moving the pfet starve current alone by 3 to 7 %
 a sigma, which shifts the ring's duty as well.
 
-The band DAC belongs to the ring's cells and is not changed here, so the duty bench exits with
-an error while any seed can't be placed. With the band DAC held at its nominal thresholds and
+The duty bench exits with an error while any seed can't be placed. With the band DAC held at its nominal thresholds and
 every other device drawn (a development run at ss, the corner with the lowest duty), all 30
 seeds were placed and CLKOUT duty was 45.61 to 47.25 %, with a mean of 46.17 % and a sigma of
 0.39 %.
@@ -55,3 +54,25 @@ seeds were placed and CLKOUT duty was 45.61 to 47.25 %, with a mean of 46.17 % a
 The first version of the bench also lost seed 7 at tt, where the operating point converged to a
 non-physical state in the buffer and the transient stopped with "Timestep too small". A 1 Gohm
 shunt on every node (``rshunt``), as in the lock bench, cured it.
+
+Band DAC rebuilt
+----------------
+
+The band DAC was rebuilt for noise and matching (``biasgen-noise-matching.rst``). Over 30 seeds on
+its own devices, the nfet starve current now moves by 5.1 to 7.9 % rms depending on band and
+corner, and by 5.5 to 6.7 % in bands 4 to 10, where 4.8 GHz falls. The duty bench places all 30
+seeds at every corner (``signoff sim`` of the duty bench, run folders
+``build/signoff/bias-duty-CORNER``, schematic, with the injection mux and reference buffer of
+commit 764b782):
+
+======  ================  ==============  ==================  ===================  ============
+corner  nominal band, V   seeds' bands    seeds' VCTRL (V)    CLKOUT duty (%)      run (min)
+======  ================  ==============  ==================  ===================  ============
+tt      7, 0.326          5 to 9          0.285 to 0.418      48.09 to 50.54       6.3
+ss      10, 0.377         8 to 13         0.290 to 0.412      47.07 to 49.04       6.2
+ff      5, 0.376          4 to 8          0.286 to 0.407      48.47 to 51.36       6.7
+======  ================  ==============  ==================  ===================  ============
+
+Every seed lands within three bands of the nominal one. At ff, seed 24's operating point in band 5 did not converge with the 1 Gohm
+shunt alone ("Timestep too small" at the start of the transient), and the deck now also sets
+gminsteps=50 and itl1=500.

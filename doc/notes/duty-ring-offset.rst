@@ -30,3 +30,9 @@ The cells of the ring are not changed here. Over the seeds that the duty bench p
 4.8 GHz, FB duty spans 47.13 to 48.19 % at tt, 46.04 to 47.01 % at ss and 47.85 to 49.01 % at ff.
 At ss the lowest CLKOUT duty is 45.67 % (seed 29), 0.67 % above the limit, and most of its
 distance from 50 % is this offset.
+
+The injection mux of the spur repair (select devices next to OUT, commit 764b782) moves FB's
+nominal duty at 4.8 GHz to 48.80 % at tt, 48.06 % at ss and 49.07 % at ff. Over the 30 seeds,
+all placed with the rebuilt band DAC, FB duty spans 48.23 to 49.42 % at tt, 47.48 to 48.55 % at
+ss and 48.46 to 49.83 % at ff, inside the ring's +-3 %. The lowest CLKOUT duty is 47.07 % (ss,
+seed 29), 2.07 % above the limit (duty bench, ``build/signoff/bias-duty-CORNER``, schematic).

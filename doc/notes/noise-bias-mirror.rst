@@ -18,13 +18,10 @@ noise is flat up to about 100 MHz (1.5 kHz/sqrt(Hz) of ring frequency at tt). At
 largest shares are the reference's Npr2 (19 %), the DAC diode Nna (17 %), the reference copy Npc
 (14 %) and the mirrors Npd, Npm and Nnd1 (10, 10 and 7 %).
 
-This is not mended yet. The band DAC's noise must come down by about 6 dB to meet 4 ps at ss, and
-by about 20 dB to fit the architecture's 0.8 ps share for the pump and bias. Ways to get there,
-each to be checked against the range and the loop's bandwidth:
-
-- a low-pass between the reference and DAC and the VCTRL summing node, since the band code is
-  static while the loop runs. Band search changes the code every few hundred nanoseconds, so the
-  filter must settle faster than that or be bypassed during the search,
-- larger reference and mirror devices with a smaller final ratio, which costs bias current,
-- the planned capacitors on VBN and VBP. Their pole stays at least four times above the loop's
-  bandwidth, some tens of megahertz, so they take out only the top of the band.
+The band DAC was rebuilt (``biasgen-noise-matching.rst``). The DAC units are now degenerated
+pfets that copy a reference four times wider than before and source their current straight into
+a 32-fin VBN diode, which is copied 1:7.5 into the starve devices. The reference reaches the
+units through a 25 ns low-pass, and VBN and VBP are each held by 0.6 pF. Above the loop's
+bandwidth the ring's frequency noise fell from 1.5 kHz/sqrt(Hz) to about 400 Hz/sqrt(Hz) at tt,
+and the hold capacitors roll it off above about 100 MHz. The corner figures of the rebuilt band
+DAC are in ``doc/noise.rst``.
