@@ -38,8 +38,9 @@ VBP are each held by a 0.6 pF capacitor (times cspread) to their own rail.
 Results
 -------
 
-Schematic. Tuning rows from ``signoff sim`` of the tuning bench (run folders
-``build/signoff/bias-tuning-CORNER``). DC levels, steps, the VCTRL path and start-up from the
+Schematic. Tuning rows from ``signoff sim`` of the tuning bench on the cells of commit aa35637,
+with the injection mux of the spur repair (run folders ``build/signoff/bias-tuning2-CORNER``,
+3.4 to 3.6 minutes a corner). DC levels, steps, the VCTRL path and start-up from the
 development decks through ``benches/dev/biasgen.py`` (``dc``, ``ac``, ``start``, ``match``,
 ``sensitivity``; run folders ``build/bias/dev-DECK-CORNER``). Biasgen power is read at band 4,
 VCTRL 0.35 V, near the 4.0 GHz point.
@@ -47,11 +48,11 @@ VCTRL 0.35 V, near the 4.0 GHz point.
 =========================================================  ==========  ==========  ==========
 figure                                                     tt          ss          ff
 =========================================================  ==========  ==========  ==========
-lowest frequency, band 0 at 0.20 V (GHz)                   2.067       1.848       2.247
-highest frequency, band 15 at 0.50 V (GHz)                 6.895       5.584       8.036
-least overlap of adjacent bands (%)                        59.5        63.3        58.7
-fine range, least over the bands (band steps)              2.44        2.68        2.40
-Kvco at 4.0 GHz (GHz/V)                                    2.60        1.90        3.16
+lowest frequency, band 0 at 0.20 V (GHz)                   2.138       1.923       2.325
+highest frequency, band 15 at 0.50 V (GHz)                 7.044       5.754       8.162
+least overlap of adjacent bands (%)                        58.6        63.3        58.7
+fine range, least over the bands (band steps)              2.40        2.68        2.40
+Kvco at 4.0 GHz (GHz/V)                                    2.67        1.96        3.17
 band step of the nfet starve current (uA)                  29.9-30.9   22.3-23.2   39.7-41.0
 -3 dB of VCTRL to VBP, band 0 at 0.20 V (MHz)              73          42          127
 -3 dB of VCTRL to VBP, band 5 at 0.35 V (MHz)              112         65          191
@@ -60,8 +61,10 @@ starve current within 1 % after a band step (ns)           2.5-3.1     4.3-5.3  
 biasgen power, band 4 at 0.35 V (uW)                       95          71          131
 =========================================================  ==========  ==========  ==========
 
-The ring with its band DAC draws 0.401 mW at 4.0 GHz at tt (tuning bench), against about
-0.34 mW before.
+The ring with its band DAC draws 0.386 mW at 4.0 GHz at tt (tuning bench), against about
+0.34 mW before. With the first injection mux (commit 24e5cb5, run folders
+``build/signoff/bias-tuning-CORNER``) the same rows were 2.067, 1.848 and 2.247 GHz at the low
+end, 6.895, 5.584 and 8.036 GHz at the high end and 59.5, 63.3 and 58.7 % of overlap.
 
 Under the specification's mismatch on the band DAC's devices alone (30 seeds, ``match``), the
 nfet starve current moves by 5.2 to 7.2 % rms over the four points of the deck at tt, 5.1 to
