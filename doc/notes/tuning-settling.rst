@@ -14,22 +14,20 @@ periods between them, so a band near 2 GHz still gives four periods.
 
 The check point is band 5 at VCTRL = 0.318 V at tt, the 4.0 GHz point of the first cut. The
 development deck ``benches/dev/ring_settling.sp`` runs the bench's own sequence and then a plain
-10 ns run from the operating point (run folder ``build/ring/settle-tt``, schematic):
+10 ns run from the operating point. It was run with the first cut's mux and band DAC (run folder
+``build/ring/settle-tt``) and again with the present mux and the band DAC with hold capacitors on
+VBN and VBP (``build/ring/settle2-tt``), both from the schematic:
 
-=================================================  ===========
-reading                                            period
-=================================================  ===========
-plain start, three periods from 0.8 ns (first cut)  237.57 ps
-plain start, four periods from 3.5 ns                242.36 ps
-plain start, periods from 8 to 10 ns                 242.48 ps
-the tuning bench (offset start, 3.5 to 6 ns)         242.48 ps
-=================================================  ===========
+=================================================  ===========  ===========
+reading                                            first cut    present
+=================================================  ===========  ===========
+plain start, three periods from 0.8 ns              237.57 ps    237.51 ps
+plain start, four periods from 3.5 ns                242.36 ps    238.71 ps
+plain start, periods from 8 to 10 ns                 242.48 ps    238.86 ps
+the tuning bench (offset start, 3.5 to 6 ns)         242.48 ps    238.88 ps
+=================================================  ===========  ===========
 
-The bench's figure agrees with the 10 ns run within 0.01 ps, against 4.9 ps (2.0 %) for the
-first cut's reading. VBN averages 308.93 mV from 8 to 10 ns against 308.96 mV at the operating
-point.
-
-A hold capacitor on VBN and VBP slows the bias pole and shrinks the kick by the same ratio, so
-the offset start still cancels it to first order. This check must be repeated whenever the bias
-generator's output changes, with ``stop`` and ``settle`` lengthened if the two readings part by
-more than 0.1 %.
+The bench's figure agrees with the 10 ns run within 0.02 ps (0.01 %), against 4.9 ps (2.0 %)
+for the first cut's reading. VBN averages 309.13 mV from 8 to 10 ns against 309.12 mV at the
+operating point. This check must be repeated whenever the bias generator's output stage
+changes, with ``stop`` and ``settle`` lengthened if the two readings part by more than 0.1 %.
