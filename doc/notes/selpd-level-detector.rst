@@ -84,3 +84,22 @@ ff      15 to 16               13 to 14
 W lies within 12 to 25 ps at every corner. It scales with rspread, as an RC window must, and it
 is 3 to 4 ps wider for an early REF than for a late one. ERR is 0 at e = 0 and +-10 ps and 1 at
 +-40 ps, +-80 ps and with REF 1 ns late, at all three corners.
+
+W after the mux, reference buffer and band DAC repairs
+------------------------------------------------------
+
+The window was measured again with the rebuilt band DAC supplying the pump's bias, with the same
+deck by bisection on ERR in 1 ps steps between 5 and 40 ps on each side (development script
+``benches/dev/selpd_window.py``, schematic, bands 4, 6 and 3 at tt, ss and ff, run folders
+``build/loop/window-<corner>``). It has not moved:
+
+======  =====================  =====================
+corner  W, REF early (ps)      W, REF late (ps)
+======  =====================  =====================
+tt      19 to 20               16 to 17
+ss      23 to 24               19 to 20
+ff      15 to 16               13 to 14
+======  =====================  =====================
+
+The narrowest window, 13 ps at ff for a late REF, keeps 1 ps above the 12 ps floor, and the
+widest, 24 ps at ss for an early REF, 1 ps below the 25 ps ceiling.
