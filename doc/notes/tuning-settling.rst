@@ -29,5 +29,9 @@ the tuning bench (offset start, 3.5 to 6 ns)         242.48 ps    238.88 ps
 
 The bench's figure agrees with the 10 ns run within 0.02 ps (0.01 %), against 4.9 ps (2.0 %)
 for the first cut's reading. VBN averages 309.13 mV from 8 to 10 ns against 309.12 mV at the
-operating point. This check must be repeated whenever the bias generator's output stage
-changes, with ``stop`` and ``settle`` lengthened if the two readings part by more than 0.1 %.
+operating point. At the 4.0 GHz points of ss (band 7, 0.295 V) and ff (band 3, 0.347 V) the
+bench reads 250.03 ps and 249.96 ps against 249.91 ps and 249.96 ps from 8 to 10 ns (runs
+``build/ring/settle-ss`` and ``settle-ff``). The 0.05 % between the two at ss may partly be the
+plain run's own settling, which still moves by 0.27 ps between 3.5 ns and 8 ns. This check
+must be repeated whenever the bias generator's output stage changes, with ``stop`` and
+``settle`` lengthened if the two readings part by more than 0.1 %.
