@@ -38,7 +38,8 @@ rsel ssel sel '1k*rspread'
 rselb sselb selb '1k*rspread'
 xbias vdd 0 vctrl b0 b1 b2 b3 vbn vbp biasgen
 xring vdd 0 0 sel selb vbn vbp n1 n2 n3 n4 fb ring
-x1 vdd 0 in vbn vbp ref refclk refbuf
+vbuffer vbuffer 0 {vdd}
+x1 vbuffer 0 in vbn vbp ref refclk refbuf
 xmuxref vload 0 0 ref selb sel vbn vbp lmux injmux
 xstage vload 0 lmux lstage vbn vbp csinv
 cwlmux lmux 0 '1f*wscale*cspread'
@@ -76,7 +77,7 @@ cwclkout clkout 0 '1f*wscale*cspread'
 
 .control
 option numdgt=9
-save v(in) v(ref) v(refclk) v(fb) v(vdd) v(vbn) v(vbp) i(vdd)
+save v(in) v(ref) v(refclk) v(fb) v(vdd) v(vbn) v(vbp) i(vbuffer)
 tran 0.5p 9.5n 0 0.5p
 let half = 0.5*v(vdd)[0]
 let lo = 0.2*v(vdd)[0]
@@ -113,7 +114,7 @@ while k <= 8
 end
 meas tran fb_first when v(fb)=$&half rise=1 td=5n
 meas tran fb_ninth when v(fb)=$&half rise=9 td=5n
-meas tran supply avg i(vdd) from=1n to=9n
+meas tran supply avg i(vbuffer) from=1n to=9n
 
 let ref_delay_rise_ps = 1e12*(ref_rise-in_rise)
 let ref_delay_fall_ps = 1e12*(ref_fall-in_fall)
@@ -128,7 +129,7 @@ let fall_match_pct = 100*(ref_fall_ps-fb_fall_ps)/fb_fall_ps
 let clk_rise_ps = 1e12*(clk_r80-clk_r20)
 let clk_fall_ps = 1e12*(clk_f20-clk_f80)
 let ring_ghz = 8e-9/(fb_ninth-fb_first)
-let power_uw = -1e6*supply*v(vdd)[0]
+let refbuf_power_uw = -1e6*supply*v(vdd)[0]
 echo ring_ghz = $&ring_ghz
 echo ref_rise_ps = $&ref_rise_ps
 echo fb_rise_ps = $&fb_rise_ps
@@ -142,7 +143,7 @@ echo clk_delay_rise_ps = $&clk_delay_rise_ps
 echo clk_delay_fall_ps = $&clk_delay_fall_ps
 echo clk_rise_ps = $&clk_rise_ps
 echo clk_fall_ps = $&clk_fall_ps
-echo power_uw = $&power_uw
+echo refbuf_power_uw = $&refbuf_power_uw
 echo RUN_DONE
 .endc
 .end
