@@ -33,9 +33,9 @@ ff       3.99 GHz  28.03 ps     28.55 ps     -1.9 %     28.51 ps     29.33 ps   
 ff       4.80 GHz  23.47 ps     23.93 ps     -1.9 %     24.06 ps     24.31 ps     -1.0 %
 =======  ========  ===========  ===========  =========  ===========  ===========  =========
 
-REF to IN is 59 to 87 ps and REFCLK to IN 14 to 26 ps. The buffer draws 9.7 uW at tt, 9.4 uW
-at ss and 11.9 uW at ff at the 4.0 GHz points (runs ``build/ring/pw-*``). REFCLK's 20 to 80 % edges are 8.4 to
-9.8 ps at tt, 13.4 to 16.8 ps at ss and 5.5 to 6.0 ps at ff.
+REF to IN is 59 to 87 ps and REFCLK to IN 14 to 26 ps. The buffer draws 9.7 uW at tt, 9.4 uW at
+ss and 11.9 uW at ff at the 4.0 GHz points (runs ``build/ring/pw-*``). REFCLK's 20 to 80 % edges
+are 8.4 to 9.8 ps at tt, 13.4 to 16.8 ps at ss and 5.5 to 6.0 ps at ff.
 
 First draft
 -----------
