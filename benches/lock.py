@@ -30,14 +30,14 @@ START_OUTSIDE = 100e-12
 ENABLE_AT = 4e-9
 HOLD_CYCLES = 32
 SETTLE_BOUND = 3e-12
-CYCLES = {"tt": 60, "ss": 75, "ff": 55}
+CYCLES = {"tt": 60, "ss": 75, "ff": 48}
 PARALLEL = int(os.environ.get("LOCK_PARALLEL", 3))
 
-# At 2 ps the tt edges move by 0.6 ps against a 1 ps run, and at ff the run stops with
-# "Timestep too small" on a divider control input, so every corner takes 1.5 ps.
-TMAX = {"tt": 1.5e-12, "ss": 1.5e-12, "ff": 1.5e-12}
+# At 2 ps the tt edges move by 0.6 ps against a 1 ps run. At ff a run with a longer step than
+# 1 ps can stop with "Timestep too small" on a divider control input.
+TMAX = {"tt": 1.5e-12, "ss": 1.5e-12, "ff": 1e-12}
 
-# drive of the static control inputs
+# drive of the control inputs
 CONTROL_OHMS = 1e3
 
 # free-running points: VBP settles for about 3 ns after the forced start

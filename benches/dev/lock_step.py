@@ -20,6 +20,11 @@ from brimdll import runner, waveform  # noqa: E402
 LOCKED_AFTER = 62e-12
 
 
+def setting(option):
+    """A run's extra .options setting, if any."""
+    return {"options": [f".options {option}"]} if option else {}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("lock_run", help="a lock bench run folder (spec/lock/<corner>)")
@@ -65,7 +70,7 @@ def main():
             waves, _, seconds = lock.simulate(
                 bench, name, band, vctrl, tstop, refamp=1.0,
                 refdelay=(refin_edge - 12.5e-12) % lock.TREF, injen_at=lock.ENABLE_AT,
-                tmax=step, rcontrol=ohms, options=[f".options {option}"] if option else ())
+                tmax=step, rcontrol=ohms, **setting(option))
         except lock.BenchError as problem:
             return None, str(problem)
         return lock.rises(bench, waves, "fb"), seconds

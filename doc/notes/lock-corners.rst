@@ -1,0 +1,80 @@
+Lock at tt, ss and ff
+=====================
+
+The lock bench tunes its own band and VCTRL for 4.0 GHz, starts the ring slow with VCTRL 5 % of
+the fine range (15 mV) below the tuned value, and places the first reference edge 100 ps before
+the first select window opens. It uses both offsets of the plan together. The saturated window
+then pulls the ring in, the detector captures it, and the pump settles VCTRL. The figures are
+taken over the last 32 reference cycles.
+
+The plan's loop gain G is read two ways. ``loop_gain`` fits e[k+1] = (1 - G) e[k] to the final
+approach of the detector error. ``integral_gain`` is N Kvco Icp / (C1 fout^2) with the pump's
+VCTRL step per picosecond of error measured over the same cycles and Kvco from the bench's own
+tuning. The two agree only where the approach is a single exponential, which is not always the
+case (see below).
+
+First runs, first mux and reference buffer
+------------------------------------------
+
+Schematic of the first loop with the mirrored pump, 2 ps step at tt and ss and 1.5 ps at ff
+(run folders ``build/signoff/loop-lock-<corner>``, one tuning run at a time, machine loaded).
+
+====================  ========  ========  ========
+figure                tt        ss        ff
+====================  ========  ========  ========
+residual (ps)         0.16      2.00      0.72
+spur (dBc)            -27.1     -23.7     -28.9
+power (mW)            0.654     0.585     0.783
+settle (ns)           72        108       44
+loop_gain             0.148     0.314     0.310
+integral_gain         0.110     0.078     0.202
+largest period dev.   -8.95     -9.68     -8.59
+run time (min)        18.8      20.9      22.6
+s a cycle             14.9      13.6      18.5
+====================  ========  ========  ========
+
+The loop locked at every corner, and the spur row failed at every corner on the pattern that the
+spur note describes, the first period after the injected edge 8.5 to 9.6 ps long and the ninth,
+where REF falls, 8.6 to 9.7 ps short. At ss the error settled to a static +1.85 ps.
+
+At ss the first-order fit read 0.31 because the capture itself (30.7, 14.8 and 7.9 ps) falls
+much faster than the final approach. Cycle by cycle from 6 ps down, the error at ss fell by 11 to
+13 %, close to ``integral_gain``. At tt the share rose from 11 % at 18 ps to 25 to 30 % below
+2 ps, and at ff the error overshot to -1.78 ps from +17.9 ps before settling at -0.72 ps. The
+pump's step per picosecond stayed within 0.042 to 0.057 mV over the whole approach at tt and ss,
+so the pump is linear and the change lies in how the ring answers VCTRL. At ff the error kept
+falling for two cycles after VCTRL had stopped rising, so part of the ring's answer comes a cycle
+late.
+
+Second runs, repaired mux, reference buffer and band DAC
+--------------------------------------------------------
+
+Schematic with the mux whose select devices sit next to OUT, REF from starved ring-stage
+replicas, and the band DAC with hold capacitors on VBN and VBP. The step was 1.5 ps at every
+corner (run folders ``build/signoff/loop-lock2-<corner>``).
+
+====================  ========  ========  ========
+figure                tt        ss        ff
+====================  ========  ========  ========
+residual (ps)         1.10      1.90      stopped
+spur (dBc)            -45.0     -44.8
+power (mW)            0.705     0.626
+settle (ns)           92        144
+loop_gain             0.097     0.064
+integral_gain         0.109     0.075
+largest period dev.   -0.57     -2.44
+run time (min)        24.6      27.8      16.9
+s a cycle             17.6      17.3
+====================  ========  ========  ========
+
+The spur row is met at tt and ss. At tt every one of the 16 periods lies within 0.6 ps of their
+mean. At ss the period after the injected edge is 2.4 ps short and the last one 0.7 ps long, so
+the 1 ps budget of the period pattern is missed there even though the spur is met. The ff run
+stopped at 132 ns with "Timestep too small" on NSEL0, the failure the step note describes, so ff
+now takes a 1 ps step.
+
+After capture the approach is now a single exponential. From one cycle to the next the change
+of the error shrinks by a steady 10 % at tt and 6 % at ss, which is G read without knowing the
+final value, and both readings of G lie within 0.058 to 0.195. The held cycles still lie on that
+approach. Extrapolated, the error ends near -1.2 ps at tt and near 0 at ss, so the residual of
+1.10 ps at tt is mostly a static offset and the 1.90 ps at ss is the tail of the approach.
