@@ -236,7 +236,9 @@ def main():
         missing.append(f"loop_gain ({problem})")
 
     # held cycles: the period pattern, the window margins and the stretch after injection
-    held = sel_rises[(sel_rises > hold_from) & (sel_rises < tstop - TREF / 2)]
+    # each held window needs its 16 periods before the run ends, which from the late side
+    # leaves one window fewer
+    held = sel_rises[(sel_rises > hold_from) & (sel_rises < tstop - 1.25 * TREF)]
     injected = [fb_rises[fb_rises > rise][0] for rise in held if len(fb_rises[fb_rises > rise])]
     try:
         deviations = lockmeas.period_deviations(fb_rises, injected, NDIV)
