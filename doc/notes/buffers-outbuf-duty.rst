@@ -13,3 +13,6 @@ wider would load the ring, so the second stage is skewed the other way (8 P and 
 instead. The nominal error is now +0.13 % at tt, -0.29 % at ss and +0.37 % at ff, and it moves
 by less than 0.6 % when the FB edge changes from 21 to 42 ps (20-80 %). These are schematic figures
 from the buffers_outbuf deck at each corner.
+
+The input stages were widened later to 6+6 and 16+20 fins to bring their mismatch down, which
+replaced the skewed 8+10 stage (see the note on the output buffer's mismatch).

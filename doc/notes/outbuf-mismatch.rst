@@ -33,3 +33,8 @@ ff      +0.33 %  -0.70 to +1.52            23 of 30
 The nominal error moves with the corner because the P/N balance of the two large stages shifts
 with process and temperature. The seeds that are missing are the ones whose ring could not be
 placed at 4.8 GHz (see duty-band-reach.rst).
+
+These seeds ran on the first band DAC, whose mismatch moved the ring's current by about 37 % rms.
+On the rebuilt band DAC every one of the 30 seeds is placed at every corner, and the whole duty
+at CLKOUT spans 48.09 to 50.54 % at tt, 47.07 to 49.04 % at ss and 48.47 to 51.36 % at ff (duty
+bench, runs bias-duty-tt, bias-duty-ss and bias-duty-ff, schematic).
