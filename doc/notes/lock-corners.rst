@@ -50,31 +50,57 @@ Second runs, repaired mux, reference buffer and band DAC
 --------------------------------------------------------
 
 Schematic with the mux whose select devices sit next to OUT, REF from starved ring-stage
-replicas, and the band DAC with hold capacitors on VBN and VBP. The step was 1.5 ps at every
-corner (run folders ``build/signoff/loop-lock2-<corner>``).
+replicas, and the band DAC with hold capacitors on VBN and VBP. The step was 1.5 ps at tt and ss
+(run folders ``build/signoff/loop-lock2-<corner>``). The ff run at 1.5 ps stopped at 132 ns with
+"Timestep too small" on NSEL0, the failure the step note describes, and was run again at 1 ps
+(``build/signoff/loop-lock3-ff``). Tuning ran one point at a time and the machine was loaded.
 
 ====================  ========  ========  ========
 figure                tt        ss        ff
 ====================  ========  ========  ========
-residual (ps)         1.10      1.90      stopped
-spur (dBc)            -45.0     -44.8
-power (mW)            0.705     0.626
-settle (ns)           92        144
-loop_gain             0.097     0.064
-integral_gain         0.109     0.075
-largest period dev.   -0.57     -2.44
-run time (min)        24.6      27.8      16.9
-s a cycle             17.6      17.3
+step (ps)             1.5       1.5       1.0
+cycles                60        75        48
+residual (ps)         1.10      1.90      1.45
+spur (dBc)            -45.0     -44.8     -39.8
+power (mW)            0.705     0.626     0.848
+settle (ns)           92        144       52
+loop_gain             0.097     0.064     0.188
+integral_gain         0.109     0.075     0.208
+largest period dev.   -0.57     -2.44     +0.98
+run time (min)        24.6      27.8      27.3
+tuning (min)          6.7       5.8       7.2
+s a cycle             17.6      17.3      24.6
 ====================  ========  ========  ========
 
-The spur row is met at tt and ss. At tt every one of the 16 periods lies within 0.6 ps of their
-mean. At ss the period after the injected edge is 2.4 ps short and the last one 0.7 ps long, so
-the 1 ps budget of the period pattern is missed there even though the spur is met. The ff run
-stopped at 132 ns with "Timestep too small" on NSEL0, the failure the step note describes, so ff
-now takes a 1 ps step.
+The spur row is met at every corner. At tt and ff every one of the 16 periods lies within 1 ps
+of their mean. At ss the period after the injected edge is 2.4 ps short and the last one 0.7 ps
+long, so the 1 ps budget of the period pattern is missed there even though the spur is met.
 
-After capture the approach is now a single exponential. From one cycle to the next the change
-of the error shrinks by a steady 10 % at tt and 6 % at ss, which is G read without knowing the
-final value, and both readings of G lie within 0.058 to 0.195. The held cycles still lie on that
-approach. Extrapolated, the error ends near -1.2 ps at tt and near 0 at ss, so the residual of
-1.10 ps at tt is mostly a static offset and the 1.90 ps at ss is the tail of the approach.
+After capture the approach is now a single exponential at tt and ss. From one cycle to the next
+the change of the error shrinks by a steady 10 % at tt, 6 % at ss and 18 to 24 % at ff, which is
+G read without knowing the final value. The held cycles at tt and ss still lie on that approach.
+Extrapolated, the error ends near -1.2 ps at tt and near 0 at ss, so the residual of 1.10 ps at
+tt is mostly a static offset and the 1.90 ps at ss is the tail of the approach. At ff it has
+settled at -1.45 ps.
+
+G from the settling lies within 0.058 to 0.195 at every corner, 0.097 at tt against the target
+of 0.10, with 10 % to spare at ss and 3.5 % at ff. G from the pump's step and the tuned Kvco is
+0.208 at ff, above the range. The ratio of ff to ss is 2.9 by either reading, against 3.4 for the
+range, so no single C1 gives both ends much margin. C1 stays 0.6 pF, which keeps tt on target and
+both ends within the range by the settling reading.
+
+From the late side
+------------------
+
+With ``LOCK_SIDE=late`` the ring starts fast, VCTRL 15 mV above the tuned value, and the first
+reference edge comes 100 ps after the first window closes. At tt on the repaired cells (run
+folder ``build/signoff/lock-late-tt-first``, 1.5 ps step) the error of the second window was
+-35 ps, and the loop then settled from below to a residual of 2.75 ps over the held cycles,
+on its way to the same -1.2 ps as from the early side. The spur was -40.2 dBc, settling took
+108 ns, and G read 0.103 (settling) and 0.106 (pump). The run took 22.4 minutes.
+
+That run printed no period pattern. The bench took the held windows up to half a reference cycle
+before the end of the run, and from the late side the last of them was not followed by its 16
+periods. The held windows now end a cycle and a quarter before the end. Read again that way from
+the same waveforms, the largest period deviation is +0.97 ps, the first period after the
+injected edge, and the stretch is +2.1 ps.
