@@ -1,7 +1,7 @@
 * brimdll compare bench: whole transistor top at 4.0 GHz from the window, a reference phase step
 * placed after the lead-in; the script fills in the includes and parameters
 
-.options method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 rshunt=1e9 itl1=500 gminsteps=50
+.options method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 rshunt=1e9 itl1=500 itl4=40 gminsteps=50
 
 vdd vdd 0 {vdd}
 vaux aux 0 {vdd}
@@ -55,7 +55,7 @@ Nln3 lerr err 0 0 nmos_lvt l=20n nfin=1
 option numdgt=15
 save v(refin) v(xtop.ref) v(xtop.fb) v(xtop.sel) v(xtop.vctrl)
 tran 1p $&stop 0 $&tmax
-wrdata compare.txt v(refin) v(xtop.ref) v(xtop.fb) v(xtop.sel) v(xtop.vctrl)
+wrdata compare_{$&tag}.txt v(refin) v(xtop.ref) v(xtop.fb) v(xtop.sel) v(xtop.vctrl)
 echo RUN_DONE
 .endc
 .end

@@ -179,7 +179,8 @@ STEP = 20e-12
 AFTER_CYCLES = 32
 ENABLE_AT = 4e-9
 LATE_REF = 4.5e-9
-TOP_STEP = 2e-12
+# largest step of the top's runs; at ff a 2 ps step stops with "Timestep too small"
+TOP_STEP = {"tt": 2e-12, "ss": 2e-12, "ff": 1.5e-12}
 MATCH_TOLERANCE_PS = 0.05
 
 
@@ -197,16 +198,18 @@ def lock_row(bench, committed):
     raise BenchError(f"no band near the committed one reaches {LOCK_GHZ} GHz")
 
 
-def top_run(bench, name, band, vstart, enable, first, stop, switch):
+TOP_TAGS = {"top_window": 1, "top_step": 2, "top_still": 3}
+
+
+def top_run(bench, name, band, vstart, enable, first, stop, switch, step=STEP):
     deck = runner.fill(
         ROOT / "benches" / "compare.sp", bench.includes("ring.spice", "divider.spice", "brimdll.spice"),
         params={"band": band, "trim": fit.DEFAULT_TRIM, "enable": enable, "vstart": vstart,
-                "tref": 1 / COMPARE_FREF, "first": first, "step": STEP, "switch": switch},
-        csparams={"stop": stop, "tmax": TOP_STEP})
+                "tref": 1 / COMPARE_FREF, "first": first, "step": step, "switch": switch},
+        csparams={"stop": stop, "tmax": TOP_STEP[bench.corner], "tag": TOP_TAGS[name]})
     runner.run(bench.folder, name, deck)
     names = ["refin", "ref", "fb", "sel", "vctrl"]
-    waves = waveform.load_wrdata(bench.folder / "compare.txt", names)
-    (bench.folder / f"{name}.txt").write_bytes((bench.folder / "compare.txt").read_bytes())
+    waves = waveform.load_wrdata(bench.folder / f"compare_{TOP_TAGS[name]}.txt", names)
     level = bench.vdd / 2
     return {name: {kind: waveform.crossings(*waves[name], level, kind) for kind in ("rise", "fall")}
             for name in ("refin", "ref", "fb", "sel")}, waves["vctrl"]
@@ -223,11 +226,11 @@ def step_build(bench, params_path):
     return binary
 
 
-def step_run(binary, band, vstart, phase_ps=0.0):
+def step_run(binary, band, vstart, phase_ps=0.0, step=STEP):
     arguments = ["vvp", "-n", str(binary), f"+band={band}", f"+vctrl_start={vstart:.7f}",
                  f"+phase_ps={phase_ps:.4f}",
                  "+n=16", f"+fref_mhz={COMPARE_FREF / 1e6}", f"+trim={fit.DEFAULT_TRIM}",
-                 f"+lead={LEAD_CYCLES}", f"+step_ps={STEP * 1e12}", f"+cycles={AFTER_CYCLES}",
+                 f"+lead={LEAD_CYCLES}", f"+step_ps={step * 1e12}", f"+cycles={AFTER_CYCLES}",
                  "+det_jitter=0"]
     result = subprocess.run(arguments, capture_output=True, text=True)
     output = result.stdout
@@ -242,8 +245,19 @@ def step_run(binary, band, vstart, phase_ps=0.0):
     return errors, samples
 
 
+def vctrl_samples(vctrl, refin):
+    """VCTRL in the middle of each reference cycle, after the given REFIN edges."""
+    times, values = vctrl
+    return np.interp(refin + 1 / COMPARE_FREF / 2, times, values)
+
+
 def compare_bench(bench):
-    """The model against the transistor top on a 20 ps reference phase step at 4.0 GHz."""
+    """The model against the transistor top on a 20 ps reference phase step at 4.0 GHz.
+
+    The top runs twice from the same start, with the step and without it, and the deviation is
+    their difference, so a slow drift of the top's bias that is not the step's does not count.
+    The model does the same.
+    """
     started = time.monotonic()
     committed = fit.read_svh(ROOT / "model" / "params" / f"{bench.corner}.svh")
     band, row = lock_row(bench, committed)
@@ -251,7 +265,7 @@ def compare_bench(bench):
     tref = 1 / COMPARE_FREF
 
     # what the model needs, one run at a time beside the top's runs
-    with ThreadPoolExecutor(1) as background:
+    with ThreadPoolExecutor(1) as background, ThreadPoolExecutor(2) as tops:
         fitting = background.submit(fit.fit_for_step, bench, committed, band, row)
 
         # First window, with one late REF edge for the buffer's delay. INJEN that rises inside
@@ -279,19 +293,25 @@ def compare_bench(bench):
         first = own - delay - 12.5e-12
         stop = first + (LEAD_CYCLES + AFTER_CYCLES + 0.6) * tref
         switch = first + (LEAD_CYCLES - 0.25) * tref
-        edges, (times, vctrl) = top_run(bench, "top_step", band, vstart, enable, first, stop,
-                                        switch)
+        stepped = tops.submit(top_run, bench, "top_step", band, vstart, enable, first, stop,
+                              switch)
+        still = tops.submit(top_run, bench, "top_still", band, vstart, enable, first, stop,
+                            switch, 0.0)
+        edges, vctrl = stepped.result()
+        _, vctrl_still = still.result()
         top_s = time.monotonic() - top_started
         params = fitting.result()
 
-    refin = edges["refin"]["rise"]
+    refin = edges["refin"]["rise"][:LEAD_CYCLES + AFTER_CYCLES]
     windows = edges["sel"]["rise"][(edges["sel"]["rise"] > enable)
                                    & (edges["sel"]["rise"] < stop - tref / 2)]
     _, top_errors = lockmeas.window_errors(windows, edges["ref"]["rise"], edges["fb"]["rise"], tref)
-    samples = np.interp(refin[:LEAD_CYCLES + AFTER_CYCLES] + tref / 2, times, vctrl)
-    top_deviation = samples[LEAD_CYCLES:] - samples[LEAD_CYCLES - 1]
-    if len(top_deviation) != AFTER_CYCLES or len(top_errors) < 2:
+    if len(refin) != LEAD_CYCLES + AFTER_CYCLES or len(top_errors) < 2:
         raise BenchError("the top's run is shorter than the lead-in and the cycles after the step")
+    samples = vctrl_samples(vctrl, refin)
+    samples_still = vctrl_samples(vctrl_still, refin)
+    top_deviation = (samples - samples_still)[LEAD_CYCLES:]
+    top_drift = samples_still[-1] - samples_still[LEAD_CYCLES - 1]
 
     # The model starts with the top's first-window error, from where REF is placed, and from
     # the VCTRL whose second window has the top's error, so both start with the same frequency
@@ -319,7 +339,8 @@ def compare_bench(bench):
     else:
         raise BenchError(f"the model's start could not be matched to the top's second window "
                          f"({points[-1][1]:.3f} ps off)")
-    model_deviation = np.array([model_samples[k] - model_samples[-1] for k in range(AFTER_CYCLES)])
+    _, model_still = step_run(binary, band, start, phase_ps, 0.0)
+    model_deviation = np.array([model_samples[k] - model_still[k] for k in range(AFTER_CYCLES)])
 
     peak = float(np.max(np.abs(top_deviation)))
     if peak <= 0:
@@ -334,6 +355,7 @@ def compare_bench(bench):
     print(f"step_agree_pct = {agree:.2f}")
     print(f"top_peak_mv = {peak * 1e3:.4f}")
     print(f"model_peak_mv = {float(np.max(np.abs(model_deviation))) * 1e3:.4f}")
+    print(f"top_drift_mv = {top_drift * 1e3:.4f}")
     print(f"top_start_error_ps = {top_errors[0] * 1e12:.3f}")
     print(f"top_second_error_ps = {target:.3f}")
     print(f"model_start_error_ps = {errors[-LEAD_CYCLES]:.3f}")

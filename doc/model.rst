@@ -50,22 +50,26 @@ the injected edge, whichever input made it. The window runs whether injection is
 INJEN gates it, so INJEN rising inside a window gives a short window, as the retiming gate does.
 
 **Detector** (``brimdll_detector``). Within a window UP starts at REF's rising edge and DN at
-FB's, or at SEL's rise for an input that is already high. The later pulse clears DET_RESET_PS
-after it starts; the earlier one clears (DET_GAIN - 1) times their distance later again, up to
-DET_GAIN_SPAN_PS, because the transistor detector widens the earlier pulse by more than the
-error near lock. SEL's fall clears both. DN is also cleared DET_BOUND_PERIODS after it starts,
-and UP is cut once that bound has passed. ERR is 1 when the two starts lie more than DET_WINDOW_PS apart,
-sampled when the later one starts and held to the next window; a window that closes with only
-one start sets ERR. The static offset enters as a delay of UP's start, less the part that the
-pump's mismatch adds over the reset overlap, so the loop settles at DET_OFFSET_PS (FB after REF)
-in all. Random error of DET_JITTER_PS rms is added to FB's edge as the detector sees it, one draw
-a window from a seeded generator that gives the same sequence in both simulators.
+FB's, or at SEL's rise for an input that is already high. UP must outlast DN by DET_WIDTH_PS
+for an error e (FB's start after REF's), read from the table at DET_ERROR_PS with straight lines
+between points; beyond the table's ends the width grows one for one with the error. The earlier
+pulse runs e plus DET_RESET_PS (DN no longer than its bound), and the later one is shortened to
+give the table's width, as on transistors, where the later pulse shrinks to nothing once FB
+leads by about 30 ps. The table holds everything that makes the transistor pair's charge differ
+from a plain width of e: the wider earlier pulse near lock, the mismatch of UP and DN, the charge
+that the switches inject, and a DN current that sags in long pulses. The loop therefore settles
+where the table crosses zero, at DET_OFFSET_PS. SEL's fall clears both pulses. DN is also cleared
+DET_BOUND_PERIODS after it starts, and UP is cut once that bound has passed. ERR is 1 when the
+two starts lie more than DET_WINDOW_PS apart, sampled when the later one starts and held to the
+next window; a window that closes with only one start sets ERR. Random error of DET_JITTER_PS
+rms is added to FB's edge as the detector sees it, one draw a window from a seeded generator
+that gives the same sequence in both simulators.
 
 **Pump** (``brimdll_pump``). VCTRL integrates the pump current on C1_PF. The current is
-PUMP_UA_PER_GHZ[TRIM] times the present ring frequency, UP higher and DN lower by half of
-PUMP_MISMATCH. PUMP_LEAK_NA charges VCTRL at all times except under PRESET. CPEN = 0 holds
-VCTRL, PRESET pulls it to PRESET_V with PRESET_TAU_NS, and the pump cannot drive it past
-VCTRL_MIN_V or VCTRL_MAX_V.
+PUMP_UA_PER_GHZ[TRIM] times the present ring frequency, the same for UP and DN, since their
+mismatch is in the detector's table. PUMP_LEAK_NA charges VCTRL at all times except under
+PRESET. CPEN = 0 holds VCTRL, PRESET pulls it to PRESET_V with PRESET_TAU_NS, and the pump
+cannot drive it past VCTRL_MIN_V or VCTRL_MAX_V.
 
 Unknown control inputs (the logic's outputs before its reset) count as off.
 
@@ -96,7 +100,7 @@ A parameter set is one file, ``model/params/CORNER.svh``, included inside every 
 the macro ``BRIM_PARAMS`` (``+define+BRIM_PARAMS=\"model/params/tt.svh\"`` for Verilator,
 ``-DBRIM_PARAMS=\"model/params/tt.svh\"`` for Icarus). The committed sets are written by
 ``make fit`` and name their generator on their first line. Icarus has no unpacked array
-parameters, so the files declare the three tables as initialised variables under Icarus
+parameters, so the files declare the tables as initialised variables under Icarus
 (``__ICARUS__``) and as localparams elsewhere, through the macro ``BRIM_TABLE``.
 
 =====================  =========================================================  ============
@@ -105,23 +109,23 @@ parameter              meaning                                                  
 LINE_VCTRL_V           VCTRL points of the band tables, 0.20 to 0.50 V            fixed
 LINE_FREQ_GHZ          ring frequency by band and VCTRL point                     line
 BIAS_TAU_NS            lag from VCTRL to ring frequency                           line step
-REF_DELAY_PS           REFIN to REF at the mux                                    window
+REF_DELAY_PS           REFIN to REF at the mux, with REF and FB together          detector
 REFCLK_DELAY_PS        REFIN to REFCLK                                            window
 MUX_SKEW_PS            extra delay of an edge that REF made at the mux            window
-PUMP_UA_PER_GHZ        pump current per GHz of ring frequency, by TRIM            pump, detector
-PUMP_MISMATCH          (UP - DN) / mean, from the charge on each side of lock        detector
+PUMP_UA_PER_GHZ        pump current per GHz of ring frequency, by TRIM            pump
 PUMP_LEAK_NA           current onto VCTRL with the pump idle, positive charges    pump
 C1_PF                  loop capacitor with its wire                               top netlist
 VCTRL_MIN_V, _MAX_V    where the pump's current falls to half its lock value      pump ramp
 PRESET_V               VCTRL held by PRESET with the pump off                     pump
 PRESET_TAU_NS          PRESET's pull near PRESET_V with C1                        pump
-DET_OFFSET_PS          static error of detector and pump in lock, FB after REF    detector
+DET_ERROR_PS           errors of the width table, -32 to 32 ps                    fixed
+DET_WIDTH_PS           width by which UP outlasts DN at each error                 detector
+DET_OFFSET_PS          error where the width table crosses zero, FB after REF     detector
 DET_WINDOW_PS          lock window W of ERR, mean of both sides                   detector
 DET_RESET_PS           width of UP and DN at zero error                           detector
 DET_BOUND_PERIODS      DN width with REF a nanosecond late, in ring periods       detector
-DET_GAIN               the detector's gain near lock, pulse-width difference      detector
-                       over error
-DET_GAIN_SPAN_PS       error up to which that extra gain grows                    detector
+DET_GAIN               slope of the width table over 8 ps either side of the      detector
+                       offset, for the loop gain
 DET_JITTER_PS          rms random error at the detector                           noise budget
 DIV_DELAY_PS           injected edge to DIVCLK's next rise                        window
 SEL_LEAD_PERIODS       window opening before the ring's own edge                  window
@@ -134,8 +138,11 @@ The fit
 -------
 
 ``model/fit.py`` runs plain decks from ``model/decks/`` through the project's runner, with the
-corner's header and cell netlists, two ngspice processes at a time. Cells whose ports may still
-change (reference buffer, detector, pump) are wired by their port names from the netlist.
+corner's header and cell netlists, two ngspice processes at a time (``BRIM_FIT_PROCESSES=1``
+makes it one, so that three corners can fit side by side on three cores). Cells whose ports may
+still change (reference buffer, detector, pump) are wired by their port names from the netlist.
+Every deck takes a largest step of 2 ps, except the detector's at ff, which stops with a time
+step too small on the detector's SELB at 2 ps and takes 1 ps.
 
 **line.sp** runs the ring with its band DAC, the retiming gate that drives SEL and SELB, the
 injection counter's first cell on N3, the output buffer into its 100 fF on FB and the reference
@@ -147,20 +154,35 @@ the mean of the two. The same deck with a 40 mV VCTRL step at 4 ns gives BIAS_TA
 
 **window.sp** runs the ring, the injection counter and the reference buffer with injection on,
 N = 16, VCTRL held at the table's value for 4.0 GHz and the reference at 250 MHz, and measures
-the select window, the mux skew, DIVCLK and the buffer delays over the last two windows.
+the select window, the mux skew, DIVCLK and REFCLK's delay over the last two windows. Its REF
+delay is printed as ``window_ref_delay_ps``; the model takes REF's from the detector run.
 
 **pump.sp** runs the pump into a held VCTRL, with the ring's bias at the 3.2, 4.0 and 4.8 GHz
 lock points, giving UP alone and DN alone at each trim; their ratio over trims and their spread
 over frequency (``pump_spread_pct``) come from here. Its slow VCTRL ramp gives the compliance,
 and operating points with the pump off give the leakage and PRESET.
 
-**detector.sp** runs the detector into the pump, REF and FB each from a ring stage, in windows
-every 0.5 ns where REF moves 2 ps a window from 26 ps late to 26 ps early. We fit the net charge
-per window against the error as Q0 + I (1 +- m/2) (e + (g - 1) clip(e, -s, s)), short of the
-errors where the DN bound takes over. Its zero is DET_OFFSET_PS, m is PUMP_MISMATCH, g is
-DET_GAIN, s is DET_GAIN_SPAN_PS, and the pump's currents at every trim are scaled so that the
-default trim gives I at 4.0 GHz (``pump_alone_ua`` and ``detector_current_ua`` print both). ERR
-gives W on each side, and a second run holds SEL with REF a nanosecond late for the DN bound.
+**detector.sp** runs the detector into the pump with the mux and the next ring stage on REF and
+FB, REF through the reference buffer from 50 ohm with 25 ps edges and FB from a ring stage, so
+both edges are the top's. A window comes every 4 ns, as in the loop, and REF moves 3 ps a window
+from about 35 ps late to 40 ps early. REF's buffer is slowed by up to 4 ps when REF and FB lie
+apart (the loads of the mux and the detector on REF change with the state they are in), while
+the mux's injected edge keeps its place against REFIN. Errors are therefore counted from REFIN
+plus the buffer's delay with REF and FB together, which is REF_DELAY_PS, and the model's REF
+moves by that fixed delay. The net charge of each window over the pump's own current at 4.0 GHz
+and the default trim (``pump_alone_ua``) is the width by which UP outlasts DN. A straight-line
+spline with points every 8 ps from -32 to 32 ps is fitted to these widths by least squares, and
+beyond its ends the width continues with a slope of one. Its rising zero nearest lock is
+DET_OFFSET_PS, and its slope over 8 ps either side of the offset is DET_GAIN.
+``detector_misfit_ps`` prints the rms distance of the windows from the table and
+``ref_delay_swing_ps`` the swing of REF's delay. ERR gives W on each side, and a second run
+holds SEL with REF a nanosecond late for the DN bound.
+
+With windows every 0.5 ns the charge scattered by about 0.05 fC from window to window, because
+the pump had not recovered from the window before; with windows every 4 ns it falls on a smooth
+curve. A fit whose set of windows depended on the lock window moved its mismatch from +4 % to
+-16 % when one more window came in; the spline over a fixed range moves a little for a small
+change in the windows (``doc/notes/model-detector-table.rst``).
 
 
 Benches
@@ -193,21 +215,25 @@ pump current at that frequency times DET_GAIN, the gain that a small error sees 
 against the whole transistor top on a 20 ps reference phase step at 4.0 GHz. The band and VCTRL
 come from the bench's own line run at the committed lock band. A first top run finds the first
 select window after INJEN; REF is then placed on the ring's own edge in that window, and after
-two reference cycles of lead-in every REF edge moves 20 ps later. VCTRL is sampled half a
-reference cycle after each REF edge, and its deviation from the sample before the step is taken
-over the 32 cycles after it. Beside the top's run the bench fits what the step needs (the lock
-band's row, the bias lag, the window, the pump at the default trim and the detector; the other
+two reference cycles of lead-in every REF edge moves 20 ps later. The top runs twice from the
+same start, once with the step and once without it, side by side. VCTRL is sampled half a
+reference cycle after each REF edge, and the step's deviation is the difference of the two runs
+over the 32 cycles after the step. The top does not start fully settled, and its band DAC, whose
+reference passes a 25 ns low-pass, drifts on over the run; the run without the step carries the
+same drift, so the difference leaves the step's own answer (``top_drift_mv`` prints the drift
+of the run without the step). Beside the top's runs the bench fits what the step needs (the
+lock band's row, the bias lag, the window, the pump's leakage and the detector; the other
 parameters stay as committed). The model (``model/step_tb.sv``, Icarus) starts with REF placed
 to give the top's first-window error and from the VCTRL whose second window shows the top's
-second-window error, so both start with the same phase and frequency error; the table's 0.1 %
-against the top would otherwise settle VCTRL by more than the step moves it. The model runs with
-the detector's random jitter off (``+det_jitter=0``), since the top's transient is noiseless
-(finding L10). INJEN that rises inside a select window opens a short one, which holds the ring
-with REF low, so the bench moves INJEN by two and a half ring periods until the first window is
-a full one.
+second-window error, so both start with the same phase and frequency error, and it too runs
+with and without the step. The model runs with the detector's random jitter off
+(``+det_jitter=0``), since the top's transient is noiseless (finding L10). INJEN that rises
+inside a select window opens a short one, which holds the ring with REF low, so the bench moves
+INJEN by two and a half ring periods until the first window is a full one.
 
 step_agree_pct is the largest difference between the two deviations over the 32 cycles, as a
-share of the top's peak deviation.
+share of the top's peak deviation. The bench runs three ngspice processes at once: the two top
+runs and the fit.
 
 
 Testbenches

@@ -23,10 +23,11 @@
 `endif
 
 // Select-gated detector. Within a window UP starts at REF's edge and DN at FB's, or at SEL's rise
-// for an input that is already high; both clear a reset delay after both have started, the
-// earlier one later by the detector's extra gain near lock, or all when SEL falls. DN is bounded
-// a fixed share of a period after it starts, and UP is cut once the bound has passed. ERR tells
-// whether the two starts lay more than the lock window apart.
+// for an input that is already high. The later pulse clears a reset delay after it starts and
+// the earlier one when the fitted width table says, so that UP outlasts DN by the table's width
+// for their distance; SEL's fall clears both. DN is bounded a fixed share of a period after it
+// starts, and UP is cut once the bound has passed. ERR tells whether the two starts lay more
+// than the lock window apart.
 module brimdll_detector (
   input  logic ref_mux,
   input  logic fb,
@@ -37,10 +38,6 @@ module brimdll_detector (
   output logic err
 );
 `include `BRIM_PARAMS
-
-  // The static offset goes in as a delay of UP's start, less the part that the pump's mismatch
-  // makes over the reset overlap, so that the loop settles at DET_OFFSET_PS in all.
-  localparam real SKEW_PS = DET_OFFSET_PS + PUMP_MISMATCH * DET_RESET_PS / DET_GAIN;
 
   int        jitter_on = 1;
   int        seed = 1;
@@ -74,10 +71,40 @@ module brimdll_detector (
   real  dn_time;
   logic up_first = 1'b0;
 
-  // extra width of the earlier pulse for a start difference in ps
-  function automatic real extra_ps(input real difference);
-    extra_ps = (DET_GAIN - 1.0) * ((difference < DET_GAIN_SPAN_PS) ? difference : DET_GAIN_SPAN_PS);
+  // Width by which UP outlasts DN for FB's start after REF's, from the table; beyond its ends the
+  // pulses simply start further apart.
+  function automatic real width_ps(input real error);
+    real clipped;
+    int k;
+    clipped = error;
+    if (clipped < DET_ERROR_PS[0]) clipped = DET_ERROR_PS[0];
+    if (clipped > DET_ERROR_PS[DET_POINTS - 1]) clipped = DET_ERROR_PS[DET_POINTS - 1];
+    k = 0;
+    while (k < DET_POINTS - 2 && clipped > DET_ERROR_PS[k + 1]) k = k + 1;
+    width_ps = DET_WIDTH_PS[k] + (DET_WIDTH_PS[k + 1] - DET_WIDTH_PS[k])
+             * (clipped - DET_ERROR_PS[k]) / (DET_ERROR_PS[k + 1] - DET_ERROR_PS[k])
+             + (error - clipped);
   endfunction
+
+  // Clears of the earlier and the later pulse after the later one's start. The earlier pulse runs
+  // the start difference plus the reset delay, DN no longer than its bound, and the later one is
+  // shortened to give the table's width, as on transistors; where even a later pulse of zero
+  // width is not enough, the earlier one carries the whole width.
+  task automatic clear_times(input real error, output real early_ps, output real later_ps);
+    real magnitude, sign, early_width;
+    magnitude = (error < 0.0) ? -error : error;
+    sign = (error < 0.0) ? -1.0 : 1.0;
+    early_width = magnitude + DET_RESET_PS;
+    if (error < 0.0 && early_width > DET_BOUND_PERIODS * 1000.0 / freq_ghz)
+      early_width = DET_BOUND_PERIODS * 1000.0 / freq_ghz;
+    later_ps = early_width - sign * width_ps(error);
+    if (later_ps < 0.0) begin
+      early_width = sign * width_ps(error);
+      later_ps = 0.0;
+    end
+    early_ps = early_width - magnitude;
+    if (early_ps < 0.0) early_ps = 0.0;
+  endtask
 
   initial begin
     if ($value$plusargs("det_jitter=%d", jitter_on)) begin end
@@ -106,16 +133,15 @@ module brimdll_detector (
 
   // An input that is already high when SEL rises starts its pulse at SEL's rise.
   always @(sel or posedge ref_mux or posedge fb) begin : requests
-    real jitter_ps, skew;
+    real jitter_ps;
     if (sel === 1'b1 && !sel_seen) begin
       up_asked = 1'b0;
       dn_asked = 1'b0;
 
       // random error on FB's edge as the detector sees it, one draw a window
       jitter_ps = (jitter_on != 0) ? DET_JITTER_PS * gaussian() : 0.0;
-      skew = SKEW_PS - jitter_ps;
-      delay_up = (skew > 0.0) ? skew : 0.0;
-      delay_dn = (skew < 0.0) ? -skew : 0.0;
+      delay_up = (jitter_ps < 0.0) ? -jitter_ps : 0.0;
+      delay_dn = (jitter_ps > 0.0) ? jitter_ps : 0.0;
     end
     if (sel !== 1'b1 && sel_seen) `BRIM_AFTER(0.0, closed, !closed)
     sel_seen = (sel === 1'b1);
@@ -132,6 +158,7 @@ module brimdll_detector (
 
   // outputs and ERR
   always @(up_go or dn_go or reset_go or reset_early_go or bound_go or closed) begin : outputs
+    real early_ps, later_ps;
     if (closed != closed_seen) begin
       if (up_started != dn_started) err = 1'b1;
       up = 1'b0;
@@ -148,8 +175,9 @@ module brimdll_detector (
       if (dn_started) begin
         err = (up_time - dn_time) > DET_WINDOW_PS;
         up_first = 1'b0;
-        `BRIM_AFTER(DET_RESET_PS, reset_go, !reset_go)
-        `BRIM_AFTER(DET_RESET_PS + extra_ps(up_time - dn_time), reset_early_go, !reset_early_go)
+        clear_times(dn_time - up_time, early_ps, later_ps);
+        `BRIM_AFTER(later_ps, reset_go, !reset_go)
+        `BRIM_AFTER(early_ps, reset_early_go, !reset_early_go)
       end
     end
 
@@ -161,19 +189,20 @@ module brimdll_detector (
       if (up_started) begin
         err = (dn_time - up_time) > DET_WINDOW_PS;
         up_first = 1'b1;
-        `BRIM_AFTER(DET_RESET_PS, reset_go, !reset_go)
-        `BRIM_AFTER(DET_RESET_PS + extra_ps(dn_time - up_time), reset_early_go, !reset_early_go)
+        clear_times(dn_time - up_time, early_ps, later_ps);
+        `BRIM_AFTER(later_ps, reset_go, !reset_go)
+        `BRIM_AFTER(early_ps, reset_early_go, !reset_early_go)
       end
     end
 
-    // the later pulse clears first, then the earlier one
+    // the later pulse and the earlier one clear on their own times
     if (reset_go != reset_go_seen && up_started && dn_started) begin
       if (up_first) dn = 1'b0;
       else up = 1'b0;
     end
     if (reset_early_go != reset_early_go_seen && up_started && dn_started) begin
-      up = 1'b0;
-      dn = 1'b0;
+      if (up_first) up = 1'b0;
+      else dn = 1'b0;
     end
 
     if (bound_go != bound_go_seen && dn_started && !bound_passed) begin

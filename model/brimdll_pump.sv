@@ -2,9 +2,9 @@
 /* verilator lint_off ZERODLY */
 
 // Charge pump onto C1. Its current is a fixed number of microamperes per GHz of ring frequency,
-// set by TRIM, with UP and DN mismatched by PUMP_MISMATCH. Leakage charges VCTRL at all times
-// except while PRESET pulls it to PRESET_V, CPEN = 0 holds it, and the pump cannot drive it past
-// its compliance limits.
+// set by TRIM; the mismatch of UP and DN is in the detector's width table. Leakage charges VCTRL
+// at all times except while PRESET pulls it to PRESET_V, CPEN = 0 holds it, and the pump cannot
+// drive it past its compliance limits.
 module brimdll_pump (
   input  logic       up,
   input  logic       dn,
@@ -41,17 +41,15 @@ module brimdll_pump (
 
   // Unknown controls count as off, as the logic's outputs are before its reset.
   always @(up or dn or trim or cpen or preset or freq_ghz or refresh) begin : update
-    real elapsed, net_ua, up_ua, dn_ua;
+    real elapsed, net_ua;
     elapsed = $realtime - last_update_ps;
 
     // the state since the last update carries VCTRL up to now
     if (preset_applied) begin
       volts = PRESET_V + (volts - PRESET_V) * $exp(-elapsed / (PRESET_TAU_NS * 1000.0));
     end else begin
-      up_ua = pump_ua * (1.0 + PUMP_MISMATCH / 2.0);
-      dn_ua = pump_ua * (1.0 - PUMP_MISMATCH / 2.0);
       net_ua = PUMP_LEAK_NA / 1000.0;
-      if (cpen_applied) net_ua = net_ua + (up_applied ? up_ua : 0.0) - (dn_applied ? dn_ua : 0.0);
+      if (cpen_applied) net_ua = net_ua + pump_ua * ((up_applied ? 1.0 : 0.0) - (dn_applied ? 1.0 : 0.0));
       volts = volts + net_ua * elapsed * 1.0e-6 / C1_PF;
       if (cpen_applied && volts > VCTRL_MAX_V) volts = VCTRL_MAX_V;
       if (cpen_applied && volts < VCTRL_MIN_V) volts = VCTRL_MIN_V;

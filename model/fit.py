@@ -2,6 +2,7 @@
 """Parameters of the real-number model, fitted from short block runs at one corner."""
 
 import math
+import os
 import re
 import sys
 import time
@@ -24,7 +25,8 @@ LINE_STOP_NS = 5.0
 LINE_REF_HIGH_NS = 1.2
 LINE_FROM_NS = 1.0
 STEP_PS = 2.0
-PROCESSES = 2
+# ngspice runs at a time; BRIM_FIT_PROCESSES=1 lets three corners fit side by side on few cores
+PROCESSES = int(os.environ.get("BRIM_FIT_PROCESSES", "2"))
 
 
 class FitError(Exception):
@@ -325,12 +327,15 @@ def c1_value(text, cspread=1.0, wscale=1.0):
 
 DETECTOR_NETS = {"vdd": "vdd", "vss": "0", "ref": "ref", "fb": "fb", "sel": "sel", "up": "up",
                  "upb": "upb", "dn": "dn", "dnb": "dnb", "err": "err", "vbn": "vbn", "vbp": "vbp"}
-DETECTOR_TAGS = {"sweep": 1, "bound": 2}
-DETECTOR_WINDOW = 0.5e-9
+DETECTOR_TAGS = {"sweep": 1, "bound": 2, "probe": 3}
+# At ff a 2 ps step stops with "Timestep too small" on the detector's SELB.
+DETECTOR_TMAX_PS = {"ff": 1.0}
+DETECTOR_WINDOW = 4e-9
 DETECTOR_FIRST = 1.0e-9
-DETECTOR_FROM_PS = -26.0
-DETECTOR_TO_PS = 26.0
-DETECTOR_STEP_PS = 2.0
+# errors at the detector that the sweep runs over, placed by a one-window probe run
+DETECTOR_FROM_PS = -38.0
+DETECTOR_TO_PS = 40.0
+DETECTOR_STEP_PS = 3.0
 DETECTOR_LEAD = 50e-12
 BOUND_LATE = 1.0e-9
 
@@ -343,11 +348,13 @@ def detector_run(bench, tag, band, vtune, trim, offset, step, windows, window, s
                 "first": DETECTOR_FIRST, "offset": offset, "step": step, "window": window,
                 "half": sel_high, "ref_high": 0.3e-9, "lead": DETECTOR_LEAD,
                 "sel_high": sel_high},
-        csparams={"stop": stop, "tmax": STEP_PS * 1e-12, "tag": DETECTOR_TAGS[tag]},
+        csparams={"stop": stop, "tmax": DETECTOR_TMAX_PS.get(bench.corner, STEP_PS) * 1e-12,
+                  "tag": DETECTOR_TAGS[tag]},
         lines=[instance(bench, "pd", "selpd", DETECTOR_NETS),
-               instance(bench, "pump", "cpump", PUMP_NETS)])
+               instance(bench, "pump", "cpump", PUMP_NETS),
+               instance(bench, "refbuf", "refbuf", REFBUF_NETS)])
     runner.run(bench.folder, f"detector_{tag}", deck)
-    names = ["ref", "fb", "sel", "up", "dn", "err", "ivctrl"]
+    names = ["refin", "ref", "fb", "sel", "up", "dn", "err", "ivctrl"]
     return waveform.load_wrdata(bench.folder / f"detector_{DETECTOR_TAGS[tag]}.txt", names)
 
 
@@ -358,64 +365,105 @@ def pulse_width(waves, name, start, stop, level):
     return float(np.trapezoid((values[keep] > level).astype(float), times[keep]))
 
 
-def charge_model(error, base, current, mismatch, gain, span):
-    """Net charge of one window against its error (FB after REF positive).
+DETECTOR_KNOTS_PS = tuple(range(-32, 33, 8))
 
-    The earlier pulse outlasts the later one by the error and, near lock, by a further
-    (gain - 1) times the error up to ``span``; UP carries the current times 1 + mismatch / 2,
-    DN times 1 - mismatch / 2.
+
+def hat_basis(error, knots):
+    """Piecewise-linear interpolation weights of each error on the knots, constant beyond the ends."""
+    error = np.clip(np.asarray(error, dtype=float), knots[0], knots[-1])
+    basis = np.zeros((len(error), len(knots)))
+    for k in range(len(knots) - 1):
+        inside = (error >= knots[k]) & (error <= knots[k + 1])
+        share = (error[inside] - knots[k]) / (knots[k + 1] - knots[k])
+        basis[inside, k] = 1 - share
+        basis[inside, k + 1] = share
+    return basis
+
+
+def width_table(error, charge, current, knots=None):
+    """Net width of UP over DN at each knot error, from the charge per window.
+
+    The charge over the pump's current is the width by which UP outlasts DN (FB after REF
+    positive). A straight-line spline through the knots is fitted by least squares, so a window
+    that moves a little changes the table a little. Errors beyond the end knots continue with a
+    slope of one, as pulses that simply start further apart. Needs two windows between every
+    pair of knots.
     """
+    knots = np.asarray(DETECTOR_KNOTS_PS if knots is None else knots, dtype=float) * 1e-12
     error = np.asarray(error, dtype=float)
-    width = error + (gain - 1) * np.clip(error, -span, span)
-    return base + current * (1 + np.sign(error) * mismatch / 2) * width
+    width = np.asarray(charge, dtype=float) / current
+    if not current > 0:
+        raise FitError(f"the pump current for the width table is {current:.3g} A")
+    for low, high in zip(knots[:-1], knots[1:]):
+        if np.count_nonzero((error >= low) & (error <= high)) < 2:
+            raise FitError(f"fewer than two detector windows between {low * 1e12:.0f} and "
+                           f"{high * 1e12:.0f} ps")
+    beyond = np.clip(error, knots[0], knots[-1])
+    values, *_ = np.linalg.lstsq(hat_basis(beyond, knots), width - (error - beyond), rcond=None)
+    if not values[-1] > values[0]:
+        raise FitError("the pump's charge does not rise with the error")
+    return knots, values
 
 
-def charge_curve(error, charge):
-    """Fit of charge_model to measured (error, charge) pairs: base, current, mismatch, gain and
-    span. Needs errors on both sides of zero and beyond the span."""
+def table_width(error, knots, values):
+    """Net width of UP over DN for an error, from the table."""
     error = np.asarray(error, dtype=float)
-    charge = np.asarray(charge, dtype=float)
-    if np.count_nonzero(error > 0) < 4 or np.count_nonzero(error < 0) < 4:
-        raise FitError("the charge curve needs four errors on each side of zero")
-    slope = np.polyfit(error, charge, 1)[0]
-    if not slope > 0:
-        raise FitError("the charge does not rise with the error")
-    scale = float(np.max(np.abs(charge)))
-
-    def misfit(p):
-        return (charge_model(error, p[0] * scale, p[1] * slope, p[2], p[3], p[4] * 1e-12)
-                - charge) / scale
-
-    reach = float(np.max(np.abs(error))) * 1e12
-    result = least_squares(misfit, x0=(0.0, 1.0, 0.0, 1.2, min(8.0, reach / 2)),
-                           bounds=([-1, 0.2, -1, 0.5, 0.5], [1, 5, 1, 4, reach]))
-    if not result.success:
-        raise FitError(f"the charge curve has no fit: {result.message}")
-    base, current, mismatch, gain, span = result.x
-    return base * scale, current * slope, mismatch, gain, span * 1e-12
+    inside = np.clip(error, knots[0], knots[-1])
+    return np.interp(inside, knots, values) + (error - inside)
 
 
-def detector_fit(bench, pool, table, frequency_ghz, trim):
-    """Offset, loop-gain check, lock window, reset delay and DN bound of detector and pump."""
+def table_offset(knots, values):
+    """The error where the table's width crosses zero while rising, nearest zero error."""
+    crossings = []
+    for k in range(len(knots) - 1):
+        low, high = values[k], values[k + 1]
+        if low <= 0 < high:
+            crossings.append(knots[k] - low * (knots[k + 1] - knots[k]) / (high - low))
+    if not crossings:
+        raise FitError("the detector's width table has no rising zero")
+    return min(crossings, key=abs)
+
+
+def table_gain(knots, values, offset):
+    """Slope of the width table over one knot spacing either side of the offset."""
+    spacing = knots[1] - knots[0]
+    return float((table_width(offset + spacing, knots, values)
+                  - table_width(offset - spacing, knots, values)) / (2 * spacing))
+
+
+def detector_fit(bench, pool, table, frequency_ghz, trim, pump_current, ref_delay):
+    """Width table, offset, gain near lock, lock window, reset delay and DN bound of detector and
+    pump; ``pump_current`` is the model's pump current in A at this frequency and trim, and
+    ``ref_delay`` REFIN to REF in s, from the window run, which places the probe."""
     band, vtune = lock_point(table, frequency_ghz)
     period = 1e-9 / frequency_ghz
     windows = int(round((DETECTOR_TO_PS - DETECTOR_FROM_PS) / DETECTOR_STEP_PS)) + 1
     # SEL stays open until the latest REF edge has started UP and the reset has passed
     sel_high = DETECTOR_LEAD + 0.4 * period - DETECTOR_FROM_PS * 1e-12
-    sweep_job = pool.submit(detector_run, bench, "sweep", band, vtune, trim,
-                            DETECTOR_FROM_PS * 1e-12, DETECTOR_STEP_PS * 1e-12, windows,
-                            DETECTOR_WINDOW, sel_high)
-    bound_job = pool.submit(detector_run, bench, "bound", band, vtune, trim,
-                            -BOUND_LATE, 0.0, 1, 4e-9, DETECTOR_LEAD + BOUND_LATE + 0.5e-9)
-    sweep = sweep_job.result()
-    bound = bound_job.result()
     level = bench.vdd / 2
 
     def rises(waves, name):
         times, values = waves[name]
         return waveform.crossings(times, values, level, "rise")
 
+    # the error that a source offset gives, from one window
+    probe = detector_run(bench, "probe", band, vtune, trim, ref_delay, 0.0, 1, DETECTOR_WINDOW,
+                         sel_high)
+    probe_fb = rises(probe, "fb")
+    probe_ref = rises(probe, "ref")
+    if not len(probe_fb) or not len(probe_ref):
+        raise FitError("the detector's probe run shows no FB or no REF edge")
+    source_from = ref_delay + DETECTOR_FROM_PS * 1e-12 - (probe_fb[0] - probe_ref[0])
+    sweep_job = pool.submit(detector_run, bench, "sweep", band, vtune, trim,
+                            source_from, DETECTOR_STEP_PS * 1e-12, windows,
+                            DETECTOR_WINDOW, sel_high)
+    bound_job = pool.submit(detector_run, bench, "bound", band, vtune, trim,
+                            -BOUND_LATE, 0.0, 1, 4e-9, DETECTOR_LEAD + BOUND_LATE + 0.5e-9)
+    sweep = sweep_job.result()
+    bound = bound_job.result()
+
     sel_rises = rises(sweep, "sel")
+    refin_rises = rises(sweep, "refin")
     ref_rises = rises(sweep, "ref")
     fb_rises = rises(sweep, "fb")
     times, current = sweep["ivctrl"]
@@ -425,19 +473,27 @@ def detector_fit(bench, pool, table, frequency_ghz, trim):
         following = sel_rises[k + 1]
         ref = ref_rises[(ref_rises > opening - DETECTOR_WINDOW / 2) & (ref_rises < following)]
         fb = fb_rises[(fb_rises > opening) & (fb_rises < following)]
-        if not len(ref) or not len(fb):
+        source = refin_rises[refin_rises < ref[0]] if len(ref) else ref
+        if not len(ref) or not len(fb) or not len(source):
             continue
         error = fb[0] - ref[0]
+        delay = ref[0] - source[-1]
         keep = (times >= opening - 0.1e-9) & (times < following - 0.1e-9)
         charge = float(np.trapezoid(current[keep], times[keep]))
         err = float(np.interp(following - 20e-12, err_times, err_values)) > level
         up = pulse_width(sweep, "up", opening - 0.1e-9, following - 0.1e-9, level)
         down = pulse_width(sweep, "dn", opening - 0.1e-9, following - 0.1e-9, level)
-        rows.append((error, charge, err, up, down))
+        rows.append((error, charge, err, up, down, delay))
     if len(rows) < windows // 2:
         raise FitError(f"the detector sweep gave {len(rows)} usable windows of {windows}")
     rows = np.array(rows)
-    error, charge, err, up, down = rows.T
+    node_error, charge, err, up, down, delay = rows.T
+
+    # REF's buffer is slowed by up to a few ps when REF and FB lie apart, by the loads that the
+    # mux and the detector put on it, so errors count from REFIN and the delay nearest lock
+    order = np.argsort(node_error)
+    ref_delay = float(np.interp(0.0, node_error[order], delay[order]))
+    error = node_error + (delay - ref_delay)
 
     # lock window: the error beyond which ERR stays set, on each side
     windows_ps = []
@@ -461,23 +517,24 @@ def detector_fit(bench, pool, table, frequency_ghz, trim):
                               level)
     up_cut = pulse_width(bound, "up", DETECTOR_FIRST - DETECTOR_LEAD, DETECTOR_FIRST + 2e-9, level)
 
-    # Charge against error, from the lock window's early side on: beyond it the DN bound and, at
-    # ss, a DN current that falls off in long pulses take over.
-    keep = error > -min(windows_ps) * 1e-12
-    curve = charge_curve(error[keep], charge[keep])
-    offset = brentq(lambda e: charge_model(e, *curve), -20e-12, 20e-12)
-
-    base, current, mismatch, gain, span = curve
+    # net width of UP over DN against error, in the model's own pump current
+    knots, widths = width_table(error, charge, pump_current)
+    misfit = float(np.sqrt(np.mean((table_width(error, knots, widths) - charge / pump_current)
+                                   ** 2)))
+    offset = table_offset(knots, widths)
     return {
+        "DET_POINTS": len(knots),
+        "DET_ERROR_PS": list(knots * 1e12),
+        "DET_WIDTH_PS": list(widths * 1e12),
         "DET_OFFSET_PS": offset * 1e12,
         "DET_WINDOW_PS": float(np.mean(windows_ps)),
         "DET_RESET_PS": reset * 1e12,
         "DET_BOUND_PERIODS": bound_width / period,
-        "DET_GAIN": gain,
-        "DET_GAIN_SPAN_PS": span * 1e12,
-        "PUMP_MISMATCH": mismatch,
+        "DET_GAIN": table_gain(knots, widths, offset),
+        "REF_DELAY_PS": ref_delay * 1e12,
     }, {
-        "detector_current_ua": current * 1e6,
+        "ref_delay_swing_ps": float(np.ptp(delay)) * 1e12,
+        "detector_misfit_ps": misfit * 1e12,
         "window_ref_early_ps": windows_ps[0],
         "window_ref_late_ps": windows_ps[1],
         "bound_up_ps": up_cut * 1e12,
@@ -618,17 +675,13 @@ def fit(bench):
         tau_job = pool.submit(bias_tau, bench, band, vtune)
         window_job = pool.submit(window_fit, bench, table)
         pump, pump_spread = pump_fit(bench, pool, table, DEFAULT_TRIM)
-        detector, detector_checks = detector_fit(bench, pool, table, N_WINDOW * FREF / 1e9,
-                                                 DEFAULT_TRIM)
+        lock_ghz = N_WINDOW * FREF / 1e9
+        pump_alone_ua = pump["PUMP_UA_PER_GHZ"][DEFAULT_TRIM] * lock_ghz
         window, window_checks = window_job.result()
+        detector, detector_checks = detector_fit(bench, pool, table, lock_ghz, DEFAULT_TRIM,
+                                                 pump_alone_ua * 1e-6,
+                                                 window["REF_DELAY_PS"] * 1e-12)
         tau = tau_job.result()
-
-    # The pump's currents are scaled to the current that detector and pump give together away
-    # from lock; near lock the detector's extra gain (DET_GAIN) adds to it.
-    lock_ghz = N_WINDOW * FREF / 1e9
-    pump_alone_ua = pump["PUMP_UA_PER_GHZ"][DEFAULT_TRIM] * lock_ghz
-    scale = detector_checks["detector_current_ua"] / pump_alone_ua
-    per_ghz = [value * scale for value in pump["PUMP_UA_PER_GHZ"]]
 
     params = {
         "CORNER_NAME": bench.corner,
@@ -636,23 +689,24 @@ def fit(bench):
         "LINE_VCTRL_V": list(LINE_VCTRL_V),
         "LINE_FREQ_GHZ": table.tolist(),
         "BIAS_TAU_NS": tau,
-        "REF_DELAY_PS": window["REF_DELAY_PS"],
+        "REF_DELAY_PS": detector["REF_DELAY_PS"],
         "REFCLK_DELAY_PS": window["REFCLK_DELAY_PS"],
         "MUX_SKEW_PS": window["MUX_SKEW_PS"],
-        "PUMP_UA_PER_GHZ": per_ghz,
-        "PUMP_MISMATCH": detector["PUMP_MISMATCH"],
+        "PUMP_UA_PER_GHZ": pump["PUMP_UA_PER_GHZ"],
         "PUMP_LEAK_NA": pump["PUMP_LEAK_NA"],
         "C1_PF": pump["C1_PF"],
         "VCTRL_MIN_V": pump["VCTRL_MIN_V"],
         "VCTRL_MAX_V": pump["VCTRL_MAX_V"],
         "PRESET_V": pump["PRESET_V"],
         "PRESET_TAU_NS": pump["PRESET_TAU_NS"],
+        "DET_POINTS": detector["DET_POINTS"],
+        "DET_ERROR_PS": detector["DET_ERROR_PS"],
+        "DET_WIDTH_PS": detector["DET_WIDTH_PS"],
         "DET_OFFSET_PS": detector["DET_OFFSET_PS"],
         "DET_WINDOW_PS": detector["DET_WINDOW_PS"],
         "DET_RESET_PS": detector["DET_RESET_PS"],
         "DET_BOUND_PERIODS": detector["DET_BOUND_PERIODS"],
         "DET_GAIN": detector["DET_GAIN"],
-        "DET_GAIN_SPAN_PS": detector["DET_GAIN_SPAN_PS"],
         "DIV_DELAY_PS": window["DIV_DELAY_PS"],
         "SEL_LEAD_PERIODS": window["SEL_LEAD_PERIODS"],
         "SEL_LAG_PERIODS": window["SEL_LAG_PERIODS"],
@@ -665,6 +719,8 @@ def fit(bench):
         "pump_alone_ua": pump_alone_ua,
         **detector_checks,
         **window_checks,
+        "window_ref_delay_ps": window["REF_DELAY_PS"],
+        "fit_processes": PROCESSES,
         "fit_s": time.monotonic() - started,
     }
     return params, checks
@@ -673,8 +729,10 @@ def fit(bench):
 def fit_for_step(bench, committed, band, row):
     """What the phase-step run needs, fitted at the bench's corner, one run at a time.
 
-    The lock band's row is the fresh ``row``; the other bands, the pump at the other trims,
-    its compliance and PRESET are not used by the step and keep the committed set's values.
+    The lock band's row is the fresh ``row``; the other bands, the pump's currents, its
+    compliance and PRESET are not used by the step and keep the committed set's values. The
+    detector's width table is taken in the committed current, so the charge a window gives is
+    the fresh one.
     """
     params = dict(committed)
     table = np.array(committed["LINE_FREQ_GHZ"], dtype=float).reshape(BANDS, -1)
@@ -688,10 +746,10 @@ def fit_for_step(bench, committed, band, row):
         vlock = float(np.interp(lock_ghz, row, LINE_VCTRL_V))
         idle = pump_point(bench, "mid", band, vlock, vlock, DEFAULT_TRIM, DEFAULT_TRIM,
                           DEFAULT_TRIM)
-        detector, checks = detector_fit(bench, pool, table, lock_ghz, DEFAULT_TRIM)
+        current = committed["PUMP_UA_PER_GHZ"][DEFAULT_TRIM] * lock_ghz * 1e-6
+        detector, _ = detector_fit(bench, pool, table, lock_ghz, DEFAULT_TRIM, current,
+                                   window["REF_DELAY_PS"] * 1e-12)
     params.update(detector)
-    scale = checks["detector_current_ua"] / (lock_ghz * committed["PUMP_UA_PER_GHZ"][DEFAULT_TRIM])
-    params["PUMP_UA_PER_GHZ"] = [value * scale for value in committed["PUMP_UA_PER_GHZ"]]
     params["PUMP_LEAK_NA"] = idle["idle_a"] * 1e9
     params["C1_PF"] = c1_value((ROOT / "spice" / "brimdll.spice").read_text(),
                                bench.params.get("cspread", 1.0), bench.params.get("wscale", 1.0))
@@ -701,10 +759,10 @@ def fit_for_step(bench, committed, band, row):
 
 # parameter order and layout of the .svh file
 ORDER = ["CORNER_NAME", "LINE_POINTS", "LINE_VCTRL_V", "LINE_FREQ_GHZ", "BIAS_TAU_NS",
-         "REF_DELAY_PS", "REFCLK_DELAY_PS", "MUX_SKEW_PS", "PUMP_UA_PER_GHZ", "PUMP_MISMATCH",
-         "PUMP_LEAK_NA", "C1_PF", "VCTRL_MIN_V", "VCTRL_MAX_V", "PRESET_V", "PRESET_TAU_NS",
-         "DET_OFFSET_PS", "DET_WINDOW_PS", "DET_RESET_PS", "DET_BOUND_PERIODS", "DET_GAIN",
-         "DET_GAIN_SPAN_PS", "DET_JITTER_PS",
+         "REF_DELAY_PS", "REFCLK_DELAY_PS", "MUX_SKEW_PS", "PUMP_UA_PER_GHZ", "PUMP_LEAK_NA",
+         "C1_PF", "VCTRL_MIN_V", "VCTRL_MAX_V", "PRESET_V", "PRESET_TAU_NS",
+         "DET_POINTS", "DET_ERROR_PS", "DET_WIDTH_PS", "DET_OFFSET_PS", "DET_WINDOW_PS", "DET_RESET_PS",
+         "DET_BOUND_PERIODS", "DET_GAIN", "DET_JITTER_PS",
          "DIV_DELAY_PS", "SEL_LEAD_PERIODS", "SEL_LAG_PERIODS", "PULSE_MIN_PERIODS"]
 
 TABLE_MACRO = """\
@@ -731,14 +789,17 @@ def svh_text(params, source):
         value = params[name]
         if name == "CORNER_NAME":
             lines.append(f'localparam string CORNER_NAME = "{value}";')
-        elif name == "LINE_POINTS":
-            lines.append(f"localparam int    LINE_POINTS = {int(value)};")
+        elif name in ("LINE_POINTS", "DET_POINTS"):
+            lines.append(f"localparam int    {name} = {int(value)};")
         elif name == "LINE_VCTRL_V":
             lines.append("`BRIM_TABLE       LINE_VCTRL_V [LINE_POINTS] = '{"
                          + ", ".join(f"{v:.4f}" for v in value) + "};")
         elif name == "LINE_FREQ_GHZ":
             rows = ",\n".join("  '{" + ", ".join(f"{f:.5f}" for f in row) + "}" for row in value)
             lines.append("`BRIM_TABLE       LINE_FREQ_GHZ [16][LINE_POINTS] = '{\n" + rows + "\n};")
+        elif name in ("DET_ERROR_PS", "DET_WIDTH_PS"):
+            lines.append(f"`BRIM_TABLE       {name} [DET_POINTS] = '{{"
+                         + ", ".join(f"{v:.4f}" for v in value) + "};")
         elif name == "PUMP_UA_PER_GHZ":
             lines.append("`BRIM_TABLE       PUMP_UA_PER_GHZ [4] = '{"
                          + ", ".join(f"{v:.5f}" for v in value) + "};")
@@ -768,7 +829,7 @@ def read_svh(path):
 
 # loop-setting parameters, with the size below which a difference counts against that size
 DRIFT = {"LINE_FREQ_GHZ": 0.0, "PUMP_UA_PER_GHZ": 0.0, "C1_PF": 0.0, "DET_WINDOW_PS": 0.0,
-         "DET_GAIN": 0.0,
+         "DET_GAIN": 0.0, "DET_WIDTH_PS": 5.0,
          "DET_OFFSET_PS": 5.0, "DET_RESET_PS": 0.0, "DET_BOUND_PERIODS": 0.0,
          "REF_DELAY_PS": 5.0, "REFCLK_DELAY_PS": 5.0, "MUX_SKEW_PS": 5.0, "DIV_DELAY_PS": 5.0,
          "SEL_LEAD_PERIODS": 0.0, "SEL_LAG_PERIODS": 0.0}

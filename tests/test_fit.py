@@ -66,7 +66,9 @@ def parameter_set():
     params = {name: 1.0 + index for index, name in enumerate(fit.ORDER)}
     params.update({"CORNER_NAME": "ss", "LINE_POINTS": 4, "LINE_VCTRL_V": VCTRL,
                    "LINE_FREQ_GHZ": rows, "PUMP_UA_PER_GHZ": [6.0, 7.5, 9.0, 10.5],
-                   "DET_OFFSET_PS": -1.25, "MUX_SKEW_PS": 0.5})
+                   "DET_OFFSET_PS": -1.25, "MUX_SKEW_PS": 0.5, "DET_POINTS": 9,
+                   "DET_ERROR_PS": list(range(-24, 25, 6)),
+                   "DET_WIDTH_PS": [-30, -22, -15, -7, 1.5, 11, 20, 27, 33]})
     return params
 
 
@@ -81,6 +83,8 @@ def test_parameter_file_reads_back_what_was_written(tmp_path):
     assert values["LINE_FREQ_GHZ"] == pytest.approx(np.ravel(params["LINE_FREQ_GHZ"]))
     assert values["PUMP_UA_PER_GHZ"] == pytest.approx(params["PUMP_UA_PER_GHZ"])
     assert values["DET_OFFSET_PS"] == pytest.approx(-1.25)
+    assert values["DET_WIDTH_PS"] == pytest.approx(params["DET_WIDTH_PS"])
+    assert values["DET_POINTS"] == 9
     assert set(fit.ORDER) <= set(values)
 
 
@@ -164,42 +168,56 @@ def test_loop_capacitor_missing_fails():
         fit.c1_value("* nothing here\nc2 A VSS 1p\n")
 
 
-CURVE = (0.02e-15, 21e-6, -0.08, 1.6, 9e-12)
+KNOTS = np.arange(-24, 25, 6) * 1e-12
+WIDTHS = np.array([-30, -22, -15, -7, 1.5, 11, 20, 27, 33]) * 1e-12
+CURRENT = 21e-6
 
 
-def test_charge_curve_recovers_a_known_detector():
-    error = np.arange(-17e-12, 26.5e-12, 2e-12)
-    base, current, mismatch, gain, span = fit.charge_curve(error, fit.charge_model(error, *CURVE))
-    assert current == pytest.approx(21e-6, rel=1e-3)
-    assert mismatch == pytest.approx(-0.08, abs=1e-3)
-    assert gain == pytest.approx(1.6, rel=1e-3)
-    assert span == pytest.approx(9e-12, rel=1e-2)
-    assert base == pytest.approx(0.02e-15, abs=1e-19)
+def table_charge(error):
+    return CURRENT * fit.table_width(error, KNOTS, WIDTHS)
 
 
-def test_charge_curve_mismatch_has_the_sign_of_up_over_down():
-    error = np.arange(-17e-12, 26.5e-12, 2e-12)
-    flipped = (CURVE[0], CURVE[1], 0.08, CURVE[3], CURVE[4])
-    assert fit.charge_curve(error, fit.charge_model(error, *flipped))[2] == pytest.approx(0.08,
-                                                                                      abs=1e-3)
+def test_width_table_recovers_a_known_detector():
+    error = np.arange(-28e-12, 27e-12, 2.2e-12)
+    knots, widths = fit.width_table(error, table_charge(error), CURRENT, range(-24, 25, 6))
+    assert knots == pytest.approx(KNOTS)
+    assert widths == pytest.approx(WIDTHS, abs=1e-15)
 
 
-def test_charge_model_near_lock_has_the_extra_gain():
-    slope = (fit.charge_model(1e-12, 0, 20e-6, 0, 1.5, 5e-12)
-             - fit.charge_model(-1e-12, 0, 20e-6, 0, 1.5, 5e-12)) / 2e-12
-    far = (fit.charge_model(20e-12, 0, 20e-6, 0, 1.5, 5e-12)
-           - fit.charge_model(10e-12, 0, 20e-6, 0, 1.5, 5e-12)) / 10e-12
-    assert slope == pytest.approx(30e-6)
-    assert far == pytest.approx(20e-6)
+def test_width_table_continues_with_a_slope_of_one_beyond_its_ends():
+    assert fit.table_width(40e-12, KNOTS, WIDTHS) == pytest.approx(WIDTHS[-1] + 16e-12)
+    assert fit.table_width(-30e-12, KNOTS, WIDTHS) == pytest.approx(WIDTHS[0] - 6e-12)
 
 
-def test_charge_curve_needs_both_sides_of_zero():
-    error = np.arange(1e-12, 26e-12, 2e-12)
+def test_width_table_offset_and_gain_near_lock():
+    offset = fit.table_offset(KNOTS, WIDTHS)
+    assert offset == pytest.approx(-6e-12 + 6e-12 * 7 / 8.5)
+    slope = (fit.table_width(offset + 6e-12, KNOTS, WIDTHS)
+             - fit.table_width(offset - 6e-12, KNOTS, WIDTHS)) / 12e-12
+    assert fit.table_gain(KNOTS, WIDTHS, offset) == pytest.approx(slope)
+    assert 1.4 < slope < 1.6
+
+
+@pytest.mark.parametrize("widths, offset", [
+    ([-40, -30, -20, -5, 3, -4, -2, 4, 20], -2.25e-12),
+    ([-20, -4, 2, -3, -1, 5, 20, 30, 40], 1e-12),
+])
+def test_width_table_offset_takes_the_rising_zero_nearest_lock(widths, offset):
+    assert fit.table_offset(KNOTS, np.array(widths) * 1e-12) == pytest.approx(offset)
+
+
+def test_width_table_refuses_a_charge_that_falls_with_the_error():
+    error = np.arange(-28e-12, 27e-12, 2.2e-12)
     with pytest.raises(fit.FitError):
-        fit.charge_curve(error, fit.charge_model(error, *CURVE))
+        fit.width_table(error, -table_charge(error), CURRENT, range(-24, 25, 6))
 
 
-def test_charge_curve_refuses_a_charge_that_falls_with_the_error():
-    error = np.arange(-17e-12, 26.5e-12, 2e-12)
+def test_width_table_needs_windows_between_every_knot():
+    error = np.arange(1e-12, 27e-12, 2e-12)
     with pytest.raises(fit.FitError):
-        fit.charge_curve(error, -fit.charge_model(error, *CURVE))
+        fit.width_table(error, table_charge(error), CURRENT, range(-24, 25, 6))
+
+
+def test_width_table_without_a_rising_zero_fails():
+    with pytest.raises(fit.FitError):
+        fit.table_offset(KNOTS, WIDTHS + 50e-12)

@@ -9,17 +9,17 @@ vb2 b2 0 {vdd*(floor(band/4)-2*floor(band/8))}
 vb3 b3 0 {vdd*floor(band/8)}
 xband vdd 0 tune b0 b1 b2 b3 vbn vbp biasgen
 
-* REF and FB from ring stages, so their edges are ring edges; SEL and SELB from inverters like
-* the retiming gate's drivers.
-* FB rises every window; REF runs {step} faster, so FB - REF grows by that much a window.
+* REF through the reference buffer, placed by the fit script, from 50 ohm with 25 ps edges, and
+* FB from a ring stage, so both edges are the top's; SEL and SELB from inverters like the
+* retiming gate's drivers. FB rises every window; REF runs {step} faster, so FB - REF grows by
+* that much a window.
 vfb sfb 0 pulse({vdd} 0 {first} 15p 15p {half} {window})
-vref sref 0 pulse({vdd} 0 {first-offset} 15p 15p {ref_high} {window-step})
+vref srefin 0 pulse(0 {vdd} {first-offset} 25p 25p {ref_high} {window-step})
 vsel ssel 0 pulse(0 {vdd} {first-lead} 15p 15p {sel_high} {window})
 rfb sfb fbin 100
-rref sref refin 100
+rrefin srefin refin 50
 rsel ssel selr 100
 xfb vdd 0 fbin fb vbn vbp csinv
-xref vdd 0 refin ref vbn vbp csinv
 Nps1 selm selr vdd vdd pmos_lvt l=20n nfin=3
 Nns1 selm selr 0 0 nmos_lvt l=20n nfin=2
 Nps2 sel selm vdd vdd pmos_lvt l=20n nfin=6
@@ -27,10 +27,13 @@ Nns2 sel selm 0 0 nmos_lvt l=20n nfin=6
 Nps3 selb sel vdd vdd pmos_lvt l=20n nfin=6
 Nns3 selb sel 0 0 nmos_lvt l=20n nfin=6
 
-* the mux's inputs on REF and FB, the logic's input on ERR
+* the mux on REF and FB with the next ring stage on its output, the logic on ERR and REFCLK
 xmuxload vdd 0 fb ref sel selb vbn vbp muxout injmux
+xnext vdd 0 muxout nextout vbn vbp csinv
 Nlp lerr err vdd vdd pmos_lvt l=20n nfin=1
 Nln lerr err 0 0 nmos_lvt l=20n nfin=1
+Nlcp lrefclk refclk vdd vdd pmos_lvt l=20n nfin=1
+Nlcn lrefclk refclk 0 0 nmos_lvt l=20n nfin=1
 
 * the pump into a held VCTRL
 vctrl sctrl 0 {vlock}
@@ -46,6 +49,9 @@ rpreset spreset preset 1k
 
 * wires between blocks
 cwref ref 0 '1f*wscale*cspread'
+cwrefin refin 0 '1f*wscale*cspread'
+cwrefclk refclk 0 '1f*wscale*cspread'
+cwmuxout muxout 0 '1f*wscale*cspread'
 cwfb fb 0 '1f*wscale*cspread'
 cwsel sel 0 '1f*wscale*cspread'
 cwselb selb 0 '1f*wscale*cspread'
@@ -64,7 +70,7 @@ cm1 selm 0 '0.15f*wscale*cspread'
 .control
 option numdgt=15
 tran 1p $&stop 0 $&tmax
-wrdata detector_{$&tag}.txt v(ref) v(fb) v(sel) v(up) v(dn) v(err) i(vctrl)
+wrdata detector_{$&tag}.txt v(refin) v(ref) v(fb) v(sel) v(up) v(dn) v(err) i(vctrl)
 echo RUN_DONE
 .endc
 .end
