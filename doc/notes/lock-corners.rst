@@ -92,15 +92,30 @@ both ends within the range by the settling reading.
 From the late side
 ------------------
 
-With ``LOCK_SIDE=late`` the ring starts fast, VCTRL 15 mV above the tuned value, and the first
-reference edge comes 100 ps after the first window closes. At tt on the repaired cells (run
-folder ``build/signoff/lock-late-tt-first``, 1.5 ps step) the error of the second window was
--35 ps, and the loop then settled from below to a residual of 2.75 ps over the held cycles,
-on its way to the same -1.2 ps as from the early side. The spur was -40.2 dBc, settling took
-108 ns, and G read 0.103 (settling) and 0.106 (pump). The run took 22.4 minutes.
+With ``LOCK_SIDE=late`` (``make lock-late``) the ring starts fast, VCTRL 15 mV above the tuned
+value, and the first reference edge comes 100 ps after the first window closes. At tt on the
+repaired cells the error of the second window was -35 ps, and the loop settled from below, on
+its way to the same -1.2 ps as from the early side.
 
-That run printed no period pattern. The bench took the held windows up to half a reference cycle
-before the end of the run, and from the late side the last of them was not followed by its 16
-periods. The held windows now end a cycle and a quarter before the end. Read again that way from
-the same waveforms, the largest period deviation is +0.97 ps, the first period after the
-injected edge, and the stretch is +2.1 ps.
+The first such run (``build/signoff/lock-late-tt-first``) printed no period pattern. The bench
+took the held windows up to half a reference cycle before the end of the run, and from the late
+side the last of them was not followed by its 16 periods. The held windows now end a cycle and
+a quarter before the end, and the run was repeated (``build/signoff/lock-late-tt``, 1.5 ps step,
+20.7 minutes). Its rows are all met:
+
+=======================  ===========
+figure                   late, tt
+=======================  ===========
+residual (ps)            2.75
+spur (dBc)               -40.2
+power (mW)               0.705
+settle (ns)              108
+loop_gain                0.103
+integral_gain            0.106
+largest period dev.      +0.97
+stretch (ps)             +2.10
+=======================  ===========
+
+The residual is within 0.25 ps of its limit because the held cycles still lie on the approach
+(-2.75 ps at their start, -1.22 ps at their end). The first period after the injected edge is
+1 ps longer than from the early side, which takes 5 dB off the spur.
