@@ -128,9 +128,14 @@ configuration until it is built.
      - breaks lock from reset
      - DN is bounded to about a quarter period after it starts, and once the bound has passed UP
        is cut too, so a late reference gives at most a bounded DN of the right sign.
-     - The selpd deck with REF 1 ns late and the sweep of net charge against phase error. A
-       closed-loop run whose first window opens just after REF falls, and a model run of the
-       halted ring, are *to come*.
+     - The selpd deck with REF 1 ns late and the sweep of net charge against phase error. The
+       logic bench releases injection around the model with the first window opening 20 ps after
+       REF falls, the ring 1, 2.5 and 5 % slow and fast. A closed-loop transistor run at tt whose
+       first window opens 20.6 ps after REF falls (``benches/dev/lock_late_start.py``, run
+       build/late/tt-1), from the tuned VCTRL and from 15 mV low: the ring halts 1.94 ns, DN is
+       cut by the bound after 55.5 ps with no UP (-2.0 mV on VCTRL), and the loop settles in 44
+       and 108 ns to 1.15 and 1.27 ps with no ERR after LOCK. The same run at ss and ff was not
+       made.
    * - R3
      - With REF already high when SEL rises, the mux moves the ring's edge to SEL's rise, and the
        window, which follows the ring, could close just as FB rises, so a runt pulse enters the
