@@ -218,10 +218,10 @@ select window after INJEN; REF is then placed on the ring's own edge in that win
 two reference cycles of lead-in every REF edge moves 20 ps later. The top runs twice from the
 same start, once with the step and once without it, side by side. VCTRL is sampled half a
 reference cycle after each REF edge, and the step's deviation is the difference of the two runs
-over the 32 cycles after the step. The top does not start fully settled, and its band DAC, whose
-reference passes a 25 ns low-pass, drifts on over the run; the run without the step carries the
-same drift, so the difference leaves the step's own answer (``top_drift_mv`` prints the drift
-of the run without the step). Beside the top's runs the bench fits what the step needs (the
+over the 32 cycles after the step. The top does not start fully settled: at tt its VCTRL
+without the step still moved by -0.56 mV over those 32 cycles, against a step whose largest
+deviation is 0.83 mV. The run without the step carries the same drift, so the difference leaves
+the step's own answer (``top_drift_mv`` prints the drift of the run without the step). Beside the top's runs the bench fits what the step needs (the
 lock band's row, the bias lag, the window, the pump's leakage and the detector; the other
 parameters stay as committed). The model (``model/step_tb.sv``, Icarus) starts with REF placed
 to give the top's first-window error and from the VCTRL whose second window shows the top's
@@ -234,6 +234,18 @@ INJEN by two and a half ring periods until the first window is a full one.
 step_agree_pct is the largest difference between the two deviations over the 32 cycles, as a
 share of the top's peak deviation. The bench runs three ngspice processes at once: the two top
 runs and the fit.
+
+
+Circuit fault
+-------------
+
+The project's configuration plants one slip in a circuit that moves a row of the model:
+``tests/faults/model-c1-third.patch`` writes C1 as 0.2 pF in place of 0.6 pF in the top level,
+as when a value is copied from a smaller capacitor. The fit takes C1 from that netlist, the loop
+gain triples and the integral bandwidth row fails. On a patched copy at tt the model bench gave
+19.12 MHz against 5.10 MHz on the clean cells, with G from 0.239 to 0.442 (run folder
+``build/model/fault-wt/build/signoff/model-fault-c1-tt``, schematic). The jitter and lock-time
+rows of that run were met, and fit_drift read 67 % in C1_PF.
 
 
 Testbenches

@@ -35,11 +35,15 @@ model makes the width as the transistors do, by shortening the later pulse. With
 the model's VCTRL moved by 1.63 mV for the step against the top's 1.93 mV (model side replayed
 on the same top run with a development sweep, tt).
 
-Two disagreements stay, and both come from the circuits around the detector. The top settles at
-an error of 0.0 ps where the detector deck's charge is zero at -2.3 ps, and in the top the ring's
-period did not follow the VCTRL drop of the step window until the cycle after it, which the
-first cut's band DAC, with nothing to hold VBN and VBP against the pump's switching, may explain.
-The replayed step_agree_pct was 36 % with the old band DAC.
+On the repaired mux, reference buffer and band DAC REF's buffer moves by only 1.5 ps over the
+sweep at tt, and the table crosses zero at -1.3 ps. The compare bench's first run on those cells
+(tt, ``build/signoff/model-compare-tt-c``) read 45 %: the top, which does not start fully
+settled, kept drifting after the step, and its VCTRL without a step would have moved by
+-0.56 mV over the 32 cycles against a step of 0.83 mV. The bench now runs the top with and
+without the step from the same start and compares the difference, and the model does the same.
+It then read 10.7 %, the largest difference in the first cycle after the step (0.74 mV in the
+model against 0.83 mV), with the two deviations within 0.03 mV of each other from the third
+cycle on (compare bench, tt, schematic, ``build/signoff/model-compare-tt-d``).
 
 Two fits on unchanged cells gave the same parameter set to the last printed digit (model bench,
 tt, run folders ``build/signoff/model-tt-a`` and ``model-tt-b``), so the fit repeats itself. The
