@@ -89,6 +89,66 @@ of 0.10, with 10 % to spare at ss and 3.5 % at ff. G from the pump's step and th
 range, so no single C1 gives both ends much margin. C1 stays 0.6 pF, which keeps tt on target and
 both ends within the range by the settling reading.
 
+Final runs
+----------
+
+The same cells and bench settings, after the held-window change described under the late side
+(run folders ``build/signoff/loop-final-<corner>``, three corners side by side, each tuning one
+point at a time, machine loaded). The figures repeat the second runs, since the runs are
+deterministic, except for the period pattern, which now averages 30 held windows, and the run
+times. ``doc/lock_tt.png`` is drawn from the tt run.
+
+========================  ========  ========  ========
+figure                    tt        ss        ff
+========================  ========  ========  ========
+band                      4         6         3
+VCTRL at lock (V)         0.369     0.398     0.351
+Kvco (GHz/V)              2.69      2.08      3.22
+residual (ps)             1.10      1.90      1.45
+spur (dBc)                -45.0     -44.8     -39.8
+power (mW)                0.705     0.626     0.848
+settle (ns)               92        144       52
+loop_gain                 0.097     0.064     0.188
+integral_gain             0.109     0.075     0.208
+largest period dev. (ps)  -0.57     -2.46     +0.97
+stretch (ps)              -1.65     -3.61     +1.20
+SEL rise after FB fall    85.3      97.0      79.1
+SEL rise before edges     41.5      30.5      47.8
+SEL fall after edges      85.0      89.9      81.1
+SEL fall before FB fall   36.4      28.4      41.5
+ERR set in held cycles    0         0         0
+run time (min)            25.1      27.9      30.2
+tuning and start (min)    7.2       4.4       6.5
+s a cycle                 17.6      18.5      29.1
+========================  ========  ========  ========
+
+The window margins are in ps and each is the smallest over the held windows. The 16 period
+deviations (ps, period 0 starts at the edge the detector compares):
+
+======  =====  =====  =====  =====  =====  =====  =====  =====
+corner  0      1      2      3      4      5      6      7
+======  =====  =====  =====  =====  =====  =====  =====  =====
+tt      -0.16  0.20   0.05   0.13   0.00   0.09   -0.05  -0.57
+ss      -2.46  0.25   0.15   0.23   0.13   0.20   0.11   -0.23
+ff      0.97   0.30   0.07   0.15   -0.06  0.04   -0.14  -0.81
+======  =====  =====  =====  =====  =====  =====  =====  =====
+
+======  =====  =====  =====  =====  =====  =====  =====  =====
+corner  8      9      10     11     12     13     14     15
+======  =====  =====  =====  =====  =====  =====  =====  =====
+tt      -0.49  0.20   0.05   0.13   -0.01  0.09   -0.03  0.39
+ss      -0.12  0.25   0.15   0.22   0.13   0.21   0.12   0.68
+ff      -0.77  0.30   0.06   0.13   -0.07  0.03   -0.18  -0.04
+======  =====  =====  =====  =====  =====  =====  =====  =====
+
+At ss the first period is 2.46 ps short of the mean, over the 1 ps budget, while the error at the
+detector ends near 0. That period starts at the FB edge the detector compares and ends at the
+first edge the injected REF edge makes, so at ss REF passes the mux about 2.5 ps faster than FB
+would. The detector's own offset at ss (+0.39 ps in its development deck) explains a small part
+of it. The ff run took 30.2 minutes, just over the 30-minute bound, with its closed loop at
+29.1 s a cycle against 24.6 s in the second run on the same deck, so the machine's load set the
+difference.
+
 From the late side
 ------------------
 

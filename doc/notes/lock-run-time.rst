@@ -23,10 +23,12 @@ last 32. At ss the error is still 2.6 ps in cycle 38, so 70 cycles would leave t
 within 0.1 ps of its limit, and the run keeps 75.
 
 Measured, with three corners running side by side, each tuning one point at a time, and the
-machine loaded by other helpers' runs, the runs took 24.6 minutes at tt, 27.8 at ss and 27.3 at
-ff. The closed loop alone cost 17.6, 17.3 and 24.6 s a reference cycle. With tuning by three,
-as the bench does by default, about 4 minutes would come off each, which puts tt and ss near 21
-and 24 minutes and ff near 23, but that was not run.
+machine loaded by other helpers' runs, the final runs took 25.1 minutes at tt, 27.9 at ss and
+30.2 at ff (run folders ``build/signoff/loop-final-<corner>``). The closed loop alone cost 17.6,
+18.5 and 29.1 s a reference cycle, and tuning with the start-point run 7.2, 4.4 and 6.5 minutes.
+The same ff deck had cost 24.6 s a cycle an hour earlier (27.3 minutes in all), so the load
+moves these figures by about a fifth. With tuning by three, as the bench does by default, about
+4 minutes would come off each run, but that was not run.
 
 The cost of a cycle did not come down to the 12 s of the plan. The leaner detector (130 devices) is in,
 but the repaired mux, reference buffer and band DAC brought the top from 400 to 424 devices, and
