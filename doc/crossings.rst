@@ -40,10 +40,10 @@ the ring" and "Output buffer duty error under threshold mismatch".
 
 All figures are from the schematic. The divider, detector, pump and output buffer are the cells
 of commit 92c9199, and the ring stage, injection mux, band DAC and reference buffer those of
-commit c4a1b86. None of these cells has changed between c4a1b86 and the time of writing. The
-scripts and decks are those of the same commits, except the divider bench of commit 4d6fa07 (the
-ss_cold run used the draft just before it, which differs only in keeping its waveform files) and
-the reference buffer's deck of commit 44de945. The helper scripts and every run folder are under
+commit c4a1b86. None of these cells has changed between c4a1b86 and the time of writing. Every
+script and deck used is the one committed at the time of writing, except that the ss_cold
+divider run used the draft of the divider bench just before commit 4d6fa07, which differs only
+in keeping its waveform files. The helper scripts and every run folder are under
 ``build/cross/`` (untracked), and the folder names below are relative to it.
 
 Results
