@@ -43,7 +43,7 @@ of commit 92c9199, and the ring stage, injection mux, band DAC and reference buf
 commit c4a1b86. None of these cells has changed between c4a1b86 and the time of writing. Every
 script and deck used is the one committed at the time of writing, except that the ss_cold
 divider run used the draft of the divider bench just before commit 4d6fa07, which differs only
-in keeping its waveform files. The helper scripts and every run folder are under
+in keeping its waveform files. The driver scripts and every run folder are under
 ``build/cross/`` (untracked), and the folder names below are relative to it.
 
 Results
