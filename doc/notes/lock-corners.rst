@@ -141,11 +141,15 @@ ss      -0.12  0.25   0.15   0.22   0.13   0.21   0.12   0.68
 ff      -0.77  0.30   0.06   0.13   -0.07  0.03   -0.18  -0.04
 ======  =====  =====  =====  =====  =====  =====  =====  =====
 
-At ss the first period is 2.46 ps short of the mean, over the 1 ps budget, while the error at the
-detector ends near 0. That period starts at the FB edge the detector compares and ends at the
-first edge the injected REF edge makes, so at ss REF passes the mux about 2.5 ps faster than FB
-would. The detector's own offset at ss (+0.39 ps in its development deck) explains a small part
-of it. The ff run took 30.2 minutes, just over the 30-minute bound, with its closed loop at
+At ss the first period is 2.46 ps short of the mean, over the 1 ps budget. That period starts
+at the FB edge the detector compares and ends at the first FB edge that the REF edge makes
+through the mux. Over the held windows the detector error averaged +0.81 ps at ss (FB after
+REF), which shortens it by as much, and the rest, about 1.65 ps, is REF passing the mux faster
+than FB would. Read the same way, REF is faster by about 0.75 ps at tt (error -0.59 ps) and
+0.27 ps at ff (error -1.24 ps). The detector's own offset at ss (+0.39 ps in its development
+deck) is part of that error.
+
+The ff run took 30.2 minutes, just over the 30-minute bound, with its closed loop at
 29.1 s a cycle against 24.6 s in the second run on the same deck, so the machine's load set the
 difference.
 
