@@ -14,6 +14,9 @@ long, follows the injected edge itself, whose sharp REF input (12 ps) drives the
 different time than the ring's own 40 ps edge would, while the loop aligns the two edges at the
 mux inputs. Both are deterministic, so they repeat every reference cycle.
 
-This is not mended yet. The planned fixes are to place the select devices next to the mux output,
-so a deselected input is shielded from it, and to give REF at the mux an edge like the ring's
-(or to let REF toggle only around the window), and then to run the lock bench again.
+The mux now has its select devices next to OUT, and REF comes from starved replicas of a ring
+stage. With those cells the lock bench gives -45.0 dBc at tt, -44.8 dBc at ss and -39.8 dBc at
+ff (schematic, run folders ``build/signoff/loop-final-<corner>``). At tt the 16 periods now lie
+within -0.57 to +0.39 ps of their mean, and the two periods above are -0.16 and -0.49 ps. What is
+left at ss, where the first period is 2.46 ps short, is described in the note on lock at the
+three corners.
