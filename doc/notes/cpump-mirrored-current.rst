@@ -91,3 +91,9 @@ With CPEN = 0 and PRESET = 0 the pump leaks 7.8 to 9.5 nA into VCTRL at ss 125 C
 0.5 V) and 0.2 to 0.3 nA at tt, through the off switches once SP and SN drift to the rails.
 The sequence keeps PRESET on whenever CPEN = 0. PRESET with CPEN = 0 holds VCTRL at 0.359 V at
 tt and 0.344 V at ss through 217 and 302 kohm.
+
+In the closed loop on the repaired cells (lock bench, schematic, ``build/signoff/loop-final-<corner>``)
+G read from the settling is 0.097 at tt, 0.064 at ss and 0.188 at ff, within 0.058 to 0.195. The
+pump's step per picosecond of error times the tuned Kvco gives 0.109, 0.075 and 0.208. The
+spread from ss to ff is 2.9 times, against the 2.3 of Rf C1 alone, so the transistor corner does
+not cancel fully, and C1 is kept at 0.6 pF to hold tt on its target.
