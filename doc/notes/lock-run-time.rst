@@ -27,8 +27,9 @@ machine loaded by other helpers' runs, the final runs took 25.1 minutes at tt, 2
 30.2 at ff (run folders ``build/signoff/loop-final-<corner>``). The closed loop alone cost 17.6,
 18.5 and 29.1 s a reference cycle, and tuning with the start-point run 7.2, 4.4 and 6.5 minutes.
 The same ff deck had cost 24.6 s a cycle an hour earlier (27.3 minutes in all), so the load
-moves these figures by about a fifth. With tuning by three, as the bench does by default, about
-4 minutes would come off each run, but that was not run.
+moves these figures by about a fifth. With tuning by three, as the bench does by default, the ss run
+took 23.5 minutes, its tuning and start-point run 2.9 of them (``build/signoff/loop-par3-ss``,
+the same figures as the final ss run). tt and ff were not run that way.
 
 The cost of a cycle did not come down to the 12 s of the plan. The leaner detector (130 devices) is in,
 but the repaired mux, reference buffer and band DAC brought the top from 400 to 424 devices, and
