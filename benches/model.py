@@ -179,8 +179,8 @@ STEP = 20e-12
 AFTER_CYCLES = 32
 ENABLE_AT = 4e-9
 LATE_REF = 4.5e-9
-# largest step of the top's runs; at ff a 2 ps step stops with "Timestep too small"
-TOP_STEP = {"tt": 2e-12, "ss": 2e-12, "ff": 1.5e-12}
+# largest step of the top's runs; at ff 2 and 1.5 ps stop with "Timestep too small" on NSEL0
+TOP_STEP = {"tt": 2e-12, "ss": 2e-12, "ff": 1e-12}
 MATCH_TOLERANCE_PS = 0.05
 
 

@@ -236,6 +236,44 @@ share of the top's peak deviation. The bench runs three ngspice processes at onc
 runs and the fit.
 
 
+Results
+-------
+
+Each column is one model bench run and one compare bench run under ``signoff sim`` on the
+schematic of the repaired mux, reference buffer and band DAC (cells as of commit c4a1b86). The
+committed parameter sets are the model bench runs' own fits. Jitter is an estimate from
+simulated sensitivities and device noise (``doc/noise.rst``).
+
+=====================================  ==============  ==============  ==============
+figure                                 tt              ss              ff
+=====================================  ==============  ==============  ==============
+model bench run folder                 model-tt-e      model-ss-e      model-ff-f
+band for 4.0 GHz                       4               6               3
+jitter_ps (at most 4)                  1.87            1.67            1.94
+detector jitter (ps rms)               3.89            3.47            4.06
+lock window DET_WINDOW_PS              17.8            20.9            14.7
+static offset DET_OFFSET_PS            -1.35           0.59            -1.18
+lock_time_us (at most 3)               2.315           2.355           2.265
+int_bw_mhz (at most 10)                5.10            3.43            10.51
+G over the plan, default trim          0.080 to 0.148  0.045 to 0.102  0.158 to 0.279
+model bench run time (min)             11.6            17.0            19.6
+compare bench run folder               model-compare   model-compare   model-compare
+                                       -tt-d           -ss-d           -ff-e
+step_agree_pct (at most 20)            10.71           9.48            23.53
+top's peak deviation (mV)              0.826           0.633           1.448
+model's peak deviation (mV)            0.738           0.640           1.789
+compare bench run time (min)           12.0            8.6             17.5
+=====================================  ==============  ==============  ==============
+
+The run folders are under ``build/signoff/``. The tt model bench ran two ngspice processes at a
+time and ss and ff one each, side by side; the compare benches ran three. The fit_drift row of
+these runs read 100 to 199 %, against the sets committed before them, which were hand-entered
+or fitted on the first-cut cells. The integral bandwidth at ff is over its limit
+(``doc/notes/model-ff-bandwidth.rst``). At ff the model's answer to the step is 24 % larger than
+the top's, and the top's runs take a 1 ps step (2 and 1.5 ps stop with a time step too small on
+NSEL0), so the compare bench takes 17.5 minutes there against its 10.
+
+
 Circuit fault
 -------------
 
