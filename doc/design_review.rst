@@ -55,8 +55,10 @@ configuration until it is built.
      - breaks lock and lock time
      - Fine range of at least two band steps at every corner. The last search step compares b and
        b + 1. FAIL when the kept band's count is further from M than half its reach.
-     - The tuning bench prints the fine range in band steps. The model sweep of the reference
-       across two bands is *to come*.
+     - The tuning bench prints the fine range in band steps (2.40, 2.68 and 2.40 at tt, ss and
+       ff). The model bench sweeps the reference across bands at each corner with the VCTRL
+       compliance assertion, and the logic bench searches at the plan's ends and fails an
+       uncovered reference.
    * - DR5
      - A reference lost while low holds the mux and stops the ring inside its window. The
        watchdog's LOL reaches the sequencer through a synchroniser on the stopped REFCLK, so
@@ -90,8 +92,9 @@ configuration until it is built.
        10 MHz bound. A MOS C1 loses two thirds of its value below threshold and leaks.
      - breaks the integral-bandwidth row
      - G at most 0.15 everywhere. C1 is the ideal capacitor times cspread.
-     - The model bench's bandwidth over bands, N and reference at every corner: *to come*. C1 is
-       ideal in the top level now.
+     - The model bench's bandwidth over bands, N and reference at every corner by the exact
+       formula from the fitted G: 5.10, 3.43 and 9.56 MHz at tt, ss and ff (see N4). C1 is
+       ideal in the top level.
    * - DR9
      - Nine whole-transistor runs of 0.3 to 1 us at 2 to 4 ms a step take 30 to 65 CPU-minutes a
        corner, against a CI that aims at 30 minutes.
@@ -106,8 +109,8 @@ configuration until it is built.
        budget's terms and the mux skew were stated twice with different values.
      - minor
      - Long channels as two gates in series. Spur budget 1.8 ps worst sum, mux skew 0.5 ps.
-     - The starved stages' stacked gates are in the schematics. The flicker share in the noise
-       budget by source is *to come*.
+     - The starved stages' stacked gates are in the schematics. The noise budget gives the starve
+       devices' flicker share by source, 0.009 to 0.014 ps (``doc/noise.rst``).
    * - R1
      - The lock window W of 4 ps that the plan allowed is narrow against the budgeted 1.9 ps rms
        at the detector. ERR is then 1 in a few percent of cycles, four in sixteen comes often
@@ -158,3 +161,146 @@ configuration until it is built.
      - The logic bench's reference-stopped cases write a start while the reference is missing
        and check that LOCK is low and BUSY high until the sequence runs. The firmware relock case
        is *to come* with the firmware.
+
+Review of the first loop
+------------------------
+
+The first transistor loop locked at tt but missed the spur row, did not settle at ss and stopped
+at ff. It was read as a designer reads it, and the revised plan was given once more to a reader
+who had no part in it (L1 to L11). The cases N1 to N4 were found here while the loop was closed
+over the corners. Figures come from the schematic and name their runs; run folders under
+``build/`` are not committed, and CI makes the bench figures again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - L1
+     - Spur -28.0 dBc at tt. Of the 16 periods after injection the ninth was 8.8 ps short, where
+       REF falls 2 ns after injection and the deselected REF reached OUT through the mux's data
+       devices, and the first was 7.3 ps long, because REF's sharp edge moved the mux output at
+       another time than the ring's edge.
+     - breaks the spur row
+     - The mux is two starved clocked inverters with their outputs joined, each input with its
+       own starve stack, data device and a select device next to OUT. REF comes from ring-stage
+       replicas (L8). VBN and VBP are held by 0.6 pF capacitors (times cspread) in the band DAC.
+     - The lock bench prints the 16 deviations at every corner. Spur -45.0, -44.8 and -39.8 dBc
+       at tt, ss and ff (runs loop-final-tt, -ss, -ff). The largest deviation is -0.57 and
+       +0.98 ps at tt and ff, but 2.46 ps at ss, over the plan's 1 ps: the detector's error of
+       +0.81 ps shortens the first period and REF passes the mux 1.65 ps faster than FB
+       (``doc/notes/lock-corners.rst``). The 1 ps budget at ss is open.
+   * - L2
+     - G proportional to 1/(Rp Rf C1) fell to 0.04 at ss and rose near 0.2 at ff.
+     - breaks lock at ss and the bandwidth row at ff
+     - The pump's current is mirrored from VBN and VBP, alpha 2 at trim 1, so
+       G = alpha/(Rf C1 fref).
+     - The lock bench prints G from its settling: 0.097, 0.064 and 0.188 at tt, ss and ff
+       (loop-final runs), within 0.058 to 0.195. The model bench's bandwidth over the plan, see
+       N4.
+   * - L3
+     - At ff the lock bench stopped with "Timestep too small" on a divider control input.
+     - breaks lock at ff
+     - A 1 ps largest step at ff, where every longer step can stop there. The 1.5 ps step at tt
+       and ss moves no edge by more than 0.2 ps against 1 ps (``doc/notes/lock-bench-step.rst``).
+     - The lock bench at ff locks to 1.45 ps (run loop-final-ff).
+   * - L4
+     - The lock run took 30 minutes at tt alone and 37 in CI.
+     - wastes CI time
+     - Each run budgeted from its cycle count (60, 75 and 48 cycles at tt, ss and ff), a leaner
+       detector of 130 devices, the largest step that keeps the edges, tuning points three at a
+       time.
+     - The lock bench prints its run time. With the machine loaded the final runs took 25.1,
+       27.9 and 30.2 minutes (``doc/notes/lock-run-time.rst``), against 25. The README records
+       the times of the sign-off run. Open on the pending list.
+   * - L5
+     - The tuning bench measured 0.8 ns after start and read 2 % fast.
+     - skews every tuning figure
+     - VBN starts at the offset that the ring's first edges give it, and the periods are read
+       from 3.5 to 6 ns.
+     - ``benches/dev/ring_settling.sp`` at band 5 and 0.318 V at tt: 238.88 ps from the bench
+       against 238.86 ps from the last 2 ns of a 10 ns run (run build/ring/settle2-tt).
+   * - L6
+     - The README needed a pip step before ``make lock``.
+     - set-up
+     - ``make lock`` and ``make test`` install the Python packages they import.
+     - CI runs ``make test`` from a clean clone with an empty HOME.
+   * - L7
+     - A window that opens while REF is low halts the ring for up to 2 ns. Without a bound DN
+       runs the whole time.
+     - breaks lock from reset
+     - DN is cut a quarter period after FB's edge by a starved delay that fires while the ring is
+       halted, and UP is cut once that bound has passed.
+     - The selpd development deck: the bound at 52.5, 74.9 and 39.6 ps at tt, ss and ff. The
+       logic bench's releases with the first window 20 ps after REF falls. The closed-loop
+       late-start run at tt (R2).
+   * - L8
+     - REF's unstarved last stage followed the device corner while FB's edge stayed near 40 ps,
+       about 4.9 ps of static error at ss.
+     - breaks the spur row at ss
+     - REF comes from two copies of ring stages 4 and 5 starved by VBN and VBP (refbuf gains the
+       ports VBN and VBP), REFCLK stays sharp.
+     - ``benches/dev/buffers_refbuf.sp`` at tt, ss and ff and 3.2, 4.0 and 4.8 GHz: REF's 20 to
+       80 % edges within 2.9 % of FB's (runs build/ring/F1-*). In the ring with injection the
+       rising edge is within 4.7 %, and the falling edge, which is neither injected nor
+       compared, differs by up to 7.8 %.
+   * - L9
+     - W down to 4 ps against about 2.3 ps rms at the detector makes ERR and LOL trip often.
+     - breaks loss-of-lock detection and lock time
+     - W of 12 to 25 ps from an RC window; band search with M = 32 in the first three counts.
+     - ``benches/dev/selpd_window.py`` on the repaired cells: W 19 to 20 and 16 to 17 ps at tt,
+       23 to 24 and 19 to 20 ps at ss, 15 to 16 and 13 to 14 ps at ff (REF early and late). The
+       logic bench's 2000 locked cycles with the detector jitter on. See N2 and N3.
+   * - L10
+     - A model with 2 ps rms in its detector against a noiseless transistor run gives
+       step_agree_pct near 50 % by itself.
+     - breaks the model-agreement row
+     - The compare bench runs the model with the detector's jitter off and says so.
+     - The compare bench runs the top with and without the step and compares the difference
+       with the model's: 10.71 % at tt and 9.48 % at ss, 23.53 % at ff, where the model moves
+       24 % more than the transistors (C1 0.6 pF). The ff miss stands on the pending list.
+   * - L11
+     - At ss G = 0.069 needs about 85 cycles, and a compare over 64 cycles after the step 17.6
+       minutes.
+     - wastes CI time
+     - Lock runs budgeted by corner; the compare bench observes 32 cycles after the step.
+     - The lock and compare benches print their run times; see L4.
+   * - N1
+     - The band DAC's noise gave a jitter estimate of 7.2 to 7.6 ps against 4 ps, and about 15 ps
+       at the detector: small reference devices copied up to 30:1 into every starve device, with
+       nothing on VBN and VBP to filter them. Its mismatch moved the ring's current by about 37 %
+       rms, so 7 to 8 of 30 duty seeds could not be placed at 4.8 GHz.
+     - breaks the jitter and duty rows
+     - Degenerated PMOS DAC units from a four times wider reference through a 25 ns low-pass,
+       1:7.5 replicas, 0.6 pF on VBN and VBP (``doc/notes/biasgen-noise-matching.rst``).
+     - Noise budget 1.83, 1.63 and 1.98 ps at tt, ss and ff (an estimate from simulated
+       sensitivities and device noise); duty bench with all 30 seeds placed at every corner.
+   * - N2
+     - The detector sees 3.4 to 4.4 ps rms (noise budget), above the 2.3 ps that W was sized for.
+       Five times 4.4 ps is 22 ps, wider than W of 13 to 16 ps at ff.
+     - margin of loss-of-lock detection
+     - None yet. The logic bench runs the detector model with this jitter and holds 2000 locked
+       cycles without LOL at every parameter set.
+     - Logic bench. The plan's rule of W at least five times the detector's jitter is missed at
+       ff and stands on the pending list.
+   * - N3
+     - W is an RC delay less a pass gate's delay, so it moves with rspread one way and with the
+       process the other: 10 to 11 ps at ss with the passives at 0.8, 28 to 29 ps at ff with 1.2.
+     - breaks loss-of-lock detection at the crossings
+     - Not mended yet; a window from a stage starved by VBN and VBP is the direction
+       (``doc/notes/crossings-selpd.rst``).
+     - The crossings runs (``doc/crossings.rst``); on the pending list.
+   * - N4
+     - The detector's gain near lock and the pump's current move G more than Rf C1 alone, 0.158
+       to 0.279 at ff over the plan, so the integral bandwidth reached 10.51 MHz at ff, N = 16
+       and 200 MHz.
+     - breaks the integral-bandwidth row at ff
+     - C1 from 0.6 to 0.65 pF (times cspread). The model bench at ff then gives 9.56 MHz (run
+       c1-model-ff). G from the lock bench's settling at ss falls to 0.055 (run c1-lock-ss),
+       under the plan's 0.058, with the residual at 2.41 ps; that stands on the pending list.
+     - The model bench's int_bw_mhz at every corner. The planted C1 of 0.2 pF
+       (``tests/faults/model-c1-third.patch``) makes this row fail.

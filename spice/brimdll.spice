@@ -17,7 +17,7 @@ xdiv VDD VSS N3 N4 N2 INJEN VBN VBP NSEL0 NSEL1 SEL SELB DIVCLK divider
 xpd VDD VSS REF FB SEL UP UPB DN DNB ERR selpd
 xcp VDD VSS UP UPB DN DNB TRIM0 TRIM1 CPEN PRESET VBN VBP VCTRL cpump
 * C1 is the specification's ideal capacitor; a MOS capacitor loses two thirds below threshold
-c1 VCTRL VSS '0.6p*cspread'
+c1 VCTRL VSS '0.65p*cspread'
 
 * forwarded clock
 xout VDD VSS FB CLKOUT outbuf

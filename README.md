@@ -80,47 +80,73 @@ watchdog and crossings.
 ## Results
 
 Every figure below comes from the schematic (ASAP7 transistors, ideal passives, estimated wire
-loads), simulated in ngspice 45, and names the bench that made it. Limits are the
-specification's. Rows that are not met yet, and every bench, cell and fault not built yet, are
-listed with their reasons in `signoff/pending`.
+loads), simulated in ngspice 45, or from the real-number model fitted to it, and names the bench
+and the development run that made it (run folders under `build/signoff/`, not committed). The
+sign-off run in CI makes every bench figure again. Limits are the specification's. Rows that are
+not met yet, and every bench, cell and fault not built yet, are listed with their reasons in
+`signoff/pending`. The random jitter is an estimate from simulated sensitivities and device noise.
 
-| row (specification's limit) | tt | ss | ff | bench |
+| row (specification's limit) | tt | ss | ff | bench, runs |
 |---|---|---|---|---|
-| lowest frequency, band 0 at VCTRL 0.20 V (at most 3.2 GHz) | 2.09 GHz | 1.91 GHz | 2.33 GHz | tuning |
-| highest frequency, band 15 at VCTRL 0.50 V (at least 4.8 GHz) | 7.00 GHz | 5.79 GHz | 8.21 GHz | tuning |
-| least overlap of adjacent bands (at least 20 %) | 58.2 % | 60.7 % | 55.4 % | tuning |
-| ratios 16 to 19 miscounted at 6 GHz (none) | 0 | 0 | 0 | divider |
-| highest input that still counts (7.2 GHz planned at ss) | 12 GHz | 8 GHz | 12 GHz | divider |
-| lock residual over the last 32 reference cycles (at most 3 ps) | 1.58 ps | not settled | run stops | lock |
-| reference spur after settling (at most -35 dBc) | -28.0 dBc | not settled | run stops | lock |
-| power in lock at 4.0 GHz, 100 fF load included (at most 6 mW, stretch 4 mW) | 0.69 mW | | | lock |
-| settling into 3 ps from the preset start (stretch) | 192 ns | | | lock |
+| lowest frequency, band 0 at VCTRL 0.20 V (at most 3.2 GHz) | 2.138 GHz | 1.923 GHz | 2.325 GHz | tuning, ring-tuning-tt2, -ss, -ff |
+| highest frequency, band 15 at VCTRL 0.50 V (at least 4.8 GHz) | 7.044 GHz | 5.754 GHz | 8.162 GHz | tuning, same runs |
+| least overlap of adjacent bands (at least 20 %) | 58.6 % | 63.3 % | 58.7 % | tuning, same runs |
+| ratios 16 to 19 miscounted at 6 GHz (none) | 0 | 0 | | divider, ring-divider-tt, -ss |
+| highest input that still counts (7.2 GHz planned at ss) | 12 GHz | 8 GHz | | divider, same runs |
+| lock residual over the last 32 reference cycles (at most 3 ps) | 1.10 ps | 2.41 ps | 1.45 ps | lock, loop-final-tt, c1-lock-ss, loop-final-ff |
+| reference spur after settling (at most -35 dBc) | -45.0 dBc | -43.2 dBc | -39.8 dBc | lock, same runs |
+| power in lock at 4.0 GHz, 100 fF load included (at most 6 mW, stretch 4 mW) | 0.705 mW | 0.626 mW | 0.848 mW | lock, same runs |
+| settling into 3 ps from the start (stretch) | 92 ns | 160 ns | 52 ns | lock, same runs |
+| duty at 4.8 GHz over 30 mismatch seeds (45 to 55 %) | 48.09 to 50.54 % | 47.07 to 49.04 % | 48.47 to 51.36 % | duty, bias-duty-tt, -ss, -ff |
+| random jitter, 100 kHz to 125 MHz (at most 4 ps rms) | 1.87 ps | 1.67 ps | 1.94 ps | model, model-tt-e, model-ss-e, c1-model-ff |
+| lock from reset over the frequency plan (at most 3 us) | 2.315 us | 2.355 us | 2.275 us | model, same runs |
+| integral bandwidth over bands, N and reference (at most 10 MHz) | 5.10 MHz | 3.43 MHz | 9.56 MHz | model, same runs |
+| model against transistors on a 20 ps step (at most 20 %) | 10.71 % | 9.48 % | 23.53 % | compare, model-compare runs |
+| logic bench failures (none), cases | see `doc/logic.rst` | | | logic |
+| output bits unknown after reset (none) | 0 | | | logic |
 
-The lock bench at tt started from band 5 with VCTRL 30 mV (a tenth of the 0.20 to 0.50 V fine
-range) below the 0.318 V that its own tuning run found for 4.0 GHz, and with the reference 100 ps
-ahead of the first window, an error of 123 ps at the first window. Over the held cycles the select
-window opened 30.5 ps before the edges and 92.3 ps after FB fell, and closed 97.3 ps after the
-edges and 29.9 ps before FB fell again (each at least 15 ps). Two ring periods set the spur for now: the one
-after each injected edge is 7.3 ps long and the one that ends where REF falls 8.8 ps short
-(`doc/notes/spur-period-pattern.rst`). At ss the loop pulls in more slowly (loop gain near 0.04)
-and reaches 3 ps only in the last 5 of the 90 reference cycles. At ff the tuning points stop
-with a time step too small (`doc/notes/lock-bench-step.rst`). `doc/lock_tt.png` shows the
-transient at tt.
+Two changes came late and not every run above was made after them. C1 went from 0.6 to 0.65 pF
+to bring the integral bandwidth at ff under 10 MHz: the lock run at ss (c1-lock-ss) and the model
+run at ff (c1-model-ff) have it, and the tt and ff lock runs, the tt and ss model runs and the
+compare runs had 0.6 pF. The model's jitter and lock time do not depend on C1 to the digits
+shown, and the lock figures at tt and ff move little with G. The sign-off run makes them all on
+the committed circuit. The compare bench misses at ff, where the model's deviation is 24 %
+larger than the transistors', and takes 8.6 to 17.5 minutes a corner against 10.
+
+The lock bench tunes its own band and VCTRL for 4.0 GHz, starts the ring slow with VCTRL 15 mV
+(5 % of the 0.20 to 0.50 V fine range) below the tuned value, and places the first reference edge
+100 ps before the first select window opens. The loop gain read from the settling is 0.097 at tt,
+0.055 at ss and 0.188 at ff (before the C1 change at tt and ff). Of the 16 periods after each
+injected edge none deviates from their mean by more than 0.6 ps at tt and 1.0 ps at ff, while at
+ss the first is 2.7 ps short, over the plan's 1 ps budget though the spur is met
+(`doc/notes/lock-corners.rst`). From the late side (`make lock-late`, ring fast, reference after
+the window) the loop locked at tt to 2.75 ps, -40.2 dBc, in 20.7 minutes (run lock-late-tt). A
+run whose first window opens 20 ps after REF falls, so that the mux halts the ring for 1.9 ns,
+locked at tt too (`doc/notes/lock-late-start.rst`). `doc/lock_tt.png` shows the transient at tt,
+and `doc/phase_noise_tt.png` the phase noise by source (`doc/noise.rst`).
 
 ![lock transient at tt](doc/lock_tt.png)
 
-The figures were made by `signoff run signoff/brimdll.toml` on the schematic. Rows of the
-model, compare, duty, offset, ripple, logic, firmware and flow benches are not built yet and
-stand on the pending list.
+![phase noise by source at tt](doc/phase_noise_tt.png)
 
-Run time of the closed loop (DR9): ten reference cycles of the whole top take about 165 s of CPU
-at tt with the 2 ps largest step (8 ns of the top took 33 s, 436 devices). The lock bench at tt
-(tuning points, first-window run and 90 reference cycles) takes about 30 minutes alone and took
-37 minutes in the whole sign-off run, where nine bench runs share eight cores. That is three
-times the plan's 10 minutes and at the 30-minute bound above which the plan splits the run in two
-(settling on a behavioural ring and divider, then ten cycles on transistors); the split needs the
-fitted model and comes with it. The tuning bench takes about 4 minutes a corner and the divider
-bench about 5.5.
+### Run times
+
+Each bench's time at each corner, from the development runs above (the machine was shared with
+other runs, which moves these times by up to a fifth):
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| tuning | 4.5 min | 3.7 min | 4.0 min |
+| divider (two runs at a time) | 4.3 min | 4.4 min | |
+| lock | 25.1 min | 27.9 min (23.5 with tuning by three) | 30.2 min |
+| duty | 6.3 min | 6.2 min | 6.7 min |
+| model | 11.6 min | 17.0 min | 19.6 min |
+| compare | 12.0 min | 8.6 min | 17.5 min |
+| logic (no corners) | 4.6 min | | |
+
+The lock bench's closed loop costs 17.6 to 29.1 s of CPU a reference cycle against the plan's 12
+(`doc/notes/lock-run-time.rst`), so it misses its 25 minutes at ss and ff; this stands on the
+pending list.
 
 ## Using the project
 
