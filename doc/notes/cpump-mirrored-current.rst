@@ -97,3 +97,9 @@ G read from the settling is 0.097 at tt, 0.064 at ss and 0.188 at ff, within 0.0
 pump's step per picosecond of error times the tuned Kvco gives 0.109, 0.075 and 0.208. The
 spread from ss to ff is 2.9 times, against the 2.3 of Rf C1 alone, so the transistor corner does
 not cancel fully, and C1 is kept at 0.6 pF to hold tt on its target.
+
+The model bench then found the integral bandwidth at ff over 10 MHz with 0.6 pF, because the
+detector's gain near lock adds to the spread of G, so C1 is now 0.65 pF (see the note on the
+integral bandwidth at ff). The rebuilt band DAC no longer has the 8-fin diode stack that the unit
+sizes above were halves of. Its replica diodes are 32 + 32 fins, and the starve currents, and so
+the pump's absolute current, stayed within -3.6 to +4.5 % of the old ones at every corner.

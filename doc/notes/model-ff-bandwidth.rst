@@ -22,3 +22,8 @@ tt, and the pump gives 21.5 uA at ff against 19.5 uA at ss. At ff, trim code 0 w
 7.4 MHz. With trim 1, C1 must be at least 0.63 pF (times cspread) for 10 MHz, and 0.68 pF
 gives 9 MHz, with G at ss down to 0.040 (the bandwidth formula applied to the fitted gains). Both are changes to the pump or its default trim, outside the model. The
 model, its fit and the bandwidth formula are as in the model document.
+
+C1 is now 0.65 pF (times cspread). Refitted on it, the model bench gives 4.68, 3.15 and 9.56 MHz at
+tt, ss and ff (runs c1-model-tt, c1-model-ss and c1-model-ff, schematic), and G over the plan
+0.074 to 0.137 at tt and 0.042 to 0.094 at ss. The lock bench at ss on 0.65 pF settled with G
+0.055 from its settling to a residual of 2.41 ps and a spur of -43.2 dBc (run c1-lock-ss).
