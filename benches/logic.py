@@ -327,6 +327,7 @@ def main():
         arguments = [f"+cases={cases_path}", f"+set={set_name}", f"+reg_mhz={REG_MHZ[set_name]}",
                      f"+div_delay_ps={params['DIV_DELAY_PS']}", f"+ref_delay_ps={params['REF_DELAY_PS']}",
                      f"+lead_periods={params['SEL_LEAD_PERIODS']}", f"+window_ps={params['DET_WINDOW_PS']}",
+                     f"+preset_v={params['PRESET_V']}",
                      "+det_jitter=1", f"+seed={SEED}"]
         for simulator in SIMULATORS:
             run_folder = folder / simulator / set_name

@@ -227,21 +227,27 @@ uncovered_high and _low             reference two band steps beyond band 15 or b
 ==================================  ========================================================
 
 The starting error of a release is placed by stretching one reference period while the ring runs
-free on its band, and measured again at the release from the last free DIVCLK edge. A fast ring
-cannot give a first window whose error lies within its frequency error of half a ring period
-before REF, so those placements land on the nearest error it can give, and the bench checks the
-measured error against the planned one. The end sets run the search at their plan end and both
-uncovered references.
+free on its band, and measured again at the release from the last free DIVCLK edge. The planner
+takes the ring's period as steady, so each release case first waits with PRESET high until VCTRL
+lies within 0.1 mV of the preset voltage. The previous case leaves VCTRL where it locked, and the
+fitted preset time constant is 81 ns to 203 ns, so without the wait the ring was still drifting
+back towards its preset frequency while the release was planned. The planner also times the
+release from the REF edge by the lag it learns in the band_override case (REFCLK's delay), not by
+the delay to the mux, which is about 50 ps longer in the fitted sets. A fast ring cannot give a
+first window whose error lies within its frequency error of half a ring period before REF, so
+those placements land on the nearest error it can give, and the bench checks the measured error
+against the planned one. The end sets run the search at their plan end and both uncovered
+references.
 
 The reset test (``benches/logic/reset_tb.sv``, Icarus) holds reg_rst_n low with every other input,
 clocks included, at x, then runs the clocks, and then releases the reset with DIVCLK, ERR and the
 write data still at x while it reads every address. It counts the output bits that were ever x or
 z.
 
-Results of ``signoff sim signoff/brimdll.toml logic --out build/signoff/dev-logic`` (run
-dev-logic, model with the hand-entered parameter sets). Each case ran in Icarus and in Verilator
-and passed in both, 3996 checks in all. The run took 3 minutes 20 seconds, of which the five
-Verilator builds took about 100 seconds and the Icarus runs about 90.
+Results of ``signoff sim signoff/brimdll.toml logic --out build/signoff/placement-1`` (run
+placement-1, model with the parameter sets fitted from the circuits). Each case ran in Icarus and
+in Verilator and passed in both, 4584 checks in all. The run took 6 minutes 4 seconds, of which the
+five Verilator builds took about 110 seconds and the Icarus runs about 235.
 
 ================  =====
 figure            value
@@ -251,21 +257,22 @@ cases             345
 reset_unknowns    0
 ================  =====
 
-Time from the start write to LOCK and the band kept (Icarus, run dev-logic). Verilator agrees
-within 0.18 us. The two simulators order events of the same instant differently, so their runs of
+Time from the start write to LOCK and the band kept (Icarus, run placement-1). Verilator agrees
+within 0.15 us. The two simulators order events of the same instant differently, so their runs of
 one case are not identical.
 
 ==========  ===================  ================  ==================  ================
 set         N = 16, 200 MHz      N = 16, 250 MHz   N = 16, 300 MHz     N = 19, 220 MHz
 ==========  ===================  ================  ==================  ================
-tt          2.01 us, band 2      1.62 us, band 5   1.53 us, band 7     2.10 us, band 5
-ss          1.97 us, band 4      1.73 us, band 7   1.33 us, band 11    1.89 us, band 8
-ff          1.95 us, band 1      1.68 us, band 3   1.43 us, band 5     1.91 us, band 4
-slow end                                           1.64 us, band 15
-fast end    2.06 us, band 0
+tt          2.08 us, band 2      1.61 us, band 4   1.41 us, band 7     1.91 us, band 5
+ss          2.23 us, band 3      1.73 us, band 7   1.59 us, band 10    2.11 us, band 7
+ff          2.00 us, band 1      1.65 us, band 3   1.29 us, band 5     1.82 us, band 3
+slow end                                           1.48 us, band 15
+fast end    2.08 us, band 0
 ==========  ===================  ================  ==================  ================
 
-Over the 98 releases of each committed set the longest time from release to LOCK was 0.61 us at
-tt, 0.85 us at ss and 0.47 us at ff (Icarus), and every release locked without LOL. With the
-reference stopped, INJEN and CPEN fell 17.1 to 17.9 register cycles after the last REFCLK edge,
-against the bound of 18, because each case stops the reference just after the marker moved.
+Over the 98 releases of each committed set the longest time from release to LOCK was 0.50 us at
+tt, 0.74 us at ss and 0.43 us at ff (Icarus, run placement-1), and every release locked without
+LOL. With the reference stopped, INJEN and CPEN fell 17.1 to 18.0 register cycles after the last
+REFCLK edge (both simulators) against the bound of 18, because each case stops the reference just
+after the marker moved.

@@ -14,6 +14,9 @@ module logic_tb;
   localparam int SEARCH_CYCLES = 600;
   localparam int WATCHDOG_CYCLES = 18;
 
+  // VCTRL this close to the preset voltage moves the ring by under 0.01 %
+  localparam real PRESET_SETTLED_V = 1.0e-4;
+
   // host side
   logic       reg_clk = 1'b0;
   logic       reg_rst_n = 1'b1;
@@ -65,6 +68,7 @@ module logic_tb;
   real ref_delay_ps = 0.0;
   real lead_periods = 0.0;
   real window_ps = 0.0;
+  real preset_v = 0.0;
 
   // results
   string set_name = "set";
@@ -87,6 +91,7 @@ module logic_tb;
   real  band_change_ps = -1.0;
   int   band_change_rise = 0;
   int   release_rises = 17;
+  real  release_lag_ps = 0.0;
   int   control_moves = 0;
 
   // host clock
@@ -288,7 +293,8 @@ module logic_tb;
   endfunction
 
   // Place the first window's error near the target by stretching one reference low phase. The
-  // release comes release_rises REFCLK edges after the band moved (learnt in the override case).
+  // release comes release_rises REFCLK edges after the band moved and release_lag_ps after its
+  // REF edge (both learnt in the override case). The lag is REFCLK's delay, not the mux's.
   task automatic place_release(input int n, input int band_code, input real target_ps,
                                output real planned_ps);
     real best_error, best_stretch, stretch, error, release_ps;
@@ -308,8 +314,8 @@ module logic_tb;
     best_stretch = 0.0;
     for (int k = 0; k < 400; k++) begin
       stretch = ref_period_ps * k / 400.0;
-      release_ps = ref_rise_ps + rises_left * ref_period_ps + stretch + ref_delay_ps;
-      error = first_error(div_rise_ps, div_period_ps, n, release_ps, release_ps - ref_delay_ps,
+      release_ps = ref_rise_ps + rises_left * ref_period_ps + stretch + release_lag_ps;
+      error = first_error(div_rise_ps, div_period_ps, n, release_ps, release_ps - release_lag_ps,
                           ref_period_ps);
       if (magnitude(error - target_ps) < magnitude(best_error - target_ps)) begin
         best_error = error;
@@ -421,8 +427,10 @@ module logic_tb;
     band_change_ps = -1.0;
     lock_from_start(n, 1'b1, 1'b0, started_ps, locked);
     check(band === 4'(band_code), $sformatf("band %0d under override %0d", band, band_code));
-    if (band_change_ps > 0.0 && injen_rise_ps > band_change_ps)
+    if (band_change_ps > 0.0 && injen_rise_ps > band_change_ps) begin
       release_rises = refclk_rises_between(band_change_ps, injen_rise_ps);
+      release_lag_ps = injen_rise_ps - release_ref_rise_ps;
+    end
     if (locked) expect_locked(n, "under override");
   endtask
 
@@ -436,6 +444,14 @@ module logic_tb;
     real started_ps, planned_ps, measured_ps, window_open_ps, since_fall_ps, deadline;
     bit locked;
     reset_logic(fref_mhz);
+
+    // The planner takes the ring's period as steady, so VCTRL must first reach the preset
+    // voltage. The preset pulls it there with a time constant of 80 ns to 200 ns, from where the
+    // last case locked.
+    deadline = $realtime + WAIT_LIMIT_PS;
+    while (magnitude(vctrl - preset_v) > PRESET_SETTLED_V && $realtime < deadline) #(ref_period_ps);
+    check(magnitude(vctrl - preset_v) <= PRESET_SETTLED_V,
+          $sformatf("VCTRL %0.4f V under PRESET, %0.4f V expected", vctrl, preset_v));
     write_reg(2'd2, 8'(band_code) | 8'h10);
     set_n(n);
     lock_rise_ps = -1.0;
@@ -643,6 +659,7 @@ module logic_tb;
     if (!$value$plusargs("ref_delay_ps=%f", ref_delay_ps)) $fatal(1, "no +ref_delay_ps");
     if (!$value$plusargs("lead_periods=%f", lead_periods)) $fatal(1, "no +lead_periods");
     if (!$value$plusargs("window_ps=%f", window_ps)) $fatal(1, "no +window_ps");
+    if (!$value$plusargs("preset_v=%f", preset_v)) $fatal(1, "no +preset_v");
 
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "cannot open %s", path);
