@@ -102,8 +102,8 @@ not met yet, and every bench, cell and fault not built yet, are listed with thei
 | lock from reset over the frequency plan (at most 3 us) | 2.315 us | 2.355 us | 2.275 us | model, same runs |
 | integral bandwidth over bands, N and reference (at most 10 MHz) | 5.10 MHz | 3.43 MHz | 9.56 MHz | model, same runs |
 | model against transistors on a 20 ps step (at most 20 %) | 10.71 % | 9.48 % | 23.53 % | compare, model-compare runs |
-| logic bench failures (none), cases | see `doc/logic.rst` | | | logic |
-| output bits unknown after reset (none) | 0 | | | logic |
+| logic bench failures (none), cases, in Icarus and Verilator over every parameter set | 0 of 345 cases | | | logic, placement-1 |
+| output bits unknown after reset (none) | 0 | | | logic, placement-1 |
 
 Two changes came late and not every run above was made after them. C1 went from 0.6 to 0.65 pF
 to bring the integral bandwidth at ff under 10 MHz: the lock run at ss (c1-lock-ss) and the model
@@ -142,7 +142,7 @@ other runs, which moves these times by up to a fifth):
 | duty | 6.3 min | 6.2 min | 6.7 min |
 | model | 11.6 min | 17.0 min | 19.6 min |
 | compare | 12.0 min | 8.6 min | 17.5 min |
-| logic (no corners) | 4.6 min | | |
+| logic (no corners) | 6.1 min | | |
 
 The lock bench's closed loop costs 17.6 to 29.1 s of CPU a reference cycle against the plan's 12
 (`doc/notes/lock-run-time.rst`), so it misses its 25 minutes at ss and ff; this stands on the
