@@ -26,6 +26,14 @@ def test_bandwidth_of_a_small_gain_is_g_fref_over_two_pi():
                                                                rel=1e-2)
 
 
+def test_bandwidth_of_a_large_gain_is_half_the_reference():
+    # the 3 dB point reaches fref / 2 at G = 2 (sqrt(2) - 1), and the bandwidth stays there above
+    edge = 2 * (math.sqrt(2) - 1)
+    assert loopgain.bandwidth_hz(edge - 1e-9, 200e6) == pytest.approx(100e6, rel=1e-3)
+    assert loopgain.bandwidth_hz(0.8345, 200e6) == 100e6
+    assert loopgain.bandwidth_hz(0.99, 250e6) == 125e6
+
+
 @pytest.mark.parametrize("gain", [0.0, -0.1, 1.0, 1.5, float("nan")])
 def test_bandwidth_refuses_a_gain_outside_zero_to_one(gain):
     with pytest.raises(ValueError):

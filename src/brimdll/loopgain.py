@@ -9,7 +9,8 @@ def bandwidth_hz(gain, fref_hz):
     """Bandwidth of e[k+1] = (1 - G) e[k], by the exact discrete response.
 
     bandwidth = fref / 2pi * arccos(1 - G^2 / (2 (1 - G))), which is close to G fref / 2pi for
-    small G. G must lie between 0 and 1.
+    small G. G must lie between 0 and 1. Above G = 2(sqrt(2) - 1), about 0.83, the response
+    stays within 3 dB up to half the reference frequency, which is then the bandwidth.
     """
     gain = float(gain)
     fref_hz = float(fref_hz)
@@ -19,7 +20,7 @@ def bandwidth_hz(gain, fref_hz):
         raise ValueError(f"reference frequency must be positive, not {fref_hz}")
     argument = 1 - gain**2 / (2 * (1 - gain))
     if argument < -1:
-        raise ValueError(f"loop gain {gain} has no bandwidth by this formula")
+        return fref_hz / 2
     return fref_hz / (2 * math.pi) * math.acos(argument)
 
 
