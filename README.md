@@ -131,22 +131,24 @@ and `doc/phase_noise_tt.png` the phase noise by source (`doc/noise.rst`).
 
 ### Run times
 
-Each bench's time at each corner, from the development runs above (the machine was shared with
-other runs, which moves these times by up to a fifth):
+Each bench's time at each corner in the whole CI run on a clean clone of commit 4231e3a (8 cores,
+all benches of a corner group side by side, first file to last file of each run folder):
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| tuning | 4.5 min | 3.7 min | 4.0 min |
-| divider (two runs at a time) | 4.3 min | 4.4 min | |
-| lock | 25.1 min | 27.9 min (23.5 with tuning by three) | 30.2 min |
-| duty | 6.3 min | 6.2 min | 6.7 min |
-| model | 11.6 min | 17.0 min | 19.6 min |
-| compare | 12.0 min | 8.6 min | 17.5 min |
-| logic (no corners) | 6.1 min | | |
+| tuning | 4.9 min | 4.6 min | 5.0 min |
+| divider | 5.4 min | 5.8 min | 6.4 min |
+| lock | 28.6 min | 32.7 min | 33.9 min |
+| duty | 7.9 min | 8.0 min | 9.0 min |
+| model | 16.9 min | 16.8 min | 20.6 min |
+| compare | 15.2 min | 13.8 min | 20.5 min |
+| logic (no corners) | 7.4 min | | |
 
-The lock bench's closed loop costs 17.6 to 29.1 s of CPU a reference cycle against the plan's 12
-(`doc/notes/lock-run-time.rst`), so it misses its 25 minutes at ss and ff; this stands on the
-pending list.
+The spec group took 2725 s and the fault group 944 s of that run. In development, with fewer runs
+sharing the machine, the lock bench took 25.1, 27.9 and 30.2 minutes and the compare bench 12.0,
+8.6 and 17.5 minutes at tt, ss and ff. The lock bench's closed loop costs 22.6 to 34.9 s a
+reference cycle in that CI run against the plan's 12 (`doc/notes/lock-run-time.rst`), so it misses
+its 25 minutes at every corner; this stands on the pending list, with the compare bench's 10.
 
 ## Using the project
 
