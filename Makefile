@@ -79,3 +79,28 @@ fit: netlist $(PYTHON_READY)
 	  signoff sim signoff/brimdll.toml model --corner $$corner --out build/signoff/fit-$$corner; \
 	  cp build/signoff/fit-$$corner/spec/model/$$corner/params.svh model/params/$$corner.svh || exit 1; \
 	done
+
+# The doubled-wire study: every transistor bench at tt, ss and ff with wscale = 2, then
+# doc/wire_loads.csv against the 1x figures of a whole sign-off run (make test writes them).
+# Each run leaves its exit status and time in build/wires/BENCH-CORNER.status and make goes
+# on past a missed row or a crash; the table tells the two apart. The lock runs come first
+# because they are the longest. Not part of CI: about 2.5 hours with make -j2 wires.
+WIRE_BENCHES := lock tuning divider duty model compare
+WIRE_CORNERS := tt ss ff
+WIRE_REFERENCE ?= build/signoff/brimdll
+WIRE_RUNS := $(foreach bench,$(WIRE_BENCHES),$(WIRE_CORNERS:%=build/wires/$(bench)-%.status))
+WIRE_SOURCES := $(NETLISTS) $(wildcard spice/*.spice benches/*.sp model/params/*.svh) \
+  $(filter-out benches/wires_table.py benches/plot_lock.py,$(wildcard benches/*.py)) \
+  $(wildcard src/brimdll/*.py) signoff/brimdll.toml signoff/brimdll.limits.toml
+
+.PHONY: wires
+wires: $(WIRE_RUNS)
+	$(PYTHON) benches/wires_table.py --reference $(WIRE_REFERENCE) --runs build/wires \
+	  --out doc/wire_loads.csv
+
+build/wires/%.status: $(WIRE_SOURCES) $(PYTHON_READY)
+	@mkdir -p $(@D)
+	started=$$(date +%s); status=0; \
+	signoff sim signoff/brimdll.toml $(firstword $(subst -, ,$*)) \
+	  --corner $(lastword $(subst -, ,$*)) --at wscale=2 --out build/wires/$* || status=$$?; \
+	echo "exit=$$status seconds=$$(( $$(date +%s) - started ))" > $@
