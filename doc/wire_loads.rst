@@ -19,7 +19,6 @@ spur                 ss      -43.18 dBc     -38.2 dBc      lock-ss
                              (8.18 dB)      (3.2 dB)
 spur                 tt      -46.69 (11.7)  -57.26 (22.3)  lock-tt
 lock_residual        ss      2.407 ps       1.887 ps       lock-ss
-f_high               ss      5.754 GHz      5.451 GHz      tuning-ss
 divider              ss      0 errors       4 errors       divider-ss (exit 1)
 model_agreement      ff      23.37 %        35.48 %        compare-ff (exit 1)
 fit_drift            all     0 %            70 to 74 %     model-tt, -ss, -ff (exit 1)
