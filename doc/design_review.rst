@@ -27,8 +27,10 @@ configuration until it is built.
        starved like the ring, so the window is about T/2 wide around the injected edge and tracks
        the ring.
      - The lock bench prints the four SEL margins against FB and REF and the stretch of the cycle
-       after injection over the held cycles (tt). The deck over 3.2, 4.0 and 4.8 GHz at every
-       corner is *to come*.
+       after injection over the held cycles at every corner, and did so at doubled wire loads
+       too (``make wires``: at ss the SEL rise before the edge is 20.8 ps and the SEL fall before
+       FB's fall 19.2 ps, both over 15 ps). The deck over 3.2, 4.0 and 4.8 GHz at every corner
+       is *to come*.
    * - DR2
      - After band search the reference edge lies anywhere in the period. A detector armed only by
        SEL then sees FB alone and pumps one way whatever the sign, so VCTRL walks to a rail.
@@ -102,8 +104,9 @@ configuration until it is built.
      - Lock and compare at most 10 minutes a corner. Start near lock from the bench's own tuning
        run. Split the run in two where a corner would pass 30 minutes.
      - Ten reference cycles of the top at tt take about 165 s (8 ns timed, 2 ps step). The lock
-       bench takes about 30 minutes at tt, three times the budget; the split comes with the model
-       and the run time stands on the pending list. The README records each bench's run time.
+       bench took 28.6, 32.7 and 33.9 minutes at tt, ss and ff in the whole CI run of commit
+       4231e3a, over its budget, and the compare bench 15.2 to 20.5 minutes; both stand on the
+       pending list, and the split is not built. The README records each bench's run time.
    * - DR10
      - Every kit device is 20 nm long, so a twice-minimum gate length is no kit device. The spur
        budget's terms and the mux skew were stated twice with different values.

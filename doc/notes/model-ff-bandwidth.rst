@@ -27,3 +27,9 @@ C1 is now 0.65 pF (times cspread). Refitted on it, the model bench gives 4.68, 3
 tt, ss and ff (runs c1-model-tt, c1-model-ss and c1-model-ff, schematic), and G over the plan
 0.074 to 0.137 at tt and 0.042 to 0.094 at ss. The lock bench at ss on 0.65 pF settled with G
 0.055 from its settling to a residual of 2.41 ps and a spur of -43.2 dBc (run c1-lock-ss).
+
+The margin left at ff is 0.445 MHz, 4.5 % of the limit (whole CI run of commit 4231e3a, model
+bench at ff, schematic), under the 10 % that we hold binding rows to. We have not widened it. A
+larger C1 lowers G at ss, which at 0.055 is already under the plan's 0.058, and a lower trim at ff
+needs the corner to be known on the die, which the logic does not know. Narrowing the spread of
+the detector's gain near lock between ss and ff is the change we would try next, since it sets both margins.

@@ -81,37 +81,36 @@ watchdog and crossings.
 
 Every figure below comes from the schematic (ASAP7 transistors, ideal passives, estimated wire
 loads), simulated in ngspice 45, or from the real-number model fitted to it, and names the bench
-and the development run that made it (run folders under `build/signoff/`, not committed). The
-sign-off run in CI makes every bench figure again. Limits are the specification's. Rows that are
+and the run that made it (run folders under `build/`, not committed). The sign-off run in CI
+makes every bench figure again. Limits are the specification's. Rows that are
 not met yet, and every bench, cell and fault not built yet, are listed with their reasons in
 `signoff/pending`. The random jitter is an estimate from simulated sensitivities and device noise.
 
-| row (specification's limit) | tt | ss | ff | bench, runs |
-|---|---|---|---|---|
-| lowest frequency, band 0 at VCTRL 0.20 V (at most 3.2 GHz) | 2.138 GHz | 1.923 GHz | 2.325 GHz | tuning, ring-tuning-tt2, -ss, -ff |
-| highest frequency, band 15 at VCTRL 0.50 V (at least 4.8 GHz) | 7.044 GHz | 5.754 GHz | 8.162 GHz | tuning, same runs |
-| least overlap of adjacent bands (at least 20 %) | 58.6 % | 63.3 % | 58.7 % | tuning, same runs |
-| ratios 16 to 19 miscounted at 6 GHz (none) | 0 | 0 | | divider, ring-divider-tt, -ss |
-| highest input that still counts (7.2 GHz planned at ss) | 12 GHz | 8 GHz | | divider, same runs |
-| lock residual over the last 32 reference cycles (at most 3 ps) | 1.10 ps | 2.41 ps | 1.45 ps | lock, loop-final-tt, c1-lock-ss, loop-final-ff |
-| reference spur after settling (at most -35 dBc) | -45.0 dBc | -43.2 dBc | -39.8 dBc | lock, same runs |
-| power in lock at 4.0 GHz, 100 fF load included (at most 6 mW, stretch 4 mW) | 0.705 mW | 0.626 mW | 0.848 mW | lock, same runs |
-| settling into 3 ps from the start (stretch) | 92 ns | 160 ns | 52 ns | lock, same runs |
-| duty at 4.8 GHz over 30 mismatch seeds (45 to 55 %) | 48.09 to 50.54 % | 47.07 to 49.04 % | 48.47 to 51.36 % | duty, bias-duty-tt, -ss, -ff |
-| random jitter, 100 kHz to 125 MHz (at most 4 ps rms) | 1.87 ps | 1.67 ps | 1.94 ps | model, model-tt-e, model-ss-e, c1-model-ff |
-| lock from reset over the frequency plan (at most 3 us) | 2.315 us | 2.355 us | 2.275 us | model, same runs |
-| integral bandwidth over bands, N and reference (at most 10 MHz) | 5.10 MHz | 3.43 MHz | 9.56 MHz | model, same runs |
-| model against transistors on a 20 ps step (at most 20 %) | 10.71 % | 9.48 % | 23.53 % | compare, model-compare runs |
-| logic bench failures (none), cases, in Icarus and Verilator over every parameter set | 0 of 345 cases | | | logic, placement-1 |
-| output bits unknown after reset (none) | 0 | | | logic, placement-1 |
+| row (specification's limit) | tt | ss | ff | margin at the worst corner | 2x wires, worst corner | bench |
+|---|---|---|---|---|---|---|
+| lowest frequency, band 0 at VCTRL 0.20 V (at most 3.2 GHz) | 2.138 GHz | 1.923 GHz | 2.325 GHz | 0.875 GHz, 27 % (ff) | 2.252 GHz (ff) | tuning |
+| highest frequency, band 15 at VCTRL 0.50 V (at least 4.8 GHz) | 7.044 GHz | 5.754 GHz | 8.162 GHz | 0.954 GHz, 20 % (ss) | 5.451 GHz (ss) | tuning |
+| least overlap of adjacent bands (at least 20 %) | 58.58 % | 63.28 % | 58.71 % | 38.6 points (tt) | 58.73 % (ff) | tuning |
+| ratios 16 to 19 miscounted at 6 GHz (none) | 0 | 0 | 0 | highest input that counts 8 GHz at ss, 33 % over 6 GHz | **4 (ss)** | divider |
+| lock residual over the last 32 reference cycles (at most 3 ps) | 1.745 ps | 2.407 ps | 1.443 ps | 0.59 ps, 20 % (ss) | 1.887 ps (ss) | lock |
+| reference spur after settling (at most -35 dBc) | -46.69 dBc | -43.18 dBc | -40.23 dBc | 5.2 dB (ff) | -38.2 dBc (ss) | lock |
+| power in lock at 4.0 GHz, 100 fF load included (at most 6 mW at tt; stretch 4 mW) | 0.705 mW | 0.626 mW | 0.848 mW | 5.3 mW, 88 % (tt) | 0.730 mW (tt) | lock |
+| settling into 3 ps from the start (stretch, no limit) | 100 ns | 160 ns | 56 ns | | 140 ns (ss) | lock |
+| duty at 4.8 GHz over 30 mismatch seeds (45 to 55 %) | 48.09 to 50.54 % | 47.07 to 49.04 % | 48.47 to 51.36 % | 2.07 points of 5 (ss) | 46.88 % (ss) | duty |
+| random jitter, 100 kHz to 125 MHz (at most 4 ps rms, estimate) | 1.874 ps | 1.675 ps | 1.943 ps | 2.06 ps, 51 % (ff) | 1.913 ps (ff) | model |
+| lock from reset over the frequency plan (at most 3 us) | 2.315 us | 2.385 us | 2.275 us | 0.615 us, 20 % (ss) | 2.385 us (tt) | model |
+| integral bandwidth over bands, N and reference (at most 10 MHz) | 4.679 MHz | 3.149 MHz | 9.555 MHz | **0.445 MHz, 4.5 % (ff)** | 9.528 MHz (ff) | model |
+| model against transistors on a 20 ps step (at most 20 %) | 10.70 % | 9.46 % | **23.37 %** | **missed at ff** | **35.48 % (ff)** | compare |
+| logic bench failures (none), cases, in Icarus and Verilator over every parameter set | 0 of 345 cases | | | | not wire-dependent | logic |
+| output bits unknown after reset (none) | 0 | | | | not wire-dependent | logic |
 
-Two changes came late and not every run above was made after them. C1 went from 0.6 to 0.65 pF
-to bring the integral bandwidth at ff under 10 MHz: the lock run at ss (c1-lock-ss) and the model
-run at ff (c1-model-ff) have it, and the tt and ff lock runs, the tt and ss model runs and the
-compare runs had 0.6 pF. The model's jitter and lock time do not depend on C1 to the digits
-shown, and the lock figures at tt and ff move little with G. The sign-off run makes them all on
-the committed circuit. The compare bench misses at ff, where the model's deviation is 24 %
-larger than the transistors', and takes 8.6 to 17.5 minutes a corner against 10.
+The three corner columns come from the whole CI run on a clean clone of commit 4231e3a (sign-off
+run folders `spec/<bench>/<corner>`), on the committed circuit, with C1 of 0.65 pF; the commits
+since then change no circuit. The 2x column is the doubled-wire study (`make wires`, runs
+`build/wires/<bench>-<corner>`), described with every corner's margins in `doc/wire_loads.rst`.
+The integral bandwidth's margin at ff is under 10 %, and `doc/notes/model-ff-bandwidth.rst` says
+why C1 was not raised further. The divider at ss with doubled wires and the model agreement at ff
+stand on the pending list.
 
 The lock bench tunes its own band and VCTRL for 4.0 GHz, starts the ring slow with VCTRL 15 mV
 (5 % of the 0.20 to 0.50 V fine range) below the tuned value, and places the first reference edge
@@ -170,3 +169,14 @@ another), `make logic` runs the logic bench, `make fit` refits the committed mod
 sets, and `make phase-noise` draws the noise budget at tt. `make lock` exits with an error while
 a row of the lock bench is missed, and writes the plot all the same. `make lock-late` starts the
 lock bench from the other side, with the ring fast and the reference after the window.
+`make wires` runs the doubled-wire study after `make test` (about 2.5 hours with `make -j2 wires`
+by estimate;
+its 2x runs took 2 to 19 minutes each with four to six sharing the machine) and writes
+`doc/wire_loads.csv` against the 1x figures of the sign-off run that `make test` leaves in
+`build/signoff/brimdll`.
+
+The sign-off run plants three faults in copies of the project, each a patch in `tests/faults/`
+that says on its first lines that it is a deliberate test bug: the logic's watchdog synchronised
+to REFCLK (the logic bench must fail), C1 a third of its value (the integral bandwidth must
+fail), and the tspc23 cell's first-stage modulus term wired to the next cell's modulus (the
+divider bench must fail). The layout fault has no layout to go in yet.
