@@ -130,24 +130,24 @@ and `doc/phase_noise_tt.png` the phase noise by source (`doc/noise.rst`).
 
 ### Run times
 
-Each bench's time at each corner in the whole CI run on a clean clone of commit 4231e3a (8 cores,
-all benches of a corner group side by side, first file to last file of each run folder):
+Each bench's time at each corner in the whole CI run on a clean clone of commit efe79ed (8 cores,
+the benches of the spec group side by side, first file to last file of each run folder):
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| tuning | 4.9 min | 4.6 min | 5.0 min |
-| divider | 5.4 min | 5.8 min | 6.4 min |
-| lock | 28.6 min | 32.7 min | 33.9 min |
-| duty | 7.9 min | 8.0 min | 9.0 min |
-| model | 16.9 min | 16.8 min | 20.6 min |
-| compare | 15.2 min | 13.8 min | 20.5 min |
-| logic (no corners) | 7.4 min | | |
+| tuning | 4.5 min | 4.1 min | 4.5 min |
+| divider | 4.9 min | 5.5 min | 5.6 min |
+| lock | 25.3 min | 29.3 min | 30.1 min |
+| duty | 7.1 min | 6.8 min | 8.1 min |
+| model | 16.9 min | 15.5 min | 19.1 min |
+| compare | 13.3 min | 11.8 min | 20.3 min |
+| logic (no corners) | 7.2 min | | |
 
-The spec group took 2725 s and the fault group 944 s of that run. In development, with fewer runs
-sharing the machine, the lock bench took 25.1, 27.9 and 30.2 minutes and the compare bench 12.0,
-8.6 and 17.5 minutes at tt, ss and ff. The lock bench's closed loop costs 22.6 to 34.9 s a
-reference cycle in that CI run against the plan's 12 (`doc/notes/lock-run-time.rst`), so it misses
-its 25 minutes at every corner; this stands on the pending list, with the compare bench's 10.
+The spec group took 2660 s of that run and the fault group, which reruns the logic, integral bandwidth and divider rows at every corner,
+1530 s; the whole run took about 68 minutes, over the 30 that CI aims at. The lock bench's closed loop cost 20.3 to 31.5 s a reference cycle in that run
+against the plan's 12 (`doc/notes/lock-run-time.rst`), so it misses its 25 minutes at every
+corner, at tt by 0.3 minutes. This stands on the pending list, with the compare bench's 10. The CI run of commit 4231e3a gave
+28.6, 32.7 and 33.9 minutes for the lock bench and 15.2, 13.8 and 20.5 for the compare bench.
 
 ## Using the project
 
