@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT / "src"))
 sys.path.insert(0, str(ROOT / "model"))
 
 import fit  # noqa: E402
+import topstart  # noqa: E402
 from brimdll import lockmeas, loopgain, runner, waveform  # noqa: E402
 
 N_VALUES = (16, 17, 18, 19)
@@ -184,20 +185,6 @@ TOP_STEP = {"tt": 2e-12, "ss": 2e-12, "ff": 1e-12}
 MATCH_TOLERANCE_PS = 0.05
 
 
-def lock_row(bench, committed):
-    """The band that holds 4.0 GHz nearest its middle, and its fresh table row."""
-    table = np.array(committed["LINE_FREQ_GHZ"], dtype=float).reshape(fit.BANDS, -1)
-    band, _ = fit.lock_point(table, LOCK_GHZ)
-    tried = set()
-    while band not in tried:
-        tried.add(band)
-        row = np.array(fit.line_band(bench, band)[0])
-        if row[0] <= LOCK_GHZ <= row[-1]:
-            return band, row
-        band = min(max(band + (1 if LOCK_GHZ > row[-1] else -1), 0), fit.BANDS - 1)
-    raise BenchError(f"no band near the committed one reaches {LOCK_GHZ} GHz")
-
-
 TOP_TAGS = {"top_window": 1, "top_step": 2, "top_still": 3}
 
 
@@ -260,34 +247,23 @@ def compare_bench(bench):
     """
     started = time.monotonic()
     committed = fit.read_svh(ROOT / "model" / "params" / f"{bench.corner}.svh")
-    band, row = lock_row(bench, committed)
-    vstart = float(np.interp(LOCK_GHZ, row, fit.LINE_VCTRL_V))
+    band, row = topstart.lock_row(bench, committed, LOCK_GHZ)
+    vstart = topstart.start_vctrl(row, LOCK_GHZ)
     tref = 1 / COMPARE_FREF
 
     # what the model needs, one run at a time beside the top's runs
     with ThreadPoolExecutor(1) as background, ThreadPoolExecutor(2) as tops:
         fitting = background.submit(fit.fit_for_step, bench, committed, band, row)
 
-        # First window, with one late REF edge for the buffer's delay. INJEN that rises inside
-        # a window opens a short one, which holds the ring with REF low, so INJEN then comes
-        # a few periods later.
+        # first window, with one late REF edge for the buffer's delay
         top_started = time.monotonic()
-        period = 1e-9 / LOCK_GHZ
-        enable = ENABLE_AT
-        for attempt in range(3):
+
+        def window_run(enable):
             edges, _ = top_run(bench, "top_window", band, vstart, enable, enable + LATE_REF,
                                enable + LATE_REF + 0.5e-9, 1.0)
-            opening = edges["sel"]["rise"][edges["sel"]["rise"] > enable]
-            if not len(opening):
-                raise BenchError("no select window opened after injection was enabled")
-            own = edges["fb"]["rise"][edges["fb"]["rise"] > opening[0]][0]
-            if opening[0] - enable > period / 2 and own - opening[0] < period / 2:
-                break
-            enable += 2.5 * period
-        else:
-            raise BenchError("every INJEN edge tried fell inside a select window")
-        refin_rise = edges["refin"]["rise"][0]
-        delay = edges["ref"]["rise"][edges["ref"]["rise"] > refin_rise][0] - refin_rise
+            return edges
+
+        enable, own, delay = topstart.first_window(window_run, ENABLE_AT, 1e-9 / LOCK_GHZ)
 
         # REF on the ring's own edge in the first window, the step after the lead-in
         first = own - delay - 12.5e-12
@@ -377,6 +353,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, fit.FitError, runner.RunError, ValueError) as problem:
+    except (BenchError, fit.FitError, topstart.StartError, runner.RunError, ValueError) as problem:
         print(f"model bench failed: {problem}", file=sys.stderr)
         sys.exit(1)
