@@ -39,6 +39,24 @@ lock-late: netlist $(PYTHON_READY)
 	$(PYTHON) benches/plot_lock.py $(LATE_OUT)/spec/lock/$(CORNER) build/lock_late_$(CORNER).png \
 	  && exit $$status
 
+# Lock at the ends of the range, 3.2 GHz (N = 16, 200 MHz) and 4.8 GHz (N = 19, 252.63 MHz),
+# about 25 to 35 minutes each at tt; make -j2 lock-ends runs both side by side
+.PHONY: lock-ends lock-3g2 lock-4g8 lock-r2
+lock-ends: lock-3g2 lock-4g8
+
+lock-3g2: netlist $(PYTHON_READY)
+	LOCK_NDIV=16 LOCK_FREF_MHZ=200 signoff sim signoff/brimdll.toml lock --corner $(CORNER) \
+	  --out build/signoff/lock-3g2-$(CORNER)
+
+lock-4g8: netlist $(PYTHON_READY)
+	LOCK_NDIV=19 LOCK_FREF_MHZ=252.63 signoff sim signoff/brimdll.toml lock --corner $(CORNER) \
+	  --out build/signoff/lock-4g8-$(CORNER)
+
+# the closed loop whose first window opens 20 ps after REF falls, 64 reference cycles
+lock-r2: netlist $(PYTHON_READY)
+	LOCK_SIDE=fall LOCK_CYCLES=64 signoff sim signoff/brimdll.toml lock --corner $(CORNER) \
+	  --out build/signoff/lock-r2-$(CORNER)
+
 tuning divider: netlist $(PYTHON_READY)
 	signoff sim signoff/brimdll.toml $@ --corner $(CORNER)
 

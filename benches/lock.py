@@ -18,8 +18,9 @@ DECK = ROOT / "benches" / "lock.sp"
 LEVELS = ("ring.spice", "divider.spice", "brimdll.spice")
 VECTORS = ("refin", "ref", "fb", "sel", "vctrl", "clkout", "err")
 
-FREF = 250e6
-NDIV = 16
+# N = 16 at 250 MHz; the ends of the range run with LOCK_NDIV and LOCK_FREF_MHZ
+NDIV = int(os.environ.get("LOCK_NDIV", 16))
+FREF = float(os.environ.get("LOCK_FREF_MHZ", 250)) * 1e6
 TREF = 1 / FREF
 FOUT = NDIV * FREF
 VCTRL_LOW = 0.20
@@ -27,6 +28,12 @@ VCTRL_HIGH = 0.50
 TRIM = 1
 START_OFFSET = 0.05
 START_OUTSIDE = 100e-12
+SIDES = ("early", "late", "fall")
+
+# the fall side: REF falls this long before the first window opens; the probe's reference pulse
+# is high from 1 to about 4.5 ns, so one run gives both of the buffer's delays
+FALL_GAP = 20e-12
+FALL_PROBE_TREF = 7e-9
 ENABLE_AT = 4e-9
 HOLD_CYCLES = 32
 SETTLE_BOUND = 3e-12
@@ -55,17 +62,17 @@ class BenchError(Exception):
 
 
 def simulate(bench, name, band, vctrl, tstop, hold_from=None, refamp=0.0, refdelay=0.0,
-             injen_at=NEVER, tref=TREF, tmax=None, rcontrol=None, options=()):
+             injen_at=NEVER, tref=TREF, tmax=None, rcontrol=None, options=(), ndiv=NDIV):
     """One run of the top deck in its own folder; returns its waves and supply current."""
     folder = bench.folder / name
     runner.prepare(folder, bench.pdk)
     params = {"band": band, "trim": TRIM, "vctrl0": vctrl, "refamp": refamp * bench.vdd,
-              "refdelay": refdelay, "injen_at": injen_at, "tref": tref,
+              "refdelay": refdelay, "injen_at": injen_at, "tref": tref, "nsel": ndiv - 16,
               "rcontrol": CONTROL_OHMS if rcontrol is None else rcontrol}
     if tmax is None:
         tmax = TMAX.get(bench.corner, min(TMAX.values()))
     csparams = {"tstop": tstop, "tmax": tmax,
-                "hold_from": tstop - TREF / 4 if hold_from is None else hold_from}
+                "hold_from": tstop - tref / 4 if hold_from is None else hold_from}
     text = runner.fill(DECK, bench.includes(*LEVELS), params, csparams, options)
     began = time.monotonic()
     try:
@@ -81,10 +88,10 @@ def rises(bench, waves, name, edge="rise"):
     return waveform.crossings(time_axis, value, bench.vdd / 2, edge)
 
 
-def frequency(bench, band, vctrl):
+def frequency(bench, band, vctrl, ndiv=NDIV):
     """Free-running frequency in GHz of the whole top with injection off."""
-    name = f"tune_b{band:02d}_{round(vctrl * 1e4):04d}"
-    waves, _, _ = simulate(bench, name, band, vctrl, TUNE_STOP)
+    name = f"tune_n{ndiv}_b{band:02d}_{round(vctrl * 1e4):04d}"
+    waves, _, _ = simulate(bench, name, band, vctrl, TUNE_STOP, ndiv=ndiv)
     edges = rises(bench, waves, "fb")
     edges = edges[edges > TUNE_FROM]
     if len(edges) < 4:
@@ -92,15 +99,14 @@ def frequency(bench, band, vctrl):
     return (len(edges) - 1) / (edges[-1] - edges[0]) / 1e9
 
 
-def tune(bench, pool):
-    """Band nearest 4.0 GHz at mid control voltage, then the control voltage for 4.0 GHz."""
-    target = FOUT / 1e9
+def tune(bench, pool, target=FOUT / 1e9, ndiv=NDIV):
+    """Band nearest the target (GHz) at mid control voltage, then the control voltage for it."""
     middle = (VCTRL_LOW + VCTRL_HIGH) / 2
     known = {}
 
     def at_middle(bands):
         todo = [band for band in bands if band not in known]
-        for band, value in zip(todo, pool.map(lambda b: frequency(bench, b, middle), todo)):
+        for band, value in zip(todo, pool.map(lambda b: frequency(bench, b, middle, ndiv), todo)):
             known[band] = value
         return [known[band] for band in bands]
 
@@ -115,9 +121,9 @@ def tune(bench, pool):
     at_middle([low, high])
     band = min((low, high), key=lambda b: abs(known[b] - target))
 
-    f_low, f_high = pool.map(lambda v: frequency(bench, band, v), (VCTRL_LOW, VCTRL_HIGH))
+    f_low, f_high = pool.map(lambda v: frequency(bench, band, v, ndiv), (VCTRL_LOW, VCTRL_HIGH))
     if not f_low < target < f_high:
-        raise BenchError(f"4.0 GHz is outside band {band}: {f_low:.3f} to {f_high:.3f} GHz")
+        raise BenchError(f"{target:.3f} GHz is outside band {band}: {f_low:.3f} to {f_high:.3f} GHz")
 
     # secant on the control voltage from the two points nearest the target
     points = sorted([(VCTRL_LOW, f_low), (middle, known[band]), (VCTRL_HIGH, f_high)],
@@ -126,7 +132,7 @@ def tune(bench, pool):
     for _ in range(3):
         vctrl = v1 + (target - f1) * (v2 - v1) / (f2 - f1)
         vctrl = min(max(vctrl, VCTRL_LOW), VCTRL_HIGH)
-        f_new = frequency(bench, band, vctrl)
+        f_new = frequency(bench, band, vctrl, ndiv)
         v2, f2, v1, f1 = v1, f1, vctrl, f_new
         if abs(f_new - target) < 2e-3:
             break
@@ -134,17 +140,21 @@ def tune(bench, pool):
     return band, v1, f_low, f_high, kvco
 
 
-def start_point(bench, band, vctrl):
-    """First select window after injection is enabled, and the reference buffer's delay.
+def start_point(bench, band, vctrl, ndiv=NDIV, probe_tref=100e-9):
+    """First select window after injection is enabled, and the reference buffer's delays.
 
-    One reference edge at 1 ns, long before injection, gives the delay from REFIN to REF; the
-    reference then stays high, so the first window shows its free-running width.
+    One reference pulse at 1 ns, long before injection, gives the delays from REFIN to REF. With
+    the default period the reference then stays high, so the first window shows its
+    free-running width and REF's fall delay is None; a shorter period lets REF fall early enough
+    for that delay.
     """
     stop = ENABLE_AT + 5e-9
     waves, _, _ = simulate(bench, "start", band, vctrl, stop, refamp=1.0, refdelay=1e-9 - 12.5e-12,
-                           injen_at=ENABLE_AT, tref=100e-9)
+                           injen_at=ENABLE_AT, tref=probe_tref, ndiv=ndiv)
     refin = rises(bench, waves, "refin")
+    refin_falls = rises(bench, waves, "refin", "fall")
     ref = rises(bench, waves, "ref")
+    ref_falls = rises(bench, waves, "ref", "fall")
     opens = rises(bench, waves, "sel")
     closes = rises(bench, waves, "sel", "fall")
     opens = opens[opens > ENABLE_AT]
@@ -153,7 +163,10 @@ def start_point(bench, band, vctrl):
     if not len(opens) or not len(closes[closes > opens[0]]):
         raise BenchError("no select window opened and closed after injection was enabled")
     delay = ref[ref > refin[0]][0] - refin[0]
-    return opens[0], closes[closes > opens[0]][0], delay
+    fall_delay = None
+    if len(refin_falls) and len(ref_falls[ref_falls > refin_falls[0]]):
+        fall_delay = ref_falls[ref_falls > refin_falls[0]][0] - refin_falls[0]
+    return opens[0], closes[closes > opens[0]][0], delay, fall_delay
 
 
 def main():
@@ -163,15 +176,16 @@ def main():
     except runner.RunError as problem:
         raise BenchError(str(problem)) from None
     side = os.environ.get("LOCK_SIDE", "early")
-    if side not in ("early", "late"):
-        raise BenchError(f"LOCK_SIDE must be early or late, not {side!r}")
+    if side not in SIDES:
+        raise BenchError(f"LOCK_SIDE must be one of {', '.join(SIDES)}, not {side!r}")
     cycles = int(os.environ.get("LOCK_CYCLES", CYCLES.get(bench.corner, 85)))
 
     with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
         band, vctrl_lock, f_low, f_high, kvco = tune(bench, pool)
     fine = VCTRL_HIGH - VCTRL_LOW
-    # slow ring with the reference early, or fast ring with the reference late
-    sign = -1 if side == "early" else 1
+    # slow ring with the reference early, fast ring with the reference late, or the tuned ring
+    # whose first window opens just after REF falls
+    sign = {"early": -1, "late": 1, "fall": 0}[side]
     vctrl_start = vctrl_lock + sign * START_OFFSET * fine
     print(f"band = {band}")
     print(f"vctrl_lock_v = {vctrl_lock:.4f}")
@@ -180,9 +194,15 @@ def main():
     print(f"f_band_high_ghz = {f_high:.4f}")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.3f}")
 
-    t_open, t_close, delay = start_point(bench, band, vctrl_start)
-    ref_edge = t_open - START_OUTSIDE if side == "early" else t_close + START_OUTSIDE
-    refin_edge = ref_edge - delay
+    if side == "fall":
+        t_open, _, _, fall_delay = start_point(bench, band, vctrl_start, probe_tref=FALL_PROBE_TREF)
+        if fall_delay is None:
+            raise BenchError("the reference buffer passed no falling edge")
+        refin_edge = t_open - FALL_GAP - fall_delay - TREF / 2
+    else:
+        t_open, t_close, delay, _ = start_point(bench, band, vctrl_start)
+        ref_edge = t_open - START_OUTSIDE if side == "early" else t_close + START_OUTSIDE
+        refin_edge = ref_edge - delay
     tstop = t_open + cycles * TREF
     hold_from = tstop - HOLD_CYCLES * TREF
     waves, ivdd, seconds = simulate(
@@ -197,6 +217,9 @@ def main():
     sel_falls = rises(bench, waves, "sel", "fall")
 
     complete = sel_rises[(sel_rises > ENABLE_AT) & (sel_rises < tstop - 1e-9)]
+    if side == "fall":
+        # the first window holds the halted ring until REF rises, about half a cycle late
+        complete = complete[1:]
     ref_times, errors = lockmeas.window_errors(complete, ref_rises, fb_rises, TREF)
     with open(bench.folder / "errors.csv", "w") as table:
         table.write("time_ns,error_ps\n")

@@ -1,6 +1,6 @@
-* brimdll whole transistor top at 4.0 GHz
+* brimdll whole transistor top in the closed loop
 * The lock bench fills in the corner's header and netlists and the parameters band, trim,
-* vctrl0, refamp, refdelay, injen_at, tref, rcontrol, tstop, tmax, hold_from.
+* vctrl0, refamp, refdelay, injen_at, tref, nsel, rcontrol, tstop, tmax, hold_from.
 * The operating point of the top converges only with a shunt on every node; 10 Gohm leaks
 * 0.05 nA from VCTRL, a static error of 0.01 ps.
 .options method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 rshunt=1e10 itl1=500 gminsteps=50
@@ -9,8 +9,8 @@ vdd vdd 0 {vdd}
 vaux aux 0 {vdd}
 
 * controls through rcontrol
-vnsel0 snsel0 0 0
-vnsel1 snsel1 0 0
+vnsel0 snsel0 0 '(nsel-2*floor(nsel/2))*vdd'
+vnsel1 snsel1 0 'floor(nsel/2)*vdd'
 vb0 sb0 0 '(band-2*floor(band/2))*vdd'
 vb1 sb1 0 '(floor(band/2)-2*floor(band/4))*vdd'
 vb2 sb2 0 '(floor(band/4)-2*floor(band/8))*vdd'
