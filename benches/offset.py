@@ -1,0 +1,316 @@
+#!/usr/bin/env python3
+"""Offset bench: static phase offset of detector, pump and mux over fixed mismatch seeds, and its spur."""
+
+import dataclasses
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "src"))
+sys.path.insert(0, str(ROOT / "model"))
+
+import fit  # noqa: E402
+from brimdll import mismatch, offset, runner, waveform  # noqa: E402
+
+SKEW_TEMPLATE = ROOT / "benches" / "offset.sp"
+DRAWN = ("selpd", "cpump", "injmux")
+FIXTURES = ("biasgen", "csinv", "refbuf", "outbuf")
+N = 16
+FREF = 250e6
+FOUT = N * FREF
+TOUT = 1 / FOUT
+SEEDS = 32
+SPUR_CYCLES = 8
+PROCESSES = int(os.environ.get("BRIM_OFFSET_PROCESSES", "3"))
+
+# errors at the detector, REF minus FB, one reference cycle each
+ERRORS_PS = (-4.0, 0.0, 4.0)
+STEP = 4e-12
+WINDOW = 1 / FREF
+
+# Each window's charge is taken over one reference cycle that starts 100 ps before SEL
+# opens, so it holds the pump's pulses and its idle current alike.
+CHARGE_LEAD = 0.1e-9
+
+# skew run: four free FB edges, then the held one with REF on it
+SKEW_FB_FIRST = 0.3e-9
+SKEW_FREE_EDGES = 4
+SKEW_AFTER = 0.4e-9
+
+
+class BenchError(Exception):
+    pass
+
+
+@dataclasses.dataclass
+class Point:
+    band: int
+    vtune: float
+    sel_high: float
+    ref_delay: float
+    source_offset: float = 0.0
+
+
+def fixture_text(bench):
+    """Subcircuits that drive and bias the cells, from the bench's netlist or else from xschem.
+
+    The bench's cells are only the three that carry mismatch, so the bias generator, the
+    ring stage, the reference buffer and the output buffer come from the xschem netlists when
+    signoff does not hand them over.
+    """
+    given = mismatch.parse_subcircuits(Path(bench.netlist).read_text())
+    texts = []
+    borrowed = []
+    for cell in FIXTURES:
+        if cell in given:
+            continue
+        path = ROOT / "build" / "xschem" / f"{cell}.spice"
+        schematic = ROOT / "xschem" / f"{cell}.sch"
+        if not path.exists() or path.stat().st_mtime < schematic.stat().st_mtime:
+            raise BenchError(f"{path} is missing or older than its schematic: run make netlist")
+        texts.append(path.read_text())
+        borrowed.append(cell)
+    if borrowed:
+        print(f"# fixtures from build/xschem: {', '.join(borrowed)}", file=sys.stderr)
+    return "\n".join(texts)
+
+
+def netlist(bench, fixtures, seed, folder):
+    """Cells with the seed's threshold draws in the drawn cells and none in the fixtures."""
+    text = Path(bench.netlist).read_text() + "\n" + fixtures
+    sigvt1 = bench.params.get("sigvt1")
+    if sigvt1 is None:
+        raise BenchError("SIGNOFF_SIGVT1 is not set, so no mismatch can be drawn")
+    drawn, draws = mismatch.with_draws(text, DRAWN, seed, sigvt1)
+    fixed, _ = mismatch.with_draws(text, FIXTURES, None, sigvt1)
+    path = folder / "cells.spice"
+    path.write_text(f"* offset bench cells, seed {seed}\n{drawn}\n{fixed}")
+    return path, draws
+
+
+def seed_bench(bench, fixtures, seed, name):
+    folder = bench.folder / name
+    runner.prepare(folder, bench.pdk)
+    path, draws = netlist(bench, fixtures, seed, folder)
+    return dataclasses.replace(bench, folder=folder, netlist=str(path)), draws
+
+
+def rises(waves, name, level):
+    times, values = waves[name]
+    return waveform.crossings(times, values, level, "rise")
+
+
+def falls(waves, name, level):
+    times, values = waves[name]
+    return waveform.crossings(times, values, level, "fall")
+
+
+def window_edges(waves, start, stop, level):
+    """REF and FB rises within one window, one each."""
+    found = {}
+    for name in ("ref", "fb"):
+        edges = rises(waves, name, level)
+        edges = edges[(edges >= start) & (edges < stop)]
+        if len(edges) != 1:
+            raise BenchError(f"{len(edges)} {name.upper()} rises in the window from "
+                             f"{start * 1e9:.3f} ns")
+        found[name] = float(edges[0])
+    return found["ref"], found["fb"]
+
+
+def static_error(bench, point):
+    """Zero of the net charge against REF minus FB, from one run of three windows."""
+    waves = fit.detector_run(bench, "sweep", point.band, point.vtune, fit.DEFAULT_TRIM,
+                             point.source_offset, STEP, len(ERRORS_PS), WINDOW, point.sel_high)
+    level = bench.vdd / 2
+    times, current = waves["ivctrl"]
+    errors = []
+    charges = []
+    for k in range(len(ERRORS_PS)):
+        start = fit.DETECTOR_FIRST - fit.DETECTOR_LEAD - CHARGE_LEAD + k * WINDOW
+        ref, fb = window_edges(waves, start, start + WINDOW, level)
+        errors.append(ref - fb)
+        charges.append(offset.window_charge(times, current, start, start + WINDOW))
+    try:
+        zero = offset.zero_error(errors, charges)
+    except ValueError as problem:
+        raise BenchError(f"detector and pump: {problem}") from None
+    return zero, errors, charges
+
+
+def mux_skew(bench, point, name="skew"):
+    """REF-to-OUT delay in the held window minus FB-to-OUT delay of the free edge before it."""
+    inject = SKEW_FB_FIRST + SKEW_FREE_EDGES * TOUT
+    stop = inject + SKEW_AFTER
+    deck = runner.fill(
+        SKEW_TEMPLATE, bench.includes(),
+        params={"band": point.band, "vtune": point.vtune, "fb_first": SKEW_FB_FIRST,
+                "tout": TOUT, "inject": inject, "lead": fit.DETECTOR_LEAD,
+                "sel_high": point.sel_high, "ref_at": inject - point.ref_delay},
+        csparams={"stop": stop,
+                  "tmax": fit.DETECTOR_TMAX_PS.get(bench.corner, fit.STEP_PS) * 1e-12},
+        lines=[fit.instance(bench, "pd", "selpd", fit.DETECTOR_NETS),
+               fit.instance(bench, "refbuf", "refbuf", fit.REFBUF_NETS)])
+    runner.run(bench.folder, name, deck)
+    waves = waveform.load_wrdata(bench.folder / "skew.txt", ["ref", "fb", "sel", "muxout"])
+    level = bench.vdd / 2
+    opening = rises(waves, "sel", level)
+    out_falls = falls(waves, "muxout", level)
+    fb_rises = rises(waves, "fb", level)
+    ref_rises = rises(waves, "ref", level)
+    if len(opening) != 1 or len(ref_rises) != 1:
+        raise BenchError(f"{name}: {len(opening)} SEL and {len(ref_rises)} REF rises, one each "
+                         "is needed")
+    free = fb_rises[fb_rises < opening[0]]
+    if len(free) != SKEW_FREE_EDGES:
+        raise BenchError(f"{name}: {len(free)} free FB rises before the window, "
+                         f"{SKEW_FREE_EDGES} are needed")
+    if not ref_rises[0] > opening[0]:
+        raise BenchError(f"{name}: REF rises before SEL opens")
+
+    def delay(edge, before):
+        after = out_falls[(out_falls > edge) & (out_falls < before)]
+        if not len(after):
+            raise BenchError(f"{name}: no OUT fall after the edge at {edge * 1e9:.4f} ns")
+        return float(after[0] - edge)
+
+    fb_delay = delay(free[-1], opening[0])
+    ref_delay = delay(ref_rises[0], stop)
+    return ref_delay - fb_delay, ref_delay, fb_delay
+
+
+def place(bench, fixtures):
+    """Lock point and the REF source offset that puts the first window's error at +4 ps.
+
+    The band and VCTRL of 4.0 GHz and the select window come from the committed parameters of
+    the corner, which the model bench keeps within its drift limit of a fresh fit.
+    """
+    committed = fit.read_svh(ROOT / "model" / "params" / f"{bench.corner}.svh")
+    table = np.array(committed["LINE_FREQ_GHZ"], dtype=float).reshape(fit.BANDS, -1)
+    band, vtune = fit.lock_point(table, FOUT / 1e9)
+    sel_high = fit.DETECTOR_LEAD + committed["SEL_LAG_PERIODS"] * TOUT
+    point = Point(band, vtune, sel_high, committed["REF_DELAY_PS"] * 1e-12)
+
+    nominal, _ = seed_bench(bench, fixtures, None, "nominal")
+    probe = fit.detector_run(nominal, "probe", band, vtune, fit.DEFAULT_TRIM, point.ref_delay,
+                             0.0, 1, WINDOW, sel_high)
+    level = bench.vdd / 2
+    start = fit.DETECTOR_FIRST - fit.DETECTOR_LEAD - CHARGE_LEAD
+    ref, fb = window_edges(probe, start, start + WINDOW, level)
+
+    # REF minus FB falls by as much as the source offset grows, and by a step a window
+    point.source_offset = point.ref_delay + (ref - fb) - ERRORS_PS[-1] * 1e-12
+    return point, nominal
+
+
+def seed_run(bench, fixtures, point, seed):
+    name = "nominal" if seed is None else f"seed{seed:02d}"
+    started = time.monotonic()
+    local, draws = seed_bench(bench, fixtures, seed, name)
+    zero, errors, charges = static_error(local, point)
+    skew, ref_delay, fb_delay = mux_skew(local, point)
+    total = zero + skew
+    figures = {
+        "seed": seed, "e0_ps": zero * 1e12, "skew_ps": skew * 1e12,
+        "offset_ps": total * 1e12,
+        "spur_dbc": offset.offset_spur_dbc(total, FREF, FOUT, SPUR_CYCLES),
+        "ref_delay_ps": ref_delay * 1e12, "fb_delay_ps": fb_delay * 1e12,
+        "devices": len(draws),
+        "seconds": time.monotonic() - started,
+    }
+    for k, (error, charge) in enumerate(zip(errors, charges)):
+        figures[f"error{k}_ps"] = error * 1e12
+        figures[f"charge{k}_fc"] = charge * 1e15
+    print(f"# {name}: e0 {figures['e0_ps']:+.3f} ps, skew {figures['skew_ps']:+.3f} ps,"
+          f" offset {figures['offset_ps']:+.3f} ps, spur {figures['spur_dbc']:.2f} dBc,"
+          f" errors {', '.join(f'{e * 1e12:+.2f}' for e in errors)} ps,"
+          f" {figures['seconds']:.0f} s", file=sys.stderr)
+    return figures
+
+
+def seed_offset(environ):
+    text = environ.get("SIGNOFF_SEED", "").strip()
+    if not text:
+        return 0
+    try:
+        return int(text)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_SEED is not a whole number: {text!r}") from None
+
+
+def write_table(path, rows):
+    columns = list(rows[0])
+    with open(path, "w") as table:
+        table.write(",".join(columns) + "\n")
+        for row in rows:
+            table.write(",".join("" if row[c] is None else
+                                 (f"{row[c]:.6g}" if isinstance(row[c], float) else str(row[c]))
+                                 for c in columns) + "\n")
+
+
+def main():
+    started = time.monotonic()
+    bench = runner.bench_from_environment()
+    seeds = [seed_offset(os.environ) + k for k in range(1, SEEDS + 1)]
+    fixtures = fixture_text(bench)
+    point, _ = place(bench, fixtures)
+    print(f"# 4.0 GHz: band {point.band}, VCTRL {point.vtune:.4f} V, SEL high"
+          f" {point.sel_high * 1e12:.1f} ps, REF source offset"
+          f" {point.source_offset * 1e12:.2f} ps", file=sys.stderr)
+
+    results = {}
+    failures = []
+    with ThreadPoolExecutor(PROCESSES) as pool:
+        jobs = {seed: pool.submit(seed_run, bench, fixtures, point, seed)
+                for seed in [None] + seeds}
+        for seed, job in jobs.items():
+            try:
+                results[seed] = job.result()
+            except (BenchError, fit.FitError, runner.RunError, ValueError) as problem:
+                failures.append(f"seed {seed}: {problem}")
+                print(f"# seed {seed} failed: {problem}", file=sys.stderr)
+
+    rows = [results[seed] for seed in [None] + seeds if seed in results]
+    if rows:
+        write_table(bench.folder / "offset.csv", rows)
+    minutes = (time.monotonic() - started) / 60
+    print(f"# {minutes:.2f} minutes", file=sys.stderr)
+    if failures:
+        raise BenchError(f"{len(failures)} of {len(seeds) + 1} runs gave no figure: "
+                         + "; ".join(failures))
+
+    offsets = [results[seed]["offset_ps"] for seed in seeds]
+    mean, sigma, worst = offset.statistics(offsets)
+    worst_seed = seeds[int(np.argmax(np.abs(offsets)))]
+    nominal = results[None]
+
+    print(f"spur_dbc = {max(results[seed]['spur_dbc'] for seed in seeds):.3f}")
+    print(f"offset_mean_ps = {mean:.3f}")
+    print(f"offset_sigma_ps = {sigma:.3f}")
+    print(f"offset_worst_ps = {worst:.3f}")
+    print(f"skew_mean_ps = {np.mean([results[s]['skew_ps'] for s in seeds]):.3f}")
+    print(f"skew_sigma_ps = {np.std([results[s]['skew_ps'] for s in seeds], ddof=1):.3f}")
+    print(f"e0_mean_ps = {np.mean([results[s]['e0_ps'] for s in seeds]):.3f}")
+    print(f"e0_sigma_ps = {np.std([results[s]['e0_ps'] for s in seeds], ddof=1):.3f}")
+    print(f"nominal_offset_ps = {nominal['offset_ps']:.3f}")
+    print(f"nominal_e0_ps = {nominal['e0_ps']:.3f}")
+    print(f"nominal_skew_ps = {nominal['skew_ps']:.3f}")
+    print(f"worst_seed = {worst_seed}")
+    print(f"seeds = {len(seeds)}")
+    print(f"band = {point.band}")
+    print(f"vctrl_v = {point.vtune:.4f}")
+    print(f"run_minutes = {minutes:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, fit.FitError, runner.RunError, mismatch.NetlistError, ValueError) as problem:
+        print(f"offset bench failed: {problem}", file=sys.stderr)
+        sys.exit(1)
