@@ -1,0 +1,138 @@
+import numpy as np
+import pytest
+
+from brimdll.ripple import deviation_peak, paired_edges, period_shift_peak
+from conftest import N, TOUT, TREF
+
+PS = 1e-12
+RIPPLE_HZ = 10e6
+
+
+def loop_pattern(count, start=0.0):
+    """Edges of a loop in lock: a period pattern that repeats every reference cycle."""
+    pattern = TOUT + 0.8 * PS * np.cos(2 * np.pi * np.arange(N) / N)
+    periods = np.resize(pattern - pattern.mean() + TOUT, count)
+    return start + np.concatenate([[0.0], np.cumsum(periods)])
+
+
+def with_ripple(edges, peak_ps, start):
+    """The same edges with each period after ``start`` moved by a 10 MHz sine of ``peak_ps``.
+
+    The sign alternates from period to period, so the edges wander by no more than the peak,
+    as they do in a loop that injects REF every reference cycle.
+    """
+    periods = np.diff(edges)
+    sign = (-1.0) ** np.arange(len(periods))
+    shift = np.where(edges[1:] > start,
+                     peak_ps * PS * np.sin(2 * np.pi * RIPPLE_HZ * (edges[1:] - start)), 0.0)
+    return edges[0] + np.concatenate([[0.0], np.cumsum(periods + sign * shift)])
+
+
+# the peak difference of periods
+
+def test_identical_runs_give_zero():
+    still = loop_pattern(500)
+    peak, rippled_periods, still_periods = period_shift_peak(still, still, 3 * TREF, 28 * TREF)
+    assert peak == 0
+    assert len(rippled_periods) == len(still_periods)
+
+
+def test_sine_on_the_periods_is_found():
+    still = loop_pattern(500)
+    rippled = with_ripple(still, 2.5, 3 * TREF)
+    peak, _, _ = period_shift_peak(rippled, still, 3 * TREF, 28 * TREF)
+    assert peak == pytest.approx(2.5 * PS, rel=2e-3)
+
+
+def test_loop_pattern_does_not_count():
+    still = loop_pattern(500)
+    rippled = with_ripple(still, 1.0, 3 * TREF)
+    peak, rippled_periods, _ = period_shift_peak(rippled, still, 3 * TREF, 28 * TREF)
+    assert peak == pytest.approx(1.0 * PS, rel=2e-3)
+    assert deviation_peak(rippled_periods) > 1.5 * PS
+
+
+def test_phase_offset_between_runs_is_allowed():
+    still = loop_pattern(500)
+    rippled = with_ripple(still, 4.0, 3 * TREF) + 50 * PS
+    peak, _, _ = period_shift_peak(rippled, still, 3 * TREF, 28 * TREF)
+    assert peak == pytest.approx(4.0 * PS, rel=2e-3)
+
+
+def test_extra_edges_outside_the_window_are_ignored():
+    still = loop_pattern(500)
+    rippled = np.concatenate([still[0] - TOUT * np.arange(10, 0, -1), still,
+                              still[-1] + TOUT * np.arange(1, 11)])
+    peak, rippled_periods, still_periods = period_shift_peak(rippled, still, 3 * TREF, 28 * TREF)
+    assert peak == pytest.approx(0, abs=1e-6 * PS)
+    assert len(still_periods) == len(rippled_periods)
+
+
+def test_edges_pair_with_their_neighbours():
+    still = loop_pattern(60)
+    rippled, inside = paired_edges(still + 3 * PS, still, 10 * TOUT, 50 * TOUT)
+    assert np.allclose(rippled - inside, 3 * PS)
+    assert inside[0] >= 10 * TOUT and inside[-1] <= 50 * TOUT
+
+
+# edge trains that do not pair up
+
+def test_missing_rippled_edge_fails():
+    still = loop_pattern(60)
+    rippled = np.delete(still, 30)
+    with pytest.raises(ValueError, match="no rippled edge"):
+        period_shift_peak(rippled, still, 10 * TOUT, 50 * TOUT)
+
+
+def test_extra_rippled_edge_fails():
+    still = loop_pattern(60)
+    rippled = np.sort(np.append(still, still[30] + TOUT / 3))
+    with pytest.raises(ValueError, match="not neighbours"):
+        period_shift_peak(rippled, still, 10 * TOUT, 50 * TOUT)
+
+
+def test_half_period_slip_fails():
+    still = loop_pattern(60)
+    with pytest.raises(ValueError, match="no rippled edge"):
+        period_shift_peak(still + TOUT / 2, still, 10 * TOUT, 50 * TOUT)
+
+
+def test_empty_window_fails():
+    still = loop_pattern(60)
+    with pytest.raises(ValueError, match="at least 3"):
+        period_shift_peak(still, still, 100 * TOUT, 120 * TOUT)
+    with pytest.raises(ValueError, match="empty"):
+        period_shift_peak(still, still, 20 * TOUT, 10 * TOUT)
+
+
+def test_no_rippled_edges_fails():
+    with pytest.raises(ValueError, match="no rippled edges"):
+        period_shift_peak([], loop_pattern(60), 10 * TOUT, 50 * TOUT)
+
+
+def test_edges_out_of_order_fail():
+    still = loop_pattern(60)
+    with pytest.raises(ValueError, match="increase"):
+        period_shift_peak(still[::-1], still, 10 * TOUT, 50 * TOUT)
+
+
+# peak deviation from the mean period
+
+def test_deviation_peak_of_a_sine():
+    periods = TOUT + 3 * PS * np.sin(2 * np.pi * np.arange(400) / 400)
+    assert deviation_peak(periods) == pytest.approx(3 * PS, rel=1e-6)
+
+
+def test_deviation_peak_of_one_outlier():
+    periods = np.full(10, TOUT)
+    periods[4] += 10 * PS
+    assert deviation_peak(periods) == pytest.approx(9 * PS)
+
+
+def test_deviation_peak_needs_two_good_periods():
+    with pytest.raises(ValueError, match="two periods"):
+        deviation_peak([TOUT])
+    with pytest.raises(ValueError, match="positive"):
+        deviation_peak([TOUT, -TOUT])
+    with pytest.raises(ValueError, match="positive"):
+        deviation_peak([TOUT, np.nan])
