@@ -28,18 +28,26 @@ SEEDS = 32
 SPUR_CYCLES = 8
 PROCESSES = int(os.environ.get("BRIM_OFFSET_PROCESSES", "3"))
 
-# errors at the detector, REF minus FB, one reference cycle each
+# errors at the detector, REF minus FB, one window each
 ERRORS_PS = (-4.0, 0.0, 4.0)
 STEP = 4e-12
-WINDOW = 1 / FREF
 
-# Each window's charge is taken over one reference cycle that starts 100 ps before SEL
-# opens, so it holds the pump's pulses and its idle current alike.
+# The detector runs a window every 1.5 ns rather than every reference cycle, to keep the run
+# short. At tt the zero moved by less than 0.1 ps against 4 ns windows (nominal and seed 1),
+# but by 0.4 ps with 1 ns windows. Each window's charge is taken over the 800 ps from 100 ps
+# before SEL opens, which holds the pulses and their settling, less the current of the
+# operating point at time zero. Between pulses the deck's current is a few nA of solver noise,
+# and at the operating point about 2 nA flows into the deck's 1 Gohm node shunts, which the
+# circuit does not have. Either would move the zero by up to 0.4 ps over a whole reference
+# cycle, against less than 0.01 ps from the pump's own idle current of about 25 pA, which
+# we leave out.
+WINDOW = 1.5e-9
+ACTIVE = 0.8e-9
 CHARGE_LEAD = 0.1e-9
 
-# skew run: four free FB edges, then the held one with REF on it
+# skew run: three free FB edges, then the held one with REF on it
 SKEW_FB_FIRST = 0.3e-9
-SKEW_FREE_EDGES = 4
+SKEW_FREE_EDGES = 3
 SKEW_AFTER = 0.4e-9
 
 
@@ -135,7 +143,10 @@ def static_error(bench, point):
         start = fit.DETECTOR_FIRST - fit.DETECTOR_LEAD - CHARGE_LEAD + k * WINDOW
         ref, fb = window_edges(waves, start, start + WINDOW, level)
         errors.append(ref - fb)
-        charges.append(offset.window_charge(times, current, start, start + WINDOW))
+        if times[0] != 0:
+            raise BenchError("the detector run's current does not start at time zero")
+        charge = offset.window_charge(times, current, start, start + ACTIVE)
+        charges.append(charge - current[0] * ACTIVE)
     try:
         zero = offset.zero_error(errors, charges)
     except ValueError as problem:
@@ -218,6 +229,8 @@ def seed_run(bench, fixtures, point, seed):
     figures = {
         "seed": seed, "e0_ps": zero * 1e12, "skew_ps": skew * 1e12,
         "offset_ps": total * 1e12,
+        # edge train of 8 reference cycles: the first period after each injected edge is longer
+        # by the offset and the other 15 each shorter by a fifteenth of it
         "spur_dbc": offset.offset_spur_dbc(total, FREF, FOUT, SPUR_CYCLES),
         "ref_delay_ps": ref_delay * 1e12, "fb_delay_ps": fb_delay * 1e12,
         "devices": len(draws),
