@@ -1,0 +1,208 @@
+#!/usr/bin/env python3
+"""Select-window bench: SEL's margins against FB and REF and the stretch after injection, in lock."""
+
+import concurrent.futures
+import dataclasses
+import pathlib
+import re
+import sys
+import time
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "src"))
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+
+import fit  # noqa: E402
+import lock  # noqa: E402
+from brimdll import lockmeas, runner, waveform  # noqa: E402
+
+# name, N and reference frequency of each point
+POINTS = (
+    ("f3g2", 16, 200e6),
+    ("f4g0", 16, 250e6),
+    ("f4g8", 19, 4.8e9 / 19),
+)
+PARALLEL = 3
+
+# windows after injection is enabled, the margins over the last few
+WINDOWS = 6
+HELD = 4
+
+# free-running top within this of the target; the first guess comes from the committed table
+TOLERANCE_GHZ = 2e-3
+TUNE_TRIES = 5
+
+
+class BenchError(Exception):
+    pass
+
+
+def with_outbuf(bench):
+    """The bench with outbuf in its cell netlist, taken from build/xschem when signoff gave none.
+
+    The top's output buffer loads FB, so a top without it would run at another frequency.
+    """
+    text = pathlib.Path(bench.netlist).read_text()
+    if re.search(r"^\.subckt\s+outbuf\s", text, re.MULTILINE | re.IGNORECASE):
+        return bench
+    path = ROOT / "build" / "xschem" / "outbuf.spice"
+    schematic = ROOT / "xschem" / "outbuf.sch"
+    if not path.exists() or path.stat().st_mtime < schematic.stat().st_mtime:
+        raise BenchError(f"{path} is missing or older than its schematic: run make netlist")
+    print("# outbuf from build/xschem", file=sys.stderr)
+    cells = bench.folder / "cells_outbuf.spice"
+    cells.write_text(f"{text}\n{path.read_text()}")
+    return dataclasses.replace(bench, netlist=str(cells))
+
+
+def table_guess(table, band, target):
+    """VCTRL for the target in one band of the committed table, and the band's slope there."""
+    row = table[band]
+    vctrl = float(np.interp(target, row, fit.LINE_VCTRL_V))
+    slopes = np.diff(row) / np.diff(fit.LINE_VCTRL_V)
+    segment = int(np.clip(np.searchsorted(fit.LINE_VCTRL_V, vctrl) - 1, 0, len(slopes) - 1))
+    return vctrl, float(slopes[segment])
+
+
+def next_vctrl(points, target, slope):
+    """Secant step on the last two (VCTRL, GHz) points, or a step along the slope from one."""
+    (v1, f1) = points[-1]
+    if len(points) == 1 or points[-2][1] == f1:
+        return v1 + (target - f1) / slope
+    (v2, f2) = points[-2]
+    return v1 + (target - f1) * (v2 - v1) / (f2 - f1)
+
+
+def tune(bench, table, target, ndiv):
+    """Band and VCTRL at which the top runs free at the target, from the table's guess on.
+
+    A step that leaves the control range moves to the next band up or down.
+    """
+    band, _ = fit.lock_point(table, target)
+    tried = set()
+    while band not in tried:
+        tried.add(band)
+        vctrl, slope = table_guess(table, band, target)
+        points = []
+        for _ in range(TUNE_TRIES):
+            points.append((vctrl, lock.frequency(bench, band, vctrl, ndiv)))
+            if abs(points[-1][1] - target) < TOLERANCE_GHZ:
+                if len(points) > 1:
+                    slope = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
+                return band, vctrl, slope
+            vctrl = next_vctrl(points, target, slope)
+            if not lock.VCTRL_LOW <= vctrl <= lock.VCTRL_HIGH:
+                break
+        else:
+            raise BenchError(f"{target:.3f} GHz not reached in band {band} after {TUNE_TRIES} runs: "
+                             f"{points[-1][1]:.4f} GHz at {points[-1][0]:.4f} V")
+        band = min(max(band + (1 if vctrl > lock.VCTRL_HIGH else -1), 0), fit.BANDS - 1)
+    raise BenchError(f"no band near the committed one reaches {target:.3f} GHz")
+
+
+def point_run(bench, table, name, ndiv, fref):
+    began = time.monotonic()
+    target = ndiv * fref / 1e9
+    tref = 1 / fref
+    bench = dataclasses.replace(bench, folder=bench.folder / name)
+    band, vctrl, slope = tune(bench, table, target, ndiv)
+
+    # REF on the ring's own edge: the first FB rise inside the first window, read from the
+    # start run's waves, which lock.start_point leaves in its own folder
+    t_open, t_close, delay, _ = lock.start_point(bench, band, vctrl, ndiv)
+    start = waveform.load_wrdata(bench.folder / "start" / "lock.txt", lock.VECTORS)
+    fb_start = lock.rises(bench, start, "fb")
+    own = fb_start[(fb_start > t_open) & (fb_start < t_close)]
+    if not len(own):
+        raise BenchError(f"{name}: the first window at {t_open * 1e9:.4f} ns holds no FB rise")
+    refin_edge = own[0] - delay
+
+    tstop = t_open + (WINDOWS - 0.5) * tref
+    hold_from = t_open + (WINDOWS - HELD - 0.5) * tref
+    waves, _, seconds = lock.simulate(
+        bench, "run", band, vctrl, tstop, hold_from=hold_from, refamp=1.0,
+        refdelay=(refin_edge - 12.5e-12) % tref, injen_at=lock.ENABLE_AT, tref=tref, ndiv=ndiv)
+
+    ref_rises = lock.rises(bench, waves, "ref")
+    fb_rises = lock.rises(bench, waves, "fb")
+    fb_falls = lock.rises(bench, waves, "fb", "fall")
+    sel_rises = lock.rises(bench, waves, "sel")
+    sel_falls = lock.rises(bench, waves, "sel", "fall")
+
+    # held windows: each closes, and FB falls and rises twice after it, before the run ends
+    held = [rise for rise in sel_rises[sel_rises > hold_from]
+            if len(sel_falls[sel_falls > rise]) and len(fb_falls[fb_falls > sel_falls[sel_falls > rise][0]])
+            and len(fb_rises[fb_rises > rise]) >= 2]
+    if len(held) != HELD:
+        raise BenchError(f"{name}: {len(held)} complete windows after {hold_from * 1e9:.3f} ns, "
+                         f"{HELD} expected")
+    held = np.array(held)
+    try:
+        margins = lockmeas.window_margins(held, sel_falls, fb_rises, fb_falls, ref_rises)
+        _, errors = lockmeas.window_errors(held, ref_rises, fb_rises, tref)
+        injected = [fb_rises[fb_rises > rise][0] for rise in held]
+        stretch = lockmeas.period_stretch(fb_rises[fb_rises > hold_from - tref], injected)
+    except ValueError as problem:
+        raise BenchError(f"{name}: {problem}") from None
+    periods = np.diff(fb_rises[fb_rises > hold_from - tref])
+    return {"band": band, "vctrl": vctrl, "kvco": slope, "target": target,
+            "margins": margins, "stretch": stretch, "errors": errors,
+            "period": float(np.median(periods)), "cycle_seconds": seconds * tref / tstop,
+            "minutes": (time.monotonic() - began) / 60}
+
+
+def main():
+    began = time.monotonic()
+    try:
+        bench = runner.bench_from_environment()
+    except runner.RunError as problem:
+        raise BenchError(str(problem)) from None
+    bench = with_outbuf(bench)
+    committed = fit.read_svh(ROOT / "model" / "params" / f"{bench.corner}.svh")
+    table = np.array(committed["LINE_FREQ_GHZ"], dtype=float).reshape(fit.BANDS, -1)
+
+    with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
+        futures = {name: pool.submit(point_run, bench, table, name, ndiv, fref)
+                   for name, ndiv, fref in POINTS}
+        results = {}
+        failures = []
+        for name, future in futures.items():
+            try:
+                results[name] = future.result()
+            except (BenchError, lock.BenchError, ValueError) as problem:
+                failures.append(f"{name}: {problem}")
+
+    for name, result in results.items():
+        print(f"{name}_band = {result['band']}")
+        print(f"{name}_vctrl_v = {result['vctrl']:.4f}")
+        print(f"{name}_kvco_ghz_per_v = {result['kvco']:.3f}")
+        print(f"{name}_period_ps = {result['period'] * 1e12:.3f}")
+        print(f"{name}_error_max_ps = {max(abs(result['errors'])) * 1e12:.2f}")
+        for margin in lockmeas.MARGINS:
+            print(f"{name}_{margin}_ps = {result['margins'][margin] * 1e12:.2f}")
+        print(f"{name}_stretch_ps = {abs(result['stretch']) * 1e12:.3f}")
+        print(f"{name}_stretch_signed_ps = {result['stretch'] * 1e12:.3f}")
+        print(f"{name}_cycle_seconds = {result['cycle_seconds']:.2f}")
+        print(f"{name}_minutes = {result['minutes']:.1f}")
+    if failures:
+        raise BenchError("; ".join(failures))
+
+    # worst of the three points
+    for margin in lockmeas.MARGINS:
+        worst = min(result["margins"][margin] for result in results.values())
+        print(f"{margin}_ps = {worst * 1e12:.2f}")
+    worst = max(abs(result["stretch"]) for result in results.values())
+    print(f"stretch_ps = {worst * 1e12:.3f}")
+    print(f"run_minutes = {(time.monotonic() - began) / 60:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, lock.BenchError, fit.FitError, ValueError) as problem:
+        print(f"select-window bench failed: {problem}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,42 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import selwindow  # noqa: E402
+
+# four points at 0.2, 0.3, 0.4 and 0.5 V a band
+TABLE = np.array([[3.0, 3.3, 3.5, 3.6],
+                  [3.4, 3.8, 4.1, 4.3]])
+
+
+def test_table_guess_inside_a_segment():
+    vctrl, slope = selwindow.table_guess(TABLE, 1, 4.0)
+    assert vctrl == pytest.approx(0.3 + (4.0 - 3.8) / 3.0)
+    assert slope == pytest.approx(3.0)
+
+
+def test_table_guess_at_the_ends():
+    vctrl, slope = selwindow.table_guess(TABLE, 0, 3.0)
+    assert vctrl == pytest.approx(0.2)
+    assert slope == pytest.approx(3.0)
+    vctrl, slope = selwindow.table_guess(TABLE, 0, 3.6)
+    assert vctrl == pytest.approx(0.5)
+    assert slope == pytest.approx(1.0)
+
+
+def test_next_vctrl_along_the_slope_from_one_point():
+    assert selwindow.next_vctrl([(0.3, 3.9)], 4.0, 2.0) == pytest.approx(0.35)
+
+
+def test_next_vctrl_secant_from_two_points():
+    points = [(0.30, 3.90), (0.35, 3.95)]
+    assert selwindow.next_vctrl(points, 4.0, 100.0) == pytest.approx(0.40)
+
+
+def test_next_vctrl_equal_frequencies_fall_back_to_the_slope():
+    points = [(0.30, 3.90), (0.35, 3.90)]
+    assert selwindow.next_vctrl(points, 4.0, 2.0) == pytest.approx(0.40)
