@@ -52,11 +52,16 @@ def test_loop_pattern_does_not_count():
     assert deviation_peak(rippled_periods) > 1.5 * PS
 
 
-def test_phase_offset_between_runs_is_allowed():
+def test_wander_of_forty_percent_of_a_period_is_allowed():
     still = loop_pattern(500)
-    rippled = with_ripple(still, 4.0, 3 * TREF) + 50 * PS
-    peak, _, _ = period_shift_peak(rippled, still, 3 * TREF, 28 * TREF)
-    assert peak == pytest.approx(4.0 * PS, rel=2e-3)
+    start, stop = 3 * TREF, 28 * TREF
+    wander = np.where(still > start,
+                      0.4 * TOUT * np.sin(np.pi * (still - start) / (stop - start)) ** 2, 0.0)
+    rippled = still + wander
+    inside = (still >= start) & (still <= stop)
+    peak, _, _ = period_shift_peak(rippled, still, start, stop)
+    assert peak == pytest.approx(np.max(np.abs(np.diff(wander[inside]))), rel=1e-6)
+    assert peak > 0.1 * PS
 
 
 def test_extra_edges_outside_the_window_are_ignored():
@@ -80,21 +85,34 @@ def test_edges_pair_with_their_neighbours():
 def test_missing_rippled_edge_fails():
     still = loop_pattern(60)
     rippled = np.delete(still, 30)
-    with pytest.raises(ValueError, match="no rippled edge"):
+    with pytest.raises(ValueError, match="half a period"):
         period_shift_peak(rippled, still, 10 * TOUT, 50 * TOUT)
 
 
 def test_extra_rippled_edge_fails():
     still = loop_pattern(60)
     rippled = np.sort(np.append(still, still[30] + TOUT / 3))
-    with pytest.raises(ValueError, match="not neighbours"):
+    with pytest.raises(ValueError, match="half a period"):
         period_shift_peak(rippled, still, 10 * TOUT, 50 * TOUT)
 
 
 def test_half_period_slip_fails():
     still = loop_pattern(60)
-    with pytest.raises(ValueError, match="no rippled edge"):
-        period_shift_peak(still + TOUT / 2, still, 10 * TOUT, 50 * TOUT)
+    rippled = still + np.where(np.arange(len(still)) > 30, 0.6 * TOUT, 0.0)
+    with pytest.raises(ValueError, match="half a period"):
+        period_shift_peak(rippled, still, 10 * TOUT, 50 * TOUT)
+
+
+def test_runs_apart_at_the_start_fail():
+    still = loop_pattern(60)
+    with pytest.raises(ValueError, match="differ at the window's start"):
+        period_shift_peak(still + TOUT / 3, still, 10 * TOUT, 50 * TOUT)
+
+
+def test_short_rippled_run_fails():
+    still = loop_pattern(60)
+    with pytest.raises(ValueError, match="edges from the window's start"):
+        period_shift_peak(still[:40], still, 10 * TOUT, 50 * TOUT)
 
 
 def test_empty_window_fails():

@@ -6,11 +6,13 @@ from brimdll.waveform import check_times
 
 
 def paired_edges(rippled, still, start, stop):
-    """The still run's edges from ``start`` to ``stop`` and the rippled run's edge beside each.
+    """The still run's edges from ``start`` to ``stop`` and the rippled run's edges, paired in turn.
 
-    Each still edge is paired with the nearest rippled edge, which must lie within a quarter of
-    the still run's median period, and the rippled edges picked must follow one another with
-    none skipped or used twice. Anything else raises ValueError.
+    The runs must agree at ``start``, so the rippled edge nearest the first still edge must lie
+    within a quarter of the still run's median period, and the edges after it pair by count.
+    Ripple can move an edge a good part of a period away from its still partner, so a pair only
+    fails when it is half a period apart or more, which is an edge lost, added or slipped.
+    Anything else that does not pair up raises ValueError.
     """
     rippled = check_times(rippled, "rippled edges")
     still = check_times(still, "still edges")
@@ -23,21 +25,21 @@ def paired_edges(rippled, still, start, stop):
         raise ValueError("no rippled edges given")
 
     period = float(np.median(np.diff(inside)))
-    after = np.clip(np.searchsorted(rippled, inside), 0, len(rippled) - 1)
-    before = np.clip(after - 1, 0, len(rippled) - 1)
-    nearest = np.where(np.abs(rippled[before] - inside) < np.abs(rippled[after] - inside),
-                       before, after)
-    apart = np.abs(rippled[nearest] - inside)
-    lost = np.flatnonzero(apart > period / 4)
-    if len(lost):
-        k = lost[0]
-        raise ValueError(f"still edge {k} at {inside[k]:.6g} s has no rippled edge within a "
-                         f"quarter period ({len(lost)} of {len(inside)} unpaired)")
-    if np.any(np.diff(nearest) != 1):
-        k = int(np.flatnonzero(np.diff(nearest) != 1)[0])
-        raise ValueError(f"the rippled edges paired with still edges {k} and {k + 1} are not "
-                         "neighbours")
-    return rippled[nearest], inside
+    first = int(np.argmin(np.abs(rippled - inside[0])))
+    if abs(rippled[first] - inside[0]) > period / 4:
+        raise ValueError(f"the runs differ at the window's start: no rippled edge within a "
+                         f"quarter period of the still edge at {inside[0]:.6g} s")
+    if first + len(inside) > len(rippled):
+        raise ValueError(f"the rippled run has {len(rippled) - first} edges from the window's "
+                         f"start, the still run {len(inside)}")
+    paired = rippled[first:first + len(inside)]
+    apart = np.abs(paired - inside)
+    slipped = np.flatnonzero(apart >= period / 2)
+    if len(slipped):
+        k = slipped[0]
+        raise ValueError(f"rippled edge {k} lies {apart[k] * 1e12:.1f} ps from its still edge at "
+                         f"{inside[k]:.6g} s, half a period or more")
+    return paired, inside
 
 
 def period_shift_peak(rippled, still, start, stop):
