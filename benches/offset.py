@@ -45,10 +45,10 @@ WINDOW = 1.5e-9
 ACTIVE = 0.8e-9
 CHARGE_LEAD = 0.1e-9
 
-# skew run: three free FB edges, then the held one with REF on it
+# skew run: two free FB edges, then the held one with REF on it
 SKEW_FB_FIRST = 0.3e-9
-SKEW_FREE_EDGES = 3
-SKEW_AFTER = 0.4e-9
+SKEW_FREE_EDGES = 2
+SKEW_AFTER = 0.15e-9
 
 
 class BenchError(Exception):
@@ -131,22 +131,45 @@ def window_edges(waves, start, stop, level):
     return found["ref"], found["fb"]
 
 
-def static_error(bench, point):
-    """Zero of the net charge against REF minus FB, from one run of three windows."""
+def sweep(bench, point, source_offset):
+    """Errors and net charges of the three windows of one detector run."""
     waves = fit.detector_run(bench, "sweep", point.band, point.vtune, fit.DEFAULT_TRIM,
-                             point.source_offset, STEP, len(ERRORS_PS), WINDOW, point.sel_high)
+                             source_offset, STEP, len(ERRORS_PS), WINDOW, point.sel_high)
     level = bench.vdd / 2
     times, current = waves["ivctrl"]
+    if times[0] != 0:
+        raise BenchError("the detector run's current does not start at time zero")
     errors = []
     charges = []
     for k in range(len(ERRORS_PS)):
         start = fit.DETECTOR_FIRST - fit.DETECTOR_LEAD - CHARGE_LEAD + k * WINDOW
         ref, fb = window_edges(waves, start, start + WINDOW, level)
         errors.append(ref - fb)
-        if times[0] != 0:
-            raise BenchError("the detector run's current does not start at time zero")
         charge = offset.window_charge(times, current, start, start + ACTIVE)
         charges.append(charge - current[0] * ACTIVE)
+    return errors, charges
+
+
+def static_error(bench, point):
+    """Zero of the net charge against REF minus FB, from windows at -4, 0 and +4 ps.
+
+    When the three charges share one sign, a second run in its own folder takes three more
+    windows 4 ps apart beyond the sweep on the side of the zero (to +16 or -16 ps), and the
+    zero is taken from all six. A seed whose zero lies beyond that fails.
+    """
+    errors, charges = sweep(bench, point, point.source_offset)
+    if not offset.crosses_zero(charges):
+        side = offset.zero_side(errors, charges)
+        beyond = dataclasses.replace(bench, folder=bench.folder / "beyond")
+        runner.prepare(beyond.folder, beyond.pdk)
+        shift = len(ERRORS_PS) * STEP
+        more_errors, more_charges = sweep(beyond, point, point.source_offset - side * shift)
+        print(f"# {bench.folder.name}: no zero from {min(errors) * 1e12:+.2f} to"
+              f" {max(errors) * 1e12:+.2f} ps, three more windows to"
+              f" {(more_errors[0] if side > 0 else more_errors[-1]) * 1e12:+.2f} ps",
+              file=sys.stderr)
+        errors += more_errors
+        charges += more_charges
     try:
         zero = offset.zero_error(errors, charges)
     except ValueError as problem:
@@ -227,7 +250,7 @@ def seed_run(bench, fixtures, point, seed):
     skew, ref_delay, fb_delay = mux_skew(local, point)
     total = zero + skew
     figures = {
-        "seed": seed, "e0_ps": zero * 1e12, "skew_ps": skew * 1e12,
+        "seed": name, "e0_ps": zero * 1e12, "skew_ps": skew * 1e12,
         "offset_ps": total * 1e12,
         # edge train of 8 reference cycles: the first period after each injected edge is longer
         # by the offset and the other 15 each shorter by a fifteenth of it
@@ -257,13 +280,19 @@ def seed_offset(environ):
 
 
 def write_table(path, rows):
-    columns = list(rows[0])
+    columns = []
+    for row in rows:
+        columns += [column for column in row if column not in columns]
+
+    def text(value):
+        if value is None:
+            return ""
+        return f"{value:.6g}" if isinstance(value, float) else str(value)
+
     with open(path, "w") as table:
         table.write(",".join(columns) + "\n")
         for row in rows:
-            table.write(",".join("" if row[c] is None else
-                                 (f"{row[c]:.6g}" if isinstance(row[c], float) else str(row[c]))
-                                 for c in columns) + "\n")
+            table.write(",".join(text(row.get(column)) for column in columns) + "\n")
 
 
 def main():

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from brimdll.offset import (offset_edges, offset_spur_dbc, statistics, window_charge,
-                            zero_error)
+                            zero_error, zero_side, crosses_zero)
 from conftest import FOUT, FREF, N, TOUT, TREF
 
 PS = 1e-12
@@ -62,6 +62,28 @@ def test_no_zero_fails(charges):
 def test_bad_inputs_fail(errors, charges):
     with pytest.raises(ValueError):
         zero_error(errors, charges)
+
+
+def test_crossing():
+    assert crosses_zero([-1e-16, 1e-16, 2e-16])
+    assert crosses_zero([0.0, 1e-16, 2e-16])
+    assert not crosses_zero([1e-16, 2e-16, 3e-16])
+    assert not crosses_zero([-1e-16, -2e-16])
+
+
+@pytest.mark.parametrize("charges, side", [
+    ([2.7e-16, 1.5e-16, 4e-17], 1),
+    ([-4e-17, -1.5e-16, -2.7e-16], -1),
+    ([3e-16, 2e-16, 1e-16][::-1], -1),
+])
+def test_side_of_a_zero_beyond_the_sweep(charges, side):
+    assert zero_side(np.array([-4, 0, 4]) * PS, charges) == side
+
+
+@pytest.mark.parametrize("charges", [[-1e-16, 1e-16, 2e-16], [1e-16, 2e-16, 1e-16]])
+def test_side_needs_one_sign_and_a_slope(charges):
+    with pytest.raises(ValueError):
+        zero_side(np.array([-4, 0, 4]) * PS, charges)
 
 
 # charge of a window

@@ -66,6 +66,28 @@ def zero_error(errors, charges):
     return float(min(crossings, key=abs))
 
 
+def crosses_zero(charges):
+    """Whether the charges don't all share one sign."""
+    charges = np.asarray(charges, dtype=float)
+    return not (np.all(charges > 0) or np.all(charges < 0))
+
+
+def zero_side(errors, charges):
+    """Side on which the zero lies when the charges share one sign: +1 above the largest error,
+    -1 below the smallest, judged by which end has the smaller charge."""
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.shape != charges.shape or errors.ndim != 1 or len(errors) < 2:
+        raise ValueError("at least two errors with one charge each are needed")
+    if not (np.all(charges > 0) or np.all(charges < 0)):
+        raise ValueError("the charges do not share one sign")
+    order = np.argsort(errors)
+    low, high = np.abs(charges[order[0]]), np.abs(charges[order[-1]])
+    if low == high:
+        raise ValueError("the charge does not change with the error")
+    return 1 if high < low else -1
+
+
 def offset_edges(offset, fref, fout, cycles):
     """Rising edges of a ring injected once a reference period with a static offset.
 
