@@ -31,9 +31,14 @@ PARALLEL = 3
 WINDOWS = 6
 HELD = 4
 
-# free-running top within this of the target; the first guess comes from the committed table
-TOLERANCE_GHZ = 2e-3
+# free-running top within this share of the target; the first guess comes from the committed table
+TOLERANCE = 2e-4
 TUNE_TRIES = 5
+
+# The bias still settles after lock.frequency's 3.5 ns, so its reading is about 0.15 % fast at
+# 3.2 GHz and a loop started there opens 6 ps late. The settled period of a fit from 1.5 ns on
+# came within 0.1 ps of the closed loop's at tt.
+SETTLE_FROM = 1.5e-9
 
 
 class BenchError(Exception):
@@ -56,6 +61,14 @@ def with_outbuf(bench):
     cells = bench.folder / "cells_outbuf.spice"
     cells.write_text(f"{text}\n{path.read_text()}")
     return dataclasses.replace(bench, netlist=str(cells))
+
+
+def settled_frequency(bench, band, vctrl, ndiv):
+    """Free-running frequency in GHz that the top settles to, with injection off."""
+    name = f"tune_n{ndiv}_b{band:02d}_{round(vctrl * 1e4):04d}"
+    waves, _, _ = lock.simulate(bench, name, band, vctrl, lock.TUNE_STOP, ndiv=ndiv)
+    period, _ = fit.settled_period(lock.rises(bench, waves, "fb"), SETTLE_FROM)
+    return 1e-9 / period
 
 
 def table_guess(table, band, target):
@@ -88,8 +101,8 @@ def tune(bench, table, target, ndiv):
         vctrl, slope = table_guess(table, band, target)
         points = []
         for _ in range(TUNE_TRIES):
-            points.append((vctrl, lock.frequency(bench, band, vctrl, ndiv)))
-            if abs(points[-1][1] - target) < TOLERANCE_GHZ:
+            points.append((vctrl, settled_frequency(bench, band, vctrl, ndiv)))
+            if abs(points[-1][1] - target) < TOLERANCE * target:
                 if len(points) > 1:
                     slope = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
                 return band, vctrl, slope
