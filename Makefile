@@ -101,9 +101,9 @@ fit: netlist $(PYTHON_READY)
 # The doubled-wire study: every transistor bench at tt, ss and ff with wscale = 2, then
 # doc/wire_loads.csv against the 1x figures of a whole sign-off run (make test writes them).
 # Each run leaves its exit status and time in build/wires/BENCH-CORNER.status and make goes
-# on past a missed row or a crash; the table tells the two apart. The lock runs come first
-# because they are the longest. Not part of CI: about 2.5 hours with make -j2 wires.
-WIRE_BENCHES := lock tuning divider duty model compare
+# on past a missed row or a crash; the table tells the two apart. The lock and ripple runs come
+# first because they are the longest. Not part of CI: about 2.5 hours with make -j2 wires.
+WIRE_BENCHES := lock ripple tuning divider duty model compare selwindow offset
 WIRE_CORNERS := tt ss ff
 WIRE_REFERENCE ?= build/signoff/brimdll
 WIRE_RUNS := $(foreach bench,$(WIRE_BENCHES),$(WIRE_CORNERS:%=build/wires/$(bench)-%.status))

@@ -9,7 +9,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-BENCHES = ("tuning", "divider", "lock", "duty", "model", "compare")
+BENCHES = ("tuning", "divider", "lock", "duty", "model", "compare", "offset", "selwindow", "ripple")
 CORNERS = ("tt", "ss", "ff")
 WSCALE = 2.0
 MOVE_SHARE = 1 / 3
@@ -22,8 +22,6 @@ NOT_REACHED = {
     "logic": "logic bench on the fitted model, not wire-dependent",
     "firmware": "bring-up code on the fitted model, not wire-dependent",
     "flow": "logic flow with its own Liberty timing, not wire-dependent",
-    "ripple": "ripple bench not built",
-    "offset": "offset bench not built",
 }
 
 
@@ -50,6 +48,7 @@ def spec_rows(*configs):
                 "unit": spec.get("unit", ""),
                 "corners": tuple(spec.get("corners", CORNERS)),
                 "stretch": bool(spec.get("stretch", False)),
+                "about": spec.get("about", ""),
             })
     return rows
 
@@ -72,6 +71,34 @@ def read_values(path):
         except (TypeError, ValueError):
             raise TableError(f"{path}: garbled value {line['value']!r} of row {line['row']}") from None
     return values
+
+
+def read_judgements(path, rows):
+    """The Status column of a run's table.md (met, missed, ...), keyed by row name.
+
+    The table names a row by its description, so the rows' descriptions map it back.
+    """
+    try:
+        text = Path(path).read_text()
+    except OSError as problem:
+        raise TableError(f"{path}: {problem}") from None
+    names = {row["about"]: row["name"] for row in rows if row["about"]}
+    lines = [line for line in text.splitlines() if line.startswith("|")]
+    if not lines:
+        raise TableError(f"{path}: no table")
+    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    if "Row" not in header or "Status" not in header:
+        raise TableError(f"{path}: no Row and Status columns")
+    judgements = {}
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) != len(header):
+            raise TableError(f"{path}: unreadable line {line!r}")
+        row = cells[header.index("Row")]
+        if row not in names:
+            raise TableError(f"{path}: row {row!r} is not in the configuration")
+        judgements[names[row]] = cells[header.index("Status")].split()[0]
+    return judgements
 
 
 def read_status(path):
@@ -138,7 +165,10 @@ def number(value):
 
 
 def build(rows, reference, runs):
-    """Table lines, one per row and corner of the study's benches, and the not-reached rows."""
+    """Table lines, one per row and corner of the study's benches, and the not-reached rows.
+
+    Met or missed at 2x is the run's own judgement from its table.md.
+    """
     reference = Path(reference)
     runs = Path(runs)
     first = read_values(reference / "spec" / "values.csv")
@@ -159,10 +189,11 @@ def build(rows, reference, runs):
                 if values_file.exists():
                     check_wscale(folder, row["bench"], corner)
                     second = read_values(values_file)
+                    judged = read_judgements(folder / "spec" / "table.md", rows)
                 else:
-                    second = {}
-                folders[key] = (folder.name, status, second)
-            run_name, status, second = folders[key]
+                    second, judged = {}, {}
+                folders[key] = (folder.name, status, second, judged)
+            run_name, status, second, judged = folders[key]
 
             value_1x = first.get((row["name"], corner))
             value_2x = second.get((row["name"], corner))
@@ -172,10 +203,10 @@ def build(rows, reference, runs):
             margin_2x = margin(row, value_2x)
             if value_2x is None:
                 state = f"crashed (exit {status})" if status else "no figure"
-            elif margin_2x is None:
-                state = "measured"
+            elif row["name"] not in judged:
+                raise TableError(f"{runs / run_name}: table.md does not judge {row['name']}")
             else:
-                state = "met" if margin_2x >= 0 else "missed"
+                state = judged[row["name"]]
             shifted = moved(margin_1x, margin_2x)
             lines.append({
                 "row": row["name"], "corner": corner, "bench": row["bench"],

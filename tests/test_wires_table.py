@@ -14,6 +14,7 @@ name = "spur"
 figure = "lock.spur_dbc"
 max = -35
 unit = "dBc"
+about = "reference spur"
 
 [[spec]]
 name = "f_high"
@@ -21,6 +22,7 @@ figure = "tuning.f_high_ghz"
 min = 4.8
 unit = "GHz"
 corners = ["tt"]
+about = "highest frequency"
 
 [[spec]]
 name = "logic_failures"
@@ -28,6 +30,9 @@ figure = "logic.failures"
 max = 0
 corners = ["tt"]
 """
+
+
+ABOUT = {"spur": "reference spur", "f_high": "highest frequency"}
 
 
 def values(path, lines):
@@ -45,7 +50,11 @@ def run(runs, bench, corner, status, figures, wscale="2.0"):
     deck = folder / "spec" / bench / f"{corner}_wscale_{wscale}"
     deck.mkdir(parents=True)
     (deck / "header.spice").write_text(f"* {corner}\n.param cspread=1.0\n.param wscale={wscale}\n")
-    values(folder / "spec", [(row, f"{corner} wscale={wscale}", value) for row, value in figures])
+    values(folder / "spec", [(row, f"{corner} wscale={wscale}", value) for row, value, _ in figures])
+    table = "| Row | Limit | Worst | Status |\n|---|---|---|---|\n" + "".join(
+        f"| {ABOUT[row]} | | {value} | {judgement} on the schematic |\n"
+        for row, value, judgement in figures)
+    (folder / "spec" / "table.md").write_text(table)
 
 
 @pytest.fixture
@@ -57,10 +66,10 @@ def study(tmp_path):
                                 ("f_high", "tt", 7.0)])
     runs = tmp_path / "wires"
     runs.mkdir()
-    run(runs, "lock", "tt", 0, [("spur", -45.0)])
-    run(runs, "lock", "ss", 1, [("spur", -34.0)])
+    run(runs, "lock", "tt", 0, [("spur", -45.0, "met")])
+    run(runs, "lock", "ss", 1, [("spur", -34.0, "missed")])
     run(runs, "lock", "ff", 1, None)
-    run(runs, "tuning", "tt", 0, [("f_high", 6.0)])
+    run(runs, "tuning", "tt", 0, [("f_high", 6.0, "met")])
     return wires_table.spec_rows(limits), reference, runs
 
 
@@ -134,4 +143,26 @@ def test_a_missing_reference_figure_fails(study):
     rows, reference, runs = study
     values(reference / "spec", [("spur", "tt", -46.0)])
     with pytest.raises(wires_table.TableError, match="no 1x figure"):
+        wires_table.build(rows, reference, runs)
+
+
+def test_the_status_is_the_run_own_judgement(study):
+    rows, reference, runs = study
+    table = runs / "lock-tt" / "spec" / "table.md"
+    table.write_text(table.read_text().replace("met on", "missed on"))
+    lines = {(line["row"], line["corner"]): line for line in wires_table.build(rows, reference, runs)}
+    assert lines["spur", "tt"]["status_2x"] == "missed"
+
+
+def test_a_run_without_its_table_fails(study):
+    rows, reference, runs = study
+    (runs / "lock-tt" / "spec" / "table.md").unlink()
+    with pytest.raises(wires_table.TableError, match="table.md"):
+        wires_table.build(rows, reference, runs)
+
+
+def test_a_row_the_table_does_not_judge_fails(study):
+    rows, reference, runs = study
+    (runs / "lock-tt" / "spec" / "table.md").write_text("| Row | Status |\n|---|---|\n")
+    with pytest.raises(wires_table.TableError, match="does not judge spur"):
         wires_table.build(rows, reference, runs)
