@@ -116,6 +116,23 @@ def tune(bench, table, target, ndiv):
     raise BenchError(f"no band near the committed one reaches {target:.3f} GHz")
 
 
+def complete_windows(sel_rises, sel_falls, fb_rises, fb_falls, after):
+    """SEL rises after ``after`` whose window closes and is followed by an FB fall and two FB
+    rises."""
+    sel_rises = np.asarray(sel_rises, dtype=float)
+    sel_falls = np.asarray(sel_falls, dtype=float)
+    fb_rises = np.asarray(fb_rises, dtype=float)
+    fb_falls = np.asarray(fb_falls, dtype=float)
+    kept = []
+    for rise in sel_rises[sel_rises > after]:
+        closes = sel_falls[sel_falls > rise]
+        if not len(closes) or not len(fb_falls[fb_falls > closes[0]]):
+            continue
+        if len(fb_rises[fb_rises > rise]) >= 2:
+            kept.append(rise)
+    return np.array(kept)
+
+
 def point_run(bench, table, name, ndiv, fref):
     began = time.monotonic()
     target = ndiv * fref / 1e9
@@ -145,15 +162,14 @@ def point_run(bench, table, name, ndiv, fref):
     sel_rises = lock.rises(bench, waves, "sel")
     sel_falls = lock.rises(bench, waves, "sel", "fall")
 
-    # held windows: each closes, and FB falls and rises twice after it, before the run ends
-    held = [rise for rise in sel_rises[sel_rises > hold_from]
-            if len(sel_falls[sel_falls > rise]) and len(fb_falls[fb_falls > sel_falls[sel_falls > rise][0]])
-            and len(fb_rises[fb_rises > rise]) >= 2]
+    # every window after the first holds one FB and one REF rise; margins over the last ones
+    windows = complete_windows(sel_rises, sel_falls, fb_rises, fb_falls, t_open + tref / 2)
+    held = windows[windows > hold_from]
     if len(held) != HELD:
         raise BenchError(f"{name}: {len(held)} complete windows after {hold_from * 1e9:.3f} ns, "
                          f"{HELD} expected")
-    held = np.array(held)
     try:
+        lockmeas.window_margins(windows, sel_falls, fb_rises, fb_falls, ref_rises)
         margins = lockmeas.window_margins(held, sel_falls, fb_rises, fb_falls, ref_rises)
         _, errors = lockmeas.window_errors(held, ref_rises, fb_rises, tref)
         injected = [fb_rises[fb_rises > rise][0] for rise in held]

@@ -40,3 +40,21 @@ def test_next_vctrl_secant_from_two_points():
 def test_next_vctrl_equal_frequencies_fall_back_to_the_slope():
     points = [(0.30, 3.90), (0.35, 3.90)]
     assert selwindow.next_vctrl(points, 4.0, 2.0) == pytest.approx(0.40)
+
+
+def test_complete_windows_leave_out_the_first_and_the_cut_one():
+    period = 250e-12
+    fb_rises = np.arange(1, 40) * period
+    fb_falls = fb_rises + period / 2
+    sel_rises = np.array([0.5, 16.8, 32.8, 38.8]) * period
+    sel_falls = np.array([1.2, 17.2, 33.2]) * period
+    kept = selwindow.complete_windows(sel_rises, sel_falls, fb_rises, fb_falls, 1e-9)
+    assert kept == pytest.approx(np.array([16.8, 32.8]) * period)
+
+
+def test_complete_windows_need_two_fb_rises_after():
+    period = 250e-12
+    fb_rises = np.array([1.0, 2.0]) * period
+    fb_falls = np.array([1.5, 2.5]) * period
+    kept = selwindow.complete_windows([1.8 * period], [2.2 * period], fb_rises, fb_falls, 0.0)
+    assert len(kept) == 0
