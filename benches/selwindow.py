@@ -133,6 +133,23 @@ def complete_windows(sel_rises, sel_falls, fb_rises, fb_falls, after):
     return np.array(kept)
 
 
+def stretch_from_ref(fb_rises, ref_rises, windows, median):
+    """Signed deviation, largest in size, of the period from REF's rise in each window to the FB
+    rise after the ring's own edge.
+
+    The stretch counts the period from FB's own edge, so it holds the window error as well; this
+    one leaves the error out and keeps what the mux and SEL add.
+    """
+    fb_rises = np.asarray(fb_rises, dtype=float)
+    ref_rises = np.asarray(ref_rises, dtype=float)
+    deviations = []
+    for rise in windows:
+        ref = ref_rises[ref_rises > rise][0]
+        following = fb_rises[fb_rises > rise][1]
+        deviations.append(following - ref - median)
+    return float(max(deviations, key=abs))
+
+
 def point_run(bench, table, name, ndiv, fref):
     began = time.monotonic()
     target = ndiv * fref / 1e9
@@ -177,8 +194,9 @@ def point_run(bench, table, name, ndiv, fref):
     except ValueError as problem:
         raise BenchError(f"{name}: {problem}") from None
     periods = np.diff(fb_rises[fb_rises > hold_from - tref])
+    from_ref = stretch_from_ref(fb_rises, ref_rises, held, float(np.median(periods)))
     return {"band": band, "vctrl": vctrl, "kvco": slope, "target": target,
-            "margins": margins, "stretch": stretch, "errors": errors,
+            "margins": margins, "stretch": stretch, "from_ref": from_ref, "errors": errors,
             "period": float(np.median(periods)), "cycle_seconds": seconds * tref / tstop,
             "minutes": (time.monotonic() - began) / 60}
 
@@ -214,6 +232,7 @@ def main():
             print(f"{name}_{margin}_ps = {result['margins'][margin] * 1e12:.2f}")
         print(f"{name}_stretch_ps = {abs(result['stretch']) * 1e12:.3f}")
         print(f"{name}_stretch_signed_ps = {result['stretch'] * 1e12:.3f}")
+        print(f"{name}_stretch_from_ref_ps = {result['from_ref'] * 1e12:.3f}")
         print(f"{name}_cycle_seconds = {result['cycle_seconds']:.2f}")
         print(f"{name}_minutes = {result['minutes']:.1f}")
     if failures:

@@ -58,3 +58,13 @@ def test_complete_windows_need_two_fb_rises_after():
     fb_falls = np.array([1.5, 2.5]) * period
     kept = selwindow.complete_windows([1.8 * period], [2.2 * period], fb_rises, fb_falls, 0.0)
     assert len(kept) == 0
+
+
+def test_stretch_from_ref_leaves_the_window_error_out():
+    period = 250e-12
+    fb_rises = np.arange(1, 40) * period
+    # REF 2 ps before the ring's own edge at 17 periods, the next FB rise 3 ps early
+    fb_rises[17] -= 3e-12
+    ref_rises = np.array([17 * period - 2e-12])
+    deviation = selwindow.stretch_from_ref(fb_rises, ref_rises, [16.8 * period], period)
+    assert deviation == pytest.approx(-1e-12)
