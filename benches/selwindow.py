@@ -219,7 +219,7 @@ def main():
         for name, future in futures.items():
             try:
                 results[name] = future.result()
-            except (BenchError, lock.BenchError, ValueError) as problem:
+            except (BenchError, lock.BenchError, fit.FitError, ValueError) as problem:
                 failures.append(f"{name}: {problem}")
 
     for name, result in results.items():
