@@ -26,6 +26,7 @@ FOUT = N * FREF
 TOUT = 1 / FOUT
 SEEDS = 32
 SPUR_CYCLES = 8
+# ngspice runs at a time; BRIM_OFFSET_PROCESSES=2 fits the bench on two cores
 PROCESSES = int(os.environ.get("BRIM_OFFSET_PROCESSES", "3"))
 
 # errors at the detector, REF minus FB, one window each
