@@ -133,6 +133,24 @@ def complete_windows(sel_rises, sel_falls, fb_rises, fb_falls, after):
     return np.array(kept)
 
 
+def own_edge(fb_rises, opening, periods=3):
+    """The ring's own FB rise in the window that opens at ``opening``: the last rise before it
+    plus the mean of the ``periods`` free-running periods before that.
+
+    The edge must fall within half a period after the opening.
+    """
+    before = np.asarray(fb_rises, dtype=float)
+    before = before[before < opening]
+    if len(before) < periods + 1:
+        raise ValueError(f"{len(before)} FB rises before the first window, {periods + 1} needed")
+    period = float(np.mean(np.diff(before[-periods - 1:])))
+    own = before[-1] + period
+    if not opening < own < opening + period / 2:
+        raise ValueError(f"the ring's own edge at {own * 1e9:.4f} ns is not within half a period "
+                         f"after the first window opens at {opening * 1e9:.4f} ns")
+    return own
+
+
 def stretch_from_ref(fb_rises, ref_rises, windows, median):
     """Signed deviation, largest in size, of the period from REF's rise in each window to the FB
     rise after the ring's own edge.
@@ -157,15 +175,17 @@ def point_run(bench, table, name, ndiv, fref):
     bench = dataclasses.replace(bench, folder=bench.folder / name)
     band, vctrl, slope = tune(bench, table, target, ndiv)
 
-    # REF on the ring's own edge: the first FB rise inside the first window, read from the
-    # start run's waves, which lock.start_point leaves in its own folder
-    t_open, t_close, delay, _ = lock.start_point(bench, band, vctrl, ndiv)
+    # REF on the ring's own edge in the first window. lock.start_point holds REF high there, so
+    # the mux cuts the ring's pulse short as the window opens, and at ff (3.2 GHz) the FB rise
+    # that follows lands after the window. We take the edge the ring would give with REF low
+    # instead: the last FB rise before the window plus one free-running period.
+    t_open, _, delay, _ = lock.start_point(bench, band, vctrl, ndiv)
     start = waveform.load_wrdata(bench.folder / "start" / "lock.txt", lock.VECTORS)
-    fb_start = lock.rises(bench, start, "fb")
-    own = fb_start[(fb_start > t_open) & (fb_start < t_close)]
-    if not len(own):
-        raise BenchError(f"{name}: the first window at {t_open * 1e9:.4f} ns holds no FB rise")
-    refin_edge = own[0] - delay
+    try:
+        own = own_edge(lock.rises(bench, start, "fb"), t_open)
+    except ValueError as problem:
+        raise BenchError(f"{name}: {problem}") from None
+    refin_edge = own - delay
 
     tstop = t_open + (WINDOWS - 0.5) * tref
     hold_from = t_open + (WINDOWS - HELD - 0.5) * tref

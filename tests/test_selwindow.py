@@ -68,3 +68,19 @@ def test_stretch_from_ref_leaves_the_window_error_out():
     ref_rises = np.array([17 * period - 2e-12])
     deviation = selwindow.stretch_from_ref(fb_rises, ref_rises, [16.8 * period], period)
     assert deviation == pytest.approx(-1e-12)
+
+
+def test_own_edge_one_period_after_the_last_rise():
+    period = 250e-12
+    fb_rises = np.arange(1, 17) * period
+    own = selwindow.own_edge(fb_rises, 16.8 * period)
+    assert own == pytest.approx(17 * period)
+
+
+def test_own_edge_outside_the_window_raises():
+    period = 250e-12
+    fb_rises = np.arange(1, 17) * period
+    with pytest.raises(ValueError, match="half a period"):
+        selwindow.own_edge(fb_rises, 16.2 * period)
+    with pytest.raises(ValueError, match="FB rises"):
+        selwindow.own_edge(fb_rises[:2], 2.8 * period)
