@@ -140,8 +140,9 @@ configuration until it is built.
        first window opens 20.6 ps after REF falls (``benches/dev/lock_late_start.py``, run
        build/late/tt-1), from the tuned VCTRL and from 15 mV low: the ring halts 1.94 ns, DN is
        cut by the bound after 55.5 ps with no UP (-2.0 mV on VCTRL), and the loop settles in 44
-       and 108 ns to 1.15 and 1.27 ps with no ERR after LOCK. The same run at ss and ff was not
-       made.
+       and 108 ns to 1.15 and 1.27 ps with no ERR after LOCK. ``make lock-r2`` runs the lock
+       bench from the same start (run lock-r2-tt: 40 ns to 3 ps, 1.143 ps residual, -42.65 dBc).
+       The same run at ss and ff was not made.
    * - R3
      - With REF already high when SEL rises, the mux moves the ring's edge to SEL's rise, and the
        window, which follows the ring, could close just as FB rises, so a runt pulse enters the
@@ -240,7 +241,8 @@ over the corners. Figures come from the schematic and name their runs; run folde
        halted, and UP is cut once that bound has passed.
      - The selpd development deck: the bound at 52.5, 74.9 and 39.6 ps at tt, ss and ff. The
        logic bench's releases with the first window 20 ps after REF falls. The closed-loop
-       late-start run at tt (R2).
+       late-start run at tt (R2, ``make lock-r2``: 1.143 ps residual, -42.65 dBc, run
+       lock-r2-tt).
    * - L8
      - REF's unstarved last stage followed the device corner while FB's edge stayed near 40 ps,
        about 4.9 ps of static error at ss.

@@ -121,7 +121,24 @@ ss the first is 2.7 ps short, over the plan's 1 ps budget though the spur is met
 (`doc/notes/lock-corners.rst`). From the late side (`make lock-late`, ring fast, reference after
 the window) the loop locked at tt to 2.75 ps, -40.2 dBc, in 20.7 minutes (run lock-late-tt). A
 run whose first window opens 20 ps after REF falls, so that the mux halts the ring for 1.9 ns,
-locked at tt too (`doc/notes/lock-late-start.rst`). `doc/lock_tt.png` shows the transient at tt,
+locked at tt too (`doc/notes/lock-late-start.rst`), and `make lock-r2` repeats it with the lock
+bench's own figures.
+
+The ends of the range were locked on transistors at tt with `make -j2 lock-ends` and the late
+start with `make lock-r2`, all three side by side on the commit that added the targets (runs
+`build/signoff/lock-3g2-tt`, `lock-4g8-tt` and `lock-r2-tt`, schematic):
+
+| run | band, VCTRL | residual | spur | power | settling | loop gain | run time |
+|---|---|---|---|---|---|---|---|
+| 3.2 GHz, N = 16, 200 MHz, ring slow, REF early | 2, 0.3215 V | 1.118 ps | -42.23 dBc | 0.577 mW | 110 ns | 0.130 | 27.0 min |
+| 4.8 GHz, N = 19, 252.63 MHz, ring slow, REF early | 7, 0.3183 V | 1.266 ps | -59.41 dBc | 0.828 mW | 87.1 ns | 0.102 | 24.5 min |
+| 4.0 GHz, first window 20 ps after REF falls | 4, 0.3693 V | 1.143 ps | -42.65 dBc | 0.705 mW | 40 ns | | 24.9 min |
+
+Every run held its last 32 cycles without ERR. The period after injection differs from the median
+period by -0.67 ps at 3.2 GHz and -2.08 ps at 4.8 GHz. The late start's loop gain from the settling
+(0.58) is left out of the table: its first two windows' errors, -16.2 and +8.3 ps, come from the
+halted window, and the fit takes that step in. The errors after it shrink by 8 to 12 % a cycle
+(`errors.csv` of the run). `doc/lock_tt.png` shows the transient at tt,
 and `doc/phase_noise_tt.png` the phase noise by source (`doc/noise.rst`).
 
 ![lock transient at tt](doc/lock_tt.png)
