@@ -66,27 +66,12 @@ class Point:
 
 
 def fixture_text(bench):
-    """Subcircuits that drive and bias the cells, from the bench's netlist or else from xschem.
-
-    The bench's cells are only the three that carry mismatch, so the bias generator, the
-    ring stage, the reference buffer and the output buffer come from the xschem netlists when
-    signoff does not hand them over.
-    """
+    """Check that the netlist holds the cells that drive and bias the drawn ones."""
     given = mismatch.parse_subcircuits(Path(bench.netlist).read_text())
-    texts = []
-    borrowed = []
-    for cell in FIXTURES:
-        if cell in given:
-            continue
-        path = ROOT / "build" / "xschem" / f"{cell}.spice"
-        schematic = ROOT / "xschem" / f"{cell}.sch"
-        if not path.exists() or path.stat().st_mtime < schematic.stat().st_mtime:
-            raise BenchError(f"{path} is missing or older than its schematic: run make netlist")
-        texts.append(path.read_text())
-        borrowed.append(cell)
-    if borrowed:
-        print(f"# fixtures from build/xschem: {', '.join(borrowed)}", file=sys.stderr)
-    return "\n".join(texts)
+    missing = [cell for cell in FIXTURES if cell not in given]
+    if missing:
+        raise BenchError(f"{bench.netlist} lacks {', '.join(missing)}")
+    return ""
 
 
 def netlist(bench, fixtures, seed, folder):
