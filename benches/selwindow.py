@@ -3,6 +3,7 @@
 
 import concurrent.futures
 import dataclasses
+import os
 import pathlib
 import re
 import sys
@@ -27,8 +28,9 @@ POINTS = (
 )
 PARALLEL = 3
 
-# windows after injection is enabled, the margins over the last few
-WINDOWS = 6
+# windows after injection is enabled, the margins over the last few; SELWINDOW_WINDOWS runs
+# longer for a look at the settling
+WINDOWS = int(os.environ.get("SELWINDOW_WINDOWS", 6))
 HELD = 4
 
 # free-running top within this share of the target; the first guess comes from the committed table
