@@ -1,0 +1,34 @@
+Period jitter from supply ripple
+================================
+
+The ripple bench starts the transistor loop in lock at 4.0 GHz, then puts a 10 MHz sine of 20 mV
+amplitude on the supply source, which reaches the top through 1 ohm and 1 nH with 100 pF of
+decoupling at VDD, and follows one ripple period. A second run from the same start without the
+ripple gives the loop's own period pattern, and the figure is the peak difference of the two runs'
+output periods. The stretch row ripple_jitter (at most 5 ps) is missed at every corner
+(schematic, development runs dev-ripple-tt, dev-ripple-ss and dev-ripple-ff):
+
+======  ===============  ==================================  ===============
+corner  peak difference  largest difference between          ripple at VDD
+                         injections
+======  ===============  ==================================  ===============
+tt      99.0 ps          about 7 ps                           40.2 mV pp
+ss      66.2 ps          about 5 ps                           40.2 mV pp
+ff      115.0 ps         about 7 ps                           40.3 mV pp
+======  ===============  ==================================  ===============
+
+The peak always falls on the period that ends at the injected edge, once every 16 periods. A
+starved stage's delay is its load times the swing over its current, and the swing is VDD while
+the current is set from VCTRL, so the ring's period moves almost in proportion to VDD: at the
+ripple's crest each period is about 6.7 ps longer (2.7 % for 2.9 % of VDD at tt). Within a
+reference cycle the ripple hardly changes, and the loop's integral bandwidth (3 to 10 MHz) cannot
+follow it, so the error of 16 periods builds up and the injected edge takes it back in one period.
+Injection keeps the accumulated phase error to one reference cycle, which is why the peak stays
+near 16 times the single-period shift and does not grow.
+
+Not mended. Meeting 5 ps needs the ring's period to move by about 0.3 ps for 20 mV, some 20 times
+less: a supply for the ring and its bias from a regulator, or a bias current that rises with VDD
+so that swing over current stays constant. Both are new blocks with their own power and area, and
+neither has been designed, so the row stands on the pending list with its best figures. If the
+specification's 20 mV is meant peak to peak, the figures would be about half, still over the
+limit by 13 times or more.
