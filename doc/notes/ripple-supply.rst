@@ -12,9 +12,9 @@ output periods. The stretch row ripple_jitter (at most 5 ps) is missed at every 
 corner  peak difference  largest difference between          ripple at VDD
                          injections
 ======  ===============  ==================================  ===============
-tt      99.0 ps          about 7 ps                           40.2 mV pp
-ss      66.2 ps          about 5 ps                           40.2 mV pp
-ff      115.0 ps         about 7 ps                           40.3 mV pp
+tt      99.0 ps          7.05 ps                              40.2 mV pp
+ss      66.2 ps          4.59 ps                              40.2 mV pp
+ff      115.0 ps         8.39 ps                              40.3 mV pp
 ======  ===============  ==================================  ===============
 
 The peak always falls on the period that ends at the injected edge, once every 16 periods. A
