@@ -5,7 +5,6 @@ import concurrent.futures
 import dataclasses
 import os
 import pathlib
-import re
 import sys
 import time
 
@@ -45,24 +44,6 @@ SETTLE_FROM = 1.5e-9
 
 class BenchError(Exception):
     pass
-
-
-def with_outbuf(bench):
-    """The bench with outbuf in its cell netlist, taken from build/xschem when signoff gave none.
-
-    The top's output buffer loads FB, so a top without it would run at another frequency.
-    """
-    text = pathlib.Path(bench.netlist).read_text()
-    if re.search(r"^\.subckt\s+outbuf\s", text, re.MULTILINE | re.IGNORECASE):
-        return bench
-    path = ROOT / "build" / "xschem" / "outbuf.spice"
-    schematic = ROOT / "xschem" / "outbuf.sch"
-    if not path.exists() or path.stat().st_mtime < schematic.stat().st_mtime:
-        raise BenchError(f"{path} is missing or older than its schematic: run make netlist")
-    print("# outbuf from build/xschem", file=sys.stderr)
-    cells = bench.folder / "cells_outbuf.spice"
-    cells.write_text(f"{text}\n{path.read_text()}")
-    return dataclasses.replace(bench, netlist=str(cells))
 
 
 def settled_frequency(bench, band, vctrl, ndiv):
@@ -229,7 +210,6 @@ def main():
         bench = runner.bench_from_environment()
     except runner.RunError as problem:
         raise BenchError(str(problem)) from None
-    bench = with_outbuf(bench)
     committed = fit.read_svh(ROOT / "model" / "params" / f"{bench.corner}.svh")
     table = np.array(committed["LINE_FREQ_GHZ"], dtype=float).reshape(fit.BANDS, -1)
 

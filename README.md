@@ -94,6 +94,10 @@ not met yet, and every bench, cell and fault not built yet, are listed with thei
 | ratios 16 to 19 miscounted at 6 GHz (none) | 0 | 0 | 0 | highest input that counts 8 GHz at ss, 33 % over 6 GHz | **4 (ss)** | divider |
 | lock residual over the last 32 reference cycles (at most 3 ps) | 1.745 ps | 2.407 ps | 1.443 ps | 0.59 ps, 20 % (ss) | 1.887 ps (ss) | lock |
 | reference spur after settling (at most -35 dBc) | -46.69 dBc | -43.18 dBc | -40.23 dBc | 5.2 dB (ff) | -38.2 dBc (ss) | lock |
+| least select-window margin against FB and REF over 3.2, 4.0 and 4.8 GHz (each of four at least 15 ps) | 27.00 ps | 18.55 ps | 32.24 ps | 3.55 ps, 24 % (ss, 4.8 GHz) | not run yet | selwindow |
+| period just after injection against the median period (at most 1 ps, design review) | **1.557 ps** | **1.365 ps** | **1.562 ps** | **missed at every corner** | not run yet | selwindow |
+| spur from the static offset of detector, pump and mux, worst of 32 mismatch seeds (stretch, at most -35 dBc) | **-32.79 dBc** | **-29.04 dBc** | **-30.88 dBc** | **missed, 6.0 dB over (ss)** | not run yet | offset |
+| peak period jitter from 20 mV of 10 MHz supply ripple (stretch, at most 5 ps) | **99.0 ps** | **66.2 ps** | **115.0 ps** | **missed at every corner** | not run yet | ripple |
 | power in lock at 4.0 GHz, 100 fF load included (at most 6 mW at tt; stretch 4 mW) | 0.705 mW | 0.626 mW | 0.848 mW | 5.3 mW, 88 % (tt) | 0.730 mW (tt) | lock |
 | settling into 3 ps from the start (stretch, no limit) | 100 ns | 160 ns | 56 ns | | 140 ns (ss) | lock |
 | duty at 4.8 GHz over 30 mismatch seeds (45 to 55 %) | 48.09 to 50.54 % | 47.07 to 49.04 % | 48.47 to 51.36 % | 2.07 points of 5 (ss) | 46.88 % (ss) | duty |
@@ -106,7 +110,9 @@ not met yet, and every bench, cell and fault not built yet, are listed with thei
 
 The three corner columns come from the whole CI run on a clean clone of commit 4231e3a (sign-off
 run folders `spec/<bench>/<corner>`), on the committed circuit, with C1 of 0.65 pF; the commits
-since then change no circuit. The 2x column is the doubled-wire study (`make wires`, runs
+since then change no circuit. The select-window, offset and ripple rows come from development runs
+of those benches (`build/dev-<bench>-<corner>`, schematic); `doc/notes/offset-mismatch.rst` and
+`doc/notes/ripple-supply.rst` give the causes of their misses. The 2x column is the doubled-wire study (`make wires`, runs
 `build/wires/<bench>-<corner>`), described with every corner's margins in `doc/wire_loads.rst`.
 The integral bandwidth's margin at ff is under 10 %, and `doc/notes/model-ff-bandwidth.rst` says
 why C1 was not raised further. The divider at ss with doubled wires and the model agreement at ff
@@ -186,6 +192,8 @@ another), `make logic` runs the logic bench, `make fit` refits the committed mod
 sets, and `make phase-noise` draws the noise budget at tt. `make lock` exits with an error while
 a row of the lock bench is missed, and writes the plot all the same. `make lock-late` starts the
 lock bench from the other side, with the ring fast and the reference after the window.
+`make -j2 lock-ends` locks at 3.2 and 4.8 GHz, and `make lock-r2` from a first window that opens
+just after REF falls (about 25 minutes each at tt).
 `make wires` runs the doubled-wire study after `make test` (about 2.5 hours with `make -j2 wires`
 by estimate;
 its 2x runs took 2 to 19 minutes each with four to six sharing the machine) and writes
