@@ -32,8 +32,8 @@ configuration until it is built.
        FB's fall 19.2 ps, both over 15 ps). The select-window bench (``selwindow``) holds the
        top in lock at 3.2, 4.0 and 4.8 GHz at every corner and judges the four margins and the
        stretch as rows of the configuration: the least margin is 18.55 ps (SEL fall before FB's
-       fall, ss, 4.8 GHz), and the stretch, 1.36 to 1.56 ps, misses its 1 ps (development runs
-       dev-selwindow-tt, -ss and -ff); it stands on the pending list.
+       fall, ss, 4.8 GHz), and the stretch, 1.36 to 1.56 ps, misses its 1 ps (whole CI run of
+       commit 008fad3); it stands on the pending list.
    * - DR2
      - After band search the reference edge lies anywhere in the period. A detector armed only by
        SEL then sees FB alone and pumps one way whatever the sign, so VCTRL walks to a rail.
@@ -110,8 +110,8 @@ configuration until it is built.
        bench took 28.6, 32.7 and 33.9 minutes at tt, ss and ff in the whole CI run of commit
        4231e3a, over its budget, and the compare bench 15.2 to 20.5 minutes; both stand on the
        pending list, and the split is not built. The ripple bench starts in lock and runs one
-       ripple period of 100 ns twice side by side (with and without the ripple), 8.0, 7.6 and
-       15.5 minutes at tt, ss and ff in development. The README records each bench's run time.
+       ripple period of 100 ns twice side by side (with and without the ripple), 9.7, 8.8 and
+       24.2 minutes at tt, ss and ff in the whole CI run of commit 008fad3. The README records each bench's run time.
    * - DR10
      - Every kit device is 20 nm long, so a twice-minimum gate length is no kit device. The spur
        budget's terms and the mux skew were stated twice with different values.

@@ -108,10 +108,10 @@ not met yet, and every bench, cell and fault not built yet, are listed with thei
 | logic bench failures (none), cases, in Icarus and Verilator over every parameter set | 0 of 345 cases | | | | not wire-dependent | logic |
 | output bits unknown after reset (none) | 0 | | | | not wire-dependent | logic |
 
-The three corner columns come from the whole CI run on a clean clone of commit 4231e3a (sign-off
-run folders `spec/<bench>/<corner>`), on the committed circuit, with C1 of 0.65 pF; the commits
-since then change no circuit. The select-window, offset and ripple rows come from development runs
-of those benches (`build/dev-<bench>-<corner>`, schematic); `doc/notes/offset-mismatch.rst` and
+The three corner columns come from the whole CI run on a clean clone of commit 008fad3 (sign-off
+run folders `spec/<bench>/<corner>`), on the committed circuit, with C1 of 0.65 pF; the rows that
+the CI runs of commits 4231e3a and efe79ed also made came out the same. The select-window, offset
+and ripple benches are new in that run, and `doc/notes/offset-mismatch.rst` and
 `doc/notes/ripple-supply.rst` give the causes of their misses. The 2x column is the doubled-wire study (`make wires`, runs
 `build/wires/<bench>-<corner>`), described with every corner's margins in `doc/wire_loads.rst`.
 The integral bandwidth's margin at ff is under 10 %, and `doc/notes/model-ff-bandwidth.rst` says
@@ -153,24 +153,27 @@ and `doc/phase_noise_tt.png` the phase noise by source (`doc/noise.rst`).
 
 ### Run times
 
-Each bench's time at each corner in the whole CI run on a clean clone of commit efe79ed (8 cores,
+Each bench's time at each corner in the whole CI run on a clean clone of commit 008fad3 (8 cores,
 the benches of the spec group side by side, first file to last file of each run folder):
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| tuning | 4.5 min | 4.1 min | 4.5 min |
-| divider | 4.9 min | 5.5 min | 5.6 min |
-| lock | 25.3 min | 29.3 min | 30.1 min |
-| duty | 7.1 min | 6.8 min | 8.1 min |
-| model | 16.9 min | 15.5 min | 19.1 min |
-| compare | 13.3 min | 11.8 min | 20.3 min |
-| logic (no corners) | 7.2 min | | |
+| tuning | 4.7 min | 4.6 min | 4.9 min |
+| divider | 7.5 min | 7.3 min | 6.9 min |
+| lock | 30.1 min | 38.5 min | 39.3 min |
+| duty | 7.5 min | 7.0 min | 10.9 min |
+| model | 23.6 min | 21.2 min | 28.1 min |
+| compare | 21.1 min | 19.5 min | 28.6 min |
+| offset | 4.4 min | 5.3 min | 9.5 min |
+| selwindow | 9.5 min | 8.2 min | 8.5 min |
+| ripple | 9.7 min | 8.8 min | 24.2 min |
+| logic (no corners) | 12.8 min | | |
 
-The spec group took 2660 s of that run and the fault group, which reruns the logic, integral bandwidth and divider rows at every corner,
-1530 s; the whole run took about 68 minutes, over the 30 that CI aims at. The lock bench's closed loop cost 20.3 to 31.5 s a reference cycle in that run
-against the plan's 12 (`doc/notes/lock-run-time.rst`), so it misses its 25 minutes at every
-corner, at tt by 0.3 minutes. This stands on the pending list, with the compare bench's 10. The CI run of commit 4231e3a gave
-28.6, 32.7 and 33.9 minutes for the lock bench and 15.2, 13.8 and 20.5 for the compare bench.
+The spec group took 3520 s of that run. With three more benches sharing the eight cores, every
+bench ran slower than in the CI run of commit efe79ed (lock 25.3, 29.3 and 30.1 minutes, compare
+13.3, 11.8 and 20.3), so the lock bench misses its 25 minutes and the compare bench its 10 at
+every corner (`doc/notes/lock-run-time.rst`); both stand on the pending list with the split that
+is not built, and so does the whole run's time against the 30 minutes that CI aims at.
 
 ## Using the project
 
