@@ -22,8 +22,9 @@ edge and leaves the window error out. At ss the REF path alone shortens the peri
 period 2.75 ps short in the lock bench at ss and moves the offset bench's mean by -2.25 ps. At ff
 the REF path adds only 0.3 ps, and the rest is the loop's window error, which is still settling
 after six windows. A development run of ten windows at ff (dev-selwindow-ff-w10) gave 0.795 ps
-while that error was crossing zero on its way to the ff static offset, so a longer run would not
-settle the row either.
+while that error was crossing zero on its way to the ff static offset. The lock bench, which holds
+32 settled cycles at 4.0 GHz, gives 1.197 ps at ff, 0.618 ps at tt and -2.664 ps at ss in the same
+CI run, so the miss does not come from the short run.
 
 Not mended. The fix lies in the mux, whose REF and FB paths must match within a fraction of a
 picosecond over the corners, and in the detector's static offset. A change there moves every
