@@ -23,7 +23,7 @@ period 2.75 ps short in the lock bench at ss and moves the offset bench's mean b
 the REF path adds only 0.3 ps, and the rest is the loop's window error, which is still settling
 after six windows. A development run of ten windows at ff (dev-selwindow-ff-w10) gave 0.795 ps
 while that error was crossing zero on its way to the ff static offset. The lock bench, which holds
-32 settled cycles at 4.0 GHz, gives 1.197 ps at ff, 0.618 ps at tt and -2.664 ps at ss in the same
+32 settled cycles at 4.0 GHz, gives 1.197 ps at ff, -2.292 ps at tt and -4.151 ps at ss in the same
 CI run, so the miss does not come from the short run.
 
 Not mended. The fix lies in the mux, whose REF and FB paths must match within a fraction of a
