@@ -94,10 +94,10 @@ not met yet, and every bench, cell and fault not built yet, are listed with thei
 | ratios 16 to 19 miscounted at 6 GHz (none) | 0 | 0 | 0 | highest input that counts 8 GHz at ss, 33 % over 6 GHz | **4 (ss)** | divider |
 | lock residual over the last 32 reference cycles (at most 3 ps) | 1.745 ps | 2.407 ps | 1.443 ps | 0.59 ps, 20 % (ss) | 1.887 ps (ss) | lock |
 | reference spur after settling (at most -35 dBc) | -46.69 dBc | -43.18 dBc | -40.23 dBc | 5.2 dB (ff) | -38.2 dBc (ss) | lock |
-| least select-window margin against FB and REF over 3.2, 4.0 and 4.8 GHz (each of four at least 15 ps) | 27.00 ps | 18.55 ps | 32.24 ps | 3.55 ps, 24 % (ss, 4.8 GHz) | not run yet | selwindow |
-| period just after injection against the median period (at most 1 ps, design review) | **1.557 ps** | **1.365 ps** | **1.562 ps** | **missed at every corner** | not run yet | selwindow |
-| spur from the static offset of detector, pump and mux, worst of 32 mismatch seeds (stretch, at most -35 dBc) | **-32.79 dBc** | **-29.04 dBc** | **-30.88 dBc** | **missed, 6.0 dB over (ss)** | not run yet | offset |
-| peak period jitter from 20 mV of 10 MHz supply ripple (stretch, at most 5 ps) | **99.0 ps** | **66.2 ps** | **115.0 ps** | **missed at every corner** | not run yet | ripple |
+| least select-window margin against FB and REF over 3.2, 4.0 and 4.8 GHz (each of four at least 15 ps) | 27.00 ps | 18.55 ps | 32.24 ps | 3.55 ps, 24 % (ss, 4.8 GHz) | 21.2 ps (tt); **no figure at ss**, no window at 4.8 GHz | selwindow |
+| period just after injection against the median period (at most 1 ps, design review) | **1.557 ps** | **1.365 ps** | **1.562 ps** | **missed at every corner** | **1.689 ps (tt)**; no figure at ss | selwindow |
+| spur from the static offset of detector, pump and mux, worst of 32 mismatch seeds (stretch, at most -35 dBc) | **-32.79 dBc** | **-29.04 dBc** | **-30.88 dBc** | **missed, 6.0 dB over (ss)** | **-25.72 dBc (ss)** | offset |
+| peak period jitter from 20 mV of 10 MHz supply ripple (stretch, at most 5 ps) | **99.0 ps** | **66.2 ps** | **115.0 ps** | **missed at every corner** | **101.6 ps (ff)** | ripple |
 | power in lock at 4.0 GHz, 100 fF load included (at most 6 mW at tt; stretch 4 mW) | 0.705 mW | 0.626 mW | 0.848 mW | 5.3 mW, 88 % (tt) | 0.730 mW (tt) | lock |
 | settling into 3 ps from the start (stretch, no limit) | 100 ns | 160 ns | 56 ns | | 140 ns (ss) | lock |
 | duty at 4.8 GHz over 30 mismatch seeds (45 to 55 %) | 48.09 to 50.54 % | 47.07 to 49.04 % | 48.47 to 51.36 % | 2.07 points of 5 (ss) | 46.88 % (ss) | duty |
@@ -197,11 +197,10 @@ a row of the lock bench is missed, and writes the plot all the same. `make lock-
 lock bench from the other side, with the ring fast and the reference after the window.
 `make -j2 lock-ends` locks at 3.2 and 4.8 GHz, and `make lock-r2` from a first window that opens
 just after REF falls (about 25 minutes each at tt).
-`make wires` runs the doubled-wire study after `make test` (about 2.5 hours with `make -j2 wires`
-by estimate;
-its 2x runs took 2 to 19 minutes each with four to six sharing the machine) and writes
-`doc/wire_loads.csv` against the 1x figures of the sign-off run that `make test` leaves in
-`build/signoff/brimdll`.
+`make -j8 wires` runs the doubled-wire study after `make test` and writes `doc/wire_loads.csv`
+against the 1x figures of the sign-off run that `make test` leaves in `build/signoff/brimdll`; it
+took 57 minutes in a clean clone of commit 008fad3 after its CI run, with runs of 4 to 38 minutes
+each.
 
 The sign-off run plants three faults in copies of the project, each a patch in `tests/faults/`
 that says on its first lines that it is a deliberate test bug: the logic's watchdog synchronised
