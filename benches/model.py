@@ -178,10 +178,6 @@ COMPARE_FREF = 250e6
 LEAD_CYCLES = 2
 STEP = 20e-12
 AFTER_CYCLES = 32
-ENABLE_AT = 4e-9
-LATE_REF = 4.5e-9
-# largest step of the top's runs; at ff 2 and 1.5 ps stop with "Timestep too small" on NSEL0
-TOP_STEP = {"tt": 2e-12, "ss": 2e-12, "ff": 1e-12}
 MATCH_TOLERANCE_PS = 0.05
 
 
@@ -193,7 +189,7 @@ def top_run(bench, name, band, vstart, enable, first, stop, switch, step=STEP):
         ROOT / "benches" / "compare.sp", bench.includes("ring.spice", "divider.spice", "brimdll.spice"),
         params={"band": band, "trim": fit.DEFAULT_TRIM, "enable": enable, "vstart": vstart,
                 "tref": 1 / COMPARE_FREF, "first": first, "step": step, "switch": switch},
-        csparams={"stop": stop, "tmax": TOP_STEP[bench.corner], "tag": TOP_TAGS[name]})
+        csparams={"stop": stop, "tmax": topstart.TOP_STEP[bench.corner], "tag": TOP_TAGS[name]})
     runner.run(bench.folder, name, deck)
     names = ["refin", "ref", "fb", "sel", "vctrl"]
     waves = waveform.load_wrdata(bench.folder / f"compare_{TOP_TAGS[name]}.txt", names)
@@ -259,11 +255,11 @@ def compare_bench(bench):
         top_started = time.monotonic()
 
         def window_run(enable):
-            edges, _ = top_run(bench, "top_window", band, vstart, enable, enable + LATE_REF,
-                               enable + LATE_REF + 0.5e-9, 1.0)
+            edges, _ = top_run(bench, "top_window", band, vstart, enable, enable + topstart.LATE_REF,
+                               enable + topstart.LATE_REF + 0.5e-9, 1.0)
             return edges
 
-        enable, own, delay = topstart.first_window(window_run, ENABLE_AT, 1e-9 / LOCK_GHZ)
+        enable, own, delay = topstart.first_window(window_run, topstart.ENABLE_AT, 1e-9 / LOCK_GHZ)
 
         # REF on the ring's own edge in the first window, the step after the lead-in
         first = own - delay - 12.5e-12

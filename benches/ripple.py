@@ -13,10 +13,11 @@ sys.path.insert(0, str(ROOT / "src"))
 sys.path.insert(0, str(ROOT / "model"))
 
 import fit  # noqa: E402
-import model as model_bench  # noqa: E402
 import topstart  # noqa: E402
 from brimdll import ripple, runner, waveform  # noqa: E402
 
+FOUT_GHZ = 4.0
+FREF = 250e6
 LEAD_CYCLES = 3
 RIPPLE_CYCLES = 25
 RIPPLE_HZ = 10e6
@@ -39,9 +40,9 @@ def top_run(bench, name, band, vstart, enable, first, stop, settled, ripple_v=0.
         ROOT / "benches" / "ripple.sp",
         bench.includes("ring.spice", "divider.spice", "brimdll.spice"),
         params={"band": band, "trim": fit.DEFAULT_TRIM, "enable": enable, "vstart": vstart,
-                "tref": 1 / model_bench.COMPARE_FREF, "first": first, "ripple": ripple_v,
+                "tref": 1 / FREF, "first": first, "ripple": ripple_v,
                 "fripple": RIPPLE_HZ, "ripple_at": ripple_at},
-        csparams={"stop": stop, "settled": settled, "tmax": model_bench.TOP_STEP[bench.corner],
+        csparams={"stop": stop, "settled": settled, "tmax": topstart.TOP_STEP[bench.corner],
                   "tag": TAGS[name]})
     isup = runner.run(bench.folder, f"top_{name}", deck, results=("isup",))["isup"]
     waves = waveform.load_wrdata(bench.folder / f"ripple_{TAGS[name]}.txt", VECTORS)
@@ -65,20 +66,20 @@ def main():
     started = time.monotonic()
     bench = runner.bench_from_environment()
     committed = fit.read_svh(ROOT / "model" / "params" / f"{bench.corner}.svh")
-    band, row = topstart.lock_row(bench, committed, model_bench.LOCK_GHZ)
-    vstart = topstart.start_vctrl(row, model_bench.LOCK_GHZ)
-    tref = 1 / model_bench.COMPARE_FREF
+    band, row = topstart.lock_row(bench, committed, FOUT_GHZ)
+    vstart = topstart.start_vctrl(row, FOUT_GHZ)
+    tref = 1 / FREF
 
     # first window, with one late REF edge for the buffer's delay
     def window_run(enable):
-        first = enable + model_bench.LATE_REF
+        first = enable + topstart.LATE_REF
         edges, _, _ = top_run(bench, "window", band, vstart, enable, first, first + 0.5e-9,
                               enable)
         return edges
 
     window_started = time.monotonic()
-    enable, own, delay = topstart.first_window(window_run, model_bench.ENABLE_AT,
-                                               1e-9 / model_bench.LOCK_GHZ)
+    enable, own, delay = topstart.first_window(window_run, topstart.ENABLE_AT,
+                                               1e-9 / FOUT_GHZ)
     window_s = time.monotonic() - window_started
 
     # REF on the ring's own edge in the first window, the ripple after the lead-in

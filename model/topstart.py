@@ -4,6 +4,13 @@ import numpy as np
 
 import fit
 
+# INJEN rises at ENABLE_AT; the window run's one REF edge comes LATE_REF after it
+ENABLE_AT = 4e-9
+LATE_REF = 4.5e-9
+
+# largest step of the top's runs; at ff 2 and 1.5 ps stop with "Timestep too small" on NSEL0
+TOP_STEP = {"tt": 2e-12, "ss": 2e-12, "ff": 1e-12}
+
 # INJEN that rises inside a window opens a short one, which holds the ring with REF low, so a
 # later INJEN edge is tried, a few ring periods on
 ENABLE_TRIES = 3
