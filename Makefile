@@ -122,3 +122,9 @@ build/wires/%.status: $(WIRE_SOURCES) $(PYTHON_READY)
 	signoff sim signoff/brimdll.toml $(firstword $(subst -, ,$*)) \
 	  --corner $(lastword $(subst -, ,$*)) --at wscale=2 --out build/wires/$* || status=$$?; \
 	echo "exit=$$status seconds=$$(( $$(date +%s) - started ))" > $@
+
+# the C bring-up code through Verilator against the logic and the model at every parameter set
+# (about a minute), so no corner is given
+.PHONY: firmware
+firmware:
+	signoff sim signoff/brimdll.toml firmware --out build/signoff/firmware
