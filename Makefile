@@ -128,3 +128,35 @@ build/wires/%.status: $(WIRE_SOURCES) $(PYTHON_READY)
 .PHONY: firmware
 firmware:
 	signoff sim signoff/brimdll.toml firmware --out build/signoff/firmware
+
+# The datasheet's figures and tables: the tuning bench at tt, ss and ff and the tuning curves,
+# power by block at tt (a top run in lock with each leaf cell on its own supply source, started
+# from the tt tuning run's corner header), the fin count, the lock and phase-noise plots by their
+# own targets, and the logic's layout by the flow target. Not part of CI. The tuning runs take
+# 3.5 to 5 minutes each and the power run 3.5, on one core each (8 minutes with make -j2 for
+# these four); make lock is 25 to 30 minutes, so make -j2 datasheet takes about 35 minutes,
+# plus the flow.
+DATASHEET_CORNERS := tt ss ff
+DATASHEET_TUNING := $(DATASHEET_CORNERS:%=build/signoff/datasheet-tuning-%.done)
+
+# flow is phony whatever its recipe, so that the flow/ folder never stands in for it, and a
+# layout picture that the flow did not leave stops the datasheet
+.PHONY: datasheet flow
+datasheet: flow lock phase-noise doc/tuning_curves.png doc/datasheet_power.csv doc/datasheet_fins.csv
+	@test -s doc/logic_layout.png || { echo "datasheet: make flow left no doc/logic_layout.png"; exit 1; }
+
+build/signoff/datasheet-tuning-%.done: $(NETLISTS) $(PYTHON_READY)
+	signoff sim signoff/brimdll.toml tuning --corner $* --out build/signoff/datasheet-tuning-$*
+	touch $@
+
+doc/tuning_curves.png: $(DATASHEET_TUNING) benches/plot_tuning.py
+	$(PYTHON) benches/plot_tuning.py \
+	  $(foreach corner,$(DATASHEET_CORNERS),$(corner)=build/signoff/datasheet-tuning-$(corner)/spec/tuning/$(corner)) \
+	  --out $@
+
+doc/datasheet_power.csv: build/signoff/datasheet-tuning-tt.done benches/power_blocks.py benches/power_blocks.sp
+	$(PYTHON) benches/power_blocks.py --header build/signoff/datasheet-tuning-tt/spec/tuning/tt/header.spice \
+	  --out build/datasheet/power-tt --csv $@
+
+doc/datasheet_fins.csv: $(NETLISTS) $(wildcard spice/*.spice) benches/fins.py $(PYTHON_READY)
+	$(PYTHON) benches/fins.py --out $@

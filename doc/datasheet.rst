@@ -1,0 +1,508 @@
+brimdll datasheet
+=================
+
+brimdll is a multiplying delay-locked loop (MDLL) that forwards a 4.0 GHz clock across a
+die-to-die link. It multiplies a 250 MHz reference by N = 16, and by 16 to 19 over 3.2 to 4.8 GHz,
+on ASAP7 FinFETs at 0.7 V. It is a pre-layout design on predictive models.
+
+A ring of five current-starved stages runs on its own. Once every N output cycles the injection
+counter opens a select window, in which the first stage, a multiplexer, passes the clean
+reference edge in place of the ring's own edge, so the ring's accumulated phase error is thrown
+away every reference cycle. In the same window a select-gated phase detector compares the two
+edges, and a charge pump trims the ring's current on one capacitor (C1) until N ring periods
+equal one reference period. A 4-bit band DAC sets the coarse current. The injection counter is a
+chain of TSPC divide-by-2/3 cells whose modulus gating is merged into the flip-flop stages by
+sequential implication (NIMP) logic. A small SystemVerilog logic block runs the start-up
+sequence with band search, reports lock and loss of lock, and holds the registers.
+
+::
+
+   REFIN ─[refbuf]─┬─REF───────────────┐             ┌──────────── ring (five inverting stages) ───────────┐
+   (50 Ω, 25 ps)   │                   ├─►[injmux]─N1─►[csinv]─N2─►[csinv]─N3─►[csinv]─N4─►[csinv]─┬─ FB ─┬─►[outbuf]─► CLKOUT
+                   │       FB ─────────┘   ▲ SEL, SELB           ▲ VBN, VBP (all five stages)       │      │   (100 fF)
+                   │                       │                 [biasgen]◄── B3..B0                   │      └─► injmux FB
+                   ├─REF──►[selpd]◄─FB     │                     ▲ VCTRL                           │
+                   │   SEL─►│ UP, DN, ERR  │                C1 ══╡                                 │
+                   │        ▼              │                     │                                 │
+                   │     [cpump]───────────┼─────────────────────┘  TRIM1..0, CPEN, PRESET         │
+                   │                       │                                                       │
+                   │                  [retime]◄── chain ──[tspc23] x4 ◄── N3 ◄──────────────────────┘
+                   │            (clock N4, window N2)        ▲ NSEL1..0 (N = 16 + NSEL)
+                   └─REFCLK──► logic: sequencer, band search, lock and loss of lock, registers
+
+Every figure in this datasheet comes from the schematic (ASAP7 transistors, ideal resistors and
+capacitors, estimated wire loads) simulated in ngspice 45, or from the real-number model fitted
+to the schematic at each corner, and says which. No block is drawn, so no figure comes from an
+extracted layout. The random jitter and the phase noise are estimates from simulated
+sensitivities and device noise.
+
+Pins
+----
+
+The IP is the analog top ``brimdll`` (SPICE, ``spice/brimdll.spice``) and the logic
+``brimdll_logic`` (SystemVerilog, ``rtl/``). These are the pins that the integrating chip sees.
+
+==============  ============  ========  ==================================================
+pin             direction     clock     meaning
+==============  ============  ========  ==================================================
+VDD, VSS        supply                  0.7 V supply and ground of the analog top
+REFIN           in (analog)             reference clock, 200 to 300 MHz
+CLKOUT          out (analog)            forwarded clock, 3.2 to 4.8 GHz, into a 100 fF line
+reg_clk         in                      register clock, 50 to 200 MHz
+reg_rst_n       in            async     reset of the logic, active low
+reg_we          in            reg_clk   write strobe, one cycle per write
+reg_addr[1:0]   in            reg_clk   register address
+reg_wdata[7:0]  in            reg_clk   write data
+reg_rdata[7:0]  out           reg_clk   read data of reg_addr, 0 while in reset
+lock, lol       out           reg_clk   LOCK and LOL, as in STATUS
+==============  ============  ========  ==================================================
+
+The analog top and the logic are joined by these nets, which the chip does not see.
+
+=====================  ================  ==========================================================
+analog top port        logic port        meaning
+=====================  ================  ==========================================================
+REFCLK                 ref_clk           buffered reference, sharp edges for the logic
+DIVCLK                 div_clk           output of the injection counter, counted in band search
+ERR                    err               detector's lock-window flag, sampled on REFCLK's fall
+NSEL0, NSEL1           nsel[1:0]         N - 16
+B0 to B3               band[3:0]         band code of the DAC
+TRIM0, TRIM1           trim[1:0]         pump current in steps of 25 %, 1 nominal
+INJEN                  injen             injection on
+CPEN                   cpen              pump on
+PRESET                 preset            VCTRL held at its preset voltage
+=====================  ================  ==========================================================
+
+Registers
+---------
+
+A write takes one reg_clk cycle with reg_we high. Reads are combinational from reg_addr. N, BAND
+and TRIM are taken at the next start. Unused bits read 0, and writes to STATUS are ignored.
+
+=======  ======  ====  =====  ================================================================
+address  name    bits  reset  meaning
+=======  ======  ====  =====  ================================================================
+0        CTRL    0     0      start: writing 1 starts the sequence (reads 0)
+0        CTRL    1     0      band override enable: skip the search and use BAND
+0        CTRL    2     0      automatic relock after a loss of lock or of the reference
+1        N       7:0   16     N from 16 to 19; another value is refused, N is kept and BADWR set
+2        BAND    3:0   8      band override code; reads the current band without override
+2        TRIM    5:4   1      pump trim, the pump's current in steps of 25 %, 1 nominal
+3        STATUS  0     0      LOCK
+3        STATUS  1     0      LOL, sticky until a start is written
+3        STATUS  2     0      FAIL: no band covers the reference, or no lock within 4096
+                              reference cycles of the release
+3        STATUS  3     0      BUSY: a start is in flight or the sequence runs
+3        STATUS  4     0      BADWR: the last write to N was refused
+=======  ======  ====  =====  ================================================================
+
+Operating conditions
+--------------------
+
+======================  ==================================================================
+condition               value
+======================  ==================================================================
+supply                  0.7 V, 5 % either way (0.665 to 0.735 V)
+temperature             -40 to 125 °C
+reference               200 to 300 MHz through 50 Ω with 25 ps edges, 250 MHz nominal
+load                    100 fF line on CLKOUT
+N                       16 to 19 (NSEL = N - 16)
+output                  N times the reference, within 3.2 to 4.8 GHz
+register clock          50 to 200 MHz
+======================  ==================================================================
+
+The frequency plan uses N = 16 for 4.0 GHz. Any N from 16 to 19 with any reference from 200 to
+300 MHz may be used as long as N times the reference lies within 3.2 to 4.8 GHz.
+
+================  ====  =============  ==================================================
+output            N     reference      simulated as
+================  ====  =============  ==================================================
+3.2 GHz           16    200 MHz        lock on the schematic at tt (``make lock-ends``)
+4.0 GHz           16    250 MHz        every schematic bench of the loop, every corner
+4.2 GHz           19    220 MHz        band search and lock in the logic bench (model)
+4.8 GHz           16    300 MHz        band search and lock in the logic bench (model)
+4.8 GHz           19    252.63 MHz     lock on the schematic at tt (``make lock-ends``)
+================  ====  =============  ==================================================
+
+The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, resistors and capacitors 1.2 times
+nominal) and ff (0.735 V, -40 °C, 0.8 times).
+
+Specification
+-------------
+
+The table holds every row of the specification and the project's own select-window and fit rows,
+at each corner. The three corner columns come from the whole CI run on a clean clone of commit
+008fad3 (sign-off run folders ``spec/<bench>/<corner>``, named in the last column). The
+margin is the distance to the specification's limit at the worst corner, in the row's unit and as
+a share of the limit. The 2x column is the doubled-wire study, the worst corner with every wire
+load doubled (``make wires``, runs ``build/wires/<bench>-<corner>``, ``doc/wire_loads.csv`` and
+``doc/wire_loads.rst``). Missed figures are in bold, and the reasons follow the table. Stretch
+rows gate nothing. The rows of the logic's layout flow and of the bring-up code are not in this
+table, because no whole CI run has made their figures yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 8 8 8 14 13 13
+
+   * - row (specification's limit)
+     - limit
+     - tt
+     - ss
+     - ff
+     - margin, worst corner
+     - 2x wires, worst corner
+     - source, run
+   * - lowest frequency, band 0 at VCTRL 0.20 V
+     - <= 3.2 GHz
+     - 2.138
+     - 1.923
+     - 2.325
+     - 0.875 GHz, 27 % (ff)
+     - 2.252 (ff)
+     - schematic, spec/tuning
+   * - highest frequency, band 15 at VCTRL 0.50 V
+     - >= 4.8 GHz
+     - 7.044
+     - 5.754
+     - 8.162
+     - 0.954 GHz, 20 % (ss)
+     - 5.451 (ss)
+     - schematic, spec/tuning
+   * - least overlap of adjacent bands, share of the narrower band
+     - >= 20 %
+     - 58.58
+     - 63.28
+     - 58.71
+     - 38.6 points (tt)
+     - 58.73 (ff)
+     - schematic, spec/tuning
+   * - lock on transistors at tt, largest detector error over the last 32 reference cycles
+     - <= 3 ps
+     - 1.745
+     -
+     -
+     - 1.26 ps, 42 % (tt)
+     - 1.844 (tt)
+     - schematic, spec/lock
+   * - lock residual, the same at every corner
+     - <= 3 ps
+     - 1.745
+     - 2.407
+     - 1.443
+     - 0.59 ps, 20 % (ss)
+     - 1.887 (ss)
+     - schematic, spec/lock
+   * - reference spur after settling, 4.0 GHz
+     - <= -35 dBc
+     - -46.69
+     - -43.18
+     - -40.23
+     - 5.2 dB (ff)
+     - -38.2 (ss)
+     - schematic, spec/lock
+   * - power in lock at 4.0 GHz, 100 fF load included
+     - <= 6 mW at tt
+     - 0.705
+     -
+     -
+     - 5.30 mW, 88 % (tt)
+     - 0.730 (tt)
+     - schematic, spec/lock
+   * - power, stretch
+     - <= 4 mW
+     - 0.705
+     - 0.626
+     - 0.848
+     - 3.15 mW, 79 % (ff)
+     - 0.872 (ff)
+     - schematic, spec/lock
+   * - settling into 3 ps from the preset start, stretch
+     - none (ns)
+     - 100
+     - 160
+     - 56
+     -
+     - 140 (ss)
+     - schematic, spec/lock
+   * - peak period jitter from 20 mV of 10 MHz supply ripple, stretch
+     - <= 5 ps
+     - **99.0**
+     - **66.2**
+     - **115.0**
+     - **missed at every corner**
+     - **101.6 (ff)**
+     - schematic, spec/ripple
+   * - lowest duty at 4.8 GHz over 30 mismatch seeds
+     - >= 45 %
+     - 48.09
+     - 47.07
+     - 48.47
+     - 2.07 points (ss)
+     - 46.88 (ss)
+     - schematic, spec/duty
+   * - highest duty at 4.8 GHz over 30 mismatch seeds
+     - <= 55 %
+     - 50.54
+     - 49.04
+     - 51.36
+     - 3.64 points (ff)
+     - 51.30 (ff)
+     - schematic, spec/duty
+   * - spur from the static offset of detector, pump and mux, worst of 32 mismatch seeds, stretch
+     - <= -35 dBc
+     - **-32.79**
+     - **-29.04**
+     - **-30.88**
+     - **missed, 6.0 dB over (ss)**
+     - **-25.72 (ss)**
+     - schematic, spec/offset
+   * - ratios 16 to 19 miscounted with a 6 GHz input
+     - none
+     - 0
+     - 0
+     - 0
+     - none miscounted; the chain counts up to 8 GHz at ss
+     - **4 (ss)**
+     - schematic, spec/divider
+   * - random jitter, 100 kHz to 125 MHz at 4.0 GHz (estimate)
+     - <= 4 ps rms
+     - 1.874
+     - 1.675
+     - 1.943
+     - 2.06 ps, 51 % (ff)
+     - 1.913 (ff)
+     - model: estimate from the schematic's simulated sensitivities and device noise, spec/model
+   * - lock from reset, band search included, worst over the frequency plan
+     - <= 3 us
+     - 2.315
+     - 2.385
+     - 2.275
+     - 0.615 us, 20 % (ss)
+     - 2.385 (tt)
+     - model fitted to the schematic, spec/model
+   * - integral bandwidth over bands, N and reference
+     - <= 10 MHz
+     - 4.679
+     - 3.149
+     - 9.555
+     - 0.445 MHz, 4.5 % (ff)
+     - 9.528 (ff)
+     - model fitted to the schematic, spec/model
+   * - model against transistors on a 20 ps phase step
+     - <= 20 %
+     - 10.70
+     - 9.46
+     - **23.37**
+     - **missed at ff, 3.4 points over**
+     - **35.48 (ff)**
+     - model against schematic, spec/compare
+   * - fresh model fit against the committed parameter set (project's row)
+     - <= 5 %
+     - 0
+     - 0
+     - 0
+     - 5 points (every corner)
+     - **74.2 (ff)**
+     - model fit from the schematic, spec/model
+   * - select window rise after the FB fall before it, worst of 3.2, 4.0 and 4.8 GHz (project's row)
+     - >= 15 ps
+     - 75.65
+     - 87.86
+     - 68.95
+     - 53.95 ps, 360 % (ff)
+     - 72.01 (ff); **no figure at ss**
+     - schematic, spec/selwindow
+   * - select window rise before the earlier of the FB and REF rises (project's row)
+     - >= 15 ps
+     - 31.31
+     - 20.62
+     - 36.71
+     - 5.62 ps, 37 % (ss)
+     - 25.84 (tt); **no figure at ss**
+     - schematic, spec/selwindow
+   * - select window fall after the later of the FB and REF rises (project's row)
+     - >= 15 ps
+     - 74.17
+     - 80.68
+     - 69.28
+     - 54.28 ps, 362 % (ff)
+     - 72.71 (ff); **no figure at ss**
+     - schematic, spec/selwindow
+   * - select window fall before the next FB fall (project's row)
+     - >= 15 ps
+     - 27.00
+     - 18.55
+     - 32.24
+     - 3.55 ps, 24 % (ss)
+     - 21.2 (tt); **no figure at ss**
+     - schematic, spec/selwindow
+   * - period just after injection against the median period (project's row, design review)
+     - <= 1 ps
+     - **1.557**
+     - **1.365**
+     - **1.562**
+     - **missed at every corner**
+     - **1.689 (tt)**; no figure at ss
+     - schematic, spec/selwindow
+   * - failed checks of the logic bench, Icarus and Verilator, every parameter set
+     - none
+     - 0
+     -
+     -
+     - 0 failed
+     - not wire-dependent
+     - RTL around the model, spec/logic
+   * - cases run by the logic bench
+     - >= 8
+     - 345
+     -
+     -
+     - 345 cases run
+     - not wire-dependent
+     - RTL around the model, spec/logic
+   * - output bits unknown after reset, Icarus
+     - none
+     - 0
+     -
+     -
+     - 0 unknown
+     - not wire-dependent
+     - RTL, spec/logic
+
+Missed rows
+~~~~~~~~~~~
+
+Every row missed in the CI run stands on the pending list of the sign-off configuration, with its
+reason.
+
+- Supply ripple (stretch). The starved ring's period moves almost in proportion to VDD, about
+  6.7 ps a period at the crest of the ripple, and the error of the 16 periods is taken back only
+  by the injected edge. No ring supply regulator or VDD-tracking bias is designed
+  (``doc/notes/ripple-supply.rst``).
+- Spur from the static offset under mismatch (stretch). The static offset spreads by 2.3 to
+  3.0 ps sigma, and at ss the mux passes REF 2.25 ps faster than FB. No mend has been tried
+  (``doc/notes/offset-mismatch.rst``).
+- Model agreement at ff. After the 20 ps step the model's VCTRL deviation is 24 % larger than the
+  transistors' (1.789 against 1.448 mV), because the detector's gain near lock is fitted at 1.49
+  at ff against 1.19 at tt.
+- Period just after injection. The select-window margins are met at every corner and frequency,
+  but at ss the REF path through the mux alone gives -1.6 to -1.8 ps at 4.0 and 4.8 GHz, and at ff
+  the loop's window error is still settling after six windows. The architecture (section 2) names
+  the cause at the mux, whose idle branch keeps the charge of the last REF pulse on an inner node.
+- With doubled wires the divider miscounts 4 ratios at ss, where the first cell no longer divides
+  by three and the retime flop gives no select pulse. The 1 fF nets between the cells are the
+  likely cause, not yet run down. The select-window bench at ss then opens no window at 4.8 GHz
+  (N = 19), so it has no figure at ss with doubled wires (``doc/wire_loads.rst``).
+- The fit drift with doubled wires fails by construction, since the committed parameter sets are
+  fits at the nominal wires.
+
+Tuning
+------
+
+.. figure:: tuning_curves.png
+
+   Ring frequency against VCTRL for the 16 bands at tt, ss and ff (schematic, tuning bench:
+   ring, band DAC and their bench loads, free-running). Each band is simulated at both ends of
+   the fine range, 0.20 and 0.50 V, and the bench adds a few points near 3.2, 4.0 and 4.8 GHz for
+   the local gain; straight lines join the simulated points, and the shading marks 3.2 to
+   4.8 GHz. Runs ``build/signoff/datasheet-tuning-tt``, ``-ss`` and ``-ff``, whose figures equal
+   those of the whole CI run above. Drawn by ``benches/plot_tuning.py`` (``make datasheet``).
+
+The bands overlap by more than half of a band at every corner, so a band search that is off by
+one count still leaves the target within reach. The gain at 4.0 GHz is 2.67 GHz/V at tt,
+1.96 at ss and 3.17 at ff (same runs).
+
+Lock and phase noise
+--------------------
+
+.. figure:: lock_tt.png
+
+   Detector error and VCTRL of the whole transistor top from the lock bench's preset start at tt
+   (schematic, lock bench, run ``build/signoff/brimdll.sim.lock/spec/lock/tt`` of ``make lock``).
+   The committed picture was made on commit 8eaedf8, before C1 went from 0.6 to 0.65 pF; ``make
+   datasheet`` draws it again on the current circuit.
+
+.. figure:: phase_noise_tt.png
+
+   Phase noise of the forwarded clock by source at tt (model: an estimate from the schematic's
+   simulated impulse sensitivity and ``.noise`` of its devices, ``make phase-noise``, described in
+   ``doc/noise.rst``). The committed picture was made on commit deebc12; ``make datasheet``
+   draws it again on the current circuit.
+
+Power
+-----
+
+The power by block comes from a short run of the transistor top at tt in lock at 4.0 GHz
+(schematic, ``benches/power_blocks.py``, run ``build/datasheet/power-tt``), made by ``make
+datasheet`` and not part of CI.
+The run is a generated copy of the top in which each leaf cell instance takes its supply through
+its own 0 V source. It starts in lock as the compare and ripple benches do (band 4, VCTRL
+0.3714 V, REF placed on the ring's own edge in the first window), runs two reference cycles of
+lead-in and averages each source's current over the next four, from 16.0 to 32.0 ns. The
+detector's error in its six windows stayed within 2.2 ps. The cells add up to the supply's
+current within 0.001 %, against the 0.5 % that the script allows, and the total of 0.705 mW equals
+the lock bench's figure in the CI run. The run took 202 s of CPU and 3.4 minutes, its tuning point
+and window run included. The 100 fF load on CLKOUT is charged through the output buffer, so it is counted
+there. The logic is not simulated on transistors, so its power is not in the table.
+
+.. csv-table:: Power by cell at tt, 4.0 GHz, in lock (schematic, run build/datasheet/power-tt, written by benches/power_blocks.py)
+   :file: datasheet_power.csv
+   :header-rows: 1
+
+The output buffer and the four starved inverters take 70 % of the power. The four inverter
+stages draw 52.7 to 62.4 µW each (``instances.csv`` of the run), the last one, on FB, the least.
+
+Area
+----
+
+Nothing analog is drawn, so the area is given as the fin count of every cell, read from the
+netlists that ``make netlist`` writes through the levels ``ring.spice``, ``divider.spice`` and
+``brimdll.spice`` (``benches/fins.py``, ``make datasheet``). The capacitance column holds the
+designed ideal capacitors (biasgen: 0.6 pF on each of VBN and VBP and 0.5 pF in the VCTRL filter;
+cpump: 0.22 pF; the top: C1), and the wire column the estimated wire loads, which take no area of
+their own.
+
+.. csv-table:: Fins by cell (schematic netlists, written by benches/fins.py)
+   :file: datasheet_fins.csv
+   :header-rows: 1
+
+The analog top has 424 devices with 11,780 fins. C1 is 0.65 pF, simulated as the
+specification's ideal capacitor. At an assumed MOS capacitor density of 10 fF/µm², which is not a
+figure of the kit, C1 would take about 65 µm², and all 2.57 pF of designed capacitance about
+257 µm². A MOS capacitor loses about two thirds of its value below threshold (the architecture,
+section 6), and VCTRL runs from 0.20 to 0.50 V, so a MOS C1 in place of the ideal one would need
+to be larger than this or biased in inversion. The resistors (13, in the bias generator, the pump's
+preset divider and the detector's lock window) are ideal and their area is not estimated. The
+logic maps onto 924 ASAP7 cells, 126.5 µm² before placement, in a plain Yosys run
+(``doc/logic.rst``).
+
+Logic layout
+------------
+
+.. figure:: logic_layout.png
+
+   Layout of the logic from the stock OpenROAD flow on the ASAP7 standard cells (``make flow``,
+   which ``make datasheet`` runs first). No flow run has made this picture yet.
+
+Bring-up
+--------
+
+The reference must be running when reg_rst_n is released. The bring-up then goes as follows.
+
+1. Write N (address 1) if it is not 16, and TRIM (address 2, bits 5:4) if it is not nominal. A
+   refused N sets BADWR in STATUS.
+2. Write CTRL (address 0) with bit 0 set to start, together with the band override (bit 1) and
+   automatic relock (bit 2) as wanted. BUSY is set and LOCK cleared in the same register cycle.
+3. Poll STATUS (address 3) until BUSY (bit 3) is 0.
+4. Read LOCK (bit 0) and FAIL (bit 2). LOCK means the loop is locked. FAIL means that no band
+   covers the reference or that the kept band did not lock within 4096 reference cycles of the
+   release, and the loop is then left off with PRESET on.
+5. Relock: while locked, LOL (bit 1) is set when the loop loses lock or the reference stops, and
+   injection and the pump are then off. A new start, step 2, relocks. With automatic relock set
+   the logic starts again by itself once the reference is back or after a loss of lock. LOL stays
+   set until a start is written.
+
+At tt with N = 16 and a 250 MHz reference LOCK comes about 1.6 µs after the start (logic bench,
+model). Over the frequency plan the worst lock time is the lock-time row above. ``doc/logic.rst``
+describes the sequence, the watchdog and the crossings, and ``firmware/`` holds C bring-up code
+that follows this sequence through the registers.
