@@ -481,8 +481,8 @@ Logic layout
 
 .. figure:: logic_layout.png
 
-   Layout of the logic from the stock OpenROAD flow on the ASAP7 standard cells (``make flow``,
-   which ``make datasheet`` runs first). No flow run has made this picture yet.
+   Routed layout of the logic from the stock OpenROAD flow on the ASAP7 standard cells (flow
+   bench, ``make flow``, which ``make datasheet`` runs first). The picture is not committed yet.
 
 Bring-up
 --------
