@@ -119,7 +119,7 @@ output            N     reference      simulated as
 ================  ====  =============  ==================================================
 3.2 GHz           16    200 MHz        lock on the schematic at tt (``make lock-ends``)
 4.0 GHz           16    250 MHz        every schematic bench of the loop, every corner
-4.2 GHz           19    220 MHz        band search and lock in the logic bench (model)
+4.18 GHz          19    220 MHz        band search and lock in the logic bench (model)
 4.8 GHz           16    300 MHz        band search and lock in the logic bench (model)
 4.8 GHz           19    252.63 MHz     lock on the schematic at tt (``make lock-ends``)
 ================  ====  =============  ==================================================
@@ -408,8 +408,8 @@ Tuning
    4.8 GHz. Runs ``build/signoff/datasheet-tuning-tt``, ``-ss`` and ``-ff``, whose figures equal
    those of the whole CI run above. Drawn by ``benches/plot_tuning.py`` (``make datasheet``).
 
-The bands overlap by more than half of a band at every corner, so a band search that is off by
-one count still leaves the target within reach. The gain at 4.0 GHz is 2.67 GHz/V at tt,
+The fine range of a band spans 2.40 band steps at tt, 2.68 at ss and 2.40 at ff, so every
+frequency from 3.2 to 4.8 GHz is reached by at least two adjacent bands. The gain at 4.0 GHz is 2.67 GHz/V at tt,
 1.96 at ss and 3.17 at ff (same runs).
 
 Lock and phase noise
