@@ -409,8 +409,8 @@ Tuning
    those of the whole CI run above. Drawn by ``benches/plot_tuning.py`` (``make datasheet``).
 
 The fine range of a band spans 2.40 band steps at tt, 2.68 at ss and 2.40 at ff, so every
-frequency from 3.2 to 4.8 GHz is reached by at least two adjacent bands. The gain at 4.0 GHz is 2.67 GHz/V at tt,
-1.96 at ss and 3.17 at ff (same runs).
+frequency from 3.2 to 4.8 GHz is reached by at least two adjacent bands. The gain at 4.0 GHz is
+2.67 GHz/V at tt, 1.96 at ss and 3.17 at ff (same runs).
 
 Lock and phase noise
 --------------------
@@ -424,26 +424,26 @@ Lock and phase noise
 
 .. figure:: phase_noise_tt.png
 
-   Phase noise of the forwarded clock by source at tt (model: an estimate from the schematic's
-   simulated impulse sensitivity and ``.noise`` of its devices, ``make phase-noise``, described in
-   ``doc/noise.rst``). The committed picture was made on commit deebc12; ``make datasheet``
-   draws it again on the current circuit.
+   Phase noise of the forwarded clock by source at tt, an estimate from the schematic: its
+   simulated impulse sensitivity and the ``.noise`` of its devices, combined by the noise budget
+   (``model/noise.py``, ``doc/noise.rst``), run ``build/noise/tt`` of ``make phase-noise``. The
+   committed picture was made on commit deebc12; ``make datasheet`` draws it again on the current
+   circuit.
 
 Power
 -----
 
 The power by block comes from a short run of the transistor top at tt in lock at 4.0 GHz
 (schematic, ``benches/power_blocks.py``, run ``build/datasheet/power-tt``), made by ``make
-datasheet`` and not part of CI.
-The run is a generated copy of the top in which each leaf cell instance takes its supply through
+datasheet`` and not part of CI. The run is a generated copy of the top in which each leaf cell instance takes its supply through
 its own 0 V source. It starts in lock as the compare and ripple benches do (band 4, VCTRL
 0.3714 V, REF placed on the ring's own edge in the first window), runs two reference cycles of
 lead-in and averages each source's current over the next four, from 16.0 to 32.0 ns. The
 detector's error in its six windows stayed within 2.2 ps. The cells add up to the supply's
 current within 0.001 %, against the 0.5 % that the script allows, and the total of 0.705 mW equals
-the lock bench's figure in the CI run. The run took 202 s of CPU and 3.4 minutes, its tuning point
-and window run included. The 100 fF load on CLKOUT is charged through the output buffer, so it is counted
-there. The logic is not simulated on transistors, so its power is not in the table.
+the lock bench's figure in the CI run. The run took 202 s of CPU and 3.4 minutes, its tuning
+point and window run included. The 100 fF load on CLKOUT is charged through the output buffer, so
+it is counted there. The logic is not simulated on transistors, so its power is not in the table.
 
 .. csv-table:: Power by cell at tt, 4.0 GHz, in lock (schematic, run build/datasheet/power-tt, written by benches/power_blocks.py)
    :file: datasheet_power.csv
@@ -489,8 +489,8 @@ Bring-up
 
 The reference must be running when reg_rst_n is released. The bring-up then goes as follows.
 
-1. Write N (address 1) if it is not 16, and TRIM (address 2, bits 5:4) if it is not nominal. A
-   refused N sets BADWR in STATUS.
+1. Write N (address 1) if it is not 16. A refused N sets BADWR in STATUS. Address 2 holds TRIM
+   (bits 5:4) and the override band (bits 3:0) and is written whole when either is changed.
 2. Write CTRL (address 0) with bit 0 set to start, together with the band override (bit 1) and
    automatic relock (bit 2) as wanted. BUSY is set and LOCK cleared in the same register cycle.
 3. Poll STATUS (address 3) until BUSY (bit 3) is 0.
