@@ -101,8 +101,11 @@ these steps, counted in REFCLK cycles:
 3. FAIL is set if the kept band's count lies further from M than one band step, which is the
    difference between the two counts of the pair. One step stands for half a band's reach, since
    the fine range of a band spans at least two band steps at every corner (the architecture,
-   section 6). Only a reference beyond band 0 or band 15 can fail. After FAIL the loop stays off
-   with PRESET on.
+   section 6). Only a reference beyond band 0 or band 15 can fail. At the top of the range a step
+   is less than two counts of M = 64, so an end band is counted once more over 2M = 128 cycles and
+   judged against twice the step, which keeps the count's rounding from hiding a reference two
+   steps out (``doc/notes/logic-end-band-confirm.rst``). After FAIL the loop stays off with
+   PRESET on.
 4. After a last 16-cycle wait, PRESET falls and INJEN and CPEN rise together.
 5. LOCK rises after 32 reference cycles in a row with ERR at 0. ERR is not judged for loss of
    lock before that, because the error of a release can stay above the lock window for tens of
@@ -117,7 +120,8 @@ As an example, at the typical corner with N = 16 and a 250 MHz reference the sea
 8, 4, 6 and 5, which leaves b = 4, then counts band 4 as the other of the pair and keeps band 5
 (4.08 GHz at the preset voltage against the 4.0 GHz target). LOCK comes about 1.6 us after the
 start. Without override the sequence takes 224 counted cycles, six waits of 16 cycles and a few
-cycles of handshake per count, about 1.5 us at 250 MHz, before the acquisition.
+cycles of handshake per count, about 1.5 us at 250 MHz, before the acquisition. A start that keeps
+band 0 or 15 adds the 128-cycle count and its wait.
 
 Reference watchdog and relock
 -----------------------------
@@ -177,10 +181,46 @@ equal at both ends of the window, so the count is off by at most one.
 Size
 ----
 
-Yosys maps the logic onto 924 ASAP7 cells (RVT, typical Liberty), 185 of them flip-flops with
-asynchronous set or reset, 126.5 um2 of cell area before placement. The sequencer with its lock
-detector takes 698 cells, the register block 172 and the watchdog 25. These figures come from a
-plain synth, dfflibmap and abc run, not from the OpenROAD flow.
+The flow bench (``benches/flow.py``, ``make flow``) takes the logic through Yosys (read_slang)
+and the stock OpenROAD flow for ASAP7 with the inputs in ``flow/``, then times the routed design
+in OpenSTA, once with the slow Liberty (SS, 0.63 V, 100 C) and once with the fast one (FF,
+0.77 V, 25 C), on the parasitics that the flow extracts from the layout (``6_final.spef``). The
+figures below come from the extracted layout of run flow-final
+(``signoff sim signoff/brimdll.toml flow --out build/signoff/flow-final``, RVT cells).
+
+=============================  ==================================================
+figure                         value
+=============================  ==================================================
+standard cells                 1731 (taps, ties and buffers included, no fillers)
+core area                      448.1 um2 (25.4 um square die)
+utilisation                    46.1 % of the core
+setup slack, slow and fast     1.146 ns and 1.376 ns
+hold slack, slow and fast      0.027 ns and 0.020 ns
+router violations              0
+=============================  ==================================================
+
+The flow synthesises against the slow Liberty, with a delay target of 1818 ps, and repairs the
+design at both corners with 20 ps of setup and hold margin. The bench took 4.2 minutes of
+wall time and 7.6 minutes of CPU on 3 cores. ``logic_layout.png`` is the routed block as
+the bench draws it from ``6_final.gds`` with the klayout module, copied here by ``make flow``.
+
+.. figure:: logic_layout.png
+
+   The routed logic (run flow-final).
+
+The SDC (``flow/constraint.sdc``) is in the kit's ps and fF. REFCLK (ref_clk) is constrained at
+300 MHz, the register clock (reg_clk) at 200 MHz and DIVCLK (div_clk) at 550 MHz, above the
+fastest band's 8.2 GHz over 16 at ff. Every clock has 30 ps of setup and 10 ps of hold
+uncertainty, and a derate of 5 % (0.95 early, 1.05 late) applies to cells and nets. The register
+port has 30 % of the reg_clk period as its input and output delay, and the analog controls 30 %
+of the ref_clk period as their output delay. ERR counts 300 ps from REFCLK's rising edge, near
+which the detector makes it, so the flop on the falling edge gets its half-cycle path. The three
+clocks are asynchronous to each other, because every crossing goes through a two-flop
+synchroniser or is held data under a synchronised handshake. Each crossing is therefore bounded
+by one period of its destination clock, datapath only, with no hold check, which the held data
+meets with many cycles to spare. reg_rst_n reaches only the reset synchronisers and is bounded
+by one register period from the pin, also without a hold check. The timer reports it as the one
+input without an input delay.
 
 Verification
 ------------
@@ -244,10 +284,10 @@ clocks included, at x, then runs the clocks, and then releases the reset with DI
 write data still at x while it reads every address. It counts the output bits that were ever x or
 z.
 
-Results of ``signoff sim signoff/brimdll.toml logic --out build/signoff/placement-1`` (run
-placement-1, model with the parameter sets fitted from the circuits). Each case ran in Icarus and
-in Verilator and passed in both, 4584 checks in all. The run took 6 minutes 4 seconds, of which the
-five Verilator builds took about 110 seconds and the Icarus runs about 235.
+Results of ``signoff sim signoff/brimdll.toml logic --out build/signoff/logic-confirm`` (run
+logic-confirm, model with the committed parameter sets fitted from the circuits). Each case ran
+in Icarus and in Verilator and passed in both, 4584 checks in all. The run took 6 minutes 51
+seconds of CPU on one core.
 
 ================  =====
 figure            value
@@ -257,22 +297,22 @@ cases             345
 reset_unknowns    0
 ================  =====
 
-Time from the start write to LOCK and the band kept (Icarus, run placement-1). Verilator agrees
-within 0.15 us. The two simulators order events of the same instant differently, so their runs of
-one case are not identical.
+Time from the start write to LOCK and the band kept (Icarus, run logic-confirm). Verilator agrees
+within 0.15 us. The two simulators order events of the same instant differently, so their runs
+of one case are not identical. The end sets keep band 15 or 0 and so run the sixth count.
 
 ==========  ===================  ================  ==================  ================
 set         N = 16, 200 MHz      N = 16, 250 MHz   N = 16, 300 MHz     N = 19, 220 MHz
 ==========  ===================  ================  ==================  ================
 tt          2.08 us, band 2      1.61 us, band 4   1.41 us, band 7     1.91 us, band 5
-ss          2.23 us, band 3      1.73 us, band 7   1.59 us, band 10    2.11 us, band 7
+ss          2.31 us, band 3      1.73 us, band 7   1.57 us, band 10    2.13 us, band 7
 ff          2.00 us, band 1      1.65 us, band 3   1.29 us, band 5     1.82 us, band 3
-slow end                                           1.48 us, band 15
-fast end    2.08 us, band 0
+slow end                                           1.95 us, band 15
+fast end    2.77 us, band 0
 ==========  ===================  ================  ==================  ================
 
-Over the 98 releases of each committed set the longest time from release to LOCK was 0.50 us at
-tt, 0.74 us at ss and 0.43 us at ff (Icarus, run placement-1), and every release locked without
-LOL. With the reference stopped, INJEN and CPEN fell 17.1 to 18.0 register cycles after the last
+Over the 98 releases of each committed set the longest time from release to LOCK was 0.53 us at
+tt, 0.82 us at ss and 0.43 us at ff (Icarus, run logic-confirm), and every release locked without
+LOL. With the reference stopped, INJEN and CPEN fell 17.1 to 17.9 register cycles after the last
 REFCLK edge (both simulators) against the bound of 18, because each case stops the reference just
 after the marker moved.

@@ -1,9 +1,10 @@
 // Start-up sequencer in the REFCLK domain. On a start request we turn injection and pump off,
 // hold VCTRL with PRESET, apply N and TRIM, and search the band by counting DIVCLK cycles over M
-// reference cycles in four binary steps and a fifth count that compares bands b and b + 1. We then
-// release PRESET, turn injection and pump on, and watch ERR for lock and loss of lock. The
-// watchdog's hold (run_n) drops the controls at once, while the analog settings sit on rst_n alone
-// and keep their value.
+// reference cycles in four binary steps and a fifth count that compares bands b and b + 1. When
+// the kept band is 0 or 15 a sixth, longer count decides whether the reference lies beyond its
+// reach. We then release PRESET, turn injection and pump on, and watch ERR for lock and loss of
+// lock. The watchdog's hold (run_n) drops the controls at once, while the analog settings sit on
+// rst_n alone and keep their value.
 module brimdll_sequencer (
   input  logic       ref_clk,
   input  logic       rst_n,
@@ -44,6 +45,7 @@ module brimdll_sequencer (
   localparam int SETTLE_CYCLES = 16;
   localparam int COARSE_CYCLES = 32;
   localparam int FINE_CYCLES = 64;
+  localparam int CONFIRM_CYCLES = 128;
   localparam int CLOSE_LIMIT = 32;
   localparam int ACQUIRE_LIMIT = 4096;
   localparam int BUSY_TAIL = 8;
@@ -90,6 +92,12 @@ module brimdll_sequencer (
   logic [9:0]  kept_distance;
   logic        uncovered;
 
+  // longer count of an end band against the step of its pair
+  logic        end_band;
+  logic        confirm;
+  logic [9:0]  step_held;
+  logic        beyond;
+
   // loads of the registers on rst_n
   logic        slow;
   logic [3:0]  next_band;
@@ -121,7 +129,9 @@ module brimdll_sequencer (
   endfunction
 
   function automatic logic [8:0] cycles_of(input logic [2:0] index);
-    return (index < 3'd3) ? 9'(COARSE_CYCLES) : 9'(FINE_CYCLES);
+    if (index < 3'd3) return 9'(COARSE_CYCLES);
+    if (index == 3'd5) return 9'(CONFIRM_CYCLES);
+    return 9'(FINE_CYCLES);
   endfunction
 
   always_comb begin
@@ -136,6 +146,12 @@ module brimdll_sequencer (
 
     // half the reach of a band is taken as one band step, since its fine range spans two
     uncovered = kept_distance > reach;
+
+    // A count of M = 64 is good to one cycle, about half a band step, so a reference two steps
+    // beyond band 15 could pass for one within reach. An end band is therefore counted once more
+    // over 2M cycles and judged against twice the step that its pair gave.
+    end_band = kept_band == 4'd0 || kept_band == 4'd15;
+    beyond   = 11'(distance(measured, 9'(CONFIRM_CYCLES))) > {step_held, 1'b0};
   end
 
   // A band that counted no more than M cycles keeps its bit: the ring is slow or on target.
@@ -153,7 +169,8 @@ module brimdll_sequencer (
         else if (band == 4'd15) next_band = 4'd14;
         else                    next_band = band + 4'd1;
       end
-      default: next_band = kept_band;
+      3'd4:    next_band = kept_band;
+      default: next_band = band;
     endcase
   end
 
@@ -162,7 +179,7 @@ module brimdll_sequencer (
   assign load_band     = state == JUDGE && !start;
   assign publish_ack   = settle_done && !published && !start;
   assign publish_band  = !start && ((settle_done && (use_override || step == 3'd5))
-                                    || (load_band && step == 3'd4 && uncovered));
+                                    || (load_band && step == 3'd4 && uncovered && !end_band));
 
   // sequence and status
   always_ff @(posedge ref_clk or negedge run_n) begin
@@ -173,6 +190,8 @@ module brimdll_sequencer (
       use_override <= 1'b0;
       timer        <= '0;
       step         <= '0;
+      confirm      <= 1'b0;
+      step_held    <= '0;
       counted_band <= '0;
       counted      <= '0;
       measured     <= '0;
@@ -214,6 +233,7 @@ module brimdll_sequencer (
           APPLY: begin
             use_override <= cfg_override;
             step         <= '0;
+            confirm      <= 1'b0;
             timer        <= 13'(SETTLE_CYCLES - 1);
             state        <= SETTLE;
           end
@@ -223,7 +243,7 @@ module brimdll_sequencer (
               timer <= timer - 13'd1;
             end else begin
               published <= 1'b1;
-              if (use_override || step == 3'd5) begin
+              if (use_override || (step == 3'd5 && !confirm)) begin
                 state <= RELEASE;
               end else begin
                 gate      <= 1'b1;
@@ -267,7 +287,13 @@ module brimdll_sequencer (
               counted_band <= band;
               counted      <= measured;
             end
-            if (step == 3'd4 && uncovered) begin
+            if (step == 3'd4) begin
+              confirm   <= end_band;
+              step_held <= reach;
+            end
+            // the band is already settled after a confirming count
+            if (step == 3'd5) state <= RELEASE;
+            if ((step == 3'd4 && uncovered && !end_band) || (step == 3'd5 && beyond)) begin
               fail  <= 1'b1;
               tail  <= 4'(BUSY_TAIL);
               state <= IDLE;

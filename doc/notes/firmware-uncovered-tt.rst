@@ -17,5 +17,6 @@ when it runs alone or after the search cases, with counts of 60 and 58, and it p
 bench. The relock cases that run before it here leave the reference at another phase against
 the count window.
 
-The fail test belongs to the logic, so nothing was changed in the firmware or the bench. The case
-stands as a failure of the firmware bench until the logic's test allows for the count's error.
+The fail test belongs to the logic, so nothing was changed in the firmware or the bench. The
+sequencer now counts an end band once more over 128 cycles before it judges it
+(``logic-end-band-confirm.rst``), and the case passes at every set (run firmware-confirm).
