@@ -160,3 +160,12 @@ doc/datasheet_power.csv: build/signoff/datasheet-tuning-tt.done benches/power_bl
 
 doc/datasheet_fins.csv: $(NETLISTS) $(wildcard spice/*.spice) benches/fins.py $(PYTHON_READY)
 	$(PYTHON) benches/fins.py --out $@
+
+# The logic's OpenROAD flow bench (about 5 minutes on 3 cores), then the routed layout's picture
+# that the bench draws. A missed row still leaves the picture, so it is copied before the
+# status is returned.
+.PHONY: flow
+flow:
+	rm -rf build/signoff/flow
+	status=0; signoff sim signoff/brimdll.toml flow --out build/signoff/flow || status=$$?; \
+	cp build/signoff/flow/spec/flow/tt/logic_layout.png doc/logic_layout.png && exit $$status

@@ -200,9 +200,13 @@ router violations              0
 =============================  ==================================================
 
 The flow synthesises against the slow Liberty, with a delay target of 1818 ps, and repairs the
-design at both corners with 20 ps of setup and hold margin. The bench took 4.2 minutes of
-wall time and 7.6 minutes of CPU on 3 cores. ``logic_layout.png`` is the routed block as
+design at both corners with 20 ps of setup and hold margin. The least setup slack is the window
+counter's carry in the div_clk domain at the slow corner, and the least hold slack the second
+stage of the count gate's synchroniser at the fast corner. The bench took 4.5 minutes of
+wall time and 8.0 minutes of CPU on 3 cores. ``logic_layout.png`` is the routed block as
 the bench draws it from ``6_final.gds`` with the klayout module, copied here by ``make flow``.
+The run of ``make flow`` (run flow) gave the same figures and the same picture byte for byte,
+since every step of the flow runs with fixed seeds.
 
 .. figure:: logic_layout.png
 
@@ -221,6 +225,12 @@ by one period of its destination clock, datapath only, with no hold check, which
 meets with many cycles to spare. reg_rst_n reaches only the reset synchronisers and is bounded
 by one register period from the pin, also without a hold check. The timer reports it as the one
 input without an input delay.
+
+The sign-off run plants a slip in a copy of the project with
+``tests/faults/flow-crossings-unconstrained.patch``, which drops the crossing bounds from the
+SDC. The timer then takes each crossing as a synchronous path between the nearest edges of its
+two clocks. In a patched copy (its run flow-fault) the flow still ended in 4.2 minutes, with
+setup slack at -0.244 ns, so the setup_slack row fails.
 
 Verification
 ------------
