@@ -229,8 +229,9 @@ input without an input delay.
 The sign-off run plants a slip in a copy of the project with
 ``tests/faults/flow-crossings-unconstrained.patch``, which drops the crossing bounds from the
 SDC. The timer then takes each crossing as a synchronous path between the nearest edges of its
-two clocks. In a patched copy (its run flow-fault) the flow still ended in 4.2 minutes, with
-setup slack at -0.244 ns, so the setup_slack row fails.
+two clocks. In a patched copy of commit 74c5564 (its run flow-fault) the flow still ended in
+4.3 minutes, and the setup slack was -0.268 ns at the slow corner (band_held into the register
+block) and -0.141 ns at the fast one, so the setup_slack row fails.
 
 Verification
 ------------
