@@ -107,9 +107,12 @@ WIRE_BENCHES := lock ripple tuning divider duty model compare selwindow offset
 WIRE_CORNERS := tt ss ff
 WIRE_REFERENCE ?= build/signoff/brimdll
 WIRE_RUNS := $(foreach bench,$(WIRE_BENCHES),$(WIRE_CORNERS:%=build/wires/$(bench)-%.status))
-WIRE_SOURCES := $(NETLISTS) $(wildcard spice/*.spice benches/*.sp model/params/*.svh) \
-  $(filter-out benches/wires_table.py benches/plot_lock.py,$(wildcard benches/*.py)) \
-  $(wildcard src/brimdll/*.py) signoff/brimdll.toml signoff/brimdll.limits.toml
+WIRE_SOURCES := $(NETLISTS) $(wildcard spice/*.spice model/params/*.svh) \
+  $(filter-out benches/power_blocks.sp,$(wildcard benches/*.sp)) \
+  $(patsubst %,benches/%.py,$(filter-out compare,$(WIRE_BENCHES))) \
+  $(wildcard model/*.py model/*.sv model/decks/*.sp rtl/*.sv) \
+  $(filter-out $(addprefix src/brimdll/,fins.py firmware_log.py flowreports.py supplysplit.py \
+    tuningruns.py),$(wildcard src/brimdll/*.py)) signoff/brimdll.toml signoff/brimdll.limits.toml
 
 .PHONY: wires
 wires: $(WIRE_RUNS)
@@ -139,9 +142,8 @@ firmware:
 DATASHEET_CORNERS := tt ss ff
 DATASHEET_TUNING := $(DATASHEET_CORNERS:%=build/signoff/datasheet-tuning-%.done)
 
-# flow is phony whatever its recipe, so that the flow/ folder never stands in for it, and a
-# layout picture that the flow did not leave stops the datasheet
-.PHONY: datasheet flow
+# a layout picture that the flow did not leave stops the datasheet
+.PHONY: datasheet
 datasheet: flow lock phase-noise doc/tuning_curves.png doc/datasheet_power.csv doc/datasheet_fins.csv
 	@test -s doc/logic_layout.png || { echo "datasheet: make flow left no doc/logic_layout.png"; exit 1; }
 
