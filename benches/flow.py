@@ -25,6 +25,12 @@ PICTURE_PIXELS = 600
 PICTURE_LIMIT_BYTES = 150_000
 
 
+# The flow's make must not join the job server of a make that runs this bench (make -j
+# datasheet), because its steps are written to run one after another.
+MAKE_ENV = {name: value for name, value in os.environ.items()
+            if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
+
+
 class BenchError(Exception):
     pass
 
@@ -45,7 +51,8 @@ def read(path):
 
 def flow_variable(make_args, name):
     """The words of one variable as the flow's make sees it, after the platform's config."""
-    done = subprocess.run(make_args + [f"print-{name}"], capture_output=True, text=True)
+    done = subprocess.run(make_args + [f"print-{name}"], capture_output=True, text=True,
+                          env=MAKE_ENV)
     prefix = f"{name}: "
     lines = [line for line in done.stdout.splitlines() if line.startswith(prefix)]
     if done.returncode != 0 or len(lines) != 1:
@@ -112,7 +119,7 @@ def main():
     make_args = ["make", "--no-print-directory", "-C", flow_home,
                  f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}", f"WORK_HOME={orfs}",
                  f"NUM_CORES={CORES}"]
-    run(make_args + ["finish"], work / "flow.log")
+    run(make_args + ["finish"], work / "flow.log", env=MAKE_ENV)
     results = orfs / "results" / PLATFORM / DESIGN / "base"
     reports = orfs / "reports" / PLATFORM / DESIGN / "base"
     logs = orfs / "logs" / PLATFORM / DESIGN / "base"
