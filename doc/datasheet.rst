@@ -137,8 +137,9 @@ margin is the distance to the specification's limit at the worst corner, in the 
 a share of the limit. The 2x column is the doubled-wire study, the worst corner with every wire
 load doubled (``make wires``, runs ``build/wires/<bench>-<corner>``, ``doc/wire_loads.csv`` and
 ``doc/wire_loads.rst``). Missed figures are in bold, and the reasons follow the table. Stretch
-rows gate nothing. The rows of the logic's layout flow and of the bring-up code are not in this
-table, because no whole CI run has made their figures yet.
+rows gate nothing. The logic's rows come from run logic-confirm, and the rows of the bring-up
+code and of the logic's layout from runs firmware-confirm and flow-final (``build/signoff/<run>``,
+on the logic with the sixth count of an end band, ``doc/logic.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -368,6 +369,46 @@ table, because no whole CI run has made their figures yet.
      - 0 unknown
      - not wire-dependent
      - RTL, spec/logic
+   * - failed checks of the C bring-up code through Verilator against the logic and the model
+     - none
+     - 0
+     -
+     -
+     - 0 failed
+     - not wire-dependent
+     - C and RTL around the model, spec/firmware
+   * - bring-up cases run (reset, band search, lock wait, relock, uncovered reference)
+     - >= 5
+     - 33
+     -
+     -
+     - 33 cases run
+     - not wire-dependent
+     - C and RTL around the model, spec/firmware
+   * - router violations in the logic's layout
+     - none
+     - 0
+     -
+     -
+     - 0
+     - not wire-dependent
+     - extracted layout of the logic, spec/flow
+   * - worst setup slack of the logic, slow and fast Liberty, 5 % derate
+     - >= 0 ns
+     - 1.146
+     -
+     -
+     - 1.146 ns (slow Liberty)
+     - not wire-dependent
+     - extracted layout of the logic, spec/flow
+   * - worst hold slack of the logic, slow and fast Liberty, 5 % derate
+     - >= 0 ns
+     - 0.020
+     -
+     -
+     - 0.020 ns (fast Liberty)
+     - not wire-dependent
+     - extracted layout of the logic, spec/flow
 
 Missed rows
 ~~~~~~~~~~~
@@ -418,9 +459,9 @@ Lock and phase noise
 .. figure:: lock_tt.png
 
    Detector error and VCTRL of the whole transistor top from the lock bench's preset start at tt
-   (schematic, lock bench, run ``build/signoff/brimdll.sim.lock/spec/lock/tt`` of ``make lock``).
-   The committed picture was made on commit 8eaedf8, before C1 went from 0.6 to 0.65 pF; ``make
-   datasheet`` draws it again on the current circuit.
+   (schematic, lock bench, run ``build/signoff/brimdll.sim.lock/spec/lock/tt`` of ``make lock``
+   in a fresh clone of commit 52c383f, with C1 of 0.65 pF; 1.745 ps, -46.69 dBc and 0.705 mW,
+   as in the CI run, in 21.9 minutes of CPU).
 
 .. figure:: phase_noise_tt.png
 
@@ -473,16 +514,17 @@ figure of the kit, C1 would take about 65 µm², and all 2.57 pF of designed cap
 section 6), and VCTRL runs from 0.20 to 0.50 V, so a MOS C1 in place of the ideal one would need
 to be larger than this or biased in inversion. The resistors (13, in the bias generator, the pump's
 preset divider and the detector's lock window) are ideal and their area is not estimated. The
-logic maps onto 924 ASAP7 cells, 126.5 µm² before placement, in a plain Yosys run
-(``doc/logic.rst``).
+logic is placed and routed by the stock OpenROAD flow in 1731 ASAP7 cells on a core of
+448.1 µm² at 46.1 % utilisation (extracted layout, run flow-final, ``doc/logic.rst``).
 
 Logic layout
 ------------
 
 .. figure:: logic_layout.png
 
-   Routed layout of the logic from the stock OpenROAD flow on the ASAP7 standard cells (flow
-   bench, ``make flow``, which ``make datasheet`` runs first). The picture is not committed yet.
+   Routed layout of the logic from the stock OpenROAD flow on the ASAP7 standard cells, drawn
+   from the flow's GDS by the flow bench (``make flow``, run ``build/signoff/flow``). The core is
+   25.4 µm square.
 
 Bring-up
 --------
@@ -504,5 +546,7 @@ The reference must be running when reg_rst_n is released. The bring-up then goes
 
 At tt with N = 16 and a 250 MHz reference LOCK comes about 1.6 µs after the start (logic bench,
 model). Over the frequency plan the worst lock time is the lock-time row above. ``doc/logic.rst``
-describes the sequence, the watchdog and the crossings, and ``firmware/`` holds C bring-up code
-that follows this sequence through the registers.
+describes the sequence, the watchdog and the crossings. ``firmware/`` holds C bring-up code that
+follows this sequence through the registers (``brimdll_reset``, ``brimdll_configure``,
+``brimdll_lock``, ``brimdll_check`` and ``brimdll_relock``), and ``doc/firmware.rst`` lists its
+return codes. A reference that no band covers ends in ``BRIMDLL_ERR_NO_BAND``.

@@ -75,7 +75,8 @@ configuration until it is built.
        the last REFCLK edge, then relock by a start and by automatic relock when the reference
        returns. A planted slip that synchronises the watchdog's hold to REFCLK
        (``tests/faults/logic-watchdog-sync.patch``) makes the logic bench fail. The firmware
-       relock case is *to come* with the firmware.
+       bench's relock cases stop the reference high and low under the C bring-up code, which
+       sees LOST, relocks and reads LOCK once the reference is back, at every parameter set.
    * - DR6
      - Speeds were set at typical. ASAP7's slow corner is 1.3 to 1.4 times slower, so a divider
        cell of 8 GHz at tt makes about 6 GHz at ss and a ring top of 6 GHz reaches only 4.4 GHz.
@@ -168,8 +169,9 @@ configuration until it is built.
      - The watchdog clears LOCK asynchronously together with INJEN. A start write clears LOCK and
        sets BUSY in the register clock domain until the sequencer answers.
      - The logic bench's reference-stopped cases write a start while the reference is missing
-       and check that LOCK is low and BUSY high until the sequence runs. The firmware relock case
-       is *to come* with the firmware.
+       and check that LOCK is low and BUSY high until the sequence runs. In the firmware bench's
+       relock cases the bring-up code writes its start while the reference is missing, reads
+       TIMEOUT with STATUS 0a (LOL and BUSY, no LOCK), then LOCK once the reference is back.
 
 Review of the first loop
 ------------------------

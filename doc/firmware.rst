@@ -141,31 +141,25 @@ A build that fails, a run that stops early or a line that the reader cannot take
 Results
 -------
 
-Run ``build/signoff/firmware-final`` (``signoff sim signoff/brimdll.toml firmware --out
-build/signoff/firmware-final``, model with the committed parameter sets) ran all 33 cases to their
-end. 32 passed. The tt set's uncovered_high case failed, with 30 failures in all, so the
-firmware_failures row is missed:
+Run ``build/signoff/firmware-confirm`` (``signoff sim signoff/brimdll.toml firmware --out
+build/signoff/firmware-confirm``, model with the committed parameter sets) ran all 33 cases to
+their end, and every case passed.
 
 ================  =====
 figure            value
 ================  =====
-failures          30
+failures          0
 cases             33
 ================  =====
 
-At tt with N = 19 and 383.84 MHz (7.29 GHz, two band steps above band 15 at the preset voltage)
-the search counted 61 on band 15 and 58 on band 14 over 64 reference cycles. One band step was
-then 3 counts and band 15 lay 3 counts from 64, which the fail test lets pass. The loop was
-released, VCTRL ran into the pump's compliance limit (0.615 V) with the ring at 7.258 GHz, and the
-ring's error per reference cycle stayed inside the lock window, so LOCK rose and
-``brimdll_lock`` returned ``OK`` where the case expects ``NO_BAND``. The model reported 25
-assertion failures (the line beyond its table and the pump at its limit), which count as
-failures too. The same case passed in the logic bench, and passes here when it runs alone or
-after the search cases, where the counts are 60 and 58. The relock cases before it leave the
-reference at another phase against the window. The fail test is the logic's (the logic,
-section Sequence), and ``doc/notes/firmware-uncovered-tt.rst`` gives the counts.
+The first clean run (firmware-final) failed the tt set's uncovered_high case. The band search
+counted 61 on band 15 and 58 on band 14 at N = 19 and 383.84 MHz, two band steps above band 15,
+so the fail test took the reference for one within reach, the loop was released into the pump's
+compliance limit and LOCK rose. The sequencer now counts an end band once more over 128 cycles
+before it judges it (``doc/notes/firmware-uncovered-tt.rst`` and
+``doc/notes/logic-end-band-confirm.rst``), and run firmware-confirm is on that logic.
 
-Time from the start write to LOCK and the band kept (Verilator, run firmware-final):
+Time from the start write to LOCK and the band kept (Verilator, run firmware-confirm):
 
 ==========  ==================  ==================  ==================  ==================
 set         N = 16, 250 MHz     N = 16, 200 MHz     N = 16, 300 MHz     N = 19, 220 MHz
@@ -173,10 +167,10 @@ set         N = 16, 250 MHz     N = 16, 200 MHz     N = 16, 300 MHz     N = 19, 
 tt          1.595 us, band 4    2.055 us, band 2    1.345 us, band 7    1.885 us, band 5
 ss          1.670 us, band 7    2.330 us, band 3    1.470 us, band 10   2.130 us, band 7
 ff          1.577 us, band 3    1.978 us, band 1    1.292 us, band 5    1.897 us, band 3
-slow end                                            1.505 us, band 15
-fast end                        2.103 us, band 0
+slow end                                            1.945 us, band 15
+fast end                        2.768 us, band 0
 ==========  ==================  ==================  ==================  ==================
 
 After the reference returned, the relock took 1.75 to 1.81 us at tt and ss and 1.59 to 1.68 us
 at ff. The run took 53 s of wall time and 82 s of CPU on two cores. The five Verilator builds
-(``-j 2``) took 48 s of it and the five runs 3.5 s.
+(``-j 2``) took 47 s of it and the five runs 4 s.

@@ -50,7 +50,13 @@ PRESET`.
 The logic (`rtl/`, SystemVerilog, top `brimdll_logic`) runs the start-up sequence with band
 search, releases injection and the pump, and reports lock and loss of lock. It has three clock
 domains: the host's register clock, REFCLK and DIVCLK. `doc/logic.rst` describes its sequence,
-watchdog and crossings.
+watchdog, crossings and its layout from the stock OpenROAD flow (`flow/`). The C bring-up code in
+`firmware/` starts the block, waits for lock, relocks and reports a reference that no band
+covers; `doc/firmware.rst` gives its functions and return codes.
+
+The datasheet, `doc/datasheet.rst`, collects pins, registers, operating conditions, every row
+of the specification with its margin and run, power by block, the fin count and the bring-up
+sequence.
 
 | port | direction | clock | meaning |
 |---|---|---|---|
@@ -107,6 +113,10 @@ not met yet, and every bench, cell and fault not built yet, are listed with thei
 | model against transistors on a 20 ps step (at most 20 %) | 10.70 % | 9.46 % | **23.37 %** | **missed at ff** | **35.48 % (ff)** | compare |
 | logic bench failures (none), cases, in Icarus and Verilator over every parameter set | 0 of 345 cases | | | | not wire-dependent | logic |
 | output bits unknown after reset (none) | 0 | | | | not wire-dependent | logic |
+| bring-up code failures (none) and cases (at least 5), C through Verilator against the logic and the model, every parameter set | 0 of 33 cases | | | | not wire-dependent | firmware |
+| router violations in the logic's layout (none) | 0 | | | | not wire-dependent | flow |
+| worst setup slack of the logic, slow and fast Liberty, 5 % derate (at least 0) | 1.146 ns (slow) | | | 1.146 ns | not wire-dependent | flow |
+| worst hold slack of the logic, slow and fast Liberty, 5 % derate (at least 0) | 0.020 ns (fast) | | | 0.020 ns | not wire-dependent | flow |
 
 The three corner columns come from the whole CI run on a clean clone of commit 008fad3 (sign-off
 run folders `spec/<bench>/<corner>`), on the committed circuit, with C1 of 0.65 pF; the rows that
@@ -116,7 +126,10 @@ and ripple benches are new in that run, and `doc/notes/offset-mismatch.rst` and
 `build/wires/<bench>-<corner>`), described with every corner's margins in `doc/wire_loads.rst`.
 The integral bandwidth's margin at ff is under 10 %, and `doc/notes/model-ff-bandwidth.rst` says
 why C1 was not raised further. The divider at ss with doubled wires and the model agreement at ff
-stand on the pending list.
+stand on the pending list. The logic, firmware and flow rows come from the development runs
+logic-confirm, firmware-confirm and flow-final (`build/signoff/<run>`) on the logic of commit
+7437de4, in which an end band of the search is counted once more before FAIL is judged
+(`doc/notes/logic-end-band-confirm.rst`). The flow's slack is that of its extracted layout.
 
 The lock bench tunes its own band and VCTRL for 4.0 GHz, starts the ring slow with VCTRL 15 mV
 (5 % of the 0.20 to 0.50 V fine range) below the tuned value, and places the first reference edge
@@ -192,7 +205,11 @@ Both targets install the Python packages that the benches and tests import (nump
 pytest, matplotlib) on first use, so they are the whole set-up on a fresh machine. `make tuning`,
 `make divider`, `make model` and `make compare` run one bench at one corner (`CORNER=ss` picks
 another), `make logic` runs the logic bench, `make fit` refits the committed model parameter
-sets, and `make phase-noise` draws the noise budget at tt. `make lock` exits with an error while
+sets, and `make phase-noise` draws the noise budget at tt. `make firmware` runs the bring-up code
+against the model (about a minute), `make flow` takes the logic through the OpenROAD flow and
+draws `doc/logic_layout.png` (about 5 minutes on 3 cores), and `make -j3 datasheet` remakes every
+plot and table of the datasheet, running the tuning bench at three corners, a power-by-block run,
+the lock bench, the noise budget and the flow (about 40 minutes). `make lock` exits with an error while
 a row of the lock bench is missed, and writes the plot all the same. `make lock-late` starts the
 lock bench from the other side, with the ring fast and the reference after the window.
 `make -j2 lock-ends` locks at 3.2 and 4.8 GHz, and `make lock-r2` from a first window that opens
@@ -202,8 +219,10 @@ against the 1x figures of the sign-off run that `make test` leaves in `build/sig
 took 57 minutes in a clean clone of commit 008fad3 after its CI run, with runs of 4 to 38 minutes
 each.
 
-The sign-off run plants three faults in copies of the project, each a patch in `tests/faults/`
+The sign-off run plants four faults in copies of the project, each a patch in `tests/faults/`
 that says on its first lines that it is a deliberate test bug: the logic's watchdog synchronised
 to REFCLK (the logic bench must fail), C1 a third of its value (the integral bandwidth must
-fail), and the tspc23 cell's first-stage modulus term wired to the next cell's modulus (the
-divider bench must fail). The layout fault has no layout to go in yet.
+fail), the tspc23 cell's first-stage modulus term wired to the next cell's modulus (the
+divider bench must fail), and the logic's SDC without its clock-domain crossing bounds (the flow
+bench's setup slack must fail). No analog block is drawn on ASAP7, so the layout fault is the
+one in the logic's layout flow.
