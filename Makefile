@@ -136,9 +136,8 @@ firmware:
 # power by block at tt (a top run in lock with each leaf cell on its own supply source, started
 # from the tt tuning run's corner header), the fin count, the lock and phase-noise plots by their
 # own targets, and the logic's layout by the flow target. Not part of CI. The tuning runs take
-# 3.5 to 5 minutes each and the power run 3.5, on one core each (8 minutes with make -j2 for
-# these four); make lock is 25 to 30 minutes, so make -j2 datasheet takes about 35 minutes,
-# plus the flow.
+# 3.5 to 5 minutes each, the power run 3.5 to 6.5, the flow 4 on three cores and make lock 20 to
+# 30; make -j3 datasheet took 41 minutes and 52 CPU-minutes in a fresh clone beside a CI run.
 DATASHEET_CORNERS := tt ss ff
 DATASHEET_TUNING := $(DATASHEET_CORNERS:%=build/signoff/datasheet-tuning-%.done)
 

@@ -467,9 +467,9 @@ Lock and phase noise
 
    Phase noise of the forwarded clock by source at tt, an estimate from the schematic: its
    simulated impulse sensitivity and the ``.noise`` of its devices, combined by the noise budget
-   (``model/noise.py``, ``doc/noise.rst``), run ``build/noise/tt`` of ``make phase-noise``. The
-   committed picture was made on commit deebc12; ``make datasheet`` draws it again on the current
-   circuit.
+   (``model/noise.py``, ``doc/noise.rst``), drawn by ``make phase-noise`` within ``make -j3
+   datasheet`` in a clone of commit 1899d12 (1.83 ps rms at tt in that run, 211 s of CPU; the
+   model bench's own run in CI gives the row's figure).
 
 Power
 -----
@@ -542,7 +542,8 @@ The reference must be running when reg_rst_n is released. The bring-up then goes
 5. Relock: while locked, LOL (bit 1) is set when the loop loses lock or the reference stops, and
    injection and the pump are then off. A new start, step 2, relocks. With automatic relock set
    the logic starts again by itself once the reference is back or after a loss of lock. LOL stays
-   set until a start is written.
+   set until a start is written. A start written while the reference is still missing leaves LOL
+   set after the relock (STATUS reads 03), so firmware judges the state by LOCK first.
 
 At tt with N = 16 and a 250 MHz reference LOCK comes about 1.6 µs after the start (logic bench,
 model). Over the frequency plan the worst lock time is the lock-time row above. ``doc/logic.rst``
