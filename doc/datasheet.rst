@@ -137,9 +137,9 @@ margin is the distance to the specification's limit at the worst corner, in the 
 a share of the limit. The 2x column is the doubled-wire study, the worst corner with every wire
 load doubled (``make wires``, runs ``build/wires/<bench>-<corner>``, ``doc/wire_loads.csv`` and
 ``doc/wire_loads.rst``). Missed figures are in bold, and the reasons follow the table. Stretch
-rows gate nothing. The logic's rows come from run logic-confirm, and the rows of the bring-up
-code and of the logic's layout from runs firmware-confirm and flow-final (``build/signoff/<run>``,
-on the logic with the sixth count of an end band, ``doc/logic.rst``).
+rows gate nothing. The whole CI run on a clean clone of commit 2ae71cd made every row again with
+the same figures, and the rows of the logic, of the bring-up code and of the logic's layout come
+from it (its logic has the sixth count of an end band, ``doc/logic.rst``).
 
 .. list-table::
    :header-rows: 1

@@ -126,9 +126,9 @@ and ripple benches are new in that run, and `doc/notes/offset-mismatch.rst` and
 `build/wires/<bench>-<corner>`), described with every corner's margins in `doc/wire_loads.rst`.
 The integral bandwidth's margin at ff is under 10 %, and `doc/notes/model-ff-bandwidth.rst` says
 why C1 was not raised further. The divider at ss with doubled wires and the model agreement at ff
-stand on the pending list. The logic, firmware and flow rows come from the development runs
-logic-confirm, firmware-confirm and flow-final (`build/signoff/<run>`) on the logic of commit
-7437de4, in which an end band of the search is counted once more before FAIL is judged
+stand on the pending list. The whole CI run on a clean clone of commit 2ae71cd made every row of
+the table again, with the same figures as that of 008fad3, and the logic, firmware and flow rows
+come from it. Its logic counts an end band of the search once more before FAIL is judged
 (`doc/notes/logic-end-band-confirm.rst`). The flow's slack is that of its extracted layout.
 
 The lock bench tunes its own band and VCTRL for 4.0 GHz, starts the ring slow with VCTRL 15 mV
@@ -166,33 +166,41 @@ and `doc/phase_noise_tt.png` the phase noise by source (`doc/noise.rst`).
 
 ### Run times
 
-Each bench's time at each corner in the whole CI run on a clean clone of commit 008fad3 (8 cores,
-the benches of the spec group side by side, first file to last file of each run folder):
+Each bench's time at each corner in the whole CI run on a clean clone of commit 2ae71cd (8 cores,
+the benches of the spec group side by side, first file to last file of each run folder). These
+are wall times on a shared machine. The flow bench printed its own CPU time in that run, 8.5
+minutes on three threads, and the firmware bench took 82 s of CPU in its development run
+firmware-confirm. The sign-off's log gives no CPU time for the other benches.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| tuning | 4.7 min | 4.6 min | 4.9 min |
-| divider | 7.5 min | 7.3 min | 6.9 min |
-| lock | 30.1 min | 38.5 min | 39.3 min |
-| duty | 7.5 min | 7.0 min | 10.9 min |
-| model | 23.6 min | 21.2 min | 28.1 min |
-| compare | 21.1 min | 19.5 min | 28.6 min |
-| offset | 4.4 min | 5.3 min | 9.5 min |
-| selwindow | 9.5 min | 8.2 min | 8.5 min |
-| ripple | 9.7 min | 8.8 min | 24.2 min |
-| logic (no corners) | 12.8 min | | |
+| tuning | 8.3 min | 7.1 min | 7.9 min |
+| divider | 6.6 min | 6.8 min | 6.6 min |
+| lock | 36.7 min | 44.2 min | 45.1 min |
+| duty | 9.6 min | 9.3 min | 11.5 min |
+| model | 19.1 min | 18.7 min | 26.1 min |
+| compare | 17.7 min | 15.9 min | 26.5 min |
+| offset | 5.9 min | 6.1 min | 9.9 min |
+| selwindow | 9.0 min | 8.5 min | 8.8 min |
+| ripple | 16.6 min | 14.8 min | 26.9 min |
+| logic (no corners) | 12.4 min | | |
+| firmware (no corners) | 1.4 min | | |
+| flow (no corners) | 9.1 min | | |
 
-The spec group took 3520 s of that run. With three more benches sharing the eight cores, every
-bench ran slower than in the CI run of commit efe79ed (lock 25.3, 29.3 and 30.1 minutes, compare
-13.3, 11.8 and 20.3), so the lock bench misses its 25 minutes and the compare bench its 10 at
+The spec group took 3792 s of that run, against 3520 s in the run of commit 008fad3 before the
+flow and firmware benches. The lock bench misses its 25 minutes and the compare bench its 10 at
 every corner (`doc/notes/lock-run-time.rst`); both stand on the pending list with the split that
-is not built, and so does the whole run's time against the 30 minutes that CI aims at.
+is not built, and so does the whole run's time against the 30 minutes that CI aims at. A run of
+commit ee8f725 with a `make -j3 datasheet` beside it lost the model and compare benches at ff to
+their 30-minute time-outs (`doc/notes/ci-bench-timeouts.rst`).
 
 ## Using the project
 
-The project needs the machine's ngspice 45, xschem, Icarus Verilog, Verilator, the ASAP7 kit
-under `PDK_ROOT`, Python 3.11, and `signoff`, the sign-off command, which the project uses as a
-tool and does not contain. Only the last line of a sign-off run, `SIGNOFF PASS`, is signed off.
+The project needs the machine's ngspice 45, xschem, Icarus Verilog, Verilator, Yosys, OpenROAD
+with the stock flow under `FLOW_HOME`, the klayout Python module of `PYTHON_EXE`, gcc, the ASAP7
+kit under `PDK_ROOT`, Python 3.11, and `signoff`, the sign-off command, which the project uses
+as a tool and does not contain. `.ci/run` installs the Debian compilers, make and patch where
+they are missing. Only the last line of a sign-off run, `SIGNOFF PASS`, is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`,
 which says why for each row.
 
@@ -209,8 +217,8 @@ sets, and `make phase-noise` draws the noise budget at tt. `make firmware` runs 
 against the model (about a minute), `make flow` takes the logic through the OpenROAD flow and
 draws `doc/logic_layout.png` (about 5 minutes on 3 cores), and `make -j3 datasheet` remakes every
 plot and table of the datasheet, running the tuning bench at three corners, a power-by-block run,
-the lock bench, the noise budget and the flow (about 40 minutes). `make lock` exits with an error while
-a row of the lock bench is missed, and writes the plot all the same. `make lock-late` starts the
+the lock bench, the noise budget and the flow (about 40 minutes). `make lock` exits with an
+error while a row of the lock bench is missed, and writes the plot all the same. `make lock-late` starts the
 lock bench from the other side, with the ring fast and the reference after the window.
 `make -j2 lock-ends` locks at 3.2 and 4.8 GHz, and `make lock-r2` from a first window that opens
 just after REF falls (about 25 minutes each at tt).
@@ -225,4 +233,5 @@ to REFCLK (the logic bench must fail), C1 a third of its value (the integral ban
 fail), the tspc23 cell's first-stage modulus term wired to the next cell's modulus (the
 divider bench must fail), and the logic's SDC without its clock-domain crossing bounds (the flow
 bench's setup slack must fail). No analog block is drawn on ASAP7, so the layout fault is the
-one in the logic's layout flow.
+one in the logic's layout flow. The CI run of commit 2ae71cd caught all four in 1516 s; with the
+crossings left unconstrained the flow bench printed a setup slack of -0.268 ns.
