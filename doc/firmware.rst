@@ -33,7 +33,9 @@ function                                   what it does
                                            N kept, writes every N and every TRIM and reads each back, and
                                            leaves the registers at their reset values
 ``brimdll_configure(n, trim)``             writes N and TRIM for the next start and reads both back. The
-                                           block judges N, so 20 comes back as ``REFUSED`` from BADWR
+                                           block judges N, so 20 comes back as ``REFUSED`` from BADWR.
+                                           TRIM shares address 2 with the override band, which is
+                                           written back to its reset value 8
 ``brimdll_start()``                        writes a start with band search (no override, no automatic
                                            relock) and expects BUSY set and LOCK clear at once
 ``brimdll_wait_lock(timeout_ns)``          polls STATUS every 100 ns until BUSY is 0, then reports LOCK or
