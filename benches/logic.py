@@ -22,6 +22,7 @@ RELEASE_PHASES = 16
 START_ERROR_PS = 200.0
 HELD_CYCLES = 2000
 UNCOVERED_STEPS = 2.0
+HELD_OFF_WINDOWS = 3.0
 END_STEP_SHARE = 0.5
 COUNT_CYCLES = 64
 
@@ -53,7 +54,7 @@ def read_params(path):
     for name, body in re.findall(r"(\w+)\s*(?:\[[^\]]*\]\s*)+=\s*'\{(.*?)\}\s*;", text, re.DOTALL):
         tables[name] = [float(value) for value in re.findall(NUMBER, body)]
     needed = ("LINE_POINTS", "PRESET_V", "DIV_DELAY_PS", "REF_DELAY_PS", "SEL_LEAD_PERIODS",
-              "DET_WINDOW_PS")
+              "DET_WINDOW_PS", "DET_BOUND_PERIODS")
     missing = [name for name in needed if name not in params]
     missing += [name for name in ("LINE_VCTRL_V", "LINE_FREQ_GHZ") if name not in tables]
     if missing:
@@ -151,8 +152,22 @@ def uncovered_points(params):
     return (19, high_ghz * 1000.0 / 19, 15), (16, low_ghz * 1000.0 / 16, 0)
 
 
+def held_off_pct(params, n, fref_mhz, band_low, band_high):
+    """Ring frequency offset, in percent, that puts three lock windows of error into each
+    reference period, fast when that stays inside every candidate band's fitted range."""
+    target = n * fref_mhz / 1000.0
+    share = HELD_OFF_WINDOWS * params["DET_WINDOW_PS"] * fref_mhz / 1.0e6
+    bands = range(band_low, band_high + 1)
+    if target * (1.0 + share) <= min(max(params["table"][band]) for band in bands):
+        return 100.0 * share
+    return -100.0 * share
+
+
 def corner_cases(params):
-    lines = [case_line("regs", "registers", 16, 250.0), case_line("refused", "n_refused", 16, 250.0)]
+    band = release_band(params)
+    exact = preset_ghz(params, band) * 1000.0 / RELEASE_N
+    lines = [case_line("regs", "registers", 16, 250.0), case_line("refused", "n_refused", 16, 250.0),
+             case_line("trim", "trim_refused", RELEASE_N, exact, band)]
     for n, fref, held in SEARCH_POINTS:
         low, high = search_bands(params, n, fref)
         name = f"search_n{n}_{fref:.0f}mhz" + (f"_held{held}" if held else "")
@@ -161,8 +176,6 @@ def corner_cases(params):
     low, high = search_bands(params, 19, 250.0)
     lines.append(case_line("restart", "second_start_queued", 19, 250.0, low, 0.0, high))
 
-    band = release_band(params)
-    exact = preset_ghz(params, band) * 1000.0 / RELEASE_N
     lines.append(case_line("override", "band_override", RELEASE_N, exact, band))
 
     # The 16 starting errors are spread over one reference period, the first placed so that the
@@ -182,6 +195,8 @@ def corner_cases(params):
                                sign * START_ERROR_PS))
 
     lines.append(case_line("persist", "persistent_error_lol", RELEASE_N, exact, band))
+    lines.append(case_line("loss", "stuck_error_lol", RELEASE_N, exact, band))
+    lines.append(case_line("seven", "seven_errors_held", RELEASE_N, exact, band))
     lines.append(case_line("stop_high", "reference_stopped_high", 16, 250.0))
     lines.append(case_line("stop_low", "reference_stopped_low", 16, 250.0))
     lines.append(case_line("stop_low", "reference_stopped_auto_relock", 16, 250.0, -1, 1.0))
@@ -189,6 +204,10 @@ def corner_cases(params):
     for n, fref, kept in uncovered_points(params):
         side = "high" if kept == 15 else "low"
         lines.append(case_line("uncovered", f"uncovered_{side}", n, fref, kept))
+    n, fref, _ = SEARCH_POINTS[0]
+    low, high = search_bands(params, n, fref)
+    lines.append(case_line("acquire_fail", "acquire_timeout", n, fref, low,
+                           held_off_pct(params, n, fref, low, high), high))
     return lines
 
 
@@ -327,7 +346,7 @@ def main():
         arguments = [f"+cases={cases_path}", f"+set={set_name}", f"+reg_mhz={REG_MHZ[set_name]}",
                      f"+div_delay_ps={params['DIV_DELAY_PS']}", f"+ref_delay_ps={params['REF_DELAY_PS']}",
                      f"+lead_periods={params['SEL_LEAD_PERIODS']}", f"+window_ps={params['DET_WINDOW_PS']}",
-                     f"+preset_v={params['PRESET_V']}",
+                     f"+preset_v={params['PRESET_V']}", f"+bound_periods={params['DET_BOUND_PERIODS']}",
                      "+det_jitter=1", f"+seed={SEED}"]
         for simulator in SIMULATORS:
             run_folder = folder / simulator / set_name

@@ -37,6 +37,11 @@ module brimdll_registers (
   localparam logic [1:0] ADDR_BAND = 2'd2;
   localparam logic [1:0] ADDR_STATUS = 2'd3;
 
+  // TRIM codes that a write may set, bit k for code k. Only the nominal code keeps every row
+  // today: codes 2 and 3 put the integral bandwidth at ff over its limit, and code 0 the lock
+  // time at ss. The reset code must stay in the set.
+  localparam logic [3:0] TRIM_ACCEPTED = 4'b0010;
+
   // register fields
   logic       override;
   logic       auto_relock;
@@ -117,9 +122,15 @@ module brimdll_registers (
             bad_write <= 1'b1;
           end
         end
+        // A refused TRIM refuses the whole write, override band included, as for N.
         ADDR_BAND: begin
-          band_code <= reg_wdata[3:0];
-          trim_code <= reg_wdata[5:4];
+          if (TRIM_ACCEPTED[reg_wdata[5:4]]) begin
+            band_code <= reg_wdata[3:0];
+            trim_code <= reg_wdata[5:4];
+            bad_write <= 1'b0;
+          end else begin
+            bad_write <= 1'b1;
+          end
         end
         default: ;
       endcase

@@ -14,6 +14,13 @@ module logic_tb;
   localparam int SEARCH_CYCLES = 600;
   localparam int WATCHDOG_CYCLES = 18;
 
+  // a real loss drops the loop within 8 reference cycles, and the acquisition times out
+  localparam int LOSS_CYCLES = 8;
+  localparam int ACQUIRE_CYCLES = 4096;
+
+  // windows before the sequencer's LOCK that must all lie inside W
+  localparam int LOCK_WINDOWS = 30;
+
   // VCTRL this close to the preset voltage moves the ring by under 0.01 %
   localparam real PRESET_SETTLED_V = 1.0e-4;
 
@@ -40,7 +47,7 @@ module logic_tb;
   // between logic and model
   logic       refclk;
   logic       divclk;
-  logic       err;
+  wire        err;
   logic       clkout;
   real        vctrl;
   logic       lock;
@@ -148,6 +155,83 @@ module logic_tb;
   always @(band) begin
     band_change_ps = $realtime;
     band_change_rise = refclk_rises;
+  end
+
+  // The detector's error of each select window, from REF at the mux, FB, SEL and the jitter that
+  // the detector drew for the window. A start that lands after SEL falls does not count. After
+  // the window ERR must be 1 when the error lies outside W or only one input started, and must
+  // not have changed when neither did.
+  bit   watch_windows = 1'b0;
+  real  window_open_ps = 0.0;
+  real  window_ref_ps = -1.0;
+  real  window_fb_ps = -1.0;
+  logic window_err_before = 1'b0;
+  int   windows = 0;
+  int   windows_outside = 0;
+  int   windows_saturated = 0;
+  int   windows_empty = 0;
+  int   windows_wrong = 0;
+  real  bound_periods = 0.0;
+  real  window_close_ps [0:63];
+  bit   window_outside [0:63];
+
+  always @(posedge u_model.sel) begin
+    window_open_ps = $realtime;
+    window_ref_ps = (u_model.ref_mux === 1'b1) ? $realtime : -1.0;
+    window_fb_ps = (u_model.fb === 1'b1) ? $realtime : -1.0;
+    window_err_before = err;
+  end
+
+  always @(posedge u_model.ref_mux) if (u_model.sel === 1'b1 && window_ref_ps < 0.0) window_ref_ps = $realtime;
+  always @(posedge u_model.fb) if (u_model.sel === 1'b1 && window_fb_ps < 0.0) window_fb_ps = $realtime;
+
+  always @(negedge u_model.sel) begin : judge_window
+    real close_ps, up_ps, dn_ps, bound_ps, error_ps;
+    bit up_started, dn_started, outside, saturated;
+    logic expected;
+    close_ps = $realtime;
+    up_ps = window_ref_ps + u_model.detector.delay_up;
+    dn_ps = window_fb_ps + u_model.detector.delay_dn;
+    up_started = window_ref_ps >= 0.0 && up_ps < close_ps;
+    dn_started = window_fb_ps >= 0.0 && dn_ps < close_ps;
+    bound_ps = bound_periods * 1000.0 / u_model.freq_ghz;
+    error_ps = dn_ps - up_ps;
+    outside = (up_started != dn_started) || (up_started && magnitude(error_ps) > window_ps);
+    saturated = dn_started && (!up_started || up_ps > dn_ps + bound_ps);
+    expected = (up_started || dn_started) ? logic'(outside) : window_err_before;
+    #1;
+    if (watch_windows) begin
+      window_close_ps[windows % 64] = close_ps;
+      window_outside[windows % 64] = outside;
+      windows = windows + 1;
+      if (outside) windows_outside = windows_outside + 1;
+      if (saturated) windows_saturated = windows_saturated + 1;
+      if (!up_started && !dn_started) windows_empty = windows_empty + 1;
+      if (err !== expected) begin
+        windows_wrong = windows_wrong + 1;
+        if (windows_wrong <= 3)
+          check(1'b0, $sformatf("ERR %b after the window closing at %0.3f ns, expected %b (REF %s, FB %s, error %0.1f ps, DN bound %0.1f ps)",
+                                err, close_ps / 1000.0, expected, up_started ? "started" : "missing",
+                                dn_started ? "started" : "missing", error_ps, bound_ps));
+      end
+    end
+  end
+
+  // LOCK only after the windows that its 32 clean samples stand for lay inside W
+  always @(posedge u_logic.u_sequencer.lock) begin : judge_lock
+    int counted, outside;
+    if (watch_windows) begin
+      counted = 0;
+      outside = 0;
+      for (int k = windows - 1; k >= 0 && k >= windows - 64 && counted < LOCK_WINDOWS; k--) begin
+        if (window_close_ps[k % 64] < $realtime - ref_period_ps) begin
+          counted = counted + 1;
+          if (window_outside[k % 64]) outside = outside + 1;
+        end
+      end
+      check(counted == LOCK_WINDOWS && outside == 0,
+            $sformatf("LOCK with %0d of the last %0d windows outside W", outside, counted));
+    end
   end
 
   // analog controls move only while injection and pump are off, or at a reset
@@ -343,11 +427,11 @@ module logic_tb;
       set_n(19 + 16 - n);
       expect_reg(2'd1, 8'hff, 8'(19 + 16 - n), "N written");
     end
-    write_reg(2'd2, 8'h2b);
-    expect_reg(2'd2, 8'hff, 8'h28, "BAND/TRIM without override shows the current band");
+    write_reg(2'd2, 8'h1b);
+    expect_reg(2'd2, 8'hff, 8'h18, "BAND/TRIM without override shows the current band");
     write_reg(2'd0, 8'h02);
     expect_reg(2'd0, 8'hff, 8'h02, "CTRL override");
-    expect_reg(2'd2, 8'hff, 8'h2b, "BAND/TRIM with override");
+    expect_reg(2'd2, 8'hff, 8'h1b, "BAND/TRIM with override");
     write_reg(2'd0, 8'h04);
     expect_reg(2'd0, 8'hff, 8'h04, "CTRL auto relock");
     write_reg(2'd3, 8'hff);
@@ -457,6 +541,12 @@ module logic_tb;
     lock_rise_ps = -1.0;
     lol_rise_ps = -1.0;
     injen_rise_ps = -1.0;
+    windows = 0;
+    windows_outside = 0;
+    windows_saturated = 0;
+    windows_empty = 0;
+    windows_wrong = 0;
+    watch_windows = 1'b1;
     start(1'b1, 1'b0, started_ps);
     place_release(n, band_code, target_ps, planned_ps);
 
@@ -479,9 +569,13 @@ module logic_tb;
     check(locked, $sformatf("no lock after a release at %0.1f ps", measured_ps));
     check(lol_rise_ps < 0.0 || (lock_rise_ps > 0.0 && lol_rise_ps > lock_rise_ps),
           $sformatf("LOL rose before LOCK after a release at %0.1f ps", measured_ps));
+    watch_windows = 1'b0;
+    check(windows_wrong == 0, $sformatf("ERR wrong after %0d of %0d windows", windows_wrong, windows));
     $display("release %s %s target %0.1f ps error %0.1f ps window opens %0.1f ps after REF falls lock %0.3f us",
              set_name, case_name, target_ps, measured_ps, since_fall_ps,
              locked ? (lock_rise_ps - injen_rise_ps) / 1.0e6 : -1.0);
+    $display("windows %s %s %0d outside %0d saturated %0d empty %0d wrong %0d", set_name, case_name,
+             windows, windows_outside, windows_saturated, windows_empty, windows_wrong);
   endtask
 
   // ERR set in every cycle once locked: the reference's periods alternate long and short
@@ -631,6 +725,147 @@ module logic_tb;
     expect_reg(2'd2, 8'h0f, 8'(band_code), "BAND/TRIM after FAIL");
   endtask
 
+
+  // TRIM codes outside the accepted set are refused with the whole write, as N is
+  task automatic case_trim(input int n, input real fref_mhz, input int band_code);
+    real started_ps;
+    bit locked;
+    logic [3:0] accepted;
+    logic [7:0] kept;
+    int refused;
+    reset_logic(fref_mhz);
+    accepted = u_logic.u_registers.TRIM_ACCEPTED;
+    check(accepted[1] === 1'b1, "the nominal TRIM code 1 is not accepted");
+    write_reg(2'd0, 8'h02);
+    kept = 8'(band_code) | 8'h10;
+    write_reg(2'd2, kept);
+    expect_reg(2'd2, 8'hff, kept, "BAND/TRIM after an accepted write");
+    expect_reg(2'd3, 8'h10, 8'h00, "BADWR after an accepted TRIM");
+    refused = 0;
+    for (int code = 0; code < 4; code++) begin
+      if (accepted[code]) continue;
+      refused = refused + 1;
+      write_reg(2'd2, 8'(code << 4) | 8'(15 - band_code));
+      expect_reg(2'd2, 8'hff, kept, $sformatf("BAND/TRIM after refusing TRIM %0d", code));
+      expect_reg(2'd3, 8'h10, 8'h10, $sformatf("BADWR after refusing TRIM %0d", code));
+    end
+    check(refused == 3, $sformatf("%0d TRIM codes refused, 3 expected", refused));
+
+    // a refused N is cleared by an accepted BAND/TRIM write as well
+    set_n(20);
+    expect_reg(2'd3, 8'h10, 8'h10, "BADWR after refusing N 20");
+    write_reg(2'd2, kept);
+    expect_reg(2'd3, 8'h10, 8'h00, "BADWR after an accepted BAND/TRIM write");
+
+    // the start after a refused write runs with the code that was kept
+    write_reg(2'd2, 8'h30 | 8'(band_code));
+    lock_from_start(n, 1'b1, 1'b0, started_ps, locked);
+    check(trim === 2'd1 && band === 4'(band_code),
+          $sformatf("TRIM %0d and BAND %0d after a start, expected 1 and %0d", trim, band, band_code));
+    if (locked) expect_locked(n, "after a refused TRIM");
+  endtask
+
+  // ERR stuck at 1 from a REFCLK rise once locked, as the detector would make it
+  task automatic case_loss(input int n, input real fref_mhz, input int band_code);
+    real started_ps, stuck_ps, limit_ps, off_ps;
+    bit locked;
+    logic [7:0] status;
+    reset_logic(fref_mhz);
+    write_reg(2'd2, 8'(band_code) | 8'h10);
+    lock_from_start(n, 1'b1, 1'b0, started_ps, locked);
+    if (!locked) return;
+    wait_ps(100.0 * ref_period_ps);
+    injen_fall_ps = -1.0;
+    lol_rise_ps = -1.0;
+    @(posedge refclk);
+    #(1.0);
+    force err = 1'b1;
+    stuck_ps = $realtime;
+    limit_ps = LOSS_CYCLES * ref_period_ps;
+    wait_ps(limit_ps + 4.0 * reg_period_ps);
+    off_ps = (injen_fall_ps > 0.0) ? injen_fall_ps - stuck_ps : -1.0;
+    check(off_ps > 0.0 && off_ps <= limit_ps,
+          $sformatf("INJEN fell %0.2f reference cycles after ERR stuck at 1, at most %0d",
+                    off_ps / ref_period_ps, LOSS_CYCLES));
+    check(lol_rise_ps > stuck_ps && lol_rise_ps - stuck_ps <= limit_ps + 4.0 * reg_period_ps,
+          $sformatf("LOL %0.2f reference cycles after ERR stuck at 1", (lol_rise_ps - stuck_ps) / ref_period_ps));
+    $display("loss %s %s loop off %0.2f cycles LOL pin %0.2f cycles", set_name, case_name,
+             off_ps / ref_period_ps, (lol_rise_ps - stuck_ps) / ref_period_ps);
+    expect_dropped("after ERR stuck at 1");
+    read_reg(2'd3, status);
+    check(status[4:0] === 5'b00010, $sformatf("STATUS %02h after ERR stuck at 1, expected 02", status));
+    release err;
+  endtask
+
+  // seven errors in 16 samples are not a loss
+  task automatic case_seven(input int n, input real fref_mhz, input int band_code);
+    real started_ps;
+    bit locked;
+    reset_logic(fref_mhz);
+    write_reg(2'd2, 8'(band_code) | 8'h10);
+    lock_from_start(n, 1'b1, 1'b0, started_ps, locked);
+    if (!locked) return;
+    wait_ps(100.0 * ref_period_ps);
+    lol_rise_ps = -1.0;
+    @(posedge refclk);
+    #(1.0);
+    force err = 1'b1;
+    repeat (LOSS_CYCLES - 1) @(posedge refclk);
+    #(1.0);
+    release err;
+    wait_ps(40.0 * ref_period_ps);
+    check(lol_rise_ps < 0.0 && lock === 1'b1 && injen === 1'b1,
+          $sformatf("LOCK %b LOL %b INJEN %b after ERR was 1 for %0d samples", lock, lol, injen, LOSS_CYCLES - 1));
+    expect_locked(n, "after seven errors");
+  endtask
+
+  // ring frequency that the acquisition case forces
+  real held_ghz = 0.0;
+
+  // The search passes, and the testbench then holds the ring off target by forcing the line's
+  // frequency. The pump's current is forced to zero as well, since the pump would otherwise run
+  // VCTRL into its compliance limit, which the model reports as a failure.
+  task automatic case_acquire_fail(input int n, input real fref_mhz, input int band_low, input int band_high,
+                                   input real offset_pct);
+    real started_ps, deadline, released_ps;
+    logic [7:0] status;
+    reset_logic(fref_mhz);
+    set_n(n);
+    lock_rise_ps = -1.0;
+    lol_rise_ps = -1.0;
+    injen_rise_ps = -1.0;
+    injen_fall_ps = -1.0;
+    cpen_fall_ps = -1.0;
+    start(1'b0, 1'b0, started_ps);
+    deadline = started_ps + 2.0 * SEARCH_CYCLES * ref_period_ps;
+    while (injen !== 1'b1 && u_logic.u_sequencer.fail !== 1'b1 && $realtime < deadline) #(ref_period_ps / 8.0);
+    check(injen === 1'b1 && u_logic.u_sequencer.fail === 1'b0, "the search did not release the loop");
+    if (injen !== 1'b1) return;
+    released_ps = injen_rise_ps;
+    held_ghz = n * fref_mhz / 1000.0 * (1.0 + offset_pct / 100.0);
+    force u_model.line.freq_ghz = held_ghz;
+    force u_model.pump.pump_ua = 0.0;
+    check(int'(band) >= band_low && int'(band) <= band_high,
+          $sformatf("band %0d kept, expected %0d to %0d", band, band_low, band_high));
+
+    deadline = released_ps + (ACQUIRE_CYCLES + 64) * ref_period_ps;
+    status = 8'h08;
+    while (status[3] && $realtime < deadline) read_reg(2'd3, status);
+    release u_model.line.freq_ghz;
+    release u_model.pump.pump_ua;
+    check(status[4:0] === 5'b00100, $sformatf("STATUS %02h with the ring held off target, expected FAIL alone (04)", status));
+    check(lock_rise_ps < 0.0 && lock === 1'b0 && lol === 1'b0,
+          $sformatf("LOCK %b LOL %b with the ring held off target", lock, lol));
+    check(injen === 1'b0 && cpen === 1'b0 && preset === 1'b1,
+          $sformatf("INJEN %b CPEN %b PRESET %b after the time-out", injen, cpen, preset));
+    check(injen_fall_ps > released_ps && cpen_fall_ps > released_ps
+          && injen_fall_ps - released_ps <= (ACQUIRE_CYCLES + 2) * ref_period_ps,
+          $sformatf("INJEN fell %0.1f reference cycles after the release, at most %0d",
+                    (injen_fall_ps - released_ps) / ref_period_ps, ACQUIRE_CYCLES + 2));
+    $display("acquire_fail %s %s ring %0.4f GHz band %0d loop off %0.1f cycles after the release",
+             set_name, case_name, held_ghz, band, (injen_fall_ps - released_ps) / ref_period_ps);
+  endtask
+
   // case file
 
   initial begin : run
@@ -660,6 +895,7 @@ module logic_tb;
     if (!$value$plusargs("lead_periods=%f", lead_periods)) $fatal(1, "no +lead_periods");
     if (!$value$plusargs("window_ps=%f", window_ps)) $fatal(1, "no +window_ps");
     if (!$value$plusargs("preset_v=%f", preset_v)) $fatal(1, "no +preset_v");
+    if (!$value$plusargs("bound_periods=%f", bound_periods)) $fatal(1, "no +bound_periods");
 
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "cannot open %s", path);
@@ -685,6 +921,10 @@ module logic_tb;
       else if (kind == "stop_low") case_stop(n, fref_mhz, 1'b0, value != 0.0);
       else if (kind == "auto") case_auto(n, fref_mhz, band_code);
       else if (kind == "uncovered") case_uncovered(n, fref_mhz, band_code);
+      else if (kind == "trim") case_trim(n, fref_mhz, band_code);
+      else if (kind == "loss") case_loss(n, fref_mhz, band_code);
+      else if (kind == "seven") case_seven(n, fref_mhz, band_code);
+      else if (kind == "acquire_fail") case_acquire_fail(n, fref_mhz, band_code, band_high, value);
       else begin
         failures = failures + 1;
         $display("FAIL %s %s: unknown case kind %s", set_name, name, kind);
