@@ -52,6 +52,9 @@ def corner_cases(params):
     n, fref = WAIT_POINT
     low, high = logic.search_bands(params, n, fref)
     lines.append(case_line("lock_wait", f"lock_wait_n{n}_{fref:.0f}mhz", n, fref, low, high))
+    n, fref = SEARCH_POINTS[0]
+    low, high = logic.search_bands(params, n, fref)
+    lines.append(case_line("trim", "trim_refused", n, fref, low, high))
     n, fref = RELOCK_POINT
     lines.append(case_line("relock_low", "relock_reference_low", n, fref))
     lines.append(case_line("relock_high", "relock_reference_high", n, fref))

@@ -28,9 +28,20 @@ static enum brimdll_result write_n(uint8_t n)
     return BRIMDLL_OK;
 }
 
+/*
+ * The block refuses a TRIM code outside its accepted set with the whole write, so BADWR set
+ * means BAND/TRIM must still hold the old code.
+ */
 static enum brimdll_result write_trim(uint8_t trim)
 {
+    uint8_t before = trim_of(brimdll_hal_read(BRIMDLL_BAND));
+
     brimdll_hal_write(BRIMDLL_BAND, band_trim(trim));
+    if (read_status() & BRIMDLL_STATUS_BADWR) {
+        if (trim_of(brimdll_hal_read(BRIMDLL_BAND)) != before)
+            return BRIMDLL_ERR_NO_BADWR;
+        return BRIMDLL_ERR_TRIM_REFUSED;
+    }
     if (trim_of(brimdll_hal_read(BRIMDLL_BAND)) != trim)
         return BRIMDLL_ERR_READBACK;
     return BRIMDLL_OK;
@@ -38,8 +49,9 @@ static enum brimdll_result write_trim(uint8_t trim)
 
 /*
  * Call after the block's reset pin has been released. The registers must read their reset
- * values, N and TRIM must take every code, and a refused N must set BADWR. The registers are
- * left at their reset values.
+ * values, N must take every code, and a refused N must set BADWR. Every TRIM code must be either
+ * taken or refused with BADWR and the old code kept, and the reset code must be taken, so the
+ * check holds whichever codes the block accepts. The registers are left at their reset values.
  */
 enum brimdll_result brimdll_reset(void)
 {
@@ -64,16 +76,21 @@ enum brimdll_result brimdll_reset(void)
             return result == BRIMDLL_ERR_REFUSED ? BRIMDLL_ERR_READBACK : result;
     }
 
-    /* every TRIM, ending on the reset value */
+    /* every TRIM, taken or refused, ending on the reset value */
     for (uint8_t trim = 0u; trim <= BRIMDLL_TRIM_MAX; trim++) {
         result = write_trim(trim);
+        if (result == BRIMDLL_ERR_TRIM_REFUSED && trim != BRIMDLL_TRIM_RESET)
+            continue;
         if (result != BRIMDLL_OK)
-            return result;
+            return result == BRIMDLL_ERR_TRIM_REFUSED ? BRIMDLL_ERR_READBACK : result;
     }
     return write_trim(BRIMDLL_TRIM_RESET);
 }
 
-/* N and TRIM for the next start. The block itself judges N, so a refused N reports BADWR. */
+/*
+ * N and TRIM for the next start. The block itself judges both, so a refused N or TRIM reports
+ * BADWR. N is written first and stays taken when TRIM is then refused.
+ */
 enum brimdll_result brimdll_configure(uint8_t n, uint8_t trim)
 {
     enum brimdll_result result;
@@ -187,6 +204,7 @@ const char *brimdll_result_name(enum brimdll_result result)
     case BRIMDLL_ERR_NO_BAND: return "no_band";
     case BRIMDLL_ERR_NO_LOCK: return "no_lock";
     case BRIMDLL_ERR_LOST: return "lost";
+    case BRIMDLL_ERR_TRIM_REFUSED: return "trim_refused";
     }
     return "unknown";
 }

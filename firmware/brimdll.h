@@ -55,7 +55,8 @@ enum brimdll_result {
     BRIMDLL_ERR_TIMEOUT = 7,
     BRIMDLL_ERR_NO_BAND = 8,
     BRIMDLL_ERR_NO_LOCK = 9,
-    BRIMDLL_ERR_LOST = 10
+    BRIMDLL_ERR_LOST = 10,
+    BRIMDLL_ERR_TRIM_REFUSED = 11
 };
 
 enum brimdll_result brimdll_reset(void);

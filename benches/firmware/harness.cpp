@@ -160,11 +160,17 @@ void case_reset()
     expect("brimdll_configure(20, 1)", brimdll_configure(20, 1), BRIMDLL_ERR_REFUSED);
     check(brimdll_hal_read(BRIMDLL_N) == 16, "N reads %d after 20 was refused", brimdll_hal_read(BRIMDLL_N));
     expect("brimdll_configure(16, 4)", brimdll_configure(16, 4), BRIMDLL_ERR_ARGUMENT);
-    expect("brimdll_configure(17, 2)", brimdll_configure(17, 2), BRIMDLL_OK);
+    expect("brimdll_configure(17, 2)", brimdll_configure(17, 2), BRIMDLL_ERR_TRIM_REFUSED);
     uint8_t status = status_now();
-    check(status == 0, "STATUS %02x after N 17 and TRIM 2, expected 00", status);
-    check(brimdll_hal_read(BRIMDLL_N) == 17 && brimdll_hal_read(BRIMDLL_BAND) == 0x28,
-          "N %d and BAND/TRIM %02x, expected 17 and 28", brimdll_hal_read(BRIMDLL_N),
+    check(status == BRIMDLL_STATUS_BADWR, "STATUS %02x after N 17 and TRIM 2, expected 10", status);
+    check(brimdll_hal_read(BRIMDLL_N) == 17 && brimdll_hal_read(BRIMDLL_BAND) == 0x18,
+          "N %d and BAND/TRIM %02x after TRIM 2 was refused, expected 17 and 18", brimdll_hal_read(BRIMDLL_N),
+          brimdll_hal_read(BRIMDLL_BAND));
+    expect("brimdll_configure(18, 1)", brimdll_configure(18, 1), BRIMDLL_OK);
+    status = status_now();
+    check(status == 0, "STATUS %02x after N 18 and TRIM 1, expected 00", status);
+    check(brimdll_hal_read(BRIMDLL_N) == 18 && brimdll_hal_read(BRIMDLL_BAND) == 0x18,
+          "N %d and BAND/TRIM %02x, expected 18 and 18", brimdll_hal_read(BRIMDLL_N),
           brimdll_hal_read(BRIMDLL_BAND));
     check(top->nsel == 0 && top->band == 8 && top->trim == 1 && !top->injen,
           "register writes without a start moved the pins");
@@ -182,6 +188,28 @@ void case_search(int n, double fref_mhz, int band_low, int band_high)
     expect_locked(n, "after the search");
     uint8_t status = status_now();
     check(status == BRIMDLL_STATUS_LOCK, "STATUS %02x in lock, expected 01", status);
+}
+
+// Refused TRIM codes leave the nominal one, and a start runs with it while BADWR stays set
+void case_trim(int n, double fref_mhz, int band_low, int band_high)
+{
+    reset_block(fref_mhz);
+    for (uint8_t code = 0; code <= BRIMDLL_TRIM_MAX; code++) {
+        if (code == BRIMDLL_TRIM_RESET) continue;
+        char call[40];
+        std::snprintf(call, sizeof call, "brimdll_configure(%d, %d)", n, code);
+        expect(call, brimdll_configure(static_cast<uint8_t>(n), code), BRIMDLL_ERR_TRIM_REFUSED);
+        uint8_t value = brimdll_hal_read(BRIMDLL_BAND);
+        check((value & BRIMDLL_TRIM_MASK) >> BRIMDLL_TRIM_SHIFT == BRIMDLL_TRIM_RESET,
+              "BAND/TRIM %02x after TRIM %d was refused", value, code);
+    }
+    expect("brimdll_lock", brimdll_lock(BRIMDLL_LOCK_TIMEOUT_NS), BRIMDLL_OK);
+    check(top->trim == BRIMDLL_TRIM_RESET, "TRIM pin %d after a start with refused codes", top->trim);
+    int band = brimdll_band();
+    check(band >= band_low && band <= band_high, "band %d kept, expected %d to %d", band, band_low, band_high);
+    expect_locked(n, "after refused TRIM codes");
+    uint8_t status = status_now();
+    check(status == (BRIMDLL_STATUS_LOCK | BRIMDLL_STATUS_BADWR), "STATUS %02x in lock, expected 11", status);
 }
 
 // a first wait shorter than the search must time out, the second must see the lock
@@ -343,6 +371,7 @@ int main(int argc, char **argv)
         if (kind == "reset") case_reset();
         else if (kind == "search") case_search(n, fref_mhz, band_low, band_high);
         else if (kind == "lock_wait") case_lock_wait(n, fref_mhz, band_low, band_high);
+        else if (kind == "trim") case_trim(n, fref_mhz, band_low, band_high);
         else if (kind == "relock_low") case_relock(false, n, fref_mhz);
         else if (kind == "relock_high") case_relock(true, n, fref_mhz);
         else if (kind == "uncovered") case_uncovered(n, fref_mhz, band_low);
