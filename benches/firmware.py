@@ -52,13 +52,15 @@ def corner_cases(params):
     n, fref = WAIT_POINT
     low, high = logic.search_bands(params, n, fref)
     lines.append(case_line("lock_wait", f"lock_wait_n{n}_{fref:.0f}mhz", n, fref, low, high))
-    n, fref = SEARCH_POINTS[0]
-    low, high = logic.search_bands(params, n, fref)
-    lines.append(case_line("trim", "trim_refused", n, fref, low, high))
     n, fref = RELOCK_POINT
     lines.append(case_line("relock_low", "relock_reference_low", n, fref))
     lines.append(case_line("relock_high", "relock_reference_high", n, fref))
-    return lines + uncovered_lines(params)
+    lines += uncovered_lines(params)
+
+    # last, so that the earlier cases keep the history they had before it
+    n, fref = SEARCH_POINTS[0]
+    low, high = logic.search_bands(params, n, fref)
+    return lines + [case_line("trim", "trim_refused", n, fref, low, high)]
 
 
 def end_cases(params, set_name):

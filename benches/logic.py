@@ -166,8 +166,7 @@ def held_off_pct(params, n, fref_mhz, band_low, band_high):
 def corner_cases(params):
     band = release_band(params)
     exact = preset_ghz(params, band) * 1000.0 / RELEASE_N
-    lines = [case_line("regs", "registers", 16, 250.0), case_line("refused", "n_refused", 16, 250.0),
-             case_line("trim", "trim_refused", RELEASE_N, exact, band)]
+    lines = [case_line("regs", "registers", 16, 250.0), case_line("refused", "n_refused", 16, 250.0)]
     for n, fref, held in SEARCH_POINTS:
         low, high = search_bands(params, n, fref)
         name = f"search_n{n}_{fref:.0f}mhz" + (f"_held{held}" if held else "")
@@ -208,6 +207,10 @@ def corner_cases(params):
     low, high = search_bands(params, n, fref)
     lines.append(case_line("acquire_fail", "acquire_timeout", n, fref, low,
                            held_off_pct(params, n, fref, low, high), high))
+
+    # Cases that lock come last, since a search straight after a lock starts with VCTRL away from
+    # the preset voltage and would no longer see what the earlier cases saw.
+    lines.append(case_line("trim", "trim_refused", RELEASE_N, exact, band))
     return lines
 
 
