@@ -87,13 +87,15 @@ address  name    bits  reset  meaning
 0        CTRL    2     0      automatic relock after a loss of lock or of the reference
 1        N       7:0   16     N from 16 to 19; another value is refused, N is kept and BADWR set
 2        BAND    3:0   8      band override code; reads the current band without override
-2        TRIM    5:4   1      pump trim, the pump's current in steps of 25 %, 1 nominal
+2        TRIM    5:4   1      pump trim, the pump's current in steps of 25 %, 1 nominal;
+                              only 1 is accepted, another code refuses the whole write
+                              and sets BADWR
 3        STATUS  0     0      LOCK
 3        STATUS  1     0      LOL, sticky until a start is written
 3        STATUS  2     0      FAIL: no band covers the reference, or no lock within 4096
                               reference cycles of the release
 3        STATUS  3     0      BUSY: a start is in flight or the sequence runs
-3        STATUS  4     0      BADWR: the last write to N was refused
+3        STATUS  4     0      BADWR: the last write to N or BAND/TRIM was refused
 =======  ======  ====  =====  ================================================================
 
 Operating conditions
@@ -531,8 +533,9 @@ Bring-up
 
 The reference must be running when reg_rst_n is released. The bring-up then goes as follows.
 
-1. Write N (address 1) if it is not 16. A refused N sets BADWR in STATUS. Address 2 holds TRIM
-   (bits 5:4) and the override band (bits 3:0) and is written whole when either is changed.
+1. Write N (address 1) if it is not 16. A refused N or TRIM sets BADWR in STATUS. Address 2
+   holds TRIM (bits 5:4) and the override band (bits 3:0) and is written whole when either is
+   changed.
 2. Write CTRL (address 0) with bit 0 set to start, together with the band override (bit 1) and
    automatic relock (bit 2) as wanted. BUSY is set and LOCK cleared in the same register cycle.
 3. Poll STATUS (address 3) until BUSY (bit 3) is 0.

@@ -30,10 +30,13 @@ function                                   what it does
 =========================================  ================================================================
 ``brimdll_reset()``                        checks every register at its reset value (CTRL 00, N 16,
                                            BAND/TRIM 18, STATUS 00), writes N = 0 and expects BADWR with
-                                           N kept, writes every N and every TRIM and reads each back, and
-                                           leaves the registers at their reset values
+                                           N kept, writes every N and reads it back, writes every TRIM
+                                           and expects each either read back or refused with BADWR and
+                                           the old code kept, and leaves the registers at their reset
+                                           values
 ``brimdll_configure(n, trim)``             writes N and TRIM for the next start and reads both back. The
-                                           block judges N, so 20 comes back as ``REFUSED`` from BADWR.
+                                           block judges both, so N = 20 comes back as ``REFUSED`` and a
+                                           TRIM other than 1 as ``TRIM_REFUSED``, both from BADWR.
                                            TRIM shares address 2 with the override band, which is
                                            written back to its reset value 8
 ``brimdll_start()``                        writes a start with band search (no override, no automatic
@@ -46,6 +49,14 @@ function                                   what it does
 ``brimdll_band()``                         the band in use, from BAND/TRIM
 ``brimdll_result_name(result)``            the name of a return code, for logs
 =========================================  ================================================================
+
+The block accepts only the nominal TRIM code 1 today (the logic, section Registers). The
+self-test in ``brimdll_reset`` does not list the accepted codes. It passes for any set that holds
+the reset code and refuses the others cleanly, so it stays right when the set grows. In
+``brimdll_configure`` N is written first and stays taken when TRIM is then refused, and the
+block keeps its old TRIM and override band. A start after ``TRIM_REFUSED`` therefore runs with
+the code that was in place (TRIM 1 after a reset), and BADWR stays set in STATUS until the next
+accepted write to N or BAND/TRIM.
 
 ``BRIMDLL_LOCK_TIMEOUT_NS`` (30 us) covers the band search and the acquisition at the lowest
 reference of the plan with a wide margin. A lock that never comes ends in FAIL within 4096
@@ -61,7 +72,8 @@ code                           value  meaning
 ``BRIMDLL_OK``                 0      done, or locked
 ``BRIMDLL_ERR_RESET_VALUE``    1      a register did not read its reset value
 ``BRIMDLL_ERR_READBACK``       2      N or TRIM did not read back as written
-``BRIMDLL_ERR_NO_BADWR``       3      a refused N did not set BADWR, or changed N
+``BRIMDLL_ERR_NO_BADWR``       3      a refused N did not set BADWR, or a refused N or TRIM changed
+                                      the register
 ``BRIMDLL_ERR_REFUSED``        4      the block refused N (BADWR), N kept its old value
 ``BRIMDLL_ERR_ARGUMENT``       5      TRIM above 3
 ``BRIMDLL_ERR_NOT_BUSY``       6      a start did not show BUSY, or showed LOCK
@@ -70,6 +82,8 @@ code                           value  meaning
                                       the reference
 ``BRIMDLL_ERR_NO_LOCK``        9      FAIL on an inner band (no lock within 4096 cycles), or no run
 ``BRIMDLL_ERR_LOST``           10     LOCK low with LOL set: lock or the reference was lost
+``BRIMDLL_ERR_TRIM_REFUSED``   11     the block refused TRIM (BADWR), TRIM and the override band
+                                      kept their old values
 =============================  =====  ============================================================
 
 STATUS has one FAIL bit for both causes. The search can only fail on band 0 or 15 (the logic,
@@ -121,9 +135,14 @@ and checks what each firmware call returned against what it expects, and the pin
 case                             what it checks
 ===============================  ==================================================================
 reset                            pins after reset, ``brimdll_reset`` ``OK``, N = 20 ``REFUSED``
-                                 with N kept, TRIM 4 ``ARGUMENT``, N 17 and TRIM 2 read back
+                                 with N kept, TRIM 4 ``ARGUMENT``, N 17 and TRIM 2
+                                 ``TRIM_REFUSED`` with STATUS 10 and BAND/TRIM 18, then N 18 and
+                                 TRIM 1 ``OK`` with STATUS 00
 search at 250, 200 and 300 MHz   N = 16, ``brimdll_lock`` ``OK`` within 3 us of the start, the band
                                  the logic bench expects, pins and STATUS 01
+trim_refused                     N = 16 at 250 MHz, TRIM 0, 2 and 3 each ``TRIM_REFUSED`` with
+                                 TRIM 1 read back, then ``brimdll_lock`` ``OK`` with the TRIM pin
+                                 at 1, the band the logic bench expects and STATUS 11
 lock_wait_n19_220mhz             a start, a 200 ns wait that returns ``TIMEOUT`` with BUSY set, then
                                  a wait that returns ``OK`` within 3 us of the start
 relock_reference_low and _high   lock, reference stopped: pins off and ``LOST``, relock ``TIMEOUT``
@@ -143,15 +162,16 @@ A build that fails, a run that stops early or a line that the reader cannot take
 Results
 -------
 
-Run ``build/signoff/firmware-confirm`` (``signoff sim signoff/brimdll.toml firmware --out
-build/signoff/firmware-confirm``, model with the committed parameter sets) ran all 33 cases to
-their end, and every case passed.
+Run ``build/signoff/firmware-final2`` (``signoff sim signoff/brimdll.toml firmware --out
+build/signoff/firmware-final2``, model with the committed parameter sets) ran all 36 cases to
+their end, and every case passed. The earlier run firmware-confirm, before TRIM codes were
+refused, had 33 cases and passed as well.
 
 ================  =====
 figure            value
 ================  =====
 failures          0
-cases             33
+cases             36
 ================  =====
 
 The first clean run (firmware-final) failed the tt set's uncovered_high case. The band search
@@ -161,18 +181,20 @@ compliance limit and LOCK rose. The sequencer now counts an end band once more o
 before it judges it (``doc/notes/firmware-uncovered-tt.rst`` and
 ``doc/notes/logic-end-band-confirm.rst``), and run firmware-confirm is on that logic.
 
-Time from the start write to LOCK and the band kept (Verilator, run firmware-confirm):
+Time from the start write to LOCK and the band kept (Verilator, run firmware-final2):
 
 ==========  ==================  ==================  ==================  ==================
 set         N = 16, 250 MHz     N = 16, 200 MHz     N = 16, 300 MHz     N = 19, 220 MHz
 ==========  ==================  ==================  ==================  ==================
-tt          1.595 us, band 4    2.055 us, band 2    1.345 us, band 7    1.885 us, band 5
-ss          1.670 us, band 7    2.330 us, band 3    1.470 us, band 10   2.130 us, band 7
-ff          1.577 us, band 3    1.978 us, band 1    1.292 us, band 5    1.897 us, band 3
+tt          1.745 us, band 4    1.995 us, band 2    1.335 us, band 7    1.895 us, band 5
+ss          1.670 us, band 7    2.210 us, band 3    1.530 us, band 10   2.130 us, band 7
+ff          1.577 us, band 3    1.978 us, band 1    1.383 us, band 5    1.952 us, band 3
 slow end                                            1.945 us, band 15
-fast end                        2.768 us, band 0
+fast end                        2.797 us, band 0
 ==========  ==================  ==================  ==================  ==================
 
-After the reference returned, the relock took 1.75 to 1.81 us at tt and ss and 1.59 to 1.68 us
-at ff. The run took 53 s of wall time and 82 s of CPU on two cores. The five Verilator builds
-(``-j 2``) took 47 s of it and the five runs 4 s.
+The trim_refused case locked in 1.625 us at tt, 1.730 us at ss and 1.663 us at ff, on the same
+bands as the search at 250 MHz. After the reference returned, the relock took 1.65 to 1.81 us at
+tt and ss and 1.61 to 1.68 us at ff. The run took 52 s of wall time and 61 s of CPU (55 s user
+and 6 s system, ``/usr/bin/time -v``) on two cores. The five Verilator builds (``-j 2``) took
+48 s of it and the five runs 3 s.

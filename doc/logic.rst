@@ -64,17 +64,28 @@ address  name    bits  reset  meaning
                               value and BADWR is set)
 2        BAND    3:0   8      band override code, read back as the current band while bit 1
                               of CTRL is 0
-2        TRIM    5:4   1      pump trim (0 to 3, the pump's current in steps of 25 %, 1 is
-                              nominal)
+2        TRIM    5:4   1      pump trim (the pump's current in steps of 25 %, 1 is nominal).
+                              Only code 1 is accepted, and a write with another code is
+                              refused whole (BAND and TRIM keep their values and BADWR is
+                              set)
 3        STATUS  0     0      LOCK
 3        STATUS  1     0      LOL, sticky until a start is written, and set as long as the
                               reference is missing
 3        STATUS  2     0      FAIL: no band covers the reference, or no lock within 4096
                               reference cycles of the release
 3        STATUS  3     0      BUSY: a start is in flight or the sequence runs
-3        STATUS  4     0      BADWR: the last write to N was refused (cleared by an accepted
-                              write to N)
+3        STATUS  4     0      BADWR: the last write to N or BAND/TRIM was refused (cleared by
+                              an accepted write to either)
 =======  ======  ====  =====  ==============================================================
+
+The TRIM codes that a write may set are one mask in the register block (``TRIM_ACCEPTED``, bit k
+for code k), so the set can grow once the loop gain is calibrated. Today only the nominal code
+keeps every row of the specification: codes 2 and 3 put the integral bandwidth at ff over its
+limit, and code 0 the lock time at ss. A refused TRIM refuses the override band of the same write
+as well. N is refused the same way, and a refused write then leaves the register exactly as it
+was, so firmware that sees BADWR knows the next start runs with the settings it read back before.
+Taking the band alone would let a start with override run a band that was written together with
+a code the block did not take.
 
 Unused bits read 0 and writes to STATUS are ignored. After a start, firmware polls STATUS until
 BUSY is 0 and then reads LOCK and FAIL. BUSY is set in the same cycle as the start is written and
@@ -109,9 +120,15 @@ these steps, counted in REFCLK cycles:
 4. After a last 16-cycle wait, PRESET falls and INJEN and CPEN rise together.
 5. LOCK rises after 32 reference cycles in a row with ERR at 0. ERR is not judged for loss of
    lock before that, because the error of a release can stay above the lock window for tens of
-   cycles while the loop pulls in (DR7).
-6. While locked, the last 16 ERR samples are kept, and LOL is set when four of them are 1. The
-   sequencer then turns injection and pump off, sets PRESET and waits for a start.
+   cycles while the loop pulls in (DR7). If LOCK has not risen 4096 reference cycles after the
+   release (16.4 us at 250 MHz), the acquisition has failed. The sequencer then turns injection
+   and pump off, sets PRESET and sets FAIL, as after a failed search.
+6. While locked, the last 16 ERR samples are kept, and LOL is set when eight of them are 1. The
+   sequencer then turns injection and pump off, sets PRESET and waits for a start. The count
+   takes the falling-edge sample directly, and the sequencer acts on the count that the next
+   rising edge stores. An ERR that stays at 1 therefore drops the loop on the rising edge after
+   its eighth sample, 8 reference cycles after the REFCLK edge at which it rose. This path from
+   the falling-edge flop through the adder into the sequencer has half a reference cycle.
 
 With the band override the search is skipped and the written band is used. Both the count and the
 fail test use the counts alone, so the same logic serves every corner without a table.
@@ -163,7 +180,8 @@ ref_lost                       reg_clk        ref_clk   asynchronous assertion o
 count gate                     ref_clk        div_clk   synchroniser, returned as gate_back
 count                          div_clk        ref_clk   held data, read once gate_back is seen low
 ERR                            analog         ref_clk   sampled on the falling edge, retimed on the
-                                                        rising edge
+                                                        rising edge for the clean count, taken as
+                                                        sampled by the loss count
 reg_rst_n                      pin            all       reset synchroniser in each domain
 =============================  =============  ========  ==========================================
 
@@ -198,6 +216,10 @@ setup slack, slow and fast     1.146 ns and 1.376 ns
 hold slack, slow and fast      0.027 ns and 0.020 ns
 router violations              0
 =============================  ==================================================
+
+These figures are from the logic before the loss count moved to the falling-edge sample (a new
+half-cycle path into the sequencer) and before the TRIM check was added to the register block.
+The flow bench has not been run on the present logic.
 
 The flow synthesises against the slow Liberty, with a delay target of 1818 ps, and repairs the
 design at both corners with 20 ps of setup and hold margin. The least setup slack is the window
@@ -254,6 +276,10 @@ registers                           reset values of pins and registers, N, BAND,
                                     CTRL written and read back
 n_refused                           15, 20, 0 and 255 refused with N kept and BADWR set,
                                     then BADWR cleared by 17
+trim_refused                        every TRIM code outside the accepted set, written with
+                                    another band under override: BAND/TRIM kept and BADWR
+                                    set; a refused N cleared by an accepted BAND/TRIM write;
+                                    a start after a refused code runs with TRIM 1 and locks
 search_n16_250mhz_held2000          search and lock within 3 us, band, pins and STATUS, then
                                     2000 locked cycles with no LOL (R1)
 search at 200, 300 MHz, N = 19      search and lock at the plan's points within 3 us
@@ -261,12 +287,19 @@ second_start_queued                 a start written while another is in flight r
 band_override                       no search, the written band, lock
 release (96 a set)                  release at 16 starting errors over one reference period,
                                     the first with the window opening 20 ps after REF falls,
-                                    with the ring 1, 2.5 and 5 % slow and fast: lock, and no
-                                    LOL before LOCK (DR2, R2)
+                                    with the ring 1, 2.5 and 5 % slow and fast: lock, no
+                                    LOL before LOCK (DR2, R2), ERR after every select window
+                                    as the detector's error asks, and the 30 windows before
+                                    LOCK inside W
 start_error_200ps late and early    200 ps starting error with the ring on frequency: lock and
                                     no LOL before LOCK (DR7)
 persistent_error_lol                reference periods alternating by 2.5 W once locked: LOL
                                     within 22 cycles, loop off, relock by a start
+stuck_error_lol                     ERR forced to 1 just after a REFCLK rise once locked:
+                                    INJEN and CPEN low within 8 reference cycles, LOL,
+                                    STATUS 02
+seven_errors_held                   ERR forced to 1 for 7 samples once locked: no LOL, and
+                                    the loop stays locked
 reference_stopped_high and _low     INJEN and CPEN low within 18 reg_clk cycles of the last
                                     REFCLK edge, LOCK low no later, BUSY and no LOCK for a
                                     start written meanwhile, relock when the reference returns
@@ -275,7 +308,27 @@ reference_stopped_auto_relock       as above with automatic relock and no start 
 auto_relock_after_lol               relock without firmware after a persistent error ends
 uncovered_high and _low             reference two band steps beyond band 15 or below band 0:
                                     FAIL within 600 reference cycles, loop left off
+acquire_timeout                     search at N = 16 and 250 MHz, then the ring held off
+                                    target from the release: FAIL alone in STATUS, INJEN and
+                                    CPEN low and PRESET high within 4098 reference cycles of
+                                    the release, no LOCK and no LOL
 ==================================  ========================================================
+
+In acquire_timeout the testbench forces the line model's frequency to N times the reference
+plus three lock windows of error in each reference period (1.1 to 1.6 % fast at 250 MHz, or as
+much slow where the kept band cannot run that fast), and forces the pump's current to zero. The
+pump would otherwise run VCTRL into its compliance limit, which the model reports as a failure.
+Both forces sit in the testbench and are released when the case ends. Neither the logic nor the
+model has a switch for it.
+
+In every release case the testbench also follows the detector's error window by window. It
+takes the times at which REF at the mux and FB start in each select window (at SEL's rise for an
+input that is already high), adds the random delay that the detector drew for the window, and
+drops a start that lands after SEL falls. ERR must then be 1 when only one input started or
+when the two starts lie more than W apart, and unchanged when neither started. A window whose
+REF starts later than the DN bound after FB, or never, counts as saturated, and ERR must be 1
+there as well. When the sequencer raises LOCK, the 30 windows that closed more than one
+reference cycle earlier must all lie inside W.
 
 The starting error of a release is placed by stretching one reference period while the ring runs
 free on its band, and measured again at the release from the last free DIVCLK edge. The planner
@@ -295,20 +348,21 @@ clocks included, at x, then runs the clocks, and then releases the reset with DI
 write data still at x while it reads every address. It counts the output bits that were ever x or
 z.
 
-Results of ``signoff sim signoff/brimdll.toml logic --out build/signoff/logic-confirm`` (run
-logic-confirm, model with the committed parameter sets fitted from the circuits). Each case ran
-in Icarus and in Verilator and passed in both, 4584 checks in all. The run took 6 minutes 51
-seconds of CPU on one core.
+Results of ``signoff sim signoff/brimdll.toml logic --out build/signoff/logic-final`` (run
+logic-final, model with the committed parameter sets fitted from the circuits). Each case ran in
+Icarus and in Verilator and passed in both, 6018 checks in all. The run took 6 minutes 24 seconds
+of wall time and 6 minutes 17 seconds of CPU (366 s user and 11 s system, ``/usr/bin/time -v``)
+on one core.
 
 ================  =====
 figure            value
 ================  =====
 failures          0
-cases             345
+cases             357
 reset_unknowns    0
 ================  =====
 
-Time from the start write to LOCK and the band kept (Icarus, run logic-confirm). Verilator agrees
+Time from the start write to LOCK and the band kept (Icarus, run logic-final). Verilator agrees
 within 0.15 us. The two simulators order events of the same instant differently, so their runs
 of one case are not identical. The end sets keep band 15 or 0 and so run the sixth count.
 
@@ -323,7 +377,32 @@ fast end    2.77 us, band 0
 ==========  ===================  ================  ==================  ================
 
 Over the 98 releases of each committed set the longest time from release to LOCK was 0.53 us at
-tt, 0.82 us at ss and 0.43 us at ff (Icarus, run logic-confirm), and every release locked without
+tt, 0.82 us at ss and 0.43 us at ff (Icarus, run logic-final), and every release locked without
 LOL. With the reference stopped, INJEN and CPEN fell 17.1 to 17.9 register cycles after the last
 REFCLK edge (both simulators) against the bound of 18, because each case stops the reference just
 after the marker moved.
+
+The detector model's ERR followed its error in every select window of every release case, in
+both simulators (run logic-final). The ring 5 % fast at ss, for example, gave 1643 windows over
+its 16 releases in Icarus. Of these 918 lay outside W and 555 were saturated, with REF later
+than the DN bound after FB or missing, and ERR was 1 after each of them. The 5 % slow ring at ss
+gave 3082 windows, 2355 outside W and 42 saturated. No window had neither start, and no LOCK
+rose with one of its 30 windows outside W.
+
+========  ===========  =============  ================  ========================================
+set       windows      outside W      saturated         ERR not as the error asks
+========  ===========  =============  ================  ========================================
+tt        7682         3583           858               0
+ss        10212        5808           772               0
+ff        6585         2819           1158              0
+========  ===========  =============  ================  ========================================
+
+The counts are Icarus's over the 98 releases of each set. Verilator's differ by about 1 %, also
+with no window wrong.
+
+With ERR forced to 1 just after a REFCLK rise, INJEN and CPEN fell 8.00 reference cycles later
+at every set, on the rising edge after the eighth falling-edge sample. The LOL pin follows through
+the register clock's synchroniser and rose 11.1 to 20.1 reference cycles after the force (50 MHz
+register clock at ss). With the ring held off target after the search, the acquisition timed out
+4096 reference cycles after the release at every set, with FAIL alone in STATUS. The forced ring
+ran at 4.053 GHz at tt, 4.063 GHz at ss and 4.044 GHz at ff, on bands 4, 6 and 3.

@@ -76,12 +76,12 @@ sequence.
 | 0 | CTRL | 2 | 0 | automatic relock |
 | 1 | N | 7:0 | 16 | N, 16 to 19; any other value is refused, N kept and BADWR set |
 | 2 | BAND | 3:0 | 8 | band override code; reads the current band without override |
-| 2 | TRIM | 5:4 | 1 | pump trim, 25 % steps of the pump current, 1 nominal |
+| 2 | TRIM | 5:4 | 1 | pump trim, 25 % steps of the pump current, 1 nominal; only 1 is accepted, another code refuses the whole write and sets BADWR |
 | 3 | STATUS | 0 | 0 | LOCK |
 | 3 | STATUS | 1 | 0 | LOL, sticky until a start is written |
 | 3 | STATUS | 2 | 0 | FAIL: no band covers the reference, or no lock |
 | 3 | STATUS | 3 | 0 | BUSY |
-| 3 | STATUS | 4 | 0 | BADWR |
+| 3 | STATUS | 4 | 0 | BADWR: the last write to N or BAND/TRIM was refused |
 
 ## Results
 
