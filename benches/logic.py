@@ -23,6 +23,7 @@ START_ERROR_PS = 200.0
 HELD_CYCLES = 2000
 UNCOVERED_STEPS = 2.0
 HELD_OFF_WINDOWS = 3.0
+SATURATED_PCT = 2.2
 END_STEP_SHARE = 0.5
 COUNT_CYCLES = 64
 
@@ -196,6 +197,9 @@ def corner_cases(params):
     lines.append(case_line("persist", "persistent_error_lol", RELEASE_N, exact, band))
     lines.append(case_line("loss", "stuck_error_lol", RELEASE_N, exact, band))
     lines.append(case_line("seven", "seven_errors_held", RELEASE_N, exact, band))
+    fast = exact * RELEASE_N / 1000.0 * (1.0 + SATURATED_PCT / 100.0) <= max(params["table"][band])
+    lines.append(case_line("saturated", "saturated_lol", RELEASE_N, exact, band,
+                           SATURATED_PCT if fast else -SATURATED_PCT))
     lines.append(case_line("stop_high", "reference_stopped_high", 16, 250.0))
     lines.append(case_line("stop_low", "reference_stopped_low", 16, 250.0))
     lines.append(case_line("stop_low", "reference_stopped_auto_relock", 16, 250.0, -1, 1.0))

@@ -819,8 +819,46 @@ module logic_tb;
     expect_locked(n, "after seven errors");
   endtask
 
-  // ring frequency that the acquisition case forces
+  // ring frequency that the acquisition and saturation cases force
   real held_ghz = 0.0;
+
+  // The ring is forced off target once locked, far enough that REF comes after the DN bound when
+  // the ring is fast. The detector saturates, and LOL must come as for a stuck ERR.
+  task automatic case_saturated(input int n, input real fref_mhz, input int band_code, input real offset_pct);
+    real started_ps, forced_ps, off_ps, limit_ps;
+    bit locked;
+    reset_logic(fref_mhz);
+    write_reg(2'd2, 8'(band_code) | 8'h10);
+    lock_from_start(n, 1'b1, 1'b0, started_ps, locked);
+    if (!locked) return;
+    wait_ps(100.0 * ref_period_ps);
+    injen_fall_ps = -1.0;
+    lol_rise_ps = -1.0;
+    held_ghz = n * fref_mhz / 1000.0 * (1.0 + offset_pct / 100.0);
+    @(posedge refclk);
+    force u_model.line.freq_ghz = held_ghz;
+    force u_model.pump.pump_ua = 0.0;
+    forced_ps = $realtime;
+    windows = 0;
+    windows_outside = 0;
+    windows_saturated = 0;
+    windows_empty = 0;
+    windows_wrong = 0;
+    watch_windows = 1'b1;
+    limit_ps = (LOSS_CYCLES + 2) * ref_period_ps;
+    wait_ps(limit_ps + 4.0 * reg_period_ps);
+    watch_windows = 1'b0;
+    release u_model.line.freq_ghz;
+    release u_model.pump.pump_ua;
+    check(windows_wrong == 0, $sformatf("ERR wrong after %0d of %0d windows", windows_wrong, windows));
+    off_ps = (injen_fall_ps > 0.0) ? injen_fall_ps - forced_ps : -1.0;
+    check(off_ps > 0.0 && off_ps <= limit_ps,
+          $sformatf("INJEN fell %0.2f reference cycles after the ring was held %0.1f %% off, at most %0d",
+                    off_ps / ref_period_ps, offset_pct, LOSS_CYCLES + 2));
+    $display("saturated %s %s ring %0.4f GHz loop off %0.2f cycles windows %0d outside %0d saturated %0d",
+             set_name, case_name, held_ghz, off_ps / ref_period_ps, windows, windows_outside, windows_saturated);
+    expect_dropped("after the ring was held off target");
+  endtask
 
   // The search passes, and the testbench then holds the ring off target by forcing the line's
   // frequency. The pump's current is forced to zero as well, since the pump would otherwise run
@@ -924,6 +962,7 @@ module logic_tb;
       else if (kind == "trim") case_trim(n, fref_mhz, band_code);
       else if (kind == "loss") case_loss(n, fref_mhz, band_code);
       else if (kind == "seven") case_seven(n, fref_mhz, band_code);
+      else if (kind == "saturated") case_saturated(n, fref_mhz, band_code, value);
       else if (kind == "acquire_fail") case_acquire_fail(n, fref_mhz, band_code, band_high, value);
       else begin
         failures = failures + 1;
