@@ -300,6 +300,10 @@ stuck_error_lol                     ERR forced to 1 just after a REFCLK rise onc
                                     STATUS 02
 seven_errors_held                   ERR forced to 1 for 7 samples once locked: no LOL, and
                                     the loop stays locked
+saturated_lol                       the ring forced 2.2 % fast once locked, so that REF
+                                    comes after the DN bound: ERR as the error asks in each
+                                    window, INJEN and CPEN low within 10 reference cycles
+                                    and LOL
 reference_stopped_high and _low     INJEN and CPEN low within 18 reg_clk cycles of the last
                                     REFCLK edge, LOCK low no later, BUSY and no LOCK for a
                                     start written meanwhile, relock when the reference returns
@@ -314,12 +318,13 @@ acquire_timeout                     search at N = 16 and 250 MHz, then the ring 
                                     the release, no LOCK and no LOL
 ==================================  ========================================================
 
-In acquire_timeout the testbench forces the line model's frequency to N times the reference
-plus three lock windows of error in each reference period (1.1 to 1.6 % fast at 250 MHz, or as
-much slow where the kept band cannot run that fast), and forces the pump's current to zero. The
-pump would otherwise run VCTRL into its compliance limit, which the model reports as a failure.
-Both forces sit in the testbench and are released when the case ends. Neither the logic nor the
-model has a switch for it.
+In acquire_timeout and saturated_lol the testbench forces the line model's frequency to N times the
+reference plus three lock windows of error in each reference period (1.1 to 1.6 % fast at 250 MHz,
+or as much slow where the kept band cannot run that fast) in acquire_timeout, and 2.2 % off in
+saturated_lol (fast, or slow where the band cannot run that fast, and fast at every set). It also
+forces the pump's current to zero. The pump would otherwise run VCTRL into its compliance limit,
+which the model reports as a failure. Both forces sit in the testbench and are released when the
+case ends. Neither the logic nor the model has a switch for it.
 
 In every release case the testbench also follows the detector's error window by window. It
 takes the times at which REF at the mux and FB start in each select window (at SEL's rise for an
@@ -328,7 +333,12 @@ drops a start that lands after SEL falls. ERR must then be 1 when only one input
 when the two starts lie more than W apart, and unchanged when neither started. A window whose
 REF starts later than the DN bound after FB, or never, counts as saturated, and ERR must be 1
 there as well. When the sequencer raises LOCK, the 30 windows that closed more than one
-reference cycle earlier must all lie inside W.
+reference cycle earlier must all lie inside W. The detector model sets or clears ERR only when
+the later input starts or when SEL falls with one input started, so a window in which neither
+input started leaves ERR as it was. The design review's resolution of V1 has ERR set when the
+window opens and cleared only when both edges arrive within W, as the transistor detector does,
+which reads 1 after such a window. No window of any case was of that kind, so the difference was
+never exercised.
 
 The starting error of a release is placed by stretching one reference period while the ring runs
 free on its band, and measured again at the release from the last free DIVCLK edge. The planner
@@ -348,11 +358,12 @@ clocks included, at x, then runs the clocks, and then releases the reset with DI
 write data still at x while it reads every address. It counts the output bits that were ever x or
 z.
 
-Results of ``signoff sim signoff/brimdll.toml logic --out build/signoff/logic-final`` (run
-logic-final, model with the committed parameter sets fitted from the circuits). Each case ran in
-Icarus and in Verilator and passed in both, 6018 checks in all. The run took 6 minutes 24 seconds
-of wall time and 6 minutes 17 seconds of CPU (366 s user and 11 s system, ``/usr/bin/time -v``)
-on one core.
+Results of ``signoff sim signoff/brimdll.toml logic --out build/signoff/logic-saturated`` (run
+logic-saturated, model with the committed parameter sets fitted from the circuits). Each case ran
+in Icarus and in Verilator and passed in both, 6060 checks in all. The run took 6 minutes 33
+seconds of wall time and 6 minutes 21 seconds of CPU (369 s user and 11 s system,
+``/usr/bin/time -v``) on one core. The run before it, logic-final, had every case but
+saturated_lol (357 cases, 6018 checks) and gave the same figures for them.
 
 ================  =====
 figure            value
@@ -362,9 +373,9 @@ cases             357
 reset_unknowns    0
 ================  =====
 
-Time from the start write to LOCK and the band kept (Icarus, run logic-final). Verilator agrees
-within 0.15 us. The two simulators order events of the same instant differently, so their runs
-of one case are not identical. The end sets keep band 15 or 0 and so run the sixth count.
+Time from the start write to LOCK and the band kept (Icarus, run logic-saturated). Verilator agrees
+within 0.15 us. The two simulators order events of the same instant differently, so their runs of
+one case are not identical. The end sets keep band 15 or 0 and so run the sixth count.
 
 ==========  ===================  ================  ==================  ================
 set         N = 16, 200 MHz      N = 16, 250 MHz   N = 16, 300 MHz     N = 19, 220 MHz
@@ -376,18 +387,18 @@ slow end                                           1.95 us, band 15
 fast end    2.77 us, band 0
 ==========  ===================  ================  ==================  ================
 
-Over the 98 releases of each committed set the longest time from release to LOCK was 0.53 us at
-tt, 0.82 us at ss and 0.43 us at ff (Icarus, run logic-final), and every release locked without
+Over the 98 releases of each committed set the longest time from release to LOCK was 0.53 us at tt,
+0.82 us at ss and 0.43 us at ff (Icarus, run logic-saturated), and every release locked without
 LOL. With the reference stopped, INJEN and CPEN fell 17.1 to 17.9 register cycles after the last
 REFCLK edge (both simulators) against the bound of 18, because each case stops the reference just
 after the marker moved.
 
-The detector model's ERR followed its error in every select window of every release case, in
-both simulators (run logic-final). The ring 5 % fast at ss, for example, gave 1643 windows over
-its 16 releases in Icarus. Of these 918 lay outside W and 555 were saturated, with REF later
-than the DN bound after FB or missing, and ERR was 1 after each of them. The 5 % slow ring at ss
-gave 3082 windows, 2355 outside W and 42 saturated. No window had neither start, and no LOCK
-rose with one of its 30 windows outside W.
+The detector model's ERR followed its error in every select window of every release case, in both
+simulators (run logic-saturated). The ring 5 % fast at ss, for example, gave 1643 windows over its
+16 releases in Icarus. Of these 918 lay outside W and 555 were saturated, with REF later than the
+DN bound after FB or missing, and ERR was 1 after each of them. The 5 % slow ring at ss gave 3082
+windows, 2355 outside W and 42 saturated. No window had neither start, and no LOCK rose with one of
+its 30 windows outside W.
 
 ========  ===========  =============  ================  ========================================
 set       windows      outside W      saturated         ERR not as the error asks
@@ -405,4 +416,8 @@ at every set, on the rising edge after the eighth falling-edge sample. The LOL p
 the register clock's synchroniser and rose 11.1 to 20.1 reference cycles after the force (50 MHz
 register clock at ss). With the ring held off target after the search, the acquisition timed out
 4096 reference cycles after the release at every set, with FAIL alone in STATUS. The forced ring
-ran at 4.053 GHz at tt, 4.063 GHz at ss and 4.044 GHz at ff, on bands 4, 6 and 3.
+ran at 4.053 GHz at tt, 4.063 GHz at ss and 4.044 GHz at ff, on bands 4, 6 and 3. With the
+locked ring forced 2.2 % fast (4.029 GHz at tt, 4.184 GHz at ss and 4.135 GHz at ff), 9 of the
+10 windows that followed were saturated, each with ERR at 1, and INJEN and CPEN fell 9.00
+reference cycles after the force at every set. The window in flight at the force still had its
+old error, so the eighth error sample came one cycle later than with ERR forced.

@@ -1,11 +1,11 @@
 Loss of lock on 8 of 16, refused TRIM codes and the acquisition time-out
 =========================================================================
 
-The lock detector now sets LOL when ERR is 1 in 8 of the last 16 samples, where it used 4. To
-keep a real loss within 8 reference cycles, the loss count takes the falling-edge sample itself
-and the sequencer acts on the count that the next rising edge stores. A stuck ERR then drops
-INJEN and CPEN exactly 8 reference cycles after the REFCLK rise at which it came, at every set in
-both simulators (run logic-final). The price is a half-cycle path from the falling-edge flop
+The lock detector now sets LOL when ERR is 1 in 8 of the last 16 samples, where it used 4. To keep
+a real loss within 8 reference cycles, the loss count takes the falling-edge sample itself and the
+sequencer acts on the count that the next rising edge stores. A stuck ERR then drops INJEN and CPEN
+exactly 8 reference cycles after the REFCLK rise at which it came, at every set in both simulators
+(runs logic-final and logic-saturated). The price is a half-cycle path from the falling-edge flop
 through a 5-bit adder into the sequencer. The flow bench has not been run on this logic, so the
 slack and size figures in the logic document are still those of the earlier logic.
 
@@ -27,8 +27,16 @@ had (run logic-final gave the same lock times as run logic-confirm). A search ri
 as in a relock without override, can therefore keep the neighbouring band at ss. This has not
 been studied further.
 
-The detector model's ERR was checked window by window in every release case, including the
-windows in which REF comes later than the DN bound, and no window was wrong (run logic-final).
-The check was also tried, in a development run of two release cases at ss in Icarus, on a copy
-of the model whose ERR used the DN bound in place of W. Both cases failed there, with ERR 0 after
-windows 23 to 75 ps apart, so the check does see a wrong ERR.
+The detector model's ERR was checked window by window in every release case, including the windows
+in which REF comes later than the DN bound, and no window was wrong (runs logic-final and
+logic-saturated). The check was also tried, in a development run of two release cases at ss in
+Icarus, on a copy of the model whose ERR used the DN bound in place of W. Both cases failed there,
+with ERR 0 after windows 23 to 75 ps apart, so the check does see a wrong ERR.
+
+A locked ring forced 2.2 % fast (case saturated_lol) put REF later than the DN bound in 9 of the
+10 windows that followed, ERR was 1 after each of them, and the loop dropped 9 reference cycles
+after the force (run logic-saturated). The detector model leaves ERR as it was after a window in
+which neither input started, where the transistor detector sets it. No window of any case was of
+that kind, so this was never exercised.
+
+Still open: the flow bench on the present logic, and the relock search at ss right after a lock.
