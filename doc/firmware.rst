@@ -162,10 +162,11 @@ A build that fails, a run that stops early or a line that the reader cannot take
 Results
 -------
 
-Run ``build/signoff/firmware-final2`` (``signoff sim signoff/brimdll.toml firmware --out
-build/signoff/firmware-final2``, model with the committed parameter sets) ran all 36 cases to
-their end, and every case passed. The earlier run firmware-confirm, before TRIM codes were
-refused, had 33 cases and passed as well.
+Run ``build/signoff/firmware-trim`` (``signoff sim signoff/brimdll.toml firmware --out
+build/signoff/firmware-trim``, model with the committed parameter sets) ran all 36 cases to
+their end, and every case passed. Run firmware-final2, on the same firmware with the logic
+bench one case shorter, gave the same results. The earlier run firmware-confirm, before TRIM
+codes were refused, had 33 cases and passed as well.
 
 ================  =====
 figure            value
@@ -181,7 +182,7 @@ compliance limit and LOCK rose. The sequencer now counts an end band once more o
 before it judges it (``doc/notes/firmware-uncovered-tt.rst`` and
 ``doc/notes/logic-end-band-confirm.rst``), and run firmware-confirm is on that logic.
 
-Time from the start write to LOCK and the band kept (Verilator, run firmware-final2):
+Time from the start write to LOCK and the band kept (Verilator, run firmware-trim):
 
 ==========  ==================  ==================  ==================  ==================
 set         N = 16, 250 MHz     N = 16, 200 MHz     N = 16, 300 MHz     N = 19, 220 MHz
@@ -195,6 +196,6 @@ fast end                        2.797 us, band 0
 
 The trim_refused case locked in 1.625 us at tt, 1.730 us at ss and 1.663 us at ff, on the same
 bands as the search at 250 MHz. After the reference returned, the relock took 1.65 to 1.81 us at
-tt and ss and 1.61 to 1.68 us at ff. The run took 52 s of wall time and 61 s of CPU (55 s user
+tt and ss and 1.61 to 1.68 us at ff. The run took 53 s of wall time and 59 s of CPU (53 s user
 and 6 s system, ``/usr/bin/time -v``) on two cores. The five Verilator builds (``-j 2``) took
 48 s of it and the five runs 3 s.
