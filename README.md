@@ -111,12 +111,12 @@ not met yet, and every bench, cell and fault not built yet, are listed with thei
 | lock from reset over the frequency plan (at most 3 us) | 2.315 us | 2.385 us | 2.275 us | 0.615 us, 20 % (ss) | 2.385 us (tt) | model |
 | integral bandwidth over bands, N and reference (at most 10 MHz) | 4.679 MHz | 3.149 MHz | 9.555 MHz | **0.445 MHz, 4.5 % (ff)** | 9.528 MHz (ff) | model |
 | model against transistors on a 20 ps step (at most 20 %) | 10.70 % | 9.46 % | **23.37 %** | **missed at ff** | **35.48 % (ff)** | compare |
-| logic bench failures (none), cases, in Icarus and Verilator over every parameter set | 0 of 345 cases | | | | not wire-dependent | logic |
+| logic bench failures (none), cases, in Icarus and Verilator over every parameter set | 0 of 360 cases | | | | not wire-dependent | logic |
 | output bits unknown after reset (none) | 0 | | | | not wire-dependent | logic |
-| bring-up code failures (none) and cases (at least 5), C through Verilator against the logic and the model, every parameter set | 0 of 33 cases | | | | not wire-dependent | firmware |
+| bring-up code failures (none) and cases (at least 5), C through Verilator against the logic and the model, every parameter set | 0 of 36 cases | | | | not wire-dependent | firmware |
 | router violations in the logic's layout (none) | 0 | | | | not wire-dependent | flow |
-| worst setup slack of the logic, slow and fast Liberty, 5 % derate (at least 0) | 1.146 ns (slow) | | | 1.146 ns | not wire-dependent | flow |
-| worst hold slack of the logic, slow and fast Liberty, 5 % derate (at least 0) | 0.020 ns (fast) | | | 0.020 ns | not wire-dependent | flow |
+| worst setup slack of the logic, slow and fast Liberty, 5 % derate (at least 0) | 0.994 ns (slow) | | | 0.994 ns | not wire-dependent | flow |
+| worst hold slack of the logic, slow and fast Liberty, 5 % derate (at least 0) | 0.019 ns (fast) | | | 0.019 ns | not wire-dependent | flow |
 
 The three corner columns come from the whole CI run on a clean clone of commit 008fad3 (sign-off
 run folders `spec/<bench>/<corner>`), on the committed circuit, with C1 of 0.65 pF; the rows that
@@ -129,7 +129,11 @@ why C1 was not raised further. The divider at ss with doubled wires and the mode
 stand on the pending list. The whole CI run on a clean clone of commit 2ae71cd made every row of
 the table again, with the same figures as that of 008fad3, and the logic, firmware and flow rows
 come from it. Its logic counts an end band of the search once more before FAIL is judged
-(`doc/notes/logic-end-band-confirm.rst`). The flow's slack is that of its extracted layout.
+(`doc/notes/logic-end-band-confirm.rst`). The logic, firmware and flow rows now come from the
+runs logic-saturated, firmware-trim and flow-lol8 of the logic that sets LOL on 8 errors in 16
+and accepts only the nominal TRIM code (`doc/notes/logic-loss-trim-acquire.rst`); the new
+half-cycle path from the falling-edge ERR sample costs 0.15 ns of setup slack. The flow's slack
+is that of its extracted layout.
 
 The lock bench tunes its own band and VCTRL for 4.0 GHz, starts the ring slow with VCTRL 15 mV
 (5 % of the 0.20 to 0.50 V fine range) below the tuned value, and places the first reference edge
