@@ -131,8 +131,8 @@ the table again, with the same figures as that of 008fad3, and the logic, firmwa
 come from it. Its logic counts an end band of the search once more before FAIL is judged
 (`doc/notes/logic-end-band-confirm.rst`). The logic, firmware and flow rows now come from the
 runs logic-saturated, firmware-trim and flow-lol8 of the logic that sets LOL on 8 errors in 16
-and accepts only the nominal TRIM code (`doc/notes/logic-loss-trim-acquire.rst`); the new
-half-cycle path from the falling-edge ERR sample costs 0.15 ns of setup slack. The flow's slack
+and accepts only the nominal TRIM code (`doc/notes/logic-loss-trim-acquire.rst`); the worst
+setup slack fell from 1.146 to 0.994 ns with it (which path sets it was not read). The flow's slack
 is that of its extracted layout.
 
 The lock bench tunes its own band and VCTRL for 4.0 GHz, starts the ring slow with VCTRL 15 mV
