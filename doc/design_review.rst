@@ -316,3 +316,122 @@ over the corners. Figures come from the schematic and name their runs; run folde
        under the plan's 0.058, with the residual at 2.41 ps; that stands on the pending list.
      - The model bench's int_bw_mhz at every corner. The planted C1 of 0.2 pF
        (``tests/faults/model-c1-third.patch``) makes this row fail.
+
+Review of the landed corners
+----------------------------
+
+The loop as landed after the corners and the doubled-wire study was read again as a designer
+reads it (K1 to K10), and the revised plan was given to one reader who had no part in it (V1 to
+V5). Figures come from the schematic or the model as the runs say; run folders under ``build/``
+are not committed. The logic's part (K4's register side, K9, V1's logic cases) is built; the circuit and model
+mends are designed and run block by block but not merged, and stand on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - K1
+     - The first tspc23 cell's MODO rose through a one-fin pull-up after a three-high one-fin stack
+       and drove its own swallow gate, the retime D input and 1 fF. With doubled wires at ss four
+       ratios miscounted at 6 GHz and no select window opened at 4.8 GHz.
+     - breaks the divider row and lock at 4.8 GHz once wires are drawn
+     - The mend is designed and run block by block but not merged yet.
+     - To come; on the pending list as wires-divider-ss.
+   * - K2
+     - W was a 56 kOhm RC less an unmatched NAND, inverter and pass gate: 7 to 8 ps at ss with
+       resistors at 0.8 and 25 to 29 ps at ff with 1.2, against 3.4 to 4.4 ps rms at the detector.
+     - breaks LOCK and LOL at a crossing
+     - The mend is designed and run block by block but not merged yet.
+     - To come; on the pending list as lock-window.
+   * - K3
+     - While FB was selected, the node between the REF branch's data and select devices kept the
+       charge of the last REF pulse and shared it onto OUT when SEL rose.
+     - misses the period-pattern budget, eats the spur margin
+     - The mend is designed and run block by block but not merged yet.
+     - To come; on the pending list as brimdll:spec:sel_stretch and lock-period-pattern.
+   * - K4
+     - The bandwidth row was taken at the nominal TRIM alone; at ff the two codes above it give 12.8
+       and 16.5 MHz, and the registers accepted them.
+     - breaks the integral-bandwidth row at a legal register value
+     - The registers accept only the nominal code (TRIM_ACCEPTED in the register block) and refuse
+       any other with BADWR, keeping the old code. The detector's gain at 3.2, 4.0 and 4.8 GHz is to
+       come with K6.
+     - The model bench's int_bw_mhz at the nominal code, the only accepted one (9.555 MHz at ff in
+       the whole CI run of commit 2ae71cd). The logic case trim_refused and the firmware case
+       trim_refused write refused codes and read them back unchanged with BADWR set (runs logic-
+       saturated, firmware-trim).
+   * - K5
+     - Lock from reset was run only from a precharged C1. From an empty C1 at ss, 5 of 372 plan runs
+       ended in FAIL, because band 8 was counted while VCTRL still rose.
+     - an untested start state that failed
+     - The mend is designed and run block by block but not merged yet.
+     - To come; on the pending list as lock-empty-c1.
+   * - K6
+     - The detector's width table was straight pieces over 8 ps knots fitted with the ring stopped,
+       so at ff the model's VCTRL deviation after the step was 24 % above the transistors'.
+     - misses the model-agreement row at ff
+     - The mend is designed and run block by block but not merged yet.
+     - To come; on the pending list as brimdll:spec:model_agreement.
+   * - K7
+     - The fault that moved a model row patched C1 in the top netlist, which no fit deck simulates.
+     - a fault that did not test what it claimed
+     - The mend is designed and run block by block but not merged yet.
+     - To come; on the pending list as fault-model-block.
+   * - K8
+     - The drift row left out PRESET_V, PRESET_TAU, the bias settling, the detector's jitter, the
+       VCTRL limits and the pump leakage.
+     - lets the logic bench pass on old numbers
+     - The mend is designed and run block by block but not merged yet.
+     - To come; on the pending list as drift-every-parameter.
+   * - K9
+     - No logic case passed band search and then failed to lock, so the FAIL path after ACQUIRE had
+       never run.
+     - an untested error path
+     - None needed in the logic: the sequencer's 4096-cycle lock time-out was already there.
+     - The logic case acquire_timeout: FAIL alone, INJEN and CPEN low, PRESET high, 4096 cycles
+       after the release at every set (run logic-saturated).
+   * - K10
+     - The whole CI took 87 minutes on 8 cores, with a top cycle of 20 to 31 s.
+     - stops work from landing on a smaller machine
+     - The CPU budget of the sign-off (180 and 30 CPU-minutes) and its levers.
+     - Not built yet: the pending rows lock-run-time, compare-run-time, ci-run-time and model-fit-
+       cpu.
+   * - V1
+     - With ERR as the earlier pulse delayed by W and sampled on the later edge, a REF later than
+       the DN bound plus W read ERR = 0.
+     - breaks loss-of-lock detection
+     - ERR is set when the window opens and cleared only when both edges come within W, as the
+       landed detector does; the detector model clears ERR the same way.
+     - The logic bench checks ERR in every release window against W (no early LOCK at ss 5 % fast
+       and slow) and the case saturated_lol (run logic-saturated). The transistor deck with REF 150
+       ps late and early is to come with the matched window, on the pending list as lock-window.
+   * - V2
+     - The lock budget was worked at tt; at ss and the TRIM code below nominal the total is 3.2 us
+       with M = 64.
+     - breaks the 3 us row at a legal code
+     - The code below nominal is refused (K4), so M = 64 stays; the worst accepted case is 2.385 us
+       at ss from a precharged C1.
+     - The model bench's lock_time_us at the nominal code. From an empty C1 it is to come, on the
+       pending list as lock-empty-c1.
+   * - V3
+     - W between 25 and 40 ps is a ratio of 1.6, but the resistor alone spreads 1.5 times, an ideal
+       capacitor another 1.5.
+     - the W rule could not be met
+     - The mend is designed and run block by block but not merged yet.
+     - To come; on the pending list as lock-window.
+   * - V4
+     - The CPU budget did not close: at 20 to 31 s a cycle the ss lock run alone is 27 to 48
+       minutes.
+     - the budget could not be met as written
+     - As K10.
+     - Not built yet, as K10.
+   * - V5
+     - Relative fine tuning would leave G fref following fout, so its spread stays near three.
+     - the planned cure would not cure
+     - Dropped; a loop-gain calibration in the logic is the cure.
+     - The calibration's own cases, when it is built.
