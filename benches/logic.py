@@ -153,15 +153,19 @@ def uncovered_points(params):
     return (19, high_ghz * 1000.0 / 19, 15), (16, low_ghz * 1000.0 / 16, 0)
 
 
-def held_off_pct(params, n, fref_mhz, band_low, band_high):
-    """Ring frequency offset, in percent, that puts three lock windows of error into each
-    reference period, fast when that stays inside every candidate band's fitted range."""
-    target = n * fref_mhz / 1000.0
-    share = HELD_OFF_WINDOWS * params["DET_WINDOW_PS"] * fref_mhz / 1.0e6
-    bands = range(band_low, band_high + 1)
-    if target * (1.0 + share) <= min(max(params["table"][band]) for band in bands):
+def offset_pct(params, target_ghz, share, bands):
+    """A ring frequency offset of the given share in percent, fast when that stays inside every
+    band's fitted range and slow otherwise."""
+    if target_ghz * (1.0 + share) <= min(max(params["table"][band]) for band in bands):
         return 100.0 * share
     return -100.0 * share
+
+
+def held_off_pct(params, n, fref_mhz, band_low, band_high):
+    """Ring frequency offset, in percent, that puts three lock windows of error into each
+    reference period."""
+    share = HELD_OFF_WINDOWS * params["DET_WINDOW_PS"] * fref_mhz / 1.0e6
+    return offset_pct(params, n * fref_mhz / 1000.0, share, range(band_low, band_high + 1))
 
 
 def corner_cases(params):
@@ -197,9 +201,9 @@ def corner_cases(params):
     lines.append(case_line("persist", "persistent_error_lol", RELEASE_N, exact, band))
     lines.append(case_line("loss", "stuck_error_lol", RELEASE_N, exact, band))
     lines.append(case_line("seven", "seven_errors_held", RELEASE_N, exact, band))
-    fast = exact * RELEASE_N / 1000.0 * (1.0 + SATURATED_PCT / 100.0) <= max(params["table"][band])
     lines.append(case_line("saturated", "saturated_lol", RELEASE_N, exact, band,
-                           SATURATED_PCT if fast else -SATURATED_PCT))
+                           offset_pct(params, exact * RELEASE_N / 1000.0, SATURATED_PCT / 100.0,
+                                      [band])))
     lines.append(case_line("stop_high", "reference_stopped_high", 16, 250.0))
     lines.append(case_line("stop_low", "reference_stopped_low", 16, 250.0))
     lines.append(case_line("stop_low", "reference_stopped_auto_relock", 16, 250.0, -1, 1.0))

@@ -376,6 +376,15 @@ module logic_tb;
     return error;
   endfunction
 
+  // lock under a band override and hold it 100 reference cycles, the start of the loss cases
+  task automatic hold_on_band(input int n, input real fref_mhz, input int band_code, output bit locked);
+    real started_ps;
+    reset_logic(fref_mhz);
+    write_reg(2'd2, 8'(band_code) | 8'h10);
+    lock_from_start(n, 1'b1, 1'b0, started_ps, locked);
+    if (locked) wait_ps(100.0 * ref_period_ps);
+  endtask
+
   // Place the first window's error near the target by stretching one reference low phase. The
   // release comes release_rises REFCLK edges after the band moved and release_lag_ps after its
   // REF edge (both learnt in the override case). The lag is REFCLK's delay, not the mux's.
@@ -583,11 +592,8 @@ module logic_tb;
     real started_ps, wobble_ps, dropped_ps;
     bit locked;
     logic [7:0] status;
-    reset_logic(fref_mhz);
-    write_reg(2'd2, 8'(band_code) | 8'h10);
-    lock_from_start(n, 1'b1, 1'b0, started_ps, locked);
+    hold_on_band(n, fref_mhz, band_code, locked);
     if (!locked) return;
-    wait_ps(100.0 * ref_period_ps);
     wobble_ps = 2.5 * window_ps;
     ref_wobble_ps = wobble_ps;
     dropped_ps = $realtime;
@@ -767,14 +773,11 @@ module logic_tb;
 
   // ERR stuck at 1 from a REFCLK rise once locked, as the detector would make it
   task automatic case_loss(input int n, input real fref_mhz, input int band_code);
-    real started_ps, stuck_ps, limit_ps, off_ps;
+    real stuck_ps, limit_ps, off_ps;
     bit locked;
     logic [7:0] status;
-    reset_logic(fref_mhz);
-    write_reg(2'd2, 8'(band_code) | 8'h10);
-    lock_from_start(n, 1'b1, 1'b0, started_ps, locked);
+    hold_on_band(n, fref_mhz, band_code, locked);
     if (!locked) return;
-    wait_ps(100.0 * ref_period_ps);
     injen_fall_ps = -1.0;
     lol_rise_ps = -1.0;
     @(posedge refclk);
@@ -799,13 +802,9 @@ module logic_tb;
 
   // seven errors in 16 samples are not a loss
   task automatic case_seven(input int n, input real fref_mhz, input int band_code);
-    real started_ps;
     bit locked;
-    reset_logic(fref_mhz);
-    write_reg(2'd2, 8'(band_code) | 8'h10);
-    lock_from_start(n, 1'b1, 1'b0, started_ps, locked);
+    hold_on_band(n, fref_mhz, band_code, locked);
     if (!locked) return;
-    wait_ps(100.0 * ref_period_ps);
     lol_rise_ps = -1.0;
     @(posedge refclk);
     #(1.0);
@@ -825,13 +824,10 @@ module logic_tb;
   // The ring is forced off target once locked, far enough that REF comes after the DN bound when
   // the ring is fast. The detector saturates, and LOL must come as for a stuck ERR.
   task automatic case_saturated(input int n, input real fref_mhz, input int band_code, input real offset_pct);
-    real started_ps, forced_ps, off_ps, limit_ps;
+    real forced_ps, off_ps, limit_ps;
     bit locked;
-    reset_logic(fref_mhz);
-    write_reg(2'd2, 8'(band_code) | 8'h10);
-    lock_from_start(n, 1'b1, 1'b0, started_ps, locked);
+    hold_on_band(n, fref_mhz, band_code, locked);
     if (!locked) return;
-    wait_ps(100.0 * ref_period_ps);
     injen_fall_ps = -1.0;
     lol_rise_ps = -1.0;
     held_ghz = n * fref_mhz / 1000.0 * (1.0 + offset_pct / 100.0);
