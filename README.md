@@ -191,6 +191,24 @@ firmware-confirm. The sign-off's log gives no CPU time for the other benches.
 | firmware (no corners) | 1.4 min | | |
 | flow (no corners) | 9.1 min | | |
 
+CPU time of one bench at one corner, measured with `/usr/bin/time` (user time) on runs made alone
+or beside a few others. The benches marked "not measured" have no CPU figure for the committed
+design yet, because the sign-off's log gives none and they were not run alone:
+
+| bench | tt | ss | ff | run |
+|---|---|---|---|---|
+| model | 16.6 min | not measured | not measured | next-model-tt (the committed design) |
+| logic (no corners) | 6.2 min | | | logic-saturated |
+| firmware (no corners) | 0.9 min | | | firmware-trim |
+| flow (no corners) | 8.5 min | | | whole CI run of commit 2ae71cd, printed by the bench |
+| lock | 24.0 min | 26.2 min | not measured | merge-lock-tt, merge-lock-ss, on the mended circuits not yet landed |
+| divider | 7.0 min | 6.7 min | 7.0 min | div-tt-1x, div-ss-1x, div-ff-1x, on the divider sized for doubled wires |
+| selwindow | 11.5 min | 9.5 min | 14.0 min | merge-selwin-tt2, selwin-ss-1x, selwin-ff-1x, on the mended circuits |
+
+The tuning, duty, compare, offset and ripple benches have no CPU figure. The whole CI run of commit
+2ae71cd used 539 CPU-minutes of user time in all, so the spec group is far over its 180
+CPU-minutes and the faults over their 30; that stands on the pending list as ci-run-time.
+
 The spec group took 3792 s of that run, against 3520 s in the run of commit 008fad3 before the
 flow and firmware benches. The lock bench misses its 25 minutes and the compare bench its 10 at
 every corner (`doc/notes/lock-run-time.rst`); both stand on the pending list with the split that
