@@ -14,18 +14,18 @@ C {ipin.sym} -400 240 0 0 {name=p7 lab=VBN}
 C {ipin.sym} -400 280 0 0 {name=p8 lab=VBP}
 C {opin.sym} -400 320 0 0 {name=p9 lab=SEL}
 C {opin.sym} -400 360 0 0 {name=p10 lab=SELB}
-C {asap7/pfet.sym} 0 0 0 0 {name=NPR1 model=pmos_lvt l=20n nfin=1 spiceprefix=""}
+C {asap7/pfet.sym} 0 0 0 0 {name=NPR1 model=pmos_lvt l=20n nfin=2 spiceprefix=""}
 C {lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=D}
 C {lab_pin.sym} 20 0 0 0 {name=l2 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 30 0 0 {name=l4 sig_type=std_logic lab=r1}
-T {1 fin: D has most of a period of setup} 30 40 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 200 0 0 0 {name=NPR2 model=pmos_lvt l=20n nfin=1 spiceprefix=""}
+T {2 fins: S1 charges in the 50 ps of setup left at ss} 30 40 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 200 0 0 0 {name=NPR2 model=pmos_lvt l=20n nfin=2 spiceprefix=""}
 C {lab_pin.sym} 180 0 0 0 {name=l5 sig_type=std_logic lab=CK}
 C {lab_pin.sym} 220 0 0 0 {name=l6 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 -30 0 0 {name=l7 sig_type=std_logic lab=r1}
 C {lab_pin.sym} 220 30 0 0 {name=l8 sig_type=std_logic lab=S1}
-T {1 fin: clock next to the output} 230 40 0 0 0.15 0.15 {}
+T {2 fins: clock next to the output, as NPR1} 230 40 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 400 0 0 0 {name=NNR1 model=nmos_lvt l=20n nfin=1 spiceprefix=""}
 C {lab_pin.sym} 380 0 0 0 {name=l9 sig_type=std_logic lab=D}
 C {lab_pin.sym} 420 0 0 0 {name=l10 sig_type=std_logic lab=VSS}
@@ -104,90 +104,90 @@ C {lab_pin.sym} 420 400 0 0 {name=l58 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 370 0 0 {name=l59 sig_type=std_logic lab=r4}
 C {lab_pin.sym} 420 430 0 0 {name=l60 sig_type=std_logic lab=VSS}
 T {1 fin: minimum} 430 440 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 600 400 0 0 {name=NPR8 model=pmos_lvt l=20n nfin=16 spiceprefix=""}
+C {asap7/pfet.sym} 600 400 0 0 {name=NPR8 model=pmos_lvt l=20n nfin=32 spiceprefix=""}
 C {lab_pin.sym} 580 400 0 0 {name=l61 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 620 400 0 0 {name=l62 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 370 0 0 {name=l63 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 430 0 0 {name=l64 sig_type=std_logic lab=r5}
-T {16 fins: opens the window 2d before FB rises} 630 440 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 800 400 0 0 {name=NPR9 model=pmos_lvt l=20n nfin=8 spiceprefix=""}
+T {32 fins: opens the window in time at ss with doubled wires} 630 440 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 800 400 0 0 {name=NPR9 model=pmos_lvt l=20n nfin=16 spiceprefix=""}
 C {lab_pin.sym} 780 400 0 0 {name=l65 sig_type=std_logic lab=G}
 C {lab_pin.sym} 820 400 0 0 {name=l66 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 370 0 0 {name=l67 sig_type=std_logic lab=r5}
 C {lab_pin.sym} 820 430 0 0 {name=l68 sig_type=std_logic lab=r6}
-T {8 fins: keeps the stack from the starve device} 830 440 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 1000 400 0 0 {name=NPR10 model=pmos_lvt l=20n nfin=8 spiceprefix=""}
+T {16 fins: keeps the stack from the starve device} 830 440 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 1000 400 0 0 {name=NPR10 model=pmos_lvt l=20n nfin=12 spiceprefix=""}
 C {lab_pin.sym} 980 400 0 0 {name=l69 sig_type=std_logic lab=WIN}
 C {lab_pin.sym} 1020 400 0 0 {name=l70 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 370 0 0 {name=l71 sig_type=std_logic lab=r6}
 C {lab_pin.sym} 1020 430 0 0 {name=l72 sig_type=std_logic lab=W}
-T {8 fins: WIN device next to the output} 1030 440 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 0 600 0 0 {name=NNR9 model=nmos_lvt l=20n nfin=6 spiceprefix=""}
+T {12 fins: WIN device next to the output, 6 more fins on N2} 1030 440 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 0 600 0 0 {name=NNR9 model=nmos_lvt l=20n nfin=8 spiceprefix=""}
 C {lab_pin.sym} -20 600 0 0 {name=l73 sig_type=std_logic lab=WIN}
 C {lab_pin.sym} 20 600 0 0 {name=l74 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 570 0 0 {name=l75 sig_type=std_logic lab=W}
 C {lab_pin.sym} 20 630 0 0 {name=l76 sig_type=std_logic lab=r7}
-T {6 fins: falling W starved by VBN} 30 640 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 200 600 0 0 {name=NNR10 model=nmos_lvt l=20n nfin=12 spiceprefix=""}
+T {8 fins: falling W starved by VBN} 30 640 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 200 600 0 0 {name=NNR10 model=nmos_lvt l=20n nfin=24 spiceprefix=""}
 C {lab_pin.sym} 180 600 0 0 {name=l77 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 220 600 0 0 {name=l78 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 570 0 0 {name=l79 sig_type=std_logic lab=r7}
 C {lab_pin.sym} 220 630 0 0 {name=l80 sig_type=std_logic lab=VSS}
-T {12 fins: closes the window before FB falls} 230 640 0 0 0.15 0.15 {}
+T {24 fins: closes the window before FB falls at ss with doubled wires} 230 640 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 400 600 0 0 {name=NNR11 model=nmos_lvt l=20n nfin=1 spiceprefix=""}
 C {lab_pin.sym} 380 600 0 0 {name=l81 sig_type=std_logic lab=G}
 C {lab_pin.sym} 420 600 0 0 {name=l82 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 570 0 0 {name=l83 sig_type=std_logic lab=W}
 C {lab_pin.sym} 420 630 0 0 {name=l84 sig_type=std_logic lab=VSS}
 T {1 fin: not starved, so INJEN low clears SEL at once} 430 640 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 600 600 0 0 {name=NPR11 model=pmos_lvt l=20n nfin=2 spiceprefix=""}
+C {asap7/pfet.sym} 600 600 0 0 {name=NPR11 model=pmos_lvt l=20n nfin=4 spiceprefix=""}
 C {lab_pin.sym} 580 600 0 0 {name=l85 sig_type=std_logic lab=W}
 C {lab_pin.sym} 620 600 0 0 {name=l86 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 570 0 0 {name=l87 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 630 0 0 {name=l88 sig_type=std_logic lab=WB}
-T {2 fins: first stage of the SEL driver} 630 640 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 800 600 0 0 {name=NNR12 model=nmos_lvt l=20n nfin=2 spiceprefix=""}
+T {4 fins: first stage of the SEL driver} 630 640 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 800 600 0 0 {name=NNR12 model=nmos_lvt l=20n nfin=4 spiceprefix=""}
 C {lab_pin.sym} 780 600 0 0 {name=l89 sig_type=std_logic lab=W}
 C {lab_pin.sym} 820 600 0 0 {name=l90 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 570 0 0 {name=l91 sig_type=std_logic lab=WB}
 C {lab_pin.sym} 820 630 0 0 {name=l92 sig_type=std_logic lab=VSS}
-T {2 fins: first stage of the SEL driver} 830 640 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 1000 600 0 0 {name=NPR12 model=pmos_lvt l=20n nfin=6 spiceprefix=""}
+T {4 fins: first stage of the SEL driver} 830 640 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 1000 600 0 0 {name=NPR12 model=pmos_lvt l=20n nfin=10 spiceprefix=""}
 C {lab_pin.sym} 980 600 0 0 {name=l93 sig_type=std_logic lab=WB}
 C {lab_pin.sym} 1020 600 0 0 {name=l94 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 570 0 0 {name=l95 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 630 0 0 {name=l96 sig_type=std_logic lab=SEL}
-T {6 fins: 32 fins of mux select and 1 fF} 1030 640 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 0 800 0 0 {name=NNR13 model=nmos_lvt l=20n nfin=6 spiceprefix=""}
+T {10 fins: 32 fins of mux select and 2 fF at wscale 2} 1030 640 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 0 800 0 0 {name=NNR13 model=nmos_lvt l=20n nfin=10 spiceprefix=""}
 C {lab_pin.sym} -20 800 0 0 {name=l97 sig_type=std_logic lab=WB}
 C {lab_pin.sym} 20 800 0 0 {name=l98 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 770 0 0 {name=l99 sig_type=std_logic lab=SEL}
 C {lab_pin.sym} 20 830 0 0 {name=l100 sig_type=std_logic lab=VSS}
-T {6 fins: 32 fins of mux select and 1 fF} 30 840 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 200 800 0 0 {name=NPR13 model=pmos_lvt l=20n nfin=2 spiceprefix=""}
+T {10 fins: 32 fins of mux select and 2 fF at wscale 2} 30 840 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 200 800 0 0 {name=NPR13 model=pmos_lvt l=20n nfin=4 spiceprefix=""}
 C {lab_pin.sym} 180 800 0 0 {name=l101 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 800 0 0 {name=l102 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 770 0 0 {name=l103 sig_type=std_logic lab=W}
 C {lab_pin.sym} 220 830 0 0 {name=l104 sig_type=std_logic lab=WT}
-T {2 fins: pass gate matches the first inverter} 230 840 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 400 800 0 0 {name=NNR14 model=nmos_lvt l=20n nfin=2 spiceprefix=""}
+T {4 fins: pass gate matches the first inverter} 230 840 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 400 800 0 0 {name=NNR14 model=nmos_lvt l=20n nfin=4 spiceprefix=""}
 C {lab_pin.sym} 380 800 0 0 {name=l105 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 800 0 0 {name=l106 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 770 0 0 {name=l107 sig_type=std_logic lab=WT}
 C {lab_pin.sym} 420 830 0 0 {name=l108 sig_type=std_logic lab=W}
-T {2 fins: pass gate, SEL and SELB within 2 ps} 430 840 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 600 800 0 0 {name=NPR14 model=pmos_lvt l=20n nfin=6 spiceprefix=""}
+T {4 fins: pass gate, SEL and SELB within 2 ps} 430 840 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 600 800 0 0 {name=NPR14 model=pmos_lvt l=20n nfin=10 spiceprefix=""}
 C {lab_pin.sym} 580 800 0 0 {name=l109 sig_type=std_logic lab=WT}
 C {lab_pin.sym} 620 800 0 0 {name=l110 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 770 0 0 {name=l111 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 830 0 0 {name=l112 sig_type=std_logic lab=SELB}
-T {6 fins: same as the SEL driver} 630 840 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 800 800 0 0 {name=NNR15 model=nmos_lvt l=20n nfin=6 spiceprefix=""}
+T {10 fins: same as the SEL driver} 630 840 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 800 800 0 0 {name=NNR15 model=nmos_lvt l=20n nfin=10 spiceprefix=""}
 C {lab_pin.sym} 780 800 0 0 {name=l113 sig_type=std_logic lab=WT}
 C {lab_pin.sym} 820 800 0 0 {name=l114 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 770 0 0 {name=l115 sig_type=std_logic lab=SELB}
 C {lab_pin.sym} 820 830 0 0 {name=l116 sig_type=std_logic lab=VSS}
-T {6 fins: same as the SEL driver} 830 840 0 0 0.15 0.15 {}
+T {10 fins: same as the SEL driver} 830 840 0 0 0.15 0.15 {}
 C {capa.sym} 0 1100 0 0 {name=C1 m=1 value="'0.15f*wscale*cspread'"}
 C {lab_pin.sym} 0 1070 0 0 {name=l117 sig_type=std_logic lab=G}
 C {lab_pin.sym} 0 1130 0 0 {name=l118 sig_type=std_logic lab=VSS}

@@ -113,42 +113,42 @@ C {lab_pin.sym} 820 400 0 0 {name=l66 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 370 0 0 {name=l67 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 430 0 0 {name=l68 sig_type=std_logic lab=XM}
 T {1 fin: precharge} 830 440 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1000 400 0 0 {name=NNM2 model=nmos_lvt l=20n nfin=1 spiceprefix=""}
+C {asap7/nfet.sym} 1000 400 0 0 {name=NNM2 model=nmos_lvt l=20n nfin=2 spiceprefix=""}
 C {lab_pin.sym} 980 400 0 0 {name=l69 sig_type=std_logic lab=S1M}
 C {lab_pin.sym} 1020 400 0 0 {name=l70 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 370 0 0 {name=l71 sig_type=std_logic lab=XM}
 C {lab_pin.sym} 1020 430 0 0 {name=l72 sig_type=std_logic lab=sm2}
-T {1 fin: three-high stack, 10 GHz at ss} 1030 440 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 0 600 0 0 {name=NNM3 model=nmos_lvt l=20n nfin=1 spiceprefix=""}
+T {2 fins: three-high stack pulls XM down for NPM4} 1030 440 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 0 600 0 0 {name=NNM3 model=nmos_lvt l=20n nfin=2 spiceprefix=""}
 C {lab_pin.sym} -20 600 0 0 {name=l73 sig_type=std_logic lab=MODI}
 C {lab_pin.sym} 20 600 0 0 {name=l74 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 570 0 0 {name=l75 sig_type=std_logic lab=sm2}
 C {lab_pin.sym} 20 630 0 0 {name=l76 sig_type=std_logic lab=sm3}
-T {1 fin: modulus gating merged here} 30 640 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 200 600 0 0 {name=NNM4 model=nmos_lvt l=20n nfin=1 spiceprefix=""}
+T {2 fins: modulus gating merged here} 30 640 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 200 600 0 0 {name=NNM4 model=nmos_lvt l=20n nfin=2 spiceprefix=""}
 C {lab_pin.sym} 180 600 0 0 {name=l77 sig_type=std_logic lab=CKI}
 C {lab_pin.sym} 220 600 0 0 {name=l78 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 570 0 0 {name=l79 sig_type=std_logic lab=sm3}
 C {lab_pin.sym} 220 630 0 0 {name=l80 sig_type=std_logic lab=VSS}
-T {1 fin: evaluate clock} 230 640 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 400 600 0 0 {name=NPM4 model=pmos_lvt l=20n nfin=1 spiceprefix=""}
+T {2 fins: evaluate clock of the XM stack} 230 640 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 400 600 0 0 {name=NPM4 model=pmos_lvt l=20n nfin=2 spiceprefix=""}
 C {lab_pin.sym} 380 600 0 0 {name=l81 sig_type=std_logic lab=XM}
 C {lab_pin.sym} 420 600 0 0 {name=l82 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 570 0 0 {name=l83 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 630 0 0 {name=l84 sig_type=std_logic lab=MODO}
-T {1 fin: MODO drives two gates and 1 fF} 430 640 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 600 600 0 0 {name=NNM5 model=nmos_lvt l=20n nfin=1 spiceprefix=""}
+T {2 fins: MODO drives five gate fins and 2 fF at wscale 2} 430 640 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 600 600 0 0 {name=NNM5 model=nmos_lvt l=20n nfin=2 spiceprefix=""}
 C {lab_pin.sym} 580 600 0 0 {name=l85 sig_type=std_logic lab=CKI}
 C {lab_pin.sym} 620 600 0 0 {name=l86 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 570 0 0 {name=l87 sig_type=std_logic lab=MODO}
 C {lab_pin.sym} 620 630 0 0 {name=l88 sig_type=std_logic lab=sm4}
-T {1 fin: output latch clock} 630 640 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 800 600 0 0 {name=NNM6 model=nmos_lvt l=20n nfin=1 spiceprefix=""}
+T {2 fins: MODO falls into 2 fF ahead of the retime sample} 630 640 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 800 600 0 0 {name=NNM6 model=nmos_lvt l=20n nfin=2 spiceprefix=""}
 C {lab_pin.sym} 780 600 0 0 {name=l89 sig_type=std_logic lab=XM}
 C {lab_pin.sym} 820 600 0 0 {name=l90 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 570 0 0 {name=l91 sig_type=std_logic lab=sm4}
 C {lab_pin.sym} 820 630 0 0 {name=l92 sig_type=std_logic lab=VSS}
-T {1 fin: output latch} 830 640 0 0 0.15 0.15 {}
+T {2 fins: output latch, as NNM5} 830 640 0 0 0.15 0.15 {}
 C {asap7/pfet.sym} 1000 600 0 0 {name=NPB1 model=pmos_lvt l=20n nfin=1 spiceprefix=""}
 C {lab_pin.sym} 980 600 0 0 {name=l93 sig_type=std_logic lab=A}
 C {lab_pin.sym} 1020 600 0 0 {name=l94 sig_type=std_logic lab=VDD}
