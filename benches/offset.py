@@ -46,10 +46,16 @@ WINDOW = 1.5e-9
 ACTIVE = 0.8e-9
 CHARGE_LEAD = 0.1e-9
 
-# skew run: two free FB edges, then the held one with REF on it
+# Skew run: eight free FB edges, then the held one with REF on it. REF falls half a reference
+# period before the held edge, as in lock, so the REF branch starts from the state that its last
+# pulse left. REF is placed on FB's own edge in the window plus the seed's static error, as the
+# loop holds it. Two runs at the nominal devices find where REF lands, since FB's edge in the
+# window moves by up to 0.7 ps when REF moves from 16 ps early onto it. A seed that lands more
+# than 1 ps off fails; the skew moves by about 0.1 ps per ps of landing error.
 SKEW_FB_FIRST = 0.3e-9
-SKEW_FREE_EDGES = 2
+SKEW_FREE_EDGES = 8
 SKEW_AFTER = 0.15e-9
+SKEW_ALIGNMENT = 1e-12
 
 
 class BenchError(Exception):
@@ -63,6 +69,7 @@ class Point:
     sel_high: float
     ref_delay: float
     source_offset: float = 0.0
+    skew_shift: float = 0.0
 
 
 def fixture_text(bench):
@@ -97,11 +104,6 @@ def seed_bench(bench, fixtures, seed, name):
 def rises(waves, name, level):
     times, values = waves[name]
     return waveform.crossings(times, values, level, "rise")
-
-
-def falls(waves, name, level):
-    times, values = waves[name]
-    return waveform.crossings(times, values, level, "fall")
 
 
 def window_edges(waves, start, stop, level):
@@ -163,45 +165,32 @@ def static_error(bench, point):
     return zero, errors, charges
 
 
-def mux_skew(bench, point, name="skew"):
-    """REF-to-OUT delay in the held window minus FB-to-OUT delay of the free edge before it."""
+def mux_skew(bench, point, error, name="skew"):
+    """REF-to-OUT delay in the held window minus FB-to-OUT delay of the free edge before it.
+
+    REF is placed ``error`` after FB's edge in the window. Returns the skew, both delays and
+    where REF landed against FB.
+    """
     inject = SKEW_FB_FIRST + SKEW_FREE_EDGES * TOUT
     stop = inject + SKEW_AFTER
     deck = runner.fill(
         SKEW_TEMPLATE, bench.includes(),
         params={"band": point.band, "vtune": point.vtune, "fb_first": SKEW_FB_FIRST,
                 "tout": TOUT, "inject": inject, "lead": fit.DETECTOR_LEAD,
-                "sel_high": point.sel_high, "ref_at": inject - point.ref_delay},
+                "sel_high": point.sel_high, "ref_low": 1 / (2 * FREF),
+                "ref_at": inject - point.ref_delay + point.skew_shift + error},
         csparams={"stop": stop,
                   "tmax": fit.DETECTOR_TMAX_PS.get(bench.corner, fit.STEP_PS) * 1e-12},
         lines=[fit.instance(bench, "pd", "selpd", fit.DETECTOR_NETS),
                fit.instance(bench, "refbuf", "refbuf", fit.REFBUF_NETS)])
     runner.run(bench.folder, name, deck)
     waves = waveform.load_wrdata(bench.folder / "skew.txt", ["ref", "fb", "sel", "muxout"])
-    level = bench.vdd / 2
-    opening = rises(waves, "sel", level)
-    out_falls = falls(waves, "muxout", level)
-    fb_rises = rises(waves, "fb", level)
-    ref_rises = rises(waves, "ref", level)
-    if len(opening) != 1 or len(ref_rises) != 1:
-        raise BenchError(f"{name}: {len(opening)} SEL and {len(ref_rises)} REF rises, one each "
-                         "is needed")
-    free = fb_rises[fb_rises < opening[0]]
-    if len(free) != SKEW_FREE_EDGES:
-        raise BenchError(f"{name}: {len(free)} free FB rises before the window, "
-                         f"{SKEW_FREE_EDGES} are needed")
-    if not ref_rises[0] > opening[0]:
-        raise BenchError(f"{name}: REF rises before SEL opens")
-
-    def delay(edge, before):
-        after = out_falls[(out_falls > edge) & (out_falls < before)]
-        if not len(after):
-            raise BenchError(f"{name}: no OUT fall after the edge at {edge * 1e9:.4f} ns")
-        return float(after[0] - edge)
-
-    fb_delay = delay(free[-1], opening[0])
-    ref_delay = delay(ref_rises[0], stop)
-    return ref_delay - fb_delay, ref_delay, fb_delay
+    try:
+        ref_delay, fb_delay, alignment = offset.mux_delays(waves, bench.vdd / 2,
+                                                           SKEW_FREE_EDGES, stop)
+    except ValueError as problem:
+        raise BenchError(f"{name}: {problem}") from None
+    return ref_delay - fb_delay, ref_delay, fb_delay, alignment
 
 
 def place(bench, fixtures):
@@ -225,6 +214,10 @@ def place(bench, fixtures):
 
     # REF minus FB falls by as much as the source offset grows, and by a step a window
     point.source_offset = point.ref_delay + (ref - fb) - ERRORS_PS[-1] * 1e-12
+
+    for k in range(2):
+        _, _, _, alignment = mux_skew(nominal, point, 0.0, f"skewplace{k}")
+        point.skew_shift -= alignment
     return point, nominal
 
 
@@ -233,7 +226,10 @@ def seed_run(bench, fixtures, point, seed):
     started = time.monotonic()
     local, draws = seed_bench(bench, fixtures, seed, name)
     zero, errors, charges = static_error(local, point)
-    skew, ref_delay, fb_delay = mux_skew(local, point)
+    skew, ref_delay, fb_delay, alignment = mux_skew(local, point, zero)
+    if abs(alignment - zero) > SKEW_ALIGNMENT:
+        raise BenchError(f"{name}: REF landed {alignment * 1e12:+.2f} ps from FB in the skew run, "
+                         f"against {zero * 1e12:+.2f} ps")
     total = zero + skew
     figures = {
         "seed": name, "e0_ps": zero * 1e12, "skew_ps": skew * 1e12,
@@ -242,6 +238,7 @@ def seed_run(bench, fixtures, point, seed):
         # by the offset and the other 15 each shorter by a fifteenth of it
         "spur_dbc": offset.offset_spur_dbc(total, FREF, FOUT, SPUR_CYCLES),
         "ref_delay_ps": ref_delay * 1e12, "fb_delay_ps": fb_delay * 1e12,
+        "alignment_ps": alignment * 1e12,
         "devices": len(draws),
         "seconds": time.monotonic() - started,
     }
@@ -289,7 +286,8 @@ def main():
     point, _ = place(bench, fixtures)
     print(f"# 4.0 GHz: band {point.band}, VCTRL {point.vtune:.4f} V, SEL high"
           f" {point.sel_high * 1e12:.1f} ps, REF source offset"
-          f" {point.source_offset * 1e12:.2f} ps", file=sys.stderr)
+          f" {point.source_offset * 1e12:.2f} ps, REF moved {point.skew_shift * 1e12:+.2f} ps"
+          " in the skew run", file=sys.stderr)
 
     results = {}
     failures = []
@@ -328,6 +326,7 @@ def main():
     print(f"nominal_offset_ps = {nominal['offset_ps']:.3f}")
     print(f"nominal_e0_ps = {nominal['e0_ps']:.3f}")
     print(f"nominal_skew_ps = {nominal['skew_ps']:.3f}")
+    print(f"mux_skew_ps = {abs(nominal['skew_ps']):.3f}")
     print(f"worst_seed = {worst_seed}")
     print(f"seeds = {len(seeds)}")
     print(f"band = {point.band}")

@@ -12,9 +12,10 @@ xband vdd 0 tune b0 b1 b2 b3 vbn vbp biasgen
 
 * FB from a ring stage running at the output period, REF through the reference buffer from
 * 50 ohm with 25 ps edges, SEL and SELB from inverters like the retiming gate's drivers. The
-* window holds the FB edge at {inject}, and REF is placed on it as in lock.
+* window holds the FB edge that follows {inject}. REF is low for {ref_low} before its rise, as
+* in lock, and the script places that rise on FB's edge.
 vfb sfb 0 pulse({vdd} 0 {fb_first} 15p 15p {tout/2-15p} {tout})
-vref srefin 0 pulse(0 {vdd} {ref_at} 25p 25p 1n 4n)
+vref srefin 0 pulse({vdd} 0 {ref_at-ref_low} 25p 25p {ref_low-25p} 4n)
 vsel ssel 0 pulse(0 {vdd} {inject-lead} 15p 15p {sel_high} 4n)
 rfb sfb fbin 100
 rrefin srefin refin 50

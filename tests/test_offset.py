@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from brimdll.offset import (offset_edges, offset_spur_dbc, statistics, window_charge,
-                            zero_error, zero_side, crosses_zero)
+from brimdll.offset import (mux_delays, offset_edges, offset_spur_dbc, statistics,
+                            window_charge, zero_error, zero_side, crosses_zero)
 from conftest import FOUT, FREF, N, TOUT, TREF
 
 PS = 1e-12
@@ -164,3 +164,70 @@ def test_statistics():
 def test_statistics_need_two_values():
     with pytest.raises(ValueError):
         statistics([1.0])
+
+
+# mux delays of a skew run
+
+SWING = 0.7
+EDGE = 10 * PS
+
+
+def levels(start, changes, stop=3e-9):
+    """Trace from ``start`` that swings to the other rail with a linear edge at each change."""
+    times, values = [0.0], [start]
+    level = start
+    for change in changes:
+        times += [change, change + EDGE]
+        values += [level, SWING - level]
+        level = SWING - level
+    times.append(stop)
+    values.append(level)
+    return np.array(times), np.array(values)
+
+
+def skew_run(ref_rise=2.305e-9, free_edges=8, out_after_ref=28 * PS, out_after_fb=30 * PS):
+    """FB rising every output period from 0.3 ns, SEL rising 50 ps before the held FB edge,
+    REF low for 2 ns before its rise, and OUT falling a set time after each rise."""
+    fb_rises = 0.3e-9 + TOUT * np.arange(free_edges + 1)
+    fb_changes = np.sort(np.concatenate((fb_rises, fb_rises + TOUT / 2)))
+    opening = fb_rises[-1] - 50 * PS
+    out_falls = list(fb_rises[:-1] + out_after_fb) + [ref_rise + out_after_ref]
+    out_changes = np.sort(np.concatenate((out_falls, np.array(out_falls[:-1]) + TOUT / 2)))
+    return {
+        "fb": levels(0.0, fb_changes),
+        "sel": levels(0.0, [opening]),
+        "ref": levels(SWING, [ref_rise - TREF / 2, ref_rise]),
+        "muxout": levels(SWING, out_changes),
+    }, fb_rises[-1] + 0.15e-9
+
+
+def test_delays_and_landing_of_a_known_run():
+    waves, stop = skew_run()
+    ref_delay, fb_delay, landing = mux_delays(waves, SWING / 2, 8, stop)
+    assert ref_delay == pytest.approx(28 * PS, abs=1e-15)
+    assert fb_delay == pytest.approx(30 * PS, abs=1e-15)
+    assert landing == pytest.approx(2.305e-9 - (0.3e-9 + 8 * TOUT), abs=1e-15)
+
+
+def test_landing_follows_ref():
+    waves, stop = skew_run(ref_rise=0.3e-9 + 8 * TOUT + 1.5 * PS)
+    _, _, landing = mux_delays(waves, SWING / 2, 8, stop)
+    assert landing == pytest.approx(1.5 * PS, abs=1e-15)
+
+
+def test_wrong_count_of_free_edges_fails():
+    waves, stop = skew_run()
+    with pytest.raises(ValueError, match="free FB rises"):
+        mux_delays(waves, SWING / 2, 2, stop)
+
+
+def test_ref_before_the_window_fails():
+    waves, stop = skew_run(ref_rise=0.3e-9 + 8 * TOUT - 80 * PS)
+    with pytest.raises(ValueError, match="before SEL opens"):
+        mux_delays(waves, SWING / 2, 8, stop)
+
+
+def test_missing_out_fall_fails():
+    waves, stop = skew_run(out_after_ref=0.2e-9)
+    with pytest.raises(ValueError, match="no OUT fall"):
+        mux_delays(waves, SWING / 2, 8, stop)

@@ -19,29 +19,29 @@ T {240 fins, two in series: same starve as the inverter stages, own stack per br
 C {asap7/pfet.sym} 360 100 0 0 {name=Npa2 model=pmos_lvt l=20n nfin=240 spiceprefix=""}
 T {240 fins, two in series: same starve as the inverter stages, own stack per branch} 320 145 0 0 0.15 0.15 {}
 C {asap7/pfet.sym} 620 100 0 0 {name=Npfb model=pmos_lvt l=20n nfin=120 spiceprefix=""}
-T {120 fins: data, same in both branches for equal REF and FB delay} 580 145 0 0 0.15 0.15 {}
+T {120 fins: data, unchanged so the ring's load on FB and its tuning stay as fitted} 580 145 0 0 0.15 0.15 {}
 C {asap7/pfet.sym} 880 100 0 0 {name=Npsa model=pmos_lvt l=20n nfin=16 spiceprefix=""}
-T {16 fins: select next to OUT, so a deselected input only moves its own stack} 840 145 0 0 0.15 0.15 {}
+T {16 fins: pass gate half; the idle inverter keeps driving its own node, so no stored charge reaches OUT} 840 145 0 0 0.15 0.15 {}
 C {asap7/pfet.sym} 1140 100 0 0 {name=Npb1 model=pmos_lvt l=20n nfin=240 spiceprefix=""}
 T {240 fins, two in series: same starve as the inverter stages, own stack per branch} 1100 145 0 0 0.15 0.15 {}
 C {asap7/pfet.sym} 1400 100 0 0 {name=Npb2 model=pmos_lvt l=20n nfin=240 spiceprefix=""}
 T {240 fins, two in series: same starve as the inverter stages, own stack per branch} 1360 145 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 1660 100 0 0 {name=Npref model=pmos_lvt l=20n nfin=120 spiceprefix=""}
-T {120 fins: data, same in both branches for equal REF and FB delay} 1620 145 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 1660 100 0 0 {name=Npref model=pmos_lvt l=20n nfin=126 spiceprefix=""}
+T {126 fins: data, 6 more than FB's to even REF to OUT with FB to OUT (equal devices passed REF 0.4 to 0.9 ps sooner)} 1620 145 0 0 0.15 0.15 {}
 C {asap7/pfet.sym} 1920 100 0 0 {name=Npsb model=pmos_lvt l=20n nfin=16 spiceprefix=""}
-T {16 fins: select next to OUT, so a deselected input only moves its own stack} 1880 145 0 0 0.15 0.15 {}
+T {16 fins: pass gate half; the idle inverter keeps driving its own node, so no stored charge reaches OUT} 1880 145 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 100 300 0 0 {name=Nnsa model=nmos_lvt l=20n nfin=16 spiceprefix=""}
-T {16 fins: select next to OUT, so a deselected input only moves its own stack} 60 345 0 0 0.15 0.15 {}
+T {16 fins: pass gate half; the idle inverter keeps driving its own node, so no stored charge reaches OUT} 60 345 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 360 300 0 0 {name=Nnfb model=nmos_lvt l=20n nfin=120 spiceprefix=""}
-T {120 fins: data, same in both branches for equal REF and FB delay} 320 345 0 0 0.15 0.15 {}
+T {120 fins: data, unchanged so the ring's load on FB and its tuning stay as fitted} 320 345 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 620 300 0 0 {name=Nna2 model=nmos_lvt l=20n nfin=240 spiceprefix=""}
 T {240 fins, two in series: same starve as the inverter stages, own stack per branch} 580 345 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 880 300 0 0 {name=Nna1 model=nmos_lvt l=20n nfin=240 spiceprefix=""}
 T {240 fins, two in series: same starve as the inverter stages, own stack per branch} 840 345 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 1140 300 0 0 {name=Nnsb model=nmos_lvt l=20n nfin=16 spiceprefix=""}
-T {16 fins: select next to OUT, so a deselected input only moves its own stack} 1100 345 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1400 300 0 0 {name=Nnref model=nmos_lvt l=20n nfin=120 spiceprefix=""}
-T {120 fins: data, same in both branches for equal REF and FB delay} 1360 345 0 0 0.15 0.15 {}
+T {16 fins: pass gate half; the idle inverter keeps driving its own node, so no stored charge reaches OUT} 1100 345 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 1400 300 0 0 {name=Nnref model=nmos_lvt l=20n nfin=126 spiceprefix=""}
+T {126 fins: data, 6 more than FB's to even REF to OUT with FB to OUT (equal devices passed REF 0.4 to 0.9 ps sooner)} 1360 345 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 1660 300 0 0 {name=Nnb2 model=nmos_lvt l=20n nfin=240 spiceprefix=""}
 T {240 fins, two in series: same starve as the inverter stages, own stack per branch} 1620 345 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 1920 300 0 0 {name=Nnb1 model=nmos_lvt l=20n nfin=240 spiceprefix=""}
@@ -66,13 +66,13 @@ C {lab_pin.sym} 380 130 0 0 {name=l5 sig_type=std_logic lab=pa2}
 C {lab_pin.sym} 340 100 0 0 {name=l6 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 380 70 0 0 {name=l7 sig_type=std_logic lab=pa1}
 C {lab_pin.sym} 380 100 0 0 {name=l8 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 640 130 0 0 {name=l9 sig_type=std_logic lab=pa3}
+C {lab_pin.sym} 640 130 0 0 {name=l9 sig_type=std_logic lab=fbinv}
 C {lab_pin.sym} 600 100 0 0 {name=l10 sig_type=std_logic lab=FB}
 C {lab_pin.sym} 640 70 0 0 {name=l11 sig_type=std_logic lab=pa2}
 C {lab_pin.sym} 640 100 0 0 {name=l12 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 900 130 0 0 {name=l13 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 860 100 0 0 {name=l14 sig_type=std_logic lab=SEL}
-C {lab_pin.sym} 900 70 0 0 {name=l15 sig_type=std_logic lab=pa3}
+C {lab_pin.sym} 900 70 0 0 {name=l15 sig_type=std_logic lab=fbinv}
 C {lab_pin.sym} 900 100 0 0 {name=l16 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1160 130 0 0 {name=l17 sig_type=std_logic lab=pb1}
 C {lab_pin.sym} 1120 100 0 0 {name=l18 sig_type=std_logic lab=VBP}
@@ -82,19 +82,19 @@ C {lab_pin.sym} 1420 130 0 0 {name=l21 sig_type=std_logic lab=pb2}
 C {lab_pin.sym} 1380 100 0 0 {name=l22 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1420 70 0 0 {name=l23 sig_type=std_logic lab=pb1}
 C {lab_pin.sym} 1420 100 0 0 {name=l24 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1680 130 0 0 {name=l25 sig_type=std_logic lab=pb3}
+C {lab_pin.sym} 1680 130 0 0 {name=l25 sig_type=std_logic lab=refinv}
 C {lab_pin.sym} 1640 100 0 0 {name=l26 sig_type=std_logic lab=REF}
 C {lab_pin.sym} 1680 70 0 0 {name=l27 sig_type=std_logic lab=pb2}
 C {lab_pin.sym} 1680 100 0 0 {name=l28 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1940 130 0 0 {name=l29 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1900 100 0 0 {name=l30 sig_type=std_logic lab=SELB}
-C {lab_pin.sym} 1940 70 0 0 {name=l31 sig_type=std_logic lab=pb3}
+C {lab_pin.sym} 1940 70 0 0 {name=l31 sig_type=std_logic lab=refinv}
 C {lab_pin.sym} 1940 100 0 0 {name=l32 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 120 270 0 0 {name=l33 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 80 300 0 0 {name=l34 sig_type=std_logic lab=SELB}
-C {lab_pin.sym} 120 330 0 0 {name=l35 sig_type=std_logic lab=na3}
+C {lab_pin.sym} 120 330 0 0 {name=l35 sig_type=std_logic lab=fbinv}
 C {lab_pin.sym} 120 300 0 0 {name=l36 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 380 270 0 0 {name=l37 sig_type=std_logic lab=na3}
+C {lab_pin.sym} 380 270 0 0 {name=l37 sig_type=std_logic lab=fbinv}
 C {lab_pin.sym} 340 300 0 0 {name=l38 sig_type=std_logic lab=FB}
 C {lab_pin.sym} 380 330 0 0 {name=l39 sig_type=std_logic lab=na2}
 C {lab_pin.sym} 380 300 0 0 {name=l40 sig_type=std_logic lab=VSS}
@@ -108,9 +108,9 @@ C {lab_pin.sym} 900 330 0 0 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 900 300 0 0 {name=l48 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1160 270 0 0 {name=l49 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1120 300 0 0 {name=l50 sig_type=std_logic lab=SEL}
-C {lab_pin.sym} 1160 330 0 0 {name=l51 sig_type=std_logic lab=nb3}
+C {lab_pin.sym} 1160 330 0 0 {name=l51 sig_type=std_logic lab=refinv}
 C {lab_pin.sym} 1160 300 0 0 {name=l52 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1420 270 0 0 {name=l53 sig_type=std_logic lab=nb3}
+C {lab_pin.sym} 1420 270 0 0 {name=l53 sig_type=std_logic lab=refinv}
 C {lab_pin.sym} 1380 300 0 0 {name=l54 sig_type=std_logic lab=REF}
 C {lab_pin.sym} 1420 330 0 0 {name=l55 sig_type=std_logic lab=nb2}
 C {lab_pin.sym} 1420 300 0 0 {name=l56 sig_type=std_logic lab=VSS}
@@ -126,23 +126,23 @@ C {lab_pin.sym} 100 530 0 0 {name=l65 sig_type=std_logic lab=pa1}
 C {lab_pin.sym} 100 590 0 0 {name=l66 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 530 0 0 {name=l67 sig_type=std_logic lab=pa2}
 C {lab_pin.sym} 220 590 0 0 {name=l68 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 340 530 0 0 {name=l69 sig_type=std_logic lab=pa3}
+C {lab_pin.sym} 340 530 0 0 {name=l69 sig_type=std_logic lab=fbinv}
 C {lab_pin.sym} 340 590 0 0 {name=l70 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 460 530 0 0 {name=l71 sig_type=std_logic lab=pb1}
 C {lab_pin.sym} 460 590 0 0 {name=l72 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 580 530 0 0 {name=l73 sig_type=std_logic lab=pb2}
 C {lab_pin.sym} 580 590 0 0 {name=l74 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 700 530 0 0 {name=l75 sig_type=std_logic lab=pb3}
+C {lab_pin.sym} 700 530 0 0 {name=l75 sig_type=std_logic lab=refinv}
 C {lab_pin.sym} 700 590 0 0 {name=l76 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 530 0 0 {name=l77 sig_type=std_logic lab=na1}
 C {lab_pin.sym} 820 590 0 0 {name=l78 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 940 530 0 0 {name=l79 sig_type=std_logic lab=na2}
 C {lab_pin.sym} 940 590 0 0 {name=l80 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1060 530 0 0 {name=l81 sig_type=std_logic lab=na3}
+C {lab_pin.sym} 1060 530 0 0 {name=l81 sig_type=std_logic lab=fbinv}
 C {lab_pin.sym} 1060 590 0 0 {name=l82 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1180 530 0 0 {name=l83 sig_type=std_logic lab=nb1}
 C {lab_pin.sym} 1180 590 0 0 {name=l84 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1300 530 0 0 {name=l85 sig_type=std_logic lab=nb2}
 C {lab_pin.sym} 1300 590 0 0 {name=l86 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1420 530 0 0 {name=l87 sig_type=std_logic lab=nb3}
+C {lab_pin.sym} 1420 530 0 0 {name=l87 sig_type=std_logic lab=refinv}
 C {lab_pin.sym} 1420 590 0 0 {name=l88 sig_type=std_logic lab=VSS}

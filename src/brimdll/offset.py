@@ -5,6 +5,7 @@ import math
 import numpy as np
 
 from brimdll.spur import spur_from_edges
+from brimdll.waveform import crossings
 
 
 def window_charge(times, current, start, stop):
@@ -86,6 +87,44 @@ def zero_side(errors, charges):
     if low == high:
         raise ValueError("the charge does not change with the error")
     return 1 if high < low else -1
+
+
+def mux_delays(waves, level, free_edges, stop):
+    """Delays through the injection mux in one skew run, and where REF landed against FB.
+
+    ``waves`` maps ``ref``, ``fb``, ``sel`` and ``muxout`` to (times, values). SEL rises once,
+    after ``free_edges`` FB rises, and REF rises once after it. The FB delay is taken from the
+    last free FB rise to the next OUT fall, and the REF delay from the REF rise to the next OUT
+    fall before ``stop``. Returns the REF delay, the FB delay and REF minus the FB rise in the
+    window, all in seconds. A run of any other shape raises ValueError.
+    """
+    def edges(name, edge):
+        times, values = waves[name]
+        return crossings(times, values, level, edge)
+
+    opening = edges("sel", "rise")
+    ref_rises = edges("ref", "rise")
+    fb_rises = edges("fb", "rise")
+    out_falls = edges("muxout", "fall")
+    if len(opening) != 1 or len(ref_rises) != 1:
+        raise ValueError(f"{len(opening)} SEL and {len(ref_rises)} REF rises, one each is needed")
+    opening, ref = opening[0], ref_rises[0]
+    free = fb_rises[fb_rises < opening]
+    held = fb_rises[(fb_rises > opening) & (fb_rises < stop)]
+    if len(free) != free_edges:
+        raise ValueError(f"{len(free)} free FB rises before the window, {free_edges} are needed")
+    if len(held) != 1:
+        raise ValueError(f"{len(held)} FB rises in the window, one is needed")
+    if not ref > opening:
+        raise ValueError("REF rises before SEL opens")
+
+    def delay(edge, before):
+        after = out_falls[(out_falls > edge) & (out_falls < before)]
+        if not len(after):
+            raise ValueError(f"no OUT fall after the edge at {edge * 1e9:.4f} ns")
+        return float(after[0] - edge)
+
+    return delay(ref, stop), delay(free[-1], opening), float(ref - held[0])
 
 
 def offset_edges(offset, fref, fout, cycles):
