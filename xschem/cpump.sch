@@ -323,18 +323,36 @@ C {lab_pin.sym} 620 1170 0 0 {name=l202 sig_type=std_logic lab=ADJ}
 C {lab_pin.sym} 620 1230 0 0 {name=l203 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 1200 0 0 {name=l204 sig_type=std_logic lab=VSS}
 T {adjustable leg off when disabled} 660 1225 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 900 1200 0 0 {name=N52 model=nmos_rvt l=20n nfin=1 spiceprefix=""}
+C {asap7/nfet.sym} 900 1200 0 0 {name=N52 model=nmos_slvt l=20n nfin=6 spiceprefix=""}
 C {lab_pin.sym} 880 1200 0 0 {name=l205 sig_type=std_logic lab=PRESET}
 C {lab_pin.sym} 920 1170 0 0 {name=l206 sig_type=std_logic lab=VCTRL}
-C {lab_pin.sym} 920 1230 0 0 {name=l207 sig_type=std_logic lab=PRS}
+C {lab_pin.sym} 920 1230 0 0 {name=l207 sig_type=std_logic lab=VPRE}
 C {lab_pin.sym} 920 1200 0 0 {name=l208 sig_type=std_logic lab=VSS}
-T {two regular-threshold devices in series for low leakage at 125 C} 960 1225 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1200 1200 0 0 {name=N53 model=nmos_rvt l=20n nfin=1 spiceprefix=""}
+T {preset pass, low threshold and 6 fins for C1 within 1 mV in 80 ns at ss; a PMOS beside it leaks 0.5 nA onto VCTRL from its well} 960 1225 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 1200 1200 0 0 {name=N53 model=pmos_lvt l=20n nfin=1 spiceprefix=""}
 C {lab_pin.sym} 1180 1200 0 0 {name=l209 sig_type=std_logic lab=PRESET}
-C {lab_pin.sym} 1220 1170 0 0 {name=l210 sig_type=std_logic lab=PRS}
-C {lab_pin.sym} 1220 1230 0 0 {name=l211 sig_type=std_logic lab=VPRE}
-C {lab_pin.sym} 1220 1200 0 0 {name=l212 sig_type=std_logic lab=VSS}
-T {two regular-threshold devices in series for low leakage at 125 C} 1260 1225 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1220 1170 0 0 {name=l210 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 1230 0 0 {name=l211 sig_type=std_logic lab=PRESETB}
+C {lab_pin.sym} 1220 1200 0 0 {name=l212 sig_type=std_logic lab=VDD}
+T {min size, static control} 1260 1225 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 1500 1200 0 0 {name=N54 model=nmos_lvt l=20n nfin=1 spiceprefix=""}
+C {lab_pin.sym} 1480 1200 0 0 {name=l277 sig_type=std_logic lab=PRESET}
+C {lab_pin.sym} 1520 1170 0 0 {name=l278 sig_type=std_logic lab=PRESETB}
+C {lab_pin.sym} 1520 1230 0 0 {name=l279 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 1200 0 0 {name=l280 sig_type=std_logic lab=VSS}
+T {min size, static control} 1560 1225 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 1800 1200 0 0 {name=N55 model=pmos_lvt l=20n nfin=4 spiceprefix=""}
+C {lab_pin.sym} 1780 1200 0 0 {name=l281 sig_type=std_logic lab=PRESETB}
+C {lab_pin.sym} 1820 1170 0 0 {name=l282 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1820 1230 0 0 {name=l283 sig_type=std_logic lab=PTOP}
+C {lab_pin.sym} 1820 1200 0 0 {name=l284 sig_type=std_logic lab=VDD}
+T {divider switch, a few hundred ohms beside 16 kOhm} 1860 1225 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 2100 1200 0 0 {name=N56 model=nmos_lvt l=20n nfin=4 spiceprefix=""}
+C {lab_pin.sym} 2080 1200 0 0 {name=l285 sig_type=std_logic lab=PRESET}
+C {lab_pin.sym} 2120 1170 0 0 {name=l286 sig_type=std_logic lab=PBOT}
+C {lab_pin.sym} 2120 1230 0 0 {name=l287 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2120 1200 0 0 {name=l288 sig_type=std_logic lab=VSS}
+T {divider switch, a few hundred ohms beside 16 kOhm} 2160 1225 0 0 0.15 0.15 {}
 C {capa.sym} 0 1500 0 0 {name=C1 m=1 value="'20f*cspread'" footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 0 1470 0 0 {name=l213 sig_type=std_logic lab=DUM}
 C {lab_pin.sym} 0 1530 0 0 {name=l214 sig_type=std_logic lab=VSS}
@@ -343,14 +361,14 @@ C {capa.sym} 150 1500 0 0 {name=C2 m=1 value="'200f*cspread'" footprint=1206 dev
 C {lab_pin.sym} 150 1470 0 0 {name=l215 sig_type=std_logic lab=ADJ}
 C {lab_pin.sym} 150 1530 0 0 {name=l216 sig_type=std_logic lab=VSS}
 T {dominant pole of the matching loop} 170 1535 0 0 0.15 0.15 {}
-C {res.sym} 300 1500 0 0 {name=R1 value="'300k*rspread'" footprint=1206 device=resistor m=1}
-C {lab_pin.sym} 300 1470 0 0 {name=l217 sig_type=std_logic lab=VDD}
+C {res.sym} 300 1500 0 0 {name=R1 value="'16k*rspread'" footprint=1206 device=resistor m=1}
+C {lab_pin.sym} 300 1470 0 0 {name=l217 sig_type=std_logic lab=PTOP}
 C {lab_pin.sym} 300 1530 0 0 {name=l218 sig_type=std_logic lab=VPRE}
-T {divider, about 1 uA} 320 1535 0 0 0.15 0.15 {}
-C {res.sym} 450 1500 0 0 {name=R2 value="'300k*rspread'" footprint=1206 device=resistor m=1}
+T {divider, 8 kOhm source for a fast preset, 21 uA under PRESET only} 320 1535 0 0 0.15 0.15 {}
+C {res.sym} 450 1500 0 0 {name=R2 value="'16k*rspread'" footprint=1206 device=resistor m=1}
 C {lab_pin.sym} 450 1470 0 0 {name=l219 sig_type=std_logic lab=VPRE}
-C {lab_pin.sym} 450 1530 0 0 {name=l220 sig_type=std_logic lab=VSS}
-T {divider, about 1 uA} 470 1535 0 0 0.15 0.15 {}
+C {lab_pin.sym} 450 1530 0 0 {name=l220 sig_type=std_logic lab=PBOT}
+T {divider, 8 kOhm source for a fast preset, 21 uA under PRESET only} 470 1535 0 0 0.15 0.15 {}
 C {capa.sym} 600 1500 0 0 {name=C3 m=1 value="'0.15f*wscale*cspread'" footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 600 1470 0 0 {name=l221 sig_type=std_logic lab=ADJ}
 C {lab_pin.sym} 600 1530 0 0 {name=l222 sig_type=std_logic lab=VSS}
@@ -391,7 +409,7 @@ C {capa.sym} 600 1620 0 0 {name=C15 m=1 value="'0.15f*wscale*cspread'" footprint
 C {lab_pin.sym} 600 1590 0 0 {name=l245 sig_type=std_logic lab=PG2}
 C {lab_pin.sym} 600 1650 0 0 {name=l246 sig_type=std_logic lab=VSS}
 C {capa.sym} 750 1620 0 0 {name=C16 m=1 value="'0.15f*wscale*cspread'" footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 750 1590 0 0 {name=l247 sig_type=std_logic lab=PRS}
+C {lab_pin.sym} 750 1590 0 0 {name=l247 sig_type=std_logic lab=PRESETB}
 C {lab_pin.sym} 750 1650 0 0 {name=l248 sig_type=std_logic lab=VSS}
 C {capa.sym} 900 1620 0 0 {name=C17 m=1 value="'0.15f*wscale*cspread'" footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 900 1590 0 0 {name=l249 sig_type=std_logic lab=PT}
