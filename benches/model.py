@@ -69,9 +69,18 @@ def verilator_build(bench, params_path):
 FIELDS = ("lock_time_us", "band", "fail", "residual_ps", "assertions")
 
 
-def plan_run(binary, n, fref_mhz, phase_ps, seed, jitter=True):
+def start_states(bench):
+    """VCTRL at time 0 by name: an empty C1 (power-up) and C1 at the supply (a relock)."""
+    return {"empty": 0.0, "top": bench.vdd}
+
+
+def plan_run(binary, n, fref_mhz, phase_ps, seed, jitter=True, trim=fit.DEFAULT_TRIM,
+             vstart=None):
     arguments = [str(binary), f"+n={n}", f"+fref_mhz={fref_mhz}", f"+phase_ps={phase_ps:.3f}",
-                 f"+seed={seed}", f"+det_jitter={int(jitter)}", "+verilator+error+limit+100000"]
+                 f"+seed={seed}", f"+det_jitter={int(jitter)}", f"+trim={trim}",
+                 "+verilator+error+limit+100000"]
+    if vstart is not None:
+        arguments.append(f"+vctrl_start={vstart:.5f}")
     result = subprocess.run(arguments, capture_output=True, text=True)
     output = result.stdout + result.stderr
     if "RUN_DONE" not in output:
@@ -85,30 +94,58 @@ def plan_run(binary, n, fref_mhz, phase_ps, seed, jitter=True):
     return values
 
 
-def run_plan(binary, points, phases, jitter=True):
+def run_plan(binary, points, phases, starts, jitter=True, trims=fit.ACCEPTED_TRIMS):
+    """Every point at every phase, accepted TRIM code and start of C1, keyed by
+    (trim, start, N, reference, phase). The seed follows the point, so each start and code
+    meets the same jitter."""
     jobs = []
     with ThreadPoolExecutor(PROCESSES) as pool:
-        for index, (n, fref) in enumerate(points):
-            tref_ps = 1e6 / fref
-            for phase in range(phases):
-                jobs.append(((n, fref, phase), pool.submit(plan_run, binary, n, fref,
-                                                           phase * tref_ps / phases, index + 1,
-                                                           jitter)))
+        for trim in trims:
+            for start, vstart in starts.items():
+                for index, (n, fref) in enumerate(points):
+                    tref_ps = 1e6 / fref
+                    for phase in range(phases):
+                        jobs.append(((trim, start, n, fref, phase),
+                                     pool.submit(plan_run, binary, n, fref, phase * tref_ps / phases,
+                                                 index + 1, jitter, trim, vstart)))
         return [(key, job.result()) for key, job in jobs]
 
 
 def summarise(results, label):
-    """Worst lock time in us (inf when a run failed) and lines that name each failure."""
-    worst = 0.0
+    """Worst lock time in us (inf when a run failed), the key of the run that set it, and lines
+    that name each failure."""
+    worst = (0.0, None)
     problems = []
-    for (n, fref, phase), values in results:
+    for key, values in results:
+        trim, start, n, fref, phase = key
         if values["fail"] or not math.isfinite(values["lock_time_us"]) or values["assertions"]:
-            worst = math.inf
-            problems.append(f"{label}: N={n} {fref} MHz phase {phase}: fail {values['fail']:.0f}, "
-                            f"{values['assertions']:.0f} assertions")
-        else:
-            worst = max(worst, values["lock_time_us"])
-    return worst, problems
+            if math.isfinite(worst[0]):
+                worst = (math.inf, key)
+            problems.append(f"{label}: TRIM {trim}, N={n} {fref} MHz phase {phase}, C1 {start}: "
+                            f"fail {values['fail']:.0f}, {values['assertions']:.0f} assertions")
+        elif values["lock_time_us"] > worst[0]:
+            worst = (values["lock_time_us"], key)
+    return worst[0], worst[1], problems
+
+
+def point_text(key):
+    trim, start, n, fref, phase = key
+    return f"TRIM {trim}, N={n}, {fref} MHz, phase {phase}, C1 {start}"
+
+
+def worst_bandwidth(params):
+    """Largest integral bandwidth in MHz over the accepted TRIM codes, bands, N and reference,
+    with the code, N and reference that set it, and every loop gain."""
+    worst = (0.0, None)
+    g_values = []
+    for trim in fit.ACCEPTED_TRIMS:
+        for n in N_VALUES:
+            for gain, fref in loopgain.plan_gains(params, trim, (n,), FREF_MHZ, FOUT_GHZ):
+                g_values.append(gain)
+                bandwidth = loopgain.bandwidth_hz(gain, fref * 1e6) / 1e6
+                if bandwidth > worst[0]:
+                    worst = (bandwidth, (trim, n, fref))
+    return worst[0], worst[1], g_values
 
 
 def model_bench(bench):
@@ -131,23 +168,28 @@ def model_bench(bench):
 
     plan_started = time.monotonic()
     binary = verilator_build(bench, params_path)
-    plan = run_plan(binary, plan_points(), PLAN_PHASES)
-    sweep = run_plan(binary, sweep_points(), SWEEP_PHASES)
-    quiet = run_plan(binary, plan_points(), PLAN_PHASES, jitter=False)
+    starts = start_states(bench)
+    plan = run_plan(binary, plan_points(), PLAN_PHASES, starts)
+    sweep = run_plan(binary, sweep_points(), SWEEP_PHASES, starts)
+    quiet = run_plan(binary, plan_points(), PLAN_PHASES, starts, jitter=False)
     plan_s = time.monotonic() - plan_started
-    plan_worst, plan_problems = summarise(plan, "plan")
-    sweep_worst, sweep_problems = summarise(sweep, "sweep")
-    quiet_worst, _ = summarise(quiet, "plan without jitter")
+    plan_worst, plan_key, plan_problems = summarise(plan, "plan")
+    sweep_worst, sweep_key, sweep_problems = summarise(sweep, "sweep")
+    quiet_worst, _, _ = summarise(quiet, "plan without jitter")
 
-    gains = loopgain.plan_gains(params, fit.DEFAULT_TRIM, N_VALUES, FREF_MHZ, FOUT_GHZ)
-    bandwidth = max(loopgain.bandwidth_hz(g, fref * 1e6) for g, fref in gains) / 1e6
-    g_values = [g for g, _ in gains]
+    bandwidth, bandwidth_key, g_values = worst_bandwidth(params)
 
     for problem in plan_problems + sweep_problems:
         print(problem, file=sys.stderr)
     if drift_name:
         print(f"# largest fit drift in {drift_name}", file=sys.stderr)
-    lock_time = max(plan_worst, sweep_worst)
+    lock_time, lock_key = max((plan_worst, plan_key), (sweep_worst, sweep_key),
+                              key=lambda worst: worst[0])
+    print(f"# C1 starts at {', '.join(f'{name} {volts:.3f} V' for name, volts in starts.items())}, "
+          f"TRIM codes {', '.join(str(code) for code in fit.ACCEPTED_TRIMS)}", file=sys.stderr)
+    print(f"# worst lock time at {point_text(lock_key)}", file=sys.stderr)
+    trim, n, fref = bandwidth_key
+    print(f"# worst integral bandwidth at TRIM {trim}, N={n}, {fref:.3f} MHz", file=sys.stderr)
     print(f"fit_drift_pct = {drift:.3f}")
     print(f"lock_time_us = {lock_time:.4f}" if math.isfinite(lock_time) else "lock_time_us = inf")
     print(f"lock_time_sweep_us = {sweep_worst:.4f}" if math.isfinite(sweep_worst)

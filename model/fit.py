@@ -27,6 +27,8 @@ LINE_FROM_NS = 1.0
 STEP_PS = 2.0
 # ngspice runs at a time; BRIM_FIT_PROCESSES=1 lets three corners fit side by side on few cores
 PROCESSES = int(os.environ.get("BRIM_FIT_PROCESSES", "2"))
+# TRIM codes that the registers accept (TRIM_ACCEPTED), over which the model's rows are the worst
+ACCEPTED_TRIMS = (1,)
 
 
 class FitError(Exception):
@@ -224,8 +226,7 @@ def slot_currents(path, first_cycle):
     return means
 
 
-def pump_point(bench, tag, band, vtune, vlock, trim, first_trim=0, last_trim=3,
-               ramp=None, preset=False):
+def pump_point(bench, tag, band, vtune, vlock, trim, first_trim=0, last_trim=3, ramp=None):
     stop = PUMP_CYCLES * PUMP_CYCLE if ramp is None else RAMP_START + 40e-9
     ramp_from, ramp_to = (0.0, 0.0) if ramp is None else (ramp[0] - vlock, ramp[1] - vlock)
     deck = runner.fill(
@@ -235,19 +236,18 @@ def pump_point(bench, tag, band, vtune, vlock, trim, first_trim=0, last_trim=3,
                 "pulse": PUMP_PULSE, "stop": stop,
                 "ramp_start": RAMP_START, "ramp_from": ramp_from, "ramp_to": ramp_to},
         csparams={"first_trim": first_trim, "last_trim": last_trim, "stop": stop,
-                  "tmax": STEP_PS * 1e-12, "preset_run": int(preset), "tag": PUMP_TAGS[tag]},
+                  "tmax": STEP_PS * 1e-12, "tag": PUMP_TAGS[tag]},
         lines=[instance(bench, "pump", "cpump", PUMP_NETS)])
-    wanted = ["idle_a"] + (["preset_v", "preset_ohm"] if preset else [])
-    return runner.run(bench.folder, f"pump_{tag}", deck, wanted)
+    return runner.run(bench.folder, f"pump_{tag}", deck, ["idle_a"])
 
 
 def pump_fit(bench, pool, table, trim):
-    """Pump current per GHz at each trim, leakage, compliance and preset."""
+    """Pump current per GHz at each trim, leakage and compliance."""
     points = {}
     for tag, target in (("low", 3.2), ("mid", 4.0), ("high", 4.8)):
         band, vtune = lock_point(table, target)
         points[tag] = (target, band, vtune)
-    jobs = {tag: pool.submit(pump_point, bench, tag, band, vtune, vtune, trim, preset=(tag == "mid"))
+    jobs = {tag: pool.submit(pump_point, bench, tag, band, vtune, vtune, trim)
             for tag, (target, band, vtune) in points.items()}
     target, band, vtune = points["mid"]
     ramp = pool.submit(pump_point, bench, "ramp", band, vtune, vtune, trim, trim, trim,
@@ -296,10 +296,66 @@ def pump_fit(bench, pool, table, trim):
         "PUMP_LEAK_NA": mid["idle_a"] * 1e9,
         "VCTRL_MIN_V": vmin,
         "VCTRL_MAX_V": vmax,
-        "PRESET_V": mid["preset_v"],
-        "PRESET_TAU_NS": mid["preset_ohm"] * c1_pf * 1e-3,
         "C1_PF": c1_pf,
     }, spread
+
+
+PRESET_TAGS = {"empty": 1, "full": 2}
+PRESET_AT = 1e-9
+PRESET_STOP = 300e-9
+PRESET_TMAX = 0.1e-9
+PRESET_WITHIN_V = 1e-3
+PRESET_TAIL = 10.0
+
+
+def preset_point(bench, tag, band, vtune, trim, c1_pf, vstart):
+    deck = runner.fill(
+        DECKS / "preset.sp", bench.includes(),
+        params={"band": band, "vtune": vtune, "trim": trim, "preset_at": PRESET_AT,
+                "c1": c1_pf * 1e-12, "vstart": vstart},
+        csparams={"stop": PRESET_STOP, "tmax": PRESET_TMAX, "tag": PRESET_TAGS[tag]},
+        lines=[instance(bench, "pump", "cpump", PUMP_NETS)])
+    return runner.run(bench.folder, f"preset_{tag}", deck, ["preset_v"])
+
+
+def preset_settling(times, volts, held, start_at, within=PRESET_WITHIN_V):
+    """Time to stay within ``within`` of the held level, and the time constant of the slowest
+    exponential from the start error that the run never trails in its tail."""
+    after = times >= start_at
+    times, error = times[after] - start_at, np.abs(volts[after] - held)
+    outside = np.flatnonzero(error > within)
+    if not len(outside) or outside[-1] == len(error) - 1:
+        raise FitError(f"PRESET does not bring VCTRL within {within * 1e3:g} mV of {held:.4f} V")
+    settle = float(times[outside[-1] + 1])
+    first = error[0]
+    if first <= PRESET_TAIL * within:
+        raise FitError("the PRESET run starts too near the held level")
+    # The first part of a large step is slew-limited by the pass and the model's exponential is
+    # not meant to follow it, so the fit holds from a tenth of the start error on.
+    keep = (times <= settle) & (error <= first / PRESET_TAIL)
+    tau = float(np.max(times[keep] / np.log(first / error[keep])))
+    return settle, tau
+
+
+def preset_fit(bench, table, trim):
+    """PRESET_V, and PRESET_TAU_NS from the slower of an empty C1 and one at the supply."""
+    band, vtune = lock_point(table, N_WINDOW * FREF / 1e9)
+    c1_pf = c1_value((ROOT / "spice" / "brimdll.spice").read_text(),
+                     bench.params.get("cspread", 1.0), bench.params.get("wscale", 1.0))
+    starts = {"empty": 0.0, "full": bench.vdd}
+    held = {tag: preset_point(bench, tag, band, vtune, trim, c1_pf, vstart)["preset_v"]
+            for tag, vstart in starts.items()}
+    settle, tau = {}, {}
+    for tag in starts:
+        data = np.loadtxt(bench.folder / f"preset_{PRESET_TAGS[tag]}.txt", ndmin=2)
+        settle[tag], tau[tag] = preset_settling(data[:, 0], data[:, 1], held[tag], PRESET_AT)
+    return {
+        "PRESET_V": held["empty"],
+        "PRESET_TAU_NS": max(tau.values()) * 1e9,
+    }, {
+        "preset_settle_empty_ns": settle["empty"] * 1e9,
+        "preset_settle_full_ns": settle["full"] * 1e9,
+    }
 
 
 def c1_value(text, cspread=1.0, wscale=1.0):
@@ -674,6 +730,7 @@ def fit(bench):
         band, vtune = lock_point(table, N_WINDOW * FREF / 1e9)
         tau_job = pool.submit(bias_tau, bench, band, vtune)
         window_job = pool.submit(window_fit, bench, table)
+        preset_job = pool.submit(preset_fit, bench, table, DEFAULT_TRIM)
         pump, pump_spread = pump_fit(bench, pool, table, DEFAULT_TRIM)
         lock_ghz = N_WINDOW * FREF / 1e9
         pump_alone_ua = pump["PUMP_UA_PER_GHZ"][DEFAULT_TRIM] * lock_ghz
@@ -682,6 +739,7 @@ def fit(bench):
                                                  pump_alone_ua * 1e-6,
                                                  window["REF_DELAY_PS"] * 1e-12)
         tau = tau_job.result()
+        preset, preset_checks = preset_job.result()
 
     params = {
         "CORNER_NAME": bench.corner,
@@ -697,8 +755,8 @@ def fit(bench):
         "C1_PF": pump["C1_PF"],
         "VCTRL_MIN_V": pump["VCTRL_MIN_V"],
         "VCTRL_MAX_V": pump["VCTRL_MAX_V"],
-        "PRESET_V": pump["PRESET_V"],
-        "PRESET_TAU_NS": pump["PRESET_TAU_NS"],
+        "PRESET_V": preset["PRESET_V"],
+        "PRESET_TAU_NS": preset["PRESET_TAU_NS"],
         "DET_POINTS": detector["DET_POINTS"],
         "DET_ERROR_PS": detector["DET_ERROR_PS"],
         "DET_WIDTH_PS": detector["DET_WIDTH_PS"],
@@ -717,6 +775,7 @@ def fit(bench):
         "line_ref_shift_pct": 100 * ref_shift,
         "pump_spread_pct": 100 * pump_spread,
         "pump_alone_ua": pump_alone_ua,
+        **preset_checks,
         **detector_checks,
         **window_checks,
         "window_ref_delay_ps": window["REF_DELAY_PS"],
@@ -827,18 +886,23 @@ def read_svh(path):
     return values
 
 
-# loop-setting parameters, with the size below which a difference counts against that size
-DRIFT = {"LINE_FREQ_GHZ": 0.0, "PUMP_UA_PER_GHZ": 0.0, "C1_PF": 0.0, "DET_WINDOW_PS": 0.0,
-         "DET_GAIN": 0.0, "DET_WIDTH_PS": 5.0,
-         "DET_OFFSET_PS": 5.0, "DET_RESET_PS": 0.0, "DET_BOUND_PERIODS": 0.0,
-         "REF_DELAY_PS": 5.0, "REFCLK_DELAY_PS": 5.0, "MUX_SKEW_PS": 5.0, "DIV_DELAY_PS": 5.0,
-         "SEL_LEAD_PERIODS": 0.0, "SEL_LAG_PERIODS": 0.0}
+# Every parameter that the model's SystemVerilog reads, and the loop-setting ones besides, with
+# the size below which a difference counts against that size
+DRIFT = {"LINE_POINTS": 0.0, "LINE_VCTRL_V": 0.0, "LINE_FREQ_GHZ": 0.0, "BIAS_TAU_NS": 0.0,
+         "REF_DELAY_PS": 5.0, "REFCLK_DELAY_PS": 5.0, "MUX_SKEW_PS": 5.0,
+         "PUMP_UA_PER_GHZ": 0.0, "PUMP_LEAK_NA": 1.0, "C1_PF": 0.0,
+         "VCTRL_MIN_V": 0.1, "VCTRL_MAX_V": 0.1, "PRESET_V": 0.1, "PRESET_TAU_NS": 0.0,
+         "DET_POINTS": 0.0, "DET_ERROR_PS": 5.0, "DET_WIDTH_PS": 5.0, "DET_OFFSET_PS": 5.0,
+         "DET_WINDOW_PS": 0.0, "DET_RESET_PS": 0.0, "DET_BOUND_PERIODS": 0.0, "DET_GAIN": 0.0,
+         "DET_JITTER_PS": 0.0, "DIV_DELAY_PS": 5.0, "SEL_LEAD_PERIODS": 0.0,
+         "SEL_LAG_PERIODS": 0.0, "PULSE_MIN_PERIODS": 0.0}
 
 
 def drift_pct(fresh, committed):
-    """Largest relative difference in % over the loop-setting parameters, and its name.
+    """Largest relative difference in % over the parameters in DRIFT, and its name.
 
-    Offsets and delays that sit near zero are compared against the floor given in DRIFT.
+    Offsets, delays, the leakage and voltages that sit near zero are compared against the floor
+    given in DRIFT.
     A parameter missing from either set counts as a difference of 100 %.
     """
     worst = (0.0, None)

@@ -1,7 +1,8 @@
 `timescale 1ps / 1fs
 /* verilator lint_off ZERODLY */
 
-// Lock from reset at one point of the frequency plan: the logic closed around the model
+// Lock from reset at one point of the frequency plan and one start of C1: the logic closed around
+// the model
 module plan_tb;
 
   localparam real REG_PERIOD_PS = 10000.0;
@@ -14,6 +15,7 @@ module plan_tb;
   localparam logic [1:0] ADDR_STATUS = 2'd3;
 
   int  ratio = 16;
+  int  trim_code = 1;
   real fref_mhz = 250.0;
   real phase_ps = 0.0;
 
@@ -104,29 +106,37 @@ module plan_tb;
 
   initial begin : run
     logic [7:0] status, band_read;
-    real released_ps, locked_ps;
+    real started_ps, locked_ps, vctrl_start;
     int  failed;
+    logic start_given;
 
     if ($value$plusargs("n=%d", ratio)) begin end
     if (ratio < 16 || ratio > 19) $fatal(1, "plan_tb: N must lie within 16 to 19");
+    if ($value$plusargs("trim=%d", trim_code)) begin end
+    if (trim_code < 0 || trim_code > 3) $fatal(1, "plan_tb: TRIM must lie within 0 to 3");
+    start_given = $value$plusargs("vctrl_start=%f", vctrl_start);
     residual = 0.0;
     failed = 0;
 
-    // reset, N, start
+    // The pump starts C1 at +vctrl_start (PRESET_V without it) at time 0 under reset, and the
+    // lock time counts from there, so PRESET's settling from that start is part of it.
+    started_ps = $realtime;
+
+    // reset, N, TRIM, start
     repeat (4) @(posedge reg_clk);
     @(negedge reg_clk);
     reg_rst_n = 1'b1;
-    released_ps = $realtime;
 
     // the register block leaves reset two reg_clk cycles later, through its synchroniser
     repeat (3) @(posedge reg_clk);
     write_register(ADDR_N, 8'(ratio));
+    write_register(ADDR_BAND, {2'b00, 2'(trim_code), 4'd0});
     write_register(ADDR_CTRL, 8'h01);
 
     // LOCK or FAIL, polled through the register port
     status = 8'd0;
     while (status[0] !== 1'b1 && status[2] !== 1'b1
-           && $realtime - released_ps < LIMIT_US * 1.0e6)
+           && $realtime - started_ps < LIMIT_US * 1.0e6)
       read_register(ADDR_STATUS, status);
     locked_ps = $realtime;
     read_register(ADDR_BAND, band_read);
@@ -136,12 +146,14 @@ module plan_tb;
       measuring = 1'b1;
       while (windows < RESIDUAL_WINDOWS && $realtime - locked_ps < 1.0e6)
         @(posedge reg_clk);
-      $display("lock_time_us = %.4f", (locked_ps - released_ps) / 1.0e6);
+      $display("lock_time_us = %.4f", (locked_ps - started_ps) / 1.0e6);
     end else begin
       failed = 1;
       $display("lock_time_us = nan");
     end
     $display("fail = %0d", failed);
+    if (start_given) $display("vctrl_start_v = %.5f", vctrl_start);
+    else $display("vctrl_start_v = PRESET_V");
     if (windows == RESIDUAL_WINDOWS) $display("residual_ps = %.3f", residual);
     else $display("residual_ps = nan");
     $display("vctrl_v = %.5f", vctrl);

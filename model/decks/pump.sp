@@ -69,27 +69,6 @@ while code <= $&last_trim
   let code = code + 1
 end
 
-* PRESET with the pump off, VCTRL not ramped: the voltage it holds, and its pull near there
-if $&preset_run > 0
-  alter vcpen dc = 0
-  alter vpreset dc = $&supply
-  alter rsense r = 1e13
-  op
-  let held = v(vctrl)
-  echo "preset_v = $&held"
-  set held = "$&held"
-  let moved = $&held + 0.02
-  set moved = "$&moved"
-  alter rsense r = 1
-  alter vctrl dc = $held
-  op
-  let current0 = i(vctrl)
-  set current0 = "$&current0"
-  alter vctrl dc = $moved
-  op
-  let resistance = 0.02 / ($current0 - i(vctrl))
-  echo "preset_ohm = $&resistance"
-end
 echo RUN_DONE
 .endc
 .end
