@@ -323,12 +323,12 @@ C {lab_pin.sym} 620 1170 0 0 {name=l202 sig_type=std_logic lab=ADJ}
 C {lab_pin.sym} 620 1230 0 0 {name=l203 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 1200 0 0 {name=l204 sig_type=std_logic lab=VSS}
 T {adjustable leg off when disabled} 660 1225 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 900 1200 0 0 {name=N52 model=nmos_slvt l=20n nfin=6 spiceprefix=""}
+C {asap7/nfet.sym} 900 1200 0 0 {name=N52 model=nmos_lvt l=20n nfin=8 spiceprefix=""}
 C {lab_pin.sym} 880 1200 0 0 {name=l205 sig_type=std_logic lab=PRESET}
 C {lab_pin.sym} 920 1170 0 0 {name=l206 sig_type=std_logic lab=VCTRL}
 C {lab_pin.sym} 920 1230 0 0 {name=l207 sig_type=std_logic lab=VPRE}
 C {lab_pin.sym} 920 1200 0 0 {name=l208 sig_type=std_logic lab=VSS}
-T {preset pass, low threshold and 6 fins for C1 within 1 mV in 80 ns at ss; a PMOS beside it leaks 0.5 nA onto VCTRL from its well} 960 1225 0 0 0.15 0.15 {}
+T {preset pass, 8 fins for C1 within 1 mV in 80 ns at ss; slvt leaks more with PRESET off, and a PMOS beside it 0.5 nA from its well} 960 1225 0 0 0.15 0.15 {}
 C {asap7/pfet.sym} 1200 1200 0 0 {name=N53 model=pmos_lvt l=20n nfin=1 spiceprefix=""}
 C {lab_pin.sym} 1180 1200 0 0 {name=l209 sig_type=std_logic lab=PRESET}
 C {lab_pin.sym} 1220 1170 0 0 {name=l210 sig_type=std_logic lab=VDD}
