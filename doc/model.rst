@@ -160,7 +160,15 @@ delay is printed as ``window_ref_delay_ps``; the model takes REF's from the dete
 **pump.sp** runs the pump into a held VCTRL, with the ring's bias at the 3.2, 4.0 and 4.8 GHz
 lock points, giving UP alone and DN alone at each trim; their ratio over trims and their spread
 over frequency (``pump_spread_pct``) come from here. Its slow VCTRL ramp gives the compliance,
-and operating points with the pump off give the leakage and PRESET.
+and an operating point with every switch off gives the leakage.
+
+**preset.sp** raises PRESET with the pump off and C1 (the top's value with its wire) on VCTRL,
+once from an empty C1 and once from C1 at the supply, with the ring's bias at the 4.0 GHz lock
+point. An operating point with PRESET high gives PRESET_V. PRESET_TAU_NS is the slowest
+exponential from the start error that the run never trails once it is within a tenth of that
+error, the worse of the two starts, because the first part of a large step is slew-limited by
+the pass. ``preset_settle_empty_ns`` and ``preset_settle_full_ns`` print the time until VCTRL
+stays within 1 mV of PRESET_V.
 
 **detector.sp** runs the detector into the pump with the mux and the next ring stage on REF and
 FB, REF through the reference buffer from 50 ohm with 25 ps edges and FB from a ring stage, so
@@ -197,15 +205,24 @@ N times the reference lies within 3.2 to 4.8 GHz, at four reference phases. A se
 the reference by 5 MHz from 200 to 300 MHz at N = 16, which crosses two bands at 3.2, 4.0 and
 4.8 GHz (finding DR4). A run counts as locked only with LOCK set, FAIL clear and no assertion.
 
+Every point runs from two starts of C1 and at every TRIM code that the registers accept
+(``ACCEPTED_TRIMS`` in ``model/fit.py``, which a test ties to TRIM_ACCEPTED in the register
+block). At power-up C1 is empty (VCTRL = 0), and a relock can find it anywhere up to the supply,
+so the second start puts VCTRL at the supply. The lock time counts from time 0, where C1 holds
+its start and reset is asserted, so the settling of PRESET is part of it. The bench writes the
+code and point (N, reference, phase and start) of the worst lock time and of the worst bandwidth
+to stderr as ``#`` lines.
+
 =================  ==============================================================================
 figure             meaning
 =================  ==============================================================================
-lock_time_us       worst time from reset to LOCK over both sweeps; inf when a run did not lock
-int_bw_mhz         largest integral bandwidth over bands, N and reference at the default trim
+lock_time_us       worst time from reset to LOCK over both sweeps, both starts of C1 and the
+                   accepted TRIM codes; inf when a run did not lock
+int_bw_mhz         largest integral bandwidth over bands, N, reference and the accepted TRIM codes
 g_min, g_max       range of the loop gain G = N Kvco Icp / (C1 fout^2) over the same points
 jitter_ps          integrated random jitter, 100 kHz to 125 MHz, from the noise budget
-fit_drift_pct      largest relative difference of the loop-setting parameters against the
-                   committed set of the corner (offsets and delays against at least 5 ps)
+fit_drift_pct      largest relative difference of every parameter that the model reads against
+                   the committed set of the corner (values near zero against a floor)
 =================  ==============================================================================
 
 Kvco is the slope of the band's table at the segment holding the output frequency, and Icp the
@@ -290,9 +307,11 @@ Testbenches
 -----------
 
 ``model/plan_tb.sv`` closes the logic around the model and drives the register port: reset, N,
-start, then polls STATUS. Plusargs are ``+n``, ``+fref_mhz``, ``+phase_ps`` (reference start),
-``+seed`` and ``+det_jitter``. It prints ``band``, ``lock_time_us`` (from the reset's release),
-``fail``, ``residual_ps`` (largest detector error over the 32 windows after LOCK), ``vctrl_v``,
+TRIM, start, then polls STATUS. Plusargs are ``+n``, ``+fref_mhz``, ``+phase_ps`` (reference
+start), ``+trim``, ``+vctrl_start`` (C1's voltage at time 0, read by the model, PRESET_V without
+it), ``+seed`` and ``+det_jitter``. It prints ``band``, ``lock_time_us`` (from time 0, with
+reset held for the first 40 ns), ``fail``, ``vctrl_start_v``, ``residual_ps`` (largest detector
+error over the 32 windows after LOCK), ``vctrl_v``,
 ``assertions`` and ``RUN_DONE``. The register block leaves reset two register clocks after
 ``reg_rst_n`` rises, so the bench writes only after that.
 
