@@ -40,7 +40,7 @@ cwvbp vbp 0 '1f*wscale*cspread'
 cwvctrl vctrl 0 '1f*wscale*cspread'
 cwpreset preset 0 '1f*wscale*cspread'
 
-.options method=trap reltol=1e-4 abstol=1e-12 vntol=1e-6 rshunt=1e11 itl1=500 gminsteps=50
+.options method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 rshunt=1e11 itl1=500 gminsteps=50
 
 .csparam supply={vdd}
 
