@@ -41,3 +41,15 @@ time of 2.525 us (N = 16, 200 MHz, phase 0, C1 at the supply). The pump's idle l
 4.0 GHz point is 0.0256 nA against 0.0278 nA of the old pair, and its currents by trim code are
 unchanged. These are the model bench at ss on the schematic, run ``preset-model-ss2``, with
 the fit on one ngspice process (13.7 minutes of CPU).
+
+The preset deck at ff
+---------------------
+
+The first model bench run at ff with the preset deck stopped in the deck's first operating point
+("Timestep too small" on the pump's CPENB), with reltol 1e-4, abstol 1e-12 and vntol 1e-6 (run
+``fault-mirror-ff`` on the patched copy, schematic). With the pump deck's tolerances (1e-3,
+1e-10 and 1e-5, which still resolve the 1 mV band) it converges at ff and gives PRESET_V =
+0.364 V, PRESET_TAU_NS = 7.0 ns and settling in 24.2 and 31.4 ns, and at ss the same figures as
+run ``preset-model-ss2`` within 0.1 ns (development runs of the preset fit on those runs' own
+netlists, schematic; the ff netlist is the patched copy's, whose slip is in the up source, which
+is off in this deck). The ss model bench run was made before this change.
