@@ -294,13 +294,15 @@ NSEL0), so the compare bench takes 17.5 minutes there against its 10.
 Circuit fault
 -------------
 
-The project's configuration plants one slip in a circuit that moves a row of the model:
-``tests/faults/model-c1-third.patch`` writes C1 as 0.2 pF in place of 0.6 pF in the top level,
-as when a value is copied from a smaller capacitor. The fit takes C1 from that netlist, the loop
-gain triples and the integral bandwidth row fails. On a patched copy at tt the model bench gave
-19.12 MHz against 5.10 MHz on the clean cells, with G from 0.239 to 0.442 (run folder
-``build/model/fault-wt/build/signoff/model-fault-c1-tt``, schematic). The jitter and lock-time
-rows of that run were met, and fit_drift read 67 % in C1_PF.
+The project's configuration plants one slip in a block that the fit simulates:
+``tests/faults/cpump-mirror-fins.patch`` draws the fixed part of the pump's up source (N19 and
+N20) with 16 fins in place of 12, as when a size is copied from a wider device. The pump deck
+carries it into PUMP_UA_PER_GHZ, the loop gain rises and the integral bandwidth row fails. On a
+patched copy at ff the model bench gave 11.27 MHz against at most 10, at TRIM 1, N = 16 and
+200 MHz, with G from 0.167 to 0.296 and PUMP_UA_PER_GHZ at code 1 of 6.61 against the committed
+5.38 (run folder ``build/signoff/fault-mirror-ff2`` in a scratch clone, schematic, 17.1 minutes
+of CPU with the fit on one ngspice process). The jitter and lock-time rows of that run were met,
+and fit_drift read 92 % in PRESET_TAU_NS, against a committed set fitted on the 300 kOhm preset.
 
 
 Testbenches
