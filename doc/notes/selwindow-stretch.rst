@@ -29,3 +29,24 @@ CI run, so the miss does not come from the short run.
 Not mended. The fix lies in the mux, whose REF and FB paths must match within a fraction of a
 picosecond over the corners, and in the detector's static offset. A change there moves every
 transistor figure and the fitted model, and it was not tried yet.
+
+Attempt with the always-driven mux
+----------------------------------
+
+The mux was rebuilt so that no floating node touches OUT (see the note on the injection mux's
+idle branch), with REF's data devices 6 fins larger than FB's. The select-window bench was run
+at tt and ss on it (schematic, runs mux-selwin-tt and mux-selwin-ss):
+
+======  ==========  ==========  ==========  ===========================
+corner  3.2 GHz     4.0 GHz     4.8 GHz     from REF's edge (3.2/4.0/4.8)
+======  ==========  ==========  ==========  ===========================
+tt      0.974 ps    0.642 ps    0.636 ps    +0.27 / +0.35 / +0.49 ps
+ss      2.567 ps    0.550 ps    0.212 ps    +0.86 / +0.77 / +0.87 ps
+======  ==========  ==========  ==========  ===========================
+
+The row is met at tt (0.974 ps) and missed at ss (2.567 ps, at 3.2 GHz). The REF path no
+longer shortens the period: counted from REF's edge the period is now 0.3 to 0.9 ps long
+instead of 0.7 to 1.8 ps short. At ss and 3.2 GHz most of the figure is the window's phase
+error, which was still 1.71 ps in the held windows after six windows, against 0.40 ps at
+4.0 GHz. The select-window margins are met at both corners, the least being 20.52 ps (SEL
+rise before the edge, ss). The ff corner was not run.
