@@ -314,8 +314,8 @@ over the corners. Figures come from the schematic and name their runs; run folde
      - C1 from 0.6 to 0.65 pF (times cspread). The model bench at ff then gives 9.56 MHz (run
        c1-model-ff). G from the lock bench's settling at ss falls to 0.055 (run c1-lock-ss),
        under the plan's 0.058, with the residual at 2.41 ps; that stands on the pending list.
-     - The model bench's int_bw_mhz at every corner. The planted C1 of 0.2 pF
-       (``tests/faults/model-c1-third.patch``) makes this row fail.
+     - The model bench's int_bw_mhz at every corner. The planted C1 fault that made this row fail
+       was replaced by the pump mirror fault of K7, which a fit deck simulates.
 
 Review of the landed corners
 ----------------------------
@@ -340,8 +340,13 @@ mends are designed and run block by block but not merged, and stand on the pendi
        and drove its own swallow gate, the retime D input and 1 fF. With doubled wires at ss four
        ratios miscounted at 6 GHz and no select window opened at 4.8 GHz.
      - breaks the divider row and lock at 4.8 GHz once wires are drawn
-     - The mend is designed and run block by block but not merged yet.
-     - To come; on the pending list as wires-divider-ss.
+     - Every modulus node of tspc23 at 2 fins (MODO pull-up, pull-down and the stack that drives
+       it); a two-inverter buffer on retime's D input at the divider's level; a stronger window
+       gate and SEL drivers in retime (note divider-doubled-wires).
+     - Divider bench at ss with wscale 2: 0 errors, counts to 6 GHz (run div-ss-2x); at 1x 0 errors
+       at every corner, to 9 GHz at ss (runs div-tt-1x, div-ss-1x, div-ff-1x). Select-window bench
+       at ss with wscale 2: least margins 20.30 and 20.36 ps at 4.8 GHz (run selwindow-ss-2x).
+       Schematic.
    * - K2
      - W was a 56 kOhm RC less an unmatched NAND, inverter and pass gate: 7 to 8 ps at ss with
        resistors at 0.8 and 25 to 29 ps at ff with 1.2, against 3.4 to 4.4 ps rms at the detector.
@@ -352,8 +357,14 @@ mends are designed and run block by block but not merged, and stand on the pendi
      - While FB was selected, the node between the REF branch's data and select devices kept the
        charge of the last REF pulse and shared it onto OUT when SEL rose.
      - misses the period-pattern budget, eats the spur margin
-     - The mend is designed and run block by block but not merged yet.
-     - To come; on the pending list as brimdll:spec:sel_stretch and lock-period-pattern.
+     - Each branch of the mux a complete starved inverter whose output is always driven, joined
+       to OUT by a 16 + 16 fin pass gate; REF's data devices 126 fins against FB's 120 (note
+       injmux-idle-branch). The offset bench now places REF on FB's own edge after a REF pulse, as
+       in lock.
+     - The offset bench's mux_skew row (at most 0.5 ps): 0.068, 0.203 and 0.211 ps at tt, ss and ff,
+       0.247 ps at ss with wscale 2 (runs mux-offset-tt, -ss, -ff, -ss-2x). The select-window
+       stretch row is met at tt (0.974 ps, run mux-selwin-tt) and missed at ss (2.567 ps at 3.2 GHz,
+       run mux-selwin-ss), on the pending list as brimdll:spec:sel_stretch. Schematic.
    * - K4
      - The bandwidth row was taken at the nominal TRIM alone; at ff the two codes above it give 12.8
        and 16.5 MHz, and the registers accepted them.
@@ -369,8 +380,12 @@ mends are designed and run block by block but not merged, and stand on the pendi
      - Lock from reset was run only from a precharged C1. From an empty C1 at ss, 5 of 372 plan runs
        ended in FAIL, because band 8 was counted while VCTRL still rose.
      - an untested start state that failed
-     - The mend is designed and run block by block but not merged yet.
-     - To come; on the pending list as lock-empty-c1.
+     - The plan starts every lock from an empty C1 and from C1 at the supply, PRESET's settling
+       counted. The pump's preset is an 8-fin pass from a 16 kOhm / 16 kOhm divider powered only
+       under PRESET (note model-empty-c1), fitted from its own deck.
+     - The model bench's plan: 0 of 372 runs failed at ss, worst 2.525 us (run preset-model-ss2,
+       model); C1 within 1 mV in 58.8 ns from empty and 71.8 ns from the supply at ss in the preset
+       deck (schematic).
    * - K6
      - The detector's width table was straight pieces over 8 ps knots fitted with the ring stopped,
        so at ff the model's VCTRL deviation after the step was 24 % above the transistors'.
@@ -380,14 +395,17 @@ mends are designed and run block by block but not merged, and stand on the pendi
    * - K7
      - The fault that moved a model row patched C1 in the top netlist, which no fit deck simulates.
      - a fault that did not test what it claimed
-     - The mend is designed and run block by block but not merged yet.
-     - To come; on the pending list as fault-model-block.
+     - The fault tests/faults/cpump-mirror-fins.patch puts 16 fins in place of 12 on the pump's up
+       mirror, a block the fit simulates.
+     - Its [[fault]] entry on spec:integral_bandwidth: 11.27 MHz at ff on a patched copy (run
+       fault-mirror-ff2, model from the schematic's fit).
    * - K8
      - The drift row left out PRESET_V, PRESET_TAU, the bias settling, the detector's jitter, the
        VCTRL limits and the pump leakage.
      - lets the logic bench pass on old numbers
-     - The mend is designed and run block by block but not merged yet.
-     - To come; on the pending list as drift-every-parameter.
+     - The drift row's list covers every parameter that the model reads, with floors for values
+       near zero; a test keeps the list equal to the names the SystemVerilog reads.
+     - The model bench's fit_drift row, and tests/test_model_sets.py.
    * - K9
      - No logic case passed band search and then failed to lock, so the FAIL path after ACQUIRE had
        never run.
