@@ -142,7 +142,8 @@ single resistor value fits both crossings. At ss_rc08 ERR is already 1 at 10 ps,
 loop can report a false loss of lock from the detector's jitter alone. The cause, the figures
 and a direction for the fix (a window from a stage starved by VBN and VBP) are in the note "Lock
 window W leaves its range with the passives against the transistors". The other two crossings
-pass within 1 ps of the limits: 24 to 25 ps at ss_cold and 12 to 13 ps at ff_hot.
+pass within 1 ps of the limits: 24 to 25 ps at ss_cold and 12 to 13 ps at ff_hot. The detector
+has since been rebuilt with a matched window, whose crossing runs are given below.
 
 Remarks
 -------
@@ -172,6 +173,26 @@ crossing, the tuning bench 3.5 to 3.8 minutes (5.6 minutes at ff_rc12 with the l
 detector deck 2.6 to 3.4 minutes (all errors and both bisections), the pump deck 3.6 to 4.5
 minutes (12 points), the reference buffer deck 0.5 to 0.8 minutes a frequency, the output
 buffer deck a few seconds, and the duty bench 5.9 to 6.9 minutes (30 seeds).
+
+Lock window with the matched RC
+-------------------------------
+
+The detector's window was rebuilt as a 33 kOhm RC whose gate delays are matched by a copy of the
+comparison path (note "Lock window from a matched RC"), with the range now 25 to 50 ps. The
+lockwindow bench was run by hand, as above, at the two crossings that pull W furthest apart:
+ss at -40 C and 0.665 V with rspread and cspread at 0.8 (sscold08), and ff at 125 C and 0.665 V
+with both at 1.2 (ffhot12). W is the least and largest of W early and W late over 3.2, 4.0 and
+4.8 GHz, from the schematic, with the cells of the commit that adds this section.
+
+========  =======  ========  ==========  =================  ============  =======  ==========================
+name      process  temp (C)  supply (V)  rspread, cspread   W (ps)        verdict  run folder
+========  =======  ========  ==========  =================  ============  =======  ==========================
+sscold08  ss       -40       0.665       0.8                26.5          pass     lockwindow-sscold08
+ffhot12   ff       125       0.665       1.2                45.5          pass     lockwindow-ffhot12
+========  =======  ========  ==========  =================  ============  =======  ==========================
+
+ERR is 1 with REF 150 ps late and 150 ps early at both. Each run took about 2.4 minutes of CPU on
+one core. The four crossings of the table above were not run again with this detector.
 
 Not run
 -------
