@@ -37,7 +37,7 @@ error latch        Preset by the pulse at SEL's rise, as before. Cleared only wh
 ERR is therefore 1 when the window opens and 0 after it only if both edges came within W of each
 other and REF rose inside the window. An edge that never comes, a REF later than the DN bound or
 a REF already high at SEL's rise all leave ERR = 1. UP and DN are made as before. The detector
-now has 174 devices against 130. The window gates and the REF latch add 8 fins of gate load to
+now has 174 devices against 130. The window gates and the REF latch add 6 fins of gate load to
 REF and to FB (a dummy on FB matches the latch) and 6 fins to SEL.
 
 Drafts that failed
