@@ -351,8 +351,15 @@ mends are designed and run block by block but not merged, and stand on the pendi
      - W was a 56 kOhm RC less an unmatched NAND, inverter and pass gate: 7 to 8 ps at ss with
        resistors at 0.8 and 25 to 29 ps at ff with 1.2, against 3.4 to 4.4 ps rms at the detector.
      - breaks LOCK and LOL at a crossing
-     - The mend is designed and run block by block but not merged yet.
-     - To come; on the pending list as lock-window.
+     - W from a 33 kOhm (times rspread) RC into a 16-fin gate load on each side, REF and FB each
+       through the same gate, buffer and inverter so the gate delays cancel; two NOR arbiters, one
+       for each sign; REF latched at SEL's rise; ERR set when the window opens and cleared only when
+       both arbiters pass (note selpd-matched-window). LOL on 8 of 16 in the logic.
+     - The lockwindow bench's rows lock_window_min (at least 25 ps) and lock_window_max (at most 50
+       ps): W 35.5 ps at tt, 36.5 to 37.5 at ss, 32.5 to 33.5 at ff, 44.5 to 45.5 at ss with wscale 2
+       (runs lw-tt, lw-ss, lw-ff, lw-ss-w2); crossings outside CI 26.5 and 45.5 ps (doc/crossings.rst).
+       Schematic. The logic bench runs LOCK and LOL with the noise budget's jitter in the detector
+       model.
    * - K3
      - While FB was selected, the node between the REF branch's data and select devices kept the
        charge of the last REF pulse and shared it onto OUT when SEL rose.
@@ -426,8 +433,9 @@ mends are designed and run block by block but not merged, and stand on the pendi
      - ERR is set when the window opens and cleared only when both edges come within W, as the
        landed detector does; the detector model clears ERR the same way.
      - The logic bench checks ERR in every release window against W (no early LOCK at ss 5 % fast
-       and slow) and the case saturated_lol (run logic-saturated). The transistor deck with REF 150
-       ps late and early is to come with the matched window, on the pending list as lock-window.
+       and slow) and the case saturated_lol (run logic-saturated). The lockwindow bench's rows
+       err_ref_late_150 and err_ref_early_150: ERR = 1 with REF 150 ps late and early (runs lw-tt,
+       lw-ss, lw-ff, schematic).
    * - V2
      - The lock budget was worked at tt; at ss and the TRIM code below nominal the total is 3.2 us
        with M = 64.
@@ -440,8 +448,9 @@ mends are designed and run block by block but not merged, and stand on the pendi
      - W between 25 and 40 ps is a ratio of 1.6, but the resistor alone spreads 1.5 times, an ideal
        capacitor another 1.5.
      - the W rule could not be met
-     - The mend is designed and run block by block but not merged yet.
-     - To come; on the pending list as lock-window.
+     - The ceiling is 50 ps, with the DN bound no longer a ceiling (V1); the window's resistor and
+       gate load spread together with the matched path.
+     - As K2: 26.5 to 45.5 ps over the corners, doubled wires and crossings run (schematic).
    * - V4
      - The CPU budget did not close: at 20 to 31 s a cycle the ss lock run alone is 27 to 48
        minutes.
