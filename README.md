@@ -31,11 +31,11 @@ implication (NIMP) logic.
 | cell | ports | function |
 |---|---|---|
 | refbuf | VDD VSS IN VBN VBP REF REFCLK | inverter chain from the 50 Ω reference input; REF from two ring-stage replicas starved by VBN and VBP, REFCLK sharp for the logic |
-| injmux | VDD VSS FB REF SEL SELB VBN VBP OUT | ring stage 1, starved inverting 2:1 multiplexer with its select devices next to OUT |
+| injmux | VDD VSS FB REF SEL SELB VBN VBP OUT | ring stage 1, starved inverting 2:1 multiplexer: each input a starved inverter whose output is always driven, joined to OUT by a pass gate |
 | csinv | VDD VSS IN OUT VBN VBP | ring stages 2 to 5, inverter starved top and bottom |
 | biasgen | VDD VSS VCTRL B0 B1 B2 B3 VBN VBP | band DAC plus VCTRL transconductance, mirrored to VBN and VBP, which are held by capacitors |
-| selpd | VDD VSS REF FB SEL UP UPB DN DNB ERR | tri-state detector armed by SEL, with lock-window flag ERR |
-| cpump | VDD VSS UP UPB DN DNB TRIM0 TRIM1 CPEN PRESET VBN VBP VCTRL | current-steering pump onto C1, its current mirrored from the ring's bias |
+| selpd | VDD VSS REF FB SEL UP UPB DN DNB ERR | tri-state detector armed by SEL, with lock-window flag ERR from an RC window matched by a copy of the comparison path |
+| cpump | VDD VSS UP UPB DN DNB TRIM0 TRIM1 CPEN PRESET VBN VBP VCTRL | current-steering pump onto C1, its current mirrored from the ring's bias; PRESET through a pass from a divider powered only under PRESET |
 | tspc23 | VDD VSS CKI MODI P CKO MODO | TSPC divide-by-2/3 cell with NIMP modulus gating |
 | retime | VDD VSS CK D WIN INJEN VBN VBP SEL SELB | picks the injection cycle and shapes the select window |
 | outbuf | VDD VSS IN OUT | tapered inverter chain into the 100 fF line |
