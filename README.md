@@ -201,11 +201,15 @@ design yet, because the sign-off's log gives none and they were not run alone:
 | logic (no corners) | 6.2 min | | | logic-saturated |
 | firmware (no corners) | 0.9 min | | | firmware-trim |
 | flow (no corners) | 8.5 min | | | whole CI run of commit 2ae71cd, printed by the bench |
-| lock | 24.0 min | 26.2 min | not measured | merge-lock-tt, merge-lock-ss, on the mended circuits not yet landed |
-| divider | 7.0 min | 6.7 min | 7.0 min | div-tt-1x, div-ss-1x, div-ff-1x, on the divider sized for doubled wires |
-| selwindow | 11.5 min | 9.5 min | 14.0 min | merge-selwin-tt2, selwin-ss-1x, selwin-ff-1x, on the mended circuits |
+| lock | 19.3 min | 22.5 min | not measured | integ-lock-tt, integ-lock-ss (the merged circuits) |
+| divider | 6.3 min | 6.0 min | 6.7 min | div-tt-1x, div-ss-1x, div-ff-1x (the divider sized for doubled wires) |
+| selwindow | 11.9 min | 10.3 min | not measured | integ-selwin-tt (the merged circuits), selwindow-ss-1x (the mended divider) |
+| tuning | 2.8 min | 2.7 min | 3.1 min | mux-tuning-tt, -ss, -ff (the always-driven mux) |
+| duty | not measured | 4.7 min | 5.0 min | mux-duty-ss, mux-duty-ff |
+| offset | 8.1 min | 7.7 min | 14.5 min | mux-offset-tt, -ss, -ff |
+| lockwindow | 2.3 min | 2.4 min | 2.3 min | lw-tt, lw-ss, lw-ff |
 
-The tuning, duty, compare, offset and ripple benches have no CPU figure. The whole CI run of commit
+The compare and ripple benches have no CPU figure. The whole CI run of commit
 2ae71cd used 539 CPU-minutes of user time in all, so the spec group is far over its 180
 CPU-minutes and the faults over their 30; that stands on the pending list as ci-run-time.
 
@@ -251,8 +255,8 @@ each.
 
 The sign-off run plants four faults in copies of the project, each a patch in `tests/faults/`
 that says on its first lines that it is a deliberate test bug: the logic's watchdog synchronised
-to REFCLK (the logic bench must fail), C1 a third of its value (the integral bandwidth must
-fail), the tspc23 cell's first-stage modulus term wired to the next cell's modulus (the
+to REFCLK (the logic bench must fail), the pump's up mirror at 16 fins in place of 12 (the
+integral bandwidth must fail, through the pump current that the model's fit measures), the tspc23 cell's first-stage modulus term wired to the next cell's modulus (the
 divider bench must fail), and the logic's SDC without its clock-domain crossing bounds (the flow
 bench's setup slack must fail). No analog block is drawn on ASAP7, so the layout fault is the
 one in the logic's layout flow. The CI run of commit 2ae71cd caught all four in 1516 s; with the
