@@ -362,7 +362,8 @@ def pulse_width(waves, name, start, stop, level):
 DETECTOR_KNOTS_PS = tuple(range(-32, 33, 4))
 DETECTOR_FREQ_GHZ = (3.2, 4.0, 4.8)
 # errors that the first pass aims at, to learn where the REF steps land
-FIRST_AIMS_PS = (30.0, -30.0, 12.0, -12.0, 0.0)
+FIRST_AIMS_PS = (12.0, -12.0, 30.0, -30.0, 0.0)
+SETTLING_WINDOWS = 2
 # the second pass past W on each side at the loop's own frequency
 WINDOW_EXTRA_PS = (6.0, 12.0)
 SMOOTHING = 0.05
@@ -669,24 +670,26 @@ def aimed_steps(aims, slope, memory, offset):
 
 
 def second_aims(knots, windows_ps=None, lead=None):
-    """Errors for the second pass: the middle of every knot interval, ordered to alternate in
-    sign so that REF stays near its grid, and past W on each side where W is given."""
-    middles = [(low + high) / 2 for low, high in zip(knots[:-1], knots[1:])]
+    """Errors for the second pass: the middle of every knot interval that the select window's
+    lead lets REF reach, and past W on each side where W is given, ordered to alternate in sign
+    so that REF stays near its grid. An aim past W on the early side may lie beyond the lead,
+    where the window starts UP at SEL's rise and its error is the lead."""
+    aims = [(low + high) / 2 for low, high in zip(knots[:-1], knots[1:])]
+    if lead is not None:
+        aims = [aim for aim in aims if aim < lead - 2.0]
     if windows_ps is not None:
         early, late = windows_ps
-        middles += [early + extra for extra in WINDOW_EXTRA_PS]
-        middles += [-(late + extra) for extra in WINDOW_EXTRA_PS]
-    if lead is not None:
-        middles = [aim for aim in middles if aim < lead - 2.0]
-    positive = sorted((aim for aim in middles if aim >= 0), reverse=True)
-    negative = sorted(aim for aim in middles if aim < 0)
-    aims = []
+        aims += [early + extra for extra in WINDOW_EXTRA_PS]
+        aims += [-(late + extra) for extra in WINDOW_EXTRA_PS]
+    positive = sorted((aim for aim in aims if aim >= 0), reverse=True)
+    negative = sorted(aim for aim in aims if aim < 0)
+    ordered = []
     while positive or negative:
         if negative:
-            aims.append(negative.pop(0))
+            ordered.append(negative.pop(0))
         if positive:
-            aims.append(positive.pop(0))
-    return [aim * 1e-12 for aim in aims]
+            ordered.append(positive.pop(0))
+    return [aim * 1e-12 for aim in ordered]
 
 
 def uncovered(error, knots):
@@ -721,16 +724,17 @@ def detector_frequency(bench, frequency_ghz, band, vtune, trim, need_window):
     knots = DETECTOR_KNOTS_PS
 
     # The ring is held in the aligning window until REF comes, and the window after it lands
-    # about 15 ps early at tt, so every run begins with an unstepped window that places nothing.
+    # 15 ps (tt, 4.0 GHz) to 120 ps (ss, 3.2 GHz) off, which the next one still feels, so every
+    # run begins with unstepped windows that place nothing.
     def run(number, steps):
         tag = 10 + 4 * index + number
         name = f"detector_{frequency_ghz:.1f}_{number}".replace(".", "g")
-        steps = [0.0] + list(steps)
+        steps = [0.0] * SETTLING_WINDOWS + list(steps)
         waves, edges = ring_run(bench, name, tag, band, vtune, trim, frequency_ghz, steps)
         found = window_rows(waves, edges, steps, tref, level)
         for k, row in enumerate(found):
             row["before"] = steps[k - 1] if k else 0.0
-            row["settling"] = k == 0
+            row["settling"] = k < SETTLING_WINDOWS
         return found
 
     def mark(rows, delay):

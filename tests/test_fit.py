@@ -277,12 +277,18 @@ def test_placement_refuses_an_error_that_does_not_follow_the_step():
         fit.placement(rows, 60e-12)
 
 
-def test_second_aims_reach_past_w_on_each_side_within_the_select_lead():
+def test_second_aims_reach_past_w_on_each_side():
     aims = np.array(fit.second_aims(fit.DETECTOR_KNOTS_PS, (20.0, 30.0), lead=40.0)) * 1e12
     assert aims.max() == pytest.approx(32.0)
     assert aims.min() == pytest.approx(-42.0)
     assert len(aims) == 16 + 4
-    assert aims.max() < 40.0 - 2.0
+
+
+def test_second_aims_keep_the_early_aims_past_w_beyond_the_select_lead():
+    aims = np.array(fit.second_aims(fit.DETECTOR_KNOTS_PS, (36.0, 30.0), lead=31.0)) * 1e12
+    assert not np.any((aims > 29.0) & (aims < 42.0))
+    assert aims.max() == pytest.approx(48.0)
+    assert np.count_nonzero(aims > 0) == 7 + 2
 
 
 def test_lock_windows_between_the_last_clear_and_the_first_set():
