@@ -162,7 +162,7 @@ injection counter's first cell on N3, the output buffer into its 100 fF on FB an
 buffer, free-running, once per band with VCTRL at each table point in turn. The ring's speed
 depends on all of these by tenths of a percent (``doc/notes/model-line-loads.rst``). The ring and its bias settle for several nanoseconds after the start, so we
 fit P + A exp(-t/tau) to the periods after 1 ns of a 5 ns run and take P; the run then raises REF
-for the last 1.2 ns, because a deselected REF still moves the ring a little, and the table holds
+for the last 1.8 ns, because a deselected REF still moves the ring a little, and the table holds
 the mean of the two. The same deck with a 40 mV VCTRL step at 4 ns gives BIAS_TAU_NS.
 
 **window.sp** runs the ring, the injection counter, the reference buffer, the detector and

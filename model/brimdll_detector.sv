@@ -27,7 +27,8 @@
 // plus the reset delay, and the later one the reset delay less a fitted residual, clipped at
 // zero, so that UP outlasts DN by the error plus the residual. DN ends at its bound, which also
 // cuts UP, and SEL's fall clears both. ERR is set when SEL rises and cleared only when both
-// edges start within the lock window of each other.
+// edges start within the lock window of each other; an input that is already high when SEL
+// rises is held, as on transistors, so that window keeps ERR set.
 module brimdll_detector (
   input  logic ref_mux,
   input  logic fb,
@@ -47,6 +48,7 @@ module brimdll_detector (
   logic sel_seen = 1'b0;
   logic up_asked = 1'b0;
   logic dn_asked = 1'b0;
+  logic held = 1'b0;
   real  delay_up = 0.0;
   real  delay_dn = 0.0;
 
@@ -158,6 +160,7 @@ module brimdll_detector (
     if (sel === 1'b1 && !sel_seen) begin
       up_asked = 1'b0;
       dn_asked = 1'b0;
+      held = (ref_mux === 1'b1) || (fb === 1'b1);
 
       // random error on FB's edge as the detector sees it, one draw a window
       jitter_ps = (jitter_on != 0) ? DET_JITTER_PS * gaussian() : 0.0;
@@ -198,7 +201,7 @@ module brimdll_detector (
         if (!bound_passed) up = 1'b1;
       end else begin
         error = dn_time - up_time;
-        if (-error <= DET_WINDOW_PS) err = 1'b0;
+        if (-error <= DET_WINDOW_PS && !held) err = 1'b0;
         up_first = 1'b0;
         later = later_ps(error);
         if (later > 0.0 && !bound_passed) begin
@@ -216,7 +219,7 @@ module brimdll_detector (
       if (!up_started) dn = 1'b1;
       else begin
         error = dn_time - up_time;
-        if (error <= DET_WINDOW_PS) err = 1'b0;
+        if (error <= DET_WINDOW_PS && !held) err = 1'b0;
         up_first = 1'b1;
         later = later_ps(error);
         if (later > 0.0) begin

@@ -418,14 +418,18 @@ def pulse_width(waves, name, start, stop, level):
 DETECTOR_KNOTS_PS = tuple(range(-32, 33, 4))
 DETECTOR_FREQ_GHZ = (3.2, 4.0, 4.8)
 # errors that the first pass aims at, to learn where the REF steps land
-FIRST_AIMS_PS = (12.0, -12.0, 30.0, -30.0, 0.0)
+FIRST_AIMS_PS = (12.0, -12.0, 30.0, -30.0, 6.0, -60.0, 0.0)
 SETTLING_WINDOWS = 2
+# every knot interval within this error must hold a window; those beyond are aimed at
+COVER_PS = 24.0
+PLACEMENT_SLOPE_MIN = 0.15
+PLACEMENT_STEP_MAX = 250e-12
 # the second pass past W on each side at the loop's own frequency
 WINDOW_EXTRA_PS = (6.0, 12.0)
 SMOOTHING = 0.05
 GAIN_SPAN_PS = 8.0
 ACTIVE_ITERATIONS = 8
-FILL_PASSES = 2
+FILL_PASSES = 3
 
 
 def hat_basis(error, knots):
@@ -697,8 +701,9 @@ def window_errors(rows, ref_delay):
 
 
 def placement(rows, ref_delay):
-    """Slope and offset of the measured error against the REF step, with the step of the
-    window before, from the windows whose REF came after SEL's rise."""
+    """Measured errors against REF steps, from the windows whose REF came after SEL's rise
+    and after a window that did, with the slope, the step before's share and the offset of a
+    straight-line fit through them for the record."""
     steps = np.array([row["step"] for row in rows])
     before = np.array([row["before"] for row in rows])
     errors = window_errors(rows, ref_delay)
@@ -711,18 +716,30 @@ def placement(rows, ref_delay):
     (slope, memory, offset), *_ = np.linalg.lstsq(columns, errors[keep], rcond=None)
     if not slope < -0.2:
         raise FitError(f"the detector's error does not follow the REF step (slope {slope:.2f})")
-    return float(slope), float(memory), float(offset)
+    order = np.argsort(errors[keep])
+    return {"errors": errors[keep][order], "steps": steps[keep][order], "slope": float(slope),
+            "memory": float(memory), "offset": float(offset)}
 
 
-def aimed_steps(aims, slope, memory, offset):
-    """REF steps that put each window's error on its aim, window after window."""
-    steps = []
-    before = 0.0
+def aimed_steps(aims, placed):
+    """REF steps that put each window's error on its aim. The error follows the step less and
+    less once REF is late by more than about 20 ps, so the step comes from the measured windows
+    by straight lines between them, and beyond them from the slope of the outer two, held to
+    at least PLACEMENT_SLOPE_MIN."""
+    errors, steps = placed["errors"], placed["steps"]
+    result = []
     for aim in aims:
-        step = (aim - offset - memory * before) / slope
-        steps.append(step)
-        before = step
-    return steps
+        if errors[0] <= aim <= errors[-1]:
+            result.append(float(np.interp(aim, errors, steps)))
+            continue
+        outer = slice(0, 2) if aim < errors[0] else slice(-2, None)
+        rise = np.diff(steps[outer])[0]
+        slope = np.diff(errors[outer])[0] / rise if rise != 0 else -1.0
+        slope = min(slope, -PLACEMENT_SLOPE_MIN)
+        end = 0 if aim < errors[0] else -1
+        step = steps[end] + (aim - errors[end]) / slope
+        result.append(float(np.clip(step, -PLACEMENT_STEP_MAX, PLACEMENT_STEP_MAX)))
+    return result
 
 
 def second_aims(knots, windows_ps=None, lead=None):
@@ -748,11 +765,12 @@ def second_aims(knots, windows_ps=None, lead=None):
     return [aim * 1e-12 for aim in ordered]
 
 
-def uncovered(error, knots):
-    """Knot intervals (in ps) that hold no window."""
+def uncovered(error, knots, span=None):
+    """Knot intervals (in ps) that hold no window, within +-span where it is given."""
     error = np.asarray(error) * 1e12
     return [(low, high) for low, high in zip(knots[:-1], knots[1:])
-            if not np.any((error >= low) & (error <= high))]
+            if (span is None or (low >= -span and high <= span))
+            and not np.any((error >= low) & (error <= high))]
 
 
 def lock_windows(error, err):
@@ -783,7 +801,7 @@ def detector_frequency(bench, frequency_ghz, band, vtune, trim, need_window):
     # 15 ps (tt, 4.0 GHz) to 120 ps (ss, 3.2 GHz) off, which the next one still feels, so every
     # run begins with unstepped windows that place nothing.
     def run(number, steps):
-        tag = 10 + 4 * index + number
+        tag = 10 + 10 * index + number
         name = f"detector_{frequency_ghz:.1f}_{number}".replace(".", "g")
         steps = [0.0] * SETTLING_WINDOWS + list(steps)
         waves, edges = ring_run(bench, name, tag, band, vtune, trim, frequency_ghz, steps)
@@ -807,12 +825,12 @@ def detector_frequency(bench, frequency_ghz, band, vtune, trim, need_window):
     for number in range(2, 3 + FILL_PASSES):
         delay = reference_delay(rows)
         mark(rows, delay)
-        slope, memory, offset = placement(rows, delay)
+        placed = placement(rows, delay)
         errors = window_errors(rows, delay)
         if number > 2:
-            aims = [(low + high) / 2 * 1e-12 for low, high in uncovered(errors, knots)]
+            aims = [(low + high) / 2 * 1e-12 for low, high in uncovered(errors, knots, COVER_PS)]
         if need_window:
-            windows_ps = lock_windows(errors, np.array([row["err"] for row in rows]))
+            windows_ps = lock_windows(*lock_rows(rows, delay))
             if windows_ps is None:
                 windows_ps = (max(np.max(errors) * 1e12, 30.0), max(-np.min(errors) * 1e12, 30.0))
             elif number > 2:
@@ -821,8 +839,17 @@ def detector_frequency(bench, frequency_ghz, band, vtune, trim, need_window):
                 aims += second_aims([], windows_ps, lead)
         if not aims:
             break
-        rows += run(number, aimed_steps(aims, slope, memory, offset))
-    return rows, {"slope": slope, "memory": memory, "offset_ps": offset * 1e12, "lead_ps": lead}
+        rows += run(number, aimed_steps(aims, placed))
+    return rows, {"slope": placed["slope"], "memory": placed["memory"],
+                  "offset_ps": placed["offset"] * 1e12, "lead_ps": lead}
+
+
+def lock_rows(rows, delay):
+    """Errors and ERR of the windows that can clear ERR: a REF already high when SEL rises is
+    held, so that window reads ERR = 1 whatever its error."""
+    held = np.array([row["refin"] + delay <= row["sel"] for row in rows])
+    errors = window_errors(rows, delay)[~held]
+    return errors, np.array([row["err"] for row in rows])[~held]
 
 
 def reference_delay(rows):
@@ -844,7 +871,7 @@ def detector_shape(rows, frequency_ghz, pump_current):
     width = np.array([row["charge"] for row in rows]) / pump_current
     up = np.array([row["up"] for row in rows])
     down = np.array([row["dn"] for row in rows])
-    missing = uncovered(error, DETECTOR_KNOTS_PS)
+    missing = uncovered(error, DETECTOR_KNOTS_PS, COVER_PS)
     if missing:
         raise FitError(f"{label}: no detector window between " + ", ".join(
             f"{low} and {high} ps" for low, high in missing))
@@ -873,7 +900,7 @@ def detector_shape(rows, frequency_ghz, pump_current):
         "error": error, "width": width, "reset": reset, "bound": bound, "values": values,
         "offset": offset, "gain": width_gain(reset, bound, knots, values, offset),
         "misfit": float(np.max(np.abs(misfit))), "rms": float(np.sqrt(np.mean(misfit ** 2))),
-        "ref_delay": delay, "err": np.array([row["err"] for row in rows]),
+        "ref_delay": delay, "lock_rows": lock_rows(rows, delay),
         "knots": knots,
     }
 
@@ -911,7 +938,7 @@ def detector_finish(jobs, pump_ua_per_ghz):
     if lock_ghz not in shapes:
         raise FitError("the detector was not run at 4.0 GHz")
     lock = shapes[lock_ghz]
-    windows_ps = lock_windows(lock["error"], lock["err"])
+    windows_ps = lock_windows(*lock["lock_rows"])
     if windows_ps is None:
         raise FitError("no detector window at 4.0 GHz lies past W on each side")
     ordered = sorted(shapes)

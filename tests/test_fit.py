@@ -262,13 +262,34 @@ def placed_rows(slope, memory, offset, steps):
 
 def test_placement_finds_slope_memory_and_offset_and_aims_the_steps():
     steps = [-0.0, -30e-12, 30e-12, -12e-12, 12e-12]
-    rows = placed_rows(-0.73, 0.2, 25e-12, steps)
-    slope, memory, offset = fit.placement(rows, 60e-12)
-    assert (slope, memory, offset) == pytest.approx((-0.73, 0.2, 25e-12))
+    rows = placed_rows(-0.73, 0.0, 25e-12, steps)
+    placed = fit.placement(rows, 60e-12)
+    assert (placed["slope"], placed["memory"], placed["offset"]) == \
+        pytest.approx((-0.73, 0.0, 25e-12), abs=1e-12)
     aims = fit.second_aims(fit.DETECTOR_KNOTS_PS)
-    again = placed_rows(slope, memory, offset, fit.aimed_steps(aims, slope, memory, offset))
+    again = placed_rows(-0.73, 0.0, 25e-12, fit.aimed_steps(aims, placed))
     assert fit.window_errors(again, 60e-12) == pytest.approx(aims, abs=1e-16)
     assert fit.uncovered(fit.window_errors(again, 60e-12), fit.DETECTOR_KNOTS_PS) == []
+
+
+def test_aimed_steps_follow_an_error_that_saturates():
+    """REF late by more than 20 ps moves the error by a third of its step."""
+    def error(step):
+        linear = 10e-12 - step
+        return np.where(linear < -20e-12, -20e-12 + (linear + 20e-12) / 3, linear)
+
+    steps = np.array([-20e-12, 0.0, 20e-12, 40e-12, 60e-12])
+    rows = [{"step": s, "before": 0.0, "refin": 0.0, "sel": 0.0, "fb": 60e-12 + float(error(s)),
+             "after_early": False} for s in steps]
+    placed = fit.placement(rows, 60e-12)
+    aimed = fit.aimed_steps([-24e-12, -36e-12, 5e-12], placed)
+    assert error(np.array(aimed)) == pytest.approx([-24e-12, -36e-12, 5e-12], abs=1e-15)
+
+
+def test_uncovered_within_a_span():
+    errors = np.array([-22, -18, -14, -10, -6, -2, 2, 6, 10, 14, 18, 22]) * 1e-12
+    assert fit.uncovered(errors, fit.DETECTOR_KNOTS_PS, 24.0) == []
+    assert len(fit.uncovered(errors, fit.DETECTOR_KNOTS_PS)) == 4
 
 
 def test_placement_refuses_an_error_that_does_not_follow_the_step():

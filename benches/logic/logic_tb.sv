@@ -160,11 +160,12 @@ module logic_tb;
   // The detector's error of each select window, from REF at the mux, FB, SEL and the jitter that
   // the detector drew for the window. A start that lands after SEL falls does not count. ERR is
   // set when the window opens, so after the window it must be 0 only when both inputs started
-  // within W of each other.
+  // within W of each other, neither of them already high when SEL rose.
   bit   watch_windows = 1'b0;
   real  window_open_ps = 0.0;
   real  window_ref_ps = -1.0;
   real  window_fb_ps = -1.0;
+  bit   window_held = 1'b0;
   int   windows = 0;
   int   windows_outside = 0;
   int   windows_saturated = 0;
@@ -178,6 +179,7 @@ module logic_tb;
     window_open_ps = $realtime;
     window_ref_ps = (u_model.ref_mux === 1'b1) ? $realtime : -1.0;
     window_fb_ps = (u_model.fb === 1'b1) ? $realtime : -1.0;
+    window_held = (u_model.ref_mux === 1'b1) || (u_model.fb === 1'b1);
   end
 
   always @(posedge u_model.ref_mux) if (u_model.sel === 1'b1 && window_ref_ps < 0.0) window_ref_ps = $realtime;
@@ -196,7 +198,7 @@ module logic_tb;
     error_ps = dn_ps - up_ps;
     outside = (up_started != dn_started) || (up_started && magnitude(error_ps) > window_ps);
     saturated = dn_started && (!up_started || up_ps > dn_ps + bound_ps);
-    expected = logic'(outside || (!up_started && !dn_started));
+    expected = logic'(outside || window_held || (!up_started && !dn_started));
     #1;
     if (watch_windows) begin
       window_close_ps[windows % 64] = close_ps;
