@@ -187,21 +187,22 @@ the pass. ``preset_settle_empty_ns`` and ``preset_settle_full_ns`` print the tim
 stays within 1 mV of PRESET_V.
 
 **The detector** is fitted on window.sp with the ring running, at 3.2, 4.0 and 4.8 GHz with the
-reference at a sixteenth of each. The first REF edge comes after the first window has opened, so
-the ring is held until it comes and aligned at once; after that every REF period is longer by a
-step of its own. The injected edge replaces the ring's phase only in part, so a window's error
-is not its step: at tt and 4.0 GHz it moved by about -1.2 ps for each picosecond of step, with
-an offset of several picoseconds from the table's lock point. A first pass of five windows
-(aimed at +30, -30, +12, -12 and 0 ps as if the error were the step) gives the slope and the
-offset of the measured error against the step and the step of the window before, by least
-squares. A second pass places one window in the middle of every 4 ps interval between the
-knots and, at 4.0 GHz, two more past W on each side, from that placement. Up to two more
-passes fill any interval that is still empty, placed from every window so far, and the fit
-fails with a message that names the intervals when one stays empty or when no window at
-4.0 GHz lies past W on a side. Each pass begins with one unstepped window, because the window
-after the aligning one lands about 15 ps early (tt), and that window places nothing. A REF
-that comes before SEL's rise has its error at the select lead, as in the model, and does not
-place either.
+reference at a sixteenth of each. The first REF edge comes about 17 ring periods after INJEN,
+and after it every REF period is longer by a step of its own. The injected edge does not simply
+replace the ring's phase, so a window's error is not its step. Near lock the error moved by
+about -1.05 ps for each picosecond of step, with an offset of 10 to 14 ps from the table's lock
+point (3.2 GHz, every corner), but once REF was late by more than about 20 ps it moved by only
+a third of the step. A first pass of seven windows, aimed at +12, -12, +30, -30, +6, -60 and
+0 ps as if the error were the step, measures where the steps land. Each later pass takes its
+steps from the measured errors of every window so far, on straight lines between them and beyond
+them along the slope of the outer two. The second pass aims at the middle of every 4 ps interval
+between the knots and, at 4.0 GHz, at 6 and 12 ps past W on each side. Up to three more passes
+fill any interval within +-24 ps that is still empty and reach past W where no window has.
+The fit fails with a message that names the empty intervals, or when no window at 4.0 GHz lies
+past W on a side. Each pass begins with two unstepped windows, which place nothing, because the
+ring is held in the first window until REF comes and the windows after it land up to 120 ps off
+(ss, 3.2 GHz). A REF that comes before SEL's rise has its error at the select lead, as in the
+model, places nothing and does not count for W, since the detector holds ERR set in that window.
 
 REF's buffer is slowed by a few picoseconds when REF and FB lie apart, while the mux's injected
 edge keeps its place against REFIN, so errors count from REFIN plus the buffer's delay with REF

@@ -70,3 +70,4 @@ def test_model_detector_follows_the_fitted_structure(tmp_path, frequency_ghz):
     assert down == pytest.approx(expected_down, abs=1e-3)
     assert list(err) == [float(abs(e) > WINDOW_PS) for e in error]
     assert re.search(r"^empty 1$", output, re.M)
+    assert re.search(r"^held 1$", output, re.M)

@@ -1,6 +1,7 @@
 `timescale 1ps / 1fs
 
-// One select window a nanosecond, REF and FB apart by +error_ps; prints UP and DN widths and ERR.
+// One select window a nanosecond, REF and FB apart by +error_ps; prints UP and DN widths and ERR,
+// then ERR after a window with neither edge and after one that opens on a REF already high.
 module detector_tb;
   logic ref_mux = 1'b0;
   logic fb = 1'b0;
@@ -38,6 +39,11 @@ module detector_tb;
     sel = 1'b1;
     #300 sel = 1'b0;
     #1 $display("empty %b", err);
+    #500 ref_mux = 1'b1;
+    #20 sel = 1'b1;
+    #5 fb = 1'b1;
+    #300 sel = 1'b0;
+    #1 $display("held %b", err);
     $display("RUN_DONE");
     $finish;
   end
