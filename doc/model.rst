@@ -197,7 +197,10 @@ a third of the step. A first pass of seven windows, aimed at +12, -12, +30, -30,
 steps from the measured errors of every window so far, on straight lines between them and beyond
 them along the slope of the outer two. The second pass aims at the middle of every 4 ps interval
 between the knots and, at 4.0 GHz, at 6 and 12 ps past W on each side. Up to three more passes
-fill any interval within +-24 ps that is still empty and reach past W where no window has.
+fill any interval within +-24 ps that is still empty and reach past W where no window has. A
+filling window follows an unstepped one and starts from the nearest filling window before it,
+because the same step lands 3 to 4 ps away after a large swing than after an unstepped window
+(ff, 3.2 GHz), which left one interval empty through three passes.
 The fit fails with a message that names the empty intervals, or when no window at 4.0 GHz lies
 past W on a side. Each pass begins with two unstepped windows, which place nothing, because the
 ring is held in the first window until REF comes and the windows after it land up to 120 ps off

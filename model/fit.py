@@ -839,7 +839,25 @@ def detector_frequency(bench, frequency_ghz, band, vtune, trim, need_window):
                 aims += second_aims([], windows_ps, lead)
         if not aims:
             break
-        rows += run(number, aimed_steps(aims, placed))
+        if number == 2:
+            rows += run(number, aimed_steps(aims, placed))
+            continue
+
+        # A window lands a few picoseconds away from where the same step lands after a large
+        # swing, so each filling window follows an unstepped one and starts from the nearest
+        # filling window before it, where there is one.
+        tried = [(error, row["step"]) for error, row in zip(errors, rows) if row.get("fill")]
+        steps = []
+        for aim in aims:
+            if tried:
+                error, step = min(tried, key=lambda item: abs(item[0] - aim))
+                steps += [step + (aim - error) / placed["slope"], 0.0]
+            else:
+                steps += [aimed_steps([aim], placed)[0], 0.0]
+        found = run(number, steps[:-1])
+        for row in found[SETTLING_WINDOWS::2]:
+            row["fill"] = True
+        rows += found
     return rows, {"slope": placed["slope"], "memory": placed["memory"],
                   "offset_ps": placed["offset"] * 1e12, "lead_ps": lead}
 
