@@ -32,6 +32,12 @@ between -22.5 and -23.2 ps, so a placement from one straight line left the inter
 -24 ps empty after four passes. In the same run the window after the aligning one was 89 ps off,
 and a REF already high when SEL rose gave UP alone with ERR = 1, because the new detector holds
 such a REF.
+The first make fit on the merged circuits with steps interpolated on the measured errors still
+failed at tt (``build/signoff/fit-tt``, schematic): at 4.8 GHz its filling passes repeated a step
+of 22.3 ps that landed at -14.0 ps after an unstepped window, where the same step had been
+expected near -18 ps from windows that followed a large swing, so the interval from -20 to -16 ps
+stayed empty ("4.8 GHz: no detector window between -20 and -16 ps"). At ff the same happened at
+3.2 GHz for -24 to -20 ps.
 
 Fix
 ---
@@ -48,7 +54,8 @@ held at each frequency's lock point and REF stepped a period at a time. It place
 from measured errors: a first pass of seven windows, then passes whose steps are interpolated
 on every window measured so far, until every 4 ps interval within 24 ps holds a window and, at
 4.0 GHz, a window lies past W on each side; otherwise it stops with a message that names what is
-missing. Two unstepped windows begin every pass. A window whose REF came before SEL's rise neither
+missing. Two unstepped windows begin every pass. Each filling window follows an unstepped one and is placed from the nearest
+filling window before it, so a miss is corrected in the next pass instead of repeated. A window whose REF came before SEL's rise neither
 places nor counts for W.
 
 ERR is set when SEL rises and cleared only when both edges start within W of each other, and a
