@@ -389,8 +389,8 @@ DETECTOR_TMAX_PS = {"ff": 1.0}
 DETECTOR_WINDOW = 4e-9
 DETECTOR_FIRST = 1.0e-9
 # errors at the detector that the sweep runs over, placed by a one-window probe run
-DETECTOR_FROM_PS = -38.0
-DETECTOR_TO_PS = 40.0
+DETECTOR_FROM_PS = -60.0
+DETECTOR_TO_PS = 60.0
 DETECTOR_STEP_PS = 3.0
 DETECTOR_LEAD = 50e-12
 BOUND_LATE = 1.0e-9
