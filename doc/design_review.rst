@@ -323,8 +323,9 @@ Review of the landed corners
 The loop as landed after the corners and the doubled-wire study was read again as a designer
 reads it (K1 to K10), and the revised plan was given to one reader who had no part in it (V1 to
 V5). Figures come from the schematic or the model as the runs say; run folders under ``build/``
-are not committed. The logic's part (K4's register side, K9, V1's logic cases) is built; the circuit and model
-mends are designed and run block by block but not merged, and stand on the pending list.
+are not committed. The logic's part (K4's register side, K9, V1's logic cases), the divider,
+the mux, the matched lock window, the switched preset, the plan from both start states, the pump
+mirror fault and the full drift row are built; the structural detector model (K6) is not.
 
 .. list-table::
    :header-rows: 1
@@ -377,12 +378,14 @@ mends are designed and run block by block but not merged, and stand on the pendi
        and 16.5 MHz, and the registers accepted them.
      - breaks the integral-bandwidth row at a legal register value
      - The registers accept only the nominal code (TRIM_ACCEPTED in the register block) and refuse
-       any other with BADWR, keeping the old code. The detector's gain at 3.2, 4.0 and 4.8 GHz is to
-       come with K6.
-     - The model bench's int_bw_mhz at the nominal code, the only accepted one (9.555 MHz at ff in
-       the whole CI run of commit 2ae71cd). The logic case trim_refused and the firmware case
-       trim_refused write refused codes and read them back unchanged with BADWR set (runs logic-
-       saturated, firmware-trim).
+       any other with BADWR, keeping the old code. The model bench takes the lock time and the
+       bandwidth as the worst over ACCEPTED_TRIMS (kept equal to the register block's by a test),
+       every band, N, reference and start state, and names the code and point of each. The
+       detector's gain at 3.2, 4.0 and 4.8 GHz comes with K6, not landed.
+     - The model bench's lock_time_us and int_bw_mhz (3.331 MHz at ss, 9.297 MHz at ff in runs
+       fit-ss and fit-ff of the merged circuits before the noise fix, model). The logic case
+       trim_refused and the firmware case trim_refused write refused codes and read them back
+       unchanged with BADWR set (runs logic-saturated, firmware-trim).
    * - K5
      - Lock from reset was run only from a precharged C1. From an empty C1 at ss, 5 of 372 plan runs
        ended in FAIL, because band 8 was counted while VCTRL still rose.
@@ -397,8 +400,13 @@ mends are designed and run block by block but not merged, and stand on the pendi
      - The detector's width table was straight pieces over 8 ps knots fitted with the ring stopped,
        so at ff the model's VCTRL deviation after the step was 24 % above the transistors'.
      - misses the model-agreement row at ff
-     - The mend is designed and run block by block but not merged yet.
-     - To come; on the pending list as brimdll:spec:model_agreement.
+     - A structural detector model (earlier pulse |e| plus reset, DN at its bound, later pulse
+       clipped) with a residual on 4 ps knots, fitted with the ring running and REF placed from the
+       measured errors at 3.2, 4.0 and 4.8 GHz, is built and kept in the history of commit 4f6c39d
+       (note model-structural-detector there), but not on this design: no fit of it finished on
+       the merged circuits, because its placement left knot intervals without a window.
+     - Not landed; the compare bench at ff stays on the pending list as
+       brimdll:spec:model_agreement, and lock-window names the model's ERR rule.
    * - K7
      - The fault that moved a model row patched C1 in the top netlist, which no fit deck simulates.
      - a fault that did not test what it claimed
