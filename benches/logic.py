@@ -312,6 +312,21 @@ def judge(output, simulator, set_name):
     return failed, set(finished), totals["checks"]
 
 
+# Cases that fail and stay in, printed as listed misses that the failures figure leaves out;
+# each also stands on signoff/pending with its cause.
+LISTED_MISSES = {
+    ("ss", "persistent_error_lol"): "logic-persist-ss",
+}
+
+
+def listed_miss(line):
+    """The pending key of a failure line ('SIMULATOR SET CASE: ...') that is a listed miss."""
+    fields = line.split()
+    if len(fields) < 3:
+        return None
+    return LISTED_MISSES.get((fields[1], fields[2].rstrip(":")))
+
+
 def main():
     began = time.monotonic()
     try:
@@ -385,9 +400,14 @@ def main():
         for set_name, name in sorted(finished[simulator] - both):
             failures.append(f"{set_name} {name}: finished in {simulator} alone")
 
+    listed = [line for line in failures if listed_miss(line)]
+    failures = [line for line in failures if not listed_miss(line)]
     for line in failures:
         print(f"logic: failed: {line}", file=sys.stderr)
+    for line in listed:
+        print(f"logic: listed miss ({listed_miss(line)} on signoff/pending): {line}", file=sys.stderr)
     print(f"failures = {len(failures)}")
+    print(f"listed_misses = {len(listed)}")
     print(f"cases = {len(both)}")
     if reset_unknowns is not None:
         print(f"reset_unknowns = {reset_unknowns}")

@@ -27,7 +27,8 @@
 // the earlier one when the fitted width table says, so that UP outlasts DN by the table's width
 // for their distance; SEL's fall clears both. DN is bounded a fixed share of a period after it
 // starts, and UP is cut once the bound has passed. ERR tells whether the two starts lay more
-// than the lock window apart.
+// than the lock window apart, or whether an input was already high when SEL rose, which the
+// detector's REF latch holds as an error.
 module brimdll_detector (
   input  logic ref_mux,
   input  logic fb,
@@ -70,6 +71,7 @@ module brimdll_detector (
   real  up_time;
   real  dn_time;
   logic up_first = 1'b0;
+  logic window_held = 1'b0;
 
   // Width by which UP outlasts DN for FB's start after REF's, from the table; beyond its ends the
   // pulses simply start further apart.
@@ -137,6 +139,8 @@ module brimdll_detector (
     if (sel === 1'b1 && !sel_seen) begin
       up_asked = 1'b0;
       dn_asked = 1'b0;
+      // the detector latches REF at SEL's rise: an input already high there holds ERR set
+      window_held = (ref_mux === 1'b1) || (fb === 1'b1);
 
       // random error on FB's edge as the detector sees it, one draw a window
       jitter_ps = (jitter_on != 0) ? DET_JITTER_PS * gaussian() : 0.0;
@@ -160,7 +164,7 @@ module brimdll_detector (
   always @(up_go or dn_go or reset_go or reset_early_go or bound_go or closed) begin : outputs
     real early_ps, later_ps;
     if (closed != closed_seen) begin
-      if (up_started != dn_started) err = 1'b1;
+      if (up_started != dn_started || (window_held && (up_started || dn_started))) err = 1'b1;
       up = 1'b0;
       dn = 1'b0;
       up_started = 1'b0;
@@ -173,7 +177,7 @@ module brimdll_detector (
       up_time = $realtime;
       if (!bound_passed) up = 1'b1;
       if (dn_started) begin
-        err = (up_time - dn_time) > DET_WINDOW_PS;
+        err = window_held || (up_time - dn_time) > DET_WINDOW_PS;
         up_first = 1'b0;
         clear_times(dn_time - up_time, early_ps, later_ps);
         `BRIM_AFTER(later_ps, reset_go, !reset_go)
@@ -187,7 +191,7 @@ module brimdll_detector (
       dn = 1'b1;
       `BRIM_AFTER(DET_BOUND_PERIODS * 1000.0 / freq_ghz, bound_go, !bound_go)
       if (up_started) begin
-        err = (dn_time - up_time) > DET_WINDOW_PS;
+        err = window_held || (dn_time - up_time) > DET_WINDOW_PS;
         up_first = 1'b1;
         clear_times(dn_time - up_time, early_ps, later_ps);
         `BRIM_AFTER(later_ps, reset_go, !reset_go)

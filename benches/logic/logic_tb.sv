@@ -159,13 +159,15 @@ module logic_tb;
 
   // The detector's error of each select window, from REF at the mux, FB, SEL and the jitter that
   // the detector drew for the window. A start that lands after SEL falls does not count. After
-  // the window ERR must be 1 when the error lies outside W or only one input started, and must
-  // not have changed when neither did.
+  // the window ERR must be 1 when the error lies outside W, only one input started or an input
+  // was already high when SEL rose (the detector holds such a REF), and must not have changed
+  // when neither started.
   bit   watch_windows = 1'b0;
   real  window_open_ps = 0.0;
   real  window_ref_ps = -1.0;
   real  window_fb_ps = -1.0;
   logic window_err_before = 1'b0;
+  bit   window_held = 1'b0;
   int   windows = 0;
   int   windows_outside = 0;
   int   windows_saturated = 0;
@@ -180,6 +182,7 @@ module logic_tb;
     window_ref_ps = (u_model.ref_mux === 1'b1) ? $realtime : -1.0;
     window_fb_ps = (u_model.fb === 1'b1) ? $realtime : -1.0;
     window_err_before = err;
+    window_held = (u_model.ref_mux === 1'b1) || (u_model.fb === 1'b1);
   end
 
   always @(posedge u_model.ref_mux) if (u_model.sel === 1'b1 && window_ref_ps < 0.0) window_ref_ps = $realtime;
@@ -198,7 +201,7 @@ module logic_tb;
     error_ps = dn_ps - up_ps;
     outside = (up_started != dn_started) || (up_started && magnitude(error_ps) > window_ps);
     saturated = dn_started && (!up_started || up_ps > dn_ps + bound_ps);
-    expected = (up_started || dn_started) ? logic'(outside) : window_err_before;
+    expected = (up_started || dn_started) ? logic'(outside || window_held) : window_err_before;
     #1;
     if (watch_windows) begin
       window_close_ps[windows % 64] = close_ps;
