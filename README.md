@@ -94,46 +94,50 @@ not met yet, and every bench, cell and fault not built yet, are listed with thei
 
 | row (specification's limit) | tt | ss | ff | margin at the worst corner | 2x wires, worst corner | bench |
 |---|---|---|---|---|---|---|
-| lowest frequency, band 0 at VCTRL 0.20 V (at most 3.2 GHz) | 2.138 GHz | 1.923 GHz | 2.325 GHz | 0.875 GHz, 27 % (ff) | 2.252 GHz (ff) | tuning |
-| highest frequency, band 15 at VCTRL 0.50 V (at least 4.8 GHz) | 7.044 GHz | 5.754 GHz | 8.162 GHz | 0.954 GHz, 20 % (ss) | 5.451 GHz (ss) | tuning |
-| least overlap of adjacent bands (at least 20 %) | 58.58 % | 63.28 % | 58.71 % | 38.6 points (tt) | 58.73 % (ff) | tuning |
-| ratios 16 to 19 miscounted at 6 GHz (none) | 0 | 0 | 0 | highest input that counts 8 GHz at ss, 33 % over 6 GHz | **4 (ss)** | divider |
-| lock residual over the last 32 reference cycles (at most 3 ps) | 1.745 ps | 2.407 ps | 1.443 ps | 0.59 ps, 20 % (ss) | 1.887 ps (ss) | lock |
-| reference spur after settling (at most -35 dBc) | -46.69 dBc | -43.18 dBc | -40.23 dBc | 5.2 dB (ff) | -38.2 dBc (ss) | lock |
-| least select-window margin against FB and REF over 3.2, 4.0 and 4.8 GHz (each of four at least 15 ps) | 27.00 ps | 18.55 ps | 32.24 ps | 3.55 ps, 24 % (ss, 4.8 GHz) | 21.2 ps (tt); **no figure at ss**, no window at 4.8 GHz | selwindow |
-| period just after injection against the median period (at most 1 ps, design review) | **1.557 ps** | **1.365 ps** | **1.562 ps** | **missed at every corner** | **1.689 ps (tt)**; no figure at ss | selwindow |
-| spur from the static offset of detector, pump and mux, worst of 32 mismatch seeds (stretch, at most -35 dBc) | **-32.79 dBc** | **-29.04 dBc** | **-30.88 dBc** | **missed, 6.0 dB over (ss)** | **-25.72 dBc (ss)** | offset |
+| lowest frequency, band 0 at VCTRL 0.20 V (at most 3.2 GHz) | 2.110 GHz | 1.897 GHz | 2.293 GHz | 0.907 GHz, 28 % (ff) | 2.220 GHz (ff) | tuning |
+| highest frequency, band 15 at VCTRL 0.50 V (at least 4.8 GHz) | 7.561 GHz | 6.287 GHz | 8.604 GHz | 1.487 GHz, 31 % (ss) | 5.914 GHz (ss) | tuning |
+| least overlap of adjacent bands (at least 20 %) | 58.8 % | 63.1 % | 58.3 % | 38.3 points (ff) | 58.27 % (ff) | tuning |
+| ratios 16 to 19 miscounted at 6 GHz (none) | 0 | 0 | 0 | highest input that counts 9 GHz at ss, 50 % over 6 GHz | 0 (ss) | divider |
+| lock residual over the last 32 reference cycles (at most 3 ps) | 2.075 ps | 0.962 ps | not run | 0.93 ps, 31 % (tt) | 0.814 ps (ss), see wires-lock-ss | lock |
+| reference spur after settling (at most -35 dBc) | -37.96 dBc | -40.53 dBc | not run | 2.96 dB (tt) | -40.42 dBc (ss) | lock |
+| least select-window margin against FB and REF over 3.2, 4.0 and 4.8 GHz (each of four at least 15 ps) | 33.04 ps | 20.52 ps | not run | 5.52 ps, 37 % (ss) | 20.30 ps (ss) | selwindow |
+| period just after injection against the median period (at most 1 ps, design review) | **1.237 ps** | **2.567 ps** | not run | **missed at tt and ss** | **1.646 ps (ss)** | selwindow |
+| mux skew, REF to OUT against FB to OUT at 4.0 GHz (at most 0.5 ps, design review) | 0.068 ps | 0.203 ps | 0.211 ps | 0.289 ps (ff) | 0.247 ps (ss) | offset |
+| lock window W, early and late over 3.2 to 4.8 GHz (25 to 50 ps, design review) | 35.5 ps | 36.5 to 37.5 ps | 32.5 to 33.5 ps | 7.5 ps over the floor (ff) | 44.5 to 45.5 ps (ss) | lockwindow |
+| ERR with REF 150 ps late and 150 ps early (both 1) | 1, 1 | 1, 1 | 1, 1 | | | lockwindow |
+| spur from the static offset of detector, pump and mux, worst of 32 mismatch seeds (stretch, at most -35 dBc) | **-29.57 dBc** | **-29.60 dBc** | **-28.63 dBc** | **missed, 6.4 dB over (ff)** | **-28.88 dBc (ss)** | offset |
 | peak period jitter from 20 mV of 10 MHz supply ripple (stretch, at most 5 ps) | **99.0 ps** | **66.2 ps** | **115.0 ps** | **missed at every corner** | **101.6 ps (ff)** | ripple |
-| power in lock at 4.0 GHz, 100 fF load included (at most 6 mW at tt; stretch 4 mW) | 0.705 mW | 0.626 mW | 0.848 mW | 5.3 mW, 88 % (tt) | 0.730 mW (tt) | lock |
-| settling into 3 ps from the start (stretch, no limit) | 100 ns | 160 ns | 56 ns | | 140 ns (ss) | lock |
-| duty at 4.8 GHz over 30 mismatch seeds (45 to 55 %) | 48.09 to 50.54 % | 47.07 to 49.04 % | 48.47 to 51.36 % | 2.07 points of 5 (ss) | 46.88 % (ss) | duty |
-| random jitter, 100 kHz to 125 MHz (at most 4 ps rms, estimate) | 1.874 ps | 1.675 ps | 1.943 ps | 2.06 ps, 51 % (ff) | 1.913 ps (ff) | model |
-| lock from reset over the frequency plan (at most 3 us) | 2.315 us | 2.385 us | 2.275 us | 0.615 us, 20 % (ss) | 2.385 us (tt) | model |
-| integral bandwidth over bands, N and reference (at most 10 MHz) | 4.679 MHz | 3.149 MHz | 9.555 MHz | **0.445 MHz, 4.5 % (ff)** | 9.528 MHz (ff) | model |
-| model against transistors on a 20 ps step (at most 20 %) | 10.70 % | 9.46 % | **23.37 %** | **missed at ff** | **35.48 % (ff)** | compare |
-| logic bench failures (none), cases, in Icarus and Verilator over every parameter set | 0 of 360 cases | | | | not wire-dependent | logic |
+| power in lock at 4.0 GHz, 100 fF load included (at most 6 mW at tt; stretch 4 mW) | 0.718 mW | 0.637 mW | not run | 5.28 mW, 88 % (tt) | 0.668 mW (ss) | lock |
+| settling into 3 ps from the start (stretch, no limit) | 92 ns | 136 ns | not run | | no figure (ss) | lock |
+| duty at 4.8 GHz over 30 mismatch seeds (45 to 55 %) | not run | 48.14 to 50.38 % | 48.88 to 51.69 % | 3.14 points of 5 (ss) | 48.03 % (ss) | duty |
+| random jitter, 100 kHz to 125 MHz (at most 4 ps rms, estimate) | 1.939 ps | 1.825 ps | 1.961 ps | 2.04 ps, 51 % (ff) | not run | model |
+| lock from reset over the frequency plan, from an empty C1 and from the supply (at most 3 us) | 2.415 us | 2.435 us | 2.385 us | 0.565 us, 19 % (ss) | not run | model |
+| integral bandwidth over bands, N, reference and accepted TRIM codes (at most 10 MHz) | 4.655 MHz | 3.331 MHz | 9.297 MHz | 0.703 MHz, 7 % (ff) | not run | model |
+| model against transistors on a 20 ps step (at most 20 %) | see below | | | | | compare |
+| logic bench failures (none), cases, in Icarus and Verilator over every parameter set | 0 of 360 cases, 2 listed misses | | | | not wire-dependent | logic |
 | output bits unknown after reset (none) | 0 | | | | not wire-dependent | logic |
 | bring-up code failures (none) and cases (at least 5), C through Verilator against the logic and the model, every parameter set | 0 of 36 cases | | | | not wire-dependent | firmware |
 | router violations in the logic's layout (none) | 0 | | | | not wire-dependent | flow |
 | worst setup slack of the logic, slow and fast Liberty, 5 % derate (at least 0) | 0.994 ns (slow) | | | 0.994 ns | not wire-dependent | flow |
 | worst hold slack of the logic, slow and fast Liberty, 5 % derate (at least 0) | 0.019 ns (fast) | | | 0.019 ns | not wire-dependent | flow |
 
-The three corner columns come from the whole CI run on a clean clone of commit 008fad3 (sign-off
-run folders `spec/<bench>/<corner>`), on the committed circuit, with C1 of 0.65 pF; the rows that
-the CI runs of commits 4231e3a and efe79ed also made came out the same. The select-window, offset
-and ripple benches are new in that run, and `doc/notes/offset-mismatch.rst` and
-`doc/notes/ripple-supply.rst` give the causes of their misses. The 2x column is the doubled-wire study (`make wires`, runs
-`build/wires/<bench>-<corner>`), described with every corner's margins in `doc/wire_loads.rst`.
-The integral bandwidth's margin at ff is under 10 %, and `doc/notes/model-ff-bandwidth.rst` says
-why C1 was not raised further. The divider at ss with doubled wires and the model agreement at ff
-stand on the pending list. The whole CI run on a clean clone of commit 2ae71cd made every row of
-the table again, with the same figures as that of 008fad3, and the logic, firmware and flow rows
-come from it. Its logic counts an end band of the search once more before FAIL is judged
-(`doc/notes/logic-end-band-confirm.rst`). The logic, firmware and flow rows now come from the
-runs logic-saturated, firmware-trim and flow-lol8 of the logic that sets LOL on 8 errors in 16
-and accepts only the nominal TRIM code (`doc/notes/logic-loss-trim-acquire.rst`); the worst
-setup slack fell from 1.146 to 0.994 ns with it (which path sets it was not read). The flow's slack
-is that of its extracted layout.
+Every figure of this table comes from development runs of one bench at one corner on the
+merged circuits (the divider sized for doubled wires, the always-driven mux, the matched lock
+window and the switched preset), schematic, except where the table says model, and no whole CI
+run has yet made them together. The runs: tuning mux-tuning-tt, -ss, -ff and, at 2x,
+integ-tuning-ss-2x and -ff-2x; divider div-tt-1x, div-ss-1x, div-ff-1x and div-ss-2x; lock
+integ-lock-tt, integ-lock-ss and integ-lock-ss-2x; selwindow integ-selwin-tt, mux-selwin-ss (on the mux's
+branch, before the matched window) and selwindow-ss-2x (on the divider's branch); offset mux-offset-tt, -ss, -ff
+and -ss-2x; lockwindow lw-tt, lw-ss, lw-ff and lw-ss-w2; duty mux-duty-ss, mux-duty-ff and
+integ-duty-ss-2x; the model rows fit-tt, fit-ss and fit-ff (the runs that made the committed
+parameter sets, model, the random jitter an estimate from simulated sensitivities and device
+noise); logic final-logic (the listed misses are the persistent-error case at ss, in both
+simulators, on the pending list as logic-persist-ss); firmware integ-firmware; flow flow-lol8.
+The ripple row and the compare row at tt and ss come from the whole CI run of commit 2ae71cd on
+the circuits before these mends; the compare bench at ff misses 20 % there (23.37 %) and stands
+on the pending list. Rows marked "not run" were not run on the merged circuits in a development
+run; CI makes every one. The 2x figures of rows not named above come from the doubled-wire
+study of commit 008fad3 and are in `doc/wire_loads.rst`.
 
 The lock bench tunes its own band and VCTRL for 4.0 GHz, starts the ring slow with VCTRL 15 mV
 (5 % of the 0.20 to 0.50 V fine range) below the tuned value, and places the first reference edge
