@@ -201,9 +201,9 @@ design yet, because the sign-off's log gives none and they were not run alone:
 
 | bench | tt | ss | ff | run |
 |---|---|---|---|---|
-| model | 16.6 min | not measured | not measured | next-model-tt (the committed design) |
-| logic (no corners) | 6.2 min | | | logic-saturated |
-| firmware (no corners) | 0.9 min | | | firmware-trim |
+| model | 15.4 min | 14.8 min | 19.5 min | fit-tt, fit-ss, fit-ff (the merged circuits; user and system time, three side by side) |
+| logic (no corners) | 4.2 min | | | integ-logic (the merged circuits' sets) |
+| firmware (no corners) | 1.0 min | | | integ-firmware |
 | flow (no corners) | 8.5 min | | | whole CI run of commit 2ae71cd, printed by the bench |
 | lock | 19.3 min | 22.5 min | not measured | integ-lock-tt, integ-lock-ss (the merged circuits) |
 | divider | 6.3 min | 6.0 min | 6.7 min | div-tt-1x, div-ss-1x, div-ff-1x (the divider sized for doubled wires) |
