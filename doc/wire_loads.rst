@@ -15,6 +15,37 @@ fit at 2x, and the jitter is an estimate from simulated sensitivities and device
 The divider and select-window rows at ss with doubled wires come from later runs of the mended
 divider, named in the table.
 
+Merged circuits at 2x
+---------------------
+
+The divider sized for doubled wires, the always-driven mux, the matched lock window and the
+switched preset came after that study, and ``make wires`` has not been run again on them. Their
+binding rows were run at ss (and ff for tuning) with wscale = 2 one bench at a time, schematic:
+
+=====================================  ======  ===============  ==================  ======================
+row                                    corner  limit            2x figure           run
+=====================================  ======  ===============  ==================  ======================
+f_low                                  ff      <= 3.2 GHz       2.2195 GHz          integ-tuning-ff-2x
+f_high                                 ss      >= 4.8 GHz       5.9139 GHz          integ-tuning-ss-2x
+band_overlap                           ss, ff  >= 20 %          63.07, 58.27 %      integ-tuning-ss-2x, -ff-2x
+divider                                ss      0 errors         0, to 6 GHz         div-ss-2x
+select-window margins (least)          ss      >= 15 ps         20.30 ps            selwindow-ss-2x
+sel_stretch                            ss      <= 1 ps          1.646 ps, missed    selwindow-ss-2x
+mux_skew                               ss      <= 0.5 ps        0.247 ps            mux-offset-ss-2x
+spur_mismatch (stretch)                ss      <= -35 dBc       -28.88 dBc, missed  mux-offset-ss-2x
+lock_window_min, lock_window_max       ss      25 to 50 ps      44.5 to 45.5 ps     lw-ss-w2
+duty_min, duty_max                     ss      45 to 55 %       48.03 to 50.20 %    integ-duty-ss-2x
+lock_residual                          ss      <= 3 ps          0.814 ps            integ-lock-ss-2x
+spur                                   ss      <= -35 dBc       -40.42 dBc          integ-lock-ss-2x
+power                                  ss      <= 6 mW          0.668 mW            integ-lock-ss-2x
+=====================================  ======  ===============  ==================  ======================
+
+The selwindow and divider runs were made on the divider's branch, the offset run on the mux's
+and the lockwindow run on the window's, each before the other mends joined it. The lock run at
+ss with doubled wires locked but ended without its settling figure, because its first two error
+entries share one REF time; that run counts as failed and stands on the pending list as
+wires-lock-ss. The model, compare and ripple rows were not run at 2x on the merged circuits.
+
 Margins
 -------
 
