@@ -131,8 +131,9 @@ branch, before the matched window) and selwindow-ss-2x (on the divider's branch)
 and -ss-2x; lockwindow lw-tt, lw-ss, lw-ff and lw-ss-w2; duty mux-duty-ss, mux-duty-ff and
 integ-duty-ss-2x; the model rows fit-tt, fit-ss and fit-ff (the runs that made the committed
 parameter sets, model, the random jitter an estimate from simulated sensitivities and device
-noise); logic final-logic (the listed misses are the persistent-error case at ss, in both
-simulators, on the pending list as logic-persist-ss); firmware integ-firmware; flow flow-lol8.
+noise); logic integ-logic, where the only two failures were the persistent-error case at ss in
+both simulators, since made listed misses of the bench (logic-persist-ss on the pending list;
+the bench with its listed misses has run only in CI); firmware integ-firmware; flow flow-lol8.
 The ripple row and the compare row at tt and ss come from the whole CI run of commit 2ae71cd on
 the circuits before these mends; the compare bench at ff misses 20 % there (23.37 %) and stands
 on the pending list. Rows marked "not run" were not run on the merged circuits in a development
