@@ -400,12 +400,12 @@ def main():
         for set_name, name in sorted(finished[simulator] - both):
             failures.append(f"{set_name} {name}: finished in {simulator} alone")
 
-    listed = [line for line in failures if listed_miss(line)]
+    listed = [(line, listed_miss(line)) for line in failures if listed_miss(line)]
     failures = [line for line in failures if not listed_miss(line)]
     for line in failures:
         print(f"logic: failed: {line}", file=sys.stderr)
-    for line in listed:
-        print(f"logic: listed miss ({listed_miss(line)} on signoff/pending): {line}", file=sys.stderr)
+    for line, key in listed:
+        print(f"logic: listed miss ({key} on signoff/pending): {line}", file=sys.stderr)
     print(f"failures = {len(failures)}")
     print(f"listed_misses = {len(listed)}")
     print(f"cases = {len(both)}")

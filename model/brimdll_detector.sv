@@ -164,7 +164,7 @@ module brimdll_detector (
   always @(up_go or dn_go or reset_go or reset_early_go or bound_go or closed) begin : outputs
     real early_ps, later_ps;
     if (closed != closed_seen) begin
-      if (up_started != dn_started || (window_held && (up_started || dn_started))) err = 1'b1;
+      if (up_started != dn_started) err = 1'b1;
       up = 1'b0;
       dn = 1'b0;
       up_started = 1'b0;

@@ -825,21 +825,19 @@ def nodesets(netlist, instances, vdd):
     guesses = []
     for instance, cell in instances.items():
         ports, devices = subcircuit(netlist, cell)
-        inner = {}
         sides = {}
         for _, nets, rest in devices:
             if len(nets) != 4:
                 continue
-            high = "pmos" in rest.lower()
             for net in (nets[0], nets[2]):
                 if net not in ports:
-                    sides.setdefault(net, set()).add(high)
-                    if net not in inner:
-                        inner[net] = vdd - 0.02 if high else 0.02
+                    sides.setdefault(net, set()).add("pmos" in rest.lower())
         # a net that both a p and an n device drive is a gate's output (the mux's inner
         # inverters), whose level follows its input, so it gets no guess
-        inner = {net: value for net, value in inner.items() if len(sides[net]) == 1}
-        guesses += [f"v({instance}.{net.lower()})={value:.3f}" for net, value in inner.items()]
+        for net, side in sides.items():
+            if len(side) == 1:
+                level = vdd - 0.02 if True in side else 0.02
+                guesses.append(f"v({instance}.{net.lower()})={level:.3f}")
     return [".nodeset " + " ".join(guesses)] if guesses else []
 
 
