@@ -220,6 +220,12 @@ def main():
     if side == "fall":
         # the first window holds the halted ring until REF rises, about half a cycle late
         complete = complete[1:]
+    # a reference already high at the window's opening injects a short phase, which the counter
+    # may take as a count (doc/notes/counter-slip-early-reference.rst); a slip while held fails
+    complete, slips = lockmeas.counter_slips(complete, TREF)
+    print(f"counter_slips = {len(slips)}")
+    if np.any(slips > hold_from - TREF):
+        raise BenchError(f"the counter slipped while held, at {slips[-1] * 1e9:.3f} ns")
     ref_times, errors = lockmeas.window_errors(complete, ref_rises, fb_rises, TREF)
     with open(bench.folder / "errors.csv", "w") as table:
         table.write("time_ns,error_ps\n")

@@ -3,6 +3,7 @@ import pytest
 
 from brimdll.lockmeas import (
     MARGINS,
+    counter_slips,
     detector_errors,
     loop_gain,
     pump_slope,
@@ -333,3 +334,27 @@ def test_window_without_an_edge_fails():
     edges[4] = edges[4][:2]
     with pytest.raises(ValueError, match="0 REF rises"):
         window_margins(*edges)
+
+
+# counter slips
+
+def test_counter_slips_drop_a_second_window_a_ring_period_later():
+    sel = REF - 60 * PS
+    slipped = np.sort(np.concatenate([sel, [sel[0] + 186 * PS]]))
+    kept, slips = counter_slips(slipped, TREF)
+    np.testing.assert_allclose(kept, sel)
+    np.testing.assert_allclose(slips, [sel[0] + 186 * PS])
+
+
+def test_counter_slips_keep_regular_windows():
+    kept, slips = counter_slips(REF - 60 * PS, TREF)
+    np.testing.assert_allclose(kept, REF - 60 * PS)
+    assert len(slips) == 0
+
+
+def test_counter_slips_keep_a_window_after_a_short_count():
+    # a count one ring period short still opens its window more than half a period later
+    sel = np.array([0.0, TREF - TOUT, 2 * TREF - TOUT])
+    kept, slips = counter_slips(sel, TREF)
+    np.testing.assert_allclose(kept, sel)
+    assert len(slips) == 0

@@ -70,6 +70,28 @@ def window_errors(sel_rises, ref_rises, fb_rises, tref):
     return paired, fb[following] - paired
 
 
+def counter_slips(sel_rises, tref):
+    """Split SEL rises into the windows of whole counts and the slips between them.
+
+    An injected edge from a reference that is already high when the window opens shortens one
+    half period of the ring; the counter can take that short phase as an extra count and open
+    a second window a ring period after the first. Such a window opens less than half a
+    reference period after the window kept before it and pairs with the same REF rise, so it is
+    dropped. Returns (kept SEL rises, dropped SEL rises).
+    """
+    sel = check_times(sel_rises, "SEL rises")
+    tref = float(tref)
+    if not (np.isfinite(tref) and tref > 0):
+        raise ValueError(f"tref must be positive and finite, not {tref}")
+    kept, slips = [], []
+    for rise in sel:
+        if kept and rise - kept[-1] < tref / 2:
+            slips.append(rise)
+        else:
+            kept.append(rise)
+    return np.array(kept), np.array(slips)
+
+
 def residual(errors, last=32):
     """Largest absolute error over the last ``last`` entries."""
     errors = np.asarray(errors, dtype=float)
