@@ -509,12 +509,13 @@ their own.
    :file: datasheet_fins.csv
    :header-rows: 1
 
-The analog top has 424 devices with 11,780 fins. C1 is 0.65 pF, simulated as the
+The analog top has 475 devices with 11,987 fins (``make doc/datasheet_fins.csv`` on the
+merged divider, mux, lock window and preset). C1 is 0.65 pF, simulated as the
 specification's ideal capacitor. At an assumed MOS capacitor density of 10 fF/µm², which is not a
 figure of the kit, C1 would take about 65 µm², and all 2.57 pF of designed capacitance about
 257 µm². A MOS capacitor loses about two thirds of its value below threshold (the architecture,
 section 6), and VCTRL runs from 0.20 to 0.50 V, so a MOS C1 in place of the ideal one would need
-to be larger than this or biased in inversion. The resistors (13, in the bias generator, the pump's
+to be larger than this or biased in inversion. The resistors (14, in the bias generator, the pump's
 preset divider and the detector's lock window) are ideal and their area is not estimated. The
 logic is placed and routed by the stock OpenROAD flow in 1731 ASAP7 cells on a core of
 448.1 µm² at 46.1 % utilisation (extracted layout, run flow-final, ``doc/logic.rst``).

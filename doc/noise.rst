@@ -207,7 +207,10 @@ degeneration resistors and the fine-path mirror share it.
 The detector sees 3.4 to 4.4 ps rms, most of it the band DAC's error after 16 periods, against
 the lock window of 12 to 25 ps (L9, R1) that was sized for 2.3 ps. Five times 4.39 ps is 22 ps,
 above the window's 13 to 16 ps at ff. The ring alone gives 1.2 to 1.3 ps there, and the
-reference buffer and the pump about 0.2 ps each.
+reference buffer and the pump about 0.2 ps each. The matched lock window that replaced it
+(design review, finding K2) sizes W for this figure: three sigma of the static offset plus 3.5
+times 4.4 ps is about 25 ps, and W is now 32.5 to 37.5 ps over tt, ss and ff and 44.5 to 45.5 ps at
+ss with doubled wires (lockwindow bench, development runs lw-*, schematic).
 
 Limits of the estimate
 ----------------------
