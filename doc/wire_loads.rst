@@ -35,16 +35,18 @@ mux_skew                               ss      <= 0.5 ps        0.247 ps        
 spur_mismatch (stretch)                ss      <= -35 dBc       -28.88 dBc, missed  mux-offset-ss-2x
 lock_window_min, lock_window_max       ss      25 to 50 ps      44.5 to 45.5 ps     lw-ss-w2
 duty_min, duty_max                     ss      45 to 55 %       48.03 to 50.20 %    integ-duty-ss-2x
-lock_residual                          ss      <= 3 ps          0.814 ps            integ-lock-ss-2x
-spur                                   ss      <= -35 dBc       -40.42 dBc          integ-lock-ss-2x
-power                                  ss      <= 6 mW          0.668 mW            integ-lock-ss-2x
+lock_residual                          ss      <= 3 ps          0.814 ps            slip-lock-ss-2x
+spur                                   ss      <= -35 dBc       -40.42 dBc          slip-lock-ss-2x
+power                                  ss      <= 6 mW          0.668 mW            slip-lock-ss-2x
 =====================================  ======  ===============  ==================  ======================
 
 The selwindow and divider runs were made on the divider's branch, the offset run on the mux's
-and the lockwindow run on the window's, each before the other mends joined it. The lock run at
-ss with doubled wires locked but ended without its settling figure, because its first two error
-entries share one REF time; that run counts as failed and stands on the pending list as
-wires-lock-ss. The model, compare and ripple rows were not run at 2x on the merged circuits.
+and the lockwindow run on the window's, each before the other mends joined it. The first lock run at
+ss with doubled wires (integ-lock-ss-2x) locked but ended without its settling figure: the
+early reference's first window made the counter slip, so two windows shared one REF rise. The
+lock bench now keeps one window a REF rise and counts the slip (``doc/notes/counter-slip-early-
+reference.rst``). Run again as slip-lock-ss-2x, it gave the same residual, spur and power, one
+counter slip and a settling time of 120 ns. The model, compare and ripple rows were not run at 2x on the merged circuits.
 
 Margins
 -------

@@ -37,6 +37,6 @@ the loop takes as one more step of its acquisition. A counter that ignored such 
 would need a faster first cell or a shorter window lead. The first costs power in every cycle. The
 second eats into the select-window margins.
 
-Applied to the waveform of integ-lock-ss-2x, the new pairing gives one slip, a residual of
-0.741 ps and a settling time of 124 ns (schematic). The lock bench was run again at ss with
-doubled wires as run slip-lock-ss-2x.
+The lock bench, run again at ss with doubled wires (run slip-lock-ss-2x, schematic, 21.3
+minutes), printed counter_slips = 1 and settled in 120 ns. The residual was 0.814 ps, the spur
+-40.42 dBc and the power 0.668 mW, as in integ-lock-ss-2x.
