@@ -432,8 +432,7 @@ mirror fault and the full drift row are built; the structural detector model (K6
      - The whole CI took 87 minutes on 8 cores, with a top cycle of 20 to 31 s.
      - stops work from landing on a smaller machine
      - The CPU budget of the sign-off (180 and 30 CPU-minutes) and its levers.
-     - Not built yet: the pending rows lock-run-time, compare-run-time, ci-run-time and model-fit-
-       cpu.
+     - Not built yet: the pending rows lock-run-time, compare-run-time and ci-run-time.
    * - V1
      - With ERR as the earlier pulse delayed by W and sampled on the later edge, a REF later than
        the DN bound plus W read ERR = 0.
@@ -450,8 +449,9 @@ mirror fault and the full drift row are built; the structural detector model (K6
      - breaks the 3 us row at a legal code
      - The code below nominal is refused (K4), so M = 64 stays; the worst accepted case is 2.385 us
        at ss from a precharged C1.
-     - The model bench's lock_time_us at the nominal code. From an empty C1 it is to come, on the
-       pending list as lock-empty-c1.
+     - The model bench's lock_time_us, worst over the plan from an empty C1 and from the supply
+       at the accepted code: 2.415, 2.435 and 2.385 us at tt, ss and ff (runs fit-tt, fit-ss,
+       fit-ff, model); 2.525 us at ss in run preset-model-ss2 (model).
    * - V3
      - W between 25 and 40 ps is a ratio of 1.6, but the resistor alone spreads 1.5 times, an ideal
        capacitor another 1.5.
