@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT / "src"))
 from brimdll import runner, waveform  # noqa: E402
 
 BENCHES = ROOT / "benches"
+DECKS = ROOT / "model" / "decks"
 FREF = 250e6
 N = 16
 FOUT = N * FREF
@@ -29,6 +30,7 @@ RAILS = ("VDD", "VSS")
 BIAS = ("VBN", "VBP")
 CELLS = ("refbuf", "injmux", "csinv", "biasgen", "selpd", "cpump", "tspc23", "retime", "outbuf")
 RING_NODES = ("n1", "n2", "n3", "n4", "fb")
+STAGES = {"x1": "injmux", "x2": "csinv", "x3": "csinv", "x4": "csinv", "x5": "csinv"}
 
 # kicks: 18 on the mux output, 8 on each inverter output, 2.2 periods apart
 KICKS = {"n1": 18, "n2": 8, "n3": 8, "n4": 8, "fb": 8}
@@ -38,6 +40,13 @@ KICK_SKIP = 0.6
 RING_SETTLE = 4e-9
 POINTS = 64
 MAXSTEP = 2e-12
+
+# the held points' inner nets: cycles of the ring replayed, the last one sampled
+TRACE_CYCLES = 3
+TRACE_RAMP = 20e-12
+
+# a held stage carries about 0.35 mA at most
+HELD_CURRENT = 10e-3
 
 # crossings of one node closer than this are a kick bending an edge, not two edges
 GLITCH = 20e-12
@@ -816,53 +825,126 @@ def sample_cycle(isf, vdd, count=POINTS):
     return times, points
 
 
-def nodesets(netlist, instances, vdd):
-    """A .nodeset line for the inner nets of held cells: near VDD under p devices, else near 0.
-
-    Without it every operating point of a stage with both stacks off needs source stepping,
-    which costs ten times the noise analysis itself.
-    """
-    guesses = []
+def inner_nets(netlist, instances):
+    """Every net inside the held instances that is not a port, as ngspice names it (``x1.fbinv``)."""
+    nets = []
     for instance, cell in instances.items():
         ports, devices = subcircuit(netlist, cell)
-        sides = {}
-        for _, nets, rest in devices:
-            if len(nets) != 4:
-                continue
-            for net in (nets[0], nets[2]):
-                if net not in ports:
-                    sides.setdefault(net, set()).add("pmos" in rest.lower())
-        # a net that both a p and an n device drive is a gate's output (the mux's inner
-        # inverters), whose level follows its input, so it gets no guess
-        for net, side in sides.items():
-            if len(side) == 1:
-                level = vdd - 0.02 if True in side else 0.02
-                guesses.append(f"v({instance}.{net.lower()})={level:.3f}")
-    return [".nodeset " + " ".join(guesses)] if guesses else []
+        for _, device_nets, _ in devices:
+            for net in device_nets:
+                name = f"{instance}.{net.lower()}"
+                if net not in ports and name not in nets:
+                    nets.append(name)
+    return nets
 
 
-def stage_noise(runs, points, period):
+def replay_lines(waves, nets, start, stop, ramp):
+    """A PWL source on each net that replays its waveform from ``start`` to ``stop``.
+
+    The source rises from 0 V at time 0 to the waveform's value at ``start`` in ``ramp``, so
+    the replay's time is the waveform's time less ``start`` plus ``ramp``.
+    """
+    lines = []
+    for net in nets:
+        time, value = waves[net]
+        inside = time[(time > start) & (time < stop)]
+        times = np.concatenate([[start], inside, [stop]])
+        values = np.interp(times, time, value)
+        pairs = ["0 0"] + [f"{ramp + t - start:.6e} {v:.6f}" for t, v in zip(times, values)]
+        lines.append(f"v{net} {net} 0 pwl(")
+        lines += ["+ " + " ".join(pairs[k:k + 6]) for k in range(0, len(pairs), 6)]
+        lines.append("+ )")
+    return lines
+
+
+def held_states(runs, waves, times, period, nets, cycles=TRACE_CYCLES, ramp=TRACE_RAMP):
+    """Inner-net voltages of the held cells at ``times`` in the running ring, and the largest
+    change of any of them from the cycle before.
+
+    The five stages are driven through the ring's node and bias waveforms over ``cycles``
+    cycles that end one period after ``times[0]``, which is the last of them, so every inner
+    net carries the charge that the running ring leaves on it.
+    """
+    start = times[0] - (cycles - 1) * period
+    stop = times[0] + period
+    lines = replay_lines(waves, RING_NODES + ("vbn", "vbp"), start, stop, ramp)
+    lines.append(".save " + " ".join(f"v({net})" for net in nets))
+    runs.run("trace", DECKS / "noise_trace.sp", csparams={"stop": ramp + stop - start, "maxstep": MAXSTEP},
+             lines=lines)
+    trace = read_raw(runs.folder / "trace.raw")
+    replayed = ramp + np.asarray(times) - start
+    states = {}
+    change = 0.0
+    for net in nets:
+        vector = trace.get(f"v({net})")
+        if vector is None:
+            raise NoiseError(f"the trace run saved no v({net})")
+        states[net] = np.interp(replayed, trace["time"], vector)
+        before = np.interp(replayed - period, trace["time"], vector)
+        change = max(change, float(np.max(np.abs(states[net] - before))))
+    return states, change
+
+
+def nodeset_line(states, point):
+    """A .nodeset of every inner net at its voltage in the running ring at one held point."""
+    return ".nodeset " + " ".join(f"v({net})={values[point]:.5f}" for net, values in states.items())
+
+
+def stepped(log):
+    """Whether an operating point of a run needed gmin or source stepping."""
+    return re.search(r"(gmin|source) stepping", log, re.IGNORECASE) is not None
+
+
+def read_point(log, point, limit=HELD_CURRENT):
+    """Gains, node currents and whether stepping was needed, from one held point's run log.
+
+    A node current above ``limit`` is no operating point of the stages but one that Newton
+    settled on far from the circuit's, and raises NoiseError.
+    """
+    gain = log_values(log, "gain", 2)[0]
+    current = log_values(log, "current", 5)[0]
+    if np.max(np.abs(current)) > limit:
+        raise NoiseError(f"held point {point}: a node current of {np.max(np.abs(current)):.3g} A")
+    return gain, current, stepped(log)
+
+
+def stage_noise(runs, isf, times, points):
     """Thermal variance per period and flicker gains of the ring's devices, by device.
 
     Returns per-device thermal variance (s^2 per period), flicker gain (s), the period's
-    sensitivity to VBN and VBP (s/V) and each node's charge per rise (C).
+    sensitivity to VBN and VBP (s/V), each node's charge per rise (C), the points whose
+    operating point needed stepping and the inner nets' change over the last traced cycle (V).
     """
+    period = isf["period"]
+    nets = inner_nets(runs.netlist, STAGES)
+    states, change = held_states(runs, isf["waves"], times, period, nets)
+
+    # One run a point, because a .nodeset can't be changed between analyses of one ngspice run
+    # and each point needs the inner nets of its own instant.
     names = RING_NODES + ("vbn", "vbp") + tuple(f"w{k}" for k in range(1, 6))
-    write_raw(runs.folder / "points.raw", {name: points[name] for name in names})
-    cells = ("injmux", "csinv", "csinv", "csinv", "csinv")
-    guesses = nodesets(runs.netlist, {f"x{k}": cell for k, cell in enumerate(cells, start=1)},
-                       runs.bench.vdd)
-    runs.run("stage", "noise_stage.sp", lines=guesses)
-    log = runs.log("stage")
-    count = len(points["fb"])
+    count = len(times)
+    gains = []
+    currents = []
+    needed_stepping = []
+    for j in range(count):
+        runs.run(f"stage{j}", DECKS / "noise_point.sp", {name: float(points[name][j]) for name in names},
+                 lines=[nodeset_line(states, j)])
+        (runs.folder / "point").replace(runs.folder / f"point{j}")
+        gain, current, needed = read_point(runs.log(f"stage{j}"), j)
+        gains.append(gain)
+        currents.append(current)
+        if needed:
+            needed_stepping.append(j)
+    gains = np.array(gains)
+    currents = np.array(currents)
     step = period / count
 
     devices = {}
-    for k, cell in enumerate(cells, start=1):
+    for k, (instance, cell) in enumerate(STAGES.items(), start=1):
         _, members = subcircuit(runs.netlist, cell)
         for name, nets, _ in members:
             if len(nets) == 4:
-                devices[noise_name(f"x{k}", name)] = (k, name, nets[1] in BIAS)
+                devices[noise_name(instance, name)] = (k, name, nets[1] in BIAS)
 
     thermal = {device: [] for device in devices}
     flicker = {device: [] for device in devices}
@@ -872,8 +954,6 @@ def stage_noise(runs, points, period):
             thermal[device].append(densities[device])
             flicker[device].append(strengths[device])
 
-    gains = log_values(log, "gain", 2)
-    currents = log_values(log, "current", 5)
     # charge into each node while its own stage pulls it up
     charge = np.sum(np.clip(currents, 0, None), axis=0) * step
 
@@ -891,6 +971,8 @@ def stage_noise(runs, points, period):
         "dt_dvbn": float(np.sum(gains[:, 0]) * step),
         "dt_dvbp": float(np.sum(gains[:, 1]) * step),
         "charge": charge,
+        "stepped": needed_stepping,
+        "trace_change": change,
     }
 
 
@@ -1011,6 +1093,32 @@ def buffer_jitter(runs, cell, template, nets, target, inputs, bias, cycle=500e-1
             "table": {net: (list(x), list(y)) for net, (x, y) in table.items()}}
 
 
+def nodesets(netlist, instances, vdd):
+    """A .nodeset line for the inner nets of cells held at static logic levels (the band DAC's
+    load): near VDD under p devices, else near 0.
+
+    Without it every operating point of a stage with both stacks off needs source stepping,
+    which costs ten times the noise analysis itself.
+    """
+    guesses = []
+    for instance, cell in instances.items():
+        ports, devices = subcircuit(netlist, cell)
+        sides = {}
+        for _, nets, rest in devices:
+            if len(nets) != 4:
+                continue
+            for net in (nets[0], nets[2]):
+                if net not in ports:
+                    sides.setdefault(net, set()).add("pmos" in rest.lower())
+        # a net that both a p and an n device drive is a gate's output (the mux's inner
+        # inverters), whose level follows its input, so it gets no guess
+        for net, side in sides.items():
+            if len(side) == 1:
+                level = vdd - 0.02 if True in side else 0.02
+                guesses.append(f"v({instance}.{net.lower()})={level:.3f}")
+    return [".nodeset " + " ".join(guesses)] if guesses else []
+
+
 def bias_noise(runs, band, vctrl, fvbn, fvbp):
     """Frequency noise of the ring from the band DAC, the VCTRL path and the mirrors.
 
@@ -1019,8 +1127,7 @@ def bias_noise(runs, band, vctrl, fvbn, fvbp):
     device's share of the density at 1 MHz.
     """
     params = {"vctrl": vctrl, "fvbn": fvbn, "fvbp": fvbp, **band_params(band)}
-    instances = {"x1": "injmux", "x2": "csinv", "x3": "csinv", "x4": "csinv", "x5": "csinv"}
-    runs.run("bias", "noise_bias.sp", params, lines=nodesets(runs.netlist, instances, runs.bench.vdd))
+    runs.run("bias", "noise_bias.sp", params, lines=nodesets(runs.netlist, STAGES, runs.bench.vdd))
     log = runs.log("bias")
     levels = log_values(log, "bias", 2)[0]
     slopes = log_values(log, "slope", 2)[0]
@@ -1125,7 +1232,7 @@ def budget(bench, band=None, vctrl=None, loop_gain=None):
     isf = ring_isf(runs, band, vctrl, levels)
     period = isf["period"]
     cycle, points = sample_cycle(isf, bench.vdd)
-    stage = stage_noise(runs, points, period)
+    stage = stage_noise(runs, isf, cycle, points)
 
     fvbn = -stage["dt_dvbn"] / period ** 2
     fvbp = -stage["dt_dvbp"] / period ** 2
@@ -1315,6 +1422,11 @@ def main(argv=None):
           f"{1e-9 / details['isf']['period']:.4f} GHz free-running", file=sys.stderr)
     print(f"# kicks: largest step {details['isf']['peak'] * 1e12:.3f} ps, "
           f"fit residual {details['isf']['residual'] * 1e15:.1f} fs", file=sys.stderr)
+    stage = details["stage"]
+    print(f"# held points: inner nets moved {stage['trace_change'] * 1e3:.1f} mV at most over the last "
+          f"traced cycle; {len(stage['stepped'])} of {len(details['cycle'])} needed gmin or source stepping"
+          + (f" (points {' '.join(str(j) for j in stage['stepped'])})" if stage["stepped"] else ""),
+          file=sys.stderr)
     print(f"# pump: {details['pump']['current'] * 1e6:.1f} uA, pulses {details['pump']['width'] * 1e12:.1f} ps; "
           f"C1 {details['capacitor'] * 1e12:.3f} pF", file=sys.stderr)
     shares = sorted(details["bias"]["shares"].items(), key=lambda item: -item[1])[:6]

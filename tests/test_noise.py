@@ -339,3 +339,103 @@ def test_log_values_need_every_row():
         noise.log_values("gain 1 -6.4 9.9\n", "gain", 2)
     with pytest.raises(noise.NoiseError, match="garbled"):
         noise.log_values("gain 0 -4.8 x\n", "gain", 2)
+
+
+# operating points of the held stages
+
+def test_inner_nets_are_named_as_ngspice_names_them():
+    text = CHAIN + ".subckt outer VDD VSS A Y VB\nxin VDD VSS A mid Y VB chain\n.ends outer\n"
+    assert noise.inner_nets(text, {"x1": "chain", "x2": "outer"}) == ["x1.s1", "x2.mid", "x2.xin.s1"]
+
+
+def pwl_pairs(lines):
+    """Times and values of each PWL source in replay lines, by source name."""
+    sources = {}
+    name = None
+    for line in lines:
+        if line.startswith("v"):
+            name = line.split()[0]
+            sources[name] = []
+        elif line.startswith("+ ") and line != "+ )":
+            numbers = [float(word) for word in line[2:].split()]
+            sources[name] += list(zip(numbers[0::2], numbers[1::2]))
+    return {name: np.array(pairs) for name, pairs in sources.items()}
+
+
+def test_replay_rises_from_zero_then_follows_the_window():
+    time = np.linspace(0, 2e-9, 2001)
+    waves = {"n1": (time, 0.35 + 0.3 * np.sin(2 * np.pi * time / T)), "vbn": (time, 0.4 + 0 * time)}
+    start, stop, ramp = 1.0e-9 + 0.3 * PS, 1.5e-9, 20 * PS
+    pairs = pwl_pairs(noise.replay_lines(waves, ("n1", "vbn"), start, stop, ramp))
+    assert sorted(pairs) == ["vn1", "vvbn"]
+    replay = pairs["vn1"]
+    np.testing.assert_allclose(replay[0], [0, 0])
+    assert replay[1, 0] == pytest.approx(ramp)
+    assert replay[-1, 0] == pytest.approx(ramp + stop - start)
+    assert np.all(np.diff(replay[:, 0]) > 0)
+    original = replay[1:, 0] - ramp + start
+    np.testing.assert_allclose(replay[1:, 1], 0.35 + 0.3 * np.sin(2 * np.pi * original / T), atol=2e-6)
+
+
+class TraceRuns:
+    """Stands in for Runs: records the trace run's lines and writes the given inner-net trace."""
+
+    def __init__(self, folder, trace):
+        self.folder = folder
+        self.trace = trace
+        self.calls = []
+
+    def run(self, name, template, params=None, csparams=None, lines=(), includes=(), results=()):
+        self.calls.append((name, Path(template).name, csparams, list(lines)))
+        stop = csparams["stop"]
+        time = np.linspace(0, stop, 4001)
+        noise.write_raw(self.folder / "trace.raw",
+                        {"time": time, **{f"v({net})": shape(time) for net, shape in self.trace.items()}})
+
+
+def test_held_states_are_read_in_the_last_traced_cycle(tmp_path):
+    time = np.linspace(0, 3e-9, 3001)
+    waves = {node: (time, 0 * time) for node in noise.RING_NODES + ("vbn", "vbp")}
+    times = 2e-9 + (np.arange(8) + 0.25) * T / 8
+    ramp = noise.TRACE_RAMP
+    start = times[0] - (noise.TRACE_CYCLES - 1) * T
+
+    # a sawtooth in the ring's own time, rising by 3 mV a cycle
+    def sawtooth(replayed):
+        original = replayed - ramp + start
+        return (original % T) / T * 0.7 + 3e-3 * original / T
+
+    runs = TraceRuns(tmp_path, {"x1.a": sawtooth, "x2.b": lambda t: 0.1 + 0 * t})
+    states, change = noise.held_states(runs, waves, times, T, ["x1.a", "x2.b"])
+    name, template, csparams, lines = runs.calls[0]
+    assert template == "noise_trace.sp"
+    assert csparams["stop"] == pytest.approx(ramp + noise.TRACE_CYCLES * T)
+    assert ".save v(x1.a) v(x2.b)" in lines
+    assert sorted(pwl_pairs(lines)) == sorted(f"v{node}" for node in noise.RING_NODES + ("vbn", "vbp"))
+    np.testing.assert_allclose(states["x1.a"], (np.arange(8) + 0.25) / 8 * 0.7 + 3e-3 * times / T, atol=1e-3)
+    np.testing.assert_allclose(states["x2.b"], 0.1)
+    assert change == pytest.approx(3e-3, abs=0.5e-3)
+
+    runs = TraceRuns(tmp_path, {"x1.a": sawtooth})
+    with pytest.raises(noise.NoiseError, match="x2.b"):
+        noise.held_states(runs, waves, times, T, ["x1.a", "x2.b"])
+
+
+def test_nodeset_of_one_point_names_every_inner_net():
+    states = {"x1.fbinv": np.array([0.68, 0.02]), "x2.p2": np.array([0.699, 0.6012])}
+    assert noise.nodeset_line(states, 1) == ".nodeset v(x1.fbinv)=0.02000 v(x2.p2)=0.60120"
+
+
+def test_stepping_is_read_from_the_log():
+    assert noise.stepped("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    assert noise.stepped("Warning: spice3 gmin stepping failed\nNote: Starting source stepping\n")
+    assert not noise.stepped("Doing analysis at TEMP = 25.000000\ngain 0 -1.9 9.7\n")
+
+
+def test_a_held_point_far_from_the_circuit_fails():
+    log = "gain 0 -16.5 1.6\ncurrent 0 -0.000332 0.000204 3.57e-06 -0.00012 0.000199\n"
+    gain, current, needed = noise.read_point(log, 7)
+    np.testing.assert_allclose(gain, [-16.5, 1.6])
+    assert current[0] == pytest.approx(-0.000332) and not needed
+    with pytest.raises(noise.NoiseError, match="held point 7"):
+        noise.read_point("gain 0 -1.2 -8.5e7\ncurrent 0 -7.4e6 0.000204 3.57e-06 -0.00012 0\n", 7)
