@@ -58,7 +58,7 @@ ISF's gain over the measured, rule   negative         1.081            1.102    
 ISF's gain over the measured, trace  1.084            1.081            1.102            1.055            1.034
 points stepped, rule                 1                0                4                5                3
 points stepped, trace                0                0                0                0                0
-CPU time of the budget, trace (s)    160              138              129              130              129
+CPU time of the budget, trace (s)    160              140              129              130              129
 ===================================  ===============  ===============  ===============  ===============  ===============
 
 The trace run takes about 1 s and the 64 point runs about 2.5 s, against 8 to 11 s for the one
