@@ -469,9 +469,9 @@ Lock and phase noise
 
    Phase noise of the forwarded clock by source at tt, an estimate from the schematic: its
    simulated impulse sensitivity and the ``.noise`` of its devices, combined by the noise budget
-   (``model/noise.py``, ``doc/noise.rst``), drawn by ``make phase-noise`` within ``make -j3
-   datasheet`` in a clone of commit 1899d12 (1.83 ps rms at tt in that run, 211 s of CPU; the
-   model bench's own run in CI gives the row's figure).
+   (``model/noise.py``, ``doc/noise.rst``), drawn by ``make phase-noise`` on the merged circuits
+   with the held points started from the traced ring (commit bdf56ef; 1.896 ps rms at tt, band 4,
+   VCTRL 0.3788 V, 160 s of CPU; the model bench's own run in CI gives the row's figure).
 
 Power
 -----

@@ -58,7 +58,9 @@ Device noise over the cycle
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 At 64 points of one unkicked cycle, the five stages are held at that instant's node voltages and
-VBN and VBP (``benches/noise_stage.sp``). Each node's source takes the noise current into the
+VBN and VBP (``model/decks/noise_point.sp``, one short run a point). Each point's inner nets start
+from the levels that the running ring leaves on them, traced by driving the stages through the
+ring's last unkicked cycles (``model/decks/noise_trace.sp``, ``doc/notes/noise-mux-nodeset.rst``). Each node's source takes the noise current into the
 node, and the output of ``.noise`` is the sum of those currents weighted by each node's h at that
 instant, a rate of timing error. ``.noise`` then gives, for every device, its contribution to that
 rate. A device's thermal part is its density at 1 GHz less its 1/f part there, and its flicker

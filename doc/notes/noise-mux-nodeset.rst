@@ -36,8 +36,8 @@ is the last of the three (``model/decks/noise_trace.sp``, started at 0 V with ui
 operating point is solved there). Every one of the 26 inner nets of the mux and the inverters
 then carries the level that the running ring leaves on it, and its voltage at each of the 64
 instants is that point's .nodeset. Because ngspice can't change a .nodeset between the analyses
-of one run, each point is its own short run (``model/decks/noise_point.sp``, the held stages of
-``benches/noise_stage.sp`` with the levels as parameters). A held point with a node current above
+of one run, each point is its own short run (``model/decks/noise_point.sp``, the held stages with the
+levels as parameters; the earlier deck ``benches/noise_stage.sp`` is removed). A held point with a node current above
 10 mA stops the budget, because a held stage carries about 0.35 mA at most. The band DAC deck
 holds the stages at static logic levels and keeps the rule's guesses.
 
