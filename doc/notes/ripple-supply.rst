@@ -32,3 +32,22 @@ so that swing over current stays constant. Both are new blocks with their own po
 neither has been designed, so the row stands on the pending list with its best figures. If the
 specification's 20 mV is meant peak to peak, the figures would be about half, still over the
 limit by 13 times or more.
+
+
+A lost output edge with the merged circuits
+-------------------------------------------
+
+The ripple bench at tt on the merged circuits gave no figure (development run main-ripple-tt and
+the CI run of commit 424f109, schematic). In its rippled run, CLKOUT gave 15 edges in the windows
+opening at 40.12 and 48.14 ns, where FB gave 16. The pairing then found rippled edge 80
+194.5 ps from its still partner, which is one period less 55 ps, and refused the runs. In those
+windows REF came 61 and 75 ps before FB's edge. That is more than the window's lead of about
+35 ps, so REF was already high when the window opened. As in the lock bench's early start
+(``doc/notes/counter-slip-early-reference.rst``), the mux then passes REF's level at SEL's rise,
+and FB's next phase comes out short. The output buffer, driving 100 fF, swallowed it. The counter
+counted 16 FB edges in every window, so it did not slip.
+
+The bench is right to refuse the pair: a forwarded clock that drops an edge fails the link, and
+no ripple figure stands for it. The cause is the ring's period moving with VDD, as above. That
+error builds up over a reference cycle past the window's lead. The cure is the same regulated or
+VDD-tracking ring supply, which is not designed. The ripple bench was not changed.
