@@ -98,7 +98,7 @@ not met yet, and every bench, cell and fault not built yet, are listed with thei
 | highest frequency, band 15 at VCTRL 0.50 V (at least 4.8 GHz) | 7.561 GHz | 6.287 GHz | 8.604 GHz | 1.487 GHz, 31 % (ss) | 5.914 GHz (ss) | tuning |
 | least overlap of adjacent bands (at least 20 %) | 58.8 % | 63.1 % | 58.3 % | 38.3 points (ff) | 58.27 % (ff) | tuning |
 | ratios 16 to 19 miscounted at 6 GHz (none) | 0 | 0 | 0 | highest input that counts 9 GHz at ss, 50 % over 6 GHz | 0 (ss) | divider |
-| lock residual over the last 32 reference cycles (at most 3 ps) | 2.075 ps | 0.962 ps | 2.040 ps | 0.93 ps, 31 % (tt) | 0.814 ps (ss), see wires-lock-ss | lock |
+| lock residual over the last 32 reference cycles (at most 3 ps) | 2.075 ps | 0.962 ps | 2.040 ps | 0.93 ps, 31 % (tt) | 0.814 ps (ss) | lock |
 | reference spur after settling (at most -35 dBc) | -37.96 dBc | -40.53 dBc | -38.26 dBc | 2.96 dB (tt) | -40.42 dBc (ss) | lock |
 | least select-window margin against FB and REF over 3.2, 4.0 and 4.8 GHz (each of four at least 15 ps) | 33.04 ps | 20.52 ps | not run | 5.52 ps, 37 % (ss) | 20.30 ps (ss) | selwindow |
 | period just after injection against the median period (at most 1 ps, design review) | **1.237 ps** | **2.567 ps** | **1.317 ps** | **missed at every corner** | **1.646 ps (ss)** | selwindow |
@@ -106,9 +106,9 @@ not met yet, and every bench, cell and fault not built yet, are listed with thei
 | lock window W, early and late over 3.2 to 4.8 GHz (25 to 50 ps, design review) | 35.5 ps | 36.5 to 37.5 ps | 32.5 to 33.5 ps | 7.5 ps over the floor (ff) | 44.5 to 45.5 ps (ss) | lockwindow |
 | ERR with REF 150 ps late and 150 ps early (both 1) | 1, 1 | 1, 1 | 1, 1 | | | lockwindow |
 | spur from the static offset of detector, pump and mux, worst of 32 mismatch seeds (stretch, at most -35 dBc) | **-29.57 dBc** | **-29.60 dBc** | **-28.63 dBc** | **missed, 6.4 dB over (ff)** | **-28.88 dBc (ss)** | offset |
-| peak period jitter from 20 mV of 10 MHz supply ripple (stretch, at most 5 ps) | **99.0 ps** | **66.2 ps** | **115.0 ps** | **missed at every corner** | **101.6 ps (ff)** | ripple |
+| peak period jitter from 20 mV of 10 MHz supply ripple (stretch, at most 5 ps) | **no figure: CLKOUT drops an edge** | **66.2 ps** | **115.0 ps** | **missed at every corner** | **101.6 ps (ff)** | ripple |
 | power in lock at 4.0 GHz, 100 fF load included (at most 6 mW at tt; stretch 4 mW) | 0.718 mW | 0.637 mW | 0.865 mW | 5.28 mW, 88 % (tt) | 0.668 mW (ss) | lock |
-| settling into 3 ps from the start (stretch, no limit) | 92 ns | 136 ns | not run | | no figure (ss) | lock |
+| settling into 3 ps from the start (stretch, no limit) | 92 ns | 136 ns | 56 ns | | 120 ns (ss) | lock |
 | duty at 4.8 GHz over 30 mismatch seeds (45 to 55 %) | 48.68 to 51.26 % | 48.14 to 50.38 % | 48.88 to 51.69 % | 3.14 points of 5 (ss) | 48.03 % (ss) | duty |
 | random jitter, 100 kHz to 125 MHz (at most 4 ps rms, estimate) | 1.939 ps | 1.825 ps | 1.961 ps | 2.04 ps, 51 % (ff) | not run | model |
 | lock from reset over the frequency plan, from an empty C1 and from the supply (at most 3 us) | 2.415 us | 2.435 us | 2.385 us | 0.565 us, 19 % (ss) | not run | model |
@@ -126,7 +126,7 @@ merged circuits (the divider sized for doubled wires, the always-driven mux, the
 window and the switched preset), schematic, except where the table says model, and no whole CI
 run has yet made them together. The runs: tuning mux-tuning-tt, -ss, -ff and, at 2x,
 integ-tuning-ss-2x and -ff-2x; divider div-tt-1x, div-ss-1x, div-ff-1x and div-ss-2x; lock
-integ-lock-tt, integ-lock-ss and integ-lock-ss-2x; selwindow integ-selwin-tt, mux-selwin-ss (on the mux's
+integ-lock-tt, integ-lock-ss, slip-lock-ff and slip-lock-ss-2x (the last two with the counter slip counted); selwindow integ-selwin-tt, mux-selwin-ss (on the mux's
 branch, before the matched window) and selwindow-ss-2x (on the divider's branch); offset mux-offset-tt, -ss, -ff
 and -ss-2x; lockwindow lw-tt, lw-ss, lw-ff and lw-ss-w2; duty mux-duty-ss, mux-duty-ff and
 integ-duty-ss-2x; the model rows fit-tt, fit-ss and fit-ff (the runs that made the committed
@@ -134,8 +134,9 @@ parameter sets, model, the random jitter an estimate from simulated sensitivitie
 noise); logic integ-logic, where the only two failures were the persistent-error case at ss in
 both simulators, since made listed misses of the bench (logic-persist-ss on the pending list;
 the bench with its listed misses has run only in CI); firmware integ-firmware; flow flow-lol8.
-The ripple row and the compare row at tt and ss come from the whole CI run of commit 2ae71cd on
-the circuits before these mends; the compare bench at ff misses 20 % there (23.37 %) and stands
+The ripple row at ss and ff and the compare row at tt and ss come from the whole CI run of commit 2ae71cd on
+the circuits before these mends; the ripple bench at tt on the merged circuits (run main-ripple-tt) refuses
+its runs because CLKOUT drops an edge under the ripple (`doc/notes/ripple-supply.rst`); the compare bench at ff misses 20 % there (23.37 %) and stands
 on the pending list. Rows marked "not run" were not run on the merged circuits in a development
 run; CI makes every one. The ff lock figures, the ff stretch and the tt duty come from the
 whole CI run of commit 93846a5 in a clean clone, stopped before its end (sign-off run folders
@@ -209,7 +210,7 @@ design yet, because the sign-off's log gives none and they were not run alone:
 | logic (no corners) | 4.2 min | | | integ-logic (the merged circuits' sets) |
 | firmware (no corners) | 1.0 min | | | integ-firmware |
 | flow (no corners) | 8.5 min | | | whole CI run of commit 2ae71cd, printed by the bench |
-| lock | 19.3 min | 22.5 min | not measured | integ-lock-tt, integ-lock-ss (the merged circuits) |
+| lock | 19.3 min | 22.5 min | 28.3 min | integ-lock-tt, integ-lock-ss, slip-lock-ff (the merged circuits; ff the bench's printed run time, mostly one ngspice) |
 | divider | 6.3 min | 6.0 min | 6.7 min | div-tt-1x, div-ss-1x, div-ff-1x (the divider sized for doubled wires) |
 | selwindow | 11.9 min | 10.3 min | not measured | integ-selwin-tt (the merged circuits), selwindow-ss-1x (the mended divider) |
 | tuning | 2.8 min | 2.7 min | 3.1 min | mux-tuning-tt, -ss, -ff (the always-driven mux) |
