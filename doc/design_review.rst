@@ -371,8 +371,10 @@ mirror fault and the full drift row are built; the structural detector model (K6
        in lock.
      - The offset bench's mux_skew row (at most 0.5 ps): 0.068, 0.203 and 0.211 ps at tt, ss and ff,
        0.247 ps at ss with wscale 2 (runs mux-offset-tt, -ss, -ff, -ss-2x). The select-window
-       stretch row is met at tt (0.974 ps, run mux-selwin-tt) and missed at ss (2.567 ps at 3.2 GHz,
-       run mux-selwin-ss), on the pending list as brimdll:spec:sel_stretch. Schematic.
+       stretch row reads 0.974 ps at tt (run mux-selwin-tt) and 2.567 ps at ss (3.2 GHz, run
+       mux-selwin-ss), but read before the loop settles; settled it lies near 2.5 ps, set by the
+       detector and pump's zero, and a trimmed REF request still left 1.205 ps at ss and 1.379 ps
+       at ff (note selwindow-stretch). On the pending list as brimdll:spec:sel_stretch. Schematic.
    * - K4
      - The bandwidth row was taken at the nominal TRIM alone; at ff the two codes above it give 12.8
        and 16.5 MHz, and the registers accepted them.
