@@ -25,12 +25,27 @@ POINTS = (
     ("f4g0", 16, 250e6),
     ("f4g8", 19, 4.8e9 / 19),
 )
-PARALLEL = 3
+PARALLEL = int(os.environ.get("SELWINDOW_PARALLEL", 3))
+
+# SELWINDOW_POINTS (names with commas between them) runs some of the points alone while designing
+ONLY = [name for name in os.environ.get("SELWINDOW_POINTS", "").split(",") if name]
 
 # windows after injection is enabled, the margins over the last few; SELWINDOW_WINDOWS runs
 # longer for a look at the settling
 WINDOWS = int(os.environ.get("SELWINDOW_WINDOWS", 6))
 HELD = 4
+
+# The loop settles by only 10 to 15 % of its distance from the detector's zero a window, so six
+# windows from the tuned control voltage leave most of a start error of 1 to 3 ps. An approach
+# run of four windows finds the zero of net charge from the control voltage's step against the
+# error in each window, and the held run starts at the control voltage that puts the error
+# there. The held windows must lie within SETTLED of the zero, or one more held run corrects the
+# start.
+SETTLED = 0.25e-12
+APPROACH_WINDOWS = 4
+HELD_RUNS = 3
+LEAST_SPAN = 0.3e-12
+LEVEL_LEAD = 50e-12
 
 # free-running top within this share of the target; the first guess comes from the committed table
 TOLERANCE = 2e-4
@@ -151,6 +166,67 @@ def stretch_from_ref(fb_rises, ref_rises, windows, median):
     return float(max(deviations, key=abs))
 
 
+def window_levels(times, vctrl, sel_rises, stop):
+    """VCTRL just before each window and at ``stop``, away from the pump's pulses."""
+    marks = np.append(np.asarray(sel_rises, dtype=float) - LEVEL_LEAD, stop)
+    return np.interp(marks, times, vctrl)
+
+
+def net_charge_zero(errors, steps):
+    """Error at which the control voltage's step per window is zero, and the step per unit
+    error, by a straight line through (error, step).
+
+    The errors must span LEAST_SPAN, or the line is not defined well enough.
+    """
+    errors = np.asarray(errors, dtype=float)
+    steps = np.asarray(steps, dtype=float)
+    if len(errors) != len(steps) or len(errors) < 3:
+        raise ValueError(f"{len(errors)} errors and {len(steps)} steps, three of each needed")
+    if np.ptp(errors) < LEAST_SPAN:
+        raise ValueError(f"the errors span {np.ptp(errors) * 1e12:.2f} ps, too little to find "
+                         "the detector's zero")
+    slope, offset = np.polyfit(errors, steps, 1)
+    if slope == 0:
+        raise ValueError("the control voltage's step does not follow the error")
+    return -offset / slope, slope
+
+
+def settled_start(run, start, zero, kvco, ndiv, target):
+    """Start voltage of the next run, whose held windows should see the error ``zero``.
+
+    The last window's error comes from the level before it. The error is N free-running
+    periods less the reference period, so it falls by N * kvco / f**2 a volt (kvco in GHz/V,
+    f in GHz). The first window's step, which the next run repeats, is kept.
+    """
+    gradient = -ndiv * kvco / target ** 2 * 1e-9
+    needed = run["levels"][-2] + (zero - run["errors"][-1]) / gradient
+    return needed - (run["levels"][0] - start)
+
+
+def lock_run(bench, name, band, vctrl, refdelay, t_open, tref, ndiv, windows=WINDOWS):
+    """One closed-loop run from ``vctrl``: its edges, window errors and VCTRL steps."""
+    tstop = t_open + (windows - 0.5) * tref
+    hold_from = t_open + (windows - HELD - 0.5) * tref
+    waves, _, seconds = lock.simulate(
+        bench, name, band, vctrl, tstop, hold_from=hold_from, refamp=1.0, refdelay=refdelay,
+        injen_at=lock.ENABLE_AT, tref=tref, ndiv=ndiv)
+    edges = {"ref_rises": lock.rises(bench, waves, "ref"),
+             "fb_rises": lock.rises(bench, waves, "fb"),
+             "fb_falls": lock.rises(bench, waves, "fb", "fall"),
+             "sel_rises": lock.rises(bench, waves, "sel"),
+             "sel_falls": lock.rises(bench, waves, "sel", "fall")}
+
+    # every window after the first holds one FB and one REF rise
+    windows = complete_windows(edges["sel_rises"], edges["sel_falls"], edges["fb_rises"],
+                               edges["fb_falls"], t_open + tref / 2)
+    if len(windows) < 3:
+        raise BenchError(f"{name}: {len(windows)} complete windows, at least 3 expected")
+    _, errors = lockmeas.window_errors(windows, edges["ref_rises"], edges["fb_rises"], tref)
+    levels = window_levels(*waves["vctrl"], windows, tstop)
+    return {"edges": edges, "windows": windows, "errors": errors, "steps": np.diff(levels),
+            "levels": levels, "hold_from": hold_from, "tstop": tstop, "seconds": seconds}
+
+
 def point_run(bench, table, name, ndiv, fref):
     began = time.monotonic()
     target = ndiv * fref / 1e9
@@ -170,20 +246,36 @@ def point_run(bench, table, name, ndiv, fref):
         raise BenchError(f"{name}: {problem}") from None
     refin_edge = own - delay
 
-    tstop = t_open + (WINDOWS - 0.5) * tref
-    hold_from = t_open + (WINDOWS - HELD - 0.5) * tref
-    waves, _, seconds = lock.simulate(
-        bench, "run", band, vctrl, tstop, hold_from=hold_from, refamp=1.0,
-        refdelay=(refin_edge - 12.5e-12) % tref, injen_at=lock.ENABLE_AT, tref=tref, ndiv=ndiv)
+    refdelay = (refin_edge - 12.5e-12) % tref
 
-    ref_rises = lock.rises(bench, waves, "ref")
-    fb_rises = lock.rises(bench, waves, "fb")
-    fb_falls = lock.rises(bench, waves, "fb", "fall")
-    sel_rises = lock.rises(bench, waves, "sel")
-    sel_falls = lock.rises(bench, waves, "sel", "fall")
+    # approach from the tuned control voltage, then held runs from the settled one
+    approach = lock_run(bench, "approach", band, vctrl, refdelay, t_open, tref, ndiv,
+                        APPROACH_WINDOWS)
+    try:
+        zero, charge_slope = net_charge_zero(approach["errors"], approach["steps"])
+    except ValueError as problem:
+        raise BenchError(f"{name}: approach run: {problem}") from None
+    run = approach
+    start = vctrl
+    for k in range(HELD_RUNS):
+        start = settled_start(run, start, zero, slope, ndiv, target)
+        run = lock_run(bench, f"held{k}", band, start, refdelay, t_open, tref, ndiv)
+        held_windows = run["windows"][run["windows"] > run["hold_from"]]
+        held_steps = run["steps"][-len(held_windows):]
+        distance = float(np.mean(held_steps)) / charge_slope
+        if abs(distance) <= SETTLED:
+            break
+        zero = float(np.mean(run["errors"][-len(held_windows):])) - distance
+    else:
+        raise BenchError(f"{name}: the held windows lie {distance * 1e12:+.2f} ps from the "
+                         f"detector's zero after {HELD_RUNS} held runs")
 
-    # every window after the first holds one FB and one REF rise; margins over the last ones
-    windows = complete_windows(sel_rises, sel_falls, fb_rises, fb_falls, t_open + tref / 2)
+    tstop, hold_from, seconds = run["tstop"], run["hold_from"], run["seconds"]
+    ref_rises, fb_rises = run["edges"]["ref_rises"], run["edges"]["fb_rises"]
+    fb_falls, sel_falls = run["edges"]["fb_falls"], run["edges"]["sel_falls"]
+    windows = run["windows"]
+
+    # margins over the last windows
     held = windows[windows > hold_from]
     if len(held) != HELD:
         raise BenchError(f"{name}: {len(held)} complete windows after {hold_from * 1e9:.3f} ns, "
@@ -201,6 +293,9 @@ def point_run(bench, table, name, ndiv, fref):
     return {"band": band, "vctrl": vctrl, "kvco": slope, "target": target,
             "margins": margins, "stretch": stretch, "from_ref": from_ref, "errors": errors,
             "period": float(np.median(periods)), "cycle_seconds": seconds * tref / tstop,
+            "approach_error": float(approach["errors"][-1]), "zero": zero,
+            "charge_slope": charge_slope, "start": start, "distance": distance,
+            "held_runs": k + 1,
             "minutes": (time.monotonic() - began) / 60}
 
 
@@ -215,7 +310,7 @@ def main():
 
     with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
         futures = {name: pool.submit(point_run, bench, table, name, ndiv, fref)
-                   for name, ndiv, fref in POINTS}
+                   for name, ndiv, fref in POINTS if not ONLY or name in ONLY}
         results = {}
         failures = []
         for name, future in futures.items():
@@ -230,6 +325,12 @@ def main():
         print(f"{name}_kvco_ghz_per_v = {result['kvco']:.3f}")
         print(f"{name}_period_ps = {result['period'] * 1e12:.3f}")
         print(f"{name}_error_max_ps = {max(abs(result['errors'])) * 1e12:.2f}")
+        print(f"{name}_approach_error_ps = {result['approach_error'] * 1e12:.3f}")
+        print(f"{name}_zero_error_ps = {result['zero'] * 1e12:.3f}")
+        print(f"{name}_step_uv_per_ps = {result['charge_slope'] * 1e-6:.2f}")
+        print(f"{name}_held_vctrl_v = {result['start']:.5f}")
+        print(f"{name}_held_distance_ps = {result['distance'] * 1e12:.3f}")
+        print(f"{name}_held_runs = {result['held_runs']}")
         for margin in lockmeas.MARGINS:
             print(f"{name}_{margin}_ps = {result['margins'][margin] * 1e12:.2f}")
         print(f"{name}_stretch_ps = {abs(result['stretch']) * 1e12:.3f}")

@@ -84,3 +84,33 @@ def test_own_edge_outside_the_window_raises():
         selwindow.own_edge(fb_rises, 16.2 * period)
     with pytest.raises(ValueError, match="FB rises"):
         selwindow.own_edge(fb_rises[:2], 2.8 * period)
+
+
+def test_net_charge_zero_from_a_line():
+    errors = np.array([-3.7, -1.8, -1.7, -1.6, -1.5]) * 1e-12
+    steps = 30e-6 / 1e-12 * (errors + 1.9e-12)
+    zero, slope = selwindow.net_charge_zero(errors, steps)
+    assert zero == pytest.approx(-1.9e-12)
+    assert slope == pytest.approx(30e6)
+
+
+def test_net_charge_zero_needs_a_span_of_errors():
+    errors = np.array([-1.70, -1.66, -1.65]) * 1e-12
+    with pytest.raises(ValueError, match="span"):
+        selwindow.net_charge_zero(errors, [1e-6, 2e-6, 3e-6])
+
+
+def test_settled_start_moves_the_last_error_onto_the_zero():
+    # 3.2 GHz, N = 16, 2.5 GHz/V: the error falls by 3.906 ps a millivolt
+    run = {"levels": np.array([0.3003, 0.3004, 0.3005, 0.3006]),
+           "errors": np.array([0.5, 0.2, -0.1]) * 1e-12}
+    start = selwindow.settled_start(run, 0.3000, -2.0e-12, 2.5, 16, 3.2)
+    needed = 0.3005 + 1.9e-12 / 3.90625e-9
+    assert start == pytest.approx(needed - 0.0003)
+
+
+def test_window_levels_before_each_window_and_at_the_end():
+    times = np.linspace(0, 10e-9, 1001)
+    vctrl = 0.3 + 1e3 * times
+    levels = selwindow.window_levels(times, vctrl, [2e-9, 6e-9], 9e-9)
+    assert levels == pytest.approx(0.3 + 1e3 * np.array([2e-9 - 50e-12, 6e-9 - 50e-12, 9e-9]))
