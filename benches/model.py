@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import fit  # noqa: E402
 import topstart  # noqa: E402
-from brimdll import lockmeas, loopgain, runner, waveform  # noqa: E402
+from brimdll import baseline, lockmeas, loopgain, runner, waveform  # noqa: E402
 
 N_VALUES = (16, 17, 18, 19)
 FREF_MHZ = (200.0, 300.0)
@@ -327,6 +327,11 @@ def compare_bench(bench):
     top_deviation = (samples - samples_still)[LEAD_CYCLES:]
     top_drift = samples_still[-1] - samples_still[LEAD_CYCLES - 1]
 
+    # What the stepped run alone would give, from its own cycles before the step. It holds only
+    # once the top is settled before the step, which it is not yet.
+    alone_deviation, _, alone_drift = baseline.step_deviation(
+        vctrl, refin, LEAD_CYCLES, AFTER_CYCLES, tref / 2, STEP, LEAD_CYCLES)
+
     # The model starts with the top's first-window error, from where REF is placed, and from
     # the VCTRL whose second window has the top's error, so both start with the same frequency
     # error.
@@ -360,6 +365,9 @@ def compare_bench(bench):
     if peak <= 0:
         raise BenchError("VCTRL did not move after the step")
     agree = 100 * float(np.max(np.abs(model_deviation - top_deviation))) / peak
+    alone_peak = float(np.max(np.abs(alone_deviation)))
+    alone_agree = 100 * float(np.max(np.abs(model_deviation - alone_deviation))) / alone_peak
+    alone_error = 100 * float(np.max(np.abs(alone_deviation - top_deviation))) / peak
     with open(bench.folder / "compare.csv", "w") as table:
         table.write("cycle,top_mv,model_mv\n")
         for k in range(AFTER_CYCLES):
@@ -370,6 +378,9 @@ def compare_bench(bench):
     print(f"top_peak_mv = {peak * 1e3:.4f}")
     print(f"model_peak_mv = {float(np.max(np.abs(model_deviation))) * 1e3:.4f}")
     print(f"top_drift_mv = {top_drift * 1e3:.4f}")
+    print(f"one_run_agree_pct = {alone_agree:.2f}")
+    print(f"one_run_error_pct = {alone_error:.2f}")
+    print(f"one_run_drift_uv_per_cycle = {alone_drift * 1e6:.3f}")
     print(f"top_start_error_ps = {top_errors[0] * 1e12:.3f}")
     print(f"top_second_error_ps = {target:.3f}")
     print(f"model_start_error_ps = {errors[-LEAD_CYCLES]:.3f}")

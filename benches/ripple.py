@@ -107,6 +107,18 @@ def main():
     if len(still_periods) < RIPPLE_CYCLES * 16 - 2:
         raise BenchError(f"only {len(still_periods)} CLKOUT periods in the ripple period")
 
+    # What the rippled run alone would give, with the cycle before the ripple repeated for the
+    # still run. It holds only once the loop is settled before the ripple.
+    try:
+        repeated, drift = ripple.locked_edges(rippled_edges["clkout"]["rise"], ripple_at,
+                                              ripple_end, tref)
+        alone, _, repeated_periods = ripple.period_shift_peak(
+            rippled_edges["clkout"]["rise"], repeated, ripple_at, ripple_end)
+    except ValueError as problem:
+        alone = None
+        print(f"# the cycle before the ripple does not stand for the still run: {problem}",
+              file=sys.stderr)
+
     seen = bin_means(rippled_vdd, ripple_at, ripple_end) - bin_means(still_vdd, ripple_at,
                                                                      ripple_end)
     with open(bench.folder / "ripple.csv", "w") as table:
@@ -119,6 +131,15 @@ def main():
     print(f"jitter_pk_ps = {jitter * 1e12:.3f}")
     print(f"period_dev_pk_ps = {ripple.deviation_peak(rippled_periods) * 1e12:.3f}")
     print(f"period_dev_still_pk_ps = {ripple.deviation_peak(still_periods) * 1e12:.3f}")
+    if alone is not None and len(repeated_periods) != len(still_periods):
+        alone = None
+        print("# the cycle before the ripple repeats into another count of periods",
+              file=sys.stderr)
+    if alone is not None:
+        one_run_error = float(np.max(np.abs(repeated_periods - still_periods)))
+        print(f"one_run_jitter_pk_ps = {alone * 1e12:.3f}")
+        print(f"one_run_error_ps = {one_run_error * 1e12:.3f}")
+        print(f"one_run_drift_ps_per_cycle = {drift * 1e12:.4f}")
     print(f"vdd_ripple_top_mv = {(seen.max() - seen.min()) * 1e3:.2f}")
     print(f"power_mw = {-still_isup * bench.vdd * 1e3:.3f}")
     print(f"band = {band}")

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from brimdll.ripple import deviation_peak, paired_edges, period_shift_peak
+from brimdll.ripple import deviation_peak, locked_edges, paired_edges, period_shift_peak
 from conftest import N, TOUT, TREF
 
 PS = 1e-12
@@ -154,3 +154,63 @@ def test_deviation_peak_needs_two_good_periods():
         deviation_peak([TOUT, -TOUT])
     with pytest.raises(ValueError, match="positive"):
         deviation_peak([TOUT, np.nan])
+
+
+# the still edges from the locked cycles before the ripple
+
+# a window start between two edges, as the ripple starts on a REFIN edge
+START = 12 * TREF - TOUT / 2
+
+
+def test_locked_edges_give_the_still_run_figure():
+    still = loop_pattern(800)
+    start, stop = START, START + 25 * TREF
+    rippled = with_ripple(still, 2.5, start)
+    repeated, drift = locked_edges(rippled, start, stop, TREF)
+    assert drift == pytest.approx(0, abs=1e-6 * PS)
+    old, old_rippled, old_still = period_shift_peak(rippled, still, start, stop)
+    new, new_rippled, new_still = period_shift_peak(rippled, repeated, start, stop)
+    assert new == pytest.approx(old, abs=1e-6 * PS)
+    np.testing.assert_allclose(new_still, old_still, atol=1e-6 * PS)
+    assert len(new_rippled) == len(old_rippled)
+
+
+def test_locked_edges_cover_the_window():
+    still = loop_pattern(800)
+    start, stop = START, START + 25 * TREF
+    repeated, _ = locked_edges(still, start, stop, TREF)
+    inside = repeated[(repeated >= start) & (repeated <= stop)]
+    expected = still[(still >= start) & (still <= stop)]
+    np.testing.assert_allclose(inside, expected, atol=1e-6 * PS)
+
+
+def test_settling_pattern_shows_as_drift():
+    # a loop still pulling in: each period longer by a share that shrinks every cycle
+    periods = np.diff(loop_pattern(800))
+    cycle = np.arange(len(periods)) // N
+    settling = periods + 0.3 * PS * 0.9 ** cycle
+    edges = np.concatenate([[0.0], np.cumsum(settling)])
+    start = edges[12 * N] - TOUT / 2
+    _, drift = locked_edges(edges, start, start + 25 * TREF, TREF)
+    assert drift == pytest.approx(0.3 * PS * (0.9 ** 10 - 0.9 ** 11), rel=1e-3)
+
+
+def test_lost_edge_under_the_ripple_still_fails():
+    still = loop_pattern(800)
+    start, stop = START, START + 25 * TREF
+    rippled = with_ripple(still, 2.5, start)
+    rippled = np.delete(rippled, 20 * N + 7)
+    repeated, _ = locked_edges(rippled, start, stop, TREF)
+    with pytest.raises(ValueError, match="half a period"):
+        period_shift_peak(rippled, repeated, start, stop)
+
+
+def test_unequal_cycles_before_the_window_fail():
+    still = loop_pattern(800)
+    start = START
+    with pytest.raises(ValueError, match="hold"):
+        locked_edges(np.delete(still, 10 * N + 3), start, start + 25 * TREF, TREF)
+    with pytest.raises(ValueError, match="at least 2"):
+        locked_edges(still[still < 5 * TREF], start, start + 25 * TREF, TREF)
+    with pytest.raises(ValueError, match="empty"):
+        locked_edges(still, start, start - TREF, TREF)

@@ -58,3 +58,35 @@ def deviation_peak(periods):
     if not np.all(np.isfinite(periods)) or np.any(periods <= 0):
         raise ValueError("periods must be positive and finite")
     return float(np.max(np.abs(periods - periods.mean())))
+
+
+def locked_edges(edges, start, stop, tref):
+    """A locked run's edges of the cycle before ``start``, repeated every reference cycle to ``stop``.
+
+    A loop in lock repeats its edges every reference cycle, so the cycle just before the ripple
+    stands for a run without it. Returns the repeated edges and the pattern's drift, the largest
+    change of a period from the cycle before that one to the last, per reference cycle. The two
+    cycles must hold the same number of edges, or ValueError says so.
+    """
+    edges = check_times(edges, "edges")
+    if not start < stop:
+        raise ValueError(f"the window from {start:.6g} s to {stop:.6g} s is empty")
+    last = edges[(edges >= start - tref) & (edges < start)]
+    before = edges[(edges >= start - 2 * tref) & (edges < start - tref)]
+    if len(last) < 2:
+        raise ValueError(f"{len(last)} edges in the cycle before the window, at least 2 are needed")
+    if len(before) != len(last):
+        raise ValueError(f"the two cycles before the window hold {len(before)} and {len(last)} "
+                         f"edges, a loop in lock repeats them")
+
+    # periods of each cycle, the one across its start included
+    last_periods = np.diff(np.concatenate([[before[-1]], last]))
+    earlier = edges[edges < start - 2 * tref]
+    if not len(earlier):
+        raise ValueError("no edge before the two cycles before the window")
+    before_periods = np.diff(np.concatenate([[earlier[-1]], before]))
+    drift = float(np.max(np.abs(last_periods - before_periods)))
+
+    copies = int(np.ceil((stop - start) / tref)) + 1
+    repeated = (last[None, :] + tref * np.arange(copies + 1)[:, None]).ravel()
+    return repeated, drift
