@@ -238,7 +238,12 @@ reference cycle after each REF edge, and the step's deviation is the difference 
 over the 32 cycles after the step. The top does not start fully settled: at tt its VCTRL
 without the step still moved by -0.56 mV over those 32 cycles, against a step whose largest
 deviation is 0.83 mV. The run without the step carries the same drift, so the difference leaves
-the step's own answer (``top_drift_mv`` prints the drift of the run without the step). Beside the top's runs the bench fits what the step needs (the
+the step's own answer (``top_drift_mv`` prints the drift of the run without the step). The
+bench also prints what the stepped run alone would give, with VCTRL in its two lead-in cycles as
+the baseline, read at the time of the cycle where the run without the step is read
+(``one_run_agree_pct``, ``one_run_error_pct`` as a share of the top's peak deviation, and
+``one_run_drift_uv_per_cycle``). It stays far off until the top starts in lock (see the note on
+one transistor top run for the compare and ripple benches). Beside the top's runs the bench fits what the step needs (the
 lock band's row, the bias lag, the window, the pump's leakage and the detector; the other
 parameters stay as committed). The model (``model/step_tb.sv``, Icarus) starts with REF placed
 to give the top's first-window error and from the VCTRL whose second window shows the top's

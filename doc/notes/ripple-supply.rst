@@ -51,3 +51,15 @@ The bench is right to refuse the pair: a forwarded clock that drops an edge fail
 no ripple figure stands for it. The cause is the ring's period moving with VDD, as above. That
 error builds up over a reference cycle past the window's lead. The cure is the same regulated or
 VDD-tracking ring supply, which is not designed. The ripple bench was not changed.
+
+
+The cycle before the ripple as the still run
+--------------------------------------------
+
+The bench also prints what the rippled run alone would give, with the CLKOUT edges of the cycle
+before the ripple repeated every reference cycle in place of the still run. At ss on the merged
+circuits (development run base-ripple-ss, schematic) the two runs gave 91.08 ps, and the
+rippled run alone 96.05 ps. Its repeated periods were up to 5.64 ps off the still run's, because
+after three lead-in cycles the loop is still pulling in and the period that ends at the injected
+edge changed by 1.42 ps from one cycle to the next. The bench therefore keeps its still run (see
+the note on one transistor top run for the compare and ripple benches).

@@ -1,0 +1,61 @@
+One transistor top run for the compare and ripple benches
+=========================================================
+
+The compare bench runs the transistor top twice from the same start, with and without the 20 ps
+reference step, and the ripple bench runs it twice, with and without the ripple. A loop in lock
+repeats every reference cycle, so the cycles before the step or the ripple could stand for the
+second run, and the top's CPU time in both benches would halve. For the compare bench the
+baseline is VCTRL in the last lead-in cycles, read half a cycle plus the step after each REF edge,
+which is the time of its cycle at which the run without the step is read beside the stepped one.
+For the ripple bench the CLKOUT edges of the cycle before the ripple are repeated every reference
+cycle. On synthetic waveforms (a locked ripple that repeats every cycle plus a known step answer,
+and a locked period pattern plus a sine on the periods) both give the two-run figure to rounding,
+and a lost edge under the ripple still stops the pairing.
+
+On transistors neither holds yet, because the top is not settled at the end of its lead-in. In a
+development run at tt (``base-compare-tt``, schematic, a version of the compare bench with its
+lead-in at 12 reference cycles that took both deviations from the same stepped run), VCTRL in the run
+without the step rose from 383.28 mV in the first lead-in cycle to 386.11 mV in the last and
+387.21 mV 32 cycles after the step. Each cycle's rise was 0.89 of the one before, so the top was
+taking back a start about 4 mV below its own locked VCTRL by some 11 % a cycle. Over the four
+baseline cycles VCTRL still rose by 153.6 uV a cycle. The two deviations were:
+
+===========================================  ==================  ==================
+figure                                       run without step    baseline
+===========================================  ==================  ==================
+top's deviation, first cycle after step      -0.742 mV           -0.395 mV
+top's deviation, last of the 32 cycles       -0.032 mV           1.292 mV
+top's peak deviation                         0.742 mV            1.292 mV
+step_agree_pct (model peak 0.715 mV)         3.61 %              101.72 %
+===========================================  ==================  ==================
+
+The baseline's deviation was up to 1.325 mV off the two-run one, 179 % of the peak. For the drift
+to move the figure by less than 1 % of the peak (7.4 uV), the top would have to start within
+about 8 uV of its locked VCTRL with a 12-cycle lead-in, or the lead-in would have to be about 65
+cycles, which costs more than the second run. Note that the 12-cycle lead-in alone moved the
+two-run figure from 7.21 % with the bench's two lead-in cycles (``base2-compare-tt``, the same
+circuits) to 3.61 %, because the step then meets a top nearer lock. With two lead-in cycles the
+stepped run alone is further off still: its baseline drifts by 436.0 uV a cycle, its deviation
+misses the two-run one by 490 % of the 0.743 mV peak, and it reads 100.61 %. That run started
+the top at 383.22 mV and its second window showed a 9.24 ps error.
+
+The ripple figure meets the same settling in the period that ends at the injected edge, which
+takes back the whole error of the 16 periods. Repeating a cycle of FB edges of that run without
+the step by the ripple bench's own repeat, as for a ripple that started after the cycle, left
+periods up to 9.80 ps from the run's own at a
+3-cycle lead-in (the ripple bench's), 3.52 ps at 12 cycles and 2.22 ps at 16, against ripple
+figures of 66 to 115 ps. In the ripple bench at ss (``base-ripple-ss``, schematic, the bench's
+3-cycle lead-in) the two runs gave 91.08 ps and the rippled run alone 96.05 ps, with the repeated
+periods up to 5.64 ps off the still run's.
+
+Both benches therefore keep their two runs and their figures. Each also prints what its first
+run alone would give (``one_run_agree_pct``, ``one_run_error_pct`` and
+``one_run_drift_uv_per_cycle`` in the compare bench, ``one_run_jitter_pk_ps``,
+``one_run_error_ps`` and ``one_run_drift_ps_per_cycle`` in the ripple bench), so that every run
+shows how far the single run is from the two-run figure at its corner. The second run can be
+dropped once the top starts in lock, which needs a start VCTRL found on the top itself, for
+example by a secant over short top runs as the model's start is found; that is not built. Nothing
+is saved yet. The saving it would bring is the second top run. At tt the compare bench took
+26.7 minutes of CPU (user and system time, ``base2-compare-tt``), of which each top run took 9.3
+minutes beside the other. At ss the ripple bench took 17.9 minutes (``base-ripple-ss``), of which
+the two top runs took 8.2 minutes side by side.
