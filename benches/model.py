@@ -328,7 +328,7 @@ def compare_bench(bench):
     top_drift = samples_still[-1] - samples_still[LEAD_CYCLES - 1]
 
     # What the stepped run alone would give, from its own cycles before the step. It holds only
-    # once the top is settled before the step, which it is not yet.
+    # once the top is settled before the step.
     alone_deviation, _, alone_drift = baseline.step_deviation(
         vctrl, refin, LEAD_CYCLES, AFTER_CYCLES, tref / 2, STEP, LEAD_CYCLES)
 

@@ -114,6 +114,9 @@ def main():
                                               ripple_end, tref)
         alone, _, repeated_periods = ripple.period_shift_peak(
             rippled_edges["clkout"]["rise"], repeated, ripple_at, ripple_end)
+        if len(repeated_periods) != len(still_periods):
+            raise ValueError(f"it repeats into {len(repeated_periods)} periods, the still run "
+                             f"has {len(still_periods)}")
     except ValueError as problem:
         alone = None
         print(f"# the cycle before the ripple does not stand for the still run: {problem}",
@@ -131,10 +134,6 @@ def main():
     print(f"jitter_pk_ps = {jitter * 1e12:.3f}")
     print(f"period_dev_pk_ps = {ripple.deviation_peak(rippled_periods) * 1e12:.3f}")
     print(f"period_dev_still_pk_ps = {ripple.deviation_peak(still_periods) * 1e12:.3f}")
-    if alone is not None and len(repeated_periods) != len(still_periods):
-        alone = None
-        print("# the cycle before the ripple repeats into another count of periods",
-              file=sys.stderr)
     if alone is not None:
         one_run_error = float(np.max(np.abs(repeated_periods - still_periods)))
         print(f"one_run_jitter_pk_ps = {alone * 1e12:.3f}")

@@ -35,4 +35,3 @@ def step_deviation(wave, refin, lead, after, offset, shift=0.0, baseline_cycles=
     drift = float(np.polyfit(np.arange(baseline_cycles), base, 1)[0])
     baseline = float(base.mean())
     return samples - baseline, baseline, drift
-

@@ -61,7 +61,7 @@ def deviation_peak(periods):
 
 
 def locked_edges(edges, start, stop, tref):
-    """A locked run's edges of the cycle before ``start``, repeated every reference cycle to ``stop``.
+    """Edges of the cycle before ``start`` of a locked run, repeated every cycle up to ``stop``.
 
     A loop in lock repeats its edges every reference cycle, so the cycle just before the ripple
     stands for a run without it. Returns the repeated edges and the pattern's drift, the largest
