@@ -42,20 +42,28 @@ the top at 383.22 mV and its second window showed a 9.24 ps error.
 The ripple figure meets the same settling in the period that ends at the injected edge, which
 takes back the whole error of the 16 periods. Repeating a cycle of FB edges of that run without
 the step by the ripple bench's own repeat, as for a ripple that started after the cycle, left
-periods up to 9.80 ps from the run's own at a
-3-cycle lead-in (the ripple bench's), 3.52 ps at 12 cycles and 2.22 ps at 16, against ripple
-figures of 66 to 115 ps. In the ripple bench at ss (``base-ripple-ss``, schematic, the bench's
+periods up to 9.80 ps from the run's own at a 3-cycle lead-in (the ripple bench's), 3.52 ps at
+12 cycles and 2.22 ps at 16, against ripple figures of 66 to 115 ps. In the ripple bench at ss (``base-ripple-ss``, schematic, the bench's
 3-cycle lead-in) the two runs gave 91.08 ps and the rippled run alone 96.05 ps, with the repeated
 periods up to 5.64 ps off the still run's.
+
+A start in lock is needed but is not enough by itself. The same version of the bench, started
+at the top's own locked VCTRL of 387.24 mV (the end of the settling above, development run
+``lockstart-compare-tt``, schematic, tt), left a slower swing: VCTRL rose by 0.11 mV over the
+first eight lead-in cycles and fell by 0.15 mV over the 32 cycles after the step, by up to 7.0 uV
+a cycle, and over the baseline's four cycles by 2.5 uV a cycle. The stepped run alone then missed
+the two-run deviation by 19.2 % of the 0.749 mV peak and read 20.54 % against 6.19 % from the two
+runs. Its second window still showed a -1.48 ps error against -0.10 ps in the first, so a start
+VCTRL alone does not give the top a locked state.
 
 Both benches therefore keep their two runs and their figures. Each also prints what its first
 run alone would give (``one_run_agree_pct``, ``one_run_error_pct`` and
 ``one_run_drift_uv_per_cycle`` in the compare bench, ``one_run_jitter_pk_ps``,
 ``one_run_error_ps`` and ``one_run_drift_ps_per_cycle`` in the ripple bench), so that every run
 shows how far the single run is from the two-run figure at its corner. The second run can be
-dropped once the top starts in lock, which needs a start VCTRL found on the top itself, for
-example by a secant over short top runs as the model's start is found; that is not built. Nothing
-is saved yet. The saving it would bring is the second top run. At tt the compare bench took
+dropped once the top starts in lock, which needs more than a start VCTRL found on the top itself
+(for example by a secant over short top runs, as the model's start is found); that is not built.
+Nothing is saved yet. The saving it would bring is the second top run. At tt the compare bench took
 26.7 minutes of CPU (user and system time, ``base2-compare-tt``), of which each top run took 9.3
 minutes beside the other. At ss the ripple bench took 17.9 minutes (``base-ripple-ss``), of which
 the two top runs took 8.2 minutes side by side.
