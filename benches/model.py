@@ -329,8 +329,13 @@ def compare_bench(bench):
 
     # What the stepped run alone would give, from its own cycles before the step. It holds only
     # once the top is settled before the step.
-    alone_deviation, _, alone_drift = baseline.step_deviation(
-        vctrl, refin, LEAD_CYCLES, AFTER_CYCLES, tref / 2, STEP, LEAD_CYCLES)
+    try:
+        alone_deviation, _, alone_drift = baseline.step_deviation(
+            vctrl, refin, LEAD_CYCLES, AFTER_CYCLES, tref / 2, STEP, LEAD_CYCLES)
+    except ValueError as problem:
+        alone_deviation = None
+        print(f"# the cycles before the step do not stand for the still run: {problem}",
+              file=sys.stderr)
 
     # The model starts with the top's first-window error, from where REF is placed, and from
     # the VCTRL whose second window has the top's error, so both start with the same frequency
@@ -365,9 +370,12 @@ def compare_bench(bench):
     if peak <= 0:
         raise BenchError("VCTRL did not move after the step")
     agree = 100 * float(np.max(np.abs(model_deviation - top_deviation))) / peak
-    alone_peak = float(np.max(np.abs(alone_deviation)))
-    alone_agree = 100 * float(np.max(np.abs(model_deviation - alone_deviation))) / alone_peak
-    alone_error = 100 * float(np.max(np.abs(alone_deviation - top_deviation))) / peak
+    if alone_deviation is not None and np.max(np.abs(alone_deviation)) <= 0:
+        alone_deviation = None
+    if alone_deviation is not None:
+        alone_peak = float(np.max(np.abs(alone_deviation)))
+        alone_agree = 100 * float(np.max(np.abs(model_deviation - alone_deviation))) / alone_peak
+        alone_error = 100 * float(np.max(np.abs(alone_deviation - top_deviation))) / peak
     with open(bench.folder / "compare.csv", "w") as table:
         table.write("cycle,top_mv,model_mv\n")
         for k in range(AFTER_CYCLES):
@@ -378,9 +386,10 @@ def compare_bench(bench):
     print(f"top_peak_mv = {peak * 1e3:.4f}")
     print(f"model_peak_mv = {float(np.max(np.abs(model_deviation))) * 1e3:.4f}")
     print(f"top_drift_mv = {top_drift * 1e3:.4f}")
-    print(f"one_run_agree_pct = {alone_agree:.2f}")
-    print(f"one_run_error_pct = {alone_error:.2f}")
-    print(f"one_run_drift_uv_per_cycle = {alone_drift * 1e6:.3f}")
+    if alone_deviation is not None:
+        print(f"one_run_agree_pct = {alone_agree:.2f}")
+        print(f"one_run_error_pct = {alone_error:.2f}")
+        print(f"one_run_drift_uv_per_cycle = {alone_drift * 1e6:.3f}")
     print(f"top_start_error_ps = {top_errors[0] * 1e12:.3f}")
     print(f"top_second_error_ps = {target:.3f}")
     print(f"model_start_error_ps = {errors[-LEAD_CYCLES]:.3f}")
