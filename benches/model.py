@@ -2,6 +2,7 @@
 """Model bench: fit at the corner, lock from reset over the frequency plan, loop gain and jitter."""
 
 import math
+import os
 import re
 import subprocess
 import sys
@@ -27,6 +28,8 @@ PLAN_PHASES = 4
 SWEEP_STEP_MHZ = 5.0
 SWEEP_PHASES = 2
 PROCESSES = 2
+# top runs at a time in the compare bench; BRIM_COMPARE_TOPS=1 keeps the bench on two cores
+TOP_PROCESSES = int(os.environ.get("BRIM_COMPARE_TOPS", "2"))
 
 
 class BenchError(Exception):
@@ -290,7 +293,7 @@ def compare_bench(bench):
     tref = 1 / COMPARE_FREF
 
     # what the model needs, one run at a time beside the top's runs
-    with ThreadPoolExecutor(1) as background, ThreadPoolExecutor(2) as tops:
+    with ThreadPoolExecutor(1) as background, ThreadPoolExecutor(TOP_PROCESSES) as tops:
         fitting = background.submit(fit.fit_for_step, bench, committed, band, row)
 
         # first window, with one late REF edge for the buffer's delay

@@ -50,20 +50,31 @@ the injected edge, whichever input made it. The window runs whether injection is
 INJEN gates it, so INJEN rising inside a window gives a short window, as the retiming gate does.
 
 **Detector** (``brimdll_detector``). Within a window UP starts at REF's rising edge and DN at
-FB's, or at SEL's rise for an input that is already high. UP must outlast DN by DET_WIDTH_PS
-for an error e (FB's start after REF's), read from the table at DET_ERROR_PS with straight lines
-between points; beyond the table's ends the width grows one for one with the error. The earlier
-pulse runs e plus DET_RESET_PS (DN no longer than its bound), and the later one is shortened to
-give the table's width, as on transistors, where the later pulse shrinks to nothing once FB
-leads by about 30 ps. The table holds everything that makes the transistor pair's charge differ
-from a plain width of e: the wider earlier pulse near lock, the mismatch of UP and DN, the charge
-that the switches inject, and a DN current that sags in long pulses. The loop therefore settles
-where the table crosses zero, at DET_OFFSET_PS. SEL's fall clears both pulses. DN is also cleared
-DET_BOUND_PERIODS after it starts, and UP is cut once that bound has passed. ERR is 1 when the
-two starts lie more than DET_WINDOW_PS apart, sampled when the later one starts and held to the
-next window; a window that closes with only one start sets ERR. Random error of DET_JITTER_PS
-rms is added to FB's edge as the detector sees it, one draw a window from a seeded generator
-that gives the same sequence in both simulators.
+FB's, or at SEL's rise for an input that is already high. The detector is built as the
+transistor one works. For an error e (FB's start after REF's) the earlier pulse lasts |e| plus
+the reset delay DET_RESET_PS, and the later one lasts the reset delay less a residual r(e) in
+its own direction, clipped at zero, so that UP outlasts DN by e + r(e). DN ends
+DET_BOUND_PERIODS of a period after it starts, and the bound also cuts UP, so a REF that comes
+later than the bound gives DN alone. SEL's fall clears both pulses. For example, at tt and
+4.0 GHz a REF 10 ps early gives UP of 47 ps and DN of 37 ps less the residual at +10 ps, and a
+REF 30 ps late gives DN up to its bound and an UP cut 30 ps before it, shortened further by the
+residual.
+
+The residual DET_WIDTH_PS holds what makes the transistor pair's charge differ from a plain
+width of e: the mismatch of UP and DN, the charge that the switches inject and a later pulse
+that gives less charge as it narrows. It is read on knots 4 ps apart from -32 to 32 ps
+(DET_ERROR_PS), on straight lines between them, and held at its end values beyond. The kink
+where the later pulse vanishes comes from the clipping, not from the knots, so it falls where
+the pulses put it at every corner. Reset delay and residual are fitted at 3.2, 4.0 and 4.8 GHz
+(DET_FREQ_GHZ) and interpolated on straight lines at the ring's present frequency, held beyond
+the ends. The loop therefore settles where UP and DN give equal charge, at DET_OFFSET_PS at
+4.0 GHz.
+
+ERR is set when SEL rises and cleared when the later of the two pulses starts within
+DET_WINDOW_PS of the earlier one, so a window with one start or none leaves it set, as does a
+saturated detector with REF far late or far early. Random error of DET_JITTER_PS rms is added
+to FB's edge as the detector sees it, one draw a window from a seeded generator that gives the
+same sequence in both simulators.
 
 **Pump** (``brimdll_pump``). VCTRL integrates the pump current on C1_PF. The current is
 PUMP_UA_PER_GHZ[TRIM] times the present ring frequency, the same for UP and DN, since their
@@ -118,14 +129,17 @@ C1_PF                  loop capacitor with its wire                             
 VCTRL_MIN_V, _MAX_V    where the pump's current falls to half its lock value      pump ramp
 PRESET_V               VCTRL held by PRESET with the pump off                     pump
 PRESET_TAU_NS          PRESET's pull near PRESET_V with C1                        pump
-DET_ERROR_PS           errors of the width table, -32 to 32 ps                    fixed
-DET_WIDTH_PS           width by which UP outlasts DN at each error                 detector
-DET_OFFSET_PS          error where the width table crosses zero, FB after REF     detector
-DET_WINDOW_PS          lock window W of ERR, mean of both sides                   detector
-DET_RESET_PS           width of UP and DN at zero error                           detector
-DET_BOUND_PERIODS      DN width with REF a nanosecond late, in ring periods       detector
-DET_GAIN               slope of the width table over 8 ps either side of the      detector
-                       offset, for the loop gain
+DET_FREQ_GHZ           frequencies of the detector's fits, 3.2, 4.0 and 4.8 GHz   fixed
+DET_ERROR_PS           knots of the residual, -32 to 32 ps in 4 ps steps          fixed
+DET_WIDTH_PS           residual r(e) at each frequency and knot                   detector
+DET_RESET_PS           reset delay at each frequency: the earlier pulse less |e|  detector
+DET_GAIN               slope of e + r(e) over 8 ps either side of the offset, at  detector
+                       each frequency, for the loop gain
+DET_OFFSET_PS          error where UP and DN give equal charge at 4.0 GHz, FB     detector
+                       after REF
+DET_WINDOW_PS          lock window W of ERR at 4.0 GHz, mean of both sides        detector
+DET_BOUND_PERIODS      DN bound at 4.0 GHz in ring periods, from the charge of    detector
+                       DN alone where REF is later than the bound
 DET_JITTER_PS          rms random error at the detector                           noise budget
 DIV_DELAY_PS           injected edge to DIVCLK's next rise                        window
 SEL_LEAD_PERIODS       window opening before the ring's own edge                  window
@@ -141,21 +155,23 @@ The fit
 corner's header and cell netlists, two ngspice processes at a time (``BRIM_FIT_PROCESSES=1``
 makes it one, so that three corners can fit side by side on three cores). Cells whose ports may
 still change (reference buffer, detector, pump) are wired by their port names from the netlist.
-Every deck takes a largest step of 2 ps, except the detector's at ff, which stops with a time
-step too small on the detector's SELB at 2 ps and takes 1 ps.
+Every deck takes a largest step of 2 ps.
 
 **line.sp** runs the ring with its band DAC, the retiming gate that drives SEL and SELB, the
 injection counter's first cell on N3, the output buffer into its 100 fF on FB and the reference
 buffer, free-running, once per band with VCTRL at each table point in turn. The ring's speed
 depends on all of these by tenths of a percent (``doc/notes/model-line-loads.rst``). The ring and its bias settle for several nanoseconds after the start, so we
 fit P + A exp(-t/tau) to the periods after 1 ns of a 5 ns run and take P; the run then raises REF
-for the last 1.2 ns, because a deselected REF still moves the ring a little, and the table holds
+for the last 1.8 ns, because a deselected REF still moves the ring a little, and the table holds
 the mean of the two. The same deck with a 40 mV VCTRL step at 4 ns gives BIAS_TAU_NS.
 
-**window.sp** runs the ring, the injection counter and the reference buffer with injection on,
-N = 16, VCTRL held at the table's value for 4.0 GHz and the reference at 250 MHz, and measures
-the select window, the mux skew, DIVCLK and REFCLK's delay over the last two windows. Its REF
-delay is printed as ``window_ref_delay_ps``; the model takes REF's from the detector run.
+**window.sp** runs the ring, the injection counter, the reference buffer, the detector and
+the pump with injection on, N = 16 and VCTRL held at the table's value for the run's frequency,
+so the detector's inputs and loads are the top's. The pump drives a second held VCTRL, whose
+current is the charge of each window. REF comes from a piecewise line whose rising edges the
+script places one by one. At 4.0 GHz with REF at 250 MHz the deck gives the select window, the
+mux skew, DIVCLK and REFCLK's delay over the last two windows, and its REF delay is printed as
+``window_ref_delay_ps``.
 
 **pump.sp** runs the pump into a held VCTRL, with the ring's bias at the 3.2, 4.0 and 4.8 GHz
 lock points, giving UP alone and DN alone at each trim; their ratio over trims and their spread
@@ -170,28 +186,53 @@ error, the worse of the two starts, because the first part of a large step is sl
 the pass. ``preset_settle_empty_ns`` and ``preset_settle_full_ns`` print the time until VCTRL
 stays within 1 mV of PRESET_V.
 
-**detector.sp** runs the detector into the pump with the mux and the next ring stage on REF and
-FB, REF through the reference buffer from 50 ohm with 25 ps edges and FB from a ring stage, so
-both edges are the top's. A window comes every 4 ns, as in the loop, and REF moves 3 ps a window
-from about 35 ps late to 40 ps early. REF's buffer is slowed by up to 4 ps when REF and FB lie
-apart (the loads of the mux and the detector on REF change with the state they are in), while
-the mux's injected edge keeps its place against REFIN. Errors are therefore counted from REFIN
-plus the buffer's delay with REF and FB together, which is REF_DELAY_PS, and the model's REF
-moves by that fixed delay. The net charge of each window over the pump's own current at 4.0 GHz
-and the default trim (``pump_alone_ua``) is the width by which UP outlasts DN. A straight-line
-spline with points every 8 ps from -32 to 32 ps is fitted to these widths by least squares, and
-beyond its ends the width continues with a slope of one. Its rising zero nearest lock is
-DET_OFFSET_PS, and its slope over 8 ps either side of the offset is DET_GAIN.
-``detector_misfit_ps`` prints the rms distance of the windows from the table and
-``ref_delay_swing_ps`` the swing of REF's delay. ERR gives W on each side, and a second run
-holds SEL with REF a nanosecond late for the DN bound.
+**The detector** is fitted on window.sp with the ring running, at 3.2, 4.0 and 4.8 GHz with the
+reference at a sixteenth of each. The first REF edge comes about 17 ring periods after INJEN, and
+after it every REF period is longer by a step of its own. The injected edge does not simply replace
+the ring's phase, so a window's error is not its step. Near lock the error moved by about -1.05 ps
+for each picosecond of step, with an offset of 10 to 14 ps from the table's lock point (3.2 GHz,
+every corner), but once REF was late by more than about 20 ps it moved by only a third of the step.
+A first pass of seven windows, aimed at +12, -12, +30, -30, +6, -60 and 0 ps as if the error were
+the step, measures where the steps land. Each later pass takes its steps from the measured errors
+of every window so far, on straight lines between them and beyond them along the slope of the outer
+two. The second pass aims at the middle of every 4 ps interval between the knots and, at 4.0 GHz,
+at 6 and 12 ps past W on each side. Up to four more passes fill any interval within +-24 ps that is
+still empty and reach past W where no window has. A filling window follows an unstepped one,
+because the same step lands 3 to 4 ps away after a large swing than after an unstepped window (ff,
+3.2 GHz). Its step is interpolated between the filling windows measured so far, which share that
+history, or beyond them taken along the secant of the nearest two, held between -0.15 and -2 ps a
+picosecond. Every empty interval gets three filling windows a pass, aimed at its middle and 2.5 ps
+either side, so that one of them lands inside even when the aim misses by up to 4 ps, as a single
+aim did at tt and 4.8 GHz. Each pass begins with two unstepped windows, which place nothing,
+because the ring is held in the first window until REF comes and the windows after it land up to
+120 ps off (ss, 3.2 GHz). A REF that comes before SEL's rise has its error at the select lead, as
+in the model, places nothing and does not count for W, since the detector holds ERR set in that
+window.
 
-With windows every 0.5 ns the charge scattered by about 0.05 fC from window to window, because
-the pump had not recovered from the window before; with windows every 4 ns it falls on a smooth
-curve. A fit whose set of windows depended on the lock window moved its mismatch from +4 % to
--16 % when one more window came in; the spline over a fixed range moves a little for a small
-change in the windows (``doc/notes/model-detector-table.rst``).
+The residual only needs a window within a knot's own hat, so the fit accepts an interval that
+stays empty after the passes as long as every knot within +-24 ps has a window closer than
+4 ps. The second-difference penalty then bridges the empty interval. The fit fails with a
+message that names the knots without such a window, or when no window at 4.0 GHz lies
+past W on a side.
 
+REF's buffer is slowed by a few picoseconds when REF and FB lie apart, while the mux's injected
+edge keeps its place against REFIN, so errors count from REFIN plus the buffer's delay with REF
+and FB together, which at 4.0 GHz is REF_DELAY_PS. The net charge of each window over the
+model's pump current at that frequency and the default trim is the width by which UP outlasts
+DN. The reset delay is the median of the earlier pulse less |e| over the windows within 12 ps of
+lock. The DN bound is the charge of the windows whose UP never rises, so that the model's DN
+alone gives the transistors' charge, or without such a window the DN width where DN would run
+longer. The residual is then fitted by least squares over the windows whose later pulse is
+neither clipped nor cut, which the fit finds by repeating until that set stops changing, with
+a light penalty on the residual's second difference. Its rising zero at 4.0 GHz is
+DET_OFFSET_PS and the slope over 8 ps either side DET_GAIN. ERR gives W on each side at
+4.0 GHz. ``detector_misfit_ps`` prints the largest distance of a window's width from the model
+over the three frequencies and ``detector_rms_ps`` their rms; per frequency the bench prints
+the band, the number of windows, the placement's slope and offset, the misfit, the reset delay,
+the bound and the number of 4 ps intervals left empty.
+
+The ring-stopped deck **detector.sp** (detector and pump with REF and FB from sources, SEL
+from inverters) is kept for the offset bench.
 
 Benches
 -------

@@ -22,13 +22,13 @@
 `endif
 `endif
 
-// Select-gated detector. Within a window UP starts at REF's edge and DN at FB's, or at SEL's rise
-// for an input that is already high. The later pulse clears a reset delay after it starts and
-// the earlier one when the fitted width table says, so that UP outlasts DN by the table's width
-// for their distance; SEL's fall clears both. DN is bounded a fixed share of a period after it
-// starts, and UP is cut once the bound has passed. ERR tells whether the two starts lay more
-// than the lock window apart, or whether an input was already high when SEL rose, which the
-// detector's REF latch holds as an error.
+// Select-gated detector. Within a window UP starts at REF's edge and DN at FB's, or at SEL's
+// rise for an input that is already high. The earlier pulse lasts the distance of the two starts
+// plus the reset delay, and the later one the reset delay less a fitted residual, clipped at
+// zero, so that UP outlasts DN by the error plus the residual. DN ends at its bound, which also
+// cuts UP, and SEL's fall clears both. ERR is set when SEL rises and cleared only when both
+// edges start within the lock window of each other; an input that is already high when SEL
+// rises is held, as on transistors, so that window keeps ERR set.
 module brimdll_detector (
   input  logic ref_mux,
   input  logic fb,
@@ -48,6 +48,7 @@ module brimdll_detector (
   logic sel_seen = 1'b0;
   logic up_asked = 1'b0;
   logic dn_asked = 1'b0;
+  logic held = 1'b0;
   real  delay_up = 0.0;
   real  delay_dn = 0.0;
 
@@ -64,6 +65,7 @@ module brimdll_detector (
   logic reset_early_go_seen = 1'b0;
   logic bound_go_seen = 1'b0;
   logic closed_seen = 1'b0;
+  logic opened_seen = 1'b0;
 
   logic up_started = 1'b0;
   logic dn_started = 1'b0;
@@ -71,11 +73,26 @@ module brimdll_detector (
   real  up_time;
   real  dn_time;
   logic up_first = 1'b0;
-  logic window_held = 1'b0;
 
-  // Width by which UP outlasts DN for FB's start after REF's, from the table; beyond its ends the
-  // pulses simply start further apart.
-  function automatic real width_ps(input real error);
+  // segment of the detector's frequencies that holds the ring's, and the share along it
+  function automatic int frequency_segment();
+    int j;
+    j = 0;
+    while (j < DET_FREQS - 2 && freq_ghz > DET_FREQ_GHZ[j + 1]) j = j + 1;
+    return j;
+  endfunction
+
+  function automatic real frequency_share(input int j);
+    real share;
+    if (DET_FREQS < 2) return 0.0;
+    share = (freq_ghz - DET_FREQ_GHZ[j]) / (DET_FREQ_GHZ[j + 1] - DET_FREQ_GHZ[j]);
+    if (share < 0.0) share = 0.0;
+    if (share > 1.0) share = 1.0;
+    return share;
+  endfunction
+
+  // residual on the knots at one of the detector's frequencies, held beyond the end knots
+  function automatic real knot_residual(input int f, input real error);
     real clipped;
     int k;
     clipped = error;
@@ -83,30 +100,34 @@ module brimdll_detector (
     if (clipped > DET_ERROR_PS[DET_POINTS - 1]) clipped = DET_ERROR_PS[DET_POINTS - 1];
     k = 0;
     while (k < DET_POINTS - 2 && clipped > DET_ERROR_PS[k + 1]) k = k + 1;
-    width_ps = DET_WIDTH_PS[k] + (DET_WIDTH_PS[k + 1] - DET_WIDTH_PS[k])
-             * (clipped - DET_ERROR_PS[k]) / (DET_ERROR_PS[k + 1] - DET_ERROR_PS[k])
-             + (error - clipped);
+    return DET_WIDTH_PS[f][k] + (DET_WIDTH_PS[f][k + 1] - DET_WIDTH_PS[f][k])
+           * (clipped - DET_ERROR_PS[k]) / (DET_ERROR_PS[k + 1] - DET_ERROR_PS[k]);
   endfunction
 
-  // Clears of the earlier and the later pulse after the later one's start. The earlier pulse runs
-  // the start difference plus the reset delay, DN no longer than its bound, and the later one is
-  // shortened to give the table's width, as on transistors; where even a later pulse of zero
-  // width is not enough, the earlier one carries the whole width.
-  task automatic clear_times(input real error, output real early_ps, output real later_ps);
-    real magnitude, sign, early_width;
-    magnitude = (error < 0.0) ? -error : error;
-    sign = (error < 0.0) ? -1.0 : 1.0;
-    early_width = magnitude + DET_RESET_PS;
-    if (error < 0.0 && early_width > DET_BOUND_PERIODS * 1000.0 / freq_ghz)
-      early_width = DET_BOUND_PERIODS * 1000.0 / freq_ghz;
-    later_ps = early_width - sign * width_ps(error);
-    if (later_ps < 0.0) begin
-      early_width = sign * width_ps(error);
-      later_ps = 0.0;
-    end
-    early_ps = early_width - magnitude;
-    if (early_ps < 0.0) early_ps = 0.0;
-  endtask
+  function automatic real residual_ps(input real error);
+    int j;
+    real share;
+    j = frequency_segment();
+    share = frequency_share(j);
+    if (DET_FREQS < 2) return knot_residual(0, error);
+    return (1.0 - share) * knot_residual(j, error) + share * knot_residual(j + 1, error);
+  endfunction
+
+  function automatic real reset_ps();
+    int j;
+    real share;
+    j = frequency_segment();
+    share = frequency_share(j);
+    if (DET_FREQS < 2) return DET_RESET_PS[0];
+    return (1.0 - share) * DET_RESET_PS[j] + share * DET_RESET_PS[j + 1];
+  endfunction
+
+  // the later pulse's width for an error (FB's start after REF's), below zero for none
+  function automatic real later_ps(input real error);
+    real residual;
+    residual = residual_ps(error);
+    return reset_ps() - ((error >= 0.0) ? residual : -residual);
+  endfunction
 
   initial begin
     if ($value$plusargs("det_jitter=%d", jitter_on)) begin end
@@ -139,8 +160,7 @@ module brimdll_detector (
     if (sel === 1'b1 && !sel_seen) begin
       up_asked = 1'b0;
       dn_asked = 1'b0;
-      // the detector latches REF at SEL's rise: an input already high there holds ERR set
-      window_held = (ref_mux === 1'b1) || (fb === 1'b1);
+      held = (ref_mux === 1'b1) || (fb === 1'b1);
 
       // random error on FB's edge as the detector sees it, one draw a window
       jitter_ps = (jitter_on != 0) ? DET_JITTER_PS * gaussian() : 0.0;
@@ -161,10 +181,12 @@ module brimdll_detector (
   end
 
   // outputs and ERR
-  always @(up_go or dn_go or reset_go or reset_early_go or bound_go or closed) begin : outputs
-    real early_ps, later_ps;
+  always @(sel or up_go or dn_go or reset_go or reset_early_go or bound_go or closed) begin : outputs
+    real later, error;
+    if (sel === 1'b1 && !opened_seen) err = 1'b1;
+    opened_seen = (sel === 1'b1);
+
     if (closed != closed_seen) begin
-      if (up_started != dn_started) err = 1'b1;
       up = 1'b0;
       dn = 1'b0;
       up_started = 1'b0;
@@ -175,27 +197,36 @@ module brimdll_detector (
     if (up_go != up_go_seen && sel && !up_started) begin
       up_started = 1'b1;
       up_time = $realtime;
-      if (!bound_passed) up = 1'b1;
-      if (dn_started) begin
-        err = window_held || (up_time - dn_time) > DET_WINDOW_PS;
+      if (!dn_started) begin
+        if (!bound_passed) up = 1'b1;
+      end else begin
+        error = dn_time - up_time;
+        if (-error <= DET_WINDOW_PS && !held) err = 1'b0;
         up_first = 1'b0;
-        clear_times(dn_time - up_time, early_ps, later_ps);
-        `BRIM_AFTER(later_ps, reset_go, !reset_go)
-        `BRIM_AFTER(early_ps, reset_early_go, !reset_early_go)
+        later = later_ps(error);
+        if (later > 0.0 && !bound_passed) begin
+          up = 1'b1;
+          `BRIM_AFTER(later, reset_go, !reset_go)
+        end
+        `BRIM_AFTER(reset_ps(), reset_early_go, !reset_early_go)
       end
     end
 
     if (dn_go != dn_go_seen && sel && !dn_started) begin
       dn_started = 1'b1;
       dn_time = $realtime;
-      dn = 1'b1;
       `BRIM_AFTER(DET_BOUND_PERIODS * 1000.0 / freq_ghz, bound_go, !bound_go)
-      if (up_started) begin
-        err = window_held || (dn_time - up_time) > DET_WINDOW_PS;
+      if (!up_started) dn = 1'b1;
+      else begin
+        error = dn_time - up_time;
+        if (error <= DET_WINDOW_PS && !held) err = 1'b0;
         up_first = 1'b1;
-        clear_times(dn_time - up_time, early_ps, later_ps);
-        `BRIM_AFTER(later_ps, reset_go, !reset_go)
-        `BRIM_AFTER(early_ps, reset_early_go, !reset_early_go)
+        later = later_ps(error);
+        if (later > 0.0) begin
+          dn = 1'b1;
+          `BRIM_AFTER(later, reset_go, !reset_go)
+        end
+        `BRIM_AFTER(reset_ps(), reset_early_go, !reset_early_go)
       end
     end
 

@@ -383,17 +383,11 @@ def c1_value(text, cspread=1.0, wscale=1.0):
 
 DETECTOR_NETS = {"vdd": "vdd", "vss": "0", "ref": "ref", "fb": "fb", "sel": "sel", "up": "up",
                  "upb": "upb", "dn": "dn", "dnb": "dnb", "err": "err", "vbn": "vbn", "vbp": "vbp"}
-DETECTOR_TAGS = {"sweep": 1, "bound": 2, "probe": 3}
+DETECTOR_TAGS = {"sweep": 1, "probe": 3}
 # At ff a 2 ps step stops with "Timestep too small" on the detector's SELB.
 DETECTOR_TMAX_PS = {"ff": 1.0}
-DETECTOR_WINDOW = 4e-9
 DETECTOR_FIRST = 1.0e-9
-# errors at the detector that the sweep runs over, placed by a one-window probe run
-DETECTOR_FROM_PS = -60.0
-DETECTOR_TO_PS = 60.0
-DETECTOR_STEP_PS = 3.0
 DETECTOR_LEAD = 50e-12
-BOUND_LATE = 1.0e-9
 
 
 def detector_run(bench, tag, band, vtune, trim, offset, step, windows, window, sel_high):
@@ -421,7 +415,26 @@ def pulse_width(waves, name, start, stop, level):
     return float(np.trapezoid((values[keep] > level).astype(float), times[keep]))
 
 
-DETECTOR_KNOTS_PS = tuple(range(-32, 33, 8))
+DETECTOR_KNOTS_PS = tuple(range(-32, 33, 4))
+DETECTOR_FREQ_GHZ = (3.2, 4.0, 4.8)
+# errors that the first pass aims at, to learn where the REF steps land
+FIRST_AIMS_PS = (12.0, -12.0, 30.0, -30.0, 6.0, -60.0, 0.0)
+SETTLING_WINDOWS = 2
+# every knot interval within this error must hold a window; those beyond are aimed at
+COVER_PS = 24.0
+PLACEMENT_SLOPE_MIN = 0.15
+PLACEMENT_STEP_MAX = 250e-12
+# the second pass past W on each side at the loop's own frequency
+WINDOW_EXTRA_PS = (6.0, 12.0)
+SMOOTHING = 0.05
+GAIN_SPAN_PS = 8.0
+ACTIVE_ITERATIONS = 8
+FILL_PASSES = 4
+# A filling window can land 4 ps from its aim, so each empty interval gets three windows whose
+# aims are spread by this much, one of which lands inside at that miss.
+FILL_SPREAD_PS = (0.0, -2.5, 2.5)
+FILL_SLOPE_MAX = 2.0
+HELD_MARGIN_PS = 8.0
 
 
 def hat_basis(error, knots):
@@ -436,194 +449,156 @@ def hat_basis(error, knots):
     return basis
 
 
-def width_table(error, charge, current, knots=None):
-    """Net width of UP over DN at each knot error, from the charge per window.
+def pulses(error, reset, bound, residual):
+    """UP and DN widths of the structural detector for errors e (FB's start after REF's).
 
-    The charge over the pump's current is the width by which UP outlasts DN (FB after REF
-    positive). A straight-line spline through the knots is fitted by least squares, so a window
-    that moves a little changes the table a little. Errors beyond the end knots continue with a
-    slope of one, as pulses that simply start further apart. Needs two windows between every
-    pair of knots.
+    The earlier pulse lasts |e| plus the reset delay and the later one the reset delay less the
+    residual in its own direction, clipped at zero, so that UP - DN = e + residual. DN ends at
+    its bound after its start, and the bound also cuts UP. Returns (up, down, active), where
+    active marks the windows whose net width follows the residual one for one.
     """
-    knots = np.asarray(DETECTOR_KNOTS_PS if knots is None else knots, dtype=float) * 1e-12
     error = np.asarray(error, dtype=float)
-    width = np.asarray(charge, dtype=float) / current
-    if not current > 0:
-        raise FitError(f"the pump current for the width table is {current:.3g} A")
-    for low, high in zip(knots[:-1], knots[1:]):
-        if np.count_nonzero((error >= low) & (error <= high)) < 2:
-            raise FitError(f"fewer than two detector windows between {low * 1e12:.0f} and "
-                           f"{high * 1e12:.0f} ps")
-    beyond = np.clip(error, knots[0], knots[-1])
-    values, *_ = np.linalg.lstsq(hat_basis(beyond, knots), width - (error - beyond), rcond=None)
-    if not values[-1] > values[0]:
-        raise FitError("the pump's charge does not rise with the error")
-    return knots, values
+    residual = np.broadcast_to(np.asarray(residual, dtype=float), error.shape)
+    early = np.abs(error) + reset
+    later = reset - np.where(error >= 0, residual, -residual)
+    cut = np.where(error >= 0, bound, bound + error)
+    active = (later > 0) & (later < cut)
+    later = np.clip(later, 0.0, np.maximum(cut, 0.0))
+    up = np.where(error >= 0, np.minimum(early, error + bound), later)
+    down = np.where(error >= 0, later, np.minimum(early, bound))
+    return up, down, active
 
 
-def table_width(error, knots, values):
-    """Net width of UP over DN for an error, from the table."""
+def structural_width(error, reset, bound, knots, values):
+    """Net width of UP over DN of the structural detector with its residual on the knots."""
+    residual = hat_basis(np.atleast_1d(error), knots) @ np.asarray(values, dtype=float)
+    up, down, _ = pulses(np.atleast_1d(error), reset, bound, residual)
+    return up - down
+
+
+def residual_fit(error, width, reset, bound, knots):
+    """Residual on the knots that gives the measured net widths, by least squares.
+
+    Windows where the later pulse is clipped or cut do not follow the residual, so the fit
+    repeats with the windows that do until that set stops changing. A light penalty on the
+    second difference holds a knot that no active window reaches to its neighbours.
+    """
+    knots = np.asarray(knots, dtype=float)
     error = np.asarray(error, dtype=float)
-    inside = np.clip(error, knots[0], knots[-1])
-    return np.interp(inside, knots, values) + (error - inside)
+    width = np.asarray(width, dtype=float)
+    basis = hat_basis(error, knots)
+    values = np.zeros(len(knots))
+    active = None
+    scale = knots[1] - knots[0]
+    smooth = np.zeros((len(knots) - 2, len(knots)))
+    for k in range(len(knots) - 2):
+        smooth[k, k:k + 3] = (1.0, -2.0, 1.0)
+    for _ in range(ACTIVE_ITERATIONS):
+        up, down, now = pulses(error, reset, bound, basis @ values)
+        if active is not None and np.array_equal(now, active):
+            break
+        active = now
+        if np.count_nonzero(active) < len(knots) // 2:
+            raise FitError(f"only {np.count_nonzero(active)} detector windows follow the residual")
+        base = (up - down) - basis @ values
+        rows = np.vstack([basis[active], SMOOTHING * smooth])
+        target = np.concatenate([(width - base)[active], np.zeros(len(smooth))])
+        values, *_ = np.linalg.lstsq(rows / scale, target / scale, rcond=None)
+    return values
 
 
-def table_offset(knots, values):
-    """The error where the table's width crosses zero while rising, nearest zero error."""
-    crossings = []
-    for k in range(len(knots) - 1):
-        low, high = values[k], values[k + 1]
-        if low <= 0 < high:
-            crossings.append(knots[k] - low * (knots[k + 1] - knots[k]) / (high - low))
-    if not crossings:
-        raise FitError("the detector's width table has no rising zero")
-    return min(crossings, key=abs)
+def width_offset(reset, bound, knots, values, span_ps=24.0):
+    """The error where the net width crosses zero while rising, nearest zero error."""
+    grid = np.linspace(-span_ps, span_ps, int(round(2 * span_ps / 0.05)) + 1) * 1e-12
+    width = structural_width(grid, reset, bound, knots, values)
+    rising = np.flatnonzero((width[:-1] <= 0) & (width[1:] > 0))
+    if not len(rising):
+        raise FitError("the detector's net width has no rising zero near lock")
+    k = rising[np.argmin(np.abs(grid[rising]))]
+    return float(grid[k] - width[k] * (grid[k + 1] - grid[k]) / (width[k + 1] - width[k]))
 
 
-def table_gain(knots, values, offset):
-    """Slope of the width table over one knot spacing either side of the offset."""
-    spacing = knots[1] - knots[0]
-    return float((table_width(offset + spacing, knots, values)
-                  - table_width(offset - spacing, knots, values)) / (2 * spacing))
+def width_gain(reset, bound, knots, values, offset, span=GAIN_SPAN_PS * 1e-12):
+    """Slope of the net width over a span either side of the offset."""
+    ends = structural_width(np.array([offset - span, offset + span]), reset, bound, knots, values)
+    return float((ends[1] - ends[0]) / (2 * span))
 
 
-def detector_fit(bench, pool, table, frequency_ghz, trim, pump_current, ref_delay):
-    """Width table, offset, gain near lock, lock window, reset delay and DN bound of detector and
-    pump; ``pump_current`` is the model's pump current in A at this frequency and trim, and
-    ``ref_delay`` REFIN to REF in s, from the window run, which places the probe."""
-    band, vtune = lock_point(table, frequency_ghz)
-    period = 1e-9 / frequency_ghz
-    windows = int(round((DETECTOR_TO_PS - DETECTOR_FROM_PS) / DETECTOR_STEP_PS)) + 1
-    # SEL stays open until the latest REF edge has started UP and the reset has passed
-    sel_high = DETECTOR_LEAD + 0.4 * period - DETECTOR_FROM_PS * 1e-12
-    level = bench.vdd / 2
+def high_time(waves, name, start, stop, level):
+    """Time that a signal spends above the level between two times, from its interpolated
+    crossings, so that it does not move in steps of the time step."""
+    times, values = waves[name]
+    rises = waveform.crossings(times, values, level, "rise")
+    falls = waveform.crossings(times, values, level, "fall")
+    high = float(np.interp(start, times, values)) > level
+    marks = sorted([(t, 1) for t in rises if start < t < stop]
+                   + [(t, -1) for t in falls if start < t < stop])
+    total = 0.0
+    since = start
+    for when, kind in marks:
+        if kind < 0 and high:
+            total += when - since
+        high = kind > 0
+        since = when
+    if high:
+        total += stop - since
+    return total
 
-    def rises(waves, name):
-        times, values = waves[name]
-        return waveform.crossings(times, values, level, "rise")
 
-    # the error that a source offset gives, from one window
-    probe = detector_run(bench, "probe", band, vtune, trim, ref_delay, 0.0, 1, DETECTOR_WINDOW,
-                         sel_high)
-    probe_fb = rises(probe, "fb")
-    probe_ref = rises(probe, "ref")
-    if not len(probe_fb) or not len(probe_ref):
-        raise FitError("the detector's probe run shows no FB or no REF edge")
-    source_from = ref_delay + DETECTOR_FROM_PS * 1e-12 - (probe_fb[0] - probe_ref[0])
-    sweep_job = pool.submit(detector_run, bench, "sweep", band, vtune, trim,
-                            source_from, DETECTOR_STEP_PS * 1e-12, windows,
-                            DETECTOR_WINDOW, sel_high)
-    bound_job = pool.submit(detector_run, bench, "bound", band, vtune, trim,
-                            -BOUND_LATE, 0.0, 1, 4e-9, DETECTOR_LEAD + BOUND_LATE + 0.5e-9)
-    sweep = sweep_job.result()
-    bound = bound_job.result()
-
-    sel_rises = rises(sweep, "sel")
-    refin_rises = rises(sweep, "refin")
-    ref_rises = rises(sweep, "ref")
-    fb_rises = rises(sweep, "fb")
-    times, current = sweep["ivctrl"]
-    err_times, err_values = sweep["err"]
-    rows = []
-    for k, opening in enumerate(sel_rises[:-1]):
-        following = sel_rises[k + 1]
-        ref = ref_rises[(ref_rises > opening - DETECTOR_WINDOW / 2) & (ref_rises < following)]
-        fb = fb_rises[(fb_rises > opening) & (fb_rises < following)]
-        source = refin_rises[refin_rises < ref[0]] if len(ref) else ref
-        if not len(ref) or not len(fb) or not len(source):
-            continue
-        error = fb[0] - ref[0]
-        delay = ref[0] - source[-1]
-        keep = (times >= opening - 0.1e-9) & (times < following - 0.1e-9)
-        charge = float(np.trapezoid(current[keep], times[keep]))
-        err = float(np.interp(following - 20e-12, err_times, err_values)) > level
-        up = pulse_width(sweep, "up", opening - 0.1e-9, following - 0.1e-9, level)
-        down = pulse_width(sweep, "dn", opening - 0.1e-9, following - 0.1e-9, level)
-        rows.append((error, charge, err, up, down, delay))
-    if len(rows) < windows // 2:
-        raise FitError(f"the detector sweep gave {len(rows)} usable windows of {windows}")
-    rows = np.array(rows)
-    node_error, charge, err, up, down, delay = rows.T
-
-    # REF's buffer is slowed by up to a few ps when REF and FB lie apart, by the loads that the
-    # mux and the detector put on it, so errors count from REFIN and the delay nearest lock
-    order = np.argsort(node_error)
-    ref_delay = float(np.interp(0.0, node_error[order], delay[order]))
-    error = node_error + (delay - ref_delay)
-
-    # lock window: the error beyond which ERR stays set, on each side
-    windows_ps = []
-    for sign in (1, -1):
-        side = sign * error > 0
-        order = np.argsort(sign * error[side])
-        magnitude = (sign * error[side])[order]
-        flag = err[side][order]
-        clear = magnitude[~flag.astype(bool)]
-        if not len(clear) or clear[-1] >= magnitude[-1]:
-            raise FitError("ERR never sets within the detector sweep")
-        beyond = magnitude[magnitude > clear[-1]]
-        windows_ps.append((clear[-1] + beyond[0]) / 2 * 1e12)
-
-    # reset delay: both pulses at the smallest error
-    nearest = np.argsort(np.abs(error))[:3]
-    reset = float(np.mean(np.concatenate([up[nearest], down[nearest]])))
-
-    # DN bound with the reference a nanosecond late
-    bound_width = pulse_width(bound, "dn", DETECTOR_FIRST - DETECTOR_LEAD, DETECTOR_FIRST + 2e-9,
-                              level)
-    up_cut = pulse_width(bound, "up", DETECTOR_FIRST - DETECTOR_LEAD, DETECTOR_FIRST + 2e-9, level)
-
-    # net width of UP over DN against error, in the model's own pump current
-    knots, widths = width_table(error, charge, pump_current)
-    misfit = float(np.sqrt(np.mean((table_width(error, knots, widths) - charge / pump_current)
-                                   ** 2)))
-    offset = table_offset(knots, widths)
-    return {
-        "DET_POINTS": len(knots),
-        "DET_ERROR_PS": list(knots * 1e12),
-        "DET_WIDTH_PS": list(widths * 1e12),
-        "DET_OFFSET_PS": offset * 1e12,
-        "DET_WINDOW_PS": float(np.mean(windows_ps)),
-        "DET_RESET_PS": reset * 1e12,
-        "DET_BOUND_PERIODS": bound_width / period,
-        "DET_GAIN": table_gain(knots, widths, offset),
-        "REF_DELAY_PS": ref_delay * 1e12,
-    }, {
-        "ref_delay_swing_ps": float(np.ptp(delay)) * 1e12,
-        "detector_misfit_ps": misfit * 1e12,
-        "window_ref_early_ps": windows_ps[0],
-        "window_ref_late_ps": windows_ps[1],
-        "bound_up_ps": up_cut * 1e12,
-        "detector_band": band,
-    }
+def pwl_source(name, node, edges, high, vdd, edge=25e-12):
+    """A piecewise-linear source with a rising edge at each time, high for ``high``."""
+    points = [(0.0, 0.0)]
+    for start in edges:
+        points += [(start, 0.0), (start + edge, vdd), (start + high, vdd),
+                   (start + high + edge, 0.0)]
+    body = " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+    return f"{name} {node} 0 pwl({body})"
 
 
 REFBUF_NETS = {"vdd": "vdd", "vss": "0", "in": "refin", "vbn": "vbn", "vbp": "vbp",
                "ref": "ref", "refclk": "refclk"}
-WINDOW_ENABLE = 2e-9
-WINDOW_REF_AFTER = 4.3e-9
+PUMP_SENSE_NETS = dict(PUMP_NETS, vctrl="vpump")
+WINDOW_ENABLE = 1e-9
+# The first window opens within N periods of INJEN and holds the ring until REF's first edge,
+# which therefore comes later than that and aligns the ring at once.
+WINDOW_REF_AFTER_PERIODS = 17.2
 WINDOW_CYCLES = 4
 FREF = 250e6
 N_WINDOW = 16
+RING_TAGS = {"window": 1}
+RING_SIGNALS = ["refin", "ref", "refclk", "fb", "sel", "divclk", "n1", "up", "dn", "err", "ivpump"]
+
+
+def ring_run(bench, name, tag, band, vtune, trim, frequency_ghz, steps):
+    """The ring with injection on and VCTRL held at a lock point, detector and pump on its
+    edges, and a reference at a 16th of the frequency whose k-th period is longer by
+    ``steps[k]``. Returns the waves and the REFIN edge times."""
+    period = 1e-9 / frequency_ghz
+    tref = N_WINDOW * period
+    first = WINDOW_ENABLE + WINDOW_REF_AFTER_PERIODS * period
+    edges = [first]
+    for step in steps:
+        edges.append(edges[-1] + tref + step)
+    stop = edges[-1] + 0.6 * tref
+    deck = runner.fill(
+        DECKS / "window.sp", bench.includes("ring.spice", "divider.spice"),
+        params={"band": band, "vtune": vtune, "trim": trim, "enable": WINDOW_ENABLE},
+        csparams={"stop": stop, "tmax": STEP_PS * 1e-12, "tag": tag},
+        lines=[pwl_source("vrefin", "srefin", edges, tref / 2, bench.vdd),
+               instance(bench, "refbuf", "refbuf", REFBUF_NETS),
+               instance(bench, "pd", "selpd", DETECTOR_NETS),
+               instance(bench, "pump", "cpump", PUMP_SENSE_NETS)])
+    runner.run(bench.folder, name, deck)
+    return waveform.load_wrdata(bench.folder / f"window_{tag}.txt", RING_SIGNALS), np.array(edges)
 
 
 def window_fit(bench, table):
     """Select window, mux skew, divider and reference buffer delays, in lock at N = 16."""
     frequency_ghz = N_WINDOW * FREF / 1e9
     band, vtune = lock_point(table, frequency_ghz)
-    # The first window opens within N periods of INJEN and holds the ring until REF's first edge,
-    # which therefore comes later than that and aligns the ring at once.
     tref = 1 / FREF
-    stop = WINDOW_ENABLE + WINDOW_REF_AFTER + WINDOW_CYCLES * tref
-    deck = runner.fill(
-        DECKS / "window.sp", bench.includes("ring.spice", "divider.spice"),
-        params={"band": band, "vtune": vtune, "enable": WINDOW_ENABLE, "tref": tref,
-                "ref_first": WINDOW_ENABLE + WINDOW_REF_AFTER},
-        csparams={"stop": stop, "tmax": STEP_PS * 1e-12},
-        lines=[instance(bench, "refbuf", "refbuf", REFBUF_NETS)])
-    runner.run(bench.folder, "window", deck)
-    names = ["refin", "ref", "refclk", "fb", "sel", "divclk", "n1"]
-    waves = waveform.load_wrdata(bench.folder / "window.txt", names)
+    waves, ref_edges = ring_run(bench, "window", RING_TAGS["window"], band, vtune, DEFAULT_TRIM,
+                                frequency_ghz, [0.0] * WINDOW_CYCLES)
     level = bench.vdd / 2
 
     def edges(name, kind):
@@ -640,7 +615,7 @@ def window_fit(bench, table):
     div_rises = edges("divclk", "rise")
 
     # the last two windows that closed before the run's end, by then in lock
-    closed = sel_rises[(sel_rises > WINDOW_ENABLE + WINDOW_REF_AFTER + tref / 2)
+    closed = sel_rises[(sel_rises > ref_edges[0] + tref / 2)
                        & (sel_rises < sel_falls[-1])] if len(sel_falls) else sel_rises[:0]
     if len(closed) < 2:
         raise FitError(f"{len(closed)} select windows after the ring was aligned, 2 are needed")
@@ -684,6 +659,391 @@ def window_fit(bench, table):
     }, {"window_error_ps": mean["error"] * 1e12, "window_period_ps": mean["period"] * 1e12}
 
 
+def window_rows(waves, ref_edges, steps, tref, level):
+    """One row a stepped window: its REF step, REFIN edge, SEL's rise, REF's and FB's rises at
+    the detector, net charge, ERR at its end and the UP and DN widths. The aligning window of
+    the first REF edge is left out."""
+    def rises(name):
+        times, values = waves[name]
+        return waveform.crossings(times, values, level, "rise")
+
+    sel_rises = rises("sel")
+    ref_rises = rises("ref")
+    fb_rises = rises("fb")
+    times, current = waves["ivpump"]
+    err_times, err_values = waves["err"]
+    rows = []
+    for k, (source, step) in enumerate(zip(ref_edges[1:], steps), start=1):
+        openings = sel_rises[(sel_rises > source - tref / 2) & (sel_rises < source + tref / 2)]
+        if not len(openings):
+            raise FitError(f"no select window near REF's edge {k}")
+        opening = openings[0]
+        following = opening + tref
+        later = sel_rises[sel_rises > opening + tref / 2]
+        if len(later):
+            following = min(following, later[0])
+        ref = ref_rises[(ref_rises > source) & (ref_rises < following)]
+        fb = fb_rises[(fb_rises > opening) & (fb_rises < following)]
+        if not len(ref) or not len(fb):
+            raise FitError(f"the select window of REF's edge {k} holds no REF or no FB rise")
+        keep = (times >= opening - 0.1e-9) & (times < following - 0.1e-9)
+        rows.append({
+            "step": step, "refin": source, "sel": opening, "ref": ref[0], "fb": fb[0],
+            "charge": float(np.trapezoid(current[keep], times[keep])),
+            "err": float(np.interp(following - 20e-12, err_times, err_values)) > level,
+            "up": high_time(waves, "up", opening - 0.1e-9, following - 0.1e-9, level),
+            "dn": high_time(waves, "dn", opening - 0.1e-9, following - 0.1e-9, level),
+        })
+    return rows
+
+
+def window_errors(rows, ref_delay):
+    """Errors as the model's detector sees them: REF at REFIN plus a fixed buffer delay, and
+    a start at SEL's rise for an input that is already high."""
+    up = np.array([max(row["refin"] + ref_delay, row["sel"]) for row in rows])
+    down = np.array([max(row["fb"], row["sel"]) for row in rows])
+    return down - up
+
+
+def placement(rows, ref_delay):
+    """Measured errors against REF steps, from the windows whose REF came after SEL's rise
+    and after a window that did, with the slope, the step before's share and the offset of a
+    straight-line fit through them for the record."""
+    steps = np.array([row["step"] for row in rows])
+    before = np.array([row["before"] for row in rows])
+    errors = window_errors(rows, ref_delay)
+    early = np.array([row["refin"] + ref_delay <= row["sel"] for row in rows])
+    keep = ~early & ~np.array([row["after_early"] or row.get("settling", False) for row in rows])
+    if np.count_nonzero(keep) < 4:
+        raise FitError(f"{np.count_nonzero(keep)} detector windows to place the REF steps, "
+                       "4 are needed")
+    columns = np.column_stack([steps, before, np.ones(len(steps))])[keep]
+    (slope, memory, offset), *_ = np.linalg.lstsq(columns, errors[keep], rcond=None)
+    if not slope < -0.2:
+        raise FitError(f"the detector's error does not follow the REF step (slope {slope:.2f})")
+    order = np.argsort(errors[keep])
+    return {"errors": errors[keep][order], "steps": steps[keep][order], "slope": float(slope),
+            "memory": float(memory), "offset": float(offset)}
+
+
+def aimed_steps(aims, placed):
+    """REF steps that put each window's error on its aim. The error follows the step less and
+    less once REF is late by more than about 20 ps, so the step comes from the measured windows
+    by straight lines between them, and beyond them from the slope of the outer two, held to
+    at least PLACEMENT_SLOPE_MIN."""
+    errors, steps = placed["errors"], placed["steps"]
+    result = []
+    for aim in aims:
+        if errors[0] <= aim <= errors[-1]:
+            result.append(float(np.interp(aim, errors, steps)))
+            continue
+        outer = slice(0, 2) if aim < errors[0] else slice(-2, None)
+        rise = np.diff(steps[outer])[0]
+        slope = np.diff(errors[outer])[0] / rise if rise != 0 else -1.0
+        slope = min(slope, -PLACEMENT_SLOPE_MIN)
+        end = 0 if aim < errors[0] else -1
+        step = steps[end] + (aim - errors[end]) / slope
+        result.append(float(np.clip(step, -PLACEMENT_STEP_MAX, PLACEMENT_STEP_MAX)))
+    return result
+
+
+def second_aims(knots, windows_ps=None, lead=None):
+    """Errors for the second pass: the middle of every knot interval that the select window's
+    lead lets REF reach, and past W on each side where W is given, ordered to alternate in sign
+    so that REF stays near its grid. An aim past W on the early side may lie beyond the lead,
+    where the window starts UP at SEL's rise and its error is the lead."""
+    aims = [(low + high) / 2 for low, high in zip(knots[:-1], knots[1:])]
+    if lead is not None:
+        aims = [aim for aim in aims if aim < lead - 2.0]
+    if windows_ps is not None:
+        early, late = windows_ps
+        aims += [early + extra for extra in WINDOW_EXTRA_PS]
+        aims += [-(late + extra) for extra in WINDOW_EXTRA_PS]
+    positive = sorted((aim for aim in aims if aim >= 0), reverse=True)
+    negative = sorted(aim for aim in aims if aim < 0)
+    ordered = []
+    while positive or negative:
+        if negative:
+            ordered.append(negative.pop(0))
+        if positive:
+            ordered.append(positive.pop(0))
+    return [aim * 1e-12 for aim in ordered]
+
+
+def uncovered(error, knots, span=None):
+    """Knot intervals (in ps) that hold no window, within +-span where it is given."""
+    error = np.asarray(error) * 1e12
+    return [(low, high) for low, high in zip(knots[:-1], knots[1:])
+            if (span is None or (low >= -span and high <= span))
+            and not np.any((error >= low) & (error <= high))]
+
+
+def undetermined(error, knots, span=None):
+    """Knots (in ps) with no window closer than the knot spacing, within +-span where it is
+    given. Every other knot has a window inside its own hat, so the least-squares fit sees it,
+    and an empty interval between two such knots is bridged by the smoothing term."""
+    error = np.asarray(error) * 1e12
+    spacing = knots[1] - knots[0]
+    return [knot for knot in knots
+            if (span is None or -span <= knot <= span)
+            and not np.any(np.abs(error - knot) < spacing)]
+
+
+def filling_step(aim, tried, placed):
+    """REF step for a filling window aimed at an error, from the filling windows measured so
+    far, which all follow an unstepped window and so share their history. Between two of them
+    the step is interpolated, beyond them it follows the secant of the nearest two, held to
+    slopes between PLACEMENT_SLOPE_MIN and FILL_SLOPE_MAX, and with none it comes from the
+    placement of every window."""
+    if not tried:
+        return aimed_steps([aim], placed)[0]
+    tried = sorted(tried)
+    errors = np.array([error for error, _ in tried])
+    steps = np.array([step for _, step in tried])
+    below = np.flatnonzero(errors <= aim)
+    above = np.flatnonzero(errors >= aim)
+    if len(below) and len(above):
+        low, high = below[-1], above[0]
+        if errors[high] == errors[low]:
+            return float(steps[low])
+        share = (aim - errors[low]) / (errors[high] - errors[low])
+        return float(steps[low] + share * (steps[high] - steps[low]))
+    nearest = np.argsort(np.abs(errors - aim))
+    slope = placed["slope"]
+    if len(tried) > 1:
+        a, b = nearest[0], nearest[1]
+        if steps[a] != steps[b]:
+            slope = (errors[a] - errors[b]) / (steps[a] - steps[b])
+    slope = float(np.clip(slope, -FILL_SLOPE_MAX, -PLACEMENT_SLOPE_MIN))
+    step = steps[nearest[0]] + (aim - errors[nearest[0]]) / slope
+    return float(np.clip(step, -PLACEMENT_STEP_MAX, PLACEMENT_STEP_MAX))
+
+
+def lock_windows(error, err, lead_ps=None):
+    """The error beyond which ERR stays set on each side (REF early, then REF late), in ps.
+
+    A REF that comes before SEL's rise is held and sets ERR, so on the early side the select
+    lead bounds the window. Where ``lead_ps`` is given, no early window sets ERR and the early
+    windows clear it to within HELD_MARGIN_PS of the lead, the early side's W is the lead.
+    """
+    windows_ps = []
+    for sign in (1, -1):
+        side = sign * error > 0
+        order = np.argsort(sign * error[side])
+        magnitude = (sign * error[side])[order]
+        flag = err[side][order].astype(bool)
+        clear = magnitude[~flag]
+        if len(clear) and sign > 0 and lead_ps is not None and not np.any(flag) \
+                and clear[-1] * 1e12 >= lead_ps - HELD_MARGIN_PS:
+            windows_ps.append(float(lead_ps))
+            continue
+        if not len(clear) or clear[-1] >= magnitude[-1]:
+            return None
+        beyond = magnitude[magnitude > clear[-1]]
+        windows_ps.append((clear[-1] + beyond[0]) / 2 * 1e12)
+    return windows_ps
+
+
+def detector_frequency(bench, frequency_ghz, band, vtune, trim, need_window):
+    """Detector and pump at one frequency with the ring running: errors, net widths, ERR and
+    pulse widths of every stepped window, in passes placed from measured errors."""
+    index = DETECTOR_FREQ_GHZ.index(frequency_ghz) if frequency_ghz in DETECTOR_FREQ_GHZ else 9
+    tref = N_WINDOW * 1e-9 / frequency_ghz
+    level = bench.vdd / 2
+    knots = DETECTOR_KNOTS_PS
+
+    # The ring is held in the aligning window until REF comes, and the window after it lands
+    # 15 ps (tt, 4.0 GHz) to 120 ps (ss, 3.2 GHz) off, which the next one still feels, so every
+    # run begins with unstepped windows that place nothing.
+    def run(number, steps):
+        tag = 10 + 10 * index + number
+        name = f"detector_{frequency_ghz:.1f}_{number}".replace(".", "g")
+        steps = [0.0] * SETTLING_WINDOWS + list(steps)
+        waves, edges = ring_run(bench, name, tag, band, vtune, trim, frequency_ghz, steps)
+        found = window_rows(waves, edges, steps, tref, level)
+        for k, row in enumerate(found):
+            row["before"] = steps[k - 1] if k else 0.0
+            row["settling"] = k < SETTLING_WINDOWS
+        return found
+
+    def mark(rows, delay):
+        for k, row in enumerate(rows):
+            row["after_early"] = k > 0 and rows[k - 1]["refin"] + delay <= rows[k - 1]["sel"]
+
+    # first pass on a guessed placement
+    rows = run(1, [-aim * 1e-12 for aim in FIRST_AIMS_PS])
+    lead = float(np.median([row["fb"] - row["sel"] for row in rows])) * 1e12
+
+    # further passes from the measured slope and offset, until every knot interval holds a
+    # window and, at the loop's frequency, a window lies past W on each side
+    aims = second_aims(knots, lead=lead)
+    for number in range(2, 3 + FILL_PASSES):
+        delay = reference_delay(rows)
+        mark(rows, delay)
+        placed = placement(rows, delay)
+        errors = window_errors(rows, delay)
+        if number > 2:
+            aims = [(low + high) / 2 * 1e-12 for low, high in uncovered(errors, knots, COVER_PS)]
+        if need_window:
+            windows_ps = lock_windows(*lock_rows(rows, delay), lead)
+            if windows_ps is None:
+                windows_ps = (max(np.max(errors) * 1e12, 30.0), max(-np.min(errors) * 1e12, 30.0))
+            elif number > 2:
+                windows_ps = None
+            if windows_ps is not None:
+                aims += second_aims([], windows_ps, lead)
+        if not aims:
+            break
+        if number == 2:
+            rows += run(number, aimed_steps(aims, placed))
+            continue
+
+        # A window lands a few picoseconds away from where the same step lands after a large
+        # swing, so each filling window follows an unstepped one and is placed from the
+        # filling windows before it, three to an aim.
+        tried = [(error, row["step"]) for error, row in zip(errors, rows)
+                 if row.get("fill") and row["refin"] + delay > row["sel"]]
+        steps = []
+        for aim in aims:
+            for spread in FILL_SPREAD_PS:
+                steps += [filling_step(aim + spread * 1e-12, tried, placed), 0.0]
+        found = run(number, steps[:-1])
+        for row in found[SETTLING_WINDOWS::2]:
+            row["fill"] = True
+        rows += found
+    return rows, {"slope": placed["slope"], "memory": placed["memory"],
+                  "offset_ps": placed["offset"] * 1e12, "lead_ps": lead}
+
+
+def lock_rows(rows, delay):
+    """Errors and ERR of the windows that can clear ERR: a REF already high when SEL rises is
+    held, so that window reads ERR = 1 whatever its error."""
+    held = np.array([row["refin"] + delay <= row["sel"] for row in rows])
+    errors = window_errors(rows, delay)[~held]
+    return errors, np.array([row["err"] for row in rows])[~held]
+
+
+def reference_delay(rows):
+    """REFIN to REF at the detector, at zero error."""
+    node = np.array([row["fb"] - row["ref"] for row in rows])
+    delay = np.array([row["ref"] - row["refin"] for row in rows])
+    order = np.argsort(node)
+    return float(np.interp(0.0, node[order], delay[order]))
+
+
+def detector_shape(rows, frequency_ghz, pump_current):
+    """Reset delay, DN bound, residual, offset and gain at one frequency from its windows."""
+    knots = np.asarray(DETECTOR_KNOTS_PS, dtype=float) * 1e-12
+    label = f"{frequency_ghz:.1f} GHz"
+    if not pump_current > 0:
+        raise FitError(f"the pump current for the detector is {pump_current:.3g} A")
+    delay = reference_delay(rows)
+    error = window_errors(rows, delay)
+    width = np.array([row["charge"] for row in rows]) / pump_current
+    up = np.array([row["up"] for row in rows])
+    down = np.array([row["dn"] for row in rows])
+    missing = undetermined(error, DETECTOR_KNOTS_PS, COVER_PS)
+    if missing:
+        raise FitError(f"{label}: no detector window within "
+                       f"{DETECTOR_KNOTS_PS[1] - DETECTOR_KNOTS_PS[0]} ps of the knots at "
+                       + ", ".join(f"{knot} ps" for knot in missing))
+
+    # reset: the earlier pulse less the error near lock
+    near = np.abs(error) < 12e-12
+    early = np.where(error >= 0, up, down)
+    reset = float(np.median((early - np.abs(error))[near]))
+
+    # DN bound: where REF comes so late that UP never rises, the charge of DN alone, so that a
+    # saturated window gives the transistors' charge; otherwise the DN width of the windows
+    # where DN would run longer than its bound
+    alone = (error < 0) & (up < 1e-12)
+    bounded = (error < 0) & (np.abs(error) + reset > np.max(down) + 2e-12)
+    if np.any(alone):
+        bound = -float(np.median(width[alone]))
+    elif np.any(bounded):
+        bound = float(np.median(down[bounded]))
+    else:
+        raise FitError(f"{label}: no detector window reaches the DN bound")
+
+    values = residual_fit(error, width, reset, bound, knots)
+    offset = width_offset(reset, bound, knots, values)
+    misfit = structural_width(error, reset, bound, knots, values) - width
+    return {
+        "error": error, "width": width, "reset": reset, "bound": bound, "values": values,
+        "offset": offset, "gain": width_gain(reset, bound, knots, values, offset),
+        "misfit": float(np.max(np.abs(misfit))), "rms": float(np.sqrt(np.mean(misfit ** 2))),
+        "ref_delay": delay, "lock_rows": lock_rows(rows, delay),
+        "knots": knots, "empty": len(uncovered(error, DETECTOR_KNOTS_PS, COVER_PS)),
+    }
+
+
+def detector_start(bench, pool, table, trim, frequencies=DETECTOR_FREQ_GHZ):
+    """The detector's runs at each frequency, each at the lock point that the table gives."""
+    lock_ghz = N_WINDOW * FREF / 1e9
+    jobs = {}
+    for frequency in frequencies:
+        band, vtune = lock_point(table, frequency)
+        jobs[frequency] = (band, pool.submit(detector_frequency, bench, frequency, band, vtune,
+                                             trim, frequency == lock_ghz))
+    return jobs
+
+
+def detector_finish(jobs, pump_ua_per_ghz):
+    """Structural detector at each frequency: reset delay, residual, gain and offset, with the
+    lock window W, the DN bound and REF's delay at 4.0 GHz. ``pump_ua_per_ghz`` is the model's
+    pump current per GHz at the trim of the runs."""
+    lock_ghz = N_WINDOW * FREF / 1e9
+    shapes = {}
+    checks = {}
+    for frequency, (band, job) in jobs.items():
+        rows, placed = job.result()
+        shapes[frequency] = detector_shape(rows, frequency, pump_ua_per_ghz * frequency * 1e-6)
+        name = f"{frequency:.1f}".replace(".", "g")
+        checks[f"detector_band_{name}"] = band
+        checks[f"detector_windows_{name}"] = len(rows)
+        checks[f"detector_slope_{name}"] = placed["slope"]
+        checks[f"detector_memory_{name}"] = placed["memory"]
+        checks[f"detector_placed_offset_{name}_ps"] = placed["offset_ps"]
+        checks[f"detector_misfit_{name}_ps"] = shapes[frequency]["misfit"] * 1e12
+        checks[f"detector_empty_intervals_{name}"] = shapes[frequency]["empty"]
+        checks[f"detector_reset_{name}_ps"] = shapes[frequency]["reset"] * 1e12
+        checks[f"detector_bound_{name}_ps"] = shapes[frequency]["bound"] * 1e12
+    if lock_ghz not in shapes:
+        raise FitError("the detector was not run at 4.0 GHz")
+    lock = shapes[lock_ghz]
+    lead_ps = jobs[lock_ghz][1].result()[1]["lead_ps"]
+    windows_ps = lock_windows(*lock["lock_rows"], lead_ps)
+    if windows_ps is None:
+        raise FitError("no detector window at 4.0 GHz lies past W on each side")
+    ordered = sorted(shapes)
+    knots = lock["knots"]
+    params = {
+        "DET_FREQS": len(ordered),
+        "DET_FREQ_GHZ": list(ordered),
+        "DET_POINTS": len(knots),
+        "DET_ERROR_PS": list(knots * 1e12),
+        "DET_WIDTH_PS": [list(shapes[f]["values"] * 1e12) for f in ordered],
+        "DET_RESET_PS": [shapes[f]["reset"] * 1e12 for f in ordered],
+        "DET_GAIN": [shapes[f]["gain"] for f in ordered],
+        "DET_OFFSET_PS": lock["offset"] * 1e12,
+        "DET_WINDOW_PS": float(np.mean(windows_ps)),
+        "DET_BOUND_PERIODS": lock["bound"] * lock_ghz * 1e9,
+        "REF_DELAY_PS": lock["ref_delay"] * 1e12,
+    }
+    misfits = np.concatenate([
+        structural_width(s["error"], s["reset"], s["bound"], s["knots"], s["values"]) - s["width"]
+        for s in shapes.values()])
+    checks.update({
+        "detector_misfit_ps": float(np.max(np.abs(misfits))) * 1e12,
+        "detector_rms_ps": float(np.sqrt(np.mean(misfits ** 2))) * 1e12,
+        "window_ref_early_ps": windows_ps[0],
+        "window_ref_early_held": float(windows_ps[0] == lead_ps),
+        "select_lead_ps": lead_ps,
+        "window_ref_late_ps": windows_ps[1],
+    })
+    return params, checks
+
+
 DEFAULT_TRIM = 1
 HAND_JITTER_PS = 2.3
 PULSE_MIN_PERIODS = 0.2
@@ -704,7 +1064,8 @@ def noise_budget(bench, params):
     band, vctrl = lock_point(table, lock_ghz)
     gain = loopgain.loop_gain(
         N_WINDOW, loopgain.kvco_ghz_per_v(params["LINE_VCTRL_V"], table[band], lock_ghz) * 1e9,
-        params["PUMP_UA_PER_GHZ"][DEFAULT_TRIM] * params["DET_GAIN"] * lock_ghz * 1e-6,
+        params["PUMP_UA_PER_GHZ"][DEFAULT_TRIM] * loopgain.detector_gain(params, lock_ghz)
+        * lock_ghz * 1e-6,
         params["C1_PF"] * 1e-12, lock_ghz * 1e9)
     return budget(bench, band=band, vctrl=vctrl, loop_gain=gain)
 
@@ -728,6 +1089,9 @@ def fit(bench):
     with ThreadPoolExecutor(PROCESSES) as pool:
         table, line_correction, ref_shift = line_table(bench, pool)
         band, vtune = lock_point(table, N_WINDOW * FREF / 1e9)
+
+        # the detector's runs are the longest, so they go first
+        detector_jobs = detector_start(bench, pool, table, DEFAULT_TRIM)
         tau_job = pool.submit(bias_tau, bench, band, vtune)
         window_job = pool.submit(window_fit, bench, table)
         preset_job = pool.submit(preset_fit, bench, table, DEFAULT_TRIM)
@@ -735,9 +1099,8 @@ def fit(bench):
         lock_ghz = N_WINDOW * FREF / 1e9
         pump_alone_ua = pump["PUMP_UA_PER_GHZ"][DEFAULT_TRIM] * lock_ghz
         window, window_checks = window_job.result()
-        detector, detector_checks = detector_fit(bench, pool, table, lock_ghz, DEFAULT_TRIM,
-                                                 pump_alone_ua * 1e-6,
-                                                 window["REF_DELAY_PS"] * 1e-12)
+        detector, detector_checks = detector_finish(detector_jobs,
+                                                    pump["PUMP_UA_PER_GHZ"][DEFAULT_TRIM])
         tau = tau_job.result()
         preset, preset_checks = preset_job.result()
 
@@ -757,14 +1120,7 @@ def fit(bench):
         "VCTRL_MAX_V": pump["VCTRL_MAX_V"],
         "PRESET_V": preset["PRESET_V"],
         "PRESET_TAU_NS": preset["PRESET_TAU_NS"],
-        "DET_POINTS": detector["DET_POINTS"],
-        "DET_ERROR_PS": detector["DET_ERROR_PS"],
-        "DET_WIDTH_PS": detector["DET_WIDTH_PS"],
-        "DET_OFFSET_PS": detector["DET_OFFSET_PS"],
-        "DET_WINDOW_PS": detector["DET_WINDOW_PS"],
-        "DET_RESET_PS": detector["DET_RESET_PS"],
-        "DET_BOUND_PERIODS": detector["DET_BOUND_PERIODS"],
-        "DET_GAIN": detector["DET_GAIN"],
+        **{name: detector[name] for name in DETECTOR_PARAMS},
         "DIV_DELAY_PS": window["DIV_DELAY_PS"],
         "SEL_LEAD_PERIODS": window["SEL_LEAD_PERIODS"],
         "SEL_LAG_PERIODS": window["SEL_LAG_PERIODS"],
@@ -790,25 +1146,24 @@ def fit_for_step(bench, committed, band, row):
 
     The lock band's row is the fresh ``row``; the other bands, the pump's currents, its
     compliance and PRESET are not used by the step and keep the committed set's values. The
-    detector's width table is taken in the committed current, so the charge a window gives is
-    the fresh one.
+    detector is fitted again at 4.0 GHz alone, in the committed current, so the charge a window
+    gives is the fresh one; its other frequencies keep the committed values.
     """
     params = dict(committed)
     table = np.array(committed["LINE_FREQ_GHZ"], dtype=float).reshape(BANDS, -1)
     table[band] = row
     params["LINE_FREQ_GHZ"] = table.tolist()
+    lock_ghz = N_WINDOW * FREF / 1e9
     with ThreadPoolExecutor(1) as pool:
         params["BIAS_TAU_NS"] = bias_tau(bench, band, float(np.interp(4.0, row, LINE_VCTRL_V)))
         window, _ = window_fit(bench, table)
         params.update(window)
-        lock_ghz = N_WINDOW * FREF / 1e9
         vlock = float(np.interp(lock_ghz, row, LINE_VCTRL_V))
         idle = pump_point(bench, "mid", band, vlock, vlock, DEFAULT_TRIM, DEFAULT_TRIM,
                           DEFAULT_TRIM)
-        current = committed["PUMP_UA_PER_GHZ"][DEFAULT_TRIM] * lock_ghz * 1e-6
-        detector, _ = detector_fit(bench, pool, table, lock_ghz, DEFAULT_TRIM, current,
-                                   window["REF_DELAY_PS"] * 1e-12)
-    params.update(detector)
+        jobs = detector_start(bench, pool, table, DEFAULT_TRIM, (lock_ghz,))
+        detector, _ = detector_finish(jobs, committed["PUMP_UA_PER_GHZ"][DEFAULT_TRIM])
+    params.update(merged_detector(committed, detector, lock_ghz))
     params["PUMP_LEAK_NA"] = idle["idle_a"] * 1e9
     params["C1_PF"] = c1_value((ROOT / "spice" / "brimdll.spice").read_text(),
                                bench.params.get("cspread", 1.0), bench.params.get("wscale", 1.0))
@@ -816,12 +1171,40 @@ def fit_for_step(bench, committed, band, row):
     return params
 
 
+def merged_detector(committed, fresh, frequency_ghz):
+    """The committed detector set with one frequency's entries replaced by a fresh fit."""
+    frequencies = [float(f) for f in committed["DET_FREQ_GHZ"]]
+    points = int(committed["DET_POINTS"])
+    if int(fresh["DET_POINTS"]) != points:
+        raise FitError("the fresh detector fit has other knots than the committed set")
+    matches = [k for k, f in enumerate(frequencies) if abs(f - frequency_ghz) < 1e-6]
+    if not matches:
+        raise FitError(f"the committed set has no detector entry at {frequency_ghz} GHz")
+    k = matches[0]
+    widths = np.array(committed["DET_WIDTH_PS"], dtype=float).reshape(len(frequencies), points)
+    widths[k] = fresh["DET_WIDTH_PS"][0]
+    merged = dict(fresh)
+    merged["DET_FREQS"] = len(frequencies)
+    merged["DET_FREQ_GHZ"] = frequencies
+    merged["DET_WIDTH_PS"] = widths.tolist()
+    for name in ("DET_RESET_PS", "DET_GAIN"):
+        values = [float(v) for v in committed[name]]
+        values[k] = fresh[name][0]
+        merged[name] = values
+    return merged
+
+
+DETECTOR_PARAMS = ("DET_FREQS", "DET_FREQ_GHZ", "DET_POINTS", "DET_ERROR_PS", "DET_WIDTH_PS",
+                   "DET_RESET_PS", "DET_GAIN", "DET_OFFSET_PS", "DET_WINDOW_PS",
+                   "DET_BOUND_PERIODS")
+
+
 # parameter order and layout of the .svh file
 ORDER = ["CORNER_NAME", "LINE_POINTS", "LINE_VCTRL_V", "LINE_FREQ_GHZ", "BIAS_TAU_NS",
          "REF_DELAY_PS", "REFCLK_DELAY_PS", "MUX_SKEW_PS", "PUMP_UA_PER_GHZ", "PUMP_LEAK_NA",
          "C1_PF", "VCTRL_MIN_V", "VCTRL_MAX_V", "PRESET_V", "PRESET_TAU_NS",
-         "DET_POINTS", "DET_ERROR_PS", "DET_WIDTH_PS", "DET_OFFSET_PS", "DET_WINDOW_PS", "DET_RESET_PS",
-         "DET_BOUND_PERIODS", "DET_GAIN", "DET_JITTER_PS",
+         "DET_FREQS", "DET_FREQ_GHZ", "DET_POINTS", "DET_ERROR_PS", "DET_WIDTH_PS", "DET_RESET_PS",
+         "DET_GAIN", "DET_OFFSET_PS", "DET_WINDOW_PS", "DET_BOUND_PERIODS", "DET_JITTER_PS",
          "DIV_DELAY_PS", "SEL_LEAD_PERIODS", "SEL_LAG_PERIODS", "PULSE_MIN_PERIODS"]
 
 TABLE_MACRO = """\
@@ -848,7 +1231,7 @@ def svh_text(params, source):
         value = params[name]
         if name == "CORNER_NAME":
             lines.append(f'localparam string CORNER_NAME = "{value}";')
-        elif name in ("LINE_POINTS", "DET_POINTS"):
+        elif name in ("LINE_POINTS", "DET_POINTS", "DET_FREQS"):
             lines.append(f"localparam int    {name} = {int(value)};")
         elif name == "LINE_VCTRL_V":
             lines.append("`BRIM_TABLE       LINE_VCTRL_V [LINE_POINTS] = '{"
@@ -856,9 +1239,15 @@ def svh_text(params, source):
         elif name == "LINE_FREQ_GHZ":
             rows = ",\n".join("  '{" + ", ".join(f"{f:.5f}" for f in row) + "}" for row in value)
             lines.append("`BRIM_TABLE       LINE_FREQ_GHZ [16][LINE_POINTS] = '{\n" + rows + "\n};")
-        elif name in ("DET_ERROR_PS", "DET_WIDTH_PS"):
+        elif name == "DET_ERROR_PS":
             lines.append(f"`BRIM_TABLE       {name} [DET_POINTS] = '{{"
                          + ", ".join(f"{v:.4f}" for v in value) + "};")
+        elif name in ("DET_FREQ_GHZ", "DET_RESET_PS", "DET_GAIN"):
+            lines.append(f"`BRIM_TABLE       {name} [DET_FREQS] = '{{"
+                         + ", ".join(f"{v:.5f}" for v in value) + "};")
+        elif name == "DET_WIDTH_PS":
+            rows = ",\n".join("  '{" + ", ".join(f"{v:.4f}" for v in row) + "}" for row in value)
+            lines.append(f"`BRIM_TABLE       {name} [DET_FREQS][DET_POINTS] = '{{\n" + rows + "\n};")
         elif name == "PUMP_UA_PER_GHZ":
             lines.append("`BRIM_TABLE       PUMP_UA_PER_GHZ [4] = '{"
                          + ", ".join(f"{v:.5f}" for v in value) + "};")
@@ -892,7 +1281,8 @@ DRIFT = {"LINE_POINTS": 0.0, "LINE_VCTRL_V": 0.0, "LINE_FREQ_GHZ": 0.0, "BIAS_TA
          "REF_DELAY_PS": 5.0, "REFCLK_DELAY_PS": 5.0, "MUX_SKEW_PS": 5.0,
          "PUMP_UA_PER_GHZ": 0.0, "PUMP_LEAK_NA": 1.0, "C1_PF": 0.0,
          "VCTRL_MIN_V": 0.1, "VCTRL_MAX_V": 0.1, "PRESET_V": 0.1, "PRESET_TAU_NS": 0.0,
-         "DET_POINTS": 0.0, "DET_ERROR_PS": 5.0, "DET_WIDTH_PS": 5.0, "DET_OFFSET_PS": 5.0,
+         "DET_FREQS": 0.0, "DET_FREQ_GHZ": 0.0, "DET_POINTS": 0.0, "DET_ERROR_PS": 5.0,
+         "DET_WIDTH_PS": 5.0, "DET_OFFSET_PS": 5.0,
          "DET_WINDOW_PS": 0.0, "DET_RESET_PS": 0.0, "DET_BOUND_PERIODS": 0.0, "DET_GAIN": 0.0,
          "DET_JITTER_PS": 0.0, "DIV_DELAY_PS": 5.0, "SEL_LEAD_PERIODS": 0.0,
          "SEL_LAG_PERIODS": 0.0, "PULSE_MIN_PERIODS": 0.0}

@@ -66,9 +66,10 @@ def parameter_set():
     params = {name: 1.0 + index for index, name in enumerate(fit.ORDER)}
     params.update({"CORNER_NAME": "ss", "LINE_POINTS": 4, "LINE_VCTRL_V": VCTRL,
                    "LINE_FREQ_GHZ": rows, "PUMP_UA_PER_GHZ": [6.0, 7.5, 9.0, 10.5],
-                   "DET_OFFSET_PS": -1.25, "MUX_SKEW_PS": 0.5, "DET_POINTS": 9,
-                   "DET_ERROR_PS": list(range(-24, 25, 6)),
-                   "DET_WIDTH_PS": [-30, -22, -15, -7, 1.5, 11, 20, 27, 33]})
+                   "DET_OFFSET_PS": -1.25, "MUX_SKEW_PS": 0.5, "DET_POINTS": 3,
+                   "DET_FREQS": 2, "DET_FREQ_GHZ": [3.2, 4.8], "DET_ERROR_PS": [-4, 0, 4],
+                   "DET_WIDTH_PS": [[-3, 1.5, 2], [-2.5, 0.5, 1]], "DET_RESET_PS": [38, 33],
+                   "DET_GAIN": [1.2, 1.3]})
     return params
 
 
@@ -83,8 +84,9 @@ def test_parameter_file_reads_back_what_was_written(tmp_path):
     assert values["LINE_FREQ_GHZ"] == pytest.approx(np.ravel(params["LINE_FREQ_GHZ"]))
     assert values["PUMP_UA_PER_GHZ"] == pytest.approx(params["PUMP_UA_PER_GHZ"])
     assert values["DET_OFFSET_PS"] == pytest.approx(-1.25)
-    assert values["DET_WIDTH_PS"] == pytest.approx(params["DET_WIDTH_PS"])
-    assert values["DET_POINTS"] == 9
+    assert values["DET_WIDTH_PS"] == pytest.approx(np.ravel(params["DET_WIDTH_PS"]))
+    assert values["DET_GAIN"] == pytest.approx(params["DET_GAIN"])
+    assert values["DET_POINTS"] == 3 and values["DET_FREQS"] == 2
     assert set(fit.ORDER) <= set(values)
 
 
@@ -168,56 +170,236 @@ def test_loop_capacitor_missing_fails():
         fit.c1_value("* nothing here\nc2 A VSS 1p\n")
 
 
-KNOTS = np.arange(-24, 25, 6) * 1e-12
-WIDTHS = np.array([-30, -22, -15, -7, 1.5, 11, 20, 27, 33]) * 1e-12
-CURRENT = 21e-6
+KNOTS = np.arange(-32, 33, 4) * 1e-12
+RESET = 37e-12
+BOUND = 52e-12
+# a residual that is convex on the REF-late side and flat on the other
+RESIDUAL = np.array([-9, -6, -3.5, -2, -1, -0.5, 0.5, 1, 1.5, 1.5, 1.5, 1, 0.5, 0, 0, -0.5, -1]) * 1e-12
 
 
-def table_charge(error):
-    return CURRENT * fit.table_width(error, KNOTS, WIDTHS)
+def test_structural_pulses_near_lock():
+    up, down, active = fit.pulses(np.array([10e-12, -10e-12]), RESET, BOUND, np.array([1e-12, 2e-12]))
+    assert up == pytest.approx([47e-12, 39e-12])
+    assert down == pytest.approx([36e-12, 47e-12])
+    assert up - down == pytest.approx([11e-12, -8e-12])
+    assert active.all()
 
 
-def test_width_table_recovers_a_known_detector():
-    error = np.arange(-28e-12, 27e-12, 2.2e-12)
-    knots, widths = fit.width_table(error, table_charge(error), CURRENT, range(-24, 25, 6))
-    assert knots == pytest.approx(KNOTS)
-    assert widths == pytest.approx(WIDTHS, abs=1e-15)
+def test_structural_dn_ends_at_its_bound_and_cuts_up():
+    up, down, active = fit.pulses(np.array([-30e-12]), RESET, BOUND, np.array([0.0]))
+    assert down == pytest.approx([BOUND])
+    assert up == pytest.approx([BOUND - 30e-12])
+    assert not active.any()
 
 
-def test_width_table_continues_with_a_slope_of_one_beyond_its_ends():
-    assert fit.table_width(40e-12, KNOTS, WIDTHS) == pytest.approx(WIDTHS[-1] + 16e-12)
-    assert fit.table_width(-30e-12, KNOTS, WIDTHS) == pytest.approx(WIDTHS[0] - 6e-12)
+def test_structural_later_pulse_is_clipped_at_zero():
+    up, down, active = fit.pulses(np.array([-20e-12, 20e-12]), RESET, BOUND,
+                                  np.array([-40e-12, 40e-12]))
+    assert up[0] == 0.0 and down[1] == 0.0
+    assert down[0] == pytest.approx(BOUND)
+    assert up[1] == pytest.approx(57e-12)
+    assert not active.any()
 
 
-def test_width_table_offset_and_gain_near_lock():
-    offset = fit.table_offset(KNOTS, WIDTHS)
-    assert offset == pytest.approx(-6e-12 + 6e-12 * 7 / 8.5)
-    slope = (fit.table_width(offset + 6e-12, KNOTS, WIDTHS)
-             - fit.table_width(offset - 6e-12, KNOTS, WIDTHS)) / 12e-12
-    assert fit.table_gain(KNOTS, WIDTHS, offset) == pytest.approx(slope)
-    assert 1.4 < slope < 1.6
+def test_structural_width_holds_the_residual_beyond_the_end_knots():
+    width = fit.structural_width(np.array([40e-12]), RESET, BOUND, KNOTS, RESIDUAL)
+    assert width == pytest.approx([40e-12 + RESIDUAL[-1]])
 
 
-@pytest.mark.parametrize("widths, offset", [
-    ([-40, -30, -20, -5, 3, -4, -2, 4, 20], -2.25e-12),
-    ([-20, -4, 2, -3, -1, 5, 20, 30, 40], 1e-12),
-])
-def test_width_table_offset_takes_the_rising_zero_nearest_lock(widths, offset):
-    assert fit.table_offset(KNOTS, np.array(widths) * 1e-12) == pytest.approx(offset)
+@pytest.mark.parametrize("bound, inside", [(80e-12, 32e-12), (BOUND, 12e-12)])
+def test_residual_fit_recovers_a_known_detector(bound, inside):
+    """With a DN bound near the reset delay the later pulse is cut beyond about -15 ps, where
+    the net width no longer depends on the residual."""
+    error = np.arange(-35e-12, 35e-12, 1.7e-12)
+    width = fit.structural_width(error, RESET, bound, KNOTS, RESIDUAL)
+    values = fit.residual_fit(error, width, RESET, bound, KNOTS)
+    assert fit.structural_width(error, RESET, bound, KNOTS, values) == \
+        pytest.approx(width, abs=0.05e-12)
+    near = np.abs(KNOTS) <= inside
+    assert values[near] == pytest.approx(RESIDUAL[near], abs=0.1e-12)
 
 
-def test_width_table_refuses_a_charge_that_falls_with_the_error():
-    error = np.arange(-28e-12, 27e-12, 2.2e-12)
+def test_residual_fit_leaves_out_clipped_windows():
+    error = np.arange(-35e-12, 35e-12, 1.7e-12)
+    width = fit.structural_width(error, 20e-12, 30e-12, KNOTS, RESIDUAL)
+    values = fit.residual_fit(error, width, 20e-12, 30e-12, KNOTS)
+    assert fit.structural_width(error, 20e-12, 30e-12, KNOTS, values) == \
+        pytest.approx(width, abs=0.05e-12)
+
+
+def test_width_offset_and_gain_near_lock():
+    offset = fit.width_offset(RESET, BOUND, KNOTS, RESIDUAL)
+    assert offset == pytest.approx(-4e-12 / 3)
+    flat = np.zeros(len(KNOTS))
+    assert fit.width_gain(RESET, BOUND, KNOTS, flat, 0.0) == pytest.approx(1.0)
+    steep = np.clip(KNOTS, -8e-12, 8e-12) * 0.5
+    assert fit.width_offset(RESET, BOUND, KNOTS, steep + 3e-12) == pytest.approx(-2e-12)
+    assert fit.width_gain(RESET, BOUND, KNOTS, steep, 0.0) == pytest.approx(1.5)
+
+
+def test_width_without_a_rising_zero_fails():
     with pytest.raises(fit.FitError):
-        fit.width_table(error, -table_charge(error), CURRENT, range(-24, 25, 6))
+        fit.width_offset(RESET, 200e-12, KNOTS, -2 * KNOTS)
 
 
-def test_width_table_needs_windows_between_every_knot():
-    error = np.arange(1e-12, 27e-12, 2e-12)
+def test_uncovered_names_each_empty_knot_interval():
+    errors = np.array([-30, -27, -22, -18, -13, -9, -6, -2, 1, 6, 9, 14, 18, 21, 26, 31]) * 1e-12
+    assert fit.uncovered(errors, fit.DETECTOR_KNOTS_PS) == []
+    assert fit.uncovered(errors[errors > -20e-12], fit.DETECTOR_KNOTS_PS) == \
+        [(-32, -28), (-28, -24), (-24, -20)]
+
+
+def placed_rows(slope, memory, offset, steps):
+    rows = []
+    before = 0.0
+    for k, step in enumerate(steps):
+        error = slope * step + memory * before + offset
+        rows.append({"step": step, "before": before, "refin": k * 4e-9, "sel": k * 4e-9,
+                     "fb": k * 4e-9 + 60e-12 + error, "after_early": False})
+        before = step
+    return rows
+
+
+def test_placement_finds_slope_memory_and_offset_and_aims_the_steps():
+    steps = [-0.0, -30e-12, 30e-12, -12e-12, 12e-12]
+    rows = placed_rows(-0.73, 0.0, 25e-12, steps)
+    placed = fit.placement(rows, 60e-12)
+    assert (placed["slope"], placed["memory"], placed["offset"]) == \
+        pytest.approx((-0.73, 0.0, 25e-12), abs=1e-12)
+    aims = fit.second_aims(fit.DETECTOR_KNOTS_PS)
+    again = placed_rows(-0.73, 0.0, 25e-12, fit.aimed_steps(aims, placed))
+    assert fit.window_errors(again, 60e-12) == pytest.approx(aims, abs=1e-16)
+    assert fit.uncovered(fit.window_errors(again, 60e-12), fit.DETECTOR_KNOTS_PS) == []
+
+
+def test_aimed_steps_follow_an_error_that_saturates():
+    """REF late by more than 20 ps moves the error by a third of its step."""
+    def error(step):
+        linear = 10e-12 - step
+        return np.where(linear < -20e-12, -20e-12 + (linear + 20e-12) / 3, linear)
+
+    steps = np.array([-20e-12, 0.0, 20e-12, 40e-12, 60e-12])
+    rows = [{"step": s, "before": 0.0, "refin": 0.0, "sel": 0.0, "fb": 60e-12 + float(error(s)),
+             "after_early": False} for s in steps]
+    placed = fit.placement(rows, 60e-12)
+    aimed = fit.aimed_steps([-24e-12, -36e-12, 5e-12], placed)
+    assert error(np.array(aimed)) == pytest.approx([-24e-12, -36e-12, 5e-12], abs=1e-15)
+
+
+def test_uncovered_within_a_span():
+    errors = np.array([-22, -18, -14, -10, -6, -2, 2, 6, 10, 14, 18, 22]) * 1e-12
+    assert fit.uncovered(errors, fit.DETECTOR_KNOTS_PS, 24.0) == []
+    assert len(fit.uncovered(errors, fit.DETECTOR_KNOTS_PS)) == 4
+
+
+def test_undetermined_names_knots_without_a_window_in_their_hat():
+    errors = np.array([-22.5, -14.3, -9.0, -4.5, -1.1, 2.4, 5.5, 8.9, 13.1, 18.6, 21.0, 24.6,
+                       30.7]) * 1e-12
+    assert fit.uncovered(errors, fit.DETECTOR_KNOTS_PS, 24.0) == [(-20, -16)]
+    assert fit.undetermined(errors, fit.DETECTOR_KNOTS_PS, 24.0) == []
+    assert fit.undetermined(errors[1:], fit.DETECTOR_KNOTS_PS, 24.0) == [-24, -20]
+
+
+def test_undetermined_needs_a_window_closer_than_the_spacing():
+    errors = np.array([-24.0, -16.0]) * 1e-12
+    assert fit.undetermined(errors, fit.DETECTOR_KNOTS_PS, 24.0)[:3] == [-20, -12, -8]
+
+
+def saturating_error(step):
+    """Error of a filling window: REF late by more than 15 ps moves it by a third of its step."""
+    linear = 8e-12 - 0.95 * step
+    return float(np.where(linear < -15e-12, -15e-12 + (linear + 15e-12) / 3, linear))
+
+
+def test_filling_step_interpolates_between_filling_windows():
+    tried = [(saturating_error(s), s) for s in (10e-12, 30e-12)]
+    placed = {"slope": -1.0, "errors": np.array([0.0]), "steps": np.array([0.0])}
+    step = fit.filling_step(-12e-12, tried, placed)
+    assert min(s for _, s in tried) < step < max(s for _, s in tried)
+
+
+def test_filling_steps_close_in_on_an_empty_interval_that_bends():
+    placed = {"slope": -1.0, "errors": np.array([0.0]), "steps": np.array([0.0])}
+    tried = [(saturating_error(22e-12), 22e-12)]
+    for _ in range(3):
+        steps = [fit.filling_step(-18e-12 + spread * 1e-12, tried, placed)
+                 for spread in fit.FILL_SPREAD_PS]
+        tried += [(saturating_error(s), s) for s in steps]
+    landed = np.array([error for error, _ in tried]) * 1e12
+    assert np.any((landed > -20.0) & (landed < -16.0))
+    assert abs(landed[-3] + 18.0) < 0.5
+
+
+def test_filling_step_holds_the_secant_slope():
+    placed = {"slope": -1.0, "errors": np.array([0.0]), "steps": np.array([0.0])}
+    flat = [(-20e-12, 30e-12), (-20.01e-12, 40e-12)]
+    step = fit.filling_step(-30e-12, flat, placed)
+    assert step == pytest.approx(40e-12 + 10e-12 / fit.PLACEMENT_SLOPE_MIN, rel=1e-6) or \
+        step == pytest.approx(fit.PLACEMENT_STEP_MAX)
+    assert fit.filling_step(-5e-12, [], {"slope": -1.0, "errors": np.array([-10e-12, 0.0]),
+                                          "steps": np.array([10e-12, 0.0])}) == \
+        pytest.approx(5e-12)
+
+
+def test_placement_refuses_an_error_that_does_not_follow_the_step():
+    rows = placed_rows(0.0, 0.0, 5e-12, [0.0, -30e-12, 30e-12, -12e-12, 12e-12])
     with pytest.raises(fit.FitError):
-        fit.width_table(error, table_charge(error), CURRENT, range(-24, 25, 6))
+        fit.placement(rows, 60e-12)
 
 
-def test_width_table_without_a_rising_zero_fails():
+def test_second_aims_reach_past_w_on_each_side():
+    aims = np.array(fit.second_aims(fit.DETECTOR_KNOTS_PS, (20.0, 30.0), lead=40.0)) * 1e12
+    assert aims.max() == pytest.approx(32.0)
+    assert aims.min() == pytest.approx(-42.0)
+    assert len(aims) == 16 + 4
+
+
+def test_second_aims_keep_the_early_aims_past_w_beyond_the_select_lead():
+    aims = np.array(fit.second_aims(fit.DETECTOR_KNOTS_PS, (36.0, 30.0), lead=31.0)) * 1e12
+    assert not np.any((aims > 29.0) & (aims < 42.0))
+    assert aims.max() == pytest.approx(48.0)
+    assert np.count_nonzero(aims > 0) == 7 + 2
+
+
+def test_lock_windows_between_the_last_clear_and_the_first_set():
+    error = np.array([-40, -25, -15, -5, 5, 15, 25, 40]) * 1e-12
+    err = np.array([1, 1, 0, 0, 0, 0, 1, 1])
+    assert fit.lock_windows(error, err) == pytest.approx([20.0, 20.0])
+    assert fit.lock_windows(error[:-2], err[:-2]) is None
+
+
+def test_lock_windows_take_the_select_lead_when_early_windows_never_set_err():
+    """At ss the early windows cleared ERR up to 31.6 ps and any earlier REF came before SEL."""
+    error = np.array([-50.9, -33.7, -20, -5, 5, 20, 31.6]) * 1e-12
+    err = np.array([1, 0, 0, 0, 0, 0, 0])
+    assert fit.lock_windows(error, err) is None
+    assert fit.lock_windows(error, err, 37.8) == pytest.approx([37.8, 42.3])
+    assert fit.lock_windows(error, err, 45.0) is None
+
+
+def test_lock_windows_measure_an_early_side_that_sets_err_below_the_lead():
+    error = np.array([-40, -25, -15, -5, 5, 15, 25, 40]) * 1e-12
+    err = np.array([1, 1, 0, 0, 0, 0, 1, 1])
+    assert fit.lock_windows(error, err, 45.0) == pytest.approx([20.0, 20.0])
+
+
+def test_merged_detector_replaces_one_frequency():
+    committed = {"DET_FREQ_GHZ": [3.2, 4.0, 4.8], "DET_POINTS": 2.0,
+                 "DET_WIDTH_PS": [1, 2, 3, 4, 5, 6], "DET_RESET_PS": [30, 35, 40],
+                 "DET_GAIN": [1.1, 1.2, 1.3]}
+    fresh = {"DET_FREQS": 1, "DET_FREQ_GHZ": [4.0], "DET_POINTS": 2, "DET_WIDTH_PS": [[7, 8]],
+             "DET_RESET_PS": [36], "DET_GAIN": [1.25], "DET_WINDOW_PS": 20.0}
+    merged = fit.merged_detector(committed, fresh, 4.0)
+    assert merged["DET_WIDTH_PS"] == [[1, 2], [7, 8], [5, 6]]
+    assert merged["DET_RESET_PS"] == [30, 36, 40]
+    assert merged["DET_GAIN"] == [1.1, 1.25, 1.3]
+    assert merged["DET_FREQS"] == 3 and merged["DET_WINDOW_PS"] == 20.0
     with pytest.raises(fit.FitError):
-        fit.table_offset(KNOTS, WIDTHS + 50e-12)
+        fit.merged_detector(committed, fresh, 4.4)
+
+
+def test_high_time_takes_interpolated_crossings():
+    times = np.array([0, 1, 2, 3, 4, 5]) * 1e-12
+    values = np.array([0, 1, 1, 0, 1, 1]) * 0.7
+    waves = {"up": (times, values)}
+    assert fit.high_time(waves, "up", 0.0, 5e-12, 0.35) == pytest.approx(3e-12)

@@ -110,3 +110,31 @@ def test_plan_gains_take_the_detector_gain_near_lock():
     boosted["DET_GAIN"] = 1.5
     assert loopgain.plan_gains(boosted, 1, [16], (250.0, 250.0), (3.2, 4.8))[0][0] == \
         pytest.approx(1.5 * plain[0][0])
+
+
+def test_detector_gain_follows_the_loop_frequency():
+    sets = {"DET_FREQ_GHZ": [3.2, 4.0, 4.8], "DET_GAIN": [1.1, 1.3, 1.5]}
+    assert loopgain.detector_gain(sets, 4.0) == pytest.approx(1.3)
+    assert loopgain.detector_gain(sets, 4.4) == pytest.approx(1.4)
+    assert loopgain.detector_gain(sets, 3.0) == pytest.approx(1.1)
+    assert loopgain.detector_gain(sets, 5.0) == pytest.approx(1.5)
+    assert loopgain.detector_gain({"DET_GAIN": 1.25}, 3.5) == pytest.approx(1.25)
+    assert loopgain.detector_gain({}, 3.5) == 1.0
+
+
+@pytest.mark.parametrize("garbled", [
+    {"DET_FREQ_GHZ": [3.2, 4.0], "DET_GAIN": [1.1, 1.3, 1.5]},
+    {"DET_FREQ_GHZ": [4.0, 3.2, 4.8], "DET_GAIN": [1.1, 1.3, 1.5]},
+    {"DET_FREQ_GHZ": [3.2, 4.0, 4.8], "DET_GAIN": [1.1, -1.3, 1.5]},
+])
+def test_detector_gain_refuses_a_garbled_set(garbled):
+    with pytest.raises(ValueError):
+        loopgain.detector_gain(garbled, 4.0)
+
+
+def test_plan_gains_take_the_detector_gain_at_each_frequency():
+    plain = loopgain.plan_gains(params([SLOW]), 1, [16], (250.0, 250.0), (3.2, 4.8))
+    varied = params([SLOW])
+    varied.update({"DET_FREQ_GHZ": [3.2, 4.0, 4.8], "DET_GAIN": [1.0, 2.0, 3.0]})
+    assert loopgain.plan_gains(varied, 1, [16], (250.0, 250.0), (3.2, 4.8))[0][0] == \
+        pytest.approx(2.0 * plain[0][0])

@@ -158,15 +158,13 @@ module logic_tb;
   end
 
   // The detector's error of each select window, from REF at the mux, FB, SEL and the jitter that
-  // the detector drew for the window. A start that lands after SEL falls does not count. After
-  // the window ERR must be 1 when the error lies outside W, only one input started or an input
-  // was already high when SEL rose (the detector holds such a REF), and must not have changed
-  // when neither started.
+  // the detector drew for the window. A start that lands after SEL falls does not count. ERR is
+  // set when the window opens, so after the window it must be 0 only when both inputs started
+  // within W of each other, neither of them already high when SEL rose.
   bit   watch_windows = 1'b0;
   real  window_open_ps = 0.0;
   real  window_ref_ps = -1.0;
   real  window_fb_ps = -1.0;
-  logic window_err_before = 1'b0;
   bit   window_held = 1'b0;
   int   windows = 0;
   int   windows_outside = 0;
@@ -181,7 +179,6 @@ module logic_tb;
     window_open_ps = $realtime;
     window_ref_ps = (u_model.ref_mux === 1'b1) ? $realtime : -1.0;
     window_fb_ps = (u_model.fb === 1'b1) ? $realtime : -1.0;
-    window_err_before = err;
     window_held = (u_model.ref_mux === 1'b1) || (u_model.fb === 1'b1);
   end
 
@@ -201,7 +198,7 @@ module logic_tb;
     error_ps = dn_ps - up_ps;
     outside = (up_started != dn_started) || (up_started && magnitude(error_ps) > window_ps);
     saturated = dn_started && (!up_started || up_ps > dn_ps + bound_ps);
-    expected = (up_started || dn_started) ? logic'(outside || window_held) : window_err_before;
+    expected = logic'(outside || window_held || (!up_started && !dn_started));
     #1;
     if (watch_windows) begin
       window_close_ps[windows % 64] = close_ps;

@@ -1,4 +1,4 @@
-* brimdll model fit: ring, injection counter and reference buffer with injection on and VCTRL held
+* brimdll model fit: ring, injection counter, reference buffer, detector and pump with injection on and VCTRL held
 
 * blocks on their own supply, bench drivers and loads on another
 vdd vdd 0 {vdd}
@@ -24,22 +24,33 @@ rinjen sinjen injen 1k
 vctrl sctrl 0 {vtune}
 rctrl sctrl vctrl 10k
 
-* reference through 50 ohm with 25 ps edges
-vrefin srefin 0 pulse(0 {vdd} {ref_first} 25p 25p {tref/2-25p} {tref})
+* reference through 50 ohm with 25 ps edges; the fit script gives source vrefin, a piecewise
+* line with each rising edge placed on its own
 rrefin srefin refin 50
+
+* the pump into a second held VCTRL, so its current is the window's charge
+vpump spump 0 {vtune}
+rsense spump vpump 1
+vtrim0 strim0 0 {vdd*(trim-2*floor(trim/2))}
+vtrim1 strim1 0 {vdd*floor(trim/2)}
+rtrim0 strim0 trim0 1k
+rtrim1 strim1 trim1 1k
+vcpen scpen 0 {vdd}
+rcpen scpen cpen 1k
+vpreset spreset 0 0
+rpreset spreset preset 1k
 
 xband vdd 0 vctrl b0 b1 b2 b3 vbn vbp biasgen
 xring vdd 0 ref sel selb vbn vbp n1 n2 n3 n4 fb ring
 xdiv vdd 0 n3 n4 n2 injen vbn vbp nsel0 nsel1 sel selb divclk divider
 
-* next stages: output buffer into the line load and detector on FB, detector on REF, the
-* logic on REFCLK and DIVCLK
+* next stages: output buffer into the line load on FB, the detector (given by the fit script)
+* on REF, FB and SEL, the logic on REFCLK, DIVCLK and ERR
 xout vdd 0 fb clkout outbuf
 cload clkout 0 100f
-xload1 vddl 0 fb lfb1 loadinv
-xload3 vddl 0 ref lref loadinv
 xload4 vddl 0 refclk lrefclk loadinv
 xload5 vddl 0 divclk ldivclk loadinv
+xload6 vddl 0 err lerr loadinv
 
 .subckt loadinv VDD VSS IN OUT
 Np OUT IN VDD VDD pmos_lvt l=20n nfin=2
@@ -58,6 +69,12 @@ cwvbn vbn 0 '1f*wscale*cspread'
 cwvbp vbp 0 '1f*wscale*cspread'
 cwvctrl vctrl 0 '1f*wscale*cspread'
 cwdivclk divclk 0 '1f*wscale*cspread'
+cwup up 0 '1f*wscale*cspread'
+cwupb upb 0 '1f*wscale*cspread'
+cwdn dn 0 '1f*wscale*cspread'
+cwdnb dnb 0 '1f*wscale*cspread'
+cwerr err 0 '1f*wscale*cspread'
+cwvpump vpump 0 '1f*wscale*cspread'
 cwinjen injen 0 '1f*wscale*cspread'
 cwnsel0 nsel0 0 '1f*wscale*cspread'
 cwnsel1 nsel1 0 '1f*wscale*cspread'
@@ -74,7 +91,7 @@ cwb3 b3 0 '1f*wscale*cspread'
 .control
 option numdgt=15
 tran 1p $&stop 0 $&tmax
-wrdata window.txt v(refin) v(ref) v(refclk) v(fb) v(sel) v(divclk) v(n1)
+wrdata window_{$&tag}.txt v(refin) v(ref) v(refclk) v(fb) v(sel) v(divclk) v(n1) v(up) v(dn) v(err) i(vpump)
 echo RUN_DONE
 .endc
 .end

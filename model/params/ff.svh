@@ -30,9 +30,9 @@ localparam int    LINE_POINTS = 4;
   '{7.74065, 7.97655, 8.22179, 8.46587}
 };
 localparam real   BIAS_TAU_NS = 0.935229;
-localparam real   REF_DELAY_PS = 65.3787;
-localparam real   REFCLK_DELAY_PS = 14.9628;
-localparam real   MUX_SKEW_PS = 0.441321;
+localparam real   REF_DELAY_PS = 78.4161;
+localparam real   REFCLK_DELAY_PS = 14.9608;
+localparam real   MUX_SKEW_PS = -0.78483;
 `BRIM_TABLE       PUMP_UA_PER_GHZ [4] = '{4.01769, 5.41236, 6.84802, 8.31882};
 localparam real   PUMP_LEAK_NA = -0.0314398;
 localparam real   C1_PF = 0.5208;
@@ -40,16 +40,22 @@ localparam real   VCTRL_MIN_V = 0.0859469;
 localparam real   VCTRL_MAX_V = 0.614758;
 localparam real   PRESET_V = 0.364027;
 localparam real   PRESET_TAU_NS = 6.97573;
-localparam int    DET_POINTS = 9;
-`BRIM_TABLE       DET_ERROR_PS [DET_POINTS] = '{-32.0000, -24.0000, -16.0000, -8.0000, 0.0000, 8.0000, 16.0000, 24.0000, 32.0000};
-`BRIM_TABLE       DET_WIDTH_PS [DET_POINTS] = '{-40.9715, -49.1537, -16.5934, -10.1685, 2.6705, 14.3133, 26.0542, 35.4949, 52.4744};
-localparam real   DET_OFFSET_PS = -1.66401;
-localparam real   DET_WINDOW_PS = 34.0609;
-localparam real   DET_RESET_PS = 27.6667;
-localparam real   DET_BOUND_PERIODS = 0.168;
-localparam real   DET_GAIN = 1.46228;
-localparam real   DET_JITTER_PS = 4.08928;
-localparam real   DIV_DELAY_PS = 58.7932;
-localparam real   SEL_LEAD_PERIODS = 0.200968;
-localparam real   SEL_LAG_PERIODS = 0.310685;
+localparam int    DET_FREQS = 3;
+`BRIM_TABLE       DET_FREQ_GHZ [DET_FREQS] = '{3.20000, 4.00000, 4.80000};
+localparam int    DET_POINTS = 17;
+`BRIM_TABLE       DET_ERROR_PS [DET_POINTS] = '{-32.0000, -28.0000, -24.0000, -20.0000, -16.0000, -12.0000, -8.0000, -4.0000, 0.0000, 4.0000, 8.0000, 12.0000, 16.0000, 20.0000, 24.0000, 28.0000, 32.0000};
+`BRIM_TABLE       DET_WIDTH_PS [DET_FREQS][DET_POINTS] = '{
+  '{-117.8199, -67.0206, -16.2213, -5.9764, -5.0208, -3.2389, -1.4001, 0.0963, 2.1205, 4.4704, 6.0052, 8.2458, 10.2107, 9.3161, 13.5942, 14.2344, 17.1810},
+  '{9.1779, 5.7768, 2.3758, -1.0253, -4.4263, 0.7384, 1.0083, 1.9181, 3.1729, 4.1819, 5.7695, 6.5920, 6.6965, 11.0147, 9.9133, 10.6635, 14.7591},
+  '{-28.2406, -19.8902, -11.5397, -3.1893, -2.3337, -2.3784, 1.9534, 1.9522, 3.3336, 5.2257, 4.8776, 7.9432, 6.8855, 10.7682, 11.3399, 9.4661, 18.4790}
+};
+`BRIM_TABLE       DET_RESET_PS [DET_FREQS] = '{27.57437, 27.25793, 27.37186};
+`BRIM_TABLE       DET_GAIN [DET_FREQS] = '{1.46952, 1.24785, 1.36396};
+localparam real   DET_OFFSET_PS = -2.41522;
+localparam real   DET_WINDOW_PS = 36.5991;
+localparam real   DET_BOUND_PERIODS = 0.188368;
+localparam real   DET_JITTER_PS = 4.08702;
+localparam real   DIV_DELAY_PS = 68.1777;
+localparam real   SEL_LEAD_PERIODS = 0.197003;
+localparam real   SEL_LAG_PERIODS = 0.309097;
 localparam real   PULSE_MIN_PERIODS = 0.2;

@@ -30,9 +30,9 @@ localparam int    LINE_POINTS = 4;
   '{6.84482, 7.04108, 7.24617, 7.44848}
 };
 localparam real   BIAS_TAU_NS = 1.53031;
-localparam real   REF_DELAY_PS = 69.3766;
-localparam real   REFCLK_DELAY_PS = 19.4197;
-localparam real   MUX_SKEW_PS = 0.535094;
+localparam real   REF_DELAY_PS = 82.1438;
+localparam real   REFCLK_DELAY_PS = 19.4128;
+localparam real   MUX_SKEW_PS = -0.503353;
 `BRIM_TABLE       PUMP_UA_PER_GHZ [4] = '{3.83477, 5.11128, 6.40840, 7.71502};
 localparam real   PUMP_LEAK_NA = -0.0300203;
 localparam real   C1_PF = 0.651;
@@ -40,16 +40,22 @@ localparam real   VCTRL_MIN_V = 0.0859563;
 localparam real   VCTRL_MAX_V = 0.61475;
 localparam real   PRESET_V = 0.345127;
 localparam real   PRESET_TAU_NS = 10.947;
-localparam int    DET_POINTS = 9;
-`BRIM_TABLE       DET_ERROR_PS [DET_POINTS] = '{-32.0000, -24.0000, -16.0000, -8.0000, 0.0000, 8.0000, 16.0000, 24.0000, 32.0000};
-`BRIM_TABLE       DET_WIDTH_PS [DET_POINTS] = '{-42.3373, -24.2973, -15.8111, -6.8099, 2.5141, 12.3440, 21.3572, 29.8235, 39.6393};
-localparam real   DET_OFFSET_PS = -2.15713;
-localparam real   DET_WINDOW_PS = 35.7056;
-localparam real   DET_RESET_PS = 37;
-localparam real   DET_BOUND_PERIODS = 0.232;
-localparam real   DET_GAIN = 1.18315;
-localparam real   DET_JITTER_PS = 4.03023;
-localparam real   DIV_DELAY_PS = 107.586;
-localparam real   SEL_LEAD_PERIODS = 0.184872;
-localparam real   SEL_LAG_PERIODS = 0.326747;
+localparam int    DET_FREQS = 3;
+`BRIM_TABLE       DET_FREQ_GHZ [DET_FREQS] = '{3.20000, 4.00000, 4.80000};
+localparam int    DET_POINTS = 17;
+`BRIM_TABLE       DET_ERROR_PS [DET_POINTS] = '{-32.0000, -28.0000, -24.0000, -20.0000, -16.0000, -12.0000, -8.0000, -4.0000, 0.0000, 4.0000, 8.0000, 12.0000, 16.0000, 20.0000, 24.0000, 28.0000, 32.0000};
+`BRIM_TABLE       DET_WIDTH_PS [DET_FREQS][DET_POINTS] = '{
+  '{-12.3924, -8.1450, -3.8975, -2.0001, -1.0835, 1.1235, 0.3778, 1.5643, 2.6027, 3.6958, 4.4459, 5.6032, 6.0174, 7.0484, 8.0288, 7.5447, 10.4269},
+  '{-28.2905, -15.1812, -4.9499, -2.6740, -1.9339, -0.4626, 0.1159, 0.6992, 2.2809, 3.4721, 4.1394, 6.1965, 6.2157, 5.7957, 8.1393, 6.7787, 11.5372},
+  '{-15.0885, -10.7018, -6.3150, -4.3996, -2.4027, -1.3659, -1.1991, 0.1451, 2.1489, 1.8564, 4.0705, 6.2782, 8.9850, 5.1798, 8.6874, -3.4894, 21.1695}
+};
+`BRIM_TABLE       DET_RESET_PS [DET_FREQS] = '{35.88753, 34.79263, 36.82381};
+`BRIM_TABLE       DET_GAIN [DET_FREQS] = '{1.20597, 1.24920, 1.28355};
+localparam real   DET_OFFSET_PS = -1.63456;
+localparam real   DET_WINDOW_PS = 37.1934;
+localparam real   DET_BOUND_PERIODS = 0.235639;
+localparam real   DET_JITTER_PS = 4.0266;
+localparam real   DIV_DELAY_PS = 116.625;
+localparam real   SEL_LEAD_PERIODS = 0.181261;
+localparam real   SEL_LAG_PERIODS = 0.326048;
 localparam real   PULSE_MIN_PERIODS = 0.2;

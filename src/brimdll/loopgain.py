@@ -53,17 +53,35 @@ def kvco_ghz_per_v(vctrl_v, frequency_ghz, target_ghz):
     return (frequency_ghz[k + 1] - frequency_ghz[k]) / (vctrl_v[k + 1] - vctrl_v[k])
 
 
+def detector_gain(params, f_ghz):
+    """The detector's gain near lock at an output frequency.
+
+    DET_GAIN holds one gain for each frequency of DET_FREQ_GHZ, and the gain is interpolated
+    on a straight line between them and held beyond the ends; a single DET_GAIN holds at
+    every frequency, and a set without one has a gain of 1.
+    """
+    gains = np.atleast_1d(np.asarray(params.get("DET_GAIN", 1.0), dtype=float))
+    if len(gains) == 1:
+        return float(gains[0])
+    frequencies = np.asarray(params.get("DET_FREQ_GHZ", ()), dtype=float)
+    if frequencies.shape != gains.shape or np.any(np.diff(frequencies) <= 0):
+        raise ValueError("DET_GAIN needs one gain for each rising frequency of DET_FREQ_GHZ")
+    if not (np.all(np.isfinite(gains)) and np.all(gains > 0)):
+        raise ValueError(f"detector gains must be positive, not {gains.tolist()}")
+    return float(np.interp(f_ghz, frequencies, gains))
+
+
 def plan_gains(params, trim, n_values, fref_mhz, fout_ghz, step_mhz=1.0):
     """Loop gain at every band that reaches each point of the frequency plan.
 
     ``params`` holds LINE_VCTRL_V, LINE_FREQ_GHZ (a row per band), PUMP_UA_PER_GHZ (by trim),
-    C1_PF and optionally DET_GAIN, the detector's gain near lock (1 if absent), which
-    multiplies the pump current. The reference runs over ``fref_mhz`` in ``step_mhz`` steps with both ends kept,
+    C1_PF and optionally DET_GAIN with DET_FREQ_GHZ, the detector's gain near lock at the
+    loop's frequency (see detector_gain), which multiplies the pump current. The reference runs over ``fref_mhz`` in ``step_mhz`` steps with both ends kept,
     wherever N times it lies within ``fout_ghz``. Returns (G, reference in MHz) pairs.
     """
     vctrl = np.asarray(params["LINE_VCTRL_V"], dtype=float)
     table = np.asarray(params["LINE_FREQ_GHZ"], dtype=float).reshape(-1, len(vctrl))
-    icp_per_ghz = float(params["PUMP_UA_PER_GHZ"][trim]) * float(params.get("DET_GAIN", 1.0)) * 1e-6
+    icp_per_ghz = float(params["PUMP_UA_PER_GHZ"][trim]) * 1e-6
     c1_f = float(params["C1_PF"]) * 1e-12
     gains = []
     for n in n_values:
@@ -78,7 +96,8 @@ def plan_gains(params, trim, n_values, fref_mhz, fout_ghz, step_mhz=1.0):
                 if not row[0] <= target <= row[-1]:
                     continue
                 kvco = kvco_ghz_per_v(vctrl, row, target) * 1e9
-                gain = loop_gain(n, kvco, icp_per_ghz * target, c1_f, target * 1e9)
+                icp = icp_per_ghz * detector_gain(params, target) * target
+                gain = loop_gain(n, kvco, icp, c1_f, target * 1e9)
                 gains.append((gain, float(fref)))
     if not gains:
         raise ValueError("no band reaches any point of the frequency plan")

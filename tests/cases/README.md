@@ -10,6 +10,7 @@ The other files are written for this project too, each small enough to read whol
 | files | read by | what they hold |
 |---|---|---|
 | `fit_cells.spice`, `fit_top.spice`, `rc_step.sp` | the model's fit and the runner tests | short netlists and a deck with a known answer |
+| `detector_tb.sv` | the detector model's test | select windows with REF and FB 5 ps further apart each time, one window with neither and one that opens on a REF already high |
 | `flow_*` | `brimdll.flowreports` | excerpts in the layout of the OpenROAD and OpenSTA reports and the flow's metrics, one clean of each and the rest cut short, unconstrained or in other units |
 | `firmware_*` | `brimdll.firmware_log` | harness output of the firmware bench, one clean run of a set and the rest truncated, garbled or with totals and verdicts that disagree |
 | `datasheet_*` | `brimdll.fins`, `brimdll.supplysplit`, `brimdll.tuningruns` | a small hierarchy with a known fin count, netlists that are garbled or unended, and tuning-run logs |
