@@ -226,10 +226,13 @@ longer. The residual is then fitted by least squares over the windows whose late
 neither clipped nor cut, which the fit finds by repeating until that set stops changing, with
 a light penalty on the residual's second difference. Its rising zero at 4.0 GHz is
 DET_OFFSET_PS and the slope over 8 ps either side DET_GAIN. ERR gives W on each side at
-4.0 GHz. ``detector_misfit_ps`` prints the largest distance of a window's width from the model
-over the three frequencies and ``detector_rms_ps`` their rms; per frequency the bench prints
-the band, the number of windows, the placement's slope and offset, the misfit, the reset delay,
-the bound and the number of 4 ps intervals left empty.
+4.0 GHz. Where no early window sets ERR and the early windows clear it to within 8 ps of the
+select lead, W on the early side is the lead, because any earlier REF comes before SEL's rise
+and is held (ss). ``window_ref_early_held`` prints 1 then and ``select_lead_ps`` the lead.
+``detector_misfit_ps`` prints the largest distance of a window's width from the model over the
+three frequencies and ``detector_rms_ps`` their rms. Per frequency the bench prints the band,
+the number of windows, the placement's slope and offset, the misfit, the reset delay, the
+bound and the number of 4 ps intervals left empty.
 
 The ring-stopped deck **detector.sp** (detector and pump with REF and FB from sources, SEL
 from inverters) is kept for the offset bench.
