@@ -469,9 +469,9 @@ Lock and phase noise
 
    Phase noise of the forwarded clock by source at tt, an estimate from the schematic: its
    simulated impulse sensitivity and the ``.noise`` of its devices, combined by the noise budget
-   (``model/noise.py``, ``doc/noise.rst``), drawn by ``make phase-noise`` within ``make -j3
-   datasheet`` in a clone of commit 1899d12 (1.83 ps rms at tt in that run, 211 s of CPU; the
-   model bench's own run in CI gives the row's figure).
+   (``model/noise.py``, ``doc/noise.rst``), drawn by ``make phase-noise`` on the merged circuits
+   with the held points started from the traced ring (commit bdf56ef; 1.896 ps rms at tt, band 4,
+   VCTRL 0.3788 V, 160 s of CPU; the model bench's own run in CI gives the row's figure).
 
 Power
 -----
@@ -509,12 +509,13 @@ their own.
    :file: datasheet_fins.csv
    :header-rows: 1
 
-The analog top has 424 devices with 11,780 fins. C1 is 0.65 pF, simulated as the
+The analog top has 475 devices with 11,987 fins (``make doc/datasheet_fins.csv`` on the
+merged divider, mux, lock window and preset). C1 is 0.65 pF, simulated as the
 specification's ideal capacitor. At an assumed MOS capacitor density of 10 fF/µm², which is not a
 figure of the kit, C1 would take about 65 µm², and all 2.57 pF of designed capacitance about
 257 µm². A MOS capacitor loses about two thirds of its value below threshold (the architecture,
 section 6), and VCTRL runs from 0.20 to 0.50 V, so a MOS C1 in place of the ideal one would need
-to be larger than this or biased in inversion. The resistors (13, in the bias generator, the pump's
+to be larger than this or biased in inversion. The resistors (14, in the bias generator, the pump's
 preset divider and the detector's lock window) are ideal and their area is not estimated. The
 logic is placed and routed by the stock OpenROAD flow in 1731 ASAP7 cells on a core of
 448.1 µm² at 46.1 % utilisation (extracted layout, run flow-final, ``doc/logic.rst``).
