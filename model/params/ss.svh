@@ -30,26 +30,32 @@ localparam int    LINE_POINTS = 4;
   '{5.71013, 5.87304, 6.04072, 6.20432}
 };
 localparam real   BIAS_TAU_NS = 2.47124;
-localparam real   REF_DELAY_PS = 75.5773;
-localparam real   REFCLK_DELAY_PS = 26.3339;
-localparam real   MUX_SKEW_PS = 0.785507;
+localparam real   REF_DELAY_PS = 88.1864;
+localparam real   REFCLK_DELAY_PS = 26.332;
+localparam real   MUX_SKEW_PS = -0.40251;
 `BRIM_TABLE       PUMP_UA_PER_GHZ [4] = '{3.64469, 4.78084, 5.90352, 6.99871};
-localparam real   PUMP_LEAK_NA = 0.00226579;
+localparam real   PUMP_LEAK_NA = 0.00236543;
 localparam real   C1_PF = 0.7812;
 localparam real   VCTRL_MIN_V = 0.0859637;
 localparam real   VCTRL_MAX_V = 0.580996;
 localparam real   PRESET_V = 0.325031;
 localparam real   PRESET_TAU_NS = 15.2586;
-localparam int    DET_POINTS = 9;
-`BRIM_TABLE       DET_ERROR_PS [DET_POINTS] = '{-32.0000, -24.0000, -16.0000, -8.0000, 0.0000, 8.0000, 16.0000, 24.0000, 32.0000};
-`BRIM_TABLE       DET_WIDTH_PS [DET_POINTS] = '{-57.9547, -24.7103, -20.6034, -9.3891, 0.3486, 10.8760, 20.4108, 29.9247, 38.3652};
-localparam real   DET_OFFSET_PS = -0.286421;
-localparam real   DET_WINDOW_PS = 38.8045;
-localparam real   DET_RESET_PS = 51.3333;
-localparam real   DET_BOUND_PERIODS = 0.296;
-localparam real   DET_GAIN = 1.26811;
-localparam real   DET_JITTER_PS = 3.79944;
-localparam real   DIV_DELAY_PS = 186.227;
-localparam real   SEL_LEAD_PERIODS = 0.158301;
-localparam real   SEL_LAG_PERIODS = 0.347806;
+localparam int    DET_FREQS = 3;
+`BRIM_TABLE       DET_FREQ_GHZ [DET_FREQS] = '{3.20000, 4.00000, 4.80000};
+localparam int    DET_POINTS = 17;
+`BRIM_TABLE       DET_ERROR_PS [DET_POINTS] = '{-32.0000, -28.0000, -24.0000, -20.0000, -16.0000, -12.0000, -8.0000, -4.0000, 0.0000, 4.0000, 8.0000, 12.0000, 16.0000, 20.0000, 24.0000, 28.0000, 32.0000};
+`BRIM_TABLE       DET_WIDTH_PS [DET_FREQS][DET_POINTS] = '{
+  '{5.4119, 2.4927, -0.4266, -3.3459, -0.1786, -0.1583, 0.3647, 0.9722, 1.8224, 2.8559, 3.1788, 4.0075, 3.2076, 3.8213, 6.8857, 3.1639, 17.3229},
+  '{-9.3300, -3.0348, -2.7948, -1.9734, -1.3981, -0.6857, -0.1889, 0.6695, 1.3128, 2.2733, 2.7060, 3.1628, 4.2922, 3.6092, 8.2810, -25.2315, 17.5362},
+  '{-6.2193, -4.1265, -3.1874, -2.5574, -1.9892, -1.4330, -0.8932, -0.3833, 0.8178, 1.4331, 1.8172, 2.7413, 2.6606, 5.1643, -11.2896, 31.6151, 74.5198}
+};
+`BRIM_TABLE       DET_RESET_PS [DET_FREQS] = '{51.46783, 51.82429, 48.94122};
+`BRIM_TABLE       DET_GAIN [DET_FREQS] = '{1.18058, 1.18207, 1.17093};
+localparam real   DET_OFFSET_PS = -1.13094;
+localparam real   DET_WINDOW_PS = 40.3556;
+localparam real   DET_BOUND_PERIODS = 0.3223;
+localparam real   DET_JITTER_PS = 3.80797;
+localparam real   DIV_DELAY_PS = 196.133;
+localparam real   SEL_LEAD_PERIODS = 0.153984;
+localparam real   SEL_LAG_PERIODS = 0.347427;
 localparam real   PULSE_MIN_PERIODS = 0.2;
