@@ -325,7 +325,7 @@ reads it (K1 to K10), and the revised plan was given to one reader who had no pa
 V5). Figures come from the schematic or the model as the runs say; run folders under ``build/``
 are not committed. The logic's part (K4's register side, K9, V1's logic cases), the divider,
 the mux, the matched lock window, the switched preset, the plan from both start states, the pump
-mirror fault and the full drift row are built; the structural detector model (K6) is not.
+mirror fault, the full drift row and the structural detector model (K6) are built.
 
 .. list-table::
    :header-rows: 1
@@ -402,11 +402,11 @@ mirror fault and the full drift row are built; the structural detector model (K6
      - misses the model-agreement row at ff
      - A structural detector model (earlier pulse |e| plus reset, DN at its bound, later pulse
        clipped) with a residual on 4 ps knots, fitted with the ring running and REF placed from the
-       measured errors at 3.2, 4.0 and 4.8 GHz, is built and kept in the history of commit 4f6c39d
-       (note model-structural-detector there), but not on this design: no fit of it finished on
-       the merged circuits, because its placement left knot intervals without a window.
-     - Not landed; the compare bench at ff stays on the pending list as
-       brimdll:spec:model_agreement, and lock-window names the model's ERR rule.
+       measured errors at 3.2, 4.0 and 4.8 GHz (note model-structural-detector). Every committed
+       set comes from it.
+     - The compare bench's model_agreement row: 10.6, 4.82 and 2.76 % at tt, ss and ff (runs
+       sdet-compare-tt, -ss, -ff, the transistor top against the model). The model's pulses follow
+       the fit's equations at five frequencies in tests/test_detector_model.py.
    * - K7
      - The fault that moved a model row patched C1 in the top netlist, which no fit deck simulates.
      - a fault that did not test what it claimed
@@ -440,9 +440,12 @@ mirror fault and the full drift row are built; the structural detector model (K6
      - ERR is set when the window opens and cleared only when both edges come within W, as the
        landed detector does; the detector model clears ERR the same way.
      - The logic bench checks ERR in every release window against W (no early LOCK at ss 5 % fast
-       and slow) and the case saturated_lol (run logic-saturated). The lockwindow bench's rows
-       err_ref_late_150 and err_ref_early_150: ERR = 1 with REF 150 ps late and early (runs lw-tt,
-       lw-ss, lw-ff, schematic).
+       and slow) and the case saturated_lol (run logic-saturated; on the structural detector's sets
+       0 failures of 360 cases with the two listed misses of logic-persist-ss, run sdet-logic).
+       tests/test_detector_model.py: the model reads ERR = 1 beyond W, in a window with no start
+       and in one that opens on REF already high. The lockwindow bench's rows err_ref_late_150 and
+       err_ref_early_150: ERR = 1 with REF 150 ps late and early (runs lw-tt, lw-ss, lw-ff,
+       schematic).
    * - V2
      - The lock budget was worked at tt; at ss and the TRIM code below nominal the total is 3.2 us
        with M = 64.

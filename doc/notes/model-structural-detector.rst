@@ -74,13 +74,26 @@ Where no early window sets ERR and the early windows clear it to within 8 ps of 
 W on the early side is the lead, because any earlier REF is held and sets ERR. Otherwise a
 missing W stops the fit as before.
 
-With these changes make fit finished at all three corners (``build/signoff/fit-tt``,
-``build/signoff/fit-ss`` and ``build/signoff/fit-ff``, schematic). The filling windows filled
--24 to -20 ps at ff and 3.2 GHz in the second filling pass (-21.3 and -23.5 ps) and at ss and
-4.0 GHz likewise (-21.2 and -23.7 ps).
+With these changes make fit finished at all three corners (schematic). The sets at tt and ff
+come from the runs ``build/signoff/fit-tt`` and ``build/signoff/fit-ff`` of the commit that
+landed the model, where the filling windows filled -24 to -20 ps at ff and 3.2 GHz in the second
+filling pass (-21.3 and -23.5 ps). The set at ss comes from the model bench's run
+``build/signoff/fit-ss`` of the same fit code, where the filling windows did the same at 4.0 GHz
+(-21.2 and -23.7 ps). That run took W on the early side as the select lead (38.6 ps, no early
+window set ERR) and measured 42.1 ps on the late side.
+
 ERR is set when SEL rises and cleared only when both edges start within W of each other, and a
 window that opens on an input already high keeps it set, as the transistor detector does. A
 saturated detector, a window with one start and a window with none therefore all read ERR = 1,
 which closes detector-model-no-start. The logic bench's per-window ERR check follows the same
 rule. The model's pulses agree with the fit's own equations to 1 fs at five frequencies in the
 model's test (``tests/test_detector_model.py``).
+
+With the structural sets the compare bench meets its 20 % at every corner: 10.6 % at tt, 4.82 %
+at ss and 2.76 % at ff (runs ``build/signoff/sdet-compare-tt``, ``-ss`` and ``-ff``, the
+transistor top against the model). At ff the top's peak deviation after the step is 1.100 mV
+and the model's 1.077 mV, against 1.448 and 1.789 mV with the width table. The fit costs more
+than the old one: the model bench took 45.6 CPU-minutes at tt and 55.8 at ss (runs
+``build/signoff/sdet-model-tt`` and ``build/signoff/fit-ss``), against 15 to 20 for the fit with
+the ring stopped, and 73 % of the fit's ngspice time at ss went to the detector's ring runs.
+The model bench at tt refitted the committed tt set with a fit_drift of 0 %.
