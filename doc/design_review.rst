@@ -380,10 +380,11 @@ mirror fault, the full drift row and the structural detector model (K6) are buil
      - The registers accept only the nominal code (TRIM_ACCEPTED in the register block) and refuse
        any other with BADWR, keeping the old code. The model bench takes the lock time and the
        bandwidth as the worst over ACCEPTED_TRIMS (kept equal to the register block's by a test),
-       every band, N, reference and start state, and names the code and point of each. The
-       detector's gain at 3.2, 4.0 and 4.8 GHz comes with K6, not landed.
-     - The model bench's lock_time_us and int_bw_mhz (3.331 MHz at ss, 9.297 MHz at ff in runs
-       fit-ss and fit-ff of the merged circuits before the noise fix, model). The logic case
+       every band, N, reference and start state, and names the code and point of each. The loop
+       gain takes the detector's gain at the loop's frequency from its fit at 3.2, 4.0 and 4.8 GHz
+       (K6).
+     - The model bench's lock_time_us and int_bw_mhz (4.764, 3.089 and 9.351 MHz at tt, ss and ff
+       in runs sdet-model-tt, fit-ss and sdet-model-ff, model). The logic case
        trim_refused and the firmware case trim_refused write refused codes and read them back
        unchanged with BADWR set (runs logic-saturated, firmware-trim).
    * - K5
@@ -453,15 +454,18 @@ mirror fault, the full drift row and the structural detector model (K6) are buil
      - The code below nominal is refused (K4), so M = 64 stays; the worst accepted case is 2.385 us
        at ss from a precharged C1.
      - The model bench's lock_time_us, worst over the plan from an empty C1 and from the supply
-       at the accepted code: 2.415, 2.435 and 2.385 us at tt, ss and ff (runs fit-tt, fit-ss,
-       fit-ff, model); 2.525 us at ss in run preset-model-ss2 (model).
+       at the accepted code: 2.405, 2.395 and 2.365 us at tt, ss and ff (runs sdet-model-tt,
+       fit-ss, sdet-model-ff, model); 2.525 us at ss in run preset-model-ss2 (model).
    * - V3
      - W between 25 and 40 ps is a ratio of 1.6, but the resistor alone spreads 1.5 times, an ideal
        capacitor another 1.5.
      - the W rule could not be met
      - The ceiling is 50 ps, with the DN bound no longer a ceiling (V1); the window's resistor and
        gate load spread together with the matched path.
-     - As K2: 26.5 to 45.5 ps over the corners, doubled wires and crossings run (schematic).
+     - As K2: 26.5 to 45.5 ps over the corners, doubled wires and crossings run (schematic). The
+       model's W from the ring-running fit at 4.0 GHz, early and late: 33.4 and 40.9 ps at tt,
+       38.6 (the select lead) and 42.1 ps at ss, 33.3 and 39.9 ps at ff (runs sdet-model-tt, fit-ss,
+       sdet-model-ff, schematic).
    * - V4
      - The CPU budget did not close: at 20 to 31 s a cycle the ss lock run alone is 27 to 48
        minutes.

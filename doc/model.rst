@@ -228,11 +228,11 @@ a light penalty on the residual's second difference. Its rising zero at 4.0 GHz 
 DET_OFFSET_PS and the slope over 8 ps either side DET_GAIN. ERR gives W on each side at
 4.0 GHz. Where no early window sets ERR and the early windows clear it to within 8 ps of the
 select lead, W on the early side is the lead, because any earlier REF comes before SEL's rise
-and is held (ss). ``window_ref_early_held`` prints 1 then and ``select_lead_ps`` the lead.
-``detector_misfit_ps`` prints the largest distance of a window's width from the model over the
-three frequencies and ``detector_rms_ps`` their rms. Per frequency the bench prints the band,
-the number of windows, the placement's slope and offset, the misfit, the reset delay, the
-bound and the number of 4 ps intervals left empty.
+and is held (ss, where the lead is 38.6 ps in run fit-ss). ``window_ref_early_held`` prints 1
+then and ``select_lead_ps`` the lead. ``detector_misfit_ps`` prints the largest distance of a
+window's width from the model over the three frequencies and ``detector_rms_ps`` their rms. Per
+frequency the bench prints the band, the number of windows, the placement's slope and offset,
+the misfit, the reset delay, the bound and the number of 4 ps intervals left empty.
 
 The ring-stopped deck **detector.sp** (detector and pump with REF and FB from sources, SEL
 from inverters) is kept for the offset bench.
@@ -301,38 +301,72 @@ Results
 -------
 
 Each column is one model bench run and one compare bench run under ``signoff sim`` on the
-schematic of the repaired mux, reference buffer and band DAC (cells as of commit c4a1b86). The
-committed parameter sets are the model bench runs' own fits. Jitter is an estimate from
-simulated sensitivities and device noise (``doc/noise.rst``).
+schematic of the merged circuits, with the structural detector. The set at ss is the model bench
+run's own fit, and the sets at tt and ff come from make fit on the same fit code. Jitter is an
+estimate from simulated sensitivities and device noise (``doc/noise.rst``). CPU time is user
+plus system time of the whole bench from ``/usr/bin/time``. The model benches ran two ngspice
+processes at a time, the compare benches three at tt and ff and two at ss
+(``BRIM_COMPARE_TOPS=1``), on a machine shared with other runs.
 
 =====================================  ==============  ==============  ==============
 figure                                 tt              ss              ff
 =====================================  ==============  ==============  ==============
-model bench run folder                 model-tt-e      model-ss-e      model-ff-f
+model bench run folder                 sdet-model-tt   fit-ss          sdet-model-ff
 band for 4.0 GHz                       4               6               3
-jitter_ps (at most 4)                  1.87            1.67            1.94
-detector jitter (ps rms)               3.89            3.47            4.06
-lock window DET_WINDOW_PS              17.8            20.9            14.7
-static offset DET_OFFSET_PS            -1.35           0.59            -1.18
-lock_time_us (at most 3)               2.315           2.355           2.265
-int_bw_mhz (at most 10)                5.10            3.43            10.51
-G over the plan, default trim          0.080 to 0.148  0.045 to 0.102  0.158 to 0.279
-model bench run time (min)             11.6            17.0            19.6
-compare bench run folder               model-compare   model-compare   model-compare
-                                       -tt-d           -ss-d           -ff-e
-step_agree_pct (at most 20)            10.71           9.48            23.53
-top's peak deviation (mV)              0.826           0.633           1.448
-model's peak deviation (mV)            0.738           0.640           1.789
-compare bench run time (min)           12.0            8.6             17.5
+jitter_ps (at most 4)                  1.94            1.83            1.97
+detector jitter (ps rms)               4.03            3.81            4.09
+W early and late at 4.0 GHz (ps)       33.4, 40.9      38.6, 42.1      33.3, 39.9
+lock window DET_WINDOW_PS              37.2            40.4            36.6
+static offset DET_OFFSET_PS            -1.63           -1.13           -2.42
+DET_GAIN at 4.0 GHz                    1.249           1.182           1.248
+detector_misfit_ps                     23.3            34.4            17.4
+detector_rms_ps                        3.68            5.92            2.11
+lock_time_us (at most 3)               2.405           2.395           2.365
+int_bw_mhz (at most 10)                4.764           3.089           9.351
+G over the plan, default trim          0.084 to 0.138  0.047 to 0.092  0.136 to 0.253
+fit_drift_pct (at most 5)              0               100             0
+model bench CPU time (min)             45.6            55.8            53.3
+model bench wall time (min)            27.6            29.7            28.5
+compare bench run folder               sdet-compare    sdet-compare    sdet-compare
+                                       -tt             -ss             -ff
+step_agree_pct (at most 20)            10.6            4.82            2.76
+top's peak deviation (mV)              0.743           0.579           1.100
+model's peak deviation (mV)            0.776           0.571           1.077
+compare bench CPU time (min)           33.5            35.7            58.9
+compare bench wall time (min)          12.5            18.8            24.2
 =====================================  ==============  ==============  ==============
 
-The run folders are under ``build/signoff/``. The tt model bench ran two ngspice processes at a
-time and ss and ff one each, side by side; the compare benches ran three. The fit_drift row of
-these runs read 100 to 199 %, against the sets committed before them, which were hand-entered
-or fitted on the first-cut cells. The integral bandwidth at ff is over its limit
-(``doc/notes/model-ff-bandwidth.rst``). At ff the model's answer to the step is 24 % larger than
-the top's, and the top's runs take a 1 ps step (2 and 1.5 ps stop with a time step too small on
-NSEL0), so the compare bench takes 17.5 minutes there against its 10.
+The run folders are under ``build/signoff/``. The fit_drift row of fit-ss read 100 %, because
+the set committed before it was still the width table's (DET_FREQS missing); the set it wrote
+is the committed one. At tt and ff the bench refitted the committed sets exactly. At ss the
+early W is the select lead, since no early window set ERR. The width table's fit had put the
+detector's gain near lock at ff at 1.49 against 1.19 at tt (whole CI run of commit 4231e3a),
+which made the model's answer to the step 24 % too large there. The structural fit gives 1.248
+at ff and 1.249 at tt.
+
+The ring-running fit is the larger part of the model bench. In fit-ss the fit took 25.9 minutes
+of the bench's 29.7, the noise budget 3.2 and the plan 0.6. Of the fit's ngspice time, 73 % went
+to the detector's 9 ring runs (three frequencies, two to four passes, 110 windows), 19 % to the
+16 band runs and the rest to the window, pump, preset and bias decks. The old fit with the ring
+stopped took 15 to 20 CPU-minutes a corner.
+
+Two parts of that time measure nothing new. Every pass starts the ring again from INJEN and
+spends its aligning window and two unstepped windows before its first stepped one, which in the
+passes after the first is a fifth of the detector's simulated time (102 of 516 ns in fit-ss).
+And the second pass aims at the middle of all 16 intervals between the knots, even those where
+a window of the first pass already lies (six of its seven aims fall inside the knots). Aiming
+the second pass only at the intervals still empty would save up to six of its 16 windows at
+each frequency. Neither saving is built, because any change to the placement moves the fitted
+sets, and all three must then be fitted again.
+
+Far from lock the fit misses the transistors' width by more than elsewhere. At ss, where REF
+comes 46 to 64 ps after FB, the transistor detector never raises UP and DN runs to its bound,
+while the model raises UP until the bound cuts it, so the model's net width is 17 to 34 ps
+smaller in magnitude than the transistors' (34.4 ps at 3.2 GHz, 29.9 ps at 4.0 GHz and 26.2 ps
+at 4.8 GHz, which set ``detector_misfit_ps``; run fit-ss, schematic). At tt the same kind of
+window, with REF 38 to 53 ps late, sets the misfit of 23.3 ps (run sdet-model-tt). Within 25 ps
+of lock the fit's equations put every window of fit-ss within 0.94 ps of its width and every
+window of sdet-model-tt within 2.3 ps, and the 20 ps step of the compare bench stays there.
 
 
 Circuit fault

@@ -92,8 +92,10 @@ model's test (``tests/test_detector_model.py``).
 With the structural sets the compare bench meets its 20 % at every corner: 10.6 % at tt, 4.82 %
 at ss and 2.76 % at ff (runs ``build/signoff/sdet-compare-tt``, ``-ss`` and ``-ff``, the
 transistor top against the model). At ff the top's peak deviation after the step is 1.100 mV
-and the model's 1.077 mV, against 1.448 and 1.789 mV with the width table. The fit costs more
-than the old one: the model bench took 45.6 CPU-minutes at tt and 55.8 at ss (runs
-``build/signoff/sdet-model-tt`` and ``build/signoff/fit-ss``), against 15 to 20 for the fit with
-the ring stopped, and 73 % of the fit's ngspice time at ss went to the detector's ring runs.
-The model bench at tt refitted the committed tt set with a fit_drift of 0 %.
+and the model's 1.077 mV, against 1.448 and 1.789 mV with the width table. The width table had
+put the detector's gain near lock at ff at 1.49, and the structural fit gives 1.248 at 4.0 GHz
+(1.249 at tt). The fit costs more than the old one: the model bench took 45.6, 55.8 and 53.3
+CPU-minutes at tt, ss and ff (runs ``build/signoff/sdet-model-tt``, ``build/signoff/fit-ss`` and
+``build/signoff/sdet-model-ff``), against 15 to 20 for the fit with the ring stopped, and 73 % of
+the fit's ngspice time at ss went to the detector's ring runs. The model benches at tt and ff
+refitted the committed sets with a fit_drift of 0 %.

@@ -110,10 +110,10 @@ not met yet, and every bench, cell and fault not built yet, are listed with thei
 | power in lock at 4.0 GHz, 100 fF load included (at most 6 mW at tt; stretch 4 mW) | 0.718 mW | 0.637 mW | 0.865 mW | 5.28 mW, 88 % (tt) | 0.668 mW (ss) | lock |
 | settling into 3 ps from the start (stretch, no limit) | 92 ns | 136 ns | 56 ns | | 120 ns (ss) | lock |
 | duty at 4.8 GHz over 30 mismatch seeds (45 to 55 %) | 48.68 to 51.26 % | 48.14 to 50.38 % | 48.88 to 51.69 % | 3.14 points of 5 (ss) | 48.03 % (ss) | duty |
-| random jitter, 100 kHz to 125 MHz (at most 4 ps rms, estimate) | 1.939 ps | 1.825 ps | 1.961 ps | 2.04 ps, 51 % (ff) | not run | model |
-| lock from reset over the frequency plan, from an empty C1 and from the supply (at most 3 us) | 2.415 us | 2.435 us | 2.385 us | 0.565 us, 19 % (ss) | not run | model |
-| integral bandwidth over bands, N, reference and accepted TRIM codes (at most 10 MHz) | 4.655 MHz | 3.331 MHz | 9.297 MHz | 0.703 MHz, 7 % (ff) | not run | model |
-| model against transistors on a 20 ps step (at most 20 %) | see below | | | | | compare |
+| random jitter, 100 kHz to 125 MHz (at most 4 ps rms, estimate) | 1.936 ps | 1.830 ps | 1.967 ps | 2.03 ps, 51 % (ff) | not run | model |
+| lock from reset over the frequency plan, from an empty C1 and from the supply (at most 3 us) | 2.405 us | 2.395 us | 2.365 us | 0.595 us, 20 % (tt) | not run | model |
+| integral bandwidth over bands, N, reference and accepted TRIM codes (at most 10 MHz) | 4.764 MHz | 3.089 MHz | 9.351 MHz | 0.649 MHz, 6.5 % (ff) | not run | model |
+| model against transistors on a 20 ps step (at most 20 %) | 10.6 % | 4.82 % | 2.76 % | 9.4 points (tt) | not run | compare |
 | logic bench failures (none), cases, in Icarus and Verilator over every parameter set | 0 of 360 cases, 2 listed misses | | | | not wire-dependent | logic |
 | output bits unknown after reset (none) | 0 | | | | not wire-dependent | logic |
 | bring-up code failures (none) and cases (at least 5), C through Verilator against the logic and the model, every parameter set | 0 of 36 cases | | | | not wire-dependent | firmware |
@@ -129,15 +129,15 @@ integ-tuning-ss-2x and -ff-2x; divider div-tt-1x, div-ss-1x, div-ff-1x and div-s
 integ-lock-tt, integ-lock-ss, slip-lock-ff and slip-lock-ss-2x (the last two with the counter slip counted); selwindow integ-selwin-tt, mux-selwin-ss (on the mux's
 branch, before the matched window) and selwindow-ss-2x (on the divider's branch); offset mux-offset-tt, -ss, -ff
 and -ss-2x; lockwindow lw-tt, lw-ss, lw-ff and lw-ss-w2; duty mux-duty-ss, mux-duty-ff and
-integ-duty-ss-2x; the model rows fit-tt, fit-ss and fit-ff (the runs that made the committed
-parameter sets, model, the random jitter an estimate from simulated sensitivities and device
-noise); logic integ-logic, where the only two failures were the persistent-error case at ss in
-both simulators, since made listed misses of the bench (logic-persist-ss on the pending list;
-the bench with its listed misses has run only in CI); firmware integ-firmware; flow flow-lol8.
-The ripple row at ss and ff and the compare row at tt and ss come from the whole CI run of commit 2ae71cd on
+integ-duty-ss-2x; the model rows sdet-model-tt, fit-ss and sdet-model-ff (model bench runs on
+the structural detector's parameter sets, fit-ss the run that made the committed set at ss,
+model, the random jitter an estimate from simulated sensitivities and device noise); logic
+sdet-logic, where the persistent-error case at ss fails in both simulators as the bench's two
+listed misses (logic-persist-ss on the pending list); firmware sdet-firmware; flow flow-lol8.
+The compare row comes from the development runs sdet-compare-tt, -ss and -ff on the structural
+detector's parameter sets (the transistor top against the model). The ripple row at ss and ff comes from the whole CI run of commit 2ae71cd on
 the circuits before these mends; the ripple bench at tt on the merged circuits (run main-ripple-tt) refuses
-its runs because CLKOUT drops an edge under the ripple (`doc/notes/ripple-supply.rst`); the compare bench at ff misses 20 % there (23.37 %) and stands
-on the pending list. Rows marked "not run" were not run on the merged circuits in a development
+its runs because CLKOUT drops an edge under the ripple (`doc/notes/ripple-supply.rst`). Rows marked "not run" were not run on the merged circuits in a development
 run; CI makes every one. The ff lock figures, the ff stretch and the tt duty come from the
 whole CI run of commit 93846a5 in a clean clone, stopped before its end (sign-off run folders
 spec/lock/ff, spec/selwindow/ff, spec/duty/tt); in that run the selwindow stretch read 0.937,
@@ -206,9 +206,10 @@ design yet, because the sign-off's log gives none and they were not run alone:
 
 | bench | tt | ss | ff | run |
 |---|---|---|---|---|
-| model | 15.4 min | 14.8 min | 19.5 min | fit-tt, fit-ss, fit-ff (the merged circuits; user and system time, three side by side) |
-| logic (no corners) | 4.2 min | | | integ-logic (the merged circuits' sets) |
-| firmware (no corners) | 1.0 min | | | integ-firmware |
+| model | 45.6 min | 55.8 min | 53.3 min | sdet-model-tt, fit-ss, sdet-model-ff (the structural detector; user and system time, two ngspice processes each) |
+| compare | 33.5 min | 35.7 min | 58.9 min | sdet-compare-tt, -ss, -ff (user and system time; three ngspice processes, at ss two) |
+| logic (no corners) | 5.1 min | | | sdet-logic (the structural detector's sets; user and system time) |
+| firmware (no corners) | 1.1 min | | | sdet-firmware (user and system time) |
 | flow (no corners) | 8.5 min | | | whole CI run of commit 2ae71cd, printed by the bench |
 | lock | 19.3 min | 22.5 min | 28.3 min | integ-lock-tt, integ-lock-ss, slip-lock-ff (the merged circuits; ff the bench's printed run time, mostly one ngspice) |
 | divider | 6.3 min | 6.0 min | 6.7 min | div-tt-1x, div-ss-1x, div-ff-1x (the divider sized for doubled wires) |
@@ -218,7 +219,8 @@ design yet, because the sign-off's log gives none and they were not run alone:
 | offset | 8.1 min | 7.7 min | 14.5 min | mux-offset-tt, -ss, -ff |
 | lockwindow | 2.3 min | 2.4 min | 2.3 min | lw-tt, lw-ss, lw-ff |
 
-The compare and ripple benches have no CPU figure. The whole CI run of commit
+The ripple bench has no CPU figure. The model bench's wall time was 27.6, 29.7 and 28.5
+minutes at tt, ss and ff in those runs, most of it the ring-running fit (`doc/model.rst`). The whole CI run of commit
 2ae71cd used 539 CPU-minutes of user time in all, so the spec group is far over its 180
 CPU-minutes and the faults over their 30; that stands on the pending list as ci-run-time.
 
