@@ -280,11 +280,12 @@ two reference cycles of lead-in every REF edge moves 20 ps later. The top runs t
 same start, once with the step and once without it, side by side. VCTRL is sampled half a
 reference cycle after each REF edge, and the step's deviation is the difference of the two runs
 over the 32 cycles after the step. The top does not start fully settled: at tt its VCTRL
-without the step still moved by -0.56 mV over those 32 cycles, against a step whose largest
-deviation is 0.83 mV. The run without the step carries the same drift, so the difference leaves
-the step's own answer (``top_drift_mv`` prints the drift of the run without the step). Beside the top's runs the bench fits what the step needs (the
-lock band's row, the bias lag, the window, the pump's leakage and the detector; the other
-parameters stay as committed). The model (``model/step_tb.sv``, Icarus) starts with REF placed
+without the step still moved by 3.43 mV over those 32 cycles, against a step whose largest
+deviation is 0.74 mV (run sdet-compare-tt, schematic). The run without the step carries the same
+drift, so the difference leaves the step's own answer (``top_drift_mv`` prints the drift of the
+run without the step). Beside the top's runs the bench fits what the step needs (the lock
+band's row, the bias lag, the window, the pump's leakage and the detector; the other parameters
+stay as committed). The model (``model/step_tb.sv``, Icarus) starts with REF placed
 to give the top's first-window error and from the VCTRL whose second window shows the top's
 second-window error, so both start with the same phase and frequency error, and it too runs
 with and without the step. The model runs with the detector's random jitter off
