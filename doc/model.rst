@@ -339,7 +339,8 @@ compare bench wall time (min)          12.5            18.8            24.2
 
 The run folders are under ``build/signoff/``. The fit_drift row of fit-ss read 100 %, because
 the set committed before it was still the width table's (DET_FREQS missing); the set it wrote
-is the committed one. At tt and ff the bench refitted the committed sets exactly. At ss the
+is the committed one. A second model bench run at ss, sdet-model-ss, refitted it with a
+fit_drift of 0 %, and at tt and ff the bench refitted the committed sets exactly too. At ss the
 early W is the select lead, since no early window set ERR. The width table's fit had put the
 detector's gain near lock at ff at 1.49 against 1.19 at tt (whole CI run of commit 4231e3a),
 which made the model's answer to the step 24 % too large there. The structural fit gives 1.248

@@ -97,5 +97,6 @@ put the detector's gain near lock at ff at 1.49, and the structural fit gives 1.
 (1.249 at tt). The fit costs more than the old one: the model bench took 45.6, 55.8 and 53.3
 CPU-minutes at tt, ss and ff (runs ``build/signoff/sdet-model-tt``, ``build/signoff/fit-ss`` and
 ``build/signoff/sdet-model-ff``), against 15 to 20 for the fit with the ring stopped, and 73 % of
-the fit's ngspice time at ss went to the detector's ring runs. The model benches at tt and ff
-refitted the committed sets with a fit_drift of 0 %.
+the fit's ngspice time at ss went to the detector's ring runs. The model benches refitted the
+committed sets with a fit_drift of 0 % at every corner (runs ``build/signoff/sdet-model-tt``,
+``-ss`` and ``-ff``).
