@@ -7,7 +7,7 @@ points and nothing else. At 1.5 ps and above the largest step binds at every poi
 the transient time goes into loading the devices. No simulator option we tried cuts the
 iterations of a point by more than 2 %, and none gives 12 s of CPU a cycle with the FB and
 CLKOUT edges within 0.2 ps of a 1 ps run. The 1.5 ps step of the lock bench already misses that
-bar, and the 1 ps run itself costs 33 s a cycle.
+bar, and the longest step that holds it, about 1.25 ps, costs 27 to 30 s a cycle.
 
 How the levers were measured
 ----------------------------
@@ -48,6 +48,7 @@ run                  step        options changed        CPU s     points    iter
                      (ps)                               a cycle   a cycle   a point     (ps)      cycle 10   (ps)
 ===================  ==========  =====================  ========  ========  ==========  ========  =========  ========
 tt-ref               1.0                                32.87     4014      3.02        1 ps run
+tt-s125              1.25                               27.20     3214      3.06        0.225     0.071      0.249
 tt-s15               1.5                                23.12     2682      3.11        0.474     0.138      0.513
 tt-sparse            1.5         sparse                 19.83     2682      3.11        0.474     0.138      0.513
 tt-klu               1.5         klu                    17.17     2682      3.11        0.545     0.135      0.588
@@ -59,6 +60,7 @@ tt-loose             1.5         the three tolerances   22.59     2682      3.05
 tt-gear2             1.5         Gear, maxord=2         19.63     2682      3.14        3.832     1.364      3.982
 tt-gear4             1.5         Gear, maxord=4         24.29     2682      3.14        3.832     1.364      3.982
 tt-interp            1.5         interp                 20.51     2682      3.11        failed
+tt-s175              1.75                               21.15     2300      3.17        0.521     0.165      0.555
 tt-s2                2.0                                17.95     2032      3.24        1.081     0.315      1.174
 tt-s2-trtol1         2.0         trtol=1                17.26     2035      3.24        1.090     0.330      1.161
 tt-gear2-s2          2.0         Gear, maxord=2         15.25     2032      3.29        6.932     2.477      7.184
@@ -66,6 +68,10 @@ tt-gear2-s2          2.0         Gear, maxord=2         15.25     2032      3.29
 
 ``tt-loose`` takes ``reltol=2e-3 vntol=1e-4 abstol=1e-9`` together. No time point was rejected
 except in ``tt-s2-trtol1`` (518).
+
+The step sets both the cost and the error. At 1.25 ps the FB edges move by 0.225 ps at most, in
+the first cycle, and by 0.07 ps in the tenth, so even that step misses the bar narrowly at tt
+while it costs 27 s a cycle.
 
 The tolerances change the count of iterations by 0.1 to 1.9 %, because a point in ngspice takes
 at least two iterations and most points of the top take three. The third is the one that finds
@@ -103,6 +109,7 @@ run                  step        options changed        CPU s     points    iter
                      (ps)                               a cycle   a cycle   a point     (ps)      cycle 10   (ps)
 ===================  ==========  =====================  ========  ========  ==========  ========  =========  ========
 ff-ref               1.0                                34.37     4014      3.08        1 ps run
+ff-s125              1.25                               29.55     3214      3.16        0.176     0.148      0.196
 ff-s15               1.5                                23.01     2682      3.22        0.535     0.535      0.588
 ff-klu15             1.5         klu                    20.76     2682      3.22        0.535     0.535      0.587
 ff-s2                2.0                                failed
@@ -111,16 +118,17 @@ ff-s2                2.0                                failed
 At 1.5 ps the ff run went through the ten cycles with one rejected point, so the stop of the
 ff lock run at 1.5 ps (at 132 ns) was not reached in this shorter run. The FB error per cycle
 was 0.25, 0.35, 0.06, 0.25, 0.04, 0.20, 0.03, 0.30, 0.03 and 0.54 ps. At 2 ps the run stopped at
-0.133 ns with "Timestep too small" on NSEL0, as in the note on the time step.
+0.133 ns with "Timestep too small" on NSEL0, as in the note on the time step. At 1.25 ps the edges
+stayed within the bar (0.176 ps on FB and 0.196 ps on CLKOUT), at 29.6 s a cycle.
 
 What would meet the budget
 --------------------------
 
 The work of a cycle is its iterations, and its cost is the device loading of each. The 1.5 ps
 runs at tt need about 8,330 iterations a cycle at 2.1 to 2.8 ms each on this loaded machine, so
-12 s would need either about 5,000 iterations a cycle at 2.4 ms (a step near 2.6 ps, where the
-note on the time step records stops on the divider's control input at tt, and the edges would
-move by more than 1 ps) or about 1.4 ms an iteration at 1.5 ps. The second is a matter of fewer or cheaper devices
-in the top, not of a simulator option. The 0.2 ps bar is not met at 1.5 ps by any option, and a
-1 ps step costs 33 s a cycle at tt, so the rule and the budget cannot both be met with these
-circuits and this simulator.
+12 s would need either about 5,000 iterations a cycle at 2.4 ms or about 1.4 ms an iteration at
+1.5 ps. The first means a step near 2.6 ps, where the note on the time step records stops on the
+divider's control input at tt and where the edges would move by more than 1 ps. The second is a
+matter of fewer or cheaper devices in the top, not of a simulator option. The longest step that
+holds the 0.2 ps bar is about 1.25 ps (met at ff, 0.225 ps at tt), at 27 to 30 s a cycle, so the
+rule and the budget cannot both be met with these circuits and this simulator.
