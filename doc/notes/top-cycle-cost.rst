@@ -3,8 +3,8 @@ Cost of a top reference cycle and the simulator levers
 
 A reference cycle of the whole transistor top costs about 3 Newton iterations at every time
 point, and every point costs about the same, so the CPU time of a cycle follows the number of
-points and nothing else. At 1.5 ps and above the largest step binds at every point, and 90 % of
-the transient time goes into loading the devices. No simulator option we tried cuts the
+points and nothing else. From 1.25 to 2 ps the largest step binds at nearly every point, and
+90 % of the transient time goes into loading the devices. No simulator option we tried cuts the
 iterations of a point by more than 2 %, and none gives 12 s of CPU a cycle with the FB and
 CLKOUT edges within 0.2 ps of a 1 ps run. The 1.5 ps step of the lock bench already misses that
 bar, and the longest step that holds it, about 1.25 ps, costs 27 to 30 s a cycle.
@@ -15,9 +15,8 @@ How the levers were measured
 Every run is the lock deck as the lock bench writes it, started near lock and run for ten
 reference cycles after the first select window (development script
 ``benches/dev/levers/top_levers.py``, schematic). REF comes 62 ps after the first window opens,
-as in the note on the time step of the closed-loop runs. Each run changes
-one thing against the lock deck's options (``method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5``)
-and is compared with the 1 ps run from the same start point. The run stops 11.01 reference
+as in the note on the time step of the closed-loop runs. Each run changes one thing against the
+lock deck's options (``method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5``) and is compared with the 1 ps run from the same start point. The run stops 11.01 reference
 cycles after time zero, and every figure a cycle is the run's total divided by that count. A
 set of runs at one corner is started like this, the first run being the reference::
 
@@ -25,8 +24,8 @@ set of runs at one corner is started like this, the first run being the referenc
 
 The CPU time is user plus system time of the ngspice process from ``/usr/bin/time``. Time
 points, iterations and the share of device loading come from ngspice's own ``rusage all``.
-Three runs of this study and other benches shared the machine (load average 5 to 7 on 8 cores), and
-two runs with the same solution (``tt-s15`` and ``tt-sparse``, since Sparse 1.3 is the default
+Three runs of this study and other benches shared the machine (load average 5 to 7 on 8 cores),
+and two runs with the same solution (``tt-s15`` and ``tt-sparse``, since Sparse 1.3 is the default
 solver) differed by 15 % in CPU time. A lever that moves the CPU time by less than that is
 therefore judged by its iterations.
 
@@ -89,20 +88,18 @@ A tighter ``trtol`` at 2 ps only adds rejected points, because the largest step 
 the truncation error would allow a longer one. Gear integration damps the ring, which then runs
 slow, and its edges move by 3.8 ps at 1.5 ps and 6.9 ps at 2 ps. With ``maxord=4`` the
 waveforms were identical to those with ``maxord=2``, byte for byte, so the order never rose
-above two while the largest step bound. ``interp`` changes nothing in
-the solution (the same 91,750 iterations as ``tt-s15``), but the run failed, because the
-interpolated vectors ended before the averaging window of the supply current and the deck's
-``meas`` stopped with "out of interval".
+above two while the largest step bound. ``interp`` changes nothing in the solution (the same
+91,750 iterations as ``tt-s15``), but the run failed, because the interpolated vectors ended
+before the averaging window of the supply current and the deck's ``meas`` stopped with "out of
+interval".
 
 Results at ff
 -------------
 
-Band 3 and VCTRL 0.351 V. The run folders are under ``build/levers/ff``.
-
 Band 3 and VCTRL 0.351 V, the tuned point of the lock bench's second runs at ff. From there
 the ring gave 156 FB edges in the ten cycles, where a locked ring gives 160, so this start is off
-lock, which a comparison of levers does not need. The run folders are under ``build/levers/ff``, and every run
-stops 11.03 reference cycles after time zero.
+lock, which a comparison of levers does not need. The run folders are under
+``build/levers/ff``, and every run stops 11.03 reference cycles after time zero.
 
 ===================  ==========  =====================  ========  ========  ==========  ========  =========  ========
 run                  step        options changed        CPU s     points    iterations  FB        FB in      CLKOUT
@@ -118,8 +115,8 @@ ff-s2                2.0                                failed
 At 1.5 ps the ff run went through the ten cycles with one rejected point, so the stop of the
 ff lock run at 1.5 ps (at 132 ns) was not reached in this shorter run. The FB error per cycle
 was 0.25, 0.35, 0.06, 0.25, 0.04, 0.20, 0.03, 0.30, 0.03 and 0.54 ps. At 2 ps the run stopped at
-0.133 ns with "Timestep too small" on NSEL0, as in the note on the time step. At 1.25 ps the edges
-stayed within the bar (0.176 ps on FB and 0.196 ps on CLKOUT), at 29.6 s a cycle.
+0.133 ns with "Timestep too small" on NSEL0, as in the note on the time step. At 1.25 ps the
+edges stayed within the bar (0.176 ps on FB and 0.196 ps on CLKOUT), at 29.6 s a cycle.
 
 What would meet the budget
 --------------------------
