@@ -18,7 +18,8 @@ reference cycles after the first select window (development script
 as in the note on the time step of the closed-loop runs. Each run changes one thing against the
 lock deck's options (``method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5``) and is compared
 with the 1 ps run from the same start point. The run stops 11.01 reference cycles after time
-zero, and every figure a cycle is the run's total divided by that count. A set of runs at one corner is started like this, the first run being the reference::
+zero, and every figure a cycle is the run's total divided by that count. A set of runs at one
+corner is started like this, the first run being the reference::
 
    python3 benches/dev/levers/top_levers.py tt 4 0.3872 build/levers/tt ref:1 s15:1.5 klu:1.5:klu
 
