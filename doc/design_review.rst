@@ -404,9 +404,12 @@ mirror fault and the full drift row are built; the structural detector model (K6
      - misses the model-agreement row at ff
      - A structural detector model (earlier pulse |e| plus reset, DN at its bound, later pulse
        clipped) with a residual on 4 ps knots, fitted with the ring running and REF placed from the
-       measured errors at 3.2, 4.0 and 4.8 GHz, is built and kept in the history of commit 4f6c39d
-       (note model-structural-detector there), but not on this design: no fit of it finished on
-       the merged circuits, because its placement left knot intervals without a window.
+       measured errors at 3.2, 4.0 and 4.8 GHz, is built on the merged circuits and kept in the
+       history of commit 8c52043 (note model-structural-detector there). There the compare bench
+       gave 10.6, 4.82 and 2.76 % at tt, ss and ff (runs sdet-compare-tt, -ss, -ff) and the fit
+       drift 0 % (sdet-model-tt, -ss, -ff), schematic against the model. It is not on this design
+       yet, because its fit costs 45.6 to 55.8 CPU-minutes a corner against 15 to 20, which would
+       put the whole CI past its time.
      - Not landed; the compare bench at ff stays on the pending list as
        brimdll:spec:model_agreement, and lock-window names the model's ERR rule.
    * - K7
