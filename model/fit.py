@@ -747,14 +747,12 @@ def aimed_steps(aims, placed):
     return result
 
 
-def second_aims(knots, windows_ps=None, lead=None, errors=None):
+def second_aims(knots, windows_ps=None, lead=None):
     """Errors for the second pass: the middle of every knot interval that the select window's
-    lead lets REF reach and that no window of ``errors`` (in s) holds yet, and past W on each
-    side where W is given, ordered to alternate in sign so that REF stays near its grid. An aim
-    past W on the early side may lie beyond the lead, where the window starts UP at SEL's rise
-    and its error is the lead."""
-    intervals = list(zip(knots[:-1], knots[1:])) if errors is None else uncovered(errors, knots)
-    aims = [(low + high) / 2 for low, high in intervals]
+    lead lets REF reach, and past W on each side where W is given, ordered to alternate in sign
+    so that REF stays near its grid. An aim past W on the early side may lie beyond the lead,
+    where the window starts UP at SEL's rise and its error is the lead."""
+    aims = [(low + high) / 2 for low, high in zip(knots[:-1], knots[1:])]
     if lead is not None:
         aims = [aim for aim in aims if aim < lead - 2.0]
     if windows_ps is not None:
@@ -878,14 +876,13 @@ def detector_frequency(bench, frequency_ghz, band, vtune, trim, need_window):
 
     # further passes from the measured slope and offset, until every knot interval holds a
     # window and, at the loop's frequency, a window lies past W on each side
+    aims = second_aims(knots, lead=lead)
     for number in range(2, 3 + FILL_PASSES):
         delay = reference_delay(rows)
         mark(rows, delay)
         placed = placement(rows, delay)
         errors = window_errors(rows, delay)
-        if number == 2:
-            aims = second_aims(knots, lead=lead, errors=errors)
-        else:
+        if number > 2:
             aims = [(low + high) / 2 * 1e-12 for low, high in uncovered(errors, knots, COVER_PS)]
         if need_window:
             windows_ps = lock_windows(*lock_rows(rows, delay), lead)

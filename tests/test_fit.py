@@ -361,27 +361,6 @@ def test_second_aims_keep_the_early_aims_past_w_beyond_the_select_lead():
     assert np.count_nonzero(aims > 0) == 7 + 2
 
 
-def test_second_aims_skip_the_intervals_that_the_first_pass_holds():
-    first = np.array([-12.0, 12.0, -30.0, 30.0, -6.0, 60.0, 0.0]) * 1e-12
-    aims = np.array(fit.second_aims(fit.DETECTOR_KNOTS_PS, lead=40.0, errors=first)) * 1e12
-    assert sorted(aims) == pytest.approx(
-        [-26, -22, -18, 6, 18, 22, 26])
-    assert fit.uncovered(np.concatenate([first, aims * 1e-12]), fit.DETECTOR_KNOTS_PS) == []
-
-
-def test_second_aims_count_a_window_on_a_knot_for_both_its_intervals():
-    aims = fit.second_aims(fit.DETECTOR_KNOTS_PS, errors=np.array([0.0, 8e-12]))
-    assert len(aims) == 16 - 4
-    assert not np.any(np.abs(np.array(aims) * 1e12 - 6.0) < 1e-9)
-
-
-def test_second_aims_with_every_interval_held_reach_only_past_w():
-    errors = np.arange(-31.0, 32.0, 4.0) * 1e-12
-    aims = np.array(fit.second_aims(fit.DETECTOR_KNOTS_PS, (20.0, 30.0), lead=40.0,
-                                    errors=errors)) * 1e12
-    assert sorted(aims) == pytest.approx([-42, -36, 26, 32])
-
-
 def test_lock_windows_between_the_last_clear_and_the_first_set():
     error = np.array([-40, -25, -15, -5, 5, 15, 25, 40]) * 1e-12
     err = np.array([1, 1, 0, 0, 0, 0, 1, 1])
