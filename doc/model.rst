@@ -358,8 +358,13 @@ passes after the first is a fifth of the detector's simulated time (102 of 516 n
 And the second pass aims at the middle of all 16 intervals between the knots, even those where
 a window of the first pass already lies (six of its seven aims fall inside the knots). Aiming
 the second pass only at the intervals still empty would save up to six of its 16 windows at
-each frequency. Neither saving is built, because any change to the placement moves the fitted
-sets, and all three must then be fitted again.
+each frequency. That second saving was built and run once at ss (run cost-model-ss, schematic)
+and then taken out again. Its second pass was 24 to 30 ns shorter at each frequency, but the
+intervals that its fewer aims missed each cost six windows in a filling pass, so the detector's
+ring runs grew from 516 to 530 ns. The bench took 60.8 CPU-minutes and 32.8 minutes of wall time
+against 53.7 and 28.6 in run sdet-model-ss, and its fit_drift row read 214 % against the
+committed set (the residual moved by up to 30 ps at a knot, DET_GAIN by 0.06 and
+DET_WINDOW_PS by 0.7 ps). The restart saving is not built.
 
 Far from lock the fit misses the transistors' width by more than elsewhere. At ss, where REF
 comes 46 to 64 ps after FB, the transistor detector never raises UP and DN runs to its bound,
