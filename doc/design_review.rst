@@ -410,8 +410,10 @@ mirror fault and the full drift row are built; the structural detector model (K6
        drift 0 % (sdet-model-tt, -ss, -ff), schematic against the model. It is not on this design
        yet, because its fit costs 45.6 to 55.8 CPU-minutes a corner against 15 to 20, which would
        put the whole CI past its time.
-     - Not landed; the compare bench at ff stays on the pending list as
-       brimdll:spec:model_agreement, and lock-window names the model's ERR rule.
+     - The compare bench's model_agreement row (at most 20 %) is met on the merged circuits with
+       the landed width-table model: 7.21, 14.38 and 3.85 % at tt, ss and ff (whole CI run of
+       commit 496f717, schematic against the model). The structural model is not landed, and the
+       pending row lock-window names the model's ERR rule.
    * - K7
      - The fault that moved a model row patched C1 in the top netlist, which no fit deck simulates.
      - a fault that did not test what it claimed

@@ -113,7 +113,7 @@ not met yet, and every bench, cell and fault not built yet, are listed with thei
 | random jitter, 100 kHz to 125 MHz (at most 4 ps rms, estimate) | 1.939 ps | 1.825 ps | 1.961 ps | 2.04 ps, 51 % (ff) | not run | model |
 | lock from reset over the frequency plan, from an empty C1 and from the supply (at most 3 us) | 2.415 us | 2.435 us | 2.385 us | 0.565 us, 19 % (ss) | not run | model |
 | integral bandwidth over bands, N, reference and accepted TRIM codes (at most 10 MHz) | 4.655 MHz | 3.331 MHz | 9.297 MHz | 0.703 MHz, 7 % (ff) | not run | model |
-| model against transistors on a 20 ps step (at most 20 %) | 7.21 % | see the pending list | see the pending list | | | compare |
+| model against transistors on a 20 ps step (at most 20 %) | 7.21 % | 14.38 % | 3.85 % | | | compare |
 | logic bench failures (none), cases, in Icarus and Verilator over every parameter set | 0 of 360 cases, 2 listed misses | | | | not wire-dependent | logic |
 | output bits unknown after reset (none) | 0 | | | | not wire-dependent | logic |
 | bring-up code failures (none) and cases (at least 5), C through Verilator against the logic and the model, every parameter set | 0 of 36 cases | | | | not wire-dependent | firmware |
@@ -137,8 +137,9 @@ the bench with its listed misses has run only in CI); firmware integ-firmware; f
 The ripple row at ff comes from the whole CI run of commit 2ae71cd on the circuits before these
 mends, the ripple row at ss from development run base-ripple-ss and the compare row at tt from
 development run base2-compare-tt; the ripple bench at tt on the merged circuits (run main-ripple-tt) refuses
-its runs because CLKOUT drops an edge under the ripple (`doc/notes/ripple-supply.rst`); the compare bench at ff misses 20 % there (23.37 %) and stands
-on the pending list. Rows marked "not run" were not run on the merged circuits in a development
+its runs because CLKOUT drops an edge under the ripple (`doc/notes/ripple-supply.rst`); the compare row at ss and ff comes from the whole CI run of commit 496f717 in a clean
+clone (sign-off run folders spec/compare/ss and spec/compare/ff), where it read 7.21, 14.38 and
+3.85 % at tt, ss and ff. Rows marked "not run" were not run on the merged circuits in a development
 run; CI makes every one. The ff lock figures, the ff stretch and the tt duty come from the
 whole CI run of commit 93846a5 in a clean clone, stopped before its end (sign-off run folders
 spec/lock/ff, spec/selwindow/ff, spec/duty/tt); in that run the selwindow stretch read 0.937,
