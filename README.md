@@ -106,14 +106,14 @@ not met yet, and every bench, cell and fault not built yet, are listed with thei
 | lock window W, early and late over 3.2 to 4.8 GHz (25 to 50 ps, design review) | 35.5 ps | 36.5 to 37.5 ps | 32.5 to 33.5 ps | 7.5 ps over the floor (ff) | 44.5 to 45.5 ps (ss) | lockwindow |
 | ERR with REF 150 ps late and 150 ps early (both 1) | 1, 1 | 1, 1 | 1, 1 | | | lockwindow |
 | spur from the static offset of detector, pump and mux, worst of 32 mismatch seeds (stretch, at most -35 dBc) | **-29.57 dBc** | **-29.60 dBc** | **-28.63 dBc** | **missed, 6.4 dB over (ff)** | **-28.88 dBc (ss)** | offset |
-| peak period jitter from 20 mV of 10 MHz supply ripple (stretch, at most 5 ps) | **no figure: CLKOUT drops an edge** | **91.08 ps** | **115.0 ps** | **missed at every corner** | **101.6 ps (ff)** | ripple |
+| peak period jitter from 20 mV of 10 MHz supply ripple (stretch, at most 5 ps) | **no figure: CLKOUT drops an edge** | **91.08 ps** | **no figure: CLKOUT drops an edge** | **missed at every corner** | **101.6 ps (ff)** | ripple |
 | power in lock at 4.0 GHz, 100 fF load included (at most 6 mW at tt; stretch 4 mW) | 0.718 mW | 0.637 mW | 0.865 mW | 5.28 mW, 88 % (tt) | 0.668 mW (ss) | lock |
 | settling into 3 ps from the start (stretch, no limit) | 92 ns | 136 ns | 56 ns | | 120 ns (ss) | lock |
 | duty at 4.8 GHz over 30 mismatch seeds (45 to 55 %) | 48.68 to 51.26 % | 48.14 to 50.38 % | 48.88 to 51.69 % | 3.14 points of 5 (ss) | 48.03 % (ss) | duty |
 | random jitter, 100 kHz to 125 MHz (at most 4 ps rms, estimate) | 1.939 ps | 1.825 ps | 1.961 ps | 2.04 ps, 51 % (ff) | not run | model |
 | lock from reset over the frequency plan, from an empty C1 and from the supply (at most 3 us) | 2.415 us | 2.435 us | 2.385 us | 0.565 us, 19 % (ss) | not run | model |
 | integral bandwidth over bands, N, reference and accepted TRIM codes (at most 10 MHz) | 4.655 MHz | 3.331 MHz | 9.297 MHz | 0.703 MHz, 7 % (ff) | not run | model |
-| model against transistors on a 20 ps step (at most 20 %) | 7.21 % | 14.38 % | 3.85 % | | | compare |
+| model against transistors on a 20 ps step (at most 20 %) | 7.21 % | 14.38 % | 3.85 % | 5.62 points (ss) | not run on the merged circuits | compare |
 | logic bench failures (none), cases, in Icarus and Verilator over every parameter set | 0 of 360 cases, 2 listed misses | | | | not wire-dependent | logic |
 | output bits unknown after reset (none) | 0 | | | | not wire-dependent | logic |
 | bring-up code failures (none) and cases (at least 5), C through Verilator against the logic and the model, every parameter set | 0 of 36 cases | | | | not wire-dependent | firmware |
@@ -134,9 +134,8 @@ parameter sets, model, the random jitter an estimate from simulated sensitivitie
 noise); logic integ-logic, where the only two failures were the persistent-error case at ss in
 both simulators, since made listed misses of the bench (logic-persist-ss on the pending list;
 the bench with its listed misses has run only in CI); firmware integ-firmware; flow flow-lol8.
-The ripple row at ff comes from the whole CI run of commit 2ae71cd on the circuits before these
-mends, the ripple row at ss from development run base-ripple-ss and the compare row at tt from
-development run base2-compare-tt; the ripple bench at tt on the merged circuits (run main-ripple-tt) refuses
+The ripple row at ss from development run base-ripple-ss and the compare row at tt from
+development run base2-compare-tt; the ripple bench at tt on the merged circuits (run main-ripple-tt), and at ff in the whole CI run of commit 496f717, refuses
 its runs because CLKOUT drops an edge under the ripple (`doc/notes/ripple-supply.rst`); the compare row at ss and ff comes from the whole CI run of commit 496f717 in a clean
 clone (sign-off run folders spec/compare/ss and spec/compare/ff), where it read 7.21, 14.38 and
 3.85 % at tt, ss and ff. Rows marked "not run" were not run on the merged circuits in a development
