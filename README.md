@@ -180,26 +180,29 @@ and `doc/phase_noise_tt.png` the phase noise by source (`doc/noise.rst`).
 
 ### Run times
 
-Each bench's time at each corner in the whole CI run on a clean clone of commit 2ae71cd (8 cores,
-the benches of the spec group side by side, first file to last file of each run folder). These
-are wall times on a shared machine. The flow bench printed its own CPU time in that run, 8.5
-minutes on three threads, and the firmware bench took 82 s of CPU in its development run
-firmware-confirm. The sign-off's log gives no CPU time for the other benches.
+Each bench's time at each corner in the whole CI run on a clean clone of commit 496f717 (8 cores,
+the benches of the spec group side by side, first file to last file of each run folder; the
+spec group took 4985 s). These are wall times on a loaded machine, where up to 18 ngspice
+processes shared the 8 cores, so a reference cycle of the top cost 39.6 s at tt and ss and
+62.7 s at ff (the lock bench's cycle_seconds). The flow bench printed its own CPU time in an
+earlier run, 8.5 minutes on three threads. The sign-off's log gives no CPU time for the other
+benches.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| tuning | 8.3 min | 7.1 min | 7.9 min |
-| divider | 6.6 min | 6.8 min | 6.6 min |
-| lock | 36.7 min | 44.2 min | 45.1 min |
-| duty | 9.6 min | 9.3 min | 11.5 min |
-| model | 19.1 min | 18.7 min | 26.1 min |
-| compare | 17.7 min | 15.9 min | 26.5 min |
-| offset | 5.9 min | 6.1 min | 9.9 min |
-| selwindow | 9.0 min | 8.5 min | 8.8 min |
-| ripple | 16.6 min | 14.8 min | 26.9 min |
-| logic (no corners) | 12.4 min | | |
-| firmware (no corners) | 1.4 min | | |
-| flow (no corners) | 9.1 min | | |
+| tuning | 7.8 min | 6.8 min | 8.4 min |
+| divider | 8.7 min | 8.7 min | 9.4 min |
+| lock | 47.0 min | 57.1 min | 60.0 min |
+| duty | 10.8 min | 10.4 min | 13.2 min |
+| model | 29.4 min | 27.6 min | 39.3 min |
+| compare | 22.9 min | 20.2 min | 36.0 min |
+| offset | 10.2 min | 9.7 min | 17.9 min |
+| selwindow | 11.7 min | 10.8 min | 12.8 min |
+| lockwindow | 5.6 min | 5.6 min | 4.1 min |
+| ripple | 18.5 min | 16.5 min | 37.4 min |
+| logic (no corners) | 10.2 min | | |
+| firmware (no corners) | 1.2 min | | |
+| flow (no corners) | 9.3 min | | |
 
 CPU time of one bench at one corner, measured with `/usr/bin/time` (user time) on runs made alone
 or beside a few others. The benches marked "not measured" have no CPU figure for the committed
@@ -224,8 +227,8 @@ design yet, because the sign-off's log gives none and they were not run alone:
 The whole CI run of commit 2ae71cd used 539 CPU-minutes of user time in all, so the spec group is far over its 180
 CPU-minutes and the faults over their 30; that stands on the pending list as ci-run-time.
 
-The spec group took 3792 s of that run, against 3520 s in the run of commit 008fad3 before the
-flow and firmware benches. The lock bench misses its 25 minutes and the compare bench its 10 at
+The spec group took 4985 s in the run of commit 496f717, 3792 s in that of commit 2ae71cd and
+3520 s in that of commit 008fad3 before the flow and firmware benches. The lock bench misses its 25 minutes and the compare bench its 10 at
 every corner (`doc/notes/lock-run-time.rst`); both stand on the pending list with the split that
 is not built, and so does the whole run's time against the 30 minutes that CI aims at. A run of
 commit ee8f725 with a `make -j3 datasheet` beside it lost the model and compare benches at ff to
