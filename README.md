@@ -227,7 +227,7 @@ design yet, because the sign-off's log gives none and they were not run alone:
 The whole CI run of commit 2ae71cd used 539 CPU-minutes of user time in all, so the spec group is far over its 180
 CPU-minutes and the faults over their 30; that stands on the pending list as ci-run-time.
 
-The spec group took 4985 s in the run of commit 496f717, 3792 s in that of commit 2ae71cd and
+The whole CI run of commit 496f717 took 7074 s (118 minutes), the faults 2070 s of it. The spec group took 4985 s in that run, 3792 s in that of commit 2ae71cd and
 3520 s in that of commit 008fad3 before the flow and firmware benches. The lock bench misses its 25 minutes and the compare bench its 10 at
 every corner (`doc/notes/lock-run-time.rst`); both stand on the pending list with the split that
 is not built, and so does the whole run's time against the 30 minutes that CI aims at. A run of
