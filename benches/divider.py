@@ -19,7 +19,6 @@ SEARCH_GHZ = (6.0, 7.0, 8.0, 9.0, 10.0, 11.0, 12.0)
 SEARCH_RATIOS = (16, 19)
 SETTLE_PERIODS = 32
 COUNTED_CYCLES = 3
-PARALLEL_RUNS = 2
 
 # start levels of A and MOD in each cell; every other node starts at 0 V
 START_STATES = {
@@ -67,13 +66,14 @@ def simulate(bench, ratio, ghz, state):
 
 def main():
     try:
+        runner.print_cpu_at_exit()
         bench = runner.bench_from_environment()
     except runner.RunError as problem:
         raise BenchError(str(problem)) from None
 
     # counting at 6 GHz, every ratio and start state
     jobs = [(ratio, COUNT_GHZ, state) for ratio in RATIOS for state in START_STATES]
-    with concurrent.futures.ThreadPoolExecutor(PARALLEL_RUNS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(runner.processes()) as pool:
         results = list(pool.map(lambda job: simulate(bench, *job), jobs))
         wrong = {job[0] for job, good in zip(jobs, results) if not good}
 

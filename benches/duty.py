@@ -227,6 +227,7 @@ def seed_offset(environ):
 
 def main():
     started = time.monotonic()
+    runner.print_cpu_at_exit()
     bench = runner.bench_from_environment()
     seeds = [seed_offset(os.environ) + k for k in range(1, SEEDS + 1)]
 

@@ -13,6 +13,7 @@ sys.path.insert(0, str(BENCHES))
 sys.path.insert(0, str(ROOT / "src"))
 
 import logic  # noqa: E402
+from brimdll import runner  # noqa: E402
 from brimdll.firmware_log import FirmwareLogError, parse_run  # noqa: E402
 
 FIRMWARE = ROOT / "firmware"
@@ -21,7 +22,6 @@ MODEL = ROOT / "model"
 RTL = sorted((ROOT / "rtl").glob("brimdll_*.sv"))
 
 CFLAGS = ["-std=c11", "-O2", "-Wall", "-Wextra", "-Werror"]
-VERILATOR_JOBS = 2
 
 # searches at the plan's points, with the N = 19 point through a lock wait that first times out
 SEARCH_POINTS = ((16, 250.0), (16, 200.0), (16, 300.0))
@@ -91,7 +91,7 @@ def build_harness(folder, params_path, library):
     folder.mkdir(parents=True, exist_ok=True)
     sources = [HARNESS / "firmware_harness.sv", *sorted(MODEL.glob("brimdll_*.sv")), *RTL,
                HARNESS / "harness.cpp", library]
-    command = ["verilator", "--cc", "--exe", "--build", "--timing", "-j", str(VERILATOR_JOBS),
+    command = ["verilator", "--cc", "--exe", "--build", "--timing", "-j", str(runner.processes()),
                "-Wno-fatal", "-Wno-lint", "-Wno-style", "--top-module", "firmware_harness",
                "-Mdir", "obj", "-o", "harness", "-CFLAGS", f"-I{FIRMWARE}",
                f'+define+BRIM_PARAMS="{params_path}"']
@@ -101,6 +101,7 @@ def build_harness(folder, params_path, library):
 
 def main():
     began = time.monotonic()
+    runner.print_cpu_at_exit()
     try:
         folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     except KeyError:

@@ -13,12 +13,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "src"))
 
+from brimdll import runner  # noqa: E402
 from brimdll.flowreports import (FlowReportError, final_metrics,  # noqa: E402
                                  router_violations, worst_slacks_ns)
 
 DESIGN = "brimdll_logic"
 PLATFORM = "asap7"
-CORES = 3
 CORNER_LIBS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES"}
 PICTURE = "logic_layout.png"
 PICTURE_PIXELS = 600
@@ -103,6 +103,7 @@ view.save_image({str(picture)!r}, {PICTURE_PIXELS}, {PICTURE_PIXELS})
 
 def main():
     started = time.monotonic()
+    runner.print_cpu_at_exit()
     work = Path(os.environ.get("SIGNOFF_DIR", "")).resolve()
     if not os.environ.get("SIGNOFF_DIR") or not work.is_dir():
         raise BenchError("SIGNOFF_DIR is not a folder; run the bench through signoff")
@@ -118,7 +119,7 @@ def main():
     # stock flow, synthesis to the final report
     make_args = ["make", "--no-print-directory", "-C", flow_home,
                  f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}", f"WORK_HOME={orfs}",
-                 f"NUM_CORES={CORES}"]
+                 f"NUM_CORES={runner.processes()}"]
     run(make_args + ["finish"], work / "flow.log", env=MAKE_ENV)
     results = orfs / "results" / PLATFORM / DESIGN / "base"
     reports = orfs / "reports" / PLATFORM / DESIGN / "base"
@@ -129,7 +130,7 @@ def main():
 
     # one corner at a time, side by side
     libs = {corner: flow_variable(make_args, name) for corner, name in CORNER_LIBS.items()}
-    with ThreadPoolExecutor(len(libs)) as pool:
+    with ThreadPoolExecutor(min(len(libs), runner.processes())) as pool:
         jobs = {corner: pool.submit(time_corner, work, corner, libs[corner], results)
                 for corner in libs}
         slacks = {corner: job.result() for corner, job in jobs.items()}

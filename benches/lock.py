@@ -38,7 +38,6 @@ ENABLE_AT = 4e-9
 HOLD_CYCLES = 32
 SETTLE_BOUND = 3e-12
 CYCLES = {"tt": 60, "ss": 75, "ff": 48}
-PARALLEL = int(os.environ.get("LOCK_PARALLEL", 3))
 
 # At 2 ps the tt edges move by 0.6 ps against a 1 ps run. At ff a run with a longer step than
 # 1 ps can stop with "Timestep too small" on a divider control input.
@@ -172,6 +171,7 @@ def start_point(bench, band, vctrl, ndiv=NDIV, probe_tref=100e-9):
 def main():
     began = time.monotonic()
     try:
+        runner.print_cpu_at_exit()
         bench = runner.bench_from_environment()
     except runner.RunError as problem:
         raise BenchError(str(problem)) from None
@@ -180,7 +180,7 @@ def main():
         raise BenchError(f"LOCK_SIDE must be one of {', '.join(SIDES)}, not {side!r}")
     cycles = int(os.environ.get("LOCK_CYCLES", CYCLES.get(bench.corner, 85)))
 
-    with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
+    with concurrent.futures.ThreadPoolExecutor(runner.processes()) as pool:
         band, vctrl_lock, f_low, f_high, kvco = tune(bench, pool)
     fine = VCTRL_HIGH - VCTRL_LOW
     # slow ring with the reference early, fast ring with the reference late, or the tuned ring

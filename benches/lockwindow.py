@@ -14,8 +14,6 @@ from brimdll import lockwindow, runner, waveform  # noqa: E402
 
 DECK = ROOT / "benches" / "lockwindow.sp"
 FREQUENCIES_GHZ = (3.2, 4.0, 4.8)
-# ngspice runs at a time; LOCKWINDOW_PROCESSES=1 runs one frequency after the other
-PROCESSES = int(os.environ.get("LOCKWINDOW_PROCESSES", "2"))
 TMAX = 1e-12
 
 # errors in ps: a coarse scan on each side, then 1 ps steps inside the bracket it finds
@@ -86,8 +84,9 @@ def frequency_point(bench, ghz):
 
 def main():
     started = time.monotonic()
+    runner.print_cpu_at_exit()
     bench = runner.bench_from_environment()
-    with ThreadPoolExecutor(PROCESSES) as pool:
+    with ThreadPoolExecutor(runner.processes()) as pool:
         results = list(pool.map(lambda ghz: frequency_point(bench, ghz), FREQUENCIES_GHZ))
     for ghz, point in zip(FREQUENCIES_GHZ, results):
         early, late = point["w_early_bracket"], point["w_late_bracket"]

@@ -9,6 +9,10 @@ import time
 from pathlib import Path
 
 ROOT = Path.cwd()
+sys.path.insert(0, str(ROOT / "src"))
+
+from brimdll import runner  # noqa: E402
+
 BENCH = ROOT / "benches" / "logic"
 RTL = sorted((ROOT / "rtl").glob("brimdll_*.sv"))
 MODEL = ROOT / "model"
@@ -329,6 +333,7 @@ def listed_miss(line):
 
 def main():
     began = time.monotonic()
+    runner.print_cpu_at_exit()
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
     except KeyError:

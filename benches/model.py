@@ -26,7 +26,6 @@ PLAN_STEP_MHZ = 10.0
 PLAN_PHASES = 4
 SWEEP_STEP_MHZ = 5.0
 SWEEP_PHASES = 2
-PROCESSES = 2
 
 
 class BenchError(Exception):
@@ -56,7 +55,7 @@ def verilator_build(bench, params_path):
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     sources += sorted(str(path) for path in (ROOT / "model").glob("brimdll_*.sv"))
     sources.append(str(ROOT / "model" / "plan_tb.sv"))
-    command = ["verilator", "--binary", "--timing", "-O2", "--build-jobs", "2",
+    command = ["verilator", "--binary", "--timing", "-O2", "--build-jobs", str(runner.processes()),
                "--timescale", "1ps/1fs", "-Wno-fatal", f"+define+BRIM_PARAMS=\"{params_path}\"",
                "--top-module", "plan_tb", "-Mdir", str(folder), "-o", "plan", *sources]
     result = subprocess.run(command, cwd=bench.folder, capture_output=True, text=True)
@@ -99,7 +98,7 @@ def run_plan(binary, points, phases, starts, jitter=True, trims=fit.ACCEPTED_TRI
     (trim, start, N, reference, phase). The seed follows the point, so each start and code
     meets the same jitter."""
     jobs = []
-    with ThreadPoolExecutor(PROCESSES) as pool:
+    with ThreadPoolExecutor(runner.processes()) as pool:
         for trim in trims:
             for start, vstart in starts.items():
                 for index, (n, fref) in enumerate(points):
@@ -290,7 +289,7 @@ def compare_bench(bench):
     tref = 1 / COMPARE_FREF
 
     # what the model needs, one run at a time beside the top's runs
-    with ThreadPoolExecutor(1) as background, ThreadPoolExecutor(2) as tops:
+    with ThreadPoolExecutor(1) as background, ThreadPoolExecutor(runner.processes()) as tops:
         fitting = background.submit(fit.fit_for_step, bench, committed, band, row)
 
         # first window, with one late REF edge for the buffer's delay
@@ -402,6 +401,7 @@ def compare_bench(bench):
 
 
 def main():
+    runner.print_cpu_at_exit()
     bench = runner.bench_from_environment()
     if sys.argv[1:] == ["--compare"]:
         return compare_bench(bench)

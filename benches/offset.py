@@ -26,8 +26,6 @@ FOUT = N * FREF
 TOUT = 1 / FOUT
 SEEDS = 32
 SPUR_CYCLES = 8
-# ngspice runs at a time; BRIM_OFFSET_PROCESSES=2 fits the bench on two cores
-PROCESSES = int(os.environ.get("BRIM_OFFSET_PROCESSES", "3"))
 
 # errors at the detector, REF minus FB, one window each
 ERRORS_PS = (-4.0, 0.0, 4.0)
@@ -280,6 +278,7 @@ def write_table(path, rows):
 
 def main():
     started = time.monotonic()
+    runner.print_cpu_at_exit()
     bench = runner.bench_from_environment()
     seeds = [seed_offset(os.environ) + k for k in range(1, SEEDS + 1)]
     fixtures = fixture_text(bench)
@@ -291,7 +290,7 @@ def main():
 
     results = {}
     failures = []
-    with ThreadPoolExecutor(PROCESSES) as pool:
+    with ThreadPoolExecutor(runner.processes()) as pool:
         jobs = {seed: pool.submit(seed_run, bench, fixtures, point, seed)
                 for seed in [None] + seeds}
         for seed, job in jobs.items():

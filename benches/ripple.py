@@ -64,6 +64,7 @@ def bin_means(wave, start, stop):
 
 def main():
     started = time.monotonic()
+    runner.print_cpu_at_exit()
     bench = runner.bench_from_environment()
     committed = fit.read_svh(ROOT / "model" / "params" / f"{bench.corner}.svh")
     band, row = topstart.lock_row(bench, committed, FOUT_GHZ)
@@ -88,7 +89,7 @@ def main():
     ripple_end = ripple_at + RIPPLE_CYCLES * tref
     stop = ripple_end + TAIL
     tops_started = time.monotonic()
-    with ThreadPoolExecutor(2) as tops:
+    with ThreadPoolExecutor(runner.processes()) as tops:
         rippled_run = tops.submit(top_run, bench, "rippled", band, vstart, enable, first, stop,
                                   ripple_at, RIPPLE_V, ripple_at)
         still_run = tops.submit(top_run, bench, "still", band, vstart, enable, first, stop,

@@ -25,7 +25,6 @@ POINTS = (
     ("f4g0", 16, 250e6),
     ("f4g8", 19, 4.8e9 / 19),
 )
-PARALLEL = 3
 
 # windows after injection is enabled, the margins over the last few; SELWINDOW_WINDOWS runs
 # longer for a look at the settling
@@ -207,13 +206,14 @@ def point_run(bench, table, name, ndiv, fref):
 def main():
     began = time.monotonic()
     try:
+        runner.print_cpu_at_exit()
         bench = runner.bench_from_environment()
     except runner.RunError as problem:
         raise BenchError(str(problem)) from None
     committed = fit.read_svh(ROOT / "model" / "params" / f"{bench.corner}.svh")
     table = np.array(committed["LINE_FREQ_GHZ"], dtype=float).reshape(fit.BANDS, -1)
 
-    with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
+    with concurrent.futures.ThreadPoolExecutor(runner.processes()) as pool:
         futures = {name: pool.submit(point_run, bench, table, name, ndiv, fref)
                    for name, ndiv, fref in POINTS}
         results = {}

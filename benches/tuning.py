@@ -146,6 +146,7 @@ def main():
         return 0
 
     try:
+        runner.print_cpu_at_exit()
         bench = runner.bench_from_environment()
     except runner.RunError as error:
         print(f"tuning: {error}", file=sys.stderr)

@@ -138,8 +138,8 @@ The fit
 -------
 
 ``model/fit.py`` runs plain decks from ``model/decks/`` through the project's runner, with the
-corner's header and cell netlists, two ngspice processes at a time (``BRIM_FIT_PROCESSES=1``
-makes it one, so that three corners can fit side by side on three cores). Cells whose ports may
+corner's header and cell netlists, as many ngspice processes at a time as the sign-off gives the
+bench cores (one in a sign-off run). Cells whose ports may
 still change (reference buffer, detector, pump) are wired by their port names from the netlist.
 Every deck takes a largest step of 2 ps, except the detector's at ff, which stops with a time
 step too small on the detector's SELB at 2 ps and takes 1 ps.

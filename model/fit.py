@@ -25,8 +25,6 @@ LINE_STOP_NS = 5.0
 LINE_REF_HIGH_NS = 1.8
 LINE_FROM_NS = 1.0
 STEP_PS = 2.0
-# ngspice runs at a time; BRIM_FIT_PROCESSES=1 lets three corners fit side by side on few cores
-PROCESSES = int(os.environ.get("BRIM_FIT_PROCESSES", "2"))
 # TRIM codes that the registers accept (TRIM_ACCEPTED), over which the model's rows are the worst
 ACCEPTED_TRIMS = (1,)
 
@@ -725,7 +723,8 @@ def fit(bench):
     """Every parameter of the model at the bench's corner but the detector's jitter, and
     figures that check the fit."""
     started = time.monotonic()
-    with ThreadPoolExecutor(PROCESSES) as pool:
+    processes = runner.processes()
+    with ThreadPoolExecutor(processes) as pool:
         table, line_correction, ref_shift = line_table(bench, pool)
         band, vtune = lock_point(table, N_WINDOW * FREF / 1e9)
         tau_job = pool.submit(bias_tau, bench, band, vtune)
@@ -779,7 +778,7 @@ def fit(bench):
         **detector_checks,
         **window_checks,
         "window_ref_delay_ps": window["REF_DELAY_PS"],
-        "fit_processes": PROCESSES,
+        "fit_processes": processes,
         "fit_s": time.monotonic() - started,
     }
     return params, checks

@@ -64,3 +64,24 @@ def test_ngspice_failed_measure_fails(cases, tmp_path):
     deck = runner.fill(cases / "rc_step.sp", params={"level": 0.7}, csparams={"stop": 0.3e-9})
     with pytest.raises(runner.RunError):
         runner.run(tmp_path, "rc", deck, ["settled", "crossing"])
+
+
+def test_processes_follow_the_cores_given():
+    assert runner.processes({"OMP_NUM_THREADS": "3"}) == 3
+    assert runner.processes({}) == 1
+
+
+@pytest.mark.parametrize("text", ["two", "0", ""])
+def test_garbled_core_count_fails(text):
+    with pytest.raises(runner.RunError):
+        runner.processes({"OMP_NUM_THREADS": text})
+
+
+def test_cpu_minutes_count_an_ended_child():
+    import subprocess
+    import sys
+
+    before = runner.cpu_minutes()
+    subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 0.6\n"
+                    "while time.process_time() < end: pass"], check=True)
+    assert runner.cpu_minutes() - before > 0.5 / 60

@@ -3,8 +3,8 @@ Run time of the lock bench
 
 A lock run is a tuning search followed by one start-point run of 9 ns and the closed-loop run.
 The tuning search takes about ten free-running points of 6 ns (band search by quarters, both ends
-of the chosen band, two or three secant steps on VCTRL). ``LOCK_PARALLEL`` sets how many points
-run at once, three by default. The closed-loop run lasts the corner's cycle count of reference
+of the chosen band, two or three secant steps on VCTRL). The points run one at a time, or as many
+at once as the cores that the sign-off gives the bench. The closed-loop run lasts the corner's cycle count of reference
 cycles from the first window.
 
 Each run was budgeted before it started from its cycle count at its corner:

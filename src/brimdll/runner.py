@@ -1,7 +1,9 @@
 """ngspice runs for the benches: plain decks filled in with parameters and includes."""
 
+import atexit
 import os
 import re
+import resource
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -57,6 +59,35 @@ def bench_from_environment(environ=None):
         raise RunError(f"garbled environment value: {garbled}") from None
     prepare(bench.folder, bench.pdk)
     return bench
+
+
+def processes(environ=None):
+    """How many simulations a bench may run at once: the cores the sign-off gives it.
+
+    The sign-off hands each bench its cores through OMP_NUM_THREADS (one for a command bench),
+    and a bench that starts more than that only makes the runs beside it slower.
+    """
+    environ = os.environ if environ is None else environ
+    text = environ.get("OMP_NUM_THREADS", "1")
+    try:
+        count = int(text)
+    except ValueError:
+        raise RunError(f"OMP_NUM_THREADS is not a whole number ({text!r})") from None
+    if count < 1:
+        raise RunError(f"OMP_NUM_THREADS must be at least 1, not {count}")
+    return count
+
+
+def cpu_minutes():
+    """User plus system time of this process and of its children that have ended, in minutes."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
+def print_cpu_at_exit():
+    """Print the bench's CPU time as its last figure, however it ends."""
+    atexit.register(lambda: print(f"cpu_minutes = {cpu_minutes():.3f}", flush=True))
 
 
 def prepare(folder, pdk):
