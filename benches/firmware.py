@@ -87,14 +87,15 @@ def build_firmware(folder):
     return library
 
 
-def build_harness(folder, params_path, library):
+def build_harness(folder, library):
+    """One build for every parameter set, which the model reads at run time."""
     folder.mkdir(parents=True, exist_ok=True)
-    sources = [HARNESS / "firmware_harness.sv", *sorted(MODEL.glob("brimdll_*.sv")), *RTL,
+    sources = [logic.RUNTIME_PACKAGE, HARNESS / "firmware_harness.sv", *sorted(MODEL.glob("brimdll_*.sv")), *RTL,
                HARNESS / "harness.cpp", library]
     command = ["verilator", "--cc", "--exe", "--build", "--timing", "-j", str(runner.processes()),
                "-Wno-fatal", "-Wno-lint", "-Wno-style", "--top-module", "firmware_harness",
                "-Mdir", "obj", "-o", "harness", "-CFLAGS", f"-I{FIRMWARE}",
-               f'+define+BRIM_PARAMS="{params_path}"']
+               f'+define+BRIM_PARAMS="{logic.RUNTIME_PARAMS.resolve()}"']
     logic.run_command(command + [str(path) for path in sources], folder, "build.log")
     return folder / "obj" / "harness"
 
@@ -133,6 +134,18 @@ def main():
 
     build_seconds = 0.0
     run_seconds = 0.0
+    executable = None
+    if sets:
+        started = time.monotonic()
+        try:
+            executable = build_harness(folder / "harness", library)
+        except logic.BenchError as error:
+            failures.append(f"harness build: {error}")
+            broken = True
+            sets = {}
+        build_seconds = time.monotonic() - started
+        print(f"# harness: one Verilator build for every set, {build_seconds:.1f} s", file=sys.stderr)
+
     for set_name, params in sets.items():
         lines = corner_cases(params) if set_name in logic.CORNERS else end_cases(params, set_name)
         run_folder = folder / set_name
@@ -143,24 +156,23 @@ def main():
                      "+det_jitter=1", f"+seed={logic.SEED}", "+verilator+error+limit+1000000"]
         started = time.monotonic()
         try:
-            executable = build_harness(run_folder, Path(params["path"]).resolve(), library)
-            built = time.monotonic()
-            output = logic.run_command([str(executable), *arguments], run_folder, "run.log")
+            values = logic.write_values(params, folder / "params" / f"{set_name}.values")
+            output = logic.run_command([str(executable), *arguments, f"+brim_params={values}"], run_folder,
+                                       "run.log")
             finished = time.monotonic()
             run = parse_run(output, set_name)
         except (logic.BenchError, FirmwareLogError) as error:
             failures.append(f"{set_name}: {error}")
             broken = True
             continue
-        build_seconds += built - started
-        run_seconds += finished - built
+        run_seconds += finished - started
         failures += [f"{set_name} {line}" for line in run.failures]
         cases += len(run.cases)
         expected = len(lines)
         if len(run.cases) != expected:
             failures.append(f"{set_name}: {len(run.cases)} cases finished of {expected}")
-        print(f"# {set_name}: {len(run.cases)} cases, {len(run.failures)} failed, build {built - started:.1f} s,"
-              f" run {finished - built:.1f} s", file=sys.stderr)
+        print(f"# {set_name}: {len(run.cases)} cases, {len(run.failures)} failed, run {finished - started:.1f} s",
+              file=sys.stderr)
         for case in run.cases:
             lock = f", lock {case.lock_us:.3f} us" if case.lock_us is not None else ""
             status = f", STATUS {case.status:02x}" if case.status is not None else ""

@@ -14,6 +14,8 @@ sys.path.insert(0, str(ROOT / "src"))
 from brimdll import runner  # noqa: E402
 
 BENCH = ROOT / "benches" / "logic"
+RUNTIME_PARAMS = BENCH / "runtime_params.svh"
+RUNTIME_PACKAGE = BENCH / "runtime_params.sv"
 RTL = sorted((ROOT / "rtl").glob("brimdll_*.sv"))
 MODEL = ROOT / "model"
 CORNERS = ("tt", "ss", "ff")
@@ -73,6 +75,25 @@ def read_params(path):
     params["table"] = [freqs[band * points:(band + 1) * points] for band in range(BANDS)]
     params["text"] = text
     return params
+
+
+def write_values(params, path):
+    """The set as the runtime_params package reads it, one 'NAME value...' line for each parameter,
+    every number as the set's file writes it."""
+    text = params["text"]
+    declared = re.findall(r"^\s*(?:localparam\s+\w+|`BRIM_TABLE)\s+(\w+)", text, re.MULTILINE)
+    values = {}
+    for name, value in re.findall(r'localparam\s+string\s+(\w+)\s*=\s*"(\w+)"\s*;', text):
+        values[name] = value
+    for name, value in re.findall(rf"localparam\s+(?:real|int)\s+(\w+)\s*=\s*({NUMBER})\s*;", text):
+        values[name] = value
+    for name, body in re.findall(r"(\w+)\s*(?:\[[^\]]*\]\s*)+=\s*'\{(.*?)\}\s*;", text, re.DOTALL):
+        values[name] = " ".join(re.findall(NUMBER, body))
+    unread = sorted(set(declared) - set(values))
+    if unread or len(declared) != len(set(declared)):
+        raise BenchError(f"{params['path']}: cannot write {', '.join(unread) or 'a parameter given twice'}")
+    Path(path).write_text("".join(f"{name} {values[name]}\n" for name in declared))
+    return path
 
 
 def line_ghz(params, band, volts):
@@ -335,7 +356,7 @@ def main():
     began = time.monotonic()
     runner.print_cpu_at_exit()
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
+        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     except KeyError:
         print("logic: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
@@ -353,6 +374,18 @@ def main():
         reset_unknowns = reset_test(folder / "icarus" / "reset")
     except BenchError as error:
         failures.append(f"reset test: {error}")
+        broken = True
+
+    # Verilator's build takes most of its time, so it is built once and reads each set at run
+    # time; Icarus builds in well under a second and keeps each set at compile time.
+    executables = {}
+    try:
+        started = time.monotonic()
+        executables["verilator"] = build("verilator", folder / "verilator" / "build", "logic_tb",
+                                         [RUNTIME_PACKAGE, *sources], RUNTIME_PARAMS.resolve())
+        print(f"# verilator: one build for every set, {time.monotonic() - started:.0f} s", file=sys.stderr)
+    except BenchError as error:
+        failures.append(f"verilator build: {error}")
         broken = True
 
     try:
@@ -381,11 +414,20 @@ def main():
                      "+det_jitter=1", f"+seed={SEED}"]
         for simulator in SIMULATORS:
             run_folder = folder / simulator / set_name
+            run_folder.mkdir(parents=True, exist_ok=True)
             started = time.monotonic()
             try:
-                executable = build(simulator, run_folder, "logic_tb", sources, params["path"].resolve())
+                if simulator == "icarus":
+                    executable = build(simulator, run_folder, "logic_tb", sources, params["path"].resolve())
+                    loaded = []
+                elif simulator in executables:
+                    executable = executables[simulator]
+                    values = write_values(params, folder / "params" / f"{set_name}.values")
+                    loaded = [f"+brim_params={values}"]
+                else:
+                    continue
                 built = time.monotonic()
-                output = run_command(executable + arguments, run_folder, "run.log")
+                output = run_command(executable + arguments + loaded, run_folder, "run.log")
                 failed, done, counted = judge(output, simulator, set_name)
             except BenchError as error:
                 failures.append(f"{simulator} {set_name}: {error}")
