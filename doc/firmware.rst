@@ -117,7 +117,7 @@ Verification
 ------------
 
 ``benches/firmware.py`` (``make firmware``) builds the bring-up code with gcc into a static
-library and links it into a Verilator build (``--cc --exe --timing``) of
+library and links it into one Verilator build (``--cc --exe --timing``) of
 ``benches/firmware/firmware_harness.sv``, which holds ``brimdll_logic`` and the real-number model
 ``brimdll_model`` wired as in the logic bench. The C++ main ``benches/firmware/harness.cpp``
 supplies the hardware layer. A register access waits for the falling edge of reg_clk, drives the
@@ -127,7 +127,9 @@ Between firmware calls the harness sets the reference's frequency or stops it hi
 advances through ``eventsPending()`` and ``nextTimeSlot()``.
 
 The bench runs at every parameter set of the logic bench, whose functions it imports: the
-committed tt, ss and ff sets and the slow and fast end sets derived from them. The register clock
+committed tt, ss and ff sets and the slow and fast end sets derived from them. The one build
+serves every set, and the model reads each set at run time from the file that the bench writes,
+as in the logic bench's Verilator runs. The register clock
 and the detector's random jitter (seed 1) are as in the logic bench. Each case resets the block
 and checks what each firmware call returned against what it expects, and the pins and STATUS.
 
@@ -198,4 +200,6 @@ The trim_refused case locked in 1.625 us at tt, 1.730 us at ss and 1.663 us at f
 bands as the search at 250 MHz. After the reference returned, the relock took 1.65 to 1.81 us at
 tt and ss and 1.61 to 1.68 us at ff. The run took 53 s of wall time and 59 s of CPU (53 s user
 and 6 s system, ``/usr/bin/time -v``) on two cores. The five Verilator builds (``-j 2``) took
-48 s of it and the five runs 3 s.
+48 s of it and the five runs 3 s. With one build for every set, run cost-logic-fw-after-2 (one
+core) built in 13 s and printed 0.25 CPU-minutes against 1.03 for cost-logic-fw-before-1 on the
+same tree before the change, with the same run logs.

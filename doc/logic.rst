@@ -263,7 +263,10 @@ Verification
 one list of cases at each parameter set: the committed tt, ss and ff sets and two sets that it
 derives from them. The slow end is the ss set with its band table scaled so that 4.8 GHz lies half
 a band step above band 15 at the preset voltage, and the fast end is the ff set scaled so that
-3.2 GHz lies half a step below band 0. The register clock runs at 100 MHz at tt and the slow end,
+3.2 GHz lies half a step below band 0. Icarus is built once for each set, with the set's file as
+``BRIM_PARAMS``. Verilator is built once for all five and reads each set at run time from a file
+that the bench writes from the set's ``.svh`` (``benches/logic/runtime_params.sv``), since its
+build takes most of its time. The register clock runs at 100 MHz at tt and the slow end,
 50 MHz at ss and 200 MHz at ff and the fast end. The detector's random jitter of the noise budget
 is on throughout (seed 1). The testbench checks the analog controls against INJEN and CPEN on
 every change. The bench prints failures (failed checks in both simulators), cases (cases that
@@ -363,7 +366,10 @@ logic-saturated, model with the committed parameter sets fitted from the circuit
 in Icarus and in Verilator and passed in both, 6060 checks in all. The run took 6 minutes 33
 seconds of wall time and 6 minutes 21 seconds of CPU (369 s user and 11 s system,
 ``/usr/bin/time -v``) on one core. The run before it, logic-final, had every case but
-saturated_lol (357 cases, 6018 checks) and gave the same figures for them.
+saturated_lol (357 cases, 6018 checks) and gave the same figures for them. With one Verilator
+build for every set, run cost-logic-after-2 printed 2.56 CPU-minutes against 4.78 for
+cost-logic-before-1 on the same tree before the change, with the same run logs in both simulators
+(the note "One Verilator build for every parameter set").
 
 ================  =====
 figure            value
