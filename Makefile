@@ -60,6 +60,14 @@ lock-r2: netlist $(PYTHON_READY)
 tuning divider: netlist $(PYTHON_READY)
 	signoff sim signoff/brimdll.toml $@ --corner $(CORNER)
 
+# The divider bench's count, then the highest input at which N = 16 and 19 still count, by
+# bisection over 6 to 12 GHz from the zeros start. No row judges it, so it is recorded and not
+# run in CI.
+.PHONY: divider-fmax
+divider-fmax: netlist $(PYTHON_READY)
+	DIVIDER_SEARCH=1 signoff sim signoff/brimdll.toml divider --corner $(CORNER) \
+	  --out build/signoff/divider-fmax-$(CORNER)
+
 # the logic bench runs every parameter set in Icarus and Verilator, so no corner is given
 .PHONY: logic
 logic:

@@ -2,6 +2,7 @@
 """Divider bench: the injection counter counts 16 to 19 from several start states."""
 
 import concurrent.futures
+import os
 import pathlib
 import sys
 
@@ -64,6 +65,24 @@ def simulate(bench, ratio, ghz, state):
     return good
 
 
+def search(bench, pool, counted):
+    """Highest input in SEARCH_GHZ at which N = 16 and 19 still count, by bisection over the list.
+
+    ``counted`` holds whether each ratio counted at the first input from the zeros start.
+    """
+    low, high = -1, len(SEARCH_GHZ)
+    if all(counted[ratio] for ratio in SEARCH_RATIOS):
+        low = 0
+        while high - low > 1:
+            middle = (low + high) // 2
+            trial = [(ratio, SEARCH_GHZ[middle], "zeros") for ratio in SEARCH_RATIOS]
+            if all(pool.map(lambda job: simulate(bench, *job), trial)):
+                low = middle
+            else:
+                high = middle
+    return SEARCH_GHZ[low] if low >= 0 else 0.0
+
+
 def main():
     try:
         runner.print_cpu_at_exit()
@@ -71,28 +90,22 @@ def main():
     except runner.RunError as problem:
         raise BenchError(str(problem)) from None
 
+    # The search for the highest input that still counts prints no row, so it runs only
+    # when the divider-fmax make target sets DIVIDER_SEARCH.
+    searching = os.environ.get("DIVIDER_SEARCH", "0")
+    if searching not in ("0", "1"):
+        raise BenchError(f"DIVIDER_SEARCH must be 0 or 1, not {searching!r}")
+
     # counting at 6 GHz, every ratio and start state
     jobs = [(ratio, COUNT_GHZ, state) for ratio in RATIOS for state in START_STATES]
     with concurrent.futures.ThreadPoolExecutor(runner.processes()) as pool:
         results = list(pool.map(lambda job: simulate(bench, *job), jobs))
         wrong = {job[0] for job, good in zip(jobs, results) if not good}
+        print(f"count_errors = {len(wrong)}")
 
-        # highest input that still counts at 16 and 19, by bisection over the list
-        counted = {job[0]: good for job, good in zip(jobs, results) if job[2] == "zeros"}
-        low, high = -1, len(SEARCH_GHZ)
-        if all(counted[ratio] for ratio in SEARCH_RATIOS):
-            low = 0
-            while high - low > 1:
-                middle = (low + high) // 2
-                trial = [(ratio, SEARCH_GHZ[middle], "zeros") for ratio in SEARCH_RATIOS]
-                if all(pool.map(lambda job: simulate(bench, *job), trial)):
-                    low = middle
-                else:
-                    high = middle
-    f_max = SEARCH_GHZ[low] if low >= 0 else 0.0
-
-    print(f"count_errors = {len(wrong)}")
-    print(f"f_max_ghz = {f_max:g}")
+        if searching == "1":
+            counted = {job[0]: good for job, good in zip(jobs, results) if job[2] == "zeros"}
+            print(f"f_max_ghz = {search(bench, pool, counted):g}")
 
 
 if __name__ == "__main__":
