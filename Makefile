@@ -140,12 +140,13 @@ build/wires/%.status: $(WIRE_SOURCES) $(PYTHON_READY)
 firmware:
 	signoff sim signoff/brimdll.toml firmware --out build/signoff/firmware
 
-# The datasheet's figures and tables: the tuning bench at tt, ss and ff and the tuning curves,
-# power by block at tt (a top run in lock with each leaf cell on its own supply source, started
-# from the tt tuning run's corner header), the fin count, the lock and phase-noise plots by their
-# own targets, and the logic's layout by the flow target. Not part of CI. The tuning runs take
-# 3.5 to 5 minutes each, the power run 3.5 to 6.5, the flow 4 on three cores and make lock 20 to
-# 30; make -j3 datasheet took 41 minutes and 52 CPU-minutes in a fresh clone beside a CI run.
+# The datasheet's figures and tables: the tuning bench at tt, ss and ff with its gain runs
+# (TUNING_GAIN) and the tuning curves, power by block at tt (a top run in lock with each leaf
+# cell on its own supply source, started from the tt tuning run's corner header), the fin count,
+# the lock and phase-noise plots by their own targets, and the logic's layout by the flow
+# target. Not part of CI. The tuning runs take 3.5 to 5 minutes each, the power run 3.5 to 6.5,
+# the flow 4 on three cores and make lock 20 to 30; make -j3 datasheet took 41 minutes and 52
+# CPU-minutes in a fresh clone beside a CI run.
 DATASHEET_CORNERS := tt ss ff
 DATASHEET_TUNING := $(DATASHEET_CORNERS:%=build/signoff/datasheet-tuning-%.done)
 
@@ -155,7 +156,8 @@ datasheet: flow lock phase-noise doc/tuning_curves.png doc/datasheet_power.csv d
 	@test -s doc/logic_layout.png || { echo "datasheet: make flow left no doc/logic_layout.png"; exit 1; }
 
 build/signoff/datasheet-tuning-%.done: $(NETLISTS) $(PYTHON_READY)
-	signoff sim signoff/brimdll.toml tuning --corner $* --out build/signoff/datasheet-tuning-$*
+	TUNING_GAIN=1 signoff sim signoff/brimdll.toml tuning --corner $* \
+	  --out build/signoff/datasheet-tuning-$*
 	touch $@
 
 doc/tuning_curves.png: $(DATASHEET_TUNING) benches/plot_tuning.py

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Tuning bench: the free-running ring with its band DAC over every band at both VCTRL ends."""
 
+import os
 import sys
 from pathlib import Path
 
@@ -152,6 +153,13 @@ def main():
         print(f"tuning: {error}", file=sys.stderr)
         return 2
 
+    # The 4.0 GHz point and the gains at 3.2, 4.0 and 4.8 GHz print no row, so their seven runs
+    # are made only when TUNING_GAIN is set, by the datasheet's tuning runs.
+    gain = os.environ.get("TUNING_GAIN", "0")
+    if gain not in ("0", "1"):
+        print(f"tuning: TUNING_GAIN must be 0 or 1, not {gain!r}", file=sys.stderr)
+        return 2
+
     try:
         low = []
         high = []
@@ -161,12 +169,20 @@ def main():
             print(f"# band {band:2d}: {low[-1]:.3f} to {high[-1]:.3f} GHz", file=sys.stderr)
         overlap, fine_steps = band_figures(low, high)
 
-        band, vctrl, kvco, _ = local_gain(bench, low, high, TARGET_GHZ)
-        point = simulate(bench, band, vctrl)
-        edges = [local_gain(bench, low, high, target) for target in EDGE_GHZ]
+        if gain == "1":
+            band, vctrl, kvco, _ = local_gain(bench, low, high, TARGET_GHZ)
+            point = simulate(bench, band, vctrl)
+            edges = [local_gain(bench, low, high, target) for target in EDGE_GHZ]
     except BenchError as error:
         print(f"tuning: {error}", file=sys.stderr)
         return 1
+
+    print(f"f_low_ghz = {low[0]:.4f}")
+    print(f"f_high_ghz = {high[-1]:.4f}")
+    print(f"overlap_pct = {overlap:.2f}")
+    print(f"fine_steps = {fine_steps:.3f}")
+    if gain == "0":
+        return 0
 
     print(f"# 4.0 GHz point: band {band}, vctrl {vctrl:.3f} V, f {point['f_ghz']:.3f} GHz,"
           f" stage delay {point['period_ps'] / 10:.2f} ps, FB duty {point['duty_pct']:.1f} %,"
@@ -175,10 +191,6 @@ def main():
     for target, (edge_band, edge_vctrl, edge_kvco, _) in zip(EDGE_GHZ, edges):
         print(f"# {target:.1f} GHz: band {edge_band}, vctrl {edge_vctrl:.3f} V,"
               f" kvco {edge_kvco:.3f} GHz/V", file=sys.stderr)
-    print(f"f_low_ghz = {low[0]:.4f}")
-    print(f"f_high_ghz = {high[-1]:.4f}")
-    print(f"overlap_pct = {overlap:.2f}")
-    print(f"fine_steps = {fine_steps:.3f}")
     print(f"kvco_ghz_per_v = {kvco:.3f}")
     print(f"kvco_low_ghz_per_v = {edges[0][2]:.3f}")
     print(f"kvco_high_ghz_per_v = {edges[1][2]:.3f}")
