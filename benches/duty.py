@@ -69,11 +69,24 @@ def netlist(bench, seed, name):
 
 
 def simulate(bench, name, cells, band, vctrl, settle, stop):
-    """One run of the deck; returns the FB and CLKOUT waveforms."""
+    """One run of the deck; returns the FB and CLKOUT waveforms.
+
+    The run first goes straight to source stepping for its operating point, and is made again
+    with the plain iterations and gmin stepping first when that fails.
+    """
     bits = {f"bit{bit}": band >> bit & 1 for bit in range(4)}
-    deck = runner.fill(TEMPLATE, [bench.header, cells], {"vctrl": vctrl, **bits},
-                       {"settle": settle, "stop": stop})
-    runner.run(bench.folder, name, deck)
+    for quick in (1, 0):
+        deck = runner.fill(TEMPLATE, [bench.header, cells], {"vctrl": vctrl, **bits},
+                           {"settle": settle, "stop": stop, "quickop": quick})
+        (bench.folder / "duty.txt").unlink(missing_ok=True)
+        try:
+            runner.run(bench.folder, name, deck)
+            break
+        except runner.RunError as problem:
+            if not quick:
+                raise
+            print(f"# {name}: {problem}; again with the whole operating-point sequence",
+                  file=sys.stderr)
     kept = bench.folder / f"{name}.txt"
     (bench.folder / "duty.txt").replace(kept)
     return waveform.load_wrdata(kept, ["fb", "clkout"])
