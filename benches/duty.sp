@@ -67,8 +67,8 @@ cln4 ln4 0 '0.15f*wscale*cspread'
 
 .control
 option numdgt=15
-* Every run of the duty bench at tt failed the plain iterations and the gmin stepping of its
-* operating point and converged by source stepping, so quickop goes to source stepping at once
+* Every run of the duty bench at tt, ss and ff failed the plain iterations and the gmin stepping
+* of its operating point and converged by source stepping, so quickop goes there at once
 if $&quickop
   option noopiter gminsteps=0
 end

@@ -101,6 +101,8 @@ run                      corner  change                          duty_min  duty_
 =======================  ======  ==============================  ========  ========  ===========
 cost-duty-tt-1           tt      none                            48.675    51.258    4.83
 cost-duty-tt-2           tt      source stepping at once         48.675    51.258    4.18
+cost-duty-ss-1           ss      none                            48.144    50.376    4.67
+cost-duty-ss-2           ss      source stepping at once         48.144    50.376    4.01
 cost-duty-ff-1           ff      none                            48.878    51.689    5.07
 cost-duty-ff-2           ff      source stepping at once         48.878    51.689    4.55
 cost-duty-count-tt-1     tt      as tt-2, ten periods measured   48.676    51.259    3.64
@@ -110,11 +112,11 @@ cost-duty-step4-tt-1     tt      4 ps largest step               48.650    51.21
 Each run of the bench now goes straight to source stepping (``option noopiter gminsteps=0``
 under the deck's ``quickop``), and a run that fails that way is made again with the whole
 sequence. In the probe run above its operating point then took 68 iterations in place of 1,171,
-and FB and CLKOUT moved by less than 1 uV. At tt and ff every figure the bench prints and every
-seed's line in its log are as before, no run needed the second try, and the bench took 14 % (tt)
-and 10 % (ff) less CPU. Seed 24 in band 5 at ff, which the deck's comment names as needing the
-longer gmin stepping, also converged by source stepping after its gmin steps had failed
-(cost-duty-ff-1). The deck keeps those options for the second try.
+and FB and CLKOUT moved by less than 1 uV. At each corner every figure the bench prints and
+every seed's line in its log are as before, no run needed the second try, and the bench took
+14 % (tt and ss) and 10 % (ff) less CPU. Seed 24 in band 5 at ff, which the deck's comment names
+as needing the longer gmin stepping, also converged by source stepping after its gmin steps had
+failed (cost-duty-ff-1). The deck keeps those options for the second try.
 
 A measuring run that stops 10.5 periods of 4.8 GHz after the settle, in place of 19 periods,
 saved 13 % more. It moved duty_min and duty_max by 0.001 points, each seed's CLKOUT duty by up to
@@ -134,10 +136,11 @@ bench      CPU-minutes         from
 =========  ==================  ================================
 divider    4.3, 4.2, 4.1       cost-divider-tt-1, -ss-1, -ff-1
 tuning     2.3 at tt           cost-tuning-tt-2
-duty       4.2 at tt, 4.6 ff   cost-duty-tt-2, cost-duty-ff-2
+duty       4.2, 4.0, 4.6       cost-duty-tt-2, -ss-2, -ff-2
 =========  ==================  ================================
 
-The divider takes 12.7 CPU-minutes over the three corners against its 12, measured beside
-other work. With lockwindow at 2.2 a corner, tuning, duty and lockwindow take about 27 over three
-corners against their 14. The levers that were not kept (a larger step, fewer periods a run)
-would close part of that gap, but each moves a judged figure.
+The divider takes 12.7 CPU-minutes over the three corners against its 12, measured beside other
+work. With lockwindow at 2.2 a corner and tuning at its tt figure, tuning, duty and lockwindow
+take about 26 over three corners against their 14 (30 before these changes). The levers that
+were not kept (a larger step, fewer periods a run) would close part of that gap, but each moves
+a judged figure.
