@@ -75,7 +75,11 @@ cost-tuning-step4-tt-1   as tt-2, 4 ps largest step        2.1091  7.5113  58.99
 =======================  ================================  ======  ======  =======  ===========
 
 All 32 band-end periods of cost-tuning-tt-2 equal those of cost-tuning-tt-1 to the printed
-digit, so leaving out the gain runs (18 % of the bench) is the only change that was kept.
+digit, so leaving out the gain runs (18 % of the bench) is the only change that was kept. With
+``TUNING_GAIN=1`` (run cost-tuning-gain-tt-1) the bench printed every figure of cost-tuning-tt-1,
+the gains included, in 2.81 CPU-minutes. Without the gain runs the bench read f_low 1.8972 and
+2.2928 GHz, f_high 6.2865 and 8.6040 GHz and overlap 63.07 and 58.27 % at ss and ff (runs
+cost-tuning-ss-1 and cost-tuning-ff-1), in 2.10 and 2.52 CPU-minutes.
 
 - Every run's three operating points fail their plain iterations and converge by dynamic gmin
   stepping. Skipping the plain iterations (``option noopiter``) gained nothing measurable and
@@ -131,16 +135,17 @@ ngspice starts and reads the corner's models in 0.01 s, against 2 to 7 s a run.
 Where the budget stands
 -----------------------
 
-=========  ==================  ================================
-bench      CPU-minutes         from
-=========  ==================  ================================
+=========  ==================  ===================================
+bench      CPU-minutes         runs
+=========  ==================  ===================================
 divider    4.3, 4.2, 4.1       cost-divider-tt-1, -ss-1, -ff-1
-tuning     2.3 at tt           cost-tuning-tt-2
+tuning     2.3, 2.1, 2.5       cost-tuning-tt-2, -ss-1, -ff-1
 duty       4.2, 4.0, 4.6       cost-duty-tt-2, -ss-2, -ff-2
-=========  ==================  ================================
+=========  ==================  ===================================
 
 The divider takes 12.7 CPU-minutes over the three corners against its 12, measured beside other
-work. With lockwindow at 2.2 a corner and tuning at its tt figure, tuning, duty and lockwindow
-take about 26 over three corners against their 14 (30 before these changes). The levers that
-were not kept (a larger step, fewer periods a run) would close part of that gap, but each moves
-a judged figure.
+work. With lockwindow at 2.2 a corner, tuning, duty and lockwindow take about 26 over three
+corners against their 14. Before these changes they took about 30 (the duty runs without source
+stepping at once, and the tuning gain runs taken as 18 % of the bench at ss and ff as at tt).
+The levers that were not kept (a larger step, fewer periods a run) would close part of that gap,
+but each moves a judged figure.
