@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from brimdll.ripple import deviation_peak, locked_edges, paired_edges, period_shift_peak
+from brimdll.ripple import (OneRun, deviation_peak, edges_per_window, locked_edges, paired_edges,
+                            period_shift_peak, settling_bound)
 from conftest import N, TOUT, TREF
 
 PS = 1e-12
@@ -214,3 +215,125 @@ def test_unequal_cycles_before_the_window_fail():
         locked_edges(still[still < 5 * TREF], start, start + 25 * TREF, TREF)
     with pytest.raises(ValueError, match="empty"):
         locked_edges(still, start, start - TREF, TREF)
+
+
+# one run: the locked cycles before the ripple in place of the still run
+
+def settling(count, amplitudes, ratio):
+    """Edges of a loop still pulling in: each period of the pattern moves by an amplitude that
+    shrinks by ``ratio`` every reference cycle."""
+    periods = np.diff(loop_pattern(count))
+    k = np.arange(len(periods))
+    periods = periods + np.resize(amplitudes, len(periods)) * ratio ** (k / N)
+    return np.concatenate([[0.0], np.cumsum(periods)])
+
+
+def test_one_run_gives_the_two_run_figure():
+    still = loop_pattern(800)
+    start, stop = START, START + 20 * TREF
+    rippled = with_ripple(still, 2.5, start)
+    old, old_rippled, old_still = period_shift_peak(rippled, still, start, stop)
+    new = OneRun(rippled, start, stop, TREF)
+    assert new.peak == pytest.approx(old, abs=1e-6 * PS)
+    assert new.peak == pytest.approx(2.5 * PS, rel=2e-3)
+    np.testing.assert_allclose(new.still_periods, old_still, atol=1e-6 * PS)
+    np.testing.assert_allclose(new.rippled_periods, old_rippled, atol=1e-6 * PS)
+    assert new.bound == pytest.approx(0, abs=1e-6 * PS)
+
+
+def test_one_run_on_a_large_ripple():
+    # the size of the ripple figures on transistors, one period in sixteen moved
+    still = loop_pattern(800)
+    start, stop = START, START + 20 * TREF
+    rippled = with_ripple(still, 90.0, start)
+    old, _, _ = period_shift_peak(rippled, still, start, stop)
+    new = OneRun(rippled, start, stop, TREF)
+    assert new.peak == pytest.approx(old, abs=1e-6 * PS)
+    assert new.peak == pytest.approx(90.0 * PS, rel=2e-3)
+
+
+def test_bound_covers_a_settling_loop():
+    amplitudes = 2.0 * PS * np.cos(2 * np.pi * np.arange(N) / N + 0.3)
+    still = settling(900, amplitudes, 0.89)
+    start, stop = START, START + 20 * TREF
+    rippled = with_ripple(still, 2.5, start)
+    old, _, true_still = period_shift_peak(rippled, still, start, stop)
+    new = OneRun(rippled, start, stop, TREF)
+    error = np.max(np.abs(new.still_periods - true_still))
+    assert error > 0.3 * PS
+    assert new.bound == pytest.approx(error, rel=1e-6)
+    assert abs(new.peak - old) <= new.bound * (1 + 1e-6)
+    assert new.ratio == pytest.approx(0.89, rel=1e-6)
+
+
+def test_bound_of_a_known_drift():
+    # a period that drifts by 0.1 ps every cycle is taken to keep its rate
+    still = loop_pattern(900)
+    periods = np.diff(still)
+    periods[5::N] += 0.1 * PS * np.arange(len(periods[5::N]))
+    still = np.concatenate([[0.0], np.cumsum(periods)])
+    bound, drift, ratio = settling_bound(still, START, START + 20 * TREF, TREF)
+    assert drift == pytest.approx(0.1 * PS, rel=1e-6)
+    assert ratio == 1.0
+    assert bound == pytest.approx(20 * 0.1 * PS, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [(0, 9), (9, 0)])
+def test_bound_takes_the_worst_period_in_either_order(order):
+    amplitudes = np.zeros(N)
+    amplitudes[order[0]] = 1.0 * PS
+    amplitudes[order[1]] = -3.0 * PS
+    edges = settling(900, amplitudes, 0.8)
+    bound, _, _ = settling_bound(edges, START, START + 20 * TREF, TREF)
+    small = np.where(amplitudes < 0, 0.0, amplitudes)
+    smaller, _, _ = settling_bound(settling(900, small, 0.8), START, START + 20 * TREF, TREF)
+    assert bound == pytest.approx(3 * smaller, rel=1e-6)
+
+
+def test_edges_per_window_finds_a_lost_edge():
+    still = loop_pattern(800)
+    openings = START + TREF * np.arange(21)
+    assert np.all(edges_per_window(still, openings) == N)
+    lost = np.delete(still, 20 * N + 7)
+    counts = edges_per_window(lost, openings)
+    assert list(np.flatnonzero(counts != N)) == [8]
+    assert counts[8] == N - 1
+    with pytest.raises(ValueError, match="at least 2"):
+        edges_per_window(still, openings[:1])
+    with pytest.raises(ValueError, match="increase"):
+        edges_per_window(still, openings[::-1])
+
+
+# one run that cannot give its figure
+
+def test_one_run_with_a_lost_edge_fails():
+    still = loop_pattern(800)
+    rippled = np.delete(with_ripple(still, 2.5, START), 20 * N + 7)
+    with pytest.raises(ValueError, match="half a period"):
+        OneRun(rippled, START, START + 20 * TREF, TREF)
+
+
+def test_one_run_that_stops_early_fails():
+    rippled = with_ripple(loop_pattern(800), 2.5, START)
+    short = rippled[rippled < START + 15 * TREF]
+    with pytest.raises(ValueError, match="edges from the window's start"):
+        OneRun(short, START, START + 20 * TREF, TREF)
+
+
+def test_one_run_without_three_locked_cycles_fails():
+    rippled = with_ripple(loop_pattern(800), 2.5, START)
+    late = rippled[rippled > START - 2.5 * TREF]
+    with pytest.raises(ValueError, match="no edge before|at least 2"):
+        OneRun(late, START, START + 20 * TREF, TREF)
+
+
+def test_one_run_of_garbled_edges_fails():
+    rippled = with_ripple(loop_pattern(800), 2.5, START)
+    garbled = rippled.copy()
+    garbled[100] = np.nan
+    with pytest.raises(ValueError):
+        OneRun(garbled, START, START + 20 * TREF, TREF)
+    with pytest.raises(ValueError, match="increase"):
+        OneRun(rippled[::-1], START, START + 20 * TREF, TREF)
+    with pytest.raises(ValueError, match="hold"):
+        OneRun(np.delete(rippled, 10 * N + 3), START, START + 20 * TREF, TREF)
