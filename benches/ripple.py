@@ -3,7 +3,6 @@
 
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -18,32 +17,38 @@ from brimdll import ripple, runner, waveform  # noqa: E402
 
 FOUT_GHZ = 4.0
 FREF = 250e6
-LEAD_CYCLES = 3
-RIPPLE_CYCLES = 25
+N = 16
+# The locked cycles before the ripple stand for a run without it, so the loop gets ten
+# reference cycles to pull in first. The ripple starts at a zero crossing on a REFIN edge and
+# runs 80 ns, past both crests (25 and 75 ns).
+LEAD_CYCLES = 10
+RIPPLE_CYCLES = 20
 RIPPLE_HZ = 10e6
 # sine amplitude at the source, 40 mV peak to peak
 RIPPLE_V = 20e-3
 TAIL = 0.5e-9
-BIN = 1e-9
+# the stretch row's limit; the still periods may still move by a tenth of the margin to it
+LIMIT_PS = 5.0
+SHARE_OF_MARGIN = 0.1
 
 VECTORS = ("refin", "ref", "fb", "sel", "clkout", "vdd")
-TAGS = {"window": 1, "rippled": 2, "still": 3}
+TAGS = {"window": 1, "rippled": 2}
 
 
 class BenchError(Exception):
     pass
 
 
-def top_run(bench, name, band, vstart, enable, first, stop, settled, ripple_v=0.0,
-            ripple_at=0.0):
+def top_run(bench, name, band, vstart, enable, first, stop, settled, quiet, ripple_at=0.0):
     deck = runner.fill(
         ROOT / "benches" / "ripple.sp",
         bench.includes("ring.spice", "divider.spice", "brimdll.spice"),
         params={"band": band, "trim": fit.DEFAULT_TRIM, "enable": enable, "vstart": vstart,
-                "tref": 1 / FREF, "first": first, "ripple": ripple_v,
+                "tref": 1 / FREF, "first": first,
+                "ripple": RIPPLE_V if name == "rippled" else 0.0,
                 "fripple": RIPPLE_HZ, "ripple_at": ripple_at},
-        csparams={"stop": stop, "settled": settled, "tmax": topstart.TOP_STEP[bench.corner],
-                  "tag": TAGS[name]})
+        csparams={"stop": stop, "settled": settled, "quiet": quiet,
+                  "tmax": topstart.TOP_STEP[bench.corner], "tag": TAGS[name]})
     isup = runner.run(bench.folder, f"top_{name}", deck, results=("isup",))["isup"]
     waves = waveform.load_wrdata(bench.folder / f"ripple_{TAGS[name]}.txt", VECTORS)
     level = bench.vdd / 2
@@ -53,13 +58,24 @@ def top_run(bench, name, band, vstart, enable, first, stop, settled, ripple_v=0.
     return edges, waves["vdd"], isup
 
 
-def bin_means(wave, start, stop):
-    """Mean of a trace over each BIN from start to stop, by the trapezoid rule on a fine grid."""
+def cycle_means(wave, start, cycles, tref):
+    """Mean of a trace over each reference cycle from start on, on a fine grid."""
     times, values = wave
-    count = int(round((stop - start) / BIN))
-    grid = np.linspace(start, start + count * BIN, count * 1000 + 1)
+    grid = np.linspace(start, start + cycles * tref, cycles * 4000 + 1)
     fine = np.interp(grid, times, values)
-    return fine[:-1].reshape(count, 1000).mean(axis=1)
+    return fine[:-1].reshape(cycles, 4000).mean(axis=1)
+
+
+def lost_edges(edges, ripple_at, tref):
+    """Select windows of the run whose CLKOUT or FB edge count is not N, as text."""
+    openings = edges["sel"]["rise"]
+    openings = openings[openings > ripple_at - LEAD_CYCLES * tref]
+    clkout = ripple.edges_per_window(edges["clkout"]["rise"], openings)
+    fb = ripple.edges_per_window(edges["fb"]["rise"], openings)
+    found = [f"{clkout[k]} CLKOUT and {fb[k]} FB edges in the window opening at "
+             f"{openings[k] * 1e9:.2f} ns"
+             for k in range(len(clkout)) if clkout[k] != N or fb[k] != N]
+    return "; ".join(found) if found else f"every window holds {N} CLKOUT and FB edges"
 
 
 def main():
@@ -74,8 +90,8 @@ def main():
     # first window, with one late REF edge for the buffer's delay
     def window_run(enable):
         first = enable + topstart.LATE_REF
-        edges, _, _ = top_run(bench, "window", band, vstart, enable, first, first + 0.5e-9,
-                              enable)
+        stop = first + 0.5e-9
+        edges, _, _ = top_run(bench, "window", band, vstart, enable, first, stop, enable, stop)
         return edges
 
     window_started = time.monotonic()
@@ -88,63 +104,54 @@ def main():
     ripple_at = first + LEAD_CYCLES * tref
     ripple_end = ripple_at + RIPPLE_CYCLES * tref
     stop = ripple_end + TAIL
-    tops_started = time.monotonic()
-    with ThreadPoolExecutor(runner.processes()) as tops:
-        rippled_run = tops.submit(top_run, bench, "rippled", band, vstart, enable, first, stop,
-                                  ripple_at, RIPPLE_V, ripple_at)
-        still_run = tops.submit(top_run, bench, "still", band, vstart, enable, first, stop,
-                                ripple_at, 0.0, ripple_at)
-        rippled_edges, rippled_vdd, _ = rippled_run.result()
-        still_edges, still_vdd, still_isup = still_run.result()
-    tops_s = time.monotonic() - tops_started
+    cycles = stop / tref
+    print(f"# one top run of {cycles:.1f} reference cycles, the ripple from "
+          f"{ripple_at * 1e9:.3f} ns", file=sys.stderr)
+    top_started = time.monotonic()
+    edges, vdd, isup = top_run(bench, "rippled", band, vstart, enable, first, stop,
+                               ripple_at - 4 * tref, ripple_at, ripple_at)
+    top_s = time.monotonic() - top_started
 
-    # The still run starts exactly as the rippled one, so the difference of their periods
-    # leaves out the loop's own period pattern and any pull-in left from the start.
+    seen = cycle_means(vdd, ripple_at, RIPPLE_CYCLES, tref)
+    print(f"# VDD over the ripple {(seen.max() - seen.min()) * 1e3:.2f} mV pp in reference "
+          f"cycle means", file=sys.stderr)
     try:
-        jitter, rippled_periods, still_periods = ripple.period_shift_peak(
-            rippled_edges["clkout"]["rise"], still_edges["clkout"]["rise"], ripple_at, ripple_end)
+        measured = ripple.OneRun(edges["clkout"]["rise"], ripple_at, ripple_end, tref)
     except ValueError as problem:
-        raise BenchError(f"the CLKOUT edges of the two runs do not pair up: {problem}") from None
-    if len(still_periods) < RIPPLE_CYCLES * 16 - 2:
-        raise BenchError(f"only {len(still_periods)} CLKOUT periods in the ripple period")
+        raise BenchError(f"no figure from the CLKOUT edges ({problem}); "
+                         f"{lost_edges(edges, ripple_at, tref)}") from None
+    if len(measured.still_periods) < RIPPLE_CYCLES * N - 2:
+        raise BenchError(f"only {len(measured.still_periods)} CLKOUT periods under the ripple")
 
-    # What the rippled run alone would give, with the cycle before the ripple repeated for the
-    # still run. It holds only once the loop is settled before the ripple.
-    try:
-        repeated, drift = ripple.locked_edges(rippled_edges["clkout"]["rise"], ripple_at,
-                                              ripple_end, tref)
-        alone, _, repeated_periods = ripple.period_shift_peak(
-            rippled_edges["clkout"]["rise"], repeated, ripple_at, ripple_end)
-        if len(repeated_periods) != len(still_periods):
-            raise ValueError(f"it repeats into {len(repeated_periods)} periods, the still run "
-                             f"has {len(still_periods)}")
-    except ValueError as problem:
-        alone = None
-        print(f"# the cycle before the ripple does not stand for the still run: {problem}",
-              file=sys.stderr)
+    # The cycle before the ripple stands for the still run only as far as the loop has
+    # settled, so the still periods' possible movement must not reach across the limit.
+    peak_ps, bound_ps = measured.peak * 1e12, measured.bound * 1e12
+    print(f"baseline_bound_ps = {bound_ps:.3f}")
+    print(f"baseline_drift_ps_per_cycle = {measured.drift * 1e12:.4f}")
+    print(f"baseline_ratio = {measured.ratio:.3f}")
+    if bound_ps > SHARE_OF_MARGIN * abs(peak_ps - LIMIT_PS):
+        raise BenchError(f"the loop has not settled before the ripple: its still periods may "
+                         f"move by {bound_ps:.3f} ps over the ripple, more than a tenth of the "
+                         f"{abs(peak_ps - LIMIT_PS):.3f} ps between the figure "
+                         f"({peak_ps:.3f} ps) and the {LIMIT_PS:g} ps limit")
 
-    seen = bin_means(rippled_vdd, ripple_at, ripple_end) - bin_means(still_vdd, ripple_at,
-                                                                     ripple_end)
     with open(bench.folder / "ripple.csv", "w") as table:
         table.write("period,rippled_ps,still_ps\n")
-        for k, (with_ripple, without) in enumerate(zip(rippled_periods, still_periods)):
+        for k, (with_ripple, without) in enumerate(zip(measured.rippled_periods,
+                                                       measured.still_periods)):
             table.write(f"{k},{with_ripple * 1e12:.4f},{without * 1e12:.4f}\n")
 
     print(f"# 20 mV sine at {RIPPLE_HZ / 1e6:g} MHz through 1 ohm, 1 nH onto 100 pF of decap, "
-          f"{len(still_periods)} periods", file=sys.stderr)
-    print(f"jitter_pk_ps = {jitter * 1e12:.3f}")
-    print(f"period_dev_pk_ps = {ripple.deviation_peak(rippled_periods) * 1e12:.3f}")
-    print(f"period_dev_still_pk_ps = {ripple.deviation_peak(still_periods) * 1e12:.3f}")
-    if alone is not None:
-        one_run_error = float(np.max(np.abs(repeated_periods - still_periods)))
-        print(f"one_run_jitter_pk_ps = {alone * 1e12:.3f}")
-        print(f"one_run_error_ps = {one_run_error * 1e12:.3f}")
-        print(f"one_run_drift_ps_per_cycle = {drift * 1e12:.4f}")
+          f"{len(measured.still_periods)} periods", file=sys.stderr)
+    print(f"jitter_pk_ps = {peak_ps:.3f}")
+    print(f"period_dev_pk_ps = {ripple.deviation_peak(measured.rippled_periods) * 1e12:.3f}")
+    print(f"period_dev_still_pk_ps = {ripple.deviation_peak(measured.still_periods) * 1e12:.3f}")
     print(f"vdd_ripple_top_mv = {(seen.max() - seen.min()) * 1e3:.2f}")
-    print(f"power_mw = {-still_isup * bench.vdd * 1e3:.3f}")
+    print(f"power_mw = {-isup * bench.vdd * 1e3:.3f}")
     print(f"band = {band}")
+    print(f"top_cycles = {cycles:.2f}")
     print(f"window_minutes = {window_s / 60:.2f}")
-    print(f"tops_minutes = {tops_s / 60:.2f}")
+    print(f"top_minutes = {top_s / 60:.2f}")
     print(f"run_minutes = {(time.monotonic() - started) / 60:.2f}")
     return 0
 

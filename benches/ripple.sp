@@ -1,5 +1,5 @@
 * brimdll ripple bench: whole transistor top at 4.0 GHz from the window, sine ripple on the
-* supply after the lead-in; the script fills in the includes and parameters
+* supply after the locked lead-in; the script fills in the includes and parameters
 
 .options method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 rshunt=1e9 itl1=500 itl4=40 gminsteps=50
 
@@ -58,7 +58,7 @@ Nln3 lerr err 0 0 nmos_lvt l=20n nfin=1
 option numdgt=15
 save v(refin) v(xtop.ref) v(xtop.fb) v(xtop.sel) v(clkout) v(vdd) i(vsup)
 tran 1p $&stop 0 $&tmax
-meas tran isup avg i(vsup) from=$&settled to=$&stop
+meas tran isup avg i(vsup) from=$&settled to=$&quiet
 wrdata ripple_{$&tag}.txt v(refin) v(xtop.ref) v(xtop.fb) v(xtop.sel) v(clkout) v(vdd)
 echo RUN_DONE
 .endc
