@@ -3,9 +3,11 @@ Period jitter from supply ripple
 
 The ripple bench starts the transistor loop in lock at 4.0 GHz, then puts a 10 MHz sine of 20 mV
 amplitude on the supply source, which reaches the top through 1 ohm and 1 nH with 100 pF of
-decoupling at VDD, and follows one ripple period. A second run from the same start without the
-ripple gives the loop's own period pattern, and the figure is the peak difference of the two runs'
-output periods. The stretch row ripple_jitter (at most 5 ps) is missed at every corner
+decoupling at VDD, and follows the ripple. The figure is the peak difference between the output
+periods with the ripple and the loop's own period pattern without it. The figures below come from
+the bench as it was then, which followed one ripple period and took the pattern from a second run
+from the same start without the ripple. It now runs once (see the note on the ripple bench in
+one transistor top run). The stretch row ripple_jitter (at most 5 ps) is missed at every corner
 (schematic, development runs dev-ripple-tt, dev-ripple-ss and dev-ripple-ff):
 
 ======  ===============  ==================================  ===============
@@ -61,5 +63,7 @@ before the ripple repeated every reference cycle in place of the still run. At s
 circuits (development run base-ripple-ss, schematic) the two runs gave 91.08 ps, and the
 rippled run alone 96.05 ps. Its repeated periods were up to 5.64 ps off the still run's, because
 after three lead-in cycles the loop is still pulling in and the period that ends at the injected
-edge changed by 1.42 ps from one cycle to the next. The bench therefore keeps its still run (see
-the note on one transistor top run for the compare and ripple benches).
+edge changed by 1.42 ps from one cycle to the next. The bench therefore kept its still run then
+(see the note on one transistor top run for the compare and ripple benches). It now gives the
+loop ten lead-in cycles, takes the still periods from the last of them, and bounds what the
+remaining pull-in can move (see the note on the ripple bench in one transistor top run).

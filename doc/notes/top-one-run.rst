@@ -67,3 +67,20 @@ Nothing is saved yet. The saving it would bring is the second top run. At tt the
 26.7 minutes of CPU (user and system time, ``base2-compare-tt``), of which each top run took 9.3
 minutes beside the other. At ss the ripple bench took 17.9 minutes (``base-ripple-ss``), of which
 the two top runs took 8.2 minutes side by side.
+
+
+The ripple bench in one run
+---------------------------
+
+The ripple bench now runs the top once (see the note on the ripple bench in one transistor top
+run). It gives the loop ten lead-in cycles instead of three and repeats the periods of the last
+one, not its edges. It no longer prints the ``one_run_*`` figures, since there is no second run
+to compare with. In their place it prints a bound on how far the still periods can still move
+over the ripple, read from the settling over the last three lead-in cycles, and it fails when
+that bound is more than a tenth of the distance between the figure and the 5 ps limit. At ss
+(``cost-ripple-ss-1``, schematic) it read 95.257 ps with a bound of 4.93 ps, against 91.08 ps
+from the two runs of ``base-ripple-ss``, and took 6.78 CPU-minutes against 17.9. Its top deck,
+run again without the ripple (``cost-ripple-ss-still-1``), gave 91.986 ps by the two-run
+measurement, so the one run read 3.27 ps high, within its bound. The ripple figure allows this,
+unlike the compare figure, because it misses its limit by some 18 times, and a few picoseconds
+of settling cannot change the verdict. The compare bench is left with its two runs.
