@@ -27,8 +27,9 @@ at most d (r + r^2 + ... + r^n) over the n = 20 cycles of the ripple. The bench 
 each period from the last three cycles before the ripple (r is taken as 1 where it reads more,
 which is a drift that keeps its rate) and prints the largest bound as ``baseline_bound_ps``,
 with ``baseline_drift_ps_per_cycle`` and ``baseline_ratio``. It fails when the bound is more
-than a tenth of the distance between the figure and the 5 ps limit, because then the settling
-could move the figure across the limit.
+than a tenth of the distance between the figure and the 5 ps limit, the share that the
+architecture allows the time step, so that what is left of the settling can never carry the
+figure across the limit.
 
 The measurement's tests check the one-run figure against the two-run figure on known
 waveforms. A loop pattern repeated every reference cycle is modulated by a 10 MHz sine of
