@@ -93,7 +93,7 @@ def plan_run(binary, n, fref_mhz, phase_ps, seed, jitter=True, trim=fit.DEFAULT_
     return values
 
 
-def run_plan(binary, points, phases, starts, jitter=True, trims=fit.ACCEPTED_TRIMS):
+def run_plan(binary, points, phases, starts, trims=fit.ACCEPTED_TRIMS):
     """Every point at every phase, accepted TRIM code and start of C1, keyed by
     (trim, start, N, reference, phase). The seed follows the point, so each start and code
     meets the same jitter."""
@@ -106,7 +106,7 @@ def run_plan(binary, points, phases, starts, jitter=True, trims=fit.ACCEPTED_TRI
                     for phase in range(phases):
                         jobs.append(((trim, start, n, fref, phase),
                                      pool.submit(plan_run, binary, n, fref, phase * tref_ps / phases,
-                                                 index + 1, jitter, trim, vstart)))
+                                                 index + 1, True, trim, vstart)))
         return [(key, job.result()) for key, job in jobs]
 
 
@@ -170,11 +170,9 @@ def model_bench(bench):
     starts = start_states(bench)
     plan = run_plan(binary, plan_points(), PLAN_PHASES, starts)
     sweep = run_plan(binary, sweep_points(), SWEEP_PHASES, starts)
-    quiet = run_plan(binary, plan_points(), PLAN_PHASES, starts, jitter=False)
     plan_s = time.monotonic() - plan_started
     plan_worst, plan_key, plan_problems = summarise(plan, "plan")
     sweep_worst, sweep_key, sweep_problems = summarise(sweep, "sweep")
-    quiet_worst, _, _ = summarise(quiet, "plan without jitter")
 
     bandwidth, bandwidth_key, g_values = worst_bandwidth(params)
 
@@ -193,8 +191,6 @@ def model_bench(bench):
     print(f"lock_time_us = {lock_time:.4f}" if math.isfinite(lock_time) else "lock_time_us = inf")
     print(f"lock_time_sweep_us = {sweep_worst:.4f}" if math.isfinite(sweep_worst)
           else "lock_time_sweep_us = inf")
-    print(f"lock_time_no_jitter_us = {quiet_worst:.4f}" if math.isfinite(quiet_worst)
-          else "lock_time_no_jitter_us = inf")
     print(f"int_bw_mhz = {bandwidth:.3f}")
     print(f"g_min = {min(g_values):.4f}")
     print(f"g_max = {max(g_values):.4f}")
