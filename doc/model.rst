@@ -204,6 +204,7 @@ reference from 200 to 300 MHz in 10 MHz steps with both ends of each N's range, 
 N times the reference lies within 3.2 to 4.8 GHz, at four reference phases. A second sweep steps
 the reference by 5 MHz from 200 to 300 MHz at N = 16, which crosses two bands at 3.2, 4.0 and
 4.8 GHz (finding DR4). A run counts as locked only with LOCK set, FAIL clear and no assertion.
+Every plan run carries the detector's random jitter, and no plan is run without it.
 
 Every point runs from two starts of C1 and at every TRIM code that the registers accept
 (``ACCEPTED_TRIMS`` in ``model/fit.py``, which a test ties to TRIM_ACCEPTED in the register
@@ -227,6 +228,13 @@ fit_drift_pct      largest relative difference of every parameter that the model
 
 Kvco is the slope of the band's table at the segment holding the output frequency, and Icp the
 pump current at that frequency times DET_GAIN, the gain that a small error sees in lock. The bandwidth is fref / 2pi arccos(1 - G^2 / (2 (1 - G))).
+
+Nearly all of the bench's CPU time goes into the fit. With one ngspice process at a time it took
+16.5 CPU-minutes at tt and 20.8 at ff on a shared machine (runs ``cost-base-model-tt`` and
+``cost-model-ff``): the sixteen line runs 8 to 11 minutes, the detector sweep 4 minutes at tt
+and 8.5 at ff (where it takes a 1 ps step), the other block runs 2 to 3, the noise budget 3 and
+the Verilator plan well under one (see the note on the cost of the model bench and of the
+pump-mirror fault).
 
 **Compare bench** (``benches/model.py --compare``, ``make compare``). It judges the model
 against the whole transistor top on a 20 ps reference phase step at 4.0 GHz. The band and VCTRL
@@ -302,12 +310,15 @@ Circuit fault
 The project's configuration plants one slip in a block that the fit simulates:
 ``tests/faults/cpump-mirror-fins.patch`` draws the fixed part of the pump's up source (N19 and
 N20) with 16 fins in place of 12, as when a size is copied from a wider device. The pump deck
-carries it into PUMP_UA_PER_GHZ, the loop gain rises and the integral bandwidth row fails. On a
-patched copy at ff the model bench gave 11.27 MHz against at most 10, at TRIM 1, N = 16 and
-200 MHz, with G from 0.167 to 0.296 and PUMP_UA_PER_GHZ at code 1 of 6.61 against the committed
-5.38 (run folder ``build/signoff/fault-mirror-ff2`` in a scratch clone, schematic, 17.1 minutes
-of CPU with the fit on one ngspice process). The jitter and lock-time rows of that run were met,
-and fit_drift read 92 % in PRESET_TAU_NS, against a committed set fitted on the 300 kOhm preset.
+carries it into PUMP_UA_PER_GHZ and the loop gain rises. The bandwidth then passes 10 MHz at
+ff alone, where the loop gain is highest, so the fault fails on the project's row
+``integral_bandwidth_ff`` (the same figure and limit at ff only) and reruns the model bench at
+that one corner. On a patched copy at ff the model bench gave 10.989 MHz against at most 10,
+at TRIM 1, N = 16 and 200 MHz, with G from 0.168 to 0.290 and PUMP_UA_PER_GHZ at code 1 of
+6.62 against the committed 5.41, in 20.5 CPU-minutes (run folder
+``build/signoff/cost-fault-model-ff`` in a scratch copy, schematic). The clean circuits give
+9.297 MHz there (run ``cost-model-ff``). The jitter and lock-time rows of the patched run were
+met, and fit_drift read 27.9 % in PUMP_UA_PER_GHZ.
 
 
 Testbenches
