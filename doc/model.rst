@@ -230,8 +230,8 @@ Kvco is the slope of the band's table at the segment holding the output frequenc
 pump current at that frequency times DET_GAIN, the gain that a small error sees in lock. The bandwidth is fref / 2pi arccos(1 - G^2 / (2 (1 - G))).
 
 Nearly all of the bench's CPU time goes into the fit. With one ngspice process at a time it took
-16.5 CPU-minutes at tt and 20.8 at ff on a shared machine (runs ``cost-base-model-tt`` and
-``cost-model-ff``): the sixteen line runs 8 to 11 minutes, the detector sweep 4 minutes at tt
+15.8 CPU-minutes at tt, 15.2 at ss and 20.8 at ff on a shared machine (runs ``cost-model-tt``,
+``cost-model-ss`` and ``cost-model-ff``): the sixteen line runs 8 to 11 minutes, the detector sweep 4 minutes at tt
 and 8.5 at ff (where it takes a 1 ps step), the other block runs 2 to 3, the noise budget 3 and
 the Verilator plan well under one (see the note on the cost of the model bench and of the
 pump-mirror fault).

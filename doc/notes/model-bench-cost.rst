@@ -45,9 +45,9 @@ corner, with no figure of a row moved (the plan and the sweep are run as before)
 **The pump-mirror fault at ff alone.** A [[fault]] reruns its row at every corner, so the fault
 on ``spec:integral_bandwidth`` ran the model bench three times, about 70 CPU-minutes in the
 CI run of commit 580701b. The fault shows at ff only: on the clean circuits the bandwidth is 9.297 MHz
-there against 4.655 at tt (runs ``cost-model-ff`` and ``cost-base-model-tt``, model fitted to
-the schematic) and 3.15 at ss (run c1-model-ss), and the fault raises the pump's current by
-about a quarter. The project's configuration now has a row
+there against 4.655 at tt and 3.331 at ss (runs ``cost-model-ff``, ``cost-model-tt`` and
+``cost-model-ss``, model fitted to the schematic), and the fault raises the pump's current by
+about a quarter, which leaves tt and ss far below 10 MHz. The project's configuration now has a row
 ``integral_bandwidth_ff`` on the same figure and limit with ``corners = ["ff"]`` and its reason,
 and the fault fails on it. The locked row still judges every corner. On a patched copy the
 bench at ff read 10.989 MHz against at most 10, at TRIM 1, N = 16 and 200 MHz, with
@@ -73,10 +73,34 @@ the scatter that windows 0.5 ns apart gave (see the note on the detector's width
 sweep with shorter windows, or each window started from the operating point, would measure a
 different charge, so the 4 ns spacing stays.
 
+**The detector sweep at ff with a 2 ps step and xmu = 0.45 (failed).** The damped trapezoidal
+rule that cured the top's ringing at ff does not cure the detector deck: it stopped at 1.04 ns
+with a time step too small on the detector's SELB, as the plain 2 ps run does (development run
+of the sweep deck of ``cost-model-ff``).
+
+After the changes
+-----------------
+
+The clean model bench after the changes, with one ngspice process at a time on the shared
+machine (schematic):
+
+======  ================  ============  ==========  ============  =============  ===========
+corner  run               cpu_minutes   jitter_ps   lock_time_us  int_bw_mhz     fit_drift %
+======  ================  ============  ==========  ============  =============  ===========
+tt      cost-model-tt     15.81         1.9393      2.415         4.655          0
+ss      cost-model-ss     15.18         1.8253      2.435         3.331          0
+ff      cost-model-ff     20.77         1.961       2.385         9.297          0
+======  ================  ============  ==========  ============  =============  ===========
+
+At tt every figure that a row judges equals that of the committed code (run
+``cost-base-model-tt``), and at every corner the fresh fit equals the committed set, so the sets
+are not regenerated. The
+three corners take 51.8 CPU-minutes and the fault one run of about 20.5 in place of three.
+
 What is left
 ------------
 
-The fit is the bench's cost, and none of the levers above keeps its parameters, so the bench
-stays at about 16.5 CPU-minutes at tt and 20.5 at ff when the machine is shared, against the
-25 that the architecture gives the three corners together. The largest single run is the
-detector sweep at ff, at a 1 ps step.
+The fit is the bench's cost, and none of the levers above that cut it keeps its parameters, so
+the bench stays at about 16 CPU-minutes at tt and ss and 21 at ff when the machine is shared,
+about twice the 25 that the architecture gives the three corners together. The largest runs
+are the sixteen line runs at every corner and the detector sweep at ff, at a 1 ps step.
