@@ -79,7 +79,7 @@ with a time step too small on the detector's SELB, as the plain 2 ps run does (d
 of the sweep deck of ``cost-model-ff``).
 
 **The detector sweep at ff with a 1.5 ps step (not taken).** It runs to its end, with 111,558
-time points against 166,532 at 1 ps, in 278 s of CPU alone, which saves about a third of the
+time points against 166,532 at 1 ps, in 278 s of CPU on the shared machine, which saves about a third of the
 sweep at ff, about 2.3 CPU-minutes. Replayed through the fit with the committed ff set's probe,
 bound, table and pump current, it moved DET_RESET_PS from 27.67 to 27.25 ps, DET_OFFSET_PS from
 -1.664 to -1.697 ps and DET_GAIN by 0.07 %, a fit drift of 1.5 % in DET_RESET_PS (development
