@@ -283,15 +283,13 @@ def compare_bench(bench):
     The model does the same.
     """
     started = time.monotonic()
-    committed = fit.read_svh(ROOT / "model" / "params" / f"{bench.corner}.svh")
+    params_path = ROOT / "model" / "params" / f"{bench.corner}.svh"
+    committed = fit.read_svh(params_path)
     band, row = topstart.lock_row(bench, committed, LOCK_GHZ)
     vstart = topstart.start_vctrl(row, LOCK_GHZ)
     tref = 1 / COMPARE_FREF
 
-    # what the model needs, one run at a time beside the top's runs
-    with ThreadPoolExecutor(1) as background, ThreadPoolExecutor(runner.processes()) as tops:
-        fitting = background.submit(fit.fit_for_step, bench, committed, band, row)
-
+    with ThreadPoolExecutor(runner.processes()) as tops:
         # first window, with one late REF edge for the buffer's delay
         top_started = time.monotonic()
 
@@ -313,7 +311,6 @@ def compare_bench(bench):
         edges, vctrl = stepped.result()
         _, vctrl_still = still.result()
         top_s = time.monotonic() - top_started
-        params = fitting.result()
 
     refin = edges["refin"]["rise"][:LEAD_CYCLES + AFTER_CYCLES]
     windows = edges["sel"]["rise"][(edges["sel"]["rise"] > enable)
@@ -336,11 +333,10 @@ def compare_bench(bench):
         print(f"# the cycles before the step do not stand for the still run: {problem}",
               file=sys.stderr)
 
-    # The model starts with the top's first-window error, from where REF is placed, and from
-    # the VCTRL whose second window has the top's error, so both start with the same frequency
-    # error.
-    params_path = bench.folder / "params_step.svh"
-    params_path.write_text(fit.svh_text(params, bench.folder))
+    # The model takes the corner's committed set, which the model bench's drift row holds to
+    # its own fresh fit. It starts with the top's first-window error, from where REF is placed,
+    # and from the VCTRL whose second window has the top's error, so both start with the same
+    # frequency error.
     binary = step_build(bench, params_path)
     errors, _ = step_run(binary, band, vstart)
     phase_ps = errors[-LEAD_CYCLES] - top_errors[0] * 1e12

@@ -784,37 +784,6 @@ def fit(bench):
     return params, checks
 
 
-def fit_for_step(bench, committed, band, row):
-    """What the phase-step run needs, fitted at the bench's corner, one run at a time.
-
-    The lock band's row is the fresh ``row``; the other bands, the pump's currents, its
-    compliance and PRESET are not used by the step and keep the committed set's values. The
-    detector's width table is taken in the committed current, so the charge a window gives is
-    the fresh one.
-    """
-    params = dict(committed)
-    table = np.array(committed["LINE_FREQ_GHZ"], dtype=float).reshape(BANDS, -1)
-    table[band] = row
-    params["LINE_FREQ_GHZ"] = table.tolist()
-    with ThreadPoolExecutor(1) as pool:
-        params["BIAS_TAU_NS"] = bias_tau(bench, band, float(np.interp(4.0, row, LINE_VCTRL_V)))
-        window, _ = window_fit(bench, table)
-        params.update(window)
-        lock_ghz = N_WINDOW * FREF / 1e9
-        vlock = float(np.interp(lock_ghz, row, LINE_VCTRL_V))
-        idle = pump_point(bench, "mid", band, vlock, vlock, DEFAULT_TRIM, DEFAULT_TRIM,
-                          DEFAULT_TRIM)
-        current = committed["PUMP_UA_PER_GHZ"][DEFAULT_TRIM] * lock_ghz * 1e-6
-        detector, _ = detector_fit(bench, pool, table, lock_ghz, DEFAULT_TRIM, current,
-                                   window["REF_DELAY_PS"] * 1e-12)
-    params.update(detector)
-    params["PUMP_LEAK_NA"] = idle["idle_a"] * 1e9
-    params["C1_PF"] = c1_value((ROOT / "spice" / "brimdll.spice").read_text(),
-                               bench.params.get("cspread", 1.0), bench.params.get("wscale", 1.0))
-    params["DET_JITTER_PS"] = committed["DET_JITTER_PS"]
-    return params
-
-
 # parameter order and layout of the .svh file
 ORDER = ["CORNER_NAME", "LINE_POINTS", "LINE_VCTRL_V", "LINE_FREQ_GHZ", "BIAS_TAU_NS",
          "REF_DELAY_PS", "REFCLK_DELAY_PS", "MUX_SKEW_PS", "PUMP_UA_PER_GHZ", "PUMP_LEAK_NA",
