@@ -233,7 +233,8 @@ against the whole transistor top on a 20 ps reference phase step at 4.0 GHz. The
 come from the bench's own line run at the committed lock band. A first top run finds the first
 select window after INJEN; REF is then placed on the ring's own edge in that window, and after
 two reference cycles of lead-in every REF edge moves 20 ps later. The top runs twice from the
-same start, once with the step and once without it, side by side. VCTRL is sampled half a
+same start, once with the step and once without it, as many at once as the cores the sign-off
+gives the bench (one after the other in a sign-off run). VCTRL is sampled half a
 reference cycle after each REF edge, and the step's deviation is the difference of the two runs
 over the 32 cycles after the step. The top does not start fully settled: at tt its VCTRL
 without the step still moved by -0.56 mV over those 32 cycles, against a step whose largest
@@ -243,9 +244,10 @@ bench also prints what the stepped run alone would give, with VCTRL in its two l
 the baseline, read at the time of the cycle where the run without the step is read
 (``one_run_agree_pct``, ``one_run_error_pct`` as a share of the top's peak deviation, and
 ``one_run_drift_uv_per_cycle``). It stays far off until the top starts in lock (see the note on
-one transistor top run for the compare and ripple benches). Beside the top's runs the bench fits what the step needs (the
-lock band's row, the bias lag, the window, the pump's leakage and the detector; the other
-parameters stay as committed). The model (``model/step_tb.sv``, Icarus) starts with REF placed
+one transistor top run for the compare and ripple benches). The model takes the committed
+parameter set of the bench's corner as it stands and fits nothing of its own, because the model
+bench's fit_drift row holds that set to its own fresh fit at the same corner. The model
+(``model/step_tb.sv``, Icarus) starts with REF placed
 to give the top's first-window error and from the VCTRL whose second window shows the top's
 second-window error, so both start with the same phase and frequency error, and it too runs
 with and without the step. The model runs with the detector's random jitter off
@@ -254,8 +256,8 @@ inside a select window opens a short one, which holds the ring with REF low, so 
 INJEN by two and a half ring periods until the first window is a full one.
 
 step_agree_pct is the largest difference between the two deviations over the 32 cycles, as a
-share of the top's peak deviation. The bench runs three ngspice processes at once: the two top
-runs and the fit.
+share of the top's peak deviation. Besides its two top runs the bench runs one short line run of
+the lock band and the short first-window runs, all on transistors.
 
 
 Results
