@@ -228,32 +228,32 @@ fit_drift_pct      largest relative difference of every parameter that the model
 Kvco is the slope of the band's table at the segment holding the output frequency, and Icp the
 pump current at that frequency times DET_GAIN, the gain that a small error sees in lock. The bandwidth is fref / 2pi arccos(1 - G^2 / (2 (1 - G))).
 
-**Compare bench** (``benches/model.py --compare``, ``make compare``). It judges the model
-against the whole transistor top on a 20 ps reference phase step at 4.0 GHz. The band and VCTRL
-come from the bench's own line run at the committed lock band. A first top run finds the first
-select window after INJEN; REF is then placed on the ring's own edge in that window, and after
-two reference cycles of lead-in every REF edge moves 20 ps later. The top runs twice from the
-same start, once with the step and once without it, as many at once as the cores the sign-off
-gives the bench (one after the other in a sign-off run). VCTRL is sampled half a
-reference cycle after each REF edge, and the step's deviation is the difference of the two runs
-over the 32 cycles after the step. The top does not start fully settled: at tt its VCTRL
-without the step still moved by -0.56 mV over those 32 cycles, against a step whose largest
-deviation is 0.83 mV. The run without the step carries the same drift, so the difference leaves
-the step's own answer (``top_drift_mv`` prints the drift of the run without the step). The
-bench also prints what the stepped run alone would give, with VCTRL in its two lead-in cycles as
-the baseline, read at the time of the cycle where the run without the step is read
-(``one_run_agree_pct``, ``one_run_error_pct`` as a share of the top's peak deviation, and
-``one_run_drift_uv_per_cycle``). It stays far off until the top starts in lock (see the note on
-one transistor top run for the compare and ripple benches). The model takes the committed
-parameter set of the bench's corner as it stands and fits nothing of its own, because the model
-bench's fit_drift row holds that set to its own fresh fit at the same corner. The model
-(``model/step_tb.sv``, Icarus) starts with REF placed
+**Compare bench** (``benches/model.py --compare``, ``make compare``). It judges the model against
+the whole transistor top on a 20 ps reference phase step at 4.0 GHz. The band and VCTRL come from
+the bench's own line run at the committed lock band. A first top run finds the first select window
+after INJEN; REF is then placed on the ring's own edge in that window, and after two reference
+cycles of lead-in every REF edge moves 20 ps later. The top runs twice from the same start, once
+with the step and once without it, as many at once as the cores the sign-off gives the bench (one
+after the other in a sign-off run). VCTRL is sampled half a reference cycle after each REF edge,
+and the step's deviation is the difference of the two runs over the 32 cycles after the step. The
+top does not start fully settled: at tt its VCTRL without the step still rose by 3.43 mV over those
+32 cycles, against a step whose largest deviation is 0.74 mV (run cc-compare-tt-1, schematic). The
+run without the step carries the same drift, so the difference leaves the step's own answer
+(``top_drift_mv`` prints the drift of the run without the step). The bench also prints what the
+stepped run alone would give, with VCTRL in its two lead-in cycles as the baseline, read at the
+time of the cycle where the run without the step is read (``one_run_agree_pct``,
+``one_run_error_pct`` as a share of the top's peak deviation, and ``one_run_drift_uv_per_cycle``).
+It stays far off until the top starts in lock (see the note on one transistor top run for the
+compare and ripple benches). The model takes the committed parameter set of the bench's corner as
+it stands and fits nothing of its own, because the model bench's fit_drift row holds that set to
+its own fresh fit at the same corner (see the note on the compare bench on the committed parameter
+set for its figures and CPU time). The model (``model/step_tb.sv``, Icarus) starts with REF placed
 to give the top's first-window error and from the VCTRL whose second window shows the top's
-second-window error, so both start with the same phase and frequency error, and it too runs
-with and without the step. The model runs with the detector's random jitter off
-(``+det_jitter=0``), since the top's transient is noiseless (finding L10). INJEN that rises
-inside a select window opens a short one, which holds the ring with REF low, so the bench moves
-INJEN by two and a half ring periods until the first window is a full one.
+second-window error, so both start with the same phase and frequency error, and it too runs with
+and without the step. The model runs with the detector's random jitter off (``+det_jitter=0``),
+since the top's transient is noiseless (finding L10). INJEN that rises inside a select window opens
+a short one, which holds the ring with REF low, so the bench moves INJEN by two and a half ring
+periods until the first window is a full one.
 
 step_agree_pct is the largest difference between the two deviations over the 32 cycles, as a
 share of the top's peak deviation. Besides its two top runs the bench runs one short line run of
