@@ -67,3 +67,58 @@ Nothing is saved yet. The saving it would bring is the second top run. At tt the
 26.7 minutes of CPU (user and system time, ``base2-compare-tt``), of which each top run took 9.3
 minutes beside the other. At ss the ripple bench took 17.9 minutes (``base-ripple-ss``), of which
 the two top runs took 8.2 minutes side by side.
+
+One run with the drift fitted from the lead-in
+----------------------------------------------
+
+The architecture (section 5) allows the drift to be fitted from the lead-in and taken out. We ran
+the compare bench with a 10-cycle lead-in and both top runs kept
+(``benches/dev/compare_lead.py``, schematic against the model on the committed set), and read
+the stepped run alone with ``benches/dev/compare_drift.py``: VCTRL in the lead-in cycles read at
+the time the run without the step is read, a decay a + b r^k fitted over some of them by least
+squares and carried on over the 32 cycles, and the stepped run's deviation from it set against the
+two-run deviation.
+
+=====================================  ================  ================  ===================
+figure                                 tt                ff                ss, started in lock
+=====================================  ================  ================  ===================
+run folder                             cc-lead10-tt-1    cc-lead10-ff-1    cc-lockstart-ss-1
+start VCTRL (mV)                       383.22            370.92            380.66
+drift without the step, 32 cycles      1.384 mV          0.486 mV          0.042 mV
+step_agree_pct, two runs               3.31              36.07             5.46
+top's and model's peak (mV)            0.741, 0.719      1.117, 1.520      0.561, 0.531
+one run, error (% of the top's peak)   1.40 to 5.67      0.19 to 6.73      1.26 to 8.96
+one run, step_agree_pct                3.87 to 7.09      34.58 to 36.16    5.30 to 7.43
+bench CPU, two runs (minutes)          19.9              35.3              16.4
+=====================================  ================  ================  ===================
+
+The ranges are over the first fitted cycle (0 to 6 of the 10). At tt and ff the top started
+from the line run's VCTRL, as in the bench. At ss it started from 380.66 mV, where the run
+without the step in cc-compare-ss-1 was settling to (its decay's end), 5.4 mV above the line
+run's start.
+
+None of the three meets the 1 % of the peak that the architecture asks for. At tt each cycle's
+rise of VCTRL without the step is about 0.89 of the one before, but one decay does not hold it to
+1 %: over all 42 cycles it
+leaves 0.83 % of the peak, and fitted over the lead-in alone it misses by 1.4 to 5.7 % with the
+drift after the lead-in still 1.9 times the peak. At ff the decay holds once the first four
+cycles are left out (0.19 to 1.0 %), but there the figure itself moves. At ss, started in lock,
+the drift is small but is a slow swing of about 1.9 uV a cycle that no decay fits. A line over
+the last four lead-in cycles does better there (2.6 % in the same reading of the run without the step) and the
+bench's own baseline over the ten lead-in cycles gives 6.71 % (``one_run_error_pct``).
+
+The ff run shows a second limit. With ten lead-in cycles in place of two, the two-run
+step_agree_pct at ff went from 3.85 % (cc-compare-ff-1) to 36.07 %, past the row's 20 %, with
+the model's answer 36 % larger than the top's. The model starts from the top's first two window
+errors and then settles on its own for the lead-in, so the longer the lead-in, the further its
+state at the step can be from the top's. At tt the longer lead-in moved the figure the other way,
+from 7.21 to 3.31 %, and at ss the start in lock gave 5.46 % against 14.38 %. The figure
+therefore depends on the lead-in, and at ff the model's step answer from a settled loop does not
+meet the row. This needs a look at the model's settled state at ff (its static offset against the
+top's) before any lead-in change is made.
+
+So the compare bench keeps its two runs and its 2-cycle lead-in. A single run needs the top
+started in lock, in all of its state, with a lead-in long enough to read the remaining drift
+(the settling run of the lock bench, or a boosted lead-in, as the architecture proposes), and the
+ff figure from a settled loop brought under 20 % first. At the bench's cost a cycle, one run of
+10 lead-in and 32 cycles would be about 43 cycles against 69 now, 62 % of the top's CPU.
