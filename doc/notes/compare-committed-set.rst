@@ -43,3 +43,7 @@ The wall time at ff is 38.3 minutes against the bench's 45. The bench got 83 % o
 run. In CI, where the same runs cost about a third more CPU, the same bench would take about 45
 to 50 minutes, so the ff corner stays at risk against its limit until a top run goes. The
 refit's run ran beside the top runs, so dropping it saves CPU but no wall time.
+
+The figure depends on the bench's 2-cycle lead-in. With ten lead-in cycles it read 3.31 % at tt
+and 36.07 % at ff (see the note on one transistor top run for the compare and ripple benches), so
+the lead-in stays as it is.
