@@ -10,3 +10,7 @@ its first 41 minutes, so every bench ran slower (the lock bench at ff took 57.6 
 its 60 and 39.3 before). The time-outs of the benches that run the whole transistor top are now
 set with room for a loaded machine (lock 80 minutes, model and compare 45, ripple 55). Their cost
 itself is what the pending rows lock-run-time, compare-run-time and ci-run-time stand for.
+
+With one ngspice process a bench, the compare bench's two top runs go one after the other. At ff
+they took 38.3 minutes of wall time for 31.6 CPU-minutes on a shared machine (run
+cc-compare-ff-1), so its time-out is now 60 minutes.
