@@ -3,6 +3,7 @@
 
 import concurrent.futures
 import dataclasses
+import json
 import os
 import pathlib
 import sys
@@ -39,6 +40,15 @@ TUNE_TRIES = 5
 # 3.2 GHz and a loop started there opens 6 ps late. The settled period of a fit from 1.5 ns on
 # came within 0.1 ps of the closed loop's at tt.
 SETTLE_FROM = 1.5e-9
+
+
+# Committed tuning points, one file a corner, written by make selwindow-points. A point stands
+# only when its run repeats the committed run's FB, REF and SEL rises up to the first window
+# within REPEAT; a frequency off by the whole tuning tolerance moves the rise at 5 ns by 1 ps.
+# SELWINDOW_TUNE=1 tunes every point as if none were committed.
+POINTS_DIR = ROOT / "benches" / "points"
+REPEAT = 0.05e-12
+EARLY = ("fb", "ref", "sel")
 
 
 class BenchError(Exception):
@@ -150,11 +160,10 @@ def stretch_from_ref(fb_rises, ref_rises, windows, median):
     return float(max(deviations, key=abs))
 
 
-def point_run(bench, table, name, ndiv, fref):
-    began = time.monotonic()
+def tuned_plan(bench, table, name, ndiv, fref):
+    """Band, VCTRL and REF's delay for the held run, from tuning runs and a start run."""
     target = ndiv * fref / 1e9
     tref = 1 / fref
-    bench = dataclasses.replace(bench, folder=bench.folder / name)
     band, vctrl, slope = tune(bench, table, target, ndiv)
 
     # REF on the ring's own edge in the first window. lock.start_point holds REF high there, so
@@ -167,13 +176,43 @@ def point_run(bench, table, name, ndiv, fref):
         own = own_edge(lock.rises(bench, start, "fb"), t_open)
     except ValueError as problem:
         raise BenchError(f"{name}: {problem}") from None
-    refin_edge = own - delay
+    return {"ndiv": ndiv, "fref": fref, "band": band, "vctrl": vctrl, "kvco": slope,
+            "t_open": t_open, "own": own, "delay": delay,
+            "refdelay": (own - delay - 12.5e-12) % tref}
 
+
+def early_rises(bench, waves, t_open, tref):
+    """FB, REF and SEL rises of a held run up to half a reference period after the first window
+    opens."""
+    return {edge: [float(t) for t in lock.rises(bench, waves, edge) if t < t_open + tref / 2]
+            for edge in EARLY}
+
+
+def repeat_gap(committed, measured):
+    """Largest difference between the committed and the measured early rises, or None when
+    they don't pair up."""
+    gap = 0.0
+    for edge in EARLY:
+        old = np.asarray(committed[edge], dtype=float)
+        new = np.asarray(measured[edge], dtype=float)
+        if old.shape != new.shape or old.ndim != 1 or not len(old):
+            return None
+        if not (np.all(np.isfinite(old)) and np.all(np.isfinite(new))):
+            raise ValueError(f"a committed or measured {edge.upper()} rise is not finite")
+        gap = max(gap, float(np.max(np.abs(new - old))))
+    return gap
+
+
+def held_run(bench, plan, run_name):
+    """The top held at the plan's point, the margins and the stretch over the last windows."""
+    tref = 1 / plan["fref"]
+    t_open = plan["t_open"]
     tstop = t_open + (WINDOWS - 0.5) * tref
     hold_from = t_open + (WINDOWS - HELD - 0.5) * tref
     waves, _, seconds = lock.simulate(
-        bench, "run", band, vctrl, tstop, hold_from=hold_from, refamp=1.0,
-        refdelay=(refin_edge - 12.5e-12) % tref, injen_at=lock.ENABLE_AT, tref=tref, ndiv=ndiv)
+        bench, run_name, plan["band"], plan["vctrl"], tstop, hold_from=hold_from, refamp=1.0,
+        refdelay=plan["refdelay"], injen_at=lock.ENABLE_AT, tref=tref, ndiv=plan["ndiv"])
+    name = bench.folder.name
 
     ref_rises = lock.rises(bench, waves, "ref")
     fb_rises = lock.rises(bench, waves, "fb")
@@ -197,10 +236,67 @@ def point_run(bench, table, name, ndiv, fref):
         raise BenchError(f"{name}: {problem}") from None
     periods = np.diff(fb_rises[fb_rises > hold_from - tref])
     from_ref = stretch_from_ref(fb_rises, ref_rises, held, float(np.median(periods)))
-    return {"band": band, "vctrl": vctrl, "kvco": slope, "target": target,
+    return {"band": plan["band"], "vctrl": plan["vctrl"], "kvco": plan["kvco"],
+            "target": plan["ndiv"] * plan["fref"] / 1e9,
             "margins": margins, "stretch": stretch, "from_ref": from_ref, "errors": errors,
             "period": float(np.median(periods)), "cycle_seconds": seconds * tref / tstop,
-            "minutes": (time.monotonic() - began) / 60}
+            "early": early_rises(bench, waves, t_open, tref)}
+
+
+def point_run(bench, table, name, ndiv, fref, committed=None):
+    """One point held in lock, at the committed plan when its run repeats the committed one."""
+    began = time.monotonic()
+    bench = dataclasses.replace(bench, folder=bench.folder / name)
+    result = None
+    if committed is not None:
+        if committed["ndiv"] != ndiv or committed["fref"] != fref:
+            print(f"# {name}: the committed point is for another frequency; tuning", file=sys.stderr)
+        else:
+            try:
+                result = held_run(bench, committed, "committed")
+                gap = repeat_gap(committed["early"], result["early"])
+                said = "other edges" if gap is None else f"{gap * 1e12:.3f} ps apart"
+            except (BenchError, lock.BenchError) as problem:
+                result, gap, said = None, None, str(problem)
+            if gap is None or gap > REPEAT:
+                print(f"# {name}: the committed point's run did not repeat ({said}); tuning",
+                      file=sys.stderr)
+                result = None
+            else:
+                plan = committed
+    if result is None:
+        plan = tuned_plan(bench, table, name, ndiv, fref)
+        result = held_run(bench, plan, "run")
+    result["tuned"] = committed is None or plan is not committed
+    result["plan"] = {key: value for key, value in plan.items() if key != "early"}
+    result["plan"]["early"] = result["early"]
+    result["minutes"] = (time.monotonic() - began) / 60
+    return result
+
+
+def read_points(path, bench):
+    """Committed plans of the bench's corner by point name; none when the file is missing or
+    was made with other corner parameters (a doubled-wire run, for example)."""
+    if not path.exists():
+        return {}
+    try:
+        data = json.loads(path.read_text())
+        if data["corner"] != bench.corner:
+            raise BenchError(f"{path} holds the points of {data['corner']}, not {bench.corner}")
+        if data["params"] != bench.params:
+            print(f"# {path.name} was made with {data['params']}; tuning", file=sys.stderr)
+            return {}
+        points = data["points"]
+        for name, plan in points.items():
+            for key in ("ndiv", "fref", "band", "vctrl", "kvco", "t_open", "refdelay"):
+                if not isinstance(plan[key], (int, float)) or not np.isfinite(plan[key]):
+                    raise BenchError(f"{path}: {name} {key} is not a number")
+            for edge in EARLY:
+                if not all(isinstance(t, (int, float)) for t in plan["early"][edge]):
+                    raise BenchError(f"{path}: {name} has an early {edge} rise that is not a number")
+    except (json.JSONDecodeError, KeyError, TypeError, AttributeError) as problem:
+        raise BenchError(f"{path} is garbled: {problem!r}") from None
+    return points
 
 
 def main():
@@ -212,9 +308,12 @@ def main():
         raise BenchError(str(problem)) from None
     committed = fit.read_svh(ROOT / "model" / "params" / f"{bench.corner}.svh")
     table = np.array(committed["LINE_FREQ_GHZ"], dtype=float).reshape(fit.BANDS, -1)
+    points = {}
+    if os.environ.get("SELWINDOW_TUNE", "0") != "1":
+        points = read_points(POINTS_DIR / f"selwindow_{bench.corner}.json", bench)
 
     with concurrent.futures.ThreadPoolExecutor(runner.processes()) as pool:
-        futures = {name: pool.submit(point_run, bench, table, name, ndiv, fref)
+        futures = {name: pool.submit(point_run, bench, table, name, ndiv, fref, points.get(name))
                    for name, ndiv, fref in POINTS}
         results = {}
         failures = []
@@ -224,7 +323,14 @@ def main():
             except (BenchError, lock.BenchError, fit.FitError, ValueError) as problem:
                 failures.append(f"{name}: {problem}")
 
+    # the plans of this run, for make selwindow-points
+    (bench.folder / "points.json").write_text(json.dumps(
+        {"corner": bench.corner, "params": bench.params,
+         "points": {name: result["plan"] for name, result in results.items()}},
+        indent=1, default=float) + "\n")
+
     for name, result in results.items():
+        print(f"{name}_tuned = {int(result['tuned'])}")
         print(f"{name}_band = {result['band']}")
         print(f"{name}_vctrl_v = {result['vctrl']:.4f}")
         print(f"{name}_kvco_ghz_per_v = {result['kvco']:.3f}")

@@ -8,6 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import selwindow  # noqa: E402
 
+CASES = Path(__file__).parent / "cases"
+
 # four points at 0.2, 0.3, 0.4 and 0.5 V a band
 TABLE = np.array([[3.0, 3.3, 3.5, 3.6],
                   [3.4, 3.8, 4.1, 4.3]])
@@ -84,3 +86,72 @@ def test_own_edge_outside_the_window_raises():
         selwindow.own_edge(fb_rises, 16.2 * period)
     with pytest.raises(ValueError, match="FB rises"):
         selwindow.own_edge(fb_rises[:2], 2.8 * period)
+
+
+EARLY = {"fb": [0.25e-9, 0.5e-9], "ref": [0.3e-9], "sel": [4.2e-9]}
+
+
+def shifted(edge, by):
+    early = {name: list(rises) for name, rises in EARLY.items()}
+    early[edge] = [t + by for t in early[edge]]
+    return early
+
+
+def test_repeat_gap_finds_the_largest_difference_in_either_order():
+    assert selwindow.repeat_gap(EARLY, EARLY) == 0.0
+    assert selwindow.repeat_gap(EARLY, shifted("ref", -0.03e-12)) == pytest.approx(0.03e-12)
+    wider = shifted("fb", 0.2e-12)
+    wider["ref"] = [0.3e-9 + 0.01e-12]
+    assert selwindow.repeat_gap(EARLY, wider) == pytest.approx(0.2e-12)
+    assert selwindow.repeat_gap(wider, EARLY) == pytest.approx(0.2e-12)
+
+
+def test_repeat_gap_other_edges_do_not_pair():
+    fewer = shifted("fb", 0.0)
+    fewer["fb"] = fewer["fb"][:1]
+    assert selwindow.repeat_gap(EARLY, fewer) is None
+    assert selwindow.repeat_gap(fewer, EARLY) is None
+    none = shifted("sel", 0.0)
+    none["sel"] = []
+    assert selwindow.repeat_gap(none, none) is None
+
+
+def test_repeat_gap_refuses_a_value_that_is_not_finite():
+    with pytest.raises(ValueError, match="not finite"):
+        selwindow.repeat_gap(EARLY, shifted("sel", float("nan")))
+
+
+def points_bench(corner="tt", wscale=1.0):
+    params = {"rspread": 1.0, "cspread": 1.0, "wscale": wscale, "sigvt1": 0.02}
+    return selwindow.runner.Bench(folder=Path("."), header="", netlist="", corner=corner,
+                                  vdd=0.7, temp=25, pdk="", params=params)
+
+
+def test_read_points_gives_the_committed_plans():
+    points = selwindow.read_points(CASES / "selwindow_points.json", points_bench())
+    assert list(points) == ["f4g0"]
+    assert points["f4g0"]["vctrl"] == 0.3859
+    assert points["f4g0"]["early"]["ref"] == [0.3e-9]
+
+
+def test_read_points_missing_or_made_with_other_parameters_tunes(tmp_path):
+    assert selwindow.read_points(tmp_path / "none.json", points_bench()) == {}
+    assert selwindow.read_points(CASES / "selwindow_points.json", points_bench(wscale=2.0)) == {}
+
+
+def test_read_points_refuses_another_corner_and_a_garbled_file(tmp_path):
+    with pytest.raises(selwindow.BenchError, match="not ss"):
+        selwindow.read_points(CASES / "selwindow_points.json", points_bench("ss"))
+    text = (CASES / "selwindow_points.json").read_text()
+    cut = tmp_path / "cut.json"
+    cut.write_text(text[:len(text) // 2])
+    with pytest.raises(selwindow.BenchError, match="garbled"):
+        selwindow.read_points(cut, points_bench())
+    lost = tmp_path / "lost.json"
+    lost.write_text(text.replace('"refdelay"', '"ref_delay"'))
+    with pytest.raises(selwindow.BenchError, match="garbled"):
+        selwindow.read_points(lost, points_bench())
+    worded = tmp_path / "worded.json"
+    worded.write_text(text.replace('"vctrl": 0.3859', '"vctrl": "0.3859"'))
+    with pytest.raises(selwindow.BenchError, match="vctrl is not a number"):
+        selwindow.read_points(worded, points_bench())
