@@ -98,6 +98,26 @@ fit: netlist $(PYTHON_READY)
 	  cp build/signoff/fit-$$corner/spec/model/$$corner/params.svh model/params/$$corner.svh || exit 1; \
 	done
 
+# The select-window bench's tuning points and the offset bench's placement are searches that print
+# no row, so each corner's result is committed in benches/points and the bench starts from it
+# while its own runs repeat the committed ones (it searches again when they don't). These targets
+# run the bench with the search made and commit what it found, about 12 and 9 CPU-minutes at tt.
+# A missed row still leaves the points, so only a run that wrote none stops make.
+.PHONY: selwindow-points offset-placement
+selwindow-points: netlist $(PYTHON_READY)
+	rm -rf build/signoff/selwindow-points-$(CORNER)
+	SELWINDOW_TUNE=1 signoff sim signoff/brimdll.toml selwindow --corner $(CORNER) \
+	  --out build/signoff/selwindow-points-$(CORNER); \
+	cp build/signoff/selwindow-points-$(CORNER)/spec/selwindow/$(CORNER)/points.json \
+	  benches/points/selwindow_$(CORNER).json
+
+offset-placement: netlist $(PYTHON_READY)
+	rm -rf build/signoff/offset-placement-$(CORNER)
+	OFFSET_PLACE=1 signoff sim signoff/brimdll.toml offset --corner $(CORNER) \
+	  --out build/signoff/offset-placement-$(CORNER); \
+	cp build/signoff/offset-placement-$(CORNER)/spec/offset/$(CORNER)/placement.json \
+	  benches/points/offset_$(CORNER).json
+
 # The doubled-wire study: every transistor bench at tt, ss and ff with wscale = 2, then
 # doc/wire_loads.csv against the 1x figures of a whole sign-off run (make test writes them).
 # Each run leaves its exit status and time in build/wires/BENCH-CORNER.status and make goes

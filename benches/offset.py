@@ -2,6 +2,8 @@
 """Offset bench: static phase offset of detector, pump and mux over fixed mismatch seeds, and its spur."""
 
 import dataclasses
+import json
+import math
 import os
 import sys
 import time
@@ -54,6 +56,13 @@ SKEW_FB_FIRST = 0.3e-9
 SKEW_FREE_EDGES = 8
 SKEW_AFTER = 0.15e-9
 SKEW_ALIGNMENT = 1e-12
+
+# The placement (the probe and two skew runs at the nominal devices) is a search that prints no
+# row, so its result is committed, one file a corner, by make offset-placement. It stands only
+# when the nominal seed's windows and skew run repeat the committed ones within REPEAT.
+# OFFSET_PLACE=1 searches as if none were committed.
+PLACEMENT_DIR = ROOT / "benches" / "points"
+REPEAT = 0.05e-12
 
 
 class BenchError(Exception):
@@ -197,15 +206,10 @@ def place(bench, fixtures):
     The band and VCTRL of 4.0 GHz and the select window come from the committed parameters of
     the corner, which the model bench keeps within its drift limit of a fresh fit.
     """
-    committed = fit.read_svh(ROOT / "model" / "params" / f"{bench.corner}.svh")
-    table = np.array(committed["LINE_FREQ_GHZ"], dtype=float).reshape(fit.BANDS, -1)
-    band, vtune = fit.lock_point(table, FOUT / 1e9)
-    sel_high = fit.DETECTOR_LEAD + committed["SEL_LAG_PERIODS"] * TOUT
-    point = Point(band, vtune, sel_high, committed["REF_DELAY_PS"] * 1e-12)
-
+    point = table_point(bench)
     nominal, _ = seed_bench(bench, fixtures, None, "nominal")
-    probe = fit.detector_run(nominal, "probe", band, vtune, fit.DEFAULT_TRIM, point.ref_delay,
-                             0.0, 1, WINDOW, sel_high)
+    probe = fit.detector_run(nominal, "probe", point.band, point.vtune, fit.DEFAULT_TRIM,
+                             point.ref_delay, 0.0, 1, WINDOW, point.sel_high)
     level = bench.vdd / 2
     start = fit.DETECTOR_FIRST - fit.DETECTOR_LEAD - CHARGE_LEAD
     ref, fb = window_edges(probe, start, start + WINDOW, level)
@@ -217,6 +221,82 @@ def place(bench, fixtures):
         _, _, _, alignment = mux_skew(nominal, point, 0.0, f"skewplace{k}")
         point.skew_shift -= alignment
     return point, nominal
+
+
+def table_point(bench):
+    """Band, VCTRL, select window and REF's delay of 4.0 GHz from the corner's committed
+    parameters, which the model bench keeps within its drift limit of a fresh fit."""
+    committed = fit.read_svh(ROOT / "model" / "params" / f"{bench.corner}.svh")
+    table = np.array(committed["LINE_FREQ_GHZ"], dtype=float).reshape(fit.BANDS, -1)
+    band, vtune = fit.lock_point(table, FOUT / 1e9)
+    sel_high = fit.DETECTOR_LEAD + committed["SEL_LAG_PERIODS"] * TOUT
+    return Point(band, vtune, sel_high, committed["REF_DELAY_PS"] * 1e-12)
+
+
+def placement_record(bench, point, nominal):
+    """The placement and the nominal seed's windows and REF landing that vouch for it."""
+    return {"corner": bench.corner, "params": bench.params, **dataclasses.asdict(point),
+            "errors_ps": [nominal[f"error{k}_ps"] for k in range(len(ERRORS_PS))],
+            "alignment_ps": nominal["alignment_ps"]}
+
+
+def read_placement(path, bench):
+    """Committed placement of the bench's corner; none when the file is missing or was made
+    with other corner parameters (a doubled-wire run, for example)."""
+    if not path.exists():
+        return {}
+    try:
+        record = json.loads(path.read_text())
+        if record["corner"] != bench.corner:
+            raise BenchError(f"{path} holds the placement of {record['corner']}, "
+                             f"not {bench.corner}")
+        if record["params"] != bench.params:
+            print(f"# {path.name} was made with {record['params']}; searching", file=sys.stderr)
+            return {}
+        numbers = [record[name] for name in (*Point.__dataclass_fields__, "alignment_ps")]
+        numbers += list(record["errors_ps"])
+    except (json.JSONDecodeError, KeyError, TypeError) as problem:
+        raise BenchError(f"{path} is garbled: {problem!r}") from None
+    if not all(isinstance(x, (int, float)) and np.isfinite(x) for x in numbers):
+        raise BenchError(f"{path} holds a value that is not a number")
+    return record
+
+
+def repeat_gap(committed, nominal):
+    """Largest difference in seconds between the committed and the measured window errors and
+    REF landing of the nominal seed."""
+    old = [*committed["errors_ps"], committed["alignment_ps"]]
+    new = [nominal.get(f"error{k}_ps") for k in range(len(committed["errors_ps"]))]
+    new.append(nominal["alignment_ps"])
+    if None in new:
+        return math.inf
+    return float(np.max(np.abs(np.subtract(new, old)))) * 1e-12
+
+
+def committed_run(bench, fixtures, committed):
+    """The point at the committed placement and the nominal seed's figures, or the point from
+    the table and None when nothing is committed or the nominal seed does not repeat."""
+    point = table_point(bench)
+    if not committed:
+        return point, None
+    if any(committed[name] != getattr(point, name)
+           for name in ("band", "vtune", "sel_high", "ref_delay")):
+        print("# the committed placement is for another lock point; searching", file=sys.stderr)
+        return point, None
+    placed = dataclasses.replace(point, source_offset=committed["source_offset"],
+                                 skew_shift=committed["skew_shift"])
+    try:
+        nominal = seed_run(bench, fixtures, placed, None)
+    except (BenchError, fit.FitError, runner.RunError, ValueError) as problem:
+        print(f"# the nominal seed failed at the committed placement ({problem}); searching",
+              file=sys.stderr)
+        return point, None
+    gap = repeat_gap(committed, nominal)
+    if gap > REPEAT:
+        print(f"# the nominal seed lies {gap * 1e12:.3f} ps from the committed placement's;"
+              " searching", file=sys.stderr)
+        return point, None
+    return placed, nominal
 
 
 def seed_run(bench, fixtures, point, seed):
@@ -282,17 +362,34 @@ def main():
     bench = runner.bench_from_environment()
     seeds = [seed_offset(os.environ) + k for k in range(1, SEEDS + 1)]
     fixtures = fixture_text(bench)
-    point, _ = place(bench, fixtures)
+    committed = {}
+    if os.environ.get("OFFSET_PLACE", "0") != "1":
+        committed = read_placement(PLACEMENT_DIR / f"offset_{bench.corner}.json", bench)
+
+    # the nominal seed first, at the committed placement when it repeats
+    results = {}
+    failures = []
+    point, nominal = committed_run(bench, fixtures, committed)
+    if nominal is None:
+        point, _ = place(bench, fixtures)
+        try:
+            results[None] = seed_run(bench, fixtures, point, None)
+        except (BenchError, fit.FitError, runner.RunError, ValueError) as problem:
+            failures.append(f"seed None: {problem}")
+            print(f"# seed None failed: {problem}", file=sys.stderr)
+    else:
+        results[None] = nominal
     print(f"# 4.0 GHz: band {point.band}, VCTRL {point.vtune:.4f} V, SEL high"
           f" {point.sel_high * 1e12:.1f} ps, REF source offset"
           f" {point.source_offset * 1e12:.2f} ps, REF moved {point.skew_shift * 1e12:+.2f} ps"
-          " in the skew run", file=sys.stderr)
+          f" in the skew run, {'committed' if nominal is not None else 'searched'}",
+          file=sys.stderr)
+    if None in results:
+        (bench.folder / "placement.json").write_text(json.dumps(
+            placement_record(bench, point, results[None]), indent=1, default=float) + "\n")
 
-    results = {}
-    failures = []
     with ThreadPoolExecutor(runner.processes()) as pool:
-        jobs = {seed: pool.submit(seed_run, bench, fixtures, point, seed)
-                for seed in [None] + seeds}
+        jobs = {seed: pool.submit(seed_run, bench, fixtures, point, seed) for seed in seeds}
         for seed, job in jobs.items():
             try:
                 results[seed] = job.result()

@@ -13,3 +13,4 @@ The other files are written for this project too, each small enough to read whol
 | `flow_*` | `brimdll.flowreports` | excerpts in the layout of the OpenROAD and OpenSTA reports and the flow's metrics, one clean of each and the rest cut short, unconstrained or in other units |
 | `firmware_*` | `brimdll.firmware_log` | harness output of the firmware bench, one clean run of a set and the rest truncated, garbled or with totals and verdicts that disagree |
 | `datasheet_*` | `brimdll.fins`, `brimdll.supplysplit`, `brimdll.tuningruns` | a small hierarchy with a known fin count, netlists that are garbled or unended, and tuning-run logs |
+| `selwindow_points.json`, `offset_placement.json` | the select-window and offset benches | a committed tuning point and a committed placement, which the tests cut short, rename or spoil |
