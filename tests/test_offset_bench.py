@@ -59,3 +59,40 @@ def test_repeat_gap_of_a_nominal_seed_without_its_windows_is_endless():
     record = offset_bench.read_placement(CASES / "offset_placement.json", bench())
     cut = {key: value for key, value in NOMINAL.items() if key != "error2_ps"}
     assert offset_bench.repeat_gap(record, cut) == float("inf")
+
+
+def fake_nominal(monkeypatch, nominal):
+    """table_point and seed_run without ngspice; seed_run gives ``nominal`` and the
+    placement it ran at."""
+    record = offset_bench.read_placement(CASES / "offset_placement.json", bench())
+    placed = []
+    monkeypatch.setattr(offset_bench, "table_point", lambda _: offset_bench.Point(
+        record["band"], record["vtune"], record["sel_high"], record["ref_delay"]))
+
+    def seed_run(bench, fixtures, point, seed):
+        placed.append((point.source_offset, point.skew_shift))
+        return nominal
+
+    monkeypatch.setattr(offset_bench, "seed_run", seed_run)
+    return record, placed
+
+
+def test_committed_run_keeps_a_placement_that_repeats(monkeypatch):
+    record, placed = fake_nominal(monkeypatch, dict(NOMINAL, alignment_ps=2.03))
+    point, nominal = offset_bench.committed_run(bench(), "", record)
+    assert placed == [(4.9e-11, 1.75e-11)]
+    assert (point.source_offset, point.skew_shift) == (4.9e-11, 1.75e-11)
+    assert nominal["alignment_ps"] == 2.03
+
+
+def test_committed_run_searches_when_the_nominal_seed_moved(monkeypatch):
+    record, placed = fake_nominal(monkeypatch, dict(NOMINAL, error0_ps=3.63))
+    point, nominal = offset_bench.committed_run(bench(), "", record)
+    assert nominal is None and point.source_offset == 0.0 and len(placed) == 1
+
+
+def test_committed_run_searches_for_another_lock_point_or_without_one(monkeypatch):
+    record, placed = fake_nominal(monkeypatch, NOMINAL)
+    assert offset_bench.committed_run(bench(), "", dict(record, vtune=0.39))[1] is None
+    assert offset_bench.committed_run(bench(), "", {})[1] is None
+    assert placed == []

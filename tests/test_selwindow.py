@@ -155,3 +155,47 @@ def test_read_points_refuses_another_corner_and_a_garbled_file(tmp_path):
     worded.write_text(text.replace('"vctrl": 0.3859', '"vctrl": "0.3859"'))
     with pytest.raises(selwindow.BenchError, match="vctrl is not a number"):
         selwindow.read_points(worded, points_bench())
+
+
+def fake_runs(monkeypatch, early):
+    """held_run and tuned_plan without ngspice: the held run gives ``early`` at the committed
+    point and the committed edges at a tuned one."""
+    calls = []
+
+    def held_run(bench, plan, run_name):
+        calls.append(run_name)
+        return {"early": early if run_name == "committed" else EARLY, "band": plan["band"]}
+
+    def tuned_plan(bench, table, name, ndiv, fref):
+        calls.append("tune")
+        return {"ndiv": ndiv, "fref": fref, "band": 5}
+
+    monkeypatch.setattr(selwindow, "held_run", held_run)
+    monkeypatch.setattr(selwindow, "tuned_plan", tuned_plan)
+    return calls
+
+
+def committed_plan():
+    return {"ndiv": 16, "fref": 250e6, "band": 4, "early": EARLY}
+
+
+def test_point_run_keeps_a_committed_point_that_repeats(monkeypatch):
+    calls = fake_runs(monkeypatch, shifted("fb", 0.04e-12))
+    result = selwindow.point_run(points_bench(), None, "f4g0", 16, 250e6, committed_plan())
+    assert calls == ["committed"]
+    assert not result["tuned"] and result["band"] == 4
+
+
+def test_point_run_tunes_when_the_committed_point_does_not_repeat(monkeypatch):
+    calls = fake_runs(monkeypatch, shifted("sel", 0.06e-12))
+    result = selwindow.point_run(points_bench(), None, "f4g0", 16, 250e6, committed_plan())
+    assert calls == ["committed", "tune", "run"]
+    assert result["tuned"] and result["band"] == 5
+
+
+def test_point_run_tunes_without_a_point_or_for_another_frequency(monkeypatch):
+    calls = fake_runs(monkeypatch, EARLY)
+    assert selwindow.point_run(points_bench(), None, "f4g0", 16, 250e6)["tuned"]
+    assert selwindow.point_run(points_bench(), None, "f4g8", 19, 4.8e9 / 19,
+                               committed_plan())["tuned"]
+    assert calls == ["tune", "run", "tune", "run"]
