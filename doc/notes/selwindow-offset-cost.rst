@@ -74,6 +74,12 @@ against 35.6 with tuning, each run alone beside other runs on the machine. The a
 20 CPU-minutes for selwindow count CI, where a run costs about a third more, so the bench is
 still about a third over it. What remains is the held run, whose six windows the rows need.
 
+The fallback was run once on purpose (run selwin-stale-selwindow-tt, tt, a copy of the worktree
+whose committed f3g2 VCTRL was raised by 1 mV). The held run's early rises lay 4.44 ps from the
+committed ones, so the bench tuned f3g2 again (``f3g2_tuned = 1``) and kept the other two points.
+Its figures were those of selwin-base-selwindow-tt and it took 8.21 CPU-minutes. A step of 1 mV
+is about 0.1 % of the frequency, so the 0.05 ps bound catches a VCTRL about 11 uV off.
+
 Tried and dropped: reading the frequency from the start run's free-running part (1.5 ns to the
 first window) in place of the tuning runs. A fit over 1.5 to 4 ns of the last f3g2 tuning run of
 selwin-base-selwindow-tt read 3.19794 GHz, against 3.20008 GHz over 1.5 to 6 ns, which is 3.5
@@ -94,17 +100,20 @@ run                       corner  placement   spur_dbc    mux_skew   CPU-minutes
 ========================  ======  ==========  ==========  =========  ===========
 selwin-base-offset-tt     tt      searched    -29.609     0.069 ps   10.08
 selwin-offset-tt-1        tt      committed   -29.609     0.069 ps   9.21
+selwin-offset-ss-place-1  ss      searched    -29.990     0.189 ps   8.20
+selwin-offset-ss-1        ss      committed   -29.990     0.189 ps   8.34
 selwin-offset-ff-place-1  ff      searched    -29.045     0.212 ps   17.41
 selwin-offset-ff-1        ff      committed   -29.045     0.212 ps   16.04
 ========================  ======  ==========  ==========  =========  ===========
 
 Every printed figure of the two runs at each corner is the same. The placement is 16 s of the
 11.5 minutes of run selwin-base-offset-tt and 39 s of the 21 minutes of selwin-offset-ff-place-1,
-so most of the 0.9 and 1.4 CPU-minutes between the runs of a corner is the load of the machine,
-which moves a run by more than that. The ss corner was not run for the offset bench and has no
-committed placement, so the bench searches there as before. The offset bench stays well over the
-architecture's 18 CPU-minutes for three corners, since the seeds themselves are the cost: at tt
-a seed takes 15 to 27 s, of which a second sweep adds about 12 s for a third of the seeds. No
-lever on the seeds was tried here. Centring the first sweep on the nominal zero (+2.1 ps at tt, where
-the windows lie at +3.6, -0.3 and -4.2 ps) would spare most second sweeps, but it moves the windows that the zero is read
-between, which is a change of the measurement.
+so the differences between the runs of a corner (0.9 and 1.4 CPU-minutes less at tt and ff, 0.1
+more at ss) are mostly the load of the machine, which moves a run by more than the placement
+costs. This lever saves well under a minute a corner. Over the three corners the bench took
+33.6 CPU-minutes with the committed placement and 35.7 with the search, far over the
+architecture's 18, since the seeds themselves are the cost: at tt a seed takes 15 to 27 s, of
+which a second sweep adds about 12 s for 10 of the 33 runs at every corner. No lever on the seeds
+was tried here. Centring the first sweep on the nominal zero (+2.1 ps at tt, where the windows
+lie at +3.6, -0.3 and -4.2 ps) would spare most second sweeps, but it moves the windows that the
+zero is read between, which is a change of the measurement.
