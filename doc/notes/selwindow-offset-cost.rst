@@ -113,7 +113,7 @@ more at ss) are mostly the load of the machine, which moves a run by more than t
 costs. This lever saves well under a minute a corner. Over the three corners the bench took
 33.6 CPU-minutes with the committed placement and 35.7 with the search, far over the
 architecture's 18, since the seeds themselves are the cost: at tt a seed takes 15 to 27 s, of
-which a second sweep adds about 12 s for 10 of the 33 runs at every corner. No lever on the seeds
+which a second sweep adds about 12 s for 8 to 10 of the 33 runs at each corner. No lever on the seeds
 was tried here. Centring the first sweep on the nominal zero (+2.1 ps at tt, where the windows
 lie at +3.6, -0.3 and -4.2 ps) would spare most second sweeps, but it moves the windows that the
 zero is read between, which is a change of the measurement.
