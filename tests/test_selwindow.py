@@ -8,6 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import selwindow  # noqa: E402
 
+CASES = Path(__file__).parent / "cases"
+
 # four points at 0.2, 0.3, 0.4 and 0.5 V a band
 TABLE = np.array([[3.0, 3.3, 3.5, 3.6],
                   [3.4, 3.8, 4.1, 4.3]])
@@ -84,3 +86,116 @@ def test_own_edge_outside_the_window_raises():
         selwindow.own_edge(fb_rises, 16.2 * period)
     with pytest.raises(ValueError, match="FB rises"):
         selwindow.own_edge(fb_rises[:2], 2.8 * period)
+
+
+EARLY = {"fb": [0.25e-9, 0.5e-9], "ref": [0.3e-9], "sel": [4.2e-9]}
+
+
+def shifted(edge, by):
+    early = {name: list(rises) for name, rises in EARLY.items()}
+    early[edge] = [t + by for t in early[edge]]
+    return early
+
+
+def test_repeat_gap_finds_the_largest_difference_in_either_order():
+    assert selwindow.repeat_gap(EARLY, EARLY) == 0.0
+    assert selwindow.repeat_gap(EARLY, shifted("ref", -0.03e-12)) == pytest.approx(0.03e-12)
+    wider = shifted("fb", 0.2e-12)
+    wider["ref"] = [0.3e-9 + 0.01e-12]
+    assert selwindow.repeat_gap(EARLY, wider) == pytest.approx(0.2e-12)
+    assert selwindow.repeat_gap(wider, EARLY) == pytest.approx(0.2e-12)
+
+
+def test_repeat_gap_other_edges_do_not_pair():
+    fewer = shifted("fb", 0.0)
+    fewer["fb"] = fewer["fb"][:1]
+    assert selwindow.repeat_gap(EARLY, fewer) is None
+    assert selwindow.repeat_gap(fewer, EARLY) is None
+    none = shifted("sel", 0.0)
+    none["sel"] = []
+    assert selwindow.repeat_gap(none, none) is None
+
+
+def test_repeat_gap_refuses_a_value_that_is_not_finite():
+    with pytest.raises(ValueError, match="not finite"):
+        selwindow.repeat_gap(EARLY, shifted("sel", float("nan")))
+
+
+def points_bench(corner="tt", wscale=1.0):
+    params = {"rspread": 1.0, "cspread": 1.0, "wscale": wscale, "sigvt1": 0.02}
+    return selwindow.runner.Bench(folder=Path("."), header="", netlist="", corner=corner,
+                                  vdd=0.7, temp=25, pdk="", params=params)
+
+
+def test_read_points_gives_the_committed_plans():
+    points = selwindow.read_points(CASES / "selwindow_points.json", points_bench())
+    assert list(points) == ["f4g0"]
+    assert points["f4g0"]["vctrl"] == 0.3859
+    assert points["f4g0"]["early"]["ref"] == [0.3e-9]
+
+
+def test_read_points_missing_or_made_with_other_parameters_tunes(tmp_path):
+    assert selwindow.read_points(tmp_path / "none.json", points_bench()) == {}
+    assert selwindow.read_points(CASES / "selwindow_points.json", points_bench(wscale=2.0)) == {}
+
+
+def test_read_points_refuses_another_corner_and_a_garbled_file(tmp_path):
+    with pytest.raises(selwindow.BenchError, match="not ss"):
+        selwindow.read_points(CASES / "selwindow_points.json", points_bench("ss"))
+    text = (CASES / "selwindow_points.json").read_text()
+    cut = tmp_path / "cut.json"
+    cut.write_text(text[:len(text) // 2])
+    with pytest.raises(selwindow.BenchError, match="garbled"):
+        selwindow.read_points(cut, points_bench())
+    lost = tmp_path / "lost.json"
+    lost.write_text(text.replace('"refdelay"', '"ref_delay"'))
+    with pytest.raises(selwindow.BenchError, match="garbled"):
+        selwindow.read_points(lost, points_bench())
+    worded = tmp_path / "worded.json"
+    worded.write_text(text.replace('"vctrl": 0.3859', '"vctrl": "0.3859"'))
+    with pytest.raises(selwindow.BenchError, match="vctrl is not a number"):
+        selwindow.read_points(worded, points_bench())
+
+
+def fake_runs(monkeypatch, early):
+    """held_run and tuned_plan without ngspice: the held run gives ``early`` at the committed
+    point and the committed edges at a tuned one."""
+    calls = []
+
+    def held_run(bench, plan, run_name):
+        calls.append(run_name)
+        return {"early": early if run_name == "committed" else EARLY, "band": plan["band"]}
+
+    def tuned_plan(bench, table, name, ndiv, fref):
+        calls.append("tune")
+        return {"ndiv": ndiv, "fref": fref, "band": 5}
+
+    monkeypatch.setattr(selwindow, "held_run", held_run)
+    monkeypatch.setattr(selwindow, "tuned_plan", tuned_plan)
+    return calls
+
+
+def committed_plan():
+    return {"ndiv": 16, "fref": 250e6, "band": 4, "early": EARLY}
+
+
+def test_point_run_keeps_a_committed_point_that_repeats(monkeypatch):
+    calls = fake_runs(monkeypatch, shifted("fb", 0.04e-12))
+    result = selwindow.point_run(points_bench(), None, "f4g0", 16, 250e6, committed_plan())
+    assert calls == ["committed"]
+    assert not result["tuned"] and result["band"] == 4
+
+
+def test_point_run_tunes_when_the_committed_point_does_not_repeat(monkeypatch):
+    calls = fake_runs(monkeypatch, shifted("sel", 0.06e-12))
+    result = selwindow.point_run(points_bench(), None, "f4g0", 16, 250e6, committed_plan())
+    assert calls == ["committed", "tune", "run"]
+    assert result["tuned"] and result["band"] == 5
+
+
+def test_point_run_tunes_without_a_point_or_for_another_frequency(monkeypatch):
+    calls = fake_runs(monkeypatch, EARLY)
+    assert selwindow.point_run(points_bench(), None, "f4g0", 16, 250e6)["tuned"]
+    assert selwindow.point_run(points_bench(), None, "f4g8", 19, 4.8e9 / 19,
+                               committed_plan())["tuned"]
+    assert calls == ["tune", "run", "tune", "run"]
