@@ -235,7 +235,8 @@ def table_point(bench):
 
 def placement_record(bench, point, nominal):
     """The placement and the nominal seed's windows and REF landing that vouch for it."""
-    return {"corner": bench.corner, "params": bench.params, **dataclasses.asdict(point),
+    return {"generator": "benches/offset.py, copied in by make offset-placement",
+            "corner": bench.corner, "params": bench.params, **dataclasses.asdict(point),
             "errors_ps": [nominal[f"error{k}_ps"] for k in range(len(ERRORS_PS))],
             "alignment_ps": nominal["alignment_ps"]}
 

@@ -325,7 +325,8 @@ def main():
 
     # the plans of this run, for make selwindow-points
     (bench.folder / "points.json").write_text(json.dumps(
-        {"corner": bench.corner, "params": bench.params,
+        {"generator": "benches/selwindow.py, copied in by make selwindow-points",
+         "corner": bench.corner, "params": bench.params,
          "points": {name: result["plan"] for name, result in results.items()}},
         indent=1, default=float) + "\n")
 
