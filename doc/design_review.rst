@@ -83,7 +83,8 @@ configuration until it is built.
      - breaks the divider and f_high rows
      - First divider cell and retime sized for 7.2 GHz at ss in divide-by-3. Band 15 at least
        5.3 GHz at ss, also cold. Band 0 at most 2.9 GHz at ff.
-     - The divider bench at ss prints the highest input that still counts. The tuning bench at ss
+     - The divider bench's count at 6 GHz at every corner; ``make divider-fmax`` prints the
+       highest input that still counts (9 GHz at ss, run divider-fmax-ss). The tuning bench at ss
        and ff.
    * - DR7
      - LOL as "ERR in 4 of 16 cycles" fires during acquisition. With 100 ps of starting error and
@@ -419,8 +420,9 @@ mirror fault and the full drift row are built; the structural detector model (K6
      - a fault that did not test what it claimed
      - The fault tests/faults/cpump-mirror-fins.patch puts 16 fins in place of 12 on the pump's up
        mirror, a block the fit simulates.
-     - Its [[fault]] entry on spec:integral_bandwidth: 11.27 MHz at ff on a patched copy (run
-       fault-mirror-ff2, model from the schematic's fit).
+     - Its [[fault]] entry on spec:integral_bandwidth_ff, the project's row on the integral
+       bandwidth at ff, where the loop gain is highest: 10.989 MHz on a patched copy (run
+       cost-fault-model-ff, model from the schematic's fit).
    * - K8
      - The drift row left out PRESET_V, PRESET_TAU, the bias settling, the detector's jitter, the
        VCTRL limits and the pump leakage.
@@ -438,8 +440,15 @@ mirror fault and the full drift row are built; the structural detector model (K6
    * - K10
      - The whole CI took 87 minutes on 8 cores, with a top cycle of 20 to 31 s.
      - stops work from landing on a smaller machine
-     - The CPU budget of the sign-off (180 and 30 CPU-minutes) and its levers.
-     - Not built yet: the pending rows lock-run-time, compare-run-time and ci-run-time.
+     - The CPU budget of the sign-off (180 and 30 CPU-minutes) and its levers. Built so far: one
+       simulation a bench at a time, within the core the sign-off gives it; the compare bench on
+       the committed parameter set; the ripple bench in one top run; the select-window, offset
+       and lock benches from committed tuning points; searches that print no row as make
+       targets; one Verilator build in the logic and firmware benches; each circuit fault on a
+       row at one corner. The top's cycle at 12 s and the split at ss and ff are not built.
+     - CI prints each bench's CPU time and the group totals from the sign-off's bench logs. The
+       pending rows lock-run-time, compare-run-time, bench-cpu and ci-run-time hold what is over
+       budget.
    * - V1
      - With ERR as the earlier pulse delayed by W and sampled on the later edge, a REF later than
        the DN bound plus W read ERR = 0.
@@ -471,7 +480,7 @@ mirror fault and the full drift row are built; the structural detector model (K6
        minutes.
      - the budget could not be met as written
      - As K10.
-     - Not built yet, as K10.
+     - As K10.
    * - V5
      - Relative fine tuning would leave G fref following fout, so its spread stays near three.
      - the planned cure would not cure
