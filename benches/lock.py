@@ -11,8 +11,10 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "src"))
+sys.path.insert(0, str(ROOT / "model"))
 
-from brimdll import lockmeas, runner, spur, waveform  # noqa: E402
+import fit  # noqa: E402
+from brimdll import linetable, lockmeas, runner, spur, waveform  # noqa: E402
 
 DECK = ROOT / "benches" / "lock.sp"
 LEVELS = ("ring.spice", "divider.spice", "brimdll.spice")
@@ -50,6 +52,12 @@ CONTROL_OHMS = 1e3
 TUNE_STOP = 6e-9
 TUNE_FROM = 3.5e-9
 NEVER = 1.0
+
+# tuning: the committed line table of the corner gives the band and the first VCTRL; a
+# neighbour band is run as well when the table's spread could put it nearer the target
+TUNE_TOLERANCE = 2e-3
+SECANT_STEPS = 4
+BAND_GUARD = 0.04
 
 # loop gain from the settling: steps between these distances from the final error
 GAIN_LOW = 2e-12
@@ -98,43 +106,73 @@ def frequency(bench, band, vctrl, ndiv=NDIV):
     return (len(edges) - 1) / (edges[-1] - edges[0]) / 1e9
 
 
+def line_table(bench):
+    """The committed line table of the bench's corner and its VCTRL points."""
+    path = ROOT / "model" / "params" / f"{bench.corner}.svh"
+    try:
+        committed = fit.read_svh(path)
+        points = committed["LINE_VCTRL_V"]
+        table = np.array(committed["LINE_FREQ_GHZ"], dtype=float).reshape(-1, len(points))
+    except (OSError, KeyError, ValueError, fit.FitError) as problem:
+        raise BenchError(f"no line table in {path}: {problem}") from None
+    return table, points
+
+
 def tune(bench, pool, target=FOUT / 1e9, ndiv=NDIV):
-    """Band nearest the target (GHz) at mid control voltage, then the control voltage for it."""
+    """Band nearest the target (GHz) at mid control voltage, then the control voltage for it.
+
+    The band and the first VCTRL come from the committed line table; the band's ends and that
+    VCTRL are run on the top, which confirms the band against any neighbour the table leaves
+    close, and a secant on the top's own runs meets the tolerance.
+    """
     middle = (VCTRL_LOW + VCTRL_HIGH) / 2
-    known = {}
+    table, points = line_table(bench)
+    band = linetable.nearest_band(table, points, target, middle)
 
-    def at_middle(bands):
-        todo = [band for band in bands if band not in known]
-        for band, value in zip(todo, pool.map(lambda b: frequency(bench, b, middle, ndiv), todo)):
-            known[band] = value
-        return [known[band] for band in bands]
+    def run_points(band, voltages):
+        voltages = sorted(set(voltages))
+        return dict(zip(voltages, pool.map(lambda v: frequency(bench, band, v, ndiv), voltages)))
 
-    # search by quarters: three bands at a time split the range in four
-    low, high = 0, 15
-    while high - low > 1:
-        probes = sorted({low + (high - low) * k // 4 for k in (1, 2, 3)} - {low, high})
-        at_middle(probes)
-        below = [band for band in [low, *probes] if band == low or known[band] <= target]
-        above = [band for band in [*probes, high] if band == high or known[band] > target]
-        low, high = max(below), min(above)
-    at_middle([low, high])
-    band = min((low, high), key=lambda b: abs(known[b] - target))
+    tried = set()
+    while True:
+        tried.add(band)
+        guess = linetable.guess_vctrl(table, points, band, target)
+        measured = run_points(band, (VCTRL_LOW, guess, VCTRL_HIGH))
+        try:
+            own = linetable.measured_middle(measured.items(), middle)
+            rivals = [other for other in linetable.rivals(table, points, band, own, target,
+                                                          middle, BAND_GUARD)
+                      if other not in tried]
+        except ValueError as problem:
+            raise BenchError(f"band {band}: {problem}") from None
+        if not rivals:
+            break
+        middles = {other: run_points(other, (middle,))[middle] for other in rivals}
+        middles[band] = own
+        nearest = min(sorted(middles), key=lambda b: abs(middles[b] - target))
+        for other in rivals:
+            print(f"f_middle_band_{other:02d}_ghz = {middles[other]:.4f}")
+        if nearest == band:
+            break
+        band = nearest
 
-    f_low, f_high = pool.map(lambda v: frequency(bench, band, v, ndiv), (VCTRL_LOW, VCTRL_HIGH))
+    f_low, f_high = measured[VCTRL_LOW], measured[VCTRL_HIGH]
     if not f_low < target < f_high:
         raise BenchError(f"{target:.3f} GHz is outside band {band}: {f_low:.3f} to {f_high:.3f} GHz")
 
     # secant on the control voltage from the two points nearest the target
-    points = sorted([(VCTRL_LOW, f_low), (middle, known[band]), (VCTRL_HIGH, f_high)],
-                    key=lambda point: abs(point[1] - target))
-    (v1, f1), (v2, f2) = points[0], points[1]
-    for _ in range(3):
+    nearest = sorted(measured.items(), key=lambda point: abs(point[1] - target))
+    (v1, f1), (v2, f2) = nearest[0], nearest[1]
+    for _ in range(SECANT_STEPS):
+        if abs(f1 - target) < TUNE_TOLERANCE:
+            break
         vctrl = v1 + (target - f1) * (v2 - v1) / (f2 - f1)
         vctrl = min(max(vctrl, VCTRL_LOW), VCTRL_HIGH)
         f_new = frequency(bench, band, vctrl, ndiv)
         v2, f2, v1, f1 = v1, f1, vctrl, f_new
-        if abs(f_new - target) < 2e-3:
-            break
+    if abs(f1 - target) >= TUNE_TOLERANCE:
+        raise BenchError(f"band {band} missed {target:.4f} GHz by {(f1 - target) * 1e3:.1f} MHz "
+                         f"after {SECANT_STEPS} secant steps")
     kvco = (f1 - f2) / (v1 - v2) * 1e9
     return band, v1, f_low, f_high, kvco
 
@@ -182,6 +220,8 @@ def main():
 
     with concurrent.futures.ThreadPoolExecutor(runner.processes()) as pool:
         band, vctrl_lock, f_low, f_high, kvco = tune(bench, pool)
+    print(f"tune_runs = {len(list(bench.folder.glob('tune_*')))}")
+    print(f"tune_cpu_minutes = {runner.cpu_minutes():.3f}")
     fine = VCTRL_HIGH - VCTRL_LOW
     # slow ring with the reference early, fast ring with the reference late, or the tuned ring
     # whose first window opens just after REF falls
@@ -203,6 +243,7 @@ def main():
         t_open, t_close, delay, _ = start_point(bench, band, vctrl_start)
         ref_edge = t_open - START_OUTSIDE if side == "early" else t_close + START_OUTSIDE
         refin_edge = ref_edge - delay
+    print(f"start_cpu_minutes = {runner.cpu_minutes():.3f}")
     tstop = t_open + cycles * TREF
     hold_from = tstop - HOLD_CYCLES * TREF
     waves, ivdd, seconds = simulate(
