@@ -121,24 +121,28 @@ def line_table(bench):
 def tune(bench, pool, target=FOUT / 1e9, ndiv=NDIV):
     """Band nearest the target (GHz) at mid control voltage, then the control voltage for it.
 
-    The band and the first VCTRL come from the committed line table; the band's ends and that
-    VCTRL are run on the top, which confirms the band against any neighbour the table leaves
-    close, and a secant on the top's own runs meets the tolerance.
+    The band comes from the committed line table. The band's ends are run on the top, the first
+    VCTRL comes from the band's row scaled to them, and the three points confirm the band
+    against any neighbour the table leaves close. A secant on the top's own runs then meets the
+    tolerance.
     """
     middle = (VCTRL_LOW + VCTRL_HIGH) / 2
     table, points = line_table(bench)
     band = linetable.nearest_band(table, points, target, middle)
 
-    def run_points(band, voltages):
-        voltages = sorted(set(voltages))
-        return dict(zip(voltages, pool.map(lambda v: frequency(bench, band, v, ndiv), voltages)))
+    def run_points(band, voltages, known=None):
+        known = {} if known is None else known
+        voltages = sorted(set(voltages) - set(known))
+        known.update(zip(voltages, pool.map(lambda v: frequency(bench, band, v, ndiv), voltages)))
+        return known
 
     tried = set()
     while True:
         tried.add(band)
-        guess = linetable.guess_vctrl(table, points, band, target)
-        measured = run_points(band, (VCTRL_LOW, guess, VCTRL_HIGH))
+        measured = run_points(band, (VCTRL_LOW, VCTRL_HIGH))
         try:
+            guess = linetable.scaled_guess(table, points, band, target, measured.items())
+            run_points(band, (guess,), measured)
             own = linetable.measured_middle(measured.items(), middle)
             rivals = [other for other in linetable.rivals(table, points, band, own, target,
                                                           middle, BAND_GUARD)

@@ -1,7 +1,14 @@
 import numpy as np
 import pytest
 
-from brimdll.linetable import guess_vctrl, measured_middle, middle_frequencies, nearest_band, rivals
+from brimdll.linetable import (
+    guess_vctrl,
+    measured_middle,
+    middle_frequencies,
+    nearest_band,
+    rivals,
+    scaled_guess,
+)
 
 POINTS = [0.2, 0.3, 0.4, 0.5]
 
@@ -31,6 +38,20 @@ def test_nearest_band_in_a_falling_table_order():
 def test_guess_vctrl():
     assert guess_vctrl(TABLE, POINTS, 2, 4.0) == pytest.approx(0.41)
     assert guess_vctrl(TABLE, POINTS, 3, 4.0) == pytest.approx(0.29)
+
+
+@pytest.mark.parametrize("scale, vctrl", [(1.02, 0.3864706), (0.98, 0.4344898)])
+def test_scaled_guess_follows_the_measured_ends(scale, vctrl):
+    # band 2 gives 4.0 GHz at 0.41 V by the table; the top runs 2 % fast or slow
+    ends = [(0.2, scale * 3.3), (0.5, scale * 4.3)]
+    assert scaled_guess(TABLE, POINTS, 2, 4.0, ends) == pytest.approx(vctrl, abs=1e-6)
+    assert scaled_guess(TABLE, POINTS, 2, 4.0, ends[::-1]) == pytest.approx(vctrl, abs=1e-6)
+
+
+@pytest.mark.parametrize("ends", [[], [(0.2, 0.0)], [(0.2, float("nan")), (0.5, 4.3)]])
+def test_scaled_guess_refuses_bad_ends(ends):
+    with pytest.raises(ValueError):
+        scaled_guess(TABLE, POINTS, 2, 4.0, ends)
 
 
 @pytest.mark.parametrize("order", [1, -1])

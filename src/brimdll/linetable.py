@@ -58,3 +58,13 @@ def rivals(table, vctrl_points, band, middle_ghz, target, middle, guard):
     own = abs(middle_ghz - target)
     return [other for other in (band - 1, band + 1)
             if 0 <= other < len(middles) and abs(scale * middles[other] - target) < own + guard]
+
+
+def scaled_guess(table, vctrl_points, band, target, measured):
+    """VCTRL for the target in one band, with the band's row scaled to measured (VCTRL, GHz)
+    points by the mean ratio of each point to the row."""
+    table, points = _checked(table, vctrl_points)
+    ratios = [float(f) / np.interp(float(v), points, table[band]) for v, f in measured]
+    if not ratios or not np.all(np.isfinite(ratios)) or min(ratios) <= 0:
+        raise ValueError("the row needs one or more measured points with a frequency above zero")
+    return guess_vctrl(table, points, band, target / float(np.mean(ratios)))
