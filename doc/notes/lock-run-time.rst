@@ -81,7 +81,9 @@ Kvco (GHz/V)               2.774        2.776           2.746
 The VCTRL values differ by 0.3 mV, which is 0.8 MHz at the measured Kvco and within the 2 MHz
 tolerance. At ss the old search, run the same way (``cost-lock-ss-1-oldtune``), took 9 runs and
 3.19 CPU-minutes for band 6 and 0.3773 V, and the table's unscaled guess in ``cost-lock-ss-1``
-took 4 runs and 1.68 CPU-minutes for band 6 and 0.3770 V, with the same band ends. The table's unscaled guess missed the target by 4.6 MHz at tt and 3.9 MHz at ss, so
+took 4 runs and 1.68 CPU-minutes for band 6 and 0.3770 V, with the same band ends. The
+scaled guess in ``cost-lock-ss-2`` took 3 runs and 1.17 CPU-minutes for band 6 and 0.3769 V,
+a saving of 2.0 CPU-minutes at ss. The table's unscaled guess missed the target by 4.6 MHz at tt and 3.9 MHz at ss, so
 it needed one secant step, and the scaled guess met the tolerance at once. The Kvco figure is
 the slope between the last two tuning points, as before. Without a secant step those are the
 guess and the nearer band end, and the figure reads about 1 % under the local slope (2.746
@@ -92,30 +94,31 @@ not bring the bench to its budget by itself.
 Runs of the whole bench
 -----------------------
 
-==========================  ===============  ===============  ===============
-figure                      tt, run 1        tt, run 2        ss, run 1
-==========================  ===============  ===============  ===============
-band                        4                4                6
-VCTRL at lock (V)           0.3849           0.3849           0.3770
-residual (ps)               2.126            2.126            0.957
-spur (dBc)                  -38.12           -38.12           -40.60
-power (mW)                  0.719            0.719            0.637
-settle (ns)                 92.0             92.0             136.0
-tuning runs                 4                3                4
-CPU before the loop (min)   2.63             1.73             2.25
-CPU a loop cycle (s)        15.2             14.9             15.2
-cycle_seconds (wall)        15.30            15.07            15.37
-run_minutes                 18.2             17.1             21.8
-cpu_minutes                 18.13            16.87            21.58
-==========================  ===============  ===============  ===============
+==========================  ===============  ===============  ===============  ===============
+figure                      tt, run 1        tt, run 2        ss, run 1        ss, run 2
+==========================  ===============  ===============  ===============  ===============
+band                        4                4                6                6
+VCTRL at lock (V)           0.3849           0.3849           0.3770           0.3769
+residual (ps)               2.126            2.126            0.957            0.959
+spur (dBc)                  -38.12           -38.12           -40.60           -40.63
+power (mW)                  0.719            0.719            0.637            0.637
+settle (ns)                 92.0             92.0             136.0            136.0
+tuning runs                 4                3                4                3
+CPU before the loop (min)   2.63             1.73             2.25             1.74
+CPU a loop cycle (s)        15.2             14.9             15.2             13.8
+cycle_seconds (wall)        15.30            15.07            15.37            13.86
+run_minutes                 18.2             17.1             21.8             19.4
+cpu_minutes                 18.13            16.87            21.58            19.34
+==========================  ===============  ===============  ===============  ===============
 
 Run 1 at tt and at ss (``build/signoff/cost-lock-tt-1`` and ``cost-lock-ss-1``) had the
-table's unscaled guess, run 2 at tt (``cost-lock-tt-2``) the guess scaled to the ends. The CPU
-a cycle is the closed loop's CPU time (the bench's ``cpu_minutes`` less its
-``start_cpu_minutes``) over the run's length in reference cycles (61.0 at tt, 76.3 at ss). All
-three held their last 32 cycles with no counter slip and ERR in no held cycle. Against the
-figures of the earlier runs in the README (tt 2.075 ps, -37.96 dBc, 0.718 mW, 92 ns; ss
-0.962 ps, -40.53 dBc, 0.637 mW, 136 ns) the residual at tt reads 0.05 ps higher, the spur
-0.16 dB better, and ss agrees within 0.07 dB. The old search's VCTRL was not run in the closed
-loop on this commit, so we cannot say how much of the tt difference comes from the 0.3 mV start
-difference. ff was not run.
+table's unscaled guess, run 2 at each corner (``cost-lock-tt-2`` and ``cost-lock-ss-2``) the
+guess scaled to the ends. The CPU a cycle is the closed loop's CPU time (the bench's
+``cpu_minutes`` less its ``start_cpu_minutes``) over the run's length in reference cycles (61.0
+at tt, 76.3 at ss). The two ss runs differ by 10 % in it for nearly the same deck, which is the
+machine's load. All four runs held their last 32 cycles with no counter slip and ERR in no held
+cycle. Against the figures of the earlier runs in the table of results (tt 2.075 ps,
+-37.96 dBc, 0.718 mW, 92 ns; ss 0.962 ps, -40.53 dBc, 0.637 mW, 136 ns) the residual at tt
+reads 0.05 ps higher and the spur 0.16 dB better, and ss agrees within 0.005 ps and 0.1 dB. The
+old search's VCTRL was not run in the closed loop on this commit, so we cannot say how much of
+the tt difference comes from the 0.3 mV start difference. ff was not run.
