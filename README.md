@@ -86,28 +86,30 @@ sequence.
 ## Results
 
 Every figure below comes from the schematic (ASAP7 transistors, ideal passives, estimated wire
-loads), simulated in ngspice 45, or from the real-number model fitted to it, and names the bench
-and the run that made it (run folders under `build/`, not committed). The sign-off run in CI
-makes every bench figure again. Limits are the specification's. Rows that are
-not met yet, and every bench, cell and fault not built yet, are listed with their reasons in
-`signoff/pending`. The random jitter is an estimate from simulated sensitivities and device noise.
+loads), simulated in ngspice 45, or from the real-number model fitted to it. The tt, ss and ff
+columns are the whole CI run on a clean clone of commit 89f604c (sign-off run folders
+`build/signoff/brimdll/spec/<bench>/<corner>`, not committed). The 2x column is the doubled-wire
+study (`make wires`, `doc/wire_loads.rst`), made on earlier commits of the same circuits and named
+there. Limits are the specification's. Rows that are not met yet, and every bench, cell and
+fault not built yet, are listed with their reasons in `signoff/pending`. The random jitter is an
+estimate from simulated sensitivities and device noise.
 
 | row (specification's limit) | tt | ss | ff | margin at the worst corner | 2x wires, worst corner | bench |
 |---|---|---|---|---|---|---|
 | lowest frequency, band 0 at VCTRL 0.20 V (at most 3.2 GHz) | 2.110 GHz | 1.897 GHz | 2.293 GHz | 0.907 GHz, 28 % (ff) | 2.220 GHz (ff) | tuning |
 | highest frequency, band 15 at VCTRL 0.50 V (at least 4.8 GHz) | 7.561 GHz | 6.287 GHz | 8.604 GHz | 1.487 GHz, 31 % (ss) | 5.914 GHz (ss) | tuning |
-| least overlap of adjacent bands (at least 20 %) | 58.8 % | 63.1 % | 58.3 % | 38.3 points (ff) | 58.27 % (ff) | tuning |
-| ratios 16 to 19 miscounted at 6 GHz (none) | 0 | 0 | 0 | highest input that counts 9 GHz at ss, 50 % over 6 GHz | 0 (ss) | divider |
-| lock residual over the last 32 reference cycles (at most 3 ps) | 2.075 ps | 0.962 ps | 2.040 ps | 0.93 ps, 31 % (tt) | 0.814 ps (ss) | lock |
-| reference spur after settling (at most -35 dBc) | -37.96 dBc | -40.53 dBc | -38.26 dBc | 2.96 dB (tt) | -40.42 dBc (ss) | lock |
-| least select-window margin against FB and REF over 3.2, 4.0 and 4.8 GHz (each of four at least 15 ps) | 33.04 ps | 20.52 ps | not run | 5.52 ps, 37 % (ss) | 20.30 ps (ss) | selwindow |
-| period just after injection against the median period (at most 1 ps, design review) | **1.237 ps** | **2.567 ps** | **1.317 ps** | **missed at every corner** | **1.646 ps (ss)** | selwindow |
-| mux skew, REF to OUT against FB to OUT at 4.0 GHz (at most 0.5 ps, design review) | 0.068 ps | 0.203 ps | 0.211 ps | 0.289 ps (ff) | 0.247 ps (ss) | offset |
+| least overlap of adjacent bands (at least 20 %) | 58.81 % | 63.07 % | 58.27 % | 38.27 points (ff) | 58.27 % (ff) | tuning |
+| ratios 16 to 19 miscounted at 6 GHz (none) | 0 | 0 | 0 | highest input that counts 9 GHz at ss (`make divider-fmax`, run divider-fmax-ss) | 0 (ss) | divider |
+| lock residual over the last 32 reference cycles (at most 3 ps) | 2.126 ps | 0.959 ps | 2.040 ps | 0.874 ps, 29 % (tt) | 0.814 ps (ss) | lock |
+| reference spur after settling (at most -35 dBc) | -38.12 dBc | -40.63 dBc | -38.26 dBc | 3.12 dB (tt) | -40.42 dBc (ss) | lock |
+| least select-window margin against FB and REF over 3.2, 4.0 and 4.8 GHz (each of four at least 15 ps) | 33.02 ps | 26.64 ps | 36.72 ps | 11.64 ps, 78 % (ss) | 20.30 ps (ss) | selwindow |
+| period just after injection against the median period (at most 1 ps, design review) | 0.937 ps | **1.911 ps** | **1.317 ps** | **missed at ss and ff** | **1.646 ps (ss)** | selwindow |
+| mux skew, REF to OUT against FB to OUT at 4.0 GHz (at most 0.5 ps, design review) | 0.069 ps | 0.189 ps | 0.212 ps | 0.288 ps (ff) | 0.247 ps (ss) | offset |
 | lock window W, early and late over 3.2 to 4.8 GHz (25 to 50 ps, design review) | 35.5 ps | 36.5 to 37.5 ps | 32.5 to 33.5 ps | 7.5 ps over the floor (ff) | 44.5 to 45.5 ps (ss) | lockwindow |
 | ERR with REF 150 ps late and 150 ps early (both 1) | 1, 1 | 1, 1 | 1, 1 | | | lockwindow |
-| spur from the static offset of detector, pump and mux, worst of 32 mismatch seeds (stretch, at most -35 dBc) | **-29.57 dBc** | **-29.60 dBc** | **-28.63 dBc** | **missed, 6.4 dB over (ff)** | **-28.88 dBc (ss)** | offset |
-| peak period jitter from 20 mV of 10 MHz supply ripple (stretch, at most 5 ps) | **no figure: CLKOUT drops an edge** | **91.08 ps** | **no figure: CLKOUT drops an edge** | **missed at every corner** | **101.6 ps (ff)** | ripple |
-| power in lock at 4.0 GHz, 100 fF load included (at most 6 mW at tt; stretch 4 mW) | 0.718 mW | 0.637 mW | 0.865 mW | 5.28 mW, 88 % (tt) | 0.668 mW (ss) | lock |
+| spur from the static offset of detector, pump and mux, worst of 32 mismatch seeds (stretch, at most -35 dBc) | **-29.61 dBc** | **-29.99 dBc** | **-29.05 dBc** | **missed, 5.96 dB over (ff)** | **-28.88 dBc (ss)** | offset |
+| peak period jitter from 20 mV of 10 MHz supply ripple (stretch, at most 5 ps) | **no figure: CLKOUT drops an edge** | **95.26 ps** | **no figure: CLKOUT drops an edge** | **missed at every corner** | **101.6 ps (ff)** | ripple |
+| power in lock at 4.0 GHz, 100 fF load included (at most 6 mW at tt; stretch 4 mW) | 0.719 mW | 0.637 mW | 0.865 mW | 5.28 mW, 88 % (tt) | 0.668 mW (ss) | lock |
 | settling into 3 ps from the start (stretch, no limit) | 92 ns | 136 ns | 56 ns | | 120 ns (ss) | lock |
 | duty at 4.8 GHz over 30 mismatch seeds (45 to 55 %) | 48.68 to 51.26 % | 48.14 to 50.38 % | 48.88 to 51.69 % | 3.14 points of 5 (ss) | 48.03 % (ss) | duty |
 | random jitter, 100 kHz to 125 MHz (at most 4 ps rms, estimate) | 1.939 ps | 1.825 ps | 1.961 ps | 2.04 ps, 51 % (ff) | not run | model |
@@ -121,31 +123,14 @@ not met yet, and every bench, cell and fault not built yet, are listed with thei
 | worst setup slack of the logic, slow and fast Liberty, 5 % derate (at least 0) | 0.994 ns (slow) | | | 0.994 ns | not wire-dependent | flow |
 | worst hold slack of the logic, slow and fast Liberty, 5 % derate (at least 0) | 0.019 ns (fast) | | | 0.019 ns | not wire-dependent | flow |
 
-Every figure of this table comes from development runs of one bench at one corner on the
-merged circuits (the divider sized for doubled wires, the always-driven mux, the matched lock
-window and the switched preset), schematic, except where the table says model, and no whole CI
-run has yet made them together. The runs: tuning mux-tuning-tt, -ss, -ff and, at 2x,
-integ-tuning-ss-2x and -ff-2x; divider div-tt-1x, div-ss-1x, div-ff-1x and div-ss-2x; lock
-integ-lock-tt, integ-lock-ss, slip-lock-ff and slip-lock-ss-2x (the last two with the counter slip counted); selwindow integ-selwin-tt, mux-selwin-ss (on the mux's
-branch, before the matched window) and selwindow-ss-2x (on the divider's branch); offset mux-offset-tt, -ss, -ff
-and -ss-2x; lockwindow lw-tt, lw-ss, lw-ff and lw-ss-w2; duty mux-duty-ss, mux-duty-ff and
-integ-duty-ss-2x; the model rows fit-tt, fit-ss and fit-ff (the runs that made the committed
-parameter sets, model, the random jitter an estimate from simulated sensitivities and device
-noise); logic integ-logic, where the only two failures were the persistent-error case at ss in
-both simulators, since made listed misses of the bench (logic-persist-ss on the pending list;
-the bench with its listed misses has run only in CI); firmware integ-firmware; flow flow-lol8.
-The ripple row at ss from development run base-ripple-ss and the compare row at tt from
-development run base2-compare-tt; the ripple bench at tt on the merged circuits (run main-ripple-tt), and at ff in the whole CI run of commit 496f717, refuses
-its runs because CLKOUT drops an edge under the ripple (`doc/notes/ripple-supply.rst`); the compare row at ss and ff comes from the whole CI run of commit 496f717 in a clean
-clone (sign-off run folders spec/compare/ss and spec/compare/ff), where it read 7.21, 14.38 and
-3.85 % at tt, ss and ff. Rows marked "not run" were not run on the merged circuits in a development
-run; CI makes every one. The ff lock figures, the ff stretch and the tt duty come from the
-whole CI run of commit 93846a5 in a clean clone, stopped before its end (sign-off run folders
-spec/lock/ff, spec/selwindow/ff, spec/duty/tt); in that run the selwindow stretch read 0.937,
-1.911 and 1.317 ps at tt, ss and ff. The 2x figures of rows not named above come from the doubled-wire
-study of commit 008fad3 and are in `doc/wire_loads.rst`.
+The same CI run met the project's fit_drift row (0 % at every corner) and its one-corner rows
+integral_bandwidth_ff and divider_ff, on which the pump-mirror and modulus-stage faults are aimed.
+The only failed row was sel_stretch at ss and ff, which stands on the pending list; the stretch
+rows spur_mismatch and ripple_jitter are missed and listed as well. The lock run at ff counted one
+counter slip before its held cycles (`doc/notes/counter-slip-early-reference.rst`).
 
-The lock bench tunes its own band and VCTRL for 4.0 GHz, starts the ring slow with VCTRL 15 mV
+The lock bench takes its band from the committed line table of its corner, tunes VCTRL for
+4.0 GHz on the top itself, starts the ring slow with VCTRL 15 mV
 (5 % of the 0.20 to 0.50 V fine range) below the tuned value, and places the first reference edge
 100 ps before the first select window opens. The loop gain read from the settling is 0.097 at tt,
 0.055 at ss and 0.188 at ff (before the C1 change at tt and ff). Of the 16 periods after each
@@ -180,59 +165,51 @@ and `doc/phase_noise_tt.png` the phase noise by source (`doc/noise.rst`).
 
 ### Run times
 
-Each bench's time at each corner in the whole CI run on a clean clone of commit 496f717 (8 cores,
-the benches of the spec group side by side, first file to last file of each run folder; the
-spec group took 4985 s). These are wall times on a loaded machine, where up to 18 ngspice
-processes shared the 8 cores, so a reference cycle of the top cost 39.6 s at tt and ss and
-62.7 s at ff (the lock bench's cycle_seconds). The flow bench printed its own CPU time in an
-earlier run, 8.5 minutes on three threads. The sign-off's log gives no CPU time for the other
-benches.
+Each bench prints its CPU time (user and system time of the bench and of every simulation it
+ran) as `cpu_minutes`, and `.ci/run` adds them up by group from the sign-off's bench logs. Every
+bench runs one simulation at a time, within the one core that the sign-off gives it, so no more
+ngspice processes run than there are cores. The figures below are CPU-minutes from the whole CI
+run on a clean clone of commit 89f604c (8 cores), against the architecture's budget for the
+three corners together.
 
-| bench | tt | ss | ff |
+| bench | tt | ss | ff | three corners | budget |
+|---|---|---|---|---|---|
+| lock | 17.8 | 21.1 | 21.9 | 60.8 | 30 |
+| compare | 17.3 | 15.9 | 30.1 | 63.3 | 22 |
+| model | 16.0 | 15.6 | 20.7 | 52.3 | 25 |
+| offset | 9.4 | 9.0 | 16.3 | 34.6 | 18 |
+| ripple | 7.8 | 6.8 | 15.1 | 29.7 | 16 |
+| selwindow | 6.5 | 6.0 | 8.6 | 21.1 | 20 |
+| divider | 4.1 | 4.0 | 4.1 | 12.2 | 12 |
+| duty | 3.9 | 3.8 | 4.3 | 12.0 | 14 with tuning and lockwindow |
+| tuning | 2.3 | 2.0 | 2.4 | 6.6 | |
+| lockwindow | 2.3 | 2.3 | 2.4 | 6.9 | |
+| flow (no corners) | 6.3 | | | 6.3 | 14 with logic and firmware |
+| logic (no corners) | 2.8 | | | 2.8 | |
+| firmware (no corners) | 0.3 | | | 0.3 | |
+| specification's group | | | | 308.8 | 180 |
+
+The faults' group reran each planted fault's row at one corner in the same run:
+
+| fault | bench, corner | figure under the fault | CPU-minutes |
 |---|---|---|---|
-| tuning | 7.8 min | 6.8 min | 8.4 min |
-| divider | 8.7 min | 8.7 min | 9.4 min |
-| lock | 47.0 min | 57.1 min | 60.0 min |
-| duty | 10.8 min | 10.4 min | 13.2 min |
-| model | 29.4 min | 27.6 min | 39.3 min |
-| compare | 22.9 min | 20.2 min | 36.0 min |
-| offset | 10.2 min | 9.7 min | 17.9 min |
-| selwindow | 11.7 min | 10.8 min | 12.8 min |
-| lockwindow | 5.6 min | 5.6 min | 4.1 min |
-| ripple | 18.5 min | 16.5 min | 37.4 min |
-| logic (no corners) | 10.2 min | | |
-| firmware (no corners) | 1.2 min | | |
-| flow (no corners) | 9.3 min | | |
+| the pump's up mirror at 16 fins | model, ff | int_bw_mhz 10.989 (at most 10) | 19.7 |
+| the tspc23 modulus stage | divider, ff | count_errors 3 (none) | 3.9 |
+| the watchdog synchronised to REFCLK | logic | failures 578 (none) | 2.7 |
+| the crossings left unconstrained | flow | setup_slack_ns -0.248 (at least 0) | 5.8 |
+| faults' group | | | 32.0 (budget 30) |
 
-CPU time of one bench at one corner, measured with `/usr/bin/time` (user time) on runs made alone
-or beside a few others. The benches marked "not measured" have no CPU figure for the committed
-design yet, because the sign-off's log gives none and they were not run alone:
-
-| bench | tt | ss | ff | run |
-|---|---|---|---|---|
-| model | 15.4 min | 14.8 min | 19.5 min | fit-tt, fit-ss, fit-ff (the merged circuits; user and system time, three side by side) |
-| logic (no corners) | 4.2 min | | | integ-logic (the merged circuits' sets) |
-| firmware (no corners) | 1.0 min | | | integ-firmware |
-| flow (no corners) | 8.5 min | | | whole CI run of commit 2ae71cd, printed by the bench |
-| lock | 19.3 min | 22.5 min | 28.3 min | integ-lock-tt, integ-lock-ss, slip-lock-ff (the merged circuits; ff the bench's printed run time, mostly one ngspice) |
-| divider | 6.3 min | 6.0 min | 6.7 min | div-tt-1x, div-ss-1x, div-ff-1x (the divider sized for doubled wires) |
-| selwindow | 11.9 min | 10.3 min | not measured | integ-selwin-tt (the merged circuits), selwindow-ss-1x (the mended divider) |
-| tuning | 2.8 min | 2.7 min | 3.1 min | mux-tuning-tt, -ss, -ff (the always-driven mux) |
-| duty | not measured | 4.7 min | 5.0 min | mux-duty-ss, mux-duty-ff |
-| offset | 8.1 min | 7.7 min | 14.5 min | mux-offset-tt, -ss, -ff |
-| lockwindow | 2.3 min | 2.4 min | 2.3 min | lw-tt, lw-ss, lw-ff |
-| compare | 26.7 min | not measured | not measured | base2-compare-tt (the merged circuits; user and system time, its two top runs and fit side by side) |
-| ripple | not measured | 17.9 min | not measured | base-ripple-ss (the merged circuits; user and system time, its two top runs side by side) |
-
-The whole CI run of commit 2ae71cd used 539 CPU-minutes of user time in all, so the spec group is far over its 180
-CPU-minutes and the faults over their 30; that stands on the pending list as ci-run-time.
-
-The whole CI run of commit 496f717 took 7074 s (118 minutes), the faults 2070 s of it. The spec group took 4985 s in that run, 3792 s in that of commit 2ae71cd and
-3520 s in that of commit 008fad3 before the flow and firmware benches. The lock bench misses its 25 minutes and the compare bench its 10 at
-every corner (`doc/notes/lock-run-time.rst`); both stand on the pending list with the split that
-is not built, and so does the whole run's time against the 30 minutes that CI aims at. A run of
-commit ee8f725 with a `make -j3 datasheet` beside it lost the model and compare benches at ff to
-their 30-minute time-outs (`doc/notes/ci-bench-timeouts.rst`).
+A reference cycle of the closed loop took 15.9 s at tt, 15.3 s at ss and 23.8 s at ff in that
+run (the lock bench's cycle_seconds, the wall time of its closed-loop run on a core of its own,
+with a 1.5 ps largest step at tt and ss and 1 ps at ff), against the plan's 12 s of CPU. The
+specification's group took 3103 s and the faults 1189 s, and the whole CI run 4302 s (72
+minutes, against 7074 s for commit 496f717). The last 15 minutes of the specification's group
+ran the compare bench at ff alone, whose two top runs take 30 CPU-minutes one after the other. What is
+over budget stands on the pending list (lock-run-time, compare-run-time, bench-cpu and
+ci-run-time); the levers tried on each bench, failures too, are in the notes on the lock bench's
+run time, on the model bench's cost, on the compare bench on the committed parameter set, on the
+ripple bench in one run, on the select-window and offset benches' cost and on the divider,
+tuning and duty benches' cost.
 
 ## Using the project
 
@@ -262,6 +239,10 @@ error while a row of the lock bench is missed, and writes the plot all the same.
 lock bench from the other side, with the ring fast and the reference after the window.
 `make -j2 lock-ends` locks at 3.2 and 4.8 GHz, and `make lock-r2` from a first window that opens
 just after REF falls (about 25 minutes each at tt).
+`make divider-fmax` finds the highest input at which the divider still counts, which no row
+judges. The select-window and offset benches start from committed tuning points and placements
+(`benches/points/`), which they keep only while their own runs repeat them; after a circuit
+change `make selwindow-points` and `make offset-placement` make them again for `CORNER`.
 `make -j8 wires` runs the doubled-wire study after `make test` and writes `doc/wire_loads.csv`
 against the 1x figures of the sign-off run that `make test` leaves in `build/signoff/brimdll`; it
 took 57 minutes in a clean clone of commit 008fad3 after its CI run, with runs of 4 to 38 minutes
@@ -270,8 +251,10 @@ each.
 The sign-off run plants four faults in copies of the project, each a patch in `tests/faults/`
 that says on its first lines that it is a deliberate test bug: the logic's watchdog synchronised
 to REFCLK (the logic bench must fail), the pump's up mirror at 16 fins in place of 12 (the
-integral bandwidth must fail, through the pump current that the model's fit measures), the tspc23 cell's first-stage modulus term wired to the next cell's modulus (the
-divider bench must fail), and the logic's SDC without its clock-domain crossing bounds (the flow
-bench's setup slack must fail). No analog block is drawn on ASAP7, so the layout fault is the
-one in the logic's layout flow. The CI run of commit 2ae71cd caught all four in 1516 s; with the
-crossings left unconstrained the flow bench printed a setup slack of -0.268 ns.
+integral bandwidth at ff must pass 10 MHz, through the pump current that the model's fit
+measures), the tspc23 cell's first-stage modulus term wired to the next cell's modulus (the
+divider bench must miscount at ff), and the logic's SDC without its clock-domain crossing bounds
+(the flow bench's setup slack must fail). Each circuit fault is aimed at a row of the project's
+configuration at the one corner where it shows most cheaply (integral_bandwidth_ff and
+divider_ff), while the locked rows still judge every corner. No analog block is drawn on ASAP7,
+so the layout fault is the one in the logic's layout flow. The whole CI run of commit 89f604c caught all four in 1189 s.
