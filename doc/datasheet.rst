@@ -132,16 +132,16 @@ nominal) and ff (0.735 V, -40 °C, 0.8 times).
 Specification
 -------------
 
-The table holds every row of the specification and the project's own select-window and fit rows,
-at each corner. The three corner columns come from the whole CI run on a clean clone of commit
-008fad3 (sign-off run folders ``spec/<bench>/<corner>``, named in the last column). The
-margin is the distance to the specification's limit at the worst corner, in the row's unit and as
-a share of the limit. The 2x column is the doubled-wire study, the worst corner with every wire
-load doubled (``make wires``, runs ``build/wires/<bench>-<corner>``, ``doc/wire_loads.csv`` and
-``doc/wire_loads.rst``). Missed figures are in bold, and the reasons follow the table. Stretch
-rows gate nothing. The whole CI run on a clean clone of commit 2ae71cd made every row again with
-the same figures, and the rows of the logic, of the bring-up code and of the logic's layout come
-from it (its logic has the sixth count of an end band, ``doc/logic.rst``).
+The table holds every row of the specification and the project's own rows, at each corner.
+The three corner columns come from the whole CI run on a clean clone of commit 89f604c
+(sign-off run folders ``spec/<bench>/<corner>``, named in the last column). The margin is the
+distance to the limit at the worst corner, in the row's unit and as a share of the limit. The 2x
+column is the worst corner with every wire load doubled (``make wires``, ``doc/wire_loads.csv``
+and ``doc/wire_loads.rst``), from doubled-wire runs on the merged circuits where
+``doc/wire_loads.rst`` names them and otherwise, where the cell says so, from the study of commit
+008fad3, before the divider, mux, window and preset mends. ``make wires`` has not been run on
+commit 89f604c. Missed figures are in bold, and the reasons follow the table. Stretch rows gate
+nothing.
 
 .. list-table::
    :header-rows: 1
@@ -157,147 +157,147 @@ from it (its logic has the sixth count of an end band, ``doc/logic.rst``).
      - source, run
    * - lowest frequency, band 0 at VCTRL 0.20 V
      - <= 3.2 GHz
-     - 2.138
-     - 1.923
-     - 2.325
-     - 0.875 GHz, 27 % (ff)
-     - 2.252 (ff)
+     - 2.110
+     - 1.897
+     - 2.293
+     - 0.907 GHz, 28 % (ff)
+     - 2.220 (ff)
      - schematic, spec/tuning
    * - highest frequency, band 15 at VCTRL 0.50 V
      - >= 4.8 GHz
-     - 7.044
-     - 5.754
-     - 8.162
-     - 0.954 GHz, 20 % (ss)
-     - 5.451 (ss)
+     - 7.561
+     - 6.287
+     - 8.604
+     - 1.487 GHz, 31 % (ss)
+     - 5.914 (ss)
      - schematic, spec/tuning
    * - least overlap of adjacent bands, share of the narrower band
      - >= 20 %
-     - 58.58
-     - 63.28
-     - 58.71
-     - 38.6 points (tt)
-     - 58.73 (ff)
+     - 58.81
+     - 63.07
+     - 58.27
+     - 38.27 points (ff)
+     - 58.27 (ff)
      - schematic, spec/tuning
    * - lock on transistors at tt, largest detector error over the last 32 reference cycles
      - <= 3 ps
-     - 1.745
+     - 2.126
      -
      -
-     - 1.26 ps, 42 % (tt)
-     - 1.844 (tt)
+     - 0.874 ps, 29 % (tt)
+     - 1.844 (tt), commit 008fad3
      - schematic, spec/lock
    * - lock residual, the same at every corner
      - <= 3 ps
-     - 1.745
-     - 2.407
-     - 1.443
-     - 0.59 ps, 20 % (ss)
-     - 1.887 (ss)
+     - 2.126
+     - 0.959
+     - 2.040
+     - 0.874 ps, 29 % (tt)
+     - 0.814 (ss)
      - schematic, spec/lock
    * - reference spur after settling, 4.0 GHz
      - <= -35 dBc
-     - -46.69
-     - -43.18
-     - -40.23
-     - 5.2 dB (ff)
-     - -38.2 (ss)
+     - -38.12
+     - -40.63
+     - -38.26
+     - 3.12 dB (tt)
+     - -40.42 (ss)
      - schematic, spec/lock
    * - power in lock at 4.0 GHz, 100 fF load included
      - <= 6 mW at tt
-     - 0.705
+     - 0.719
      -
      -
-     - 5.30 mW, 88 % (tt)
-     - 0.730 (tt)
+     - 5.28 mW, 88 % (tt)
+     - 0.730 (tt), commit 008fad3
      - schematic, spec/lock
    * - power, stretch
      - <= 4 mW
-     - 0.705
-     - 0.626
-     - 0.848
-     - 3.15 mW, 79 % (ff)
-     - 0.872 (ff)
+     - 0.719
+     - 0.637
+     - 0.865
+     - 3.14 mW, 78 % (ff)
+     - 0.872 (ff), commit 008fad3
      - schematic, spec/lock
    * - settling into 3 ps from the preset start, stretch
      - none (ns)
-     - 100
-     - 160
+     - 92
+     - 136
      - 56
      -
-     - 140 (ss)
+     - 120 (ss)
      - schematic, spec/lock
    * - peak period jitter from 20 mV of 10 MHz supply ripple, stretch
      - <= 5 ps
-     - **99.0**
-     - **66.2**
-     - **115.0**
-     - **missed at every corner**
+     - **no figure**
+     - **95.26**
+     - **no figure**
+     - **missed at every corner; CLKOUT drops an edge at tt and ff**
      - **101.6 (ff)**
      - schematic, spec/ripple
    * - lowest duty at 4.8 GHz over 30 mismatch seeds
      - >= 45 %
-     - 48.09
-     - 47.07
-     - 48.47
-     - 2.07 points (ss)
-     - 46.88 (ss)
+     - 48.68
+     - 48.14
+     - 48.88
+     - 3.14 points (ss)
+     - 48.03 (ss)
      - schematic, spec/duty
    * - highest duty at 4.8 GHz over 30 mismatch seeds
      - <= 55 %
-     - 50.54
-     - 49.04
-     - 51.36
-     - 3.64 points (ff)
-     - 51.30 (ff)
+     - 51.26
+     - 50.38
+     - 51.69
+     - 3.31 points (ff)
+     - 51.30 (ff), commit 008fad3
      - schematic, spec/duty
    * - spur from the static offset of detector, pump and mux, worst of 32 mismatch seeds, stretch
      - <= -35 dBc
-     - **-32.79**
-     - **-29.04**
-     - **-30.88**
-     - **missed, 6.0 dB over (ss)**
-     - **-25.72 (ss)**
+     - **-29.61**
+     - **-29.99**
+     - **-29.05**
+     - **missed, 5.96 dB over (ff)**
+     - **-28.88 (ss)**
      - schematic, spec/offset
    * - ratios 16 to 19 miscounted with a 6 GHz input
      - none
      - 0
      - 0
      - 0
-     - none miscounted; the chain counts up to 8 GHz at ss
-     - **4 (ss)**
+     - none miscounted; the chain counts up to 9 GHz at ss (make divider-fmax)
+     - 0 (ss)
      - schematic, spec/divider
    * - random jitter, 100 kHz to 125 MHz at 4.0 GHz (estimate)
      - <= 4 ps rms
-     - 1.874
-     - 1.675
-     - 1.943
-     - 2.06 ps, 51 % (ff)
-     - 1.913 (ff)
+     - 1.939
+     - 1.825
+     - 1.961
+     - 2.04 ps, 51 % (ff)
+     - not run
      - model: estimate from the schematic's simulated sensitivities and device noise, spec/model
    * - lock from reset, band search included, worst over the frequency plan
      - <= 3 us
-     - 2.315
+     - 2.415
+     - 2.435
      - 2.385
-     - 2.275
-     - 0.615 us, 20 % (ss)
-     - 2.385 (tt)
+     - 0.565 us, 19 % (ss)
+     - not run
      - model fitted to the schematic, spec/model
-   * - integral bandwidth over bands, N and reference
+   * - integral bandwidth over bands, N, reference and accepted TRIM codes
      - <= 10 MHz
-     - 4.679
-     - 3.149
-     - 9.555
-     - 0.445 MHz, 4.5 % (ff)
-     - 9.528 (ff)
+     - 4.655
+     - 3.331
+     - 9.297
+     - 0.703 MHz, 7 % (ff)
+     - not run
      - model fitted to the schematic, spec/model
    * - model against transistors on a 20 ps phase step
      - <= 20 %
-     - 10.70
-     - 9.46
-     - **23.37**
-     - **missed at ff, 3.4 points over**
-     - **35.48 (ff)**
+     - 7.21
+     - 14.38
+     - 3.85
+     - 5.62 points (ss)
+     - not run on the merged circuits
      - model against schematic, spec/compare
    * - fresh model fit against the committed parameter set (project's row)
      - <= 5 %
@@ -305,48 +305,80 @@ from it (its logic has the sixth count of an end band, ``doc/logic.rst``).
      - 0
      - 0
      - 5 points (every corner)
-     - **74.2 (ff)**
+     - **74.2 (ff)**, by construction
      - model fit from the schematic, spec/model
    * - select window rise after the FB fall before it, worst of 3.2, 4.0 and 4.8 GHz (project's row)
      - >= 15 ps
-     - 75.65
-     - 87.86
-     - 68.95
-     - 53.95 ps, 360 % (ff)
-     - 72.01 (ff); **no figure at ss**
+     - 69.78
+     - 77.70
+     - 65.30
+     - 50.30 ps, 335 % (ff)
+     - least of the four 20.30 (ss)
      - schematic, spec/selwindow
    * - select window rise before the earlier of the FB and REF rises (project's row)
      - >= 15 ps
-     - 31.31
-     - 20.62
-     - 36.71
-     - 5.62 ps, 37 % (ss)
-     - 25.84 (tt); **no figure at ss**
+     - 34.41
+     - 26.64
+     - 38.77
+     - 11.64 ps, 78 % (ss)
+     - least of the four 20.30 (ss)
      - schematic, spec/selwindow
    * - select window fall after the later of the FB and REF rises (project's row)
      - >= 15 ps
-     - 74.17
-     - 80.68
-     - 69.28
-     - 54.28 ps, 362 % (ff)
-     - 72.71 (ff); **no figure at ss**
+     - 70.43
+     - 75.57
+     - 66.57
+     - 51.57 ps, 344 % (ff)
+     - least of the four 20.30 (ss)
      - schematic, spec/selwindow
    * - select window fall before the next FB fall (project's row)
      - >= 15 ps
-     - 27.00
-     - 18.55
-     - 32.24
-     - 3.55 ps, 24 % (ss)
-     - 21.2 (tt); **no figure at ss**
+     - 33.02
+     - 27.45
+     - 36.72
+     - 12.45 ps, 83 % (ss)
+     - least of the four 20.30 (ss)
      - schematic, spec/selwindow
    * - period just after injection against the median period (project's row, design review)
      - <= 1 ps
-     - **1.557**
-     - **1.365**
-     - **1.562**
-     - **missed at every corner**
-     - **1.689 (tt)**; no figure at ss
+     - 0.937
+     - **1.911**
+     - **1.317**
+     - **missed at ss and ff**
+     - **1.646 (ss)**
      - schematic, spec/selwindow
+   * - mux skew, REF to OUT against FB to OUT at 4.0 GHz (project's row, design review)
+     - <= 0.5 ps
+     - 0.069
+     - 0.189
+     - 0.212
+     - 0.288 ps, 58 % (ff)
+     - 0.247 (ss)
+     - schematic, spec/offset
+   * - lock window W, least of early and late over 3.2 to 4.8 GHz (project's row, design review)
+     - >= 25 ps
+     - 35.5
+     - 36.5
+     - 32.5
+     - 7.5 ps, 30 % (ff)
+     - 44.5 (ss)
+     - schematic, spec/lockwindow
+   * - lock window W, largest of early and late over 3.2 to 4.8 GHz (project's row, design review)
+     - <= 50 ps
+     - 35.5
+     - 37.5
+     - 33.5
+     - 12.5 ps, 25 % (ss)
+     - 45.5 (ss)
+     - schematic, spec/lockwindow
+   * - ERR with REF 150 ps late and 150 ps early (project's rows)
+     - both 1
+     - 1, 1
+     - 1, 1
+     - 1, 1
+     -
+     -
+     - schematic, spec/lockwindow
    * - failed checks of the logic bench, Icarus and Verilator, every parameter set
      - none
      - 0
@@ -357,10 +389,10 @@ from it (its logic has the sixth count of an end band, ``doc/logic.rst``).
      - RTL around the model, spec/logic
    * - cases run by the logic bench
      - >= 8
-     - 345
+     - 360
      -
      -
-     - 345 cases run
+     - 360 cases run, 2 listed misses
      - not wire-dependent
      - RTL around the model, spec/logic
    * - output bits unknown after reset, Icarus
@@ -381,10 +413,10 @@ from it (its logic has the sixth count of an end band, ``doc/logic.rst``).
      - C and RTL around the model, spec/firmware
    * - bring-up cases run (reset, band search, lock wait, relock, uncovered reference)
      - >= 5
-     - 33
+     - 36
      -
      -
-     - 33 cases run
+     - 36 cases run
      - not wire-dependent
      - C and RTL around the model, spec/firmware
    * - router violations in the logic's layout
@@ -397,18 +429,18 @@ from it (its logic has the sixth count of an end band, ``doc/logic.rst``).
      - extracted layout of the logic, spec/flow
    * - worst setup slack of the logic, slow and fast Liberty, 5 % derate
      - >= 0 ns
-     - 1.146
+     - 0.994
      -
      -
-     - 1.146 ns (slow Liberty)
+     - 0.994 ns (slow Liberty)
      - not wire-dependent
      - extracted layout of the logic, spec/flow
    * - worst hold slack of the logic, slow and fast Liberty, 5 % derate
      - >= 0 ns
-     - 0.020
+     - 0.019
      -
      -
-     - 0.020 ns (fast Liberty)
+     - 0.019 ns (fast Liberty)
      - not wire-dependent
      - extracted layout of the logic, spec/flow
 
@@ -420,22 +452,16 @@ reason.
 
 - Supply ripple (stretch). The starved ring's period moves almost in proportion to VDD, about
   6.7 ps a period at the crest of the ripple, and the error of the 16 periods is taken back only
-  by the injected edge. No ring supply regulator or VDD-tracking bias is designed
-  (``doc/notes/ripple-supply.rst``).
-- Spur from the static offset under mismatch (stretch). The static offset spreads by 2.3 to
-  3.0 ps sigma, and at ss the mux passes REF 2.25 ps faster than FB. No mend has been tried
-  (``doc/notes/offset-mismatch.rst``).
-- Model agreement at ff. After the 20 ps step the model's VCTRL deviation is 24 % larger than the
-  transistors' (1.789 against 1.448 mV), because the detector's gain near lock is fitted at 1.49
-  at ff against 1.19 at tt.
-- Period just after injection. The select-window margins are met at every corner and frequency,
-  but at ss the REF path through the mux alone gives -1.6 to -1.8 ps at 4.0 and 4.8 GHz, and at ff
-  the loop's window error is still settling after six windows. The architecture (section 2) names
-  the cause at the mux, whose idle branch keeps the charge of the last REF pulse on an inner node.
-- With doubled wires the divider miscounts 4 ratios at ss, where the first cell no longer divides
-  by three and the retime flop gives no select pulse. The 1 fF nets between the cells are the
-  likely cause, not yet run down. The select-window bench at ss then opens no window at 4.8 GHz
-  (N = 19), so it has no figure at ss with doubled wires (``doc/wire_loads.rst``).
+  by the injected edge. At tt and ff REF then rises before the window opens and CLKOUT drops an
+  edge, so the bench gives no figure there. No ring supply regulator or VDD-tracking bias is
+  designed (``doc/notes/ripple-supply.rst``, ``doc/notes/ripple-one-run.rst``).
+- Spur from the static offset under mismatch (stretch). The detector and pump's error has a
+  positive mean and spreads by 2.3 to 3.0 ps sigma over the seeds. No mend of the detector's
+  offset has been tried (``doc/notes/offset-mismatch.rst``).
+- Period just after injection at ss and ff. The select-window margins are met at every corner
+  and frequency, and the mux's skew is 0.07 to 0.21 ps, but the bench reads windows 3 to 6 before
+  the loop has settled, and the settled figure is set by the detector and pump's zero of net
+  charge (``doc/notes/selwindow-stretch.rst``).
 - The fit drift with doubled wires fails by construction, since the committed parameter sets are
   fits at the nominal wires.
 
