@@ -89,8 +89,9 @@ Every figure below comes from the schematic (ASAP7 transistors, ideal passives, 
 loads), simulated in ngspice 45, or from the real-number model fitted to it. The tt, ss and ff
 columns are the whole CI run on a clean clone of commit 89f604c (sign-off run folders
 `build/signoff/brimdll/spec/<bench>/<corner>`, not committed). The 2x column is the doubled-wire
-study (`make wires`, `doc/wire_loads.rst`), made on earlier commits of the same circuits and named
-there. Limits are the specification's. Rows that are not met yet, and every bench, cell and
+study (`make wires`, `doc/wire_loads.rst`), from runs on the merged circuits where that document
+names them and otherwise from the study of commit 008fad3, before the divider, mux, window and
+preset mends; `make wires` has not been run on commit 89f604c. Limits are the specification's. Rows that are not met yet, and every bench, cell and
 fault not built yet, are listed with their reasons in `signoff/pending`. The random jitter is an
 estimate from simulated sensitivities and device noise.
 
