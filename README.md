@@ -131,13 +131,12 @@ rows spur_mismatch and ripple_jitter are missed and listed as well. The lock run
 counter slip before its held cycles (`doc/notes/counter-slip-early-reference.rst`).
 
 The lock bench takes its band from the committed line table of its corner, tunes VCTRL for
-4.0 GHz on the top itself, starts the ring slow with VCTRL 15 mV
-(5 % of the 0.20 to 0.50 V fine range) below the tuned value, and places the first reference edge
-100 ps before the first select window opens. The loop gain read from the settling is 0.097 at tt,
-0.055 at ss and 0.188 at ff (before the C1 change at tt and ff). Of the 16 periods after each
-injected edge none deviates from their mean by more than 0.6 ps at tt and 1.0 ps at ff, while at
-ss the first is 2.7 ps short, over the plan's 1 ps budget though the spur is met
-(`doc/notes/lock-corners.rst`). From the late side (`make lock-late`, ring fast, reference after
+4.0 GHz on the top itself, starts the ring slow with VCTRL 15 mV (5 % of the 0.20 to 0.50 V fine
+range) below the tuned value, and places the first reference edge 100 ps before the first select
+window opens. In the CI run of commit 89f604c the loop gain read from the settling was 0.092 at
+tt, 0.064 at ss and 0.169 at ff, and the first period after the injected edge differed from the
+16 periods' mean by 2.15 ps at tt, 1.21 ps at ss and 1.99 ps at ff, over the plan's 1 ps budget
+though the spur is met (pending row lock-period-pattern, `doc/notes/lock-corners.rst`). From the late side (`make lock-late`, ring fast, reference after
 the window) the loop locked at tt to 2.75 ps, -40.2 dBc, in 20.7 minutes (run lock-late-tt). A
 run whose first window opens 20 ps after REF falls, so that the mux halts the ring for 1.9 ns,
 locked at tt too (`doc/notes/lock-late-start.rst`), and `make lock-r2` repeats it with the lock
