@@ -137,10 +137,9 @@ The three corner columns come from the whole CI run on a clean clone of commit 8
 (sign-off run folders ``spec/<bench>/<corner>``, named in the last column). The margin is the
 distance to the limit at the worst corner, in the row's unit and as a share of the limit. The 2x
 column is the worst corner with every wire load doubled (``make wires``, ``doc/wire_loads.csv``
-and ``doc/wire_loads.rst``), from doubled-wire runs on the merged circuits where
-``doc/wire_loads.rst`` names them and otherwise, where the cell says so, from the study of commit
-008fad3, before the divider, mux, window and preset mends. ``make wires`` has not been run on
-commit 89f604c. Missed figures are in bold, and the reasons follow the table. Stretch rows gate
+and ``doc/wire_loads.rst``), from ``make -j8 wires`` in the same clean clone after
+its CI run, except the lock window's rows, which the study does not run (development run
+lw-ss-w2). Missed figures are in bold, and the reasons follow the table. Stretch rows gate
 nothing.
 
 .. list-table::
@@ -185,7 +184,7 @@ nothing.
      -
      -
      - 0.874 ps, 29 % (tt)
-     - 1.844 (tt), commit 008fad3
+     - 1.824 (tt)
      - schematic, spec/lock
    * - lock residual, the same at every corner
      - <= 3 ps
@@ -193,7 +192,7 @@ nothing.
      - 0.959
      - 2.040
      - 0.874 ps, 29 % (tt)
-     - 0.814 (ss)
+     - 1.882 (ff)
      - schematic, spec/lock
    * - reference spur after settling, 4.0 GHz
      - <= -35 dBc
@@ -201,7 +200,7 @@ nothing.
      - -40.63
      - -38.26
      - 3.12 dB (tt)
-     - -40.42 (ss)
+     - -38.97 (ff)
      - schematic, spec/lock
    * - power in lock at 4.0 GHz, 100 fF load included
      - <= 6 mW at tt
@@ -209,7 +208,7 @@ nothing.
      -
      -
      - 5.28 mW, 88 % (tt)
-     - 0.730 (tt), commit 008fad3
+     - 0.746 (tt)
      - schematic, spec/lock
    * - power, stretch
      - <= 4 mW
@@ -217,7 +216,7 @@ nothing.
      - 0.637
      - 0.865
      - 3.14 mW, 78 % (ff)
-     - 0.872 (ff), commit 008fad3
+     - 0.888 (ff)
      - schematic, spec/lock
    * - settling into 3 ps from the preset start, stretch
      - none (ns)
@@ -225,7 +224,7 @@ nothing.
      - 136
      - 56
      -
-     - 120 (ss)
+     - 124 (ss)
      - schematic, spec/lock
    * - peak period jitter from 20 mV of 10 MHz supply ripple, stretch
      - <= 5 ps
@@ -233,7 +232,7 @@ nothing.
      - **95.26**
      - **no figure**
      - **missed at every corner; CLKOUT drops an edge at tt and ff**
-     - **101.6 (ff)**
+     - **103.8 (tt); no figure at ff**
      - schematic, spec/ripple
    * - lowest duty at 4.8 GHz over 30 mismatch seeds
      - >= 45 %
@@ -249,7 +248,7 @@ nothing.
      - 50.38
      - 51.69
      - 3.31 points (ff)
-     - 51.30 (ff), commit 008fad3
+     - 51.65 (ff)
      - schematic, spec/duty
    * - spur from the static offset of detector, pump and mux, worst of 32 mismatch seeds, stretch
      - <= -35 dBc
@@ -257,7 +256,7 @@ nothing.
      - **-29.99**
      - **-29.05**
      - **missed, 5.96 dB over (ff)**
-     - **-28.88 (ss)**
+     - **-28.48 (ff)**
      - schematic, spec/offset
    * - ratios 16 to 19 miscounted with a 6 GHz input
      - none
@@ -265,7 +264,7 @@ nothing.
      - 0
      - 0
      - none miscounted; the chain counts up to 9 GHz at ss (make divider-fmax)
-     - 0 (ss)
+     - 0 (every corner)
      - schematic, spec/divider
    * - random jitter, 100 kHz to 125 MHz at 4.0 GHz (estimate)
      - <= 4 ps rms
@@ -273,7 +272,7 @@ nothing.
      - 1.825
      - 1.961
      - 2.04 ps, 51 % (ff)
-     - not run
+     - 1.903 (ff); **no figure at ss**
      - model: estimate from the schematic's simulated sensitivities and device noise, spec/model
    * - lock from reset, band search included, worst over the frequency plan
      - <= 3 us
@@ -281,7 +280,7 @@ nothing.
      - 2.435
      - 2.385
      - 0.565 us, 19 % (ss)
-     - not run
+     - 2.335 (tt); **no figure at ss**
      - model fitted to the schematic, spec/model
    * - integral bandwidth over bands, N, reference and accepted TRIM codes
      - <= 10 MHz
@@ -289,7 +288,7 @@ nothing.
      - 3.331
      - 9.297
      - 0.703 MHz, 7 % (ff)
-     - not run
+     - 9.163 (ff); **no figure at ss**
      - model fitted to the schematic, spec/model
    * - model against transistors on a 20 ps phase step
      - <= 20 %
@@ -297,7 +296,7 @@ nothing.
      - 14.38
      - 3.85
      - 5.62 points (ss)
-     - not run on the merged circuits
+     - **22.61 (ss)**
      - model against schematic, spec/compare
    * - fresh model fit against the committed parameter set (project's row)
      - <= 5 %
@@ -305,7 +304,7 @@ nothing.
      - 0
      - 0
      - 5 points (every corner)
-     - **74.2 (ff)**, by construction
+     - **71.6 (ff)**, by construction
      - model fit from the schematic, spec/model
    * - select window rise after the FB fall before it, worst of 3.2, 4.0 and 4.8 GHz (project's row)
      - >= 15 ps
@@ -313,7 +312,7 @@ nothing.
      - 77.70
      - 65.30
      - 50.30 ps, 335 % (ff)
-     - least of the four 20.30 (ss)
+     - 67.07 (ff)
      - schematic, spec/selwindow
    * - select window rise before the earlier of the FB and REF rises (project's row)
      - >= 15 ps
@@ -321,7 +320,7 @@ nothing.
      - 26.64
      - 38.77
      - 11.64 ps, 78 % (ss)
-     - least of the four 20.30 (ss)
+     - 19.30 (ss)
      - schematic, spec/selwindow
    * - select window fall after the later of the FB and REF rises (project's row)
      - >= 15 ps
@@ -329,7 +328,7 @@ nothing.
      - 75.57
      - 66.57
      - 51.57 ps, 344 % (ff)
-     - least of the four 20.30 (ss)
+     - 68.33 (ff)
      - schematic, spec/selwindow
    * - select window fall before the next FB fall (project's row)
      - >= 15 ps
@@ -337,7 +336,7 @@ nothing.
      - 27.45
      - 36.72
      - 12.45 ps, 83 % (ss)
-     - least of the four 20.30 (ss)
+     - 22.70 (ss)
      - schematic, spec/selwindow
    * - period just after injection against the median period (project's row, design review)
      - <= 1 ps
@@ -345,7 +344,7 @@ nothing.
      - **1.911**
      - **1.317**
      - **missed at ss and ff**
-     - **1.646 (ss)**
+     - **1.540 (ff)**
      - schematic, spec/selwindow
    * - mux skew, REF to OUT against FB to OUT at 4.0 GHz (project's row, design review)
      - <= 0.5 ps
@@ -353,7 +352,7 @@ nothing.
      - 0.189
      - 0.212
      - 0.288 ps, 58 % (ff)
-     - 0.247 (ss)
+     - 0.300 (ss)
      - schematic, spec/offset
    * - lock window W, least of early and late over 3.2 to 4.8 GHz (project's row, design review)
      - >= 25 ps
@@ -464,6 +463,10 @@ reason.
   charge (``doc/notes/selwindow-stretch.rst``).
 - The fit drift with doubled wires fails by construction, since the committed parameter sets are
   fits at the nominal wires.
+- Model agreement at ss with doubled wires (22.61 %). The compare bench sets the committed 1x model
+  against the 2x top. The model bench at ss with doubled wires gives no jitter, lock time or
+  bandwidth, because its detector sweep ends at 32 ps and the lock window is about 45 ps there
+  (``doc/wire_loads.rst``).
 
 Tuning
 ------

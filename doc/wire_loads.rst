@@ -7,182 +7,136 @@ cspread. ``make wires`` runs every transistor bench (tuning, divider, lock, duty
 offset, selwindow and ripple) at tt, ss and ff with wscale = 2, by ``signoff sim`` with
 ``--at wscale=2``, in ``build/wires/<bench>-<corner>``, and ``benches/wires_table.py`` writes
 ``doc/wire_loads.csv`` from those runs, taking met or missed from each run's own table. The
-figures below come from ``make -j8 wires`` in a clean clone of commit 008fad3 after its whole CI
+figures below come from ``make -j8 wires`` in a clean clone of commit 89f604c after its whole CI
 run (``make test``), which gave the 1x figures (run folders ``spec/<bench>/<corner>`` of that
-sign-off run); the study took 57 minutes. The rows that the earlier study on commit 4231e3a also
-made came out the same at both loads. Every figure comes from the schematic; the model rows come from the model bench's fresh
-fit at 2x, and the jitter is an estimate from simulated sensitivities and device noise.
-The divider and select-window rows at ss with doubled wires come from later runs of the mended
-divider, named in the table.
-
-Merged circuits at 2x
----------------------
-
-The divider sized for doubled wires, the always-driven mux, the matched lock window and the
-switched preset came after that study, and ``make wires`` has not been run again on them. Their
-binding rows were run at ss (and ff for tuning) with wscale = 2 one bench at a time, schematic:
-
-=====================================  ======  ===============  ==================  ======================
-row                                    corner  limit            2x figure           run
-=====================================  ======  ===============  ==================  ======================
-f_low                                  ff      <= 3.2 GHz       2.2195 GHz          integ-tuning-ff-2x
-f_high                                 ss      >= 4.8 GHz       5.9139 GHz          integ-tuning-ss-2x
-band_overlap                           ss, ff  >= 20 %          63.07, 58.27 %      integ-tuning-ss-2x, -ff-2x
-divider                                ss      0 errors         0, to 6 GHz         div-ss-2x
-select-window margins (least)          ss      >= 15 ps         20.30 ps            selwindow-ss-2x
-sel_stretch                            ss      <= 1 ps          1.646 ps, missed    selwindow-ss-2x
-mux_skew                               ss      <= 0.5 ps        0.247 ps            mux-offset-ss-2x
-spur_mismatch (stretch)                ss      <= -35 dBc       -28.88 dBc, missed  mux-offset-ss-2x
-lock_window_min, lock_window_max       ss      25 to 50 ps      44.5 to 45.5 ps     lw-ss-w2
-duty_min, duty_max                     ss      45 to 55 %       48.03 to 50.20 %    integ-duty-ss-2x
-lock_residual                          ss      <= 3 ps          0.814 ps            slip-lock-ss-2x
-spur                                   ss      <= -35 dBc       -40.42 dBc          slip-lock-ss-2x
-power                                  ss      <= 6 mW          0.668 mW            slip-lock-ss-2x
-=====================================  ======  ===============  ==================  ======================
-
-The selwindow and divider runs were made on the divider's branch, the offset run on the mux's
-and the lockwindow run on the window's, each before the other mends joined it. The first lock run at
-ss with doubled wires (integ-lock-ss-2x) locked but ended without its settling figure: the
-early reference's first window made the counter slip, so two windows shared one REF rise. The
-lock bench now keeps one window a REF rise and counts the slip (``doc/notes/counter-slip-early-
-reference.rst``). Run again as slip-lock-ss-2x, it gave the same residual, spur and power, one
-counter slip and a settling time of 120 ns. The model, compare and ripple rows were not run at 2x on the merged circuits.
+sign-off run); the study took 55 minutes. Every figure comes from the schematic; the model rows
+come from the model bench's fresh fit at 2x, and the jitter is an estimate from simulated
+sensitivities and device noise. The lockwindow bench is not part of the study; its rows at ss
+with doubled wires read 44.5 to 45.5 ps in development run lw-ss-w2.
 
 Margins
 -------
 
 A margin is the distance from the limit in the row's unit (dB for the spur), positive when the
 row is met. The table holds every row at every corner; the figures are those of
-``doc/wire_loads.csv``.
+``doc/wire_loads.csv``. A 1x cell without a figure is a stretch row that the sign-off run did not
+measure at that corner.
 
-=======================  ======  ==========  ================  =================  ==============  ======================
-row                      corner  limit       1x (margin)       2x (margin)        2x run          2x
-=======================  ======  ==========  ================  =================  ==============  ======================
-f_low                    tt      <= 3.2 GHz  2.1382 (1.0618)   2.0456 (1.1544)    tuning-tt       met
-f_low                    ss      <= 3.2 GHz  1.9228 (1.2772)   1.817 (1.383)      tuning-ss       met
-f_low                    ff      <= 3.2 GHz  2.3247 (0.8753)   2.2522 (0.9478)    tuning-ff       met
-f_high                   tt      >= 4.8 GHz  7.0437 (2.2437)   6.7515 (1.9515)    tuning-tt       met
-f_high                   ss      >= 4.8 GHz  5.7537 (0.9537)   5.4505 (0.6505)    tuning-ss       met
-f_high                   ff      >= 4.8 GHz  8.1617 (3.3617)   7.9209 (3.1209)    tuning-ff       met
-band_overlap             tt      >= 20 %     58.58 (38.58)     59.04 (39.04)      tuning-tt       met
-band_overlap             ss      >= 20 %     63.28 (43.28)     63.27 (43.27)      tuning-ss       met
-band_overlap             ff      >= 20 %     58.71 (38.71)     58.73 (38.73)      tuning-ff       met
-lock_typical             tt      <= 3 ps     1.745 (1.255)     1.844 (1.156)      lock-tt         met
-lock_residual            tt      <= 3 ps     1.745 (1.255)     1.844 (1.156)      lock-tt         met
-lock_residual            ss      <= 3 ps     2.407 (0.593)     1.887 (1.113)      lock-ss         met, moved > 1/3
-lock_residual            ff      <= 3 ps     1.443 (1.557)     1.62 (1.38)        lock-ff         met
-spur                     tt      <= -35 dBc  -46.69 (11.69)    -57.26 (22.26)     lock-tt         met, moved > 1/3
-spur                     ss      <= -35 dBc  -43.18 (8.18)     -38.2 (3.2)        lock-ss         met, moved > 1/3
-spur                     ff      <= -35 dBc  -40.23 (5.23)     -40.04 (5.04)      lock-ff         met
-power                    tt      <= 6 mW     0.705 (5.295)     0.73 (5.27)        lock-tt         met
-power_stretch            tt      <= 4 mW     0.705 (3.295)     0.73 (3.27)        lock-tt         met
-power_stretch            ss      <= 4 mW     0.626 (3.374)     0.654 (3.346)      lock-ss         met
-power_stretch            ff      <= 4 mW     0.848 (3.152)     0.872 (3.128)      lock-ff         met
-settle                   tt      none ns     100               100                lock-tt         measured
-settle                   ss      none ns     160               140                lock-ss         measured
-settle                   ff      none ns     56                48                 lock-ff         measured
-ripple_jitter            tt      <= 5 ps     99.04 (-94.04)    85.193 (-80.193)   ripple-tt       missed
-ripple_jitter            ss      <= 5 ps     66.223 (-61.223)  55.364 (-50.364)   ripple-ss       missed
-ripple_jitter            ff      <= 5 ps     114.97 (-109.97)  101.595 (-96.595)  ripple-ff       missed
-duty_min                 tt      >= 45 %     48.093 (3.093)    48.003 (3.003)     duty-tt         met
-duty_min                 ss      >= 45 %     47.069 (2.069)    46.879 (1.879)     duty-ss         met
-duty_min                 ff      >= 45 %     48.466 (3.466)    48.443 (3.443)     duty-ff         met
-duty_max                 tt      <= 55 %     50.535 (4.465)    50.372 (4.628)     duty-tt         met
-duty_max                 ss      <= 55 %     49.04 (5.96)      48.847 (6.153)     duty-ss         met
-duty_max                 ff      <= 55 %     51.36 (3.64)      51.296 (3.704)     duty-ff         met
-spur_mismatch            tt      <= -35 dBc  -32.787 (-2.213)  -32.842 (-2.158)   offset-tt       missed
-spur_mismatch            ss      <= -35 dBc  -29.038 (-5.962)  -25.721 (-9.279)   offset-ss       missed, moved > 1/3
-spur_mismatch            ff      <= -35 dBc  -30.882 (-4.118)  -30.529 (-4.471)   offset-ff       missed
-divider                  tt      <= 0        0 (0)             0 (0)              divider-tt      met
-divider                  ss      <= 0        0 (0)             0 (0)              div-ss-2x       met
-divider                  ff      <= 0        0 (0)             0 (0)              divider-ff      met
-jitter                   tt      <= 4 ps     1.8742 (2.1258)   1.797 (2.203)      model-tt        met
-jitter                   ss      <= 4 ps     1.6747 (2.3253)   1.5611 (2.4389)    model-ss        met
-jitter                   ff      <= 4 ps     1.9431 (2.0569)   1.9132 (2.0868)    model-ff        met
-lock_time                tt      <= 3 us     2.315 (0.685)     2.385 (0.615)      model-tt        met
-lock_time                ss      <= 3 us     2.385 (0.615)     2.205 (0.795)      model-ss        met
-lock_time                ff      <= 3 us     2.275 (0.725)     2.205 (0.795)      model-ff        met
-integral_bandwidth       tt      <= 10 MHz   4.679 (5.321)     4.919 (5.081)      model-tt        met
-integral_bandwidth       ss      <= 10 MHz   3.149 (6.851)     3.384 (6.616)      model-ss        met
-integral_bandwidth       ff      <= 10 MHz   9.555 (0.445)     9.528 (0.472)      model-ff        met
-model_agreement          tt      <= 20 %     10.7 (9.3)        13.64 (6.36)       compare-tt      met
-model_agreement          ss      <= 20 %     9.46 (10.54)      6.85 (13.15)       compare-ss      met
-model_agreement          ff      <= 20 %     23.37 (-3.37)     35.48 (-15.48)     compare-ff      missed, moved > 1/3
-fit_drift                tt      <= 5 %      0 (5)             70.554 (-65.554)   model-tt        missed, moved > 1/3
-fit_drift                ss      <= 5 %      0 (5)             70.158 (-65.158)   model-ss        missed, moved > 1/3
-fit_drift                ff      <= 5 %      0 (5)             74.232 (-69.232)   model-ff        missed, moved > 1/3
-sel_rise_after_fb_fall   tt      >= 15 ps    75.65 (60.65)     81.25 (66.25)      selwindow-tt    met
-sel_rise_after_fb_fall   ss      >= 15 ps    87.86 (72.86)     88.56 (73.56)      selwindow-ss-2  x  met
-sel_rise_after_fb_fall   ff      >= 15 ps    68.95 (53.95)     72.01 (57.01)      selwindow-ff    met
-sel_rise_before_edge     tt      >= 15 ps    31.31 (16.31)     25.84 (10.84)      selwindow-tt    met, moved > 1/3
-sel_rise_before_edge     ss      >= 15 ps    20.62 (5.62)      20.3 (5.3)         selwindow-ss-2  x  met
-sel_rise_before_edge     ff      >= 15 ps    36.71 (21.71)     33.88 (18.88)      selwindow-ff    met
-sel_fall_after_edge      tt      >= 15 ps    74.17 (59.17)     79.24 (64.24)      selwindow-tt    met
-sel_fall_after_edge      ss      >= 15 ps    80.68 (65.68)     78.34 (63.34)      selwindow-ss-2  x  met
-sel_fall_after_edge      ff      >= 15 ps    69.28 (54.28)     72.71 (57.71)      selwindow-ff    met
-sel_fall_before_fb_fall  tt      >= 15 ps    27 (12)           21.2 (6.2)         selwindow-tt    met, moved > 1/3
-sel_fall_before_fb_fall  ss      >= 15 ps    18.55 (3.55)      20.36 (5.36)       selwindow-ss-2  x  met, moved > 1/3
-sel_fall_before_fb_fall  ff      >= 15 ps    32.24 (17.24)     28.79 (13.79)      selwindow-ff    met
-sel_stretch              tt      <= 1 ps     1.557 (-0.557)    1.689 (-0.689)     selwindow-tt    missed
-sel_stretch              ss      <= 1 ps     1.365 (-0.365)    1.646 (-0.646)     selwindow-ss-2  x  missed, moved > 1/3
-sel_stretch              ff      <= 1 ps     1.562 (-0.562)    1.404 (-0.404)     selwindow-ff    missed
-=======================  ======  ==========  ================  =================  ==============  ======================
+=======================  ======  ==========  ================  =================  ============  ==========================================================
+row                      corner  limit       1x (margin)       2x (margin)        2x run        2x
+=======================  ======  ==========  ================  =================  ============  ==========================================================
+f_low                    tt      <= 3.2 GHz  2.1095 (1.0905)   2.0157 (1.1843)    tuning-tt     met
+f_low                    ss      <= 3.2 GHz  1.8972 (1.3028)   1.7901 (1.4099)    tuning-ss     met
+f_low                    ff      <= 3.2 GHz  2.2928 (0.9072)   2.2195 (0.9805)    tuning-ff     met
+f_high                   tt      >= 4.8 GHz  7.5606 (2.7606)   7.2094 (2.4094)    tuning-tt     met
+f_high                   ss      >= 4.8 GHz  6.2865 (1.4865)   5.9139 (1.1139)    tuning-ss     met
+f_high                   ff      >= 4.8 GHz  8.604 (3.804)     8.3215 (3.5215)    tuning-ff     met
+band_overlap             tt      >= 20 %     58.81 (38.81)     59.22 (39.22)      tuning-tt     met
+band_overlap             ss      >= 20 %     63.07 (43.07)     63.07 (43.07)      tuning-ss     met
+band_overlap             ff      >= 20 %     58.27 (38.27)     58.27 (38.27)      tuning-ff     met
+lock_typical             tt      <= 3 ps     2.126 (0.874)     1.824 (1.176)      lock-tt       met, moved > 1/3
+lock_residual            tt      <= 3 ps     2.126 (0.874)     1.824 (1.176)      lock-tt       met, moved > 1/3
+lock_residual            ss      <= 3 ps     0.959 (2.041)     0.812 (2.188)      lock-ss       met
+lock_residual            ff      <= 3 ps     2.04 (0.96)       1.882 (1.118)      lock-ff       met
+spur                     tt      <= -35 dBc  -38.12 (3.12)     -39.11 (4.11)      lock-tt       met
+spur                     ss      <= -35 dBc  -40.63 (5.63)     -40.45 (5.45)      lock-ss       met
+spur                     ff      <= -35 dBc  -38.26 (3.26)     -38.97 (3.97)      lock-ff       met
+power                    tt      <= 6 mW     0.719 (5.281)     0.746 (5.254)      lock-tt       met
+power_stretch            tt      <= 4 mW     0.719 (3.281)     0.746 (3.254)      lock-tt       met
+power_stretch            ss      <= 4 mW     0.637 (3.363)     0.668 (3.332)      lock-ss       met
+power_stretch            ff      <= 4 mW     0.865 (3.135)     0.888 (3.112)      lock-ff       met
+settle                   tt      ns          92                92                 lock-tt       measured
+settle                   ss      ns          136               124                lock-ss       measured
+settle                   ff      ns          56                56                 lock-ff       measured
+ripple_jitter            tt      <= 5 ps     no figure         103.787 (-98.787)  ripple-tt     missed
+ripple_jitter            ss      <= 5 ps     no figure         81.528 (-76.528)   ripple-ss     missed
+ripple_jitter            ff      <= 5 ps     no figure         no figure          ripple-ff     crashed (exit 1)
+duty_min                 tt      >= 45 %     48.675 (3.675)    48.633 (3.633)     duty-tt       met
+duty_min                 ss      >= 45 %     48.144 (3.144)    48.026 (3.026)     duty-ss       met
+duty_min                 ff      >= 45 %     48.878 (3.878)    48.863 (3.863)     duty-ff       met
+duty_max                 tt      <= 55 %     51.258 (3.742)    51.174 (3.826)     duty-tt       met
+duty_max                 ss      <= 55 %     50.376 (4.624)    50.203 (4.797)     duty-ss       met
+duty_max                 ff      <= 55 %     51.689 (3.311)    51.646 (3.354)     duty-ff       met
+spur_mismatch            tt      <= -35 dBc  -29.609 (-5.391)  -29.025 (-5.975)   offset-tt     missed
+spur_mismatch            ss      <= -35 dBc  -29.99 (-5.01)    -29.106 (-5.894)   offset-ss     missed
+spur_mismatch            ff      <= -35 dBc  -29.045 (-5.955)  -28.48 (-6.52)     offset-ff     missed
+divider                  tt      <= 0        0 (0)             0 (0)              divider-tt    met
+divider                  ss      <= 0        0 (0)             0 (0)              divider-ss    met
+divider                  ff      <= 0        0 (0)             0 (0)              divider-ff    met
+jitter                   tt      <= 4 ps     1.9393 (2.0607)   1.8764 (2.1236)    model-tt      met
+jitter                   ss      <= 4 ps     1.8253 (2.1747)   no figure          model-ss      crashed (exit 1)
+jitter                   ff      <= 4 ps     1.961 (2.039)     1.9025 (2.0975)    model-ff      met
+lock_time                tt      <= 3 us     2.415 (0.585)     2.335 (0.665)      model-tt      met
+lock_time                ss      <= 3 us     2.435 (0.565)     no figure          model-ss      crashed (exit 1)
+lock_time                ff      <= 3 us     2.385 (0.615)     2.265 (0.735)      model-ff      met
+integral_bandwidth       tt      <= 10 MHz   4.655 (5.345)     4.875 (5.125)      model-tt      met
+integral_bandwidth       ss      <= 10 MHz   3.331 (6.669)     no figure          model-ss      crashed (exit 1)
+integral_bandwidth       ff      <= 10 MHz   9.297 (0.703)     9.163 (0.837)      model-ff      met
+model_agreement          tt      <= 20 %     7.21 (12.79)      4.89 (15.11)       compare-tt    met
+model_agreement          ss      <= 20 %     14.38 (5.62)      22.61 (-2.61)      compare-ss    missed, moved > 1/3
+model_agreement          ff      <= 20 %     3.85 (16.15)      5.95 (14.05)       compare-ff    met
+logic_failures                   <= 0        no figure         no figure                        logic bench on the fitted model, not wire-dependent
+logic_cases                      >= 8        no figure         no figure                        logic bench on the fitted model, not wire-dependent
+reset_unknowns                   <= 0        no figure         no figure                        logic bench on the fitted model, not wire-dependent
+firmware_failures                <= 0        no figure         no figure                        bring-up code on the fitted model, not wire-dependent
+firmware_cases                   >= 5        no figure         no figure                        bring-up code on the fitted model, not wire-dependent
+route_violations                 <= 0        no figure         no figure                        logic flow with its own Liberty timing, not wire-dependent
+setup_slack                      >= 0 ns     no figure         no figure                        logic flow with its own Liberty timing, not wire-dependent
+hold_slack                       >= 0 ns     no figure         no figure                        logic flow with its own Liberty timing, not wire-dependent
+mux_skew                 tt      <= 0.5 ps   0.069 (0.431)     0.009 (0.491)      offset-tt     met
+mux_skew                 ss      <= 0.5 ps   0.189 (0.311)     0.3 (0.2)          offset-ss     met, moved > 1/3
+mux_skew                 ff      <= 0.5 ps   0.212 (0.288)     0.192 (0.308)      offset-ff     met
+fit_drift                tt      <= 5 %      0 (5)             68.833 (-63.833)   model-tt      missed, moved > 1/3
+fit_drift                ss      <= 5 %      0 (5)             no figure          model-ss      crashed (exit 1)
+fit_drift                ff      <= 5 %      0 (5)             71.598 (-66.598)   model-ff      missed, moved > 1/3
+integral_bandwidth_ff    ff      <= 10 MHz   9.297 (0.703)     9.163 (0.837)      model-ff      met
+divider_ff               ff      <= 0        0 (0)             0 (0)              divider-ff    met
+sel_rise_after_fb_fall   tt      >= 15 ps    69.78 (54.78)     73.13 (58.13)      selwindow-tt  met
+sel_rise_after_fb_fall   ss      >= 15 ps    77.7 (62.7)       84.82 (69.82)      selwindow-ss  met
+sel_rise_after_fb_fall   ff      >= 15 ps    65.3 (50.3)       67.07 (52.07)      selwindow-ff  met
+sel_rise_before_edge     tt      >= 15 ps    34.41 (19.41)     31.09 (16.09)      selwindow-tt  met
+sel_rise_before_edge     ss      >= 15 ps    26.64 (11.64)     19.3 (4.3)         selwindow-ss  met, moved > 1/3
+sel_rise_before_edge     ff      >= 15 ps    38.77 (23.77)     37.06 (22.06)      selwindow-ff  met
+sel_fall_after_edge      tt      >= 15 ps    70.43 (55.43)     73.15 (58.15)      selwindow-tt  met
+sel_fall_after_edge      ss      >= 15 ps    75.57 (60.57)     79.69 (64.69)      selwindow-ss  met
+sel_fall_after_edge      ff      >= 15 ps    66.57 (51.57)     68.33 (53.33)      selwindow-ff  met
+sel_fall_before_fb_fall  tt      >= 15 ps    33.02 (18.02)     30.1 (15.1)        selwindow-tt  met
+sel_fall_before_fb_fall  ss      >= 15 ps    27.45 (12.45)     22.7 (7.7)         selwindow-ss  met, moved > 1/3
+sel_fall_before_fb_fall  ff      >= 15 ps    36.72 (21.72)     34.96 (19.96)      selwindow-ff  met
+sel_stretch              tt      <= 1 ps     0.937 (0.063)     0.754 (0.246)      selwindow-tt  met, moved > 1/3
+sel_stretch              ss      <= 1 ps     1.911 (-0.911)    1.485 (-0.485)     selwindow-ss  missed, moved > 1/3
+sel_stretch              ff      <= 1 ps     1.317 (-0.317)    1.54 (-0.54)       selwindow-ff  missed, moved > 1/3
+lock_window_min                  >= 25 ps    no figure         no figure                        no transistor bench
+lock_window_max                  <= 50 ps    no figure         no figure                        no transistor bench
+err_ref_late_150                 >= 1        no figure         no figure                        no transistor bench
+err_ref_early_150                >= 1        no figure         no figure                        no transistor bench
+=======================  ======  ==========  ================  =================  ============  ==========================================================
 
 The power row is set at tt alone, and the stretch row ``settle`` has no limit.
 
-Margins that move by more than a third
---------------------------------------
+Rows that miss or move with doubled wires
+-----------------------------------------
 
-The spur at ss loses 5 dB of its 8.2 dB. With doubled wires the first period after the injected
-edge is 3.88 ps short of the 16 periods' mean, against 2.75 ps at 1x (lock-ss), and this period
-sets the fundamental of the period pattern. At 1x that period's shortfall was traced to REF
-passing the mux about 1.65 ps faster than FB (``doc/notes/lock-corners.rst``); which added wire
-widens it at 2x has not been run down. At tt the spur improves to -57.3 dBc, but only because the same shortfall (1.5 ps against
-0.42 ps) happens to cancel the pattern's deviation where REF falls; it is no gain in design. The
-injection mux and the reference buffer set this row.
+The model agreement at ss reads 22.61 % with doubled wires against 14.38 % at 1x, past its 20 %
+(run compare-ss). The compare bench takes the model from the committed parameter set of its
+corner, which is the fit at 1x, so at 2x it sets the 1x model against the 2x top: the model's
+peak deviation after the step is 0.633 mV against the top's 0.547 mV. The model bench's own fit
+at 2x differs from the committed sets by 69 to 72 % (fit_drift, by construction), mostly in the
+divider's delay. A compare run at 2x against a fresh 2x fit is not built, so this row stands on
+the pending list.
 
-The lock residual at ss improves from 2.41 to 1.89 ps (lock-ss). Why it improves was not
-studied; the residual is the largest detector error over the last 32 cycles, so a slower tail of
-the settling at 1x is one candidate.
+The model bench at ss stops with doubled wires (run model-ss): its detector sweep, which runs
+the error out to 32 ps each way, never sees ERR set, because the lock window W at ss widens to
+44.5 to 45.5 ps with doubled wires. The jitter, lock time and integral bandwidth rows therefore
+have no 2x figure at ss. The sweep's range against a W of up to 50 ps is on the pending list.
 
-The divider failed at ss with doubled wires in the study's run divider-ss: the first cell no
-longer divided by three at 6 GHz (N = 17 counted 16 and N = 19 counted 18), and the retime flop
-gave no select pulse at any ratio. The first cell's MODO was too slow for the 2.4 fF it drives at
-ss. The mended divider (tspc23 with 2-fin MODO devices and XM stack, a buffer on retime's D input,
-a stronger retime front stage) counts every ratio at 6 GHz with 0 errors in run div-ss-2x, and
-its highest counting input at ss is 6 GHz with doubled wires and 9 GHz at 1x (div-ss-1x). The
-divider row at ss in the table comes from div-ss-2x; the tt and ff rows at 2x were not run again
-on the mended divider. The note "Divider with doubled wires" gives the failing cases and the
-sizes.
-
-The model agreement at ff goes from 23.4 to 35.5 %, against 20 %. It already misses at 1x, where
-the model's deviation after the step is larger than the transistors' (the detector's gain near
-lock is fitted higher at ff), and the doubled wires widen the gap.
-
-The fit drift row of the project's own configuration fails at every corner by construction: the
-committed parameter sets are fits at 1x, and the fresh fit at 2x differs by 70 to 74 % (the
-divider's delay moves from 104 to 178 ps at tt). The model rows above use the fresh 2x fit.
-
-The select-window bench at ss stopped at 4.8 GHz with doubled wires in the study: N = 19 opened
-no select window after injection was enabled (run selwindow-ss). The divider's failure was the
-cause: with the divider mended and the earlier window gate every point ran (selwindow-ss-2x-d),
-but SEL rose only 10.71 ps before the edge and fell 10.26 ps before FB's fall at 4.8 GHz. With
-the stronger window gate and SEL drivers the bench runs every point, and the least
-margins at ss are 20.30 ps (SEL rise before the edge) and 20.36 ps (SEL fall before FB's fall),
-both at 4.8 GHz (run selwindow-ss-2x). The ss rows of the table come from that run, and the tt
-and ff rows at 2x were not run again. At tt (earlier window gate) the SEL rise before
-the edge falls from 31.3 to 25.8 ps and the SEL fall before FB's fall from 27.0 to 21.2 ps, both
-still above 15 ps; the period after injection misses its 1 ps at both loads.
-
-The spur from the static offset under mismatch at ss loses a further 3.3 dB (-25.7 dBc against
--29.0, run offset-ss). It already misses at 1x (``doc/notes/offset-mismatch.rst``), and why the
-added wire widens the offset was not studied. The ripple jitter misses by far at both loads and
-moves by less than a third (``doc/notes/ripple-supply.rst``).
-
-Outside the rows, the detector's lock window W widens from 20.5 to 26.5 ps at tt and from 23.3
-to 35.3 ps at ss (REF early), leaving the 12 to 25 ps that it was sized for at ss. Two select
-window margins at ss shrink, the SEL rise before the edge from 30.1 to 20.8 ps and the SEL fall
-before FB's fall from 28.4 to 19.2 ps, both still above 15 ps.
+Two select-window margins at ss shrink: the SEL rise before the edge from 26.64 to 19.30 ps and
+the SEL fall before FB's fall from 27.45 to 22.70 ps, both still above 15 ps. The period after
+injection misses its 1 ps at both loads. The mux skew at ss grows from 0.19 to 0.30 ps, within
+its 0.5 ps. The ripple bench at ff drops an edge at both loads, and at tt it gives 103.8 ps with
+doubled wires where the 1x run dropped an edge, both far past 5 ps. The lock residual at tt improves
+from 2.13 to 1.82 ps (run lock-tt), which was not studied. Every other binding row holds at 2x
+with its margin moved by less than a third.
 
 Rows the study does not reach
 -----------------------------
@@ -192,18 +146,19 @@ The logic, firmware and flow rows do not depend on the analog wire loads.
 Run times
 ---------
 
-Wall-clock times of the 2x runs of ``make -j8 wires``, eight runs sharing the machine:
+Wall-clock times of the 2x runs of ``make -j8 wires``, eight runs sharing the machine, one
+simulation a run:
 
 =========  =========  =========  =========
 bench      tt         ss         ff
 =========  =========  =========  =========
-tuning     5.2 min    5.0 min    5.8 min
-divider    7.1 min    4.2 min    5.3 min
-lock       28.9 min   36.2 min   37.5 min
-duty       7.9 min    7.3 min    7.8 min
-model      17.8 min   18.9 min   28.7 min
-compare    18.9 min   19.1 min   28.5 min
-offset     8.1 min    7.0 min    8.5 min
-selwindow  12.2 min   12.2 min   12.9 min
-ripple     12.4 min   12.6 min   22.4 min
+tuning     2.4 min    2.1 min    2.4 min
+divider    4.0 min    4.1 min    4.0 min
+lock       19.6 min   23.4 min   24.3 min
+duty       4.1 min    3.7 min    4.3 min
+model      15.5 min   12.4 min   19.7 min
+compare    15.8 min   14.7 min   28.7 min
+offset     9.4 min    8.9 min    16.1 min
+selwindow  11.1 min   11.5 min   15.7 min
+ripple     7.9 min    7.3 min    15.3 min
 =========  =========  =========  =========

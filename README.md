@@ -89,9 +89,8 @@ Every figure below comes from the schematic (ASAP7 transistors, ideal passives, 
 loads), simulated in ngspice 45, or from the real-number model fitted to it. The tt, ss and ff
 columns are the whole CI run on a clean clone of commit 89f604c (sign-off run folders
 `build/signoff/brimdll/spec/<bench>/<corner>`, not committed). The 2x column is the doubled-wire
-study (`make wires`, `doc/wire_loads.rst`), from runs on the merged circuits where that document
-names them and otherwise from the study of commit 008fad3, before the divider, mux, window and
-preset mends; `make wires` has not been run on commit 89f604c. Limits are the specification's. Rows that are not met yet, and every bench, cell and
+study (`make -j8 wires` in the same clean clone after its CI run, `doc/wire_loads.rst`), except
+the lock window, which the study does not run. Limits are the specification's. Rows that are not met yet, and every bench, cell and
 fault not built yet, are listed with their reasons in `signoff/pending`. The random jitter is an
 estimate from simulated sensitivities and device noise.
 
@@ -100,23 +99,23 @@ estimate from simulated sensitivities and device noise.
 | lowest frequency, band 0 at VCTRL 0.20 V (at most 3.2 GHz) | 2.110 GHz | 1.897 GHz | 2.293 GHz | 0.907 GHz, 28 % (ff) | 2.220 GHz (ff) | tuning |
 | highest frequency, band 15 at VCTRL 0.50 V (at least 4.8 GHz) | 7.561 GHz | 6.287 GHz | 8.604 GHz | 1.487 GHz, 31 % (ss) | 5.914 GHz (ss) | tuning |
 | least overlap of adjacent bands (at least 20 %) | 58.81 % | 63.07 % | 58.27 % | 38.27 points (ff) | 58.27 % (ff) | tuning |
-| ratios 16 to 19 miscounted at 6 GHz (none) | 0 | 0 | 0 | highest input that counts 9 GHz at ss (`make divider-fmax`, run divider-fmax-ss) | 0 (ss) | divider |
-| lock residual over the last 32 reference cycles (at most 3 ps) | 2.126 ps | 0.959 ps | 2.040 ps | 0.874 ps, 29 % (tt) | 0.814 ps (ss) | lock |
-| reference spur after settling (at most -35 dBc) | -38.12 dBc | -40.63 dBc | -38.26 dBc | 3.12 dB (tt) | -40.42 dBc (ss) | lock |
-| least select-window margin against FB and REF over 3.2, 4.0 and 4.8 GHz (each of four at least 15 ps) | 33.02 ps | 26.64 ps | 36.72 ps | 11.64 ps, 78 % (ss) | 20.30 ps (ss) | selwindow |
-| period just after injection against the median period (at most 1 ps, design review) | 0.937 ps | **1.911 ps** | **1.317 ps** | **missed at ss and ff** | **1.646 ps (ss)** | selwindow |
-| mux skew, REF to OUT against FB to OUT at 4.0 GHz (at most 0.5 ps, design review) | 0.069 ps | 0.189 ps | 0.212 ps | 0.288 ps (ff) | 0.247 ps (ss) | offset |
-| lock window W, early and late over 3.2 to 4.8 GHz (25 to 50 ps, design review) | 35.5 ps | 36.5 to 37.5 ps | 32.5 to 33.5 ps | 7.5 ps over the floor (ff) | 44.5 to 45.5 ps (ss) | lockwindow |
+| ratios 16 to 19 miscounted at 6 GHz (none) | 0 | 0 | 0 | highest input that counts 9 GHz at ss (`make divider-fmax`, run divider-fmax-ss) | 0 (every corner) | divider |
+| lock residual over the last 32 reference cycles (at most 3 ps) | 2.126 ps | 0.959 ps | 2.040 ps | 0.874 ps, 29 % (tt) | 1.882 ps (ff) | lock |
+| reference spur after settling (at most -35 dBc) | -38.12 dBc | -40.63 dBc | -38.26 dBc | 3.12 dB (tt) | -38.97 dBc (ff) | lock |
+| least select-window margin against FB and REF over 3.2, 4.0 and 4.8 GHz (each of four at least 15 ps) | 33.02 ps | 26.64 ps | 36.72 ps | 11.64 ps, 78 % (ss) | 19.30 ps (ss) | selwindow |
+| period just after injection against the median period (at most 1 ps, design review) | 0.937 ps | **1.911 ps** | **1.317 ps** | **missed at ss and ff** | **1.540 ps (ff)** | selwindow |
+| mux skew, REF to OUT against FB to OUT at 4.0 GHz (at most 0.5 ps, design review) | 0.069 ps | 0.189 ps | 0.212 ps | 0.288 ps (ff) | 0.300 ps (ss) | offset |
+| lock window W, early and late over 3.2 to 4.8 GHz (25 to 50 ps, design review) | 35.5 ps | 36.5 to 37.5 ps | 32.5 to 33.5 ps | 7.5 ps over the floor (ff) | 44.5 to 45.5 ps (ss, run lw-ss-w2) | lockwindow |
 | ERR with REF 150 ps late and 150 ps early (both 1) | 1, 1 | 1, 1 | 1, 1 | | | lockwindow |
-| spur from the static offset of detector, pump and mux, worst of 32 mismatch seeds (stretch, at most -35 dBc) | **-29.61 dBc** | **-29.99 dBc** | **-29.05 dBc** | **missed, 5.96 dB over (ff)** | **-28.88 dBc (ss)** | offset |
-| peak period jitter from 20 mV of 10 MHz supply ripple (stretch, at most 5 ps) | **no figure: CLKOUT drops an edge** | **95.26 ps** | **no figure: CLKOUT drops an edge** | **missed at every corner** | **101.6 ps (ff)** | ripple |
-| power in lock at 4.0 GHz, 100 fF load included (at most 6 mW at tt; stretch 4 mW) | 0.719 mW | 0.637 mW | 0.865 mW | 5.28 mW, 88 % (tt) | 0.668 mW (ss) | lock |
-| settling into 3 ps from the start (stretch, no limit) | 92 ns | 136 ns | 56 ns | | 120 ns (ss) | lock |
-| duty at 4.8 GHz over 30 mismatch seeds (45 to 55 %) | 48.68 to 51.26 % | 48.14 to 50.38 % | 48.88 to 51.69 % | 3.14 points of 5 (ss) | 48.03 % (ss) | duty |
-| random jitter, 100 kHz to 125 MHz (at most 4 ps rms, estimate) | 1.939 ps | 1.825 ps | 1.961 ps | 2.04 ps, 51 % (ff) | not run | model |
-| lock from reset over the frequency plan, from an empty C1 and from the supply (at most 3 us) | 2.415 us | 2.435 us | 2.385 us | 0.565 us, 19 % (ss) | not run | model |
-| integral bandwidth over bands, N, reference and accepted TRIM codes (at most 10 MHz) | 4.655 MHz | 3.331 MHz | 9.297 MHz | 0.703 MHz, 7 % (ff) | not run | model |
-| model against transistors on a 20 ps step (at most 20 %) | 7.21 % | 14.38 % | 3.85 % | 5.62 points (ss) | not run on the merged circuits | compare |
+| spur from the static offset of detector, pump and mux, worst of 32 mismatch seeds (stretch, at most -35 dBc) | **-29.61 dBc** | **-29.99 dBc** | **-29.05 dBc** | **missed, 5.96 dB over (ff)** | **-28.48 dBc (ff)** | offset |
+| peak period jitter from 20 mV of 10 MHz supply ripple (stretch, at most 5 ps) | **no figure: CLKOUT drops an edge** | **95.26 ps** | **no figure: CLKOUT drops an edge** | **missed at every corner** | **103.8 ps (tt); no figure at ff** | ripple |
+| power in lock at 4.0 GHz, 100 fF load included (at most 6 mW at tt; stretch 4 mW) | 0.719 mW | 0.637 mW | 0.865 mW | 5.28 mW, 88 % (tt) | 0.746 mW (tt) | lock |
+| settling into 3 ps from the start (stretch, no limit) | 92 ns | 136 ns | 56 ns | | 120 ns (ss) | 124 ns (ss)
+| duty at 4.8 GHz over 30 mismatch seeds (45 to 55 %) | 48.68 to 51.26 % | 48.14 to 50.38 % | 48.88 to 51.69 % | 3.14 points of 5 (ss) | 48.03 to 51.65 % (ss, ff) | duty |
+| random jitter, 100 kHz to 125 MHz (at most 4 ps rms, estimate) | 1.939 ps | 1.825 ps | 1.961 ps | 2.04 ps, 51 % (ff) | 1.903 ps (ff); **no figure at ss** | model |
+| lock from reset over the frequency plan, from an empty C1 and from the supply (at most 3 us) | 2.415 us | 2.435 us | 2.385 us | 0.565 us, 19 % (ss) | 2.335 us (tt); **no figure at ss** | model |
+| integral bandwidth over bands, N, reference and accepted TRIM codes (at most 10 MHz) | 4.655 MHz | 3.331 MHz | 9.297 MHz | 0.703 MHz, 7 % (ff) | 9.163 MHz (ff); **no figure at ss** | model |
+| model against transistors on a 20 ps step (at most 20 %) | 7.21 % | 14.38 % | 3.85 % | 5.62 points (ss) | **22.61 % (ss), missed** | compare |
 | logic bench failures (none), cases, in Icarus and Verilator over every parameter set | 0 of 360 cases, 2 listed misses | | | | not wire-dependent | logic |
 | output bits unknown after reset (none) | 0 | | | | not wire-dependent | logic |
 | bring-up code failures (none) and cases (at least 5), C through Verilator against the logic and the model, every parameter set | 0 of 36 cases | | | | not wire-dependent | firmware |
@@ -129,6 +128,11 @@ integral_bandwidth_ff and divider_ff, on which the pump-mirror and modulus-stage
 The only failed row was sel_stretch at ss and ff, which stands on the pending list; the stretch
 rows spur_mismatch and ripple_jitter are missed and listed as well. The lock run at ff counted one
 counter slip before its held cycles (`doc/notes/counter-slip-early-reference.rst`).
+With doubled wires two binding rows lose their figure or miss at ss: the compare bench reads
+22.61 % there, because it sets the committed 1x model against the 2x top, and the model bench's
+detector sweep (out to 32 ps) never sees ERR set once W widens to about 45 ps, so it gives no
+jitter, lock time or bandwidth at ss (`doc/wire_loads.rst`, pending rows wires-compare-ss and
+wires-model-ss).
 
 The lock bench takes its band from the committed line table of its corner, tunes VCTRL for
 4.0 GHz on the top itself, starts the ring slow with VCTRL 15 mV (5 % of the 0.20 to 0.50 V fine
@@ -245,7 +249,7 @@ judges. The select-window and offset benches start from committed tuning points 
 change `make selwindow-points` and `make offset-placement` make them again for `CORNER`.
 `make -j8 wires` runs the doubled-wire study after `make test` and writes `doc/wire_loads.csv`
 against the 1x figures of the sign-off run that `make test` leaves in `build/signoff/brimdll`; it
-took 57 minutes in a clean clone of commit 008fad3 after its CI run, with runs of 4 to 38 minutes
+took 55 minutes in a clean clone of commit 89f604c after its CI run, with runs of 2 to 29 minutes
 each.
 
 The sign-off run plants four faults in copies of the project, each a patch in `tests/faults/`
