@@ -333,6 +333,12 @@ def compare_bench(bench):
     # its own fresh fit. It starts with the top's first-window error, from where REF is placed,
     # and from the VCTRL whose second window has the top's error, so both start with the same
     # frequency error.
+    # The committed sets are fits at the estimated wires, so a run with other wire loads (the
+    # doubled-wire study) fits its own model, which the drift row cannot stand for.
+    if bench.params.get("wscale", 1.0) != 1.0:
+        params, _ = fit.fit(bench)
+        params_path = bench.folder / "params_fit.svh"
+        params_path.write_text(fit.svh_text(fit.with_jitter(params, None), bench.folder))
     binary = step_build(bench, params_path)
     errors, _ = step_run(binary, band, vstart)
     phase_ps = errors[-LEAD_CYCLES] - top_errors[0] * 1e12

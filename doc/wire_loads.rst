@@ -122,8 +122,9 @@ The model agreement at ss reads 22.61 % with doubled wires against 14.38 % at 1x
 corner, which is the fit at 1x, so at 2x it sets the 1x model against the 2x top: the model's
 peak deviation after the step is 0.633 mV against the top's 0.547 mV. The model bench's own fit
 at 2x differs from the committed sets by 69 to 72 % (fit_drift, by construction), mostly in the
-divider's delay. A compare run at 2x against a fresh 2x fit is not built, so this row stands on
-the pending list.
+divider's delay. Since that run a compare run with other wire loads fits its own model first: at
+tt with doubled wires it gave 14.76 % (development run wires-compare-tt-fit). At ss that fit
+stops as the model bench's does (below), so the row stands on the pending list.
 
 The model bench at ss stops with doubled wires (run model-ss): its detector sweep, which runs
 the error out to 32 ps each way, never sees ERR set, because the lock window W at ss widens to
