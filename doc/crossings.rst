@@ -199,6 +199,11 @@ Not run
 
 - The lock, model and compare benches were not run at the crossings. The reference buffer is
   judged in the closed loop by the lock bench, so only its development deck was run.
+- The closed loop fails the reference spur row at ss_cold. The whole transistor top, released
+  from PRESET with the band that the search keeps there, locks at ss, -40 C and 0.665 V, but
+  settles with a larger static error than at the corners (FB a few ps early in every window), and
+  its reference spur is about a decibel over the specification's -35 dBc. The row stays on the
+  pending list as unmet at this crossing until it is mended.
 - The crossings were not run with doubled wires (wscale = 2).
 - None of the crossings is a row of the project's configuration.
 - The tuning, duty and reference-buffer runs use the ring, injection mux and band DAC of commit

@@ -129,6 +129,11 @@ output            N     reference      simulated as
 The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, resistors and capacitors 1.2 times
 nominal) and ff (0.735 V, -40 °C, 0.8 times).
 
+A start chooses the band for the die's temperature at that time. After a fall from 125 °C to
+-40 °C the band no longer reaches the target: with slow transistors at 0.665 V the loop loses
+lock and LOL rises, and with fast transistors at 0.735 V it keeps LOCK while off its target, with
+a reference spur far over -35 dBc. Firmware writes a start after such a fall.
+
 Specification
 -------------
 
@@ -199,7 +204,7 @@ nothing.
      - -38.12
      - -40.63
      - -38.26
-     - 3.12 dB (tt)
+     - 3.12 dB (tt); **fails at ss, -40 °C, 0.665 V, outside the CI corners (below)**
      - -38.97 (ff)
      - schematic, spec/lock
    * - power in lock at 4.0 GHz, 100 fF load included
@@ -218,7 +223,7 @@ nothing.
      - 3.14 mW, 78 % (ff)
      - 0.888 (ff)
      - schematic, spec/lock
-   * - settling into 3 ps from the preset start, stretch
+   * - settling into 3 ps from VCTRL 15 mV below its lock value, stretch
      - none (ns)
      - 92
      - 136
@@ -447,7 +452,13 @@ Missed rows
 ~~~~~~~~~~~
 
 Every row missed in the CI run stands on the pending list of the sign-off configuration, with its
-reason.
+reason. The reference spur is missed at a crossing outside the CI run's corners.
+
+- Reference spur at ss, -40 °C and 0.665 V. At this crossing of the slow transistors with the
+  cold end and the low supply (passives at 1.2), the whole transistor top released from PRESET
+  with the band that the search keeps there locks, but it settles with a larger static error than
+  at the three corners, FB a few ps early in every window, and its spur is about a decibel over
+  -35 dBc. It stands on the pending list as unmet there (row crossings, ``doc/crossings.rst``).
 
 - Supply ripple (stretch). The starved ring's period moves almost in proportion to VDD, about
   6.7 ps a period at the crest of the ripple, and the error of the 16 periods is taken back only
@@ -489,7 +500,8 @@ Lock and phase noise
 
 .. figure:: lock_tt.png
 
-   Detector error and VCTRL of the whole transistor top from the lock bench's preset start at tt
+   Detector error and VCTRL of the whole transistor top from the lock bench's start at tt, with
+   VCTRL 15 mV below its lock value
    (schematic, lock bench, run ``build/signoff/brimdll.sim.lock/spec/lock/tt`` of ``make lock``
    in a fresh clone of commit 52c383f, with C1 of 0.65 pF; 1.745 ps, -46.69 dBc and 0.705 mW,
    as in the CI run, in 21.9 minutes of CPU).
@@ -561,7 +573,9 @@ Logic layout
 Bring-up
 --------
 
-The reference must be running when reg_rst_n is released. The bring-up then goes as follows.
+The reference must be running when reg_rst_n is released, and the first register write is taken
+on the third rising edge of reg_clk after reg_rst_n rises; writes on the first two edges are
+ignored. The bring-up then goes as follows.
 
 1. Write N (address 1) if it is not 16. A refused N or TRIM sets BADWR in STATUS. Address 2
    holds TRIM (bits 5:4) and the override band (bits 3:0) and is written whole when either is

@@ -179,9 +179,9 @@ Review of the first loop
 
 The first transistor loop locked at tt but missed the spur row, did not settle at ss and stopped
 at ff. It was read as a designer reads it, and the revised plan was given once more to a reader
-who had no part in it (L1 to L11). The cases N1 to N4 were found here while the loop was closed
-over the corners. Figures come from the schematic and name their runs; run folders under
-``build/`` are not committed, and CI makes the bench figures again.
+who had no part in it (L1 to L11). The cases N1 to N5 were found here while the loop was closed
+over the corners and crossings. Figures come from the schematic and name their runs; run folders
+under ``build/`` are not committed, and CI makes the bench figures again.
 
 .. list-table::
    :header-rows: 1
@@ -317,6 +317,12 @@ over the corners. Figures come from the schematic and name their runs; run folde
        under the plan's 0.058, with the residual at 2.41 ps; that stands on the pending list.
      - The model bench's int_bw_mhz at every corner. The planted C1 fault that made this row fail
        was replaced by the pump mirror fault of K7, which a fit deck simulates.
+   * - N5
+     - At ss, -40 °C and 0.665 V the loop locks with FB a few ps early in every window; the spur
+       is about a decibel over -35 dBc.
+     - breaks the spur row at a crossing
+     - Not mended yet.
+     - Pending row crossings.
 
 Review of the landed corners
 ----------------------------

@@ -20,7 +20,8 @@ function                                               what the platform provide
 =====================================================  ==============================================
 
 The block's reset pin (reg_rst_n) is not part of the layer. The platform releases it before the
-bring-up starts, with the reference running.
+bring-up starts, with the reference running. The first register write is taken on the third
+rising edge of reg_clk after reg_rst_n rises; earlier writes are ignored.
 
 Functions
 ---------

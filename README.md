@@ -101,7 +101,7 @@ estimate from simulated sensitivities and device noise.
 | least overlap of adjacent bands (at least 20 %) | 58.81 % | 63.07 % | 58.27 % | 38.27 points (ff) | 58.27 % (ff) | tuning |
 | ratios 16 to 19 miscounted at 6 GHz (none) | 0 | 0 | 0 | highest input that counts 9 GHz at ss (`make divider-fmax`, run divider-fmax-ss) | 0 (every corner) | divider |
 | lock residual over the last 32 reference cycles (at most 3 ps) | 2.126 ps | 0.959 ps | 2.040 ps | 0.874 ps, 29 % (tt) | 1.882 ps (ff) | lock |
-| reference spur after settling (at most -35 dBc) | -38.12 dBc | -40.63 dBc | -38.26 dBc | 3.12 dB (tt) | -38.97 dBc (ff) | lock |
+| reference spur after settling (at most -35 dBc) | -38.12 dBc | -40.63 dBc | -38.26 dBc | 3.12 dB (tt); **fails at ss, -40 °C, 0.665 V, outside the CI corners: the loop locks with a larger static error (pending row crossings)** | -38.97 dBc (ff) | lock |
 | least select-window margin against FB and REF over 3.2, 4.0 and 4.8 GHz (each of four at least 15 ps) | 33.02 ps | 26.64 ps | 36.72 ps | 11.64 ps, 78 % (ss) | 19.30 ps (ss) | selwindow |
 | period just after injection against the median period (at most 1 ps, design review) | 0.937 ps | **1.911 ps** | **1.317 ps** | **missed at ss and ff** | **1.540 ps (ff)** | selwindow |
 | mux skew, REF to OUT against FB to OUT at 4.0 GHz (at most 0.5 ps, design review) | 0.069 ps | 0.189 ps | 0.212 ps | 0.288 ps (ff) | 0.300 ps (ss) | offset |
@@ -110,7 +110,7 @@ estimate from simulated sensitivities and device noise.
 | spur from the static offset of detector, pump and mux, worst of 32 mismatch seeds (stretch, at most -35 dBc) | **-29.61 dBc** | **-29.99 dBc** | **-29.05 dBc** | **missed, 5.96 dB over (ff)** | **-28.48 dBc (ff)** | offset |
 | peak period jitter from 20 mV of 10 MHz supply ripple (stretch, at most 5 ps) | **no figure: CLKOUT drops an edge** | **95.26 ps** | **no figure: CLKOUT drops an edge** | **missed at every corner** | **103.8 ps (tt); no figure at ff** | ripple |
 | power in lock at 4.0 GHz, 100 fF load included (at most 6 mW at tt; stretch 4 mW) | 0.719 mW | 0.637 mW | 0.865 mW | 5.28 mW, 88 % (tt) | 0.746 mW (tt) | lock |
-| settling into 3 ps from the start (stretch, no limit) | 92 ns | 136 ns | 56 ns | | 120 ns (ss) | 124 ns (ss)
+| settling into 3 ps from VCTRL 15 mV below its lock value (stretch, no limit) | 92 ns | 136 ns | 56 ns | | 124 ns (ss) | lock |
 | duty at 4.8 GHz over 30 mismatch seeds (45 to 55 %) | 48.68 to 51.26 % | 48.14 to 50.38 % | 48.88 to 51.69 % | 3.14 points of 5 (ss) | 48.03 to 51.65 % (ss, ff) | duty |
 | random jitter, 100 kHz to 125 MHz (at most 4 ps rms, estimate) | 1.939 ps | 1.825 ps | 1.961 ps | 2.04 ps, 51 % (ff) | 1.903 ps (ff); **no figure at ss** | model |
 | lock from reset over the frequency plan, from an empty C1 and from the supply (at most 3 us) | 2.415 us | 2.435 us | 2.385 us | 0.565 us, 19 % (ss) | 2.335 us (tt); **no figure at ss** | model |
